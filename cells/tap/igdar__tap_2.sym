@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 57.5 -42.5 62.5 -37.5 {name=VPWR dir=inout}
+L 4 40 -40 60 -40 {}
+T {VPWR} 35 -46 0 1 0.2 0.2 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=VGND dir=inout}
+L 4 40 -20 60 -20 {}
+T {VGND} 35 -26 0 1 0.2 0.2 {}
+L 4 -40 -50 40 -50 {}
+L 4 -40 0 40 0 {}
+L 4 -40 -50 -40 0 {}
+L 4 40 -50 40 0 {}
+T {@symname} 0 5 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -65 0 0 0.2 0.2 {hcenter=true}

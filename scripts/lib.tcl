@@ -1,0 +1,525 @@
+# Igdar pipeline procedures (tclsh). Each step reads sources under cells/ and
+# tech/, writes under build/, and ends with one result line:
+#   IGDAR <step> <what> PASS|FAIL <detail>
+# A result file build/cells/<cell>/<step>.result holds the same line.
+
+namespace eval igdar {
+    variable cells          ;# dict: name -> {kind dir desc hvl ...}
+    variable order {}       ;# cell names in registry order
+    variable pdk
+    variable corners {
+        tt_025C_3v30 {lib tt temp 25 vdd 3.3}
+        ss_100C_3v00 {lib ss temp 100 vdd 3.0}
+        ff_n40C_3v60 {lib ff temp -40 vdd 3.6}
+    }
+}
+
+# ---------------------------------------------------------------- environment
+proc igdar::die {msg} { puts stderr "igdar: $msg"; exit 2 }
+
+proc igdar::env_check {} {
+    variable pdk
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        die "PDK_ROOT is not set: point it at the open_pdks install holding sky130A"
+    }
+    set pdk [file join $::env(PDK_ROOT) sky130A]
+    foreach f [list libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl \
+                   libs.tech/klayout/drc/sky130A_mr.drc libs.tech/combined/sky130.lib.spice \
+                   libs.tech/xschem/xschemrc] {
+        if {![file exists [file join $pdk $f]]} { die "kit file missing: $pdk/$f" }
+    }
+    foreach t {magic netgen klayout xschem ngspice iverilog vvp} {
+        if {[auto_execok $t] eq ""} { die "tool not found on PATH: $t" }
+    }
+}
+
+proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
+
+# ---------------------------------------------------------------- registry
+# cells/<fn>/cell.tcl lines: cell NAME -kind K -desc TEXT ?-hvl NAME? ?-period NS?
+proc igdar::load_registry {} {
+    variable cells
+    variable order
+    set cells [dict create]
+    foreach f [lsort [glob -nocomplain [file join $::root cells * cell.tcl]]] {
+        set dir [file dirname $f]
+        set fh [open $f]; set body [read $fh]; close $fh
+        foreach line [split $body \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
+            set name [lindex $line 1]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir]
+            foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
+            if {[dict get $opts kind] ni {logic tap fill tie decap}} {
+                die "$f: cell $name has unknown kind [dict get $opts kind]"
+            }
+            foreach ext {sch sym tcl} {
+                if {![file exists [file join $dir $name.$ext]]} { die "cell $name: missing $dir/$name.$ext" }
+            }
+            dict set cells $name $opts
+            lappend order $name
+        }
+    }
+}
+
+proc igdar::cell {name key} {
+    variable cells
+    if {![dict exists $cells $name]} { die "unknown cell '$name' (see cells/*/cell.tcl)" }
+    return [dict get $cells $name $key]
+}
+
+proc igdar::bdir {name} {
+    set d [file join $::root build cells $name]
+    file mkdir $d
+    return $d
+}
+
+proc igdar::result {step what ok detail} {
+    set line "IGDAR $step $what [expr {$ok ? {PASS} : {FAIL}}] $detail"
+    puts $line
+    if {[dict exists $::igdar::cells $what]} {
+        set f [open [file join [bdir $what] $step.result] w]; puts $f $line; close $f
+    } else {
+        file mkdir [file join $::root build results]
+        set f [open [file join $::root build results $step-$what.result] w]; puts $f $line; close $f
+    }
+    return $ok
+}
+
+proc igdar::run {args} {
+    # run a command, return {status output}
+    set st [catch {exec {*}$args 2>@1} out]
+    return [list $st $out]
+}
+
+proc igdar::magic {script dir env} {
+    foreach {k v} $env { set ::env($k) $v }
+    set ::env(IGDAR_TECH) [file join $::root tech]
+    set rc [pdkfile libs.tech/magic/sky130A.magicrc]
+    set cwd [pwd]; cd $dir
+    lassign [run magic -dnull -noconsole -rcfile $rc $script] st out
+    cd $cwd
+    set f [open [file join $dir [file rootname [file tail $script]].log] w]; puts $f $out; close $f
+    return $out
+}
+
+proc igdar::slurp {f} { set h [open $f]; set s [read $h]; close $h; return $s }
+proc igdar::spit {f s} { set h [open $f w]; puts -nonewline $h $s; close $h }
+
+# ---------------------------------------------------------------- schematic
+proc igdar::step_schematic {name} {
+    set d [bdir $name]
+    set src [file join [cell $name dir] $name.sch]
+    set cwd [pwd]; cd [cell $name dir]
+    lassign [run xschem -n -s -q -x --rcfile [pdkfile libs.tech/xschem/xschemrc] \
+                 --tcl {set top_is_subckt 1; set lvs_netlist 1} -o $d -N ${name}_sch.spice $src] st out
+    cd $cwd
+    set net [file join $d ${name}_sch.spice]
+    if {![file exists $net] || ![regexp -line "^\\.subckt $name " [slurp $net]]} {
+        return [result schematic $name 0 "xschem netlist failed: [string range $out 0 300]"]
+    }
+    return [result schematic $name 1 "[llength [regexp -all -inline -line {^X} [slurp $net]]] devices"]
+}
+
+# ports of a subckt in a spice file: list of names; PININFO gives directions
+proc igdar::subckt_ports {file name} {
+    set s [slurp $file]
+    if {![regexp -line "^\\.subckt $name (.*)$" $s -> ports]} { error "no .subckt $name in $file" }
+    return $ports
+}
+proc igdar::pin_dirs {name} {
+    set s [slurp [file join [bdir $name] ${name}_sch.spice]]
+    set dirs [dict create]
+    if {[regexp -line {^\*\.PININFO (.*)$} $s -> info]} {
+        foreach p $info { lassign [split $p :] n d; dict set dirs $n $d }
+    }
+    return $dirs
+}
+
+# ---------------------------------------------------------------- layout
+proc igdar::step_layout {name} {
+    set d [bdir $name]
+    foreach f [glob -nocomplain -directory $d *.mag *.ext *.gds *_lvs.spice *_pex.spice] { file delete $f }
+    set out [magic [file join $::root scripts mag_cell.tcl] $d \
+                 [list IGDAR_CELL $name IGDAR_LAYOUT [file join [cell $name dir] $name.tcl]]]
+    set ok [expr {[string match "*IGDAR-OK $name layout*" $out]
+                  && [file exists [file join $d $name.gds]]
+                  && [file exists [file join $d ${name}_pex.spice]]}]
+    if {!$ok} {
+        regexp {IGDAR-ERROR[^\n]*} $out msg
+        if {![info exists msg]} { set msg [string range $out end-400 end] }
+        return [result layout $name 0 $msg]
+    }
+    lassign [cell_size $name] w h
+    return [result layout $name 1 "[format %.2f $w] x [format %.2f $h] um"]
+}
+
+# cell width/height from FIXED_BBOX of the saved .mag (internal units, 200/um)
+proc igdar::cell_size {name} {
+    set s [slurp [file join [bdir $name] $name.mag]]
+    regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $s -> x0 y0 x1 y1
+    regexp -line {^magscale (\d+) (\d+)} $s -> m1 m2
+    # .mag units are lambda*magscale; sky130A lambda = 0.005 um * 2 / magscale
+    set u [expr {0.01 * $m1 / $m2}]
+    return [list [expr {($x1-$x0)*$u}] [expr {($y1-$y0)*$u}]]
+}
+
+# ---------------------------------------------------------------- DRC
+# The cell between two TAP cells, checked by Magic drc(full) and the kit's
+# KLayout deck (feol, beol, offgrid).
+proc igdar::tap_cell {} {
+    variable order
+    foreach c $order { if {[cell $c kind] eq "tap"} { return $c } }
+    die "no TAP cell registered"
+}
+
+proc igdar::step_drc {name} {
+    set d [file join [bdir $name] drc]
+    file mkdir $d
+    set tap [tap_cell]
+    set parts [expr {$name eq $tap ? [list $tap $tap] : [list $tap $name $tap]}]
+    set top ${name}_in_taps
+    lassign [drc_pair $top [list $parts] $d] nm nk msg
+    return [result drc $name [expr {$nm == 0 && $nk == 0}] "magic $nm klayout $nk$msg"]
+}
+
+# Place ROWS (list of lists of cell names) as abutting rows, odd rows flipped
+# (MX) to share rails, run both DRC decks; returns {magic klayout firsterrors}.
+proc igdar::drc_pair {top rows d} {
+    set paths {}
+    foreach row $rows { foreach c $row { lappend paths [bdir $c] } }
+    set paths [lsort -unique $paths]
+    spit [file join $d place.tcl] [list set rows $rows]\n[list set paths $paths]\n[list set top $top]\n
+    set out [magic [file join $::root scripts mag_place_drc.tcl] $d {}]
+    if {![regexp {IGDAR-DRC (\d+)} $out -> nm]} {
+        return [list -1 -1 " magic run failed: [string range $out end-300 end]"]
+    }
+    set msg ""
+    regexp {IGDAR-DRC-WHY ([^\n]*)} $out -> why
+    if {$nm > 0} { append msg "; magic: $why" }
+    set nk [klayout_drc [file join $d $top.gds] $top [file join $d $top.lyrdb]]
+    if {$nk > 0} { append msg "; klayout: [lyrdb_summary [file join $d $top.lyrdb]]" }
+    if {$nk < 0} { append msg "; klayout run failed" }
+    return [list $nm $nk $msg]
+}
+
+proc igdar::klayout_drc {gds top rdb} {
+    file delete $rdb
+    lassign [run klayout -b -r [pdkfile libs.tech/klayout/drc/sky130A_mr.drc] \
+                 -rd input=$gds -rd topcell=$top -rd report=$rdb \
+                 -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1] st out
+    if {![file exists $rdb]} { return -1 }
+    return [regexp -all {<item>} [slurp $rdb]]
+}
+
+proc igdar::lyrdb_summary {rdb} {
+    set cnt [dict create]
+    foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} [slurp $rdb]] {
+        dict incr cnt [string trim $c ']
+    }
+    set s {}
+    dict for {k v} $cnt { lappend s "$k x$v" }
+    return [join [lrange $s 0 5] ", "]
+}
+
+# ---------------------------------------------------------------- LVS
+proc igdar::step_lvs {name} {
+    set d [bdir $name]
+    set lay [file join $d ${name}_lvs.spice]
+    set sch [file join $d ${name}_sch.spice]
+    set rep [file join $d lvs.txt]
+    file delete $rep
+    lassign [run netgen -batch lvs "$lay $name" "$sch $name" \
+                 [pdkfile libs.tech/netgen/sky130A_setup.tcl] $rep] st out
+    return [result lvs $name {*}[lvs_verdict $rep $out]]
+}
+
+# netgen exits 0 on a mismatch: read its report. Property errors are failures.
+proc igdar::lvs_verdict {rep out} {
+    if {![file exists $rep]} { return [list 0 "netgen wrote no report: [string range $out 0 200]"] }
+    set r [slurp $rep]
+    if {[string match "*Property errors were found*" $r]} { return [list 0 "property errors"] }
+    if {[regexp {Final result: Circuits match uniquely\.} $r]} { return [list 1 "match"] }
+    if {[regexp {Final result:[^\n]*} $r m]} { return [list 0 $m] }
+    if {[regexp {Netlists do not match[^\n]*} $r m]} { return [list 0 $m] }
+    return [list 0 "no final result in netgen report"]
+}
+
+# ---------------------------------------------------------------- simulation
+# Vectors: inputs in pin order; logic cells default to every combination,
+# walked forward then backward so every output switches both ways.
+proc igdar::vectors {name ins} {
+    set f [file join $::root tests cases vectors $name.vec]
+    if {[file exists $f]} {
+        set v {}
+        foreach l [split [slurp $f] \n] {
+            set l [string trim $l]
+            if {$l eq "" || [string index $l 0] eq "#"} continue
+            if {[string length $l] != [llength $ins]} { die "$f: vector '$l' is not [llength $ins] bits" }
+            lappend v $l
+        }
+        return $v
+    }
+    set n [llength $ins]
+    set v {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s ""
+        for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { append s [expr {($k >> $b) & 1}] }
+        lappend v $s
+    }
+    return [concat $v [lreverse $v]]
+}
+
+proc igdar::io {name} {
+    set ins {}; set outs {}
+    dict for {p d} [pin_dirs $name] {
+        if {$d eq "I"} { lappend ins $p } elseif {$d eq "O"} { lappend outs $p }
+    }
+    return [list $ins $outs]
+}
+
+# Expected outputs from the Verilog model: one line per vector, one char per output.
+proc igdar::model_outputs {name ins outs vecs} {
+    set d [file join [bdir $name] sim]
+    file mkdir $d
+    set tb "`timescale 1ns/1ps\nmodule tb;\n"
+    foreach p $ins { append tb "reg $p;\n" }
+    foreach p $outs { append tb "wire $p;\n" }
+    set conn {}
+    foreach p [concat $ins $outs] { lappend conn ".$p\($p\)" }
+    append tb "$name dut ([join $conn ,]);\ninitial begin\n"
+    foreach v $vecs {
+        set k 0
+        foreach p $ins { append tb "  $p = 1'b[string index $v $k];\n"; incr k }
+        append tb "  #9 \$display(\"V %b\", {[join $outs ,]});\n  #1;\n"
+    }
+    append tb "  \$finish;\nend\nendmodule\n"
+    spit [file join $d tb.v] $tb
+    set vfiles [glob [file join $::root cells * *.v]]
+    lassign [run iverilog -g2012 -o [file join $d tb.vvp] [file join $d tb.v] {*}$vfiles] st out
+    if {$st} { error "iverilog: $out" }
+    lassign [run vvp -n [file join $d tb.vvp]] st out
+    set res {}
+    foreach {- v} [regexp -all -inline -line {^V (\S+)$} $out] { lappend res $v }
+    if {[llength $res] != [llength $vecs]} { error "model printed [llength $res] of [llength $vecs] vectors" }
+    return $res
+}
+
+# Write the subckt instance line with nets named by the cell's port names.
+proc igdar::inst_line {inst name file netmap} {
+    set nets {}
+    foreach p [subckt_ports $file $name] {
+        if {[dict exists $netmap $p]} { lappend nets [dict get $netmap $p] } else { error "$name: port $p not driven" }
+    }
+    return "X$inst [join $nets] $name"
+}
+
+# One ngspice deck per corner holding every requested cell's bench: the
+# models load once.  Returns dict cell -> {ok detail}.
+proc igdar::sim_corner {corner names} {
+    variable corners
+    if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
+    set c [dict get $corners $corner]
+    set vdd [dict get $c vdd]
+    set d [file join $::root build sim $corner]
+    file mkdir $d
+    set deck "* Igdar extracted-netlist check at $corner (generated)\n"
+    append deck ".lib [pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    append deck ".temp [dict get $c temp]\n.option seed=1\n"
+    append deck "Vdd vdd 0 $vdd\n"
+    set tend 0
+    set plan [dict create]
+    set saves {}
+    foreach name $names {
+        set pex [file join [bdir $name] ${name}_pex.spice]
+        append deck ".include $pex\n"
+        set kind [cell $name kind]
+        set map [dict create VPWR vdd VGND 0 VPB vdd VNB 0]
+        if {$kind eq "logic"} {
+            lassign [io $name] ins outs
+            set vecs [vectors $name $ins]
+            set exp [model_outputs $name $ins $outs $vecs]
+            set per [cell $name period]
+            set tr 0.2
+            foreach p $ins {
+                set k [lsearch $ins $p]
+                set pwl "0 0"
+                set t 0
+                set prev ""
+                foreach v $vecs {
+                    set lvl [expr {[string index $v $k] ? $vdd : 0}]
+                    if {$prev ne "" && $lvl != $prev} { append pwl " ${t}n $prev [expr {$t+$tr}]n $lvl" } elseif {$prev eq ""} { set pwl "0 $lvl" }
+                    set prev $lvl
+                    set t [expr {$t + $per}]
+                }
+                append deck "V${name}_$p ${name}_$p 0 PWL($pwl)\n"
+                dict set map $p ${name}_$p
+            }
+            foreach p $outs {
+                dict set map $p ${name}_$p
+                # load: 10 fF, the anchor's comparison load
+                append deck "C${name}_$p ${name}_$p 0 10f\n"
+                lappend saves ${name}_$p
+            }
+            set tend [expr {max($tend, [llength $vecs] * $per)}]
+            dict set plan $name [list logic $outs $exp $per]
+        } elseif {$kind eq "tie"} {
+            lassign [io $name] ins outs
+            foreach p $outs {
+                dict set map $p ${name}_$p
+                # stated load: 10 uA pulled against the tie level, plus 10 fF
+                set to [expr {$p eq "HI" ? 0 : "vdd"}]
+                if {$p eq "HI"} {
+                    append deck "I${name}_$p ${name}_$p 0 DC 10u\n"
+                } else {
+                    append deck "I${name}_$p vdd ${name}_$p DC 10u\n"
+                }
+                append deck "C${name}_$p ${name}_$p 0 10f\n"
+                lappend saves ${name}_$p
+            }
+            dict set plan $name [list tie $outs]
+        } elseif {$kind eq "decap"} {
+            # its own supply with a 1 MHz current probe: C = I / (2 pi f V)
+            set map [dict create VPWR ${name}_vp VGND 0 VPB ${name}_vp VNB 0]
+            append deck "V${name}_s ${name}_vp 0 DC $vdd AC 1\n"
+            dict set plan $name [list decap]
+        } else {
+            continue
+        }
+        append deck [inst_line $name $name $pex $map]\n
+    }
+    set tend [expr {max($tend, 20)}]
+    set data [file join $d out.txt]
+    set acdata [file join $d ac.txt]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
+    append deck "tran 0.02n ${tend}n\n"
+    if {[llength $saves]} { append deck "wrdata $data [join [lmap s $saves {string cat "v($s)"}]]\n" }
+    set decaps [dict keys [dict filter $plan script {k v} {expr {[lindex $v 0] eq "decap"}}]]
+    if {[llength $decaps]} {
+        append deck "op\nac lin 1 1meg 1meg\n"
+        append deck "wrdata $acdata [join [lmap n $decaps {string cat "imag(i(V${n}_s))"}]]\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    spit [file join $d deck.spice] $deck
+    file delete $data $acdata
+    lassign [run ngspice -b [file join $d deck.spice]] st out
+    spit [file join $d ngspice.log] $out
+    set res [dict create]
+    if {![file exists $data] && [llength $saves]} {
+        foreach n $names { dict set res $n [list 0 "ngspice failed: [string range $out end-300 end]"] }
+        return $res
+    }
+    set wave [expr {[llength $saves] ? [read_wrdata $data] : {}}]
+    dict for {name p} $plan {
+        switch [lindex $p 0] {
+            logic {
+                lassign $p - outs exp per
+                set bad 0; set first ""
+                set n 0
+                set worst 0.0
+                for {set k 0} {$k < [llength $exp]} {incr k} {
+                    set t [expr {(($k + 1) * $per - 0.5) * 1e-9}]
+                    set e [lindex $exp $k]
+                    set j 0
+                    foreach o $outs {
+                        set want [string index $e $j]; incr j
+                        if {$want ni {0 1}} continue
+                        set v [sample $wave ${name}_$o $t]
+                        incr n
+                        set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
+                        set worst [expr {max($worst, $err)}]
+                        if {$err > 0.10} {
+                            incr bad
+                            if {$first eq ""} { set first "vector $k: $o=[format %.2f $v] V, model $want" }
+                        }
+                    }
+                }
+                if {$n == 0} {
+                    dict set res $name [list 0 "no output compared"]
+                } elseif {$bad} {
+                    dict set res $name [list 0 "$bad of $n samples off by >10% of VDD; first: $first"]
+                } else {
+                    dict set res $name [list 1 "$n samples, worst level [format %.1f [expr {100*$worst}]]% of VDD from rail"]
+                }
+            }
+            tie {
+                lassign $p - outs
+                set o [lindex $outs 0]
+                set v [sample $wave ${name}_$o [expr {$tend * 1e-9}]]
+                set want [expr {$o eq "HI" ? 1 : 0}]
+                set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
+                dict set res $name [list [expr {$err <= 0.05}] "$o = [format %.3f $v] V under 10 uA (limit 5% of VDD)"]
+            }
+            decap {
+                set ac [read_wrdata $acdata]
+                set i [expr {abs([lindex [dict get $ac "imag(i(V${name}_s))"] 0])}]
+                set cap [expr {$i / (2 * 3.14159265 * 1e6) * 1e15}]
+                dict set res $name [list [expr {$cap > 1.0}] "C = [format %.1f $cap] fF at 1 MHz"]
+            }
+        }
+    }
+    return $res
+}
+
+proc igdar::read_wrdata {file} {
+    set lines [split [string trim [slurp $file]] \n]
+    set hdr [lindex $lines 0]
+    set cols [dict create]
+    foreach h $hdr { dict set cols $h {} }
+    set names $hdr
+    foreach l [lrange $lines 1 end] {
+        set k 0
+        foreach x $l { dict lappend cols [lindex $names $k] $x; incr k }
+    }
+    return $cols
+}
+
+# value of v(NODE) at time t: last saved point at or before t
+proc igdar::sample {wave node t} {
+    set key "v($node)"
+    if {![dict exists $wave $key]} { set key [string tolower $key] }
+    set ts [dict get $wave time]
+    set vs [dict get $wave $key]
+    set lo 0; set hi [expr {[llength $ts]-1}]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi + 1) / 2}]
+        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
+    }
+    return [lindex $vs $lo]
+}
+
+proc igdar::step_sim {corner names} {
+    set ok 1
+    set res [sim_corner $corner $names]
+    foreach name $names {
+        if {![dict exists $res $name]} continue
+        lassign [dict get $res $name] good detail
+        set ok [expr {[result sim-$corner $name $good $detail] && $ok}]
+    }
+    return $ok
+}
+
+# ---------------------------------------------------------------- main
+proc igdar::main {argv} {
+    variable order
+    set step [lindex $argv 0]
+    set args [lrange $argv 1 end]
+    if {$step eq "rule"} { puts [rule [lindex $args 0]]; return }
+    env_check
+    load_registry
+    switch -- $step {
+        check-env { puts "IGDAR check-env PASS kit $::igdar::pdk" }
+        list      { puts [join $order \n] }
+        schematic { step_schematic [lindex $args 0] }
+        layout    { step_layout [lindex $args 0] }
+        drc       { step_drc [lindex $args 0] }
+        lvs       { step_lvs [lindex $args 0] }
+        sim       {
+            set names [lrange $args 1 end]
+            if {![llength $names]} { set names $order }
+            step_sim [lindex $args 0] $names
+        }
+        default { die "unknown step '$step'" }
+    }
+}

@@ -1,0 +1,243 @@
+# Igdar layout procedures for Magic: the row template and device stacks.
+# Every coordinate comes from tech/rules.tcl. Cell scripts call these; they
+# draw in microns and never type a rule number themselves.
+source [file join [file dirname [info script]] rules.tcl]
+
+namespace eval igdar::lay {
+    namespace import ::igdar::rule
+    variable S 0      ;# internal units per micron, measured at start-up
+    variable cellw 0  ;# width of the cell being drawn, um
+    variable cols {}  ;# column x centres of the last stack, um
+}
+
+# Measure Magic's internal grid once (200 per um in sky130A with scalegrid 1 2).
+proc igdar::lay::init {} {
+    variable S
+    units internal
+    snap internal
+    box 0um 0um 1um 1um
+    set S [lindex [box values] 2]
+    box values 0 0 0 0
+}
+
+proc igdar::lay::i {x} { variable S; return [expr {int(round($x * $S))}] }
+
+# Paint LAYER on the rectangle (x1,y1)-(x2,y2), given in um in any corner order.
+proc igdar::lay::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+# Centred square of side A at (x,y).
+proc igdar::lay::sq {layer x y a} {
+    set h [expr {$a / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# li1 wire of minimum width between two points on one axis.
+proc igdar::lay::li {x1 y1 x2 y2 {w {}}} {
+    if {$w eq {}} { set w [rule li_w] }
+    set h [expr {$w / 2.0}]
+    rect locali [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
+                [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+# Start a cell of NSITES sites: rails (met1 over li1, joined by mcons on the
+# site centres), nwell, implant and thick-oxide bands, and the power ports.
+# TAP swaps the implant bands.  FILL draws no implants.
+proc igdar::lay::template {name nsites {kind logic}} {
+    variable cellw
+    init
+    set W [expr {$nsites * [rule site_w]}]
+    set cellw $W
+    set H [rule row_h]
+    set rm [expr {[rule rail_m1_w] / 2.0}]
+    set rl [expr {[rule rail_li_w] / 2.0}]
+    foreach y [list 0 $H] {
+        rect metal1 0 [expr {$y-$rm}] $W [expr {$y+$rm}]
+        rect locali 0 [expr {$y-$rl}] $W [expr {$y+$rl}]
+        for {set k 0} {$k < $nsites} {incr k} {
+            sq viali [expr {[rule li_tx0] + $k*[rule site_w]}] $y [rule mcon]
+        }
+    }
+    rect nwell 0 [rule nwell_lo] $W [rule nwell_hi]
+    # Mask hints: whole-cell bands so abutting cells leave no slits (see notes).
+    set s [expr {1.0 * [i 1]}]
+    property FIXED_BBOX "0 0 [i $W] [i $H]"
+    property MASKHINTS_HVI 0 0 [i $W] [i $H]
+    if {$kind ne "fill"} {
+        set y [rule [expr {$kind eq "tap" ? "tap_impl_y" : "nsdm_hi"}]]
+        set lo [list 0 0 [i $W] [i $y]]
+        set hi [list 0 [i $y] [i $W] [i $H]]
+        if {$kind eq "tap"} {
+            property MASKHINTS_PSDM {*}$lo
+            property MASKHINTS_NSDM {*}$hi
+        } else {
+            property MASKHINTS_NSDM {*}$lo
+            property MASKHINTS_PSDM {*}$hi
+            property MASKHINTS_HVNTM {*}$lo
+        }
+    }
+    # power ports on the met1 rails, bulk ports on the wells (as the kit's
+    # cells: VPB/VNB meet VPWR/VGND through the separate TAP cells)
+    port_rect VPWR metal1 0 [expr {$H-$rm}] $W $H inout power
+    port_rect VGND metal1 0 0 $W $rm inout ground
+    if {$kind ne "tap"} {
+        port_rect VPB nwell 0 [expr {$H-$rm}] $W $H inout power
+        rect pwell 0 0 $W [expr {$rm}]
+        port_rect VNB pwell 0 0 $W $rm inout ground
+    }
+}
+
+# Label a rectangle as a port (Magic port numbers follow call order).
+proc igdar::lay::port_rect {name layer x1 y1 x2 y2 dir use} {
+    variable portn
+    if {![info exists portn]} { set portn 0 }
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make [incr portn]
+    port class $dir
+    port use $use
+}
+
+# Lay out a row of device columns and return their x centres.
+# PLAN is a list alternating diffusion and gate columns: d g d g ... d.
+# NROW/PROW give per column: for d columns "c" (contacted) or "-" (plain
+# diffusion between two series gates); for g columns "g" (gate over diffusion).
+# WN/WP are the NMOS/PMOS widths; L the gate length.  The stack is centred.
+proc igdar::lay::stack {nrow prow wn wp {L {}}} {
+    variable cellw
+    variable cols
+    if {$L eq {}} { set L [rule gate_l_min] }
+    if {[llength $nrow] != [llength $prow] || [llength $nrow] % 2 == 0} {
+        error "stack: NROW and PROW must have the same odd length (d g d ... d)"
+    }
+    foreach {w what max} [list $wn NMOS wn_max $wp PMOS wp_max] {
+        if {$w != 0 && ($w < [rule diff_w_min] || $w > [rule $max])} {
+            error "stack: $what width $w outside \[[rule diff_w_min], [rule $max]\]"
+        }
+    }
+    if {$L < [rule gate_l_min]} { error "stack: L $L below [rule gate_l_min]" }
+    # column widths: contacts need licon + 2 gate spacings; plain diff poly spacing
+    set xs {}
+    set x [expr {[rule edge_diff] + [rule cont_diff] + [rule licon]/2.0}]
+    set n [llength $nrow]
+    for {set k 0} {$k < $n} {incr k} {
+        if {$k > 0} {
+            if {$k % 2 == 1} {
+                set x [expr {$x + [rule licon]/2.0 + [rule cont_gate] + $L/2.0}]
+                if {[lindex $nrow [expr {$k-1}]] ne "c" && [lindex $prow [expr {$k-1}]] ne "c"} {
+                    set x [expr {$x - [rule licon]/2.0 - [rule cont_gate] + [rule poly_sp]/2.0}]
+                }
+            } else {
+                set x [expr {$x + $L/2.0 + [rule cont_gate] + [rule licon]/2.0}]
+                if {[lindex $nrow $k] ne "c" && [lindex $prow $k] ne "c"} {
+                    set x [expr {$x - [rule licon]/2.0 - [rule cont_gate] + [rule poly_sp]/2.0}]
+                }
+            }
+        }
+        lappend xs $x
+    }
+    set right [expr {$x + [rule licon]/2.0 + [rule cont_diff] + [rule edge_diff]}]
+    if {$right > $cellw + 1e-9} { error "stack needs [format %.3f $right] um, cell is $cellw um" }
+    set off [snap_grid [expr {($cellw - $right) / 2.0}]]
+    set cols {}
+    foreach x $xs { lappend cols [snap_grid [expr {$x + $off}]] }
+    set x0 [expr {[lindex $cols 0] - [rule licon]/2.0 - [rule cont_diff]}]
+    set x1 [expr {[lindex $cols end] + [rule licon]/2.0 + [rule cont_diff]}]
+    set nlo [rule ndiff_lo]; set nhi [expr {$nlo + $wn}]
+    set phi [rule pdiff_hi]; set plo [expr {$phi - $wp}]
+    if {$wn > 0} { rect mvndiff $x0 $nlo $x1 $nhi }
+    if {$wp > 0} { rect mvpdiff $x0 $plo $x1 $phi }
+    for {set k 0} {$k < $n} {incr k} {
+        set x [lindex $cols $k]
+        if {$k % 2 == 1} {
+            set ylo [expr {$wn > 0 ? $nlo - [rule poly_ext] : [rule pc_y] - 0.5}]
+            set yhi [expr {$wp > 0 ? $phi + [rule poly_ext] : [rule pc_y] + 0.5}]
+            rect poly [expr {$x-$L/2.0}] $ylo [expr {$x+$L/2.0}] $yhi
+        } else {
+            if {[lindex $nrow $k] eq "c"} { contacts mvndiffc $x $nlo $nhi }
+            if {[lindex $prow $k] eq "c"} { contacts mvpdiffc $x $plo $phi }
+        }
+    }
+    return $cols
+}
+
+proc igdar::lay::snap_grid {x} {
+    set g [rule grid]
+    return [expr {round($x / $g) * $g}]
+}
+
+# A column of diffusion contacts between y0 and y1 at x, covered by li1.
+proc igdar::lay::contacts {layer x y0 y1 {e {}}} {
+    set c [rule licon]
+    if {$e eq {}} { set e [rule cont_diff_1d] }
+    set span [expr {$y1 - $y0 - 2*$e}]
+    set n [expr {int(floor(($span - $c) / ($c + [rule licon_sp]) + 1e-9)) + 1}]
+    set used [expr {$n*$c + ($n-1)*[rule licon_sp]}]
+    set yb [snap_grid [expr {$y0 + $e + ($span - $used)/2.0}]]
+    for {set k 0} {$k < $n} {incr k} {
+        set y [expr {$yb + $k*($c + [rule licon_sp])}]
+        rect $layer [expr {$x-$c/2.0}] $y [expr {$x+$c/2.0}] [expr {$y+$c}]
+    }
+    set le [rule li_encl_1d]
+    rect locali [expr {$x-$c/2.0}] [expr {$yb-$le}] [expr {$x+$c/2.0}] [expr {$yb+$used+$le}]
+}
+
+# y range of the contact strip of row (n or p): the li1 it covers.
+proc igdar::lay::row_y {row} {
+    if {$row eq "n"} { return [expr {[rule ndiff_lo] + 0.2}] }
+    return [expr {[rule pdiff_hi] - 0.2}]
+}
+
+# Tie the contact column at x of row n/p to its rail with li1.
+proc igdar::lay::to_rail {x row} {
+    if {$row eq "n"} { li $x 0 $x [row_y n] } else { li $x [row_y p] $x [rule row_h] }
+}
+
+# Join the n and p contact columns at x with li1.
+proc igdar::lay::join_np {x} { li $x [row_y n] $x [row_y p] }
+
+# Gate contact on the gate at x, centred at y (default the gate-contact row),
+# with a li1 pad; returns nothing.
+proc igdar::lay::gate_contact {x {y {}}} {
+    if {$y eq {}} { set y [rule pc_y] }
+    set c [rule licon]
+    sq polycont $x $y $c
+    set e [expr {$c/2.0 + [rule pc_encl_1d]}]
+    set f [expr {$c/2.0 + [rule pc_encl]}]
+    rect poly [expr {$x-$e}] [expr {$y-$f}] [expr {$x+$e}] [expr {$y+$f}]
+    set e [expr {$c/2.0 + [rule li_encl_1d]}]
+    rect locali [expr {$x-$c/2.0}] [expr {$y-$e}] [expr {$x+$c/2.0}] [expr {$y+$e}]
+}
+
+# Poly bar joining gate fingers at x1..x2 on the gate-contact row.
+proc igdar::lay::gate_bar {x1 x2 {y {}}} {
+    if {$y eq {}} { set y [rule pc_y] }
+    set h [expr {[rule licon]/2.0 + [rule pc_encl]}]
+    rect poly $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+
+# A signal pin: li1 from (x,y) to the nearest li1 track crossing, labelled there.
+proc igdar::lay::pin {name x y dir} {
+    variable cellw
+    set tx [expr {[rule li_tx0] + round(($x - [rule li_tx0]) / [rule site_w]) * [rule site_w]}]
+    set ty [expr {[rule li_ty0] + round(($y - [rule li_ty0]) / [rule track_p]) * [rule track_p]}]
+    if {$tx > $cellw} { set tx [expr {$tx - [rule site_w]}] }
+    li $x $y $tx $y
+    li $tx $y $tx $ty
+    set h [expr {[rule li_w]/2.0}]
+    set use signal
+    port_rect $name locali [expr {$tx-$h}] [expr {$ty-$h}] [expr {$tx+$h}] [expr {$ty+$h}] $dir $use
+}
+
+# Finish: abstract properties for LEF, then save.
+proc igdar::lay::finish {name class {sym {X Y}}} {
+    property LEFclass $class
+    property LEFsite igdar_site
+    property LEFsymmetry $sym
+    select top cell
+    save $name
+}

@@ -1,0 +1,93 @@
+# Igdar rule table: every number of the row template and every kit rule the
+# layout generators use, once. Units: um. Sourced by tclsh and Magic; read a
+# value with [igdar::rule NAME], which stops with an error on an unknown name.
+# Kit rule names (sky130 periphery rules, g5v0d10v5 = MV) are in parentheses.
+namespace eval igdar {
+    variable R
+    namespace export rule
+    array set R {}
+    # def NAME VALUE COMMENT -- a number; expr VALUE may use earlier names
+    proc def {name value comment} {
+        variable R
+        set v [expr [regsub -all {\m([a-z][a-z0-9_]*)\M(?!\()} $value {$R(\1)}]]
+        # round away float noise: every value lands on 0.1 nm
+        set R($name) [expr {$v == int($v) ? int($v) : double(round($v * 10000)) / 10000}]
+    }
+    proc rule {name} {
+        variable R
+        if {![info exists R($name)]} { error "igdar rule table has no entry '$name'" }
+        return $R($name)
+    }
+}
+
+namespace eval igdar {
+    # ---- kit rules (copied from the sky130 rule manual, MV variants) ----
+    def grid          0.005  "manufacturing grid"
+    def gate_l_min    0.50   "g5v0d10v5 minimum channel length"
+    def diff_w_min    0.42   "g5v0d10v5 minimum channel width (model bin)"
+    def diff_sp       0.30   "MV diffusion spacing (diff/tap.15a)"
+    def diff_nw_sp    0.34   "MV n-diffusion to nwell (diff/tap.9)"
+    def nw_pdiff_enc  0.33   "nwell enclosure of MV p-diffusion and n-tap (diff/tap.17,19)"
+    def ptap_nw_sp    0.13   "p-tap to nwell (diff/tap.11)"
+    def licon         0.17   "licon size (licon.1)"
+    def licon_sp      0.17   "licon spacing (licon.2)"
+    def cont_gate     0.055  "diffusion contact to gate (licon.11)"
+    def cont_diff     0.04   "diffusion enclosure of contact (licon.5a)"
+    def cont_diff_1d  0.06   "diffusion enclosure of contact, one direction (licon.5c)"
+    def tap_cont_1d   0.12   "tap enclosure of contact, one direction (licon.7)"
+    def poly_sp       0.21   "poly spacing (poly.2)"
+    def poly_ext      0.13   "poly extension past diffusion (poly.8)"
+    def diff_ext      0.25   "diffusion extension past gate (poly.7)"
+    def pc_encl       0.05   "poly enclosure of poly contact (licon.8)"
+    def pc_encl_1d    0.08   "poly enclosure of poly contact, one direction (licon.8a)"
+    def pc_ndiff      0.19   "poly contact to diffusion (licon.14)"
+    def pc_pdiff      0.235  "poly contact to p-diffusion (licon.9 + psdm.5a)"
+    def li_w          0.17   "li1 width (li.1)"
+    def li_sp         0.17   "li1 spacing (li.3)"
+    def li_encl_1d    0.08   "li1 enclosure of licon, one direction (li.5)"
+    def li_area       0.0561 "li1 minimum area (li.6)"
+    def mcon          0.17   "mcon size (ct.1)"
+    def mcon_sp       0.19   "mcon spacing (ct.2)"
+    def m1_w          0.14   "met1 width (m1.1)"
+    def m1_sp         0.14   "met1 spacing (m1.2)"
+    def m1_mcon_1d    0.06   "met1 enclosure of mcon, one direction (m1.5)"
+    def impl_sp       0.38   "nsdm/psdm spacing and width (nsdm.1/2, psdm.1/2)"
+    def impl_encl     0.125  "nsdm/psdm enclosure of diffusion and tap (nsd/psd.5)"
+    def tap_in_nw_sp  0.76   "MV diffusion or tap in nwell to p-tap (diff/tap.20)"
+    def lu_dist       15.0   "max distance of diffusion to its tap (LU.2, LU.3)"
+
+    # ---- the Igdar row template (our choices) ----
+    def site_w        0.48   "SITE igdar_site width; li1 x tracks at its centres"
+    def track_p       0.37   "met1 y pitch; the row is 11 of them"
+    def row_h         "11 * track_p"  "row height (4.07)"
+    def li_tx0        "site_w / 2"    "first li1 x track"
+    def li_ty0        "track_p / 2"   "first li1 y track; li1 y tracks on the met1 pitch"
+    def rail_m1_w     0.48   "VPWR/VGND met1 rail width, centred on the row edge: 0.48 um\
+                              carries ~1.4 mA at the met1 EM limit (~2.9 mA/um DC at 105C),\
+                              > 10 x a 30 um tap span of x4 drivers; half of it in each\
+                              abutted row"
+    def rail_li_w     0.17   "li1 rail under the met1 rail, centred on the row edge"
+    def edge_diff     "diff_sp / 2"   "diffusion keep-out from the left/right cell edge"
+    def edge_li       "li_sp / 2"     "li1 keep-out from the left/right cell edge"
+    def edge_poly     "poly_sp / 2"   "poly keep-out from the left/right cell edge"
+    def ndiff_lo      0.38   "bottom of every NMOS diffusion"
+    def pdiff_hi      "row_h - 0.35"  "top of every PMOS diffusion (0.35 inside the nwell top)"
+    def nwell_lo      1.72   "nwell bottom edge in every cell (sets the N/P width split)"
+    def nwell_hi      row_h  "nwell top edge (meets the flipped row's nwell)"
+    def ndiff_hi_max  "nwell_lo - diff_nw_sp"   "highest NMOS diffusion top"
+    def pdiff_lo_min  "nwell_lo + nw_pdiff_enc" "lowest PMOS diffusion bottom"
+    def pc_y          "li_ty0 + 4 * track_p" "gate contact row centre (li1 y track 4)"
+    def pc_y_lo       "ndiff_hi_max + pc_ndiff + licon / 2" "lowest gate contact centre over full-width devices"
+    def pc_y_hi       "pdiff_lo_min - pc_pdiff - licon / 2" "highest gate contact centre over full-width devices"
+    def nsdm_hi       nwell_lo "n-implant band from 0 to here, p-implant above (TAP: swapped)"
+    def wn_max        "ndiff_hi_max - ndiff_lo" "widest NMOS finger"
+    def wp_max        "pdiff_hi - pdiff_lo_min" "widest PMOS finger"
+    def tap_impl_y    "nsdm_hi - impl_sp - 2 * grid" "TAP implant split: psdm below, nsdm above;\
+                              offset from nsdm_hi so neighbours' psdm corners stay >= impl_sp apart"
+    def ptap_lo       ndiff_lo "p-tap bottom in the TAP cell"
+    def ntap_lo       "nwell_lo + nw_pdiff_enc" "n-tap bottom (inside the nwell)"
+    def ptap_hi       "min(tap_impl_y - impl_encl, ntap_lo - tap_in_nw_sp)" "p-tap top"
+    def ntap_hi       pdiff_hi "n-tap top"
+    def tap_sites     2      "TAP cell width in sites (nwell encloses its n-tap by 0.33)"
+    def tap_pitch_max "2 * lu_dist" "max centre-to-centre distance of taps in a row"
+}
