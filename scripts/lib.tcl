@@ -190,6 +190,7 @@ proc igdar::drc_pair {top rows d} {
     set paths {}
     foreach row $rows { foreach c $row { lappend paths [bdir $c] } }
     set paths [lsort -unique $paths]
+    foreach f [glob -nocomplain -directory $d *.mag *.gds *.lyrdb] { file delete $f }
     spit [file join $d place.tcl] [list set rows $rows]\n[list set paths $paths]\n[list set top $top]\n
     set out [magic [file join $::root scripts mag_place_drc.tcl] $d {}]
     if {![regexp {IGDAR-DRC (\d+)} $out -> nm]} {
@@ -215,12 +216,87 @@ proc igdar::klayout_drc {gds top rdb} {
 
 proc igdar::lyrdb_summary {rdb} {
     set cnt [dict create]
-    foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} [slurp $rdb]] {
+    foreach {- c} [regexp -all -inline {<item>\s*<tags[^>]*>(?:[^<]*</tags>)?\s*<category>([^<]*)</category>} [slurp $rdb]] {
         dict incr cnt [string trim $c ']
     }
     set s {}
     dict for {k v} $cnt { lappend s "$k x$v" }
     return [join [lrange $s 0 5] ", "]
+}
+
+# ---------------------------------------------------------------- abutment
+# Every ordered pair of row cells side by side (an Euler circuit of the
+# complete digraph with loops), taps inserted so no diffusion is more than
+# lu_dist from one, three rows: R0, MX (sharing VPWR), R0 (sharing VGND).
+proc igdar::euler_sequence {names} {
+    set n [llength $names]
+    # Hierholzer on K_n with loops: from each node, the next unused edge
+    for {set a 0} {$a < $n} {incr a} { set next($a) 0 }
+    set stack [list 0]; set circ {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {$next($v) < $n} {
+            set w $next($v); incr next($v)
+            lappend stack $w
+        } else {
+            lappend circ $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lmap k [lreverse $circ] {lindex $names $k}]
+}
+
+# Insert a TAP wherever the run since the last one would pass the latch-up
+# span (the sequence itself also holds the TAP beside every cell).
+proc igdar::with_taps {seq} {
+    set tap [tap_cell]
+    set out [list $tap]
+    set run 0.0
+    set limit [expr {[rule tap_pitch_max] - [lindex [cell_size $tap] 0]}]
+    foreach c $seq {
+        set w [lindex [cell_size $c] 0]
+        if {$c eq $tap} { set run 0.0 } elseif {$run + $w > $limit} { lappend out $tap; set run 0.0 }
+        lappend out $c
+        if {$c ne $tap} { set run [expr {$run + $w}] }
+    }
+    lappend out $tap
+    return $out
+}
+
+proc igdar::step_abut {} {
+    variable order
+    set d [file join $::root build abut]
+    file mkdir $d
+    set seq [euler_sequence $order]
+    set n [llength $seq]
+    set rows {}
+    foreach off [list 0 [expr {$n/3}] [expr {2*$n/3}]] {
+        lappend rows [with_taps [concat [lrange $seq $off end] [lrange $seq 0 [expr {$off-1}]]]]
+    }
+    lassign [drc_pair abut_array $rows $d] nm nk msg
+    set cnt [llength [concat {*}$rows]]
+    return [result abut array [expr {$nm == 0 && $nk == 0}] "[llength $order] cells, $cnt placed in 3 rows; magic $nm klayout $nk$msg"]
+}
+
+# TAP ties the wells: in a flat extraction of tap|inv|tap, the inverter's
+# PMOS body must be its source net (VPWR) and its NMOS body VGND.
+proc igdar::step_tapnet {} {
+    set tap [tap_cell]
+    set inv igdar__inv_1
+    set d [file join [bdir $inv] drc]
+    if {![file exists [file join $d ${inv}_in_taps.mag]]} { step_drc $inv }
+    set out [magic [file join $::root scripts mag_flat_ext.tcl] $d \
+                 [list IGDAR_TOP ${inv}_in_taps IGDAR_PATHS [list [bdir $inv] [bdir $tap]]]]
+    set f [file join $d flat.spice]
+    if {![file exists $f]} { return [result tapnet $tap 0 "flat extraction failed"] }
+    set ok 1; set seen {}
+    foreach l [split [slurp $f] \n] {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np])fet} $l -> dr g s b t]} continue
+        lappend seen "${t}fet body $b, source $s"
+        if {$b ne $s} { set ok 0 }
+    }
+    if {[llength $seen] != 2} { set ok 0 }
+    return [result tapnet $tap $ok [join $seen {, }]]
 }
 
 # ---------------------------------------------------------------- LVS
@@ -230,6 +306,16 @@ proc igdar::step_lvs {name} {
     set sch [file join $d ${name}_sch.spice]
     set rep [file join $d lvs.txt]
     file delete $rep
+    # cells with no devices (tap, fill): netgen has nothing to compare, so
+    # compare device count (zero on both sides) and the port set ourselves
+    set sdev [regexp -all -line {^X} [slurp $sch]]
+    if {$sdev == 0} {
+        set ldev [regexp -all -line {^X} [slurp $lay]]
+        set lp [lsort [subckt_ports $lay $name]]
+        set sp [lsort [subckt_ports $sch $name]]
+        set ok [expr {$ldev == 0 && $lp eq $sp}]
+        return [result lvs $name $ok "no devices: layout $ldev devices, ports {$lp} vs {$sp}"]
+    }
     lassign [run netgen -batch lvs "$lay $name" "$sch $name" \
                  [pdkfile libs.tech/netgen/sky130A_setup.tcl] $rep] st out
     return [result lvs $name {*}[lvs_verdict $rep $out]]
@@ -515,6 +601,8 @@ proc igdar::main {argv} {
         layout    { step_layout [lindex $args 0] }
         drc       { step_drc [lindex $args 0] }
         lvs       { step_lvs [lindex $args 0] }
+        abut      { step_abut }
+        tapnet    { step_tapnet }
         sim       {
             set names [lrange $args 1 end]
             if {![llength $names]} { set names $order }

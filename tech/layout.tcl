@@ -72,8 +72,11 @@ proc igdar::lay::template {name nsites {kind logic}} {
         set lo [list 0 0 [i $W] [i $y]]
         set hi [list 0 [i $y] [i $W] [i $H]]
         if {$kind eq "tap"} {
-            property MASKHINTS_PSDM {*}$lo
-            property MASKHINTS_NSDM {*}$hi
+            set e [i [rule tap_impl_edge]]
+            property MASKHINTS_PSDM 0 $e [i $W] [i $y] 0 [expr {[i $H] - $e}] [i $W] [i $H]
+            property MASKHINTS_NSDM 0 0 [i $W] $e 0 [i $y] [i $W] [expr {[i $H] - $e}]
+            property MASKHINTS_HVNTM 0 0 [i $W] [i [rule tap_hvntm_y]] \
+                0 0 [i [rule tap_hvntm_x]] [i [rule nsdm_hi]]
         } else {
             property MASKHINTS_NSDM {*}$lo
             property MASKHINTS_PSDM {*}$hi
@@ -201,8 +204,8 @@ proc igdar::lay::to_rail {x row} {
 proc igdar::lay::join_np {x} { li $x [row_y n] $x [row_y p] }
 
 # Gate contact on the gate at x, centred at y (default the gate-contact row),
-# with a li1 pad; returns nothing.
-proc igdar::lay::gate_contact {x {y {}}} {
+# with a li1 pad enclosing it more along DIR (v: in y, h: in x).
+proc igdar::lay::gate_contact {x {y {}} {dir v}} {
     if {$y eq {}} { set y [rule pc_y] }
     set c [rule licon]
     sq polycont $x $y $c
@@ -210,7 +213,12 @@ proc igdar::lay::gate_contact {x {y {}}} {
     set f [expr {$c/2.0 + [rule pc_encl]}]
     rect poly [expr {$x-$e}] [expr {$y-$f}] [expr {$x+$e}] [expr {$y+$f}]
     set e [expr {$c/2.0 + [rule li_encl_1d]}]
-    rect locali [expr {$x-$c/2.0}] [expr {$y-$e}] [expr {$x+$c/2.0}] [expr {$y+$e}]
+    set h [expr {$c/2.0}]
+    if {$dir eq "v"} {
+        rect locali [expr {$x-$h}] [expr {$y-$e}] [expr {$x+$h}] [expr {$y+$e}]
+    } else {
+        rect locali [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}]
+    }
 }
 
 # Poly bar joining gate fingers at x1..x2 on the gate-contact row.
@@ -218,6 +226,28 @@ proc igdar::lay::gate_bar {x1 x2 {y {}}} {
     if {$y eq {}} { set y [rule pc_y] }
     set h [expr {[rule licon]/2.0 + [rule pc_encl]}]
     rect poly $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+
+# Split-gate pair (tie cells, decap): one gate column whose poly is cut
+# between the rows.  NMOS left contact is joined up to the PMOS gate, PMOS
+# right contact down to the NMOS gate; NMOS right goes to VGND, PMOS left to
+# VPWR.  Returns {xl xg xr}.
+proc igdar::lay::split_pair {wn wp L} {
+    lassign [stack {c g c} {c g c} $wn $wp $L] xl xg xr
+    set yn [rule pc_y_n]
+    set yp [rule pc_y_p]
+    set h [expr {[rule licon]/2.0 + [rule pc_encl]}]
+    box values [i [expr {$xg-$L}]] [i [expr {$yn+$h}]] [i [expr {$xg+$L}]] [i [expr {$yp-$h}]]
+    erase poly
+    gate_contact $xg $yn
+    gate_contact $xg $yp
+    li $xl [row_y n] $xl $yp
+    li $xl $yp $xg $yp
+    li $xr [row_y p] $xr $yn
+    li $xr $yn $xg $yn
+    to_rail $xr n
+    to_rail $xl p
+    return [list $xl $xg $xr]
 }
 
 # A signal pin: li1 from (x,y) to the nearest li1 track crossing, labelled there.

@@ -54,6 +54,8 @@ namespace eval igdar {
     def impl_sp       0.38   "nsdm/psdm spacing and width (nsdm.1/2, psdm.1/2)"
     def impl_encl     0.125  "nsdm/psdm enclosure of diffusion and tap (nsd/psd.5)"
     def tap_in_nw_sp  0.76   "MV diffusion or tap in nwell to p-tap (diff/tap.20)"
+    def hvntm_w       0.70   "hvntm width and spacing (hvntm.1/2)"
+    def hvntm_ptap    0.185  "hvntm clearance of p+ tap (magic's hvntm_block)"
     def lu_dist       15.0   "max distance of diffusion to its tap (LU.2, LU.3)"
 
     # ---- the Igdar row template (our choices) ----
@@ -67,7 +69,9 @@ namespace eval igdar {
                               > 10 x a 30 um tap span of x4 drivers; half of it in each\
                               abutted row"
     def rail_li_w     0.17   "li1 rail under the met1 rail, centred on the row edge"
-    def edge_diff     "diff_sp / 2"   "diffusion keep-out from the left/right cell edge"
+    def hvntm_encl    0.185  "hvntm enclosure of MV n-diffusion (hvntm.3)"
+    def edge_diff     "max(diff_sp / 2, hvntm_encl)" "diffusion keep-out from the left/right cell\
+                              edge: Magic's generated hvntm must stay inside the cell"
     def edge_li       "li_sp / 2"     "li1 keep-out from the left/right cell edge"
     def edge_poly     "poly_sp / 2"   "poly keep-out from the left/right cell edge"
     def ndiff_lo      0.38   "bottom of every NMOS diffusion"
@@ -79,15 +83,25 @@ namespace eval igdar {
     def pc_y          "li_ty0 + 4 * track_p" "gate contact row centre (li1 y track 4)"
     def pc_y_lo       "ndiff_hi_max + pc_ndiff + licon / 2" "lowest gate contact centre over full-width devices"
     def pc_y_hi       "pdiff_lo_min - pc_pdiff - licon / 2" "highest gate contact centre over full-width devices"
+    def pc_y_p        "li_ty0 + 5 * track_p" "split gate: PMOS gate contact row (li1 y track 5)"
+    def pc_y_n        "pc_y_p - licon - 2 * li_encl_1d - li_sp" "split gate: NMOS gate contact row (li1 pads apart)"
     def nsdm_hi       nwell_lo "n-implant band from 0 to here, p-implant above (TAP: swapped)"
     def wn_max        "ndiff_hi_max - ndiff_lo" "widest NMOS finger"
     def wp_max        "pdiff_hi - pdiff_lo_min" "widest PMOS finger"
     def tap_impl_y    "nsdm_hi - impl_sp - 2 * grid" "TAP implant split: psdm below, nsdm above;\
                               offset from nsdm_hi so neighbours' psdm corners stay >= impl_sp apart"
-    def ptap_lo       ndiff_lo "p-tap bottom in the TAP cell"
     def ntap_lo       "nwell_lo + nw_pdiff_enc" "n-tap bottom (inside the nwell)"
-    def ptap_hi       "min(tap_impl_y - impl_encl, ntap_lo - tap_in_nw_sp)" "p-tap top"
-    def ntap_hi       pdiff_hi "n-tap top"
-    def tap_sites     2      "TAP cell width in sites (nwell encloses its n-tap by 0.33)"
+    def ntap_hi       "row_h - impl_sp - impl_encl" "n-tap top (below the TAP's psdm edge strip)"
+    def tap_sites     4      "TAP cell width in sites (see the hvntm shapes below)"
+    def tap_hvntm_x   "hvntm_w + 2 * grid" "TAP: hvntm covers its n band left of this x, and"
+    def tap_hvntm_y   "hvntm_w + 2 * grid" "TAP: the full width below this y; the rest of the\
+                              n band is a >= 0.7 um hvntm-free hole, open to the right, that\
+                              holds the p-tap. Every row edge is then hvntm as in every other\
+                              cell, and a 1-site filler on either side still meets hvntm.1/2"
+    def tap_ptap_x    "(tap_hvntm_x + tap_sites * site_w) / 2" "TAP: p-tap centre x"
+    def ptap_lo       "tap_hvntm_y + hvntm_ptap" "TAP: p-tap bottom"
+    def ptap_hi       "ptap_lo + licon + 2 * cont_diff_1d" "TAP: p-tap top (one contact)"
+    def tap_impl_edge impl_sp "TAP: keeps nsdm along VGND and psdm along VPWR this deep, as every\
+                              other cell, so no implant meets its kind corner to corner across rows"
     def tap_pitch_max "2 * lu_dist" "max centre-to-centre distance of taps in a row"
 }
