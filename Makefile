@@ -1,0 +1,85 @@
+# Igdar: SKY130 g5v0d10v5 standard cells for 3.3 V asynchronous control.
+# `make` builds every cell and its checks; `make test` also tallies them.
+# One check on one cell: make drc-igdar__inv_1 (or layout-, lvs-, sch-, sim-).
+SHELL   := /bin/bash
+TCLSH   ?= tclsh
+IGDAR   := $(TCLSH) scripts/igdar.tcl
+B       := build/cells
+CORNERS := tt_025C_3v30 ss_100C_3v00
+TECH    := tech/rules.tcl tech/layout.tcl
+ifeq ($(filter help clean,$(MAKECMDGOALS)),)
+ENVCHECK := $(shell $(IGDAR) check-env 2>&1)
+ifeq ($(findstring PASS,$(ENVCHECK)),)
+$(error $(ENVCHECK))
+endif
+endif
+CELLS   := $(shell $(IGDAR) list)
+TAP     := $(filter igdar__tap_%,$(CELLS))
+# cells with a simulated check (logic, tie, decap); tap and fill have other tests
+SIMCELLS := $(shell $(IGDAR) list-sim)
+srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
+
+.PHONY: all test help clean report abut tapnet sim $(addprefix layout-,$(CELLS)) \
+        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS))
+.DELETE_ON_ERROR:
+
+all: report
+
+help:
+	@echo "make            build every cell: schematic netlist, layout, DRC, LVS, sims, report"
+	@echo "make test       the same, then tally every check (N passed, M failed)"
+	@echo "make layout-C   draw cell C (GDS, LVS and R+C netlists in $(B)/C)"
+	@echo "make sch-C | drc-C | lvs-C    one check on one cell"
+	@echo "make sim        extracted-netlist sims at $(CORNERS)"
+	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
+	@echo "make clean      remove build/"
+	@echo "cells: $(CELLS)"
+
+# ---- per cell ----------------------------------------------------------
+define CELL_RULES
+$(B)/$(1)/schematic.result: $(call srcdir,$(1))$(1).sch
+	@$(IGDAR) schematic $(1)
+$(B)/$(1)/layout.result: $(call srcdir,$(1))$(1).tcl $(TECH) scripts/mag_cell.tcl
+	@$(IGDAR) layout $(1)
+$(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl
+	@$(IGDAR) drc $(1)
+$(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
+	@$(IGDAR) lvs $(1)
+sch-$(1): $(B)/$(1)/schematic.result
+layout-$(1): $(B)/$(1)/layout.result
+drc-$(1): $(B)/$(1)/drc.result
+lvs-$(1): $(B)/$(1)/lvs.result
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+LAYOUTS := $(CELLS:%=$(B)/%/layout.result)
+CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result)
+
+# ---- simulation: one deck per corner holds every cell (models load once) --
+SIMDONE := $(CORNERS:%=build/sim/%/done)
+build/sim/%/done: $(LAYOUTS) $(wildcard cells/*/*.v) $(CELLS:%=$(B)/%/schematic.result)
+	@mkdir -p $(@D)
+	@$(IGDAR) sim $* $(SIMCELLS) && touch $@ || touch $@
+sim: $(SIMDONE)
+$(foreach c,$(SIMCELLS),$(eval sim-$(c): $(B)/$(c)/layout.result $(B)/$(c)/schematic.result ; @for k in $(CORNERS); do $(IGDAR) sim $$$$k $(c); done))
+
+# ---- whole-library checks ----------------------------------------------
+build/results/abut-array.result: $(LAYOUTS) scripts/mag_place_drc.tcl
+	@$(IGDAR) abut
+build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/drc.result
+	@$(IGDAR) tapnet
+abut: build/results/abut-array.result
+tapnet: build/results/tapnet-$(TAP).result
+
+RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result
+
+reports/cells.md: $(RESULTS)
+	@$(IGDAR) report
+report: reports/cells.md
+
+test: $(RESULTS)
+	@$(MAKE) --no-print-directory report
+	@$(TCLSH) tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# Igdar test runner: every check of every cell must have run and passed.
+# Reads the result files the Makefile steps wrote; prints failures with
+# their first errors, then "N passed, M failed"; exits 1 on any failure.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set ::root $root
+source [file join $root tech rules.tcl]
+source [file join $root scripts lib.tcl]
+igdar::load_registry
+
+set expected {}
+foreach c $igdar::order {
+    set d [file join $root build cells $c]
+    foreach s {schematic layout drc lvs} { lappend expected [list "$s $c" [file join $d $s.result]] }
+    if {[igdar::cell $c kind] in {logic tie decap}} {
+        foreach k {tt_025C_3v30 ss_100C_3v00} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
+    }
+}
+foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
+    lappend expected [list [file rootname [file tail $f]] $f]
+}
+foreach must {abut-array tapnet-igdar__tap_4} {
+    if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
+}
+set pass 0; set fail 0
+foreach e $expected {
+    lassign $e what f
+    lassign [igdar::read_result $f] st det
+    if {$st eq "PASS"} { incr pass } else { incr fail; puts "FAIL $what: $det" }
+}
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

@@ -1,0 +1,86 @@
+# Igdar
+
+A SKY130 standard-cell library for 3.3 V asynchronous control, built only from
+the kit's thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and
+`sky130_fd_pr__pfet_g5v0d10v5` (L >= 0.5 um). Its aim is a family of Muller
+C-elements for completion detection over dual-rail words, centred on a compact
+MOS-NDR inverted C-element; this release holds the row template, the per-cell
+pipeline and the first cells (see `reports/cells.md`).
+
+## Two commands
+
+```
+make -j$(nproc)          # build the library: every cell, its checks, reports/
+make -j$(nproc) test     # the same, then tally every check: "N passed, M failed"
+```
+
+`.ci/run` runs exactly the second. `make help` lists the per-cell targets
+(`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
+
+## Prerequisites
+
+On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
+`tclsh` 8.6, GNU make. `PDK_ROOT` must point at an open_pdks install holding `sky130A`
+(its `libs.tech` magic, netgen, klayout, xschem and `combined/sky130.lib.spice`).
+The first make step checks all of these and stops with a message naming what is
+missing. The hvl comparison reads `../shared/anchors/sky130_fd_sc_hvl_anchor.csv`
+where it lies (the kit's hvl library is not installed here); without it the ratio
+column is left empty.
+
+## The row template (`tech/rules.tcl`)
+
+One rule table holds every number; the Magic procedures in `tech/layout.tcl` and
+every cell script read it, so one changed value redraws every cell (the Makefile
+makes every layout depend on the table).
+
+- Row 4.07 um = 11 met1 pitches of 0.37 um; SITE `igdar_site` 0.48 x 4.07 um.
+- li1 tracks: x at 0.24 + 0.48 k (site centres), y at 0.185 + 0.37 j (the met1
+  pitch). Every signal pin is a li1 shape covering one track crossing.
+- VPWR / VGND: met1 rails 0.48 um wide centred on the row edges (half in each of two
+  abutted rows, so flipped rows share them), over a 0.17 um li1 rail, joined by an
+  mcon at every site centre. 0.48 um carries ~1.4 mA at the met1 DC EM limit, far
+  above what a 30 um span of x4 drivers draws, and matches the met1 rails of the
+  kit's libraries so abutment with their conventions is natural.
+- nwell from y = 1.72 um to the top edge in every cell; nsdm below 1.72, psdm above
+  (MASKHINTS cover the whole band so abutting cells leave no slit), hvi over the
+  whole cell, hvntm over the n band. NMOS fingers 0.42-1.00 um, PMOS 0.42-1.67 um;
+  gates contact on li1 track 4 (y = 1.665).
+- Taps are separate cells (`igdar__tap_4`, 4 sites). The kit's latch-up rules LU.2/LU.3
+  allow 15 um from any diffusion to a tap, so taps go at most 30 um apart in a row.
+  The TAP's hvntm and implant shapes are drawn so it abuts any neighbour, in any
+  row offset (see the comments in `tech/rules.tcl`); that is why it is 4 sites.
+
+## Cells (this release)
+
+| cell | function |
+|---|---|
+| igdar__inv_1/2/4 | Y = !A |
+| igdar__tiehi_1, igdar__tielo_1 | HI = 1, LO = 0 through a cross-coupled pair (no gate on a rail) |
+| igdar__decap_4/8 | NMOS (gate VPWR) + PMOS (gate VGND) capacitors, measured C in the report |
+| igdar__fill_1/2/4 | rails, wells, implants only |
+| igdar__tap_4 | nwell to VPWR, substrate to VGND |
+
+Each cell lives in `cells/<function>/`: the xschem schematic and symbol
+(`<cell>.sch`, `.sym`), the Magic Tcl layout script (`<cell>.tcl`), the Verilog
+model (`<function>.v`) and `cell.tcl` (kind and description).
+`tools/mkschem.tcl` writes a first schematic from a device table when a cell is created.
+
+## What `make test` checks, per cell
+
+1. xschem netlist (LVS reference, written from the schematic, never from layout);
+2. Magic draws the cell, writes GDS, an LVS netlist and an R+C netlist (extresist);
+3. DRC: the cell between two TAP cells, Magic `drc(full)` and the kit's
+   `sky130A_mr.drc` with feol, beol and offgrid; both must report 0;
+4. netgen LVS against the xschem netlist: "Circuits match uniquely" and no property
+   errors (cells with no devices: no devices in the layout and equal port sets);
+5. ngspice on the extracted R+C netlist at tt_025C_3v30 and ss_100C_3v00 (models
+   loaded once per corner for all cells), every input vector compared with the
+   Verilog model; every output within 10 % of VDD of its rail after each 10 ns step,
+   10 fF load. Tie cells: level within 5 % of VDD with 10 uA pulled against it.
+   Decaps: capacitance from a 1 MHz AC probe, must exceed 1 fF;
+6. library-wide: an abutment array (every ordered pair of cells side by side, three
+   rows R0 / MX / R0 sharing both rails, taps inserted at the latch-up span) clean in
+   both DRC decks, and a flat extraction of TAP | inv | TAP showing both bodies on
+   their rails.
+
+Results land in `build/` (never committed); `reports/cells.md` is regenerated.
