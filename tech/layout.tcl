@@ -145,7 +145,24 @@ proc igdar::lay::stack {nrow prow wn wp {L {}}} {
     }
     set right [expr {$x + [rule licon]/2.0 + [rule cont_diff] + [rule edge_diff]}]
     if {$right > $cellw + 1e-9} { error "stack needs [format %.3f $right] um, cell is $cellw um" }
-    set off [snap_grid [expr {($cellw - $right) / 2.0}]]
+    # place the stack within the slack so that as many gates as possible sit
+    # on li1 x tracks (their pins then need no extension); else centre it
+    set slack [expr {$cellw - $right}]
+    set best [snap_grid [expr {$slack / 2.0}]]
+    set bestn -1
+    for {set o 0.0} {$o <= $slack + 1e-9} {set o [expr {$o + [rule grid]}]} {
+        set hits 0
+        for {set k 1} {$k < [llength $xs]} {incr k 2} {
+            set x [expr {[lindex $xs $k] + $o - [rule li_tx0]}]
+            set r [expr {$x - round($x / [rule site_w]) * [rule site_w]}]
+            if {abs($r) < 1e-6} { incr hits }
+        }
+        set dist [expr {abs($o - $slack / 2.0)}]
+        if {$hits > $bestn || ($hits == $bestn && $dist < abs($best - $slack / 2.0))} {
+            set bestn $hits; set best [snap_grid $o]
+        }
+    }
+    set off $best
     set cols {}
     foreach x $xs { lappend cols [snap_grid [expr {$x + $off}]] }
     set x0 [expr {[lindex $cols 0] - [rule licon]/2.0 - [rule cont_diff]}]
@@ -250,10 +267,13 @@ proc igdar::lay::split_pair {wn wp L} {
     return [list $xl $xg $xr]
 }
 
-# A signal pin: li1 from (x,y) to the nearest li1 track crossing, labelled there.
-proc igdar::lay::pin {name x y dir} {
+# A signal pin: li1 from (x,y) to the nearest li1 track crossing (SIDE -1 or
+# +1: the nearest one left or right of x instead), labelled there.
+proc igdar::lay::pin {name x y dir {side 0}} {
     variable cellw
-    set tx [expr {[rule li_tx0] + round(($x - [rule li_tx0]) / [rule site_w]) * [rule site_w]}]
+    set f [expr {($x - [rule li_tx0]) / [rule site_w]}]
+    set k [expr {$side < 0 ? floor($f + 1e-9) : ($side > 0 ? ceil($f - 1e-9) : round($f))}]
+    set tx [expr {[rule li_tx0] + $k * [rule site_w]}]
     set ty [expr {[rule li_ty0] + round(($y - [rule li_ty0]) / [rule track_p]) * [rule track_p]}]
     if {$tx > $cellw} { set tx [expr {$tx - [rule site_w]}] }
     li $x $y $tx $y

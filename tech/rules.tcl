@@ -83,6 +83,8 @@ namespace eval igdar {
     def pc_y          "li_ty0 + 4 * track_p" "gate contact row centre (li1 y track 4)"
     def pc_y_lo       "ndiff_hi_max + pc_ndiff + licon / 2" "lowest gate contact centre over full-width devices"
     def pc_y_hi       "pdiff_lo_min - pc_pdiff - licon / 2" "highest gate contact centre over full-width devices"
+    def route_y       "pc_y + licon / 2 + li_encl_1d + li_sp + li_w / 2" "li1 routing row just above\
+                              the gate-contact pads (needs PMOS contact strips from ~2.34 up)"
     def pc_y_p        "li_ty0 + 5 * track_p" "split gate: PMOS gate contact row (li1 y track 5)"
     def pc_y_n        "pc_y_p - licon - 2 * li_encl_1d - li_sp" "split gate: NMOS gate contact row (li1 pads apart)"
     def nsdm_hi       nwell_lo "n-implant band from 0 to here, p-implant above (TAP: swapped)"

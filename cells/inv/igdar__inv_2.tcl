@@ -7,6 +7,6 @@ namespace eval igdar::lay {
     gate_bar $g0 $g1
     gate_contact $g0
     pin A $g0 [rule pc_y] input
-    pin Y $d0 [rule pc_y] output
+    pin Y $d0 [rule pc_y] output +1
     finish igdar__inv_2 CORE
 }

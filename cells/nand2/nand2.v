@@ -1,0 +1,2 @@
+// Functional model of the Igdar NAND2.
+module igdar__nand2_1 (input A, input B, output Y); assign Y = ~(A & B); endmodule
