@@ -74,7 +74,9 @@ namespace eval igdar {
                               edge: Magic's generated hvntm must stay inside the cell"
     def edge_li       "li_sp / 2"     "li1 keep-out from the left/right cell edge"
     def edge_poly     "poly_sp / 2"   "poly keep-out from the left/right cell edge"
-    def ndiff_lo      0.38   "bottom of every NMOS diffusion"
+    def ndiff_lo      "hvntm_encl + hvntm_w / 2 + grid" "bottom of every NMOS diffusion: Magic's DRC\
+                              regrows hvntm from diffusion (without mask hints), so NMOS of two\
+                              rows sharing VGND must keep their grown hvntm >= 0.7 um apart"
     def pdiff_hi      "row_h - 0.35"  "top of every PMOS diffusion (0.35 inside the nwell top)"
     def nwell_lo      1.72   "nwell bottom edge in every cell (sets the N/P width split)"
     def nwell_hi      row_h  "nwell top edge (meets the flipped row's nwell)"

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN
-W=0.85
+W=0.7
 L=1.0
 nf=1
 mult=1

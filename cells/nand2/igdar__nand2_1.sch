@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNA
-W=1.0
+W=0.84
 L=0.5
 nf=1
 mult=1
@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=n1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MNB
-W=1.0
+W=0.84
 L=0.5
 nf=1
 mult=1

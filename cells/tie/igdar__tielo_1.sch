@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=LO}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=HI}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VPB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MN
-W=0.85
+W=0.7
 L=0.5
 nf=1
 mult=1
