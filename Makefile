@@ -6,6 +6,7 @@ TCLSH   ?= tclsh
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
 CORNERS := tt_025C_3v30 ss_100C_3v00
+LIBCORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 TECH    := tech/rules.tcl tech/layout.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 ENVCHECK := $(shell $(IGDAR) check-env 2>&1)
@@ -19,7 +20,7 @@ TAP     := $(filter igdar__tap_%,$(CELLS))
 SIMCELLS := $(shell $(IGDAR) list-sim)
 srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
 
-.PHONY: all test help clean report abut tapnet sim $(addprefix layout-,$(CELLS)) \
+.PHONY: all test help clean report abut tapnet sim views views-update $(addprefix layout-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -32,6 +33,8 @@ help:
 	@echo "make sch-C | drc-C | lvs-C    one check on one cell"
 	@echo "make sim        extracted-netlist sims at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
+	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"
+	@echo "make views-update  copy build/views into the committed lef/ and lib/"
 	@echo "make clean      remove build/"
 	@echo "cells: $(CELLS)"
 
@@ -45,6 +48,10 @@ $(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/
 	@$(IGDAR) drc $(1)
 $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
+$(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
+	@$(IGDAR) lefcheck $(1)
+$(foreach k,$(LIBCORNERS),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result char/liberty.tcl $(call srcdir,$(1))cell.tcl
+	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
 layout-$(1): $(B)/$(1)/layout.result
 drc-$(1): $(B)/$(1)/drc.result
@@ -53,7 +60,28 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 LAYOUTS := $(CELLS:%=$(B)/%/layout.result)
-CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result)
+CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result)
+
+# ---- views: LEF and Liberty regenerated in build/views, compared with lef/ lib/
+LIBS    := $(LIBCORNERS:%=build/views/lib/igdar__%.lib)
+build/views/lib/igdar__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).dat)
+	@$(IGDAR) lib $*
+build/views/lef/.done: $(LAYOUTS)
+	@$(IGDAR) lefviews && touch $@
+build/results/views-committed.result: $(LIBS) build/views/lef/.done $(wildcard lef/* lib/*)
+	@$(IGDAR) views-check
+views: $(LIBS) build/views/lef/.done
+views-update: views
+	mkdir -p lef lib
+	rm -f lef/*.lef lib/*.lib
+	cp build/views/lef/*.lef lef/
+	cp build/views/lib/*.lib lib/
+build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_chain.v scripts/sta_check.tcl
+	@$(IGDAR) sta $<
+build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS)
+	@$(IGDAR) resim tt_025C_3v30 $<
+VIEWCHECKS := build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
+              build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result
 
 # ---- simulation: one deck per corner holds every cell (models load once) --
 SIMDONE := $(CORNERS:%=build/sim/%/done)
@@ -71,7 +99,7 @@ build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/drc.result
 abut: build/results/abut-array.result
 tapnet: build/results/tapnet-$(TAP).result
 
-RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result
+RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result $(VIEWCHECKS)
 
 reports/cells.md: $(RESULTS)
 	@$(IGDAR) report

@@ -30,6 +30,8 @@ if {[catch {
     # GDS last: writing it before extraction made ext2spice lvs drop the
     # NMOS of an inverter (seen with Magic 8.3.629)
     gds write $cell.gds
+    # abstract view: pins from the port labels, OBS for everything else
+    lef write $cell.lef
 } err]} {
     puts stderr "IGDAR-ERROR $cell layout: $err"
     quit -noprompt

@@ -88,9 +88,11 @@ proc igdar::lay::template {name nsites {kind logic}} {
     port_rect VPWR metal1 0 [expr {$H-$rm}] $W $H inout power
     port_rect VGND metal1 0 0 $W $rm inout ground
     if {$kind ne "tap"} {
-        port_rect VPB nwell 0 [expr {$H-$rm}] $W $H inout power
-        rect pwell 0 0 $W [expr {$rm}]
-        port_rect VNB pwell 0 0 $W $rm inout ground
+        # label boxes differ from the rails' so each port keeps its own class
+        set b [rule nwell_lo]
+        port_rect VPB nwell 0 $b $W [expr {$b + $rm}] inout power
+        rect pwell 0 0 $W $rm
+        port_rect VNB pwell 0 0 $W [expr {$rm / 2}] inout ground
     }
 }
 

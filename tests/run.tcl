@@ -11,7 +11,7 @@ igdar::load_registry
 set expected {}
 foreach c $igdar::order {
     set d [file join $root build cells $c]
-    foreach s {schematic layout drc lvs} { lappend expected [list "$s $c" [file join $d $s.result]] }
+    foreach s {schematic layout drc lvs lefcheck} { lappend expected [list "$s $c" [file join $d $s.result]] }
     if {[igdar::cell $c kind] in {logic tie decap}} {
         foreach k {tt_025C_3v30 ss_100C_3v00} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
     }
@@ -19,7 +19,9 @@ foreach c $igdar::order {
 foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
     lappend expected [list [file rootname [file tail $f]] $f]
 }
-foreach must {abut-array tapnet-igdar__tap_4} {
+foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_3v30
+              sta-igdar__ss_100C_3v00 sta-igdar__ff_n40C_3v60
+              resim-tt_025C_3v30-igdar__tt_025C_3v30.lib} {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
 set pass 0; set fail 0

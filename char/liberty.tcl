@@ -1,0 +1,487 @@
+# Igdar characteriser: Tcl writes ngspice decks over the Magic R+C extracted
+# netlists, runs one deck per corner (models load once), and writes NLDM
+# Liberty. Sourced by scripts/igdar.tcl (namespace igdar).
+#
+# Conventions: delays 50 %-50 %; transitions 20 %-80 % of VDD (slew_derate 1);
+# input slews are 20-80 times of a linear ramp; energies in pJ (V x pF):
+# rise_power = E(VDD) - C_load*VDD^2, fall_power = E(VDD), so that
+# internal + the tool's C V^2 / 2 per transition equals the supply energy.
+
+namespace eval igdar::char {
+    variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, 20-80 %
+    variable loads {0.001 0.005 0.01 0.025 0.05} ;# pF
+    variable half 20.0                           ;# ns per edge window
+    variable t0 1.0                              ;# ns, first edge starts
+}
+
+# -------------------------------------------------------------- truth tables
+# Boolean expression in Liberty syntax (! & | ^ ( ) names 0 1) evaluated
+# against a dict of pin values.
+proc igdar::char::eval_func {expr vals} {
+    set e [string map {& " && " | " || " ^ " ^ "} $expr]
+    dict for {k v} $vals { set e [regsub -all "\\m$k\\M" $e $v] }
+    return [expr "($e) ? 1 : 0"]
+}
+
+proc igdar::char::bits {k n} {
+    set s ""
+    for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { append s [expr {($k >> $b) & 1}] }
+    return $s
+}
+
+# Check the -func strings against the Verilog model over every input vector.
+# Returns {ok message}.
+proc igdar::char::check_functions {name} {
+    lassign [igdar::io $name] ins outs
+    set funcs [igdar::cell $name func]
+    set n [llength $ins]
+    set vecs {}
+    for {set k 0} {$k < (1 << $n)} {incr k} { lappend vecs [bits $k $n] }
+    if {$n == 0} { set vecs {{}} }
+    set model [igdar::model_outputs $name $ins $outs $vecs]
+    foreach v $vecs m $model {
+        set vals {}
+        foreach p $ins b [split $v ""] { if {$p ne ""} { dict set vals $p $b } }
+        foreach o $outs want [split $m ""] {
+            if {![dict exists $funcs $o]} { return [list 0 "no -func for output $o"] }
+            set got [eval_func [dict get $funcs $o] $vals]
+            if {$got != $want} { return [list 0 "-func $o = [dict get $funcs $o] gives $got at $v, model $want"] }
+        }
+    }
+    return [list 1 "functions agree with the model on [llength $vecs] vectors"]
+}
+
+# Arcs of a combinational cell: for each input and output, the first side
+# assignment where toggling the input toggles the output. Returns a list of
+# {in out unate sides} with sides a dict of the other inputs' levels.
+proc igdar::char::comb_arcs {name} {
+    lassign [igdar::io $name] ins outs
+    set funcs [igdar::cell $name func]
+    set arcs {}
+    foreach o $outs {
+        foreach p $ins {
+            set others [lsearch -all -inline -not -exact $ins $p]
+            set m [llength $others]
+            for {set k 0} {$k < (1 << $m)} {incr k} {
+                set sides {}
+                foreach q $others b [split [bits $k $m] ""] { if {$q ne ""} { dict set sides $q $b } }
+                set f0 [eval_func [dict get $funcs $o] [dict merge $sides [list $p 0]]]
+                set f1 [eval_func [dict get $funcs $o] [dict merge $sides [list $p 1]]]
+                if {$f0 != $f1} {
+                    lappend arcs [list $p $o [expr {$f1 ? "positive_unate" : "negative_unate"}] $sides]
+                    break
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
+# -------------------------------------------------------------- deck pieces
+# One bench instance: the cell with its own VDD ammeter, inputs from sources.
+# Returns the netlist text; nets are prefixed by TAG.
+proc igdar::char::bench {tag name drives load} {
+    set pex [file join [igdar::bdir $name] ${name}_pex.spice]
+    set map [dict create VPWR ${tag}_vdd VGND 0 VPB ${tag}_vdd VNB 0]
+    set t "Vam_$tag vdd ${tag}_vdd 0\n"
+    dict for {p src} $drives {
+        append t "V${tag}_$p ${tag}_$p 0 $src\n"
+        dict set map $p ${tag}_$p
+    }
+    lassign [igdar::io $name] ins outs
+    foreach o $outs {
+        dict set map $o ${tag}_$o
+        append t "C${tag}_$o ${tag}_$o 0 ${load}p\n"
+    }
+    append t [igdar::inst_line $tag $name $pex $map]\n
+    return $t
+}
+
+# PWL of an input that rises at t0 and falls at t0+half, given 20-80 slew.
+proc igdar::char::pulse {vdd slew} {
+    variable half
+    variable t0
+    set r [expr {$slew / 0.6}]
+    set a $t0; set b [expr {$t0 + $r}]
+    set c [expr {$t0 + $half}]; set d [expr {$c + $r}]
+    return "PWL(0 0 ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0)"
+}
+
+proc igdar::char::dc {v} { return "DC $v" }
+
+# -------------------------------------------------------------- waveform math
+# first time after tmin where v crosses level in direction dir (1 up, 0 down)
+proc igdar::char::cross {ts vs level dir tmin} {
+    set n [llength $ts]
+    for {set k 1} {$k < $n} {incr k} {
+        set t1 [lindex $ts $k]
+        if {$t1 < $tmin} continue
+        set v0 [lindex $vs [expr {$k-1}]]; set v1 [lindex $vs $k]
+        if {($dir && $v0 < $level && $v1 >= $level) || (!$dir && $v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $ts [expr {$k-1}]]
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return ""
+}
+
+# integral of vs over [a, b] (trapezoid)
+proc igdar::char::integrate {ts vs a b} {
+    set s 0.0
+    set n [llength $ts]
+    for {set k 1} {$k < $n} {incr k} {
+        set t0 [lindex $ts [expr {$k-1}]]; set t1 [lindex $ts $k]
+        if {$t1 <= $a || $t0 >= $b} continue
+        set v0 [lindex $vs [expr {$k-1}]]; set v1 [lindex $vs $k]
+        set s [expr {$s + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return $s
+}
+
+# -------------------------------------------------------------- one corner
+# Characterise NAMES at CORNER; returns dict name -> data used by write_lib.
+proc igdar::char::run_corner {corner names {only {}}} {
+    variable slews
+    variable loads
+    variable half
+    variable t0
+    set c [dict get $igdar::corners $corner]
+    set vdd [dict get $c vdd]
+    set d [file join $::root build char $corner]
+    file mkdir $d
+    set deck "* Igdar characterisation at $corner (generated)\n"
+    append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
+    set plan {}
+    set inc {}
+    foreach name $names {
+        if {[igdar::cell $name kind] ni {logic tie}} continue
+        lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
+        lassign [igdar::io $name] ins outs
+        set arcs [expr {[igdar::cell $name kind] eq "logic" ? [comb_arcs $name] : {}}]
+        set ai 0
+        foreach arc $arcs {
+            lassign $arc p o unate sides
+            set si 0
+            foreach s $slews {
+                set li 0
+                foreach l $loads {
+                    if {$only ne "" && [lsearch -exact $only [list $name $ai $si $li]] < 0} { incr li; continue }
+                    set tag "a${ai}_${si}_${li}_$name"
+                    set drives [dict create $p [pulse $vdd $s]]
+                    dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
+                    append deck [bench $tag $name $drives $l]
+                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate $s $l]
+                    incr li
+                }
+                incr si
+            }
+            incr ai
+        }
+        if {$only ne ""} continue
+        # input capacitance: slow ramp on one pin, others low, charge / VDD
+        foreach p $ins {
+            set tag "c_${p}_$name"
+            set drives [dict create $p [pulse $vdd 1.0]]
+            foreach q $ins { if {$q ne $p} { dict set drives $q [dc 0] } }
+            # series ammeter on the pin
+            set b [bench $tag $name $drives 0.001]
+            set b [string map [list "V${tag}_$p ${tag}_$p 0" "V${tag}_$p ${tag}_${p}s 0"] $b]
+            append b "Vi_$tag ${tag}_${p}s ${tag}_$p 0\n"
+            append deck $b
+            lappend plan [list cap $name $p $tag]
+        }
+        # leakage per input state (DC, read at the end of the transient)
+        set n [llength $ins]
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set v [bits $k $n]
+            set tag "l${k}_$name"
+            set drives {}
+            foreach q $ins b [split $v ""] { if {$q ne ""} { dict set drives $q [dc [expr {$b ? $vdd : 0}]] } }
+            append deck [bench $tag $name $drives 0.001]
+            lappend plan [list leak $name $v $tag]
+        }
+    }
+    foreach f [lsort -unique $inc] { set deck ".include $f\n$deck" }
+    set deck "* Igdar characterisation at $corner (generated)\n$deck"
+    set tend [expr {$t0 + 2 * $half}]
+    set vecs {}
+    foreach e $plan {
+        switch [lindex $e 0] {
+            arc  { set tag [lindex $e 5]; lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
+            cap  { set tag [lindex $e 3]; lappend vecs "i(Vi_$tag)" }
+            leak { set tag [lindex $e 3]; lappend vecs "i(Vam_$tag)" }
+        }
+    }
+    set out [file join $d out.txt]
+    append deck ".option method=gear reltol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "tran 0.05n ${tend}n\n"
+    # wrdata in chunks: one very long line is slow to write and read
+    set chunks {}
+    for {set k 0} {$k < [llength $vecs]} {incr k 60} {
+        set f [file join $d [lindex $names 0][expr {$only eq "" ? "" : "_resim"}]_[expr {$k / 60}].txt]
+        lappend chunks $f
+        append deck "wrdata $f [join [lrange $vecs $k [expr {$k + 59}]]]\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    set deckf [file join $d [expr {$only eq "" ? "[lindex $names 0].spice" : "resim_[lindex $names 0].spice"}]]
+    igdar::spit $deckf $deck
+    foreach f $chunks { file delete $f }
+    lassign [igdar::run ngspice -b $deckf] st log
+    igdar::spit [file rootname $deckf].log $log
+    set w [dict create]
+    foreach f $chunks {
+        if {![file exists $f]} { error "ngspice failed at $corner: [string range $log end-400 end]" }
+        set w [dict merge $w [igdar::read_wrdata $f]]
+    }
+    # ngspice may change the case of vector names: look them up in lower case
+    set lw [dict create]
+    dict for {k v} $w { dict set lw [string tolower $k] $v }
+    set w $lw
+    set ts [dict get $w time]
+    set res [dict create]
+    foreach e $plan {
+        switch [lindex $e 0] {
+            arc {
+                lassign $e - name ai si li tag p o unate s l
+                set vi [dict get $w [string tolower "v(${tag}_$p)"]]
+                set vo [dict get $w [string tolower "v(${tag}_$o)"]]
+                set ia [dict get $w [string tolower "i(vam_$tag)"]]
+                foreach edge {0 1} {
+                    set tin0 [expr {($t0 + $edge * $half) * 1e-9}]
+                    set indir [expr {$edge == 0}]
+                    set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
+                    set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0]
+                    set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0]
+                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.2 : 0.8)}] $outdir $tin0]
+                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.8 : 0.2)}] $outdir $tin0]
+                    if {$tin eq "" || $tout eq "" || $ta eq "" || $tb eq ""} {
+                        error "$name arc $p->$o at $corner: output did not switch (slew $s, load $l)"
+                    }
+                    # supply energy over the edge window (ammeter current flows into the cell)
+                    set e [expr {$vdd * [integrate $ts $ia $tin0 [expr {$tin0 + $half * 1e-9 * 0.95}]]}]
+                    set rf [expr {$outdir ? "rise" : "fall"}]
+                    set ej [expr {$e * 1e12}]
+                    if {$outdir} { set ej [expr {$ej - $l * $vdd * $vdd}] }
+                    dict set res $name arc $ai info [list $p $o $unate]
+                    dict set res $name arc $ai cell_$rf $si $li [expr {($tout - $tin) * 1e9}]
+                    dict set res $name arc $ai ${rf}_transition $si $li [expr {($tb - $ta) * 1e9}]
+                    dict set res $name arc $ai ${rf}_power $si $li $ej
+                }
+            }
+            cap {
+                lassign $e - name p tag
+                set ii [dict get $w [string tolower "i(vi_$tag)"]]
+                set up [integrate $ts $ii [expr {$t0 * 1e-9}] [expr {($t0 + $half) * 1e-9}]]
+                set dn [integrate $ts $ii [expr {($t0 + $half) * 1e-9}] [expr {$tend * 1e-9}]]
+                dict set res $name cap $p rise [expr {abs($up) / $vdd * 1e12}]
+                dict set res $name cap $p fall [expr {abs($dn) / $vdd * 1e12}]
+            }
+            leak {
+                lassign $e - name v tag
+                set ia [dict get $w [string tolower "i(vam_$tag)"]]
+                # mean over the last nanosecond, in nW
+                set a [expr {($tend - 1.0) * 1e-9}]
+                set q [integrate $ts $ia $a [expr {$tend * 1e-9}]]
+                dict set res $name leak $v [expr {abs($q / 1e-9) * $vdd * 1e9}]
+            }
+        }
+    }
+    return $res
+}
+
+# -------------------------------------------------------------- Liberty text
+proc igdar::char::fmt {x} { return [format %.5f $x] }
+
+proc igdar::char::table {name vals} {
+    variable slews
+    variable loads
+    set rows {}
+    foreach si [lsort -integer [dict keys $vals]] {
+        set r {}
+        foreach li [lsort -integer [dict keys [dict get $vals $si]]] { lappend r [fmt [dict get $vals $si $li]] }
+        lappend rows "\"[join $r {, }]\""
+    }
+    return "          $name (igdar_tbl) \{\n            values ([join $rows ", \\\n                    "]);\n          \}\n"
+}
+
+proc igdar::char::ptable {name vals} {
+    set t [table $name $vals]
+    return [string map {igdar_tbl igdar_pwr} $t]
+}
+
+proc igdar::char::write_lib {corner names res} {
+    variable slews
+    variable loads
+    set c [dict get $igdar::corners $corner]
+    set vdd [dict get $c vdd]
+    set lib "igdar__$corner"
+    set t "/* Generated by `make views` (char/liberty.tcl) from Magic R+C extracted netlists\n"
+    append t "   in ngspice [dict get $c lib] at [dict get $c temp] C, [dict get $c vdd] V. Do not edit. */\n"
+    append t "library ($lib) \{\n  delay_model : table_lookup;\n  technology (cmos);\n"
+    append t "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n"
+    append t "  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1nW\";\n"
+    append t "  capacitive_load_unit (1, pf);\n"
+    append t "  nom_process : 1.0;\n  nom_temperature : [dict get $c temp];\n  nom_voltage : $vdd;\n"
+    append t "  operating_conditions ($corner) \{\n    process : 1.0;\n    temperature : [dict get $c temp];\n    voltage : $vdd;\n  \}\n"
+    append t "  default_operating_conditions : $corner;\n"
+    append t "  voltage_map (VPWR, $vdd);\n  voltage_map (VGND, 0.0);\n  voltage_map (VPB, $vdd);\n  voltage_map (VNB, 0.0);\n"
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
+        append t "  $k : 50.0;\n"
+    }
+    append t "  slew_lower_threshold_pct_rise : 20.0;\n  slew_lower_threshold_pct_fall : 20.0;\n"
+    append t "  slew_upper_threshold_pct_rise : 80.0;\n  slew_upper_threshold_pct_fall : 80.0;\n"
+    append t "  slew_derate_from_library : 1.0;\n"
+    append t "  default_cell_leakage_power : 0.0;\n  default_fanout_load : 1.0;\n"
+    append t "  default_inout_pin_cap : 0.0;\n  default_input_pin_cap : 0.0;\n  default_output_pin_cap : 0.0;\n"
+    append t "  default_leakage_power_density : 0.0;\n  default_max_transition : 2.5;\n"
+    set ix1 [join [lmap s $slews {format %.4f $s}] {, }]
+    set ix2 [join [lmap l $loads {format %.4f $l}] {, }]
+    append t "  lu_table_template (igdar_tbl) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+    append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix2\");\n  \}\n"
+    append t "  power_lut_template (igdar_pwr) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
+    append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix2\");\n  \}\n"
+    foreach name $names {
+        set kind [igdar::cell $name kind]
+        lassign [igdar::cell_size $name] w h
+        append t "  cell ($name) \{\n    area : [format %.4f [expr {$w * $h}]];\n"
+        if {$kind in {tap fill decap}} {
+            append t "    dont_touch : true;\n    dont_use : true;\n"
+            set pgs {VPWR VGND}
+            if {$kind ne "tap"} { lappend pgs VPB VNB }
+        } else {
+            set pgs {VPWR VGND VPB VNB}
+        }
+        foreach pg $pgs {
+            set ty [dict get {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} $pg]
+            append t "    pg_pin ($pg) \{\n      pg_type : $ty;\n      voltage_name : $pg;\n    \}\n"
+        }
+        if {$kind ni {logic tie}} { append t "  \}\n"; continue }
+        lassign [igdar::io $name] ins outs
+        set r [dict get $res $name]
+        if {[dict exists $r leak]} {
+            set tot 0.0; set n 0
+            dict for {v p} [dict get $r leak] {
+                set when {}
+                foreach q $ins b [split $v ""] { if {$q ne ""} { lappend when [expr {$b ? $q : "!$q"}] } }
+                append t "    leakage_power () \{\n      value : [fmt $p];\n"
+                if {[llength $when]} { append t "      when : \"[join $when &]\";\n" }
+                append t "      related_pg_pin : VPWR;\n    \}\n"
+                set tot [expr {$tot + $p}]; incr n
+            }
+            append t "    cell_leakage_power : [fmt [expr {$tot / $n}]];\n"
+        }
+        foreach p $ins {
+            set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
+            append t "    pin ($p) \{\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+            append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"
+            append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n    \}\n"
+        }
+        foreach o $outs {
+            append t "    pin ($o) \{\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+            append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
+            append t "      max_capacitance : [fmt [lindex $loads end]];\n"
+            if {[dict exists $r arc]} {
+                dict for {ai a} [dict get $r arc] {
+                    lassign [dict get $a info] p ao unate
+                    if {$ao ne $o} continue
+                    append t "      timing () \{\n        related_pin : \"$p\";\n        timing_sense : $unate;\n        timing_type : combinational;\n"
+                    foreach k {cell_rise rise_transition cell_fall fall_transition} { append t [table $k [dict get $a $k]] }
+                    append t "      \}\n"
+                    append t "      internal_power () \{\n        related_pin : \"$p\";\n        related_pg_pin : VPWR;\n"
+                    foreach k {rise_power fall_power} { append t [ptable $k [dict get $a $k]] }
+                    append t "      \}\n"
+                }
+            }
+            append t "    \}\n"
+        }
+        append t "  \}\n"
+    }
+    append t "\}\n"
+    return $t
+}
+
+# -------------------------------------------------------------- steps
+# One cell at one corner: its own deck (small decks keep ngspice's time steps
+# local to one cell; the models still load once per deck). Writes a .dat.
+proc igdar::step_char {corner name} {
+    set d [file join $::root build char $corner]
+    file mkdir $d
+    set f [file join $d $name.dat]
+    file delete $f
+    set t0 [clock milliseconds]
+    if {[igdar::cell $name kind] in {logic tie}} {
+        if {[catch {set res [char::run_corner $corner [list $name]]} err]} {
+            return [result char-$corner $name 0 $err]
+        }
+    } else {
+        set res [dict create]
+    }
+    set s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    igdar::spit $f [list $res $s]
+    return [result char-$corner $name 1 "[format %.1f $s] s"]
+}
+
+# Assemble the corner's Liberty from the cells' .dat files.
+proc igdar::step_lib {corner} {
+    set res [dict create]
+    set total 0.0
+    foreach name $igdar::order {
+        set f [file join $::root build char $corner $name.dat]
+        if {![file exists $f]} { return [result lib $corner 0 "no characterisation of $name"] }
+        lassign [igdar::slurp $f] r s
+        set res [dict merge $res $r]
+        set total [expr {$total + $s}]
+    }
+    set d [file join $::root build views lib]
+    file mkdir $d
+    igdar::spit [file join $d igdar__$corner.lib] [char::write_lib $corner $igdar::order $res]
+    return [result lib $corner 1 "igdar__$corner.lib, [format %.0f $total] s of cell characterisation"]
+}
+
+# Re-simulate one arc per cell from scratch (a fresh deck, all cells in it)
+# and compare with the committed Liberty: within 10 % or the check fails.
+proc igdar::char::lib_value {libtext cell ai kind si li} {
+    set a [string first "  cell ($cell) \{" $libtext]
+    if {$a < 0} { error "cell $cell not in Liberty" }
+    set b [string first "\n  cell (" $libtext [expr {$a + 10}]]
+    if {$b < 0} { set b [string length $libtext] }
+    set body [string range $libtext $a $b]
+    set timings [regexp -all -inline -indices {timing \(\) \{} $body]
+    set pos [lindex $timings $ai 0]
+    if {$pos eq ""} { error "$cell has no timing group $ai" }
+    set re "$kind "
+    append re {\(igdar_tbl\) \{\s*values \(([^;]*)\);}
+    if {![regexp -start $pos $re $body -> vals]} {
+        error "$cell: no $kind table"
+    }
+    set rows [regexp -all -inline {"[^"]*"} $vals]
+    set row [split [string trim [lindex $rows $si] {"}] ,]
+    return [string trim [lindex $row $li]]
+}
+
+proc igdar::step_resim {corner libfile} {
+    if {![file exists $libfile]} { return [result resim $corner 0 "no Liberty $libfile"] }
+    set lt [igdar::slurp $libfile]
+    set names {}
+    set only {}
+    foreach c $igdar::order {
+        if {[igdar::cell $c kind] ne "logic"} continue
+        lappend names $c
+        lappend only [list $c 0 2 2]
+    }
+    if {[catch {set res [char::run_corner $corner $names $only]} err]} { return [result resim $corner 0 $err] }
+    set bad {}
+    set worst 0.0
+    foreach c $names {
+        foreach k {cell_rise cell_fall} {
+            set new [dict get $res $c arc 0 $k 2 2]
+            if {[catch {set old [char::lib_value $lt $c 0 $k 2 2]} err]} { lappend bad $err; continue }
+            set dev [expr {abs($new - $old) / max(abs($new), 1e-6)}]
+            set worst [expr {max($worst, $dev)}]
+            if {$dev > 0.10} { lappend bad "$c $k table [format %.4f $old] ns, re-simulated [format %.4f $new] ns" }
+        }
+    }
+    set ok [expr {![llength $bad]}]
+    return [result resim $corner-[file tail $libfile] $ok [expr {$ok ? "[llength $names] cells, worst deviation [format %.1f [expr {100*$worst}]] %" : [join [lrange $bad 0 3] {; }]}]]
+}

@@ -1,0 +1,14 @@
+// A small netlist of Igdar cells for the OpenSTA check: every logic cell on one path.
+module sta_chain (input a, input b, output y);
+  wire n1, n2, n3, n4, n5, n6, n7, hi, lo;
+  igdar__inv_1   u1 (.A(a), .Y(n1));
+  igdar__nand2_1 u2 (.A(n1), .B(b), .Y(n2));
+  igdar__nor2_1  u3 (.A(n2), .B(lo), .Y(n3));
+  igdar__or2_1   u4 (.A(n3), .B(lo), .X(n4));
+  igdar__inv_2   u5 (.A(n4), .Y(n5));
+  igdar__buf_2   u6 (.A(n5), .X(n6));
+  igdar__inv_4   u7 (.A(n6), .Y(n7));
+  igdar__buf_4   u8 (.A(n7), .X(y));
+  igdar__tielo_1 t0 (.LO(lo));
+  igdar__tiehi_1 t1 (.HI(hi));
+endmodule

@@ -10,8 +10,8 @@ the rails), or the stated test for tie/decap cells.
 |---|---|---|---|---|---|---|---|---|---|
 | igdar__buf_2 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | buf_2 | 1.00 |
 | igdar__buf_4 | logic | 10 | 19.54 | 0 / 0 | match | pass | pass | buf_4 | 1.00 |
-| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.8 fF at 1 MHz | C = 9.0 fF at 1 MHz | decap_4 | 1.00 |
-| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.2 fF at 1 MHz | C = 22.9 fF at 1 MHz | decap_8 | 1.00 |
+| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.8 fF at 1 MHz | C = 8.7 fF at 1 MHz | decap_4 | 1.00 |
+| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.2 fF at 1 MHz | C = 22.0 fF at 1 MHz | decap_8 | 1.00 |
 | igdar__fill_1 | fill | 1 | 1.95 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_1 | 1.00 |
 | igdar__fill_2 | fill | 2 | 3.91 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_2 | 1.00 |
 | igdar__fill_4 | fill | 4 | 7.81 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_4 | 1.00 |
@@ -23,7 +23,7 @@ the rails), or the stated test for tie/decap cells.
 | igdar__or2_1 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | or2_1 | 1.00 |
 | igdar__tap_4 | tap | 4 | 7.81 | 0 / 0 | pass (no devices) | n/a (tapnet) | n/a (tapnet) | - | - |
 | igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA (limit 5% of VDD) | HI = 2.909 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
-| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.046 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
+| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.052 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 
 Abutment array: PASS, 16 cells, 824 placed in 3 rows; magic 0 klayout 0
 
