@@ -103,7 +103,9 @@ RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/ta
 
 reports/cells.md: $(RESULTS)
 	@$(IGDAR) report
-report: reports/cells.md
+reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS)
+	@$(IGDAR) compare
+report: reports/cells.md reports/compare_hvl.md
 
 test: $(RESULTS)
 	@$(MAKE) --no-print-directory report

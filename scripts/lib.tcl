@@ -747,6 +747,7 @@ proc igdar::main {argv} {
         lib       { step_lib [lindex $args 0] }
         resim     { step_resim [lindex $args 0] [lindex $args 1] }
         sta       { step_sta [lindex $args 0] }
+        compare   { step_compare_hvl }
         lefviews  { step_lefviews }
         views-check { step_views_check }
         schematic { step_schematic [lindex $args 0] }
