@@ -103,7 +103,7 @@ RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/ta
 
 reports/cells.md: $(RESULTS)
 	@$(IGDAR) report
-reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS)
+reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS) char/liberty.tcl
 	@$(IGDAR) compare
 report: reports/cells.md reports/compare_hvl.md
 
