@@ -101,6 +101,11 @@ tapnet: build/results/tapnet-$(TAP).result
 
 RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result $(VIEWCHECKS)
 
+# further check groups live in mk/*.mk; each adds its result files to EXTRA_RESULTS
+EXTRA_RESULTS :=
+-include $(sort $(wildcard mk/*.mk))
+RESULTS += $(EXTRA_RESULTS)
+
 reports/cells.md: $(RESULTS)
 	@$(IGDAR) report
 reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS) char/liberty.tcl
