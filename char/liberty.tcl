@@ -2,14 +2,20 @@
 # netlists, runs one deck per corner (models load once), and writes NLDM
 # Liberty. Sourced by scripts/igdar.tcl (namespace igdar).
 #
-# Conventions: delays 50 %-50 %; transitions 20 %-80 % of VDD (slew_derate 1);
-# input slews are 20-80 times of a linear ramp; energies in pJ (V x pF):
+# Conventions: delays 50 %-50 %; transitions 35 %-65 % of VDD (slew_derate 1):
+# the MOS-NDR C-elements hold high at ~2.3 V of 3.3 V with one input on (70 %) and
+# reach ~2.6 V with all on, so wider thresholds miss their edges; input slews are
+# 35-65 times of a ramp; energies in pJ (V x pF):
 # rise_power = E(VDD) - C_load*VDD^2, fall_power = E(VDD), so that
 # internal + the tool's C V^2 / 2 per transition equals the supply energy.
 
 namespace eval igdar::char {
-    variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, 20-80 %
+    variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, 35-65 %
     variable loads {0.001 0.005 0.01 0.025 0.05} ;# pF
+    # weak drivers (the MOS-NDR C-elements reset through the valley current,
+    # ~1 uA): a smaller load range and a longer edge window
+    variable loads_weak {0.001 0.002 0.005 0.01 0.02}
+    variable half_weak 40.0
     variable half 20.0                           ;# ns per edge window
     variable t0 1.0                              ;# ns, first edge starts
 }
@@ -97,11 +103,10 @@ proc igdar::char::bench {tag name drives load} {
     return $t
 }
 
-# PWL of an input that rises at t0 and falls at t0+half, given 20-80 slew.
-proc igdar::char::pulse {vdd slew} {
-    variable half
+# PWL of an input that rises at t0 and falls at t0+half, given 35-65 slew.
+proc igdar::char::pulse {vdd slew half} {
     variable t0
-    set r [expr {$slew / 0.6}]
+    set r [expr {$slew / 0.3}]
     set a $t0; set b [expr {$t0 + $r}]
     set c [expr {$t0 + $half}]; set d [expr {$c + $r}]
     return "PWL(0 0 ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0)"
@@ -145,6 +150,11 @@ proc igdar::char::run_corner {corner names {only {}}} {
     variable loads
     variable half
     variable t0
+    # a deck holds cells of one drive class (run per cell)
+    if {[igdar::cell [lindex $names 0] seq] eq "ndr"} {
+        set loads $igdar::char::loads_weak
+        set half $igdar::char::half_weak
+    }
     set c [dict get $igdar::corners $corner]
     set vdd [dict get $c vdd]
     set d [file join $::root build char $corner]
@@ -158,7 +168,13 @@ proc igdar::char::run_corner {corner names {only {}}} {
         if {[igdar::cell $name kind] ni {logic tie}} continue
         lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
         lassign [igdar::io $name] ins outs
-        set arcs [expr {[igdar::cell $name kind] eq "logic" ? [comb_arcs $name] : {}}]
+        set seq [igdar::cell $name seq]
+        if {$seq eq "ndr"} {
+            # inverted C-element: the last input to agree drives Y (both edges)
+            set arcs [lmap p $ins {list $p [lindex $outs 0] negative_unate SEQ}]
+        } else {
+            set arcs [expr {[igdar::cell $name kind] eq "logic" ? [comb_arcs $name] : {}}]
+        }
         set ai 0
         foreach arc $arcs {
             lassign $arc p o unate sides
@@ -168,8 +184,17 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 foreach l $loads {
                     if {$only ne "" && [lsearch -exact $only [list $name $ai $si $li]] < 0} { incr li; continue }
                     set tag "a${ai}_${si}_${li}_$name"
-                    set drives [dict create $p [pulse $vdd $s]]
-                    dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
+                    set drives [dict create $p [pulse $vdd $s $half]]
+                    if {$sides eq "SEQ"} {
+                        # others rise first (Y holds 1), P rises (Y falls); others
+                        # fall mid-window (Y holds 0), P falls (Y rises)
+                        set m [expr {$t0 + $half / 2}]
+                        foreach q $ins {
+                            if {$q ne $p} { dict set drives $q "PWL(0 0 0.2n 0 0.25n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0)" }
+                        }
+                    } else {
+                        dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
+                    }
                     append deck [bench $tag $name $drives $l]
                     lappend plan [list arc $name $ai $si $li $tag $p $o $unate $s $l]
                     incr li
@@ -182,7 +207,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
         # input capacitance: slow ramp on one pin, others low, charge / VDD
         foreach p $ins {
             set tag "c_${p}_$name"
-            set drives [dict create $p [pulse $vdd 1.0]]
+            set drives [dict create $p [pulse $vdd 1.0 $half]]
             foreach q $ins { if {$q ne $p} { dict set drives $q [dc 0] } }
             # series ammeter on the pin
             set b [bench $tag $name $drives 0.001]
@@ -191,10 +216,15 @@ proc igdar::char::run_corner {corner names {only {}}} {
             append deck $b
             lappend plan [list cap $name $p $tag]
         }
-        # leakage per input state (DC, read at the end of the transient)
+        # leakage per input state (DC, read at the end of the transient); a
+        # state-holding cell only in its two settled states
         set n [llength $ins]
-        for {set k 0} {$k < (1 << $n)} {incr k} {
-            set v [bits $k $n]
+        set states {}
+        for {set k 0} {$k < (1 << $n)} {incr k} { lappend states [bits $k $n] }
+        if {$seq ne ""} { set states [list [string repeat 0 $n] [string repeat 1 $n]] }
+        set k -1
+        foreach v $states {
+            incr k
             set tag "l${k}_$name"
             set drives {}
             foreach q $ins b [split $v ""] { if {$q ne ""} { dict set drives $q [dc [expr {$b ? $vdd : 0}]] } }
@@ -214,7 +244,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
         }
     }
     set out [file join $d out.txt]
-    append deck ".option method=gear reltol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck ".option method=gear\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append deck "tran 0.05n ${tend}n\n"
     # wrdata in chunks: one very long line is slow to write and read
     set chunks {}
@@ -253,8 +283,8 @@ proc igdar::char::run_corner {corner names {only {}}} {
                     set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
                     set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0]
                     set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0]
-                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.2 : 0.8)}] $outdir $tin0]
-                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.8 : 0.2)}] $outdir $tin0]
+                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0]
+                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0]
                     if {$tin eq "" || $tout eq "" || $ta eq "" || $tb eq ""} {
                         error "$name arc $p->$o at $corner: output did not switch (slew $s, load $l)"
                     }
@@ -293,7 +323,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
 # -------------------------------------------------------------- Liberty text
 proc igdar::char::fmt {x} { return [format %.5f $x] }
 
-proc igdar::char::table {name vals} {
+proc igdar::char::table {name vals {tpl igdar_tbl}} {
     variable slews
     variable loads
     set rows {}
@@ -302,11 +332,11 @@ proc igdar::char::table {name vals} {
         foreach li [lsort -integer [dict keys [dict get $vals $si]]] { lappend r [fmt [dict get $vals $si $li]] }
         lappend rows "\"[join $r {, }]\""
     }
-    return "          $name (igdar_tbl) \{\n            values ([join $rows ", \\\n                    "]);\n          \}\n"
+    return "          $name ($tpl) \{\n            values ([join $rows ", \\\n                    "]);\n          \}\n"
 }
 
-proc igdar::char::ptable {name vals} {
-    set t [table $name $vals]
+proc igdar::char::ptable {name vals {tpl igdar_tbl}} {
+    set t [table $name $vals $tpl]
     return [string map {igdar_tbl igdar_pwr} $t]
 }
 
@@ -329,8 +359,8 @@ proc igdar::char::write_lib {corner names res} {
     foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
         append t "  $k : 50.0;\n"
     }
-    append t "  slew_lower_threshold_pct_rise : 20.0;\n  slew_lower_threshold_pct_fall : 20.0;\n"
-    append t "  slew_upper_threshold_pct_rise : 80.0;\n  slew_upper_threshold_pct_fall : 80.0;\n"
+    append t "  slew_lower_threshold_pct_rise : 35.0;\n  slew_lower_threshold_pct_fall : 35.0;\n"
+    append t "  slew_upper_threshold_pct_rise : 65.0;\n  slew_upper_threshold_pct_fall : 65.0;\n"
     append t "  slew_derate_from_library : 1.0;\n"
     append t "  default_cell_leakage_power : 0.0;\n  default_fanout_load : 1.0;\n"
     append t "  default_inout_pin_cap : 0.0;\n  default_input_pin_cap : 0.0;\n  default_output_pin_cap : 0.0;\n"
@@ -339,6 +369,11 @@ proc igdar::char::write_lib {corner names res} {
     set ix2 [join [lmap l $loads {format %.4f $l}] {, }]
     append t "  lu_table_template (igdar_tbl) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
     append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix2\");\n  \}\n"
+    set ix3 [join [lmap l $igdar::char::loads_weak {format %.4f $l}] {, }]
+    append t "  lu_table_template (igdar_tbl_weak) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+    append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix3\");\n  \}\n"
+    append t "  power_lut_template (igdar_pwr_weak) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
+    append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix3\");\n  \}\n"
     append t "  power_lut_template (igdar_pwr) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
     append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix2\");\n  \}\n"
     foreach name $names {
@@ -377,19 +412,38 @@ proc igdar::char::write_lib {corner names res} {
             append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"
             append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n    \}\n"
         }
+        set seq [igdar::cell $name seq]
+        if {$seq eq "ndr"} {
+            # inverted C-element: Y low when every input is high, high when every
+            # input is low, else it holds (N)
+            set rows {}
+            lappend rows "[join [lrepeat [llength $ins] H]] : - : L"
+            lappend rows "[join [lrepeat [llength $ins] L]] : - : H"
+            foreach i $ins {
+                foreach j $ins {
+                    if {$i eq $j} continue
+                    lappend rows "[join [lmap q $ins {expr {$q eq $i ? "H" : ($q eq $j ? "L" : "-")}}]] : - : N"
+                }
+            }
+            append t "    statetable (\"[join $ins { }]\", \"IQ\") \{\n      table : \"[join $rows ", \\\n               "]\";\n    \}\n"
+        }
         foreach o $outs {
             append t "    pin ($o) \{\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-            append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
-            append t "      max_capacitance : [fmt [lindex $loads end]];\n"
+            if {$seq eq "ndr"} { append t "      state_function : \"IQ\";\n" }
+            if {[dict exists [igdar::cell $name func] $o]} {
+                append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
+            }
+            append t "      max_capacitance : [fmt [lindex [expr {$seq eq "ndr" ? $igdar::char::loads_weak : $loads}] end]];\n"
             if {[dict exists $r arc]} {
                 dict for {ai a} [dict get $r arc] {
                     lassign [dict get $a info] p ao unate
                     if {$ao ne $o} continue
                     append t "      timing () \{\n        related_pin : \"$p\";\n        timing_sense : $unate;\n        timing_type : combinational;\n"
-                    foreach k {cell_rise rise_transition cell_fall fall_transition} { append t [table $k [dict get $a $k]] }
+                    set tpl [expr {$seq eq "ndr" ? "igdar_tbl_weak" : "igdar_tbl"}]
+                    foreach k {cell_rise rise_transition cell_fall fall_transition} { append t [table $k [dict get $a $k] $tpl] }
                     append t "      \}\n"
                     append t "      internal_power () \{\n        related_pin : \"$p\";\n        related_pg_pin : VPWR;\n"
-                    foreach k {rise_power fall_power} { append t [ptable $k [dict get $a $k]] }
+                    foreach k {rise_power fall_power} { append t [ptable $k [dict get $a $k] $tpl] }
                     append t "      \}\n"
                 }
             }
@@ -452,7 +506,7 @@ proc igdar::char::lib_value {libtext cell ai kind si li} {
     set pos [lindex $timings $ai 0]
     if {$pos eq ""} { error "$cell has no timing group $ai" }
     set re "$kind "
-    append re {\(igdar_(?:tbl|pwr)\) \{\s*values \(([^;]*)\);}
+    append re {\(igdar_(?:tbl|pwr)(?:_weak)?\) \{\s*values \(([^;]*)\);}
     if {![regexp -start $pos $re $body -> vals]} {
         error "$cell: no $kind table"
     }
@@ -582,4 +636,30 @@ proc igdar::step_compare_hvl {} {
     }
     igdar::spit [file join $::root reports compare_hvl.md] $t
     return [result compare hvl [expr {$n > 0}] "$n arcs compared, reports/compare_hvl.md"]
+}
+
+# Benchmark report: seconds per cell deck, per corner, from the .dat files.
+proc igdar::step_char_bench {corners} {
+    set t "# Characterisation benchmark\n\nGenerated by \`make views\` from build/char/*/*.dat; regenerated on every run.\n"
+    append t "Seconds of wall time per cell deck (Tcl + ngspice, one deck per cell and corner,\n"
+    append t "models loaded once per deck), decks run in parallel by make on [exec nproc] cores.\n\n"
+    append t "| cell | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+    set tot [dict create]
+    foreach c $igdar::order {
+        if {[igdar::cell $c kind] ni {logic tie}} continue
+        set row "| $c |"
+        foreach k $corners {
+            set f [file join $::root build char $k $c.dat]
+            set s [expr {[file exists $f] ? [lindex [igdar::slurp $f] 1] : 0}]
+            dict incr tot $k 0
+            dict set tot $k [expr {[dict get $tot $k] + $s}]
+            append row " [format %.1f $s] |"
+        }
+        append t "$row\n"
+    }
+    append t "| **sum** |"
+    foreach k $corners { append t " [format %.0f [dict get $tot $k]] |" }
+    append t "\n"
+    igdar::spit [file join $::root build reports char_benchmark.md] $t
+    return [result bench char 1 "build/reports/char_benchmark.md"]
 }

@@ -49,7 +49,7 @@ proc igdar::load_registry {} {
             if {$line eq "" || [string index $line 0] eq "#"} continue
             if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
             set name [lindex $line 1]
-            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {}]
             foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
             if {[dict get $opts kind] ni {logic tap fill tie decap}} {
                 die "$f: cell $name has unknown kind [dict get $opts kind]"
@@ -348,6 +348,19 @@ proc igdar::vectors {name ins} {
         return $v
     }
     set n [llength $ins]
+    if {[cell $name seq] eq "ndr"} {
+        # inverted C-element: from each settled state, every partial pattern of
+        # k ones (k = 1..n-1, rotated subsets) must hold; all-equal must switch
+        set zero [string repeat 0 $n]; set one [string repeat 1 $n]
+        set v [list $zero]
+        for {set k 1} {$k < $n} {incr k} {
+            set part ""
+            for {set b 0} {$b < $n} {incr b} { append part [expr {(($b - $k + $n) % $n) < $k ? 1 : 0}] }
+            set comp [string map {0 1 1 0} $part]
+            lappend v $part $one $comp $zero
+        }
+        return $v
+    }
     set v {}
     for {set k 0} {$k < (1 << $n)} {incr k} {
         set s ""
@@ -442,14 +455,25 @@ proc igdar::sim_corner {corner names} {
                 append deck "V${name}_$p ${name}_$p 0 PWL($pwl)\n"
                 dict set map $p ${name}_$p
             }
+            set drv {}
             foreach p $outs {
                 dict set map $p ${name}_$p
                 # load: 10 fF, the anchor's comparison load
                 append deck "C${name}_$p ${name}_$p 0 10f\n"
                 lappend saves ${name}_$p
+                if {[cell $name tol] > 0.10} {
+                    # a reduced-swing output must still drive our inverter to the rails
+                    set inv igdar__inv_1
+                    set ipex [file join [bdir $inv] ${inv}_pex.spice]
+                    append deck ".include $ipex\n"
+                    append deck [inst_line ${name}_${p}_inv $inv $ipex [dict create VPWR vdd VGND 0 VPB vdd VNB 0 A ${name}_$p Y ${name}_${p}_r]]\n
+                    append deck "C${name}_${p}_r ${name}_${p}_r 0 10f\n"
+                    lappend saves ${name}_${p}_r
+                    lappend drv $p
+                }
             }
             set tend [expr {max($tend, [llength $vecs] * $per)}]
-            dict set plan $name [list logic $outs $exp $per]
+            dict set plan $name [list logic $outs $exp $per [cell $name tol] $drv]
         } elseif {$kind eq "tie"} {
             lassign [io $name] ins outs
             foreach p $outs {
@@ -500,7 +524,7 @@ proc igdar::sim_corner {corner names} {
     dict for {name p} $plan {
         switch [lindex $p 0] {
             logic {
-                lassign $p - outs exp per
+                lassign $p - outs exp per tol drv
                 set bad 0; set first ""
                 set n 0
                 set worst 0.0
@@ -515,18 +539,28 @@ proc igdar::sim_corner {corner names} {
                         incr n
                         set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
                         set worst [expr {max($worst, $err)}]
-                        if {$err > 0.10} {
+                        if {$err > $tol} {
                             incr bad
                             if {$first eq ""} { set first "vector $k: $o=[format %.2f $v] V, model $want" }
+                        }
+                        if {$o in $drv} {
+                            # the inverter behind it: full rail within 10 %
+                            set r [sample $wave ${name}_${o}_r $t]
+                            set rerr [expr {$want ? $r / $vdd : ($vdd - $r) / $vdd}]
+                            if {$rerr > 0.10} {
+                                incr bad
+                                if {$first eq ""} { set first "vector $k: inverter after $o at [format %.2f $r] V" }
+                            }
                         }
                     }
                 }
                 if {$n == 0} {
                     dict set res $name [list 0 "no output compared"]
                 } elseif {$bad} {
-                    dict set res $name [list 0 "$bad of $n samples off by >10% of VDD; first: $first"]
+                    dict set res $name [list 0 "$bad of $n samples off by >[expr {round(100*$tol)}]% of VDD; first: $first"]
                 } else {
-                    dict set res $name [list 1 "$n samples, worst level [format %.1f [expr {100*$worst}]]% of VDD from rail"]
+                    set extra [expr {[llength $drv] ? ", inverter behind restores full rail" : ""}]
+                    dict set res $name [list 1 "$n samples, worst level [format %.1f [expr {100*$worst}]]% of VDD from rail (limit [expr {round(100*$tol)}]%)$extra"]
                 }
             }
             tie {
@@ -748,6 +782,7 @@ proc igdar::main {argv} {
         resim     { step_resim [lindex $args 0] [lindex $args 1] }
         sta       { step_sta [lindex $args 0] }
         compare   { step_compare_hvl }
+        bench     { step_char_bench $args }
         lefviews  { step_lefviews }
         views-check { step_views_check }
         schematic { step_schematic [lindex $args 0] }

@@ -112,10 +112,15 @@ proc igdar::lay::port_rect {name layer x1 y1 x2 y2 dir use} {
 # NROW/PROW give per column: for d columns "c" (contacted) or "-" (plain
 # diffusion between two series gates); for g columns "g" (gate over diffusion).
 # WN/WP are the NMOS/PMOS widths; L the gate length.  The stack is centred.
-proc igdar::lay::stack {nrow prow wn wp {L {}}} {
+proc igdar::lay::stack {nrow prow wn wp {L {}} {xc0 {}}} {
     variable cellw
     variable cols
     if {$L eq {}} { set L [rule gate_l_min] }
+    # L: one length, or one per gate column
+    set ng [expr {[llength $nrow] / 2}]
+    if {[llength $L] == 1} { set L [lrepeat $ng $L] }
+    if {[llength $L] != $ng} { error "stack: [llength $L] gate lengths for $ng gates" }
+    set Ls $L
     if {[llength $nrow] != [llength $prow] || [llength $nrow] % 2 == 0} {
         error "stack: NROW and PROW must have the same odd length (d g d ... d)"
     }
@@ -124,13 +129,14 @@ proc igdar::lay::stack {nrow prow wn wp {L {}}} {
             error "stack: $what width $w outside \[[rule diff_w_min], [rule $max]\]"
         }
     }
-    if {$L < [rule gate_l_min]} { error "stack: L $L below [rule gate_l_min]" }
+    foreach l $Ls { if {$l < [rule gate_l_min]} { error "stack: L $l below [rule gate_l_min]" } }
     # column widths: contacts need licon + 2 gate spacings; plain diff poly spacing
     set xs {}
     set x [expr {[rule edge_diff] + [rule cont_diff] + [rule licon]/2.0}]
     set n [llength $nrow]
     for {set k 0} {$k < $n} {incr k} {
         if {$k > 0} {
+            set L [lindex $Ls [expr {($k - 1) / 2}]]
             if {$k % 2 == 1} {
                 set x [expr {$x + [rule licon]/2.0 + [rule cont_gate] + $L/2.0}]
                 if {[lindex $nrow [expr {$k-1}]] ne "c" && [lindex $prow [expr {$k-1}]] ne "c"} {
@@ -146,11 +152,19 @@ proc igdar::lay::stack {nrow prow wn wp {L {}}} {
         lappend xs $x
     }
     set right [expr {$x + [rule licon]/2.0 + [rule cont_diff] + [rule edge_diff]}]
-    if {$right > $cellw + 1e-9} { error "stack needs [format %.3f $right] um, cell is $cellw um" }
+    if {$xc0 ne {}} {
+        # placed by the caller: first column centred at xc0
+        set best [snap_grid [expr {$xc0 - [lindex $xs 0]}]]
+        set right [expr {$right + $best}]
+        if {$right > $cellw + 1e-9} { error "stack ends at [format %.3f $right] um, cell is $cellw um" }
+        set slack -1
+    } elseif {$right > $cellw + 1e-9} { error "stack needs [format %.3f $right] um, cell is $cellw um" }
     # place the stack within the slack so that as many gates as possible sit
     # on li1 x tracks (their pins then need no extension); else centre it
-    set slack [expr {$cellw - $right}]
-    set best [snap_grid [expr {$slack / 2.0}]]
+    if {$xc0 eq {}} {
+        set slack [expr {$cellw - $right}]
+        set best [snap_grid [expr {$slack / 2.0}]]
+    }
     set bestn -1
     for {set o 0.0} {$o <= $slack + 1e-9} {set o [expr {$o + [rule grid]}]} {
         set hits 0
@@ -176,12 +190,16 @@ proc igdar::lay::stack {nrow prow wn wp {L {}}} {
     for {set k 0} {$k < $n} {incr k} {
         set x [lindex $cols $k]
         if {$k % 2 == 1} {
-            set ylo [expr {$wn > 0 ? $nlo - [rule poly_ext] : [rule pc_y] - 0.5}]
-            set yhi [expr {$wp > 0 ? $phi + [rule poly_ext] : [rule pc_y] + 0.5}]
+            # one-row stacks stop their gates at that row's split contact row,
+            # so an NMOS-only and a PMOS-only stack may share x
+            set pad [expr {[rule licon]/2.0 + [rule pc_encl]}]
+            set ylo [expr {$wn > 0 ? $nlo - [rule poly_ext] : [rule pc_y_p] - $pad}]
+            set yhi [expr {$wp > 0 ? $phi + [rule poly_ext] : [rule pc_y_n] + $pad}]
+            set L [lindex $Ls [expr {($k - 1) / 2}]]
             rect poly [expr {$x-$L/2.0}] $ylo [expr {$x+$L/2.0}] $yhi
         } else {
-            if {[lindex $nrow $k] eq "c"} { contacts mvndiffc $x $nlo $nhi }
-            if {[lindex $prow $k] eq "c"} { contacts mvpdiffc $x $plo $phi }
+            if {$wn > 0 && [lindex $nrow $k] eq "c"} { contacts mvndiffc $x $nlo $nhi }
+            if {$wp > 0 && [lindex $prow $k] eq "c"} { contacts mvpdiffc $x $plo $phi }
         }
     }
     return $cols

@@ -1,5 +1,5 @@
 // A small netlist of Igdar cells for the OpenSTA check: every logic cell on one path.
-module sta_chain (input a, input b, output y);
+module sta_chain (input a, input b, output y, output c2, output c6);
   wire n1, n2, n3, n4, n5, n6, n7, hi, lo;
   igdar__inv_1   u1 (.A(a), .Y(n1));
   igdar__nand2_1 u2 (.A(n1), .B(b), .Y(n2));
@@ -8,7 +8,11 @@ module sta_chain (input a, input b, output y);
   igdar__inv_2   u5 (.A(n4), .Y(n5));
   igdar__buf_2   u6 (.A(n5), .X(n6));
   igdar__inv_4   u7 (.A(n6), .Y(n7));
-  igdar__buf_4   u8 (.A(n7), .X(y));
+  wire n8;
+  igdar__buf_4   u8 (.A(n7), .X(n8));
+  igdar__ndrc4_1 u9 (.A(n8), .B(n1), .C(n2), .D(b), .Y(y));
+  igdar__ndrc2_1 u10 (.A(n3), .B(n4), .Y(c2));
+  igdar__ndrc6_1 u11 (.A(n1), .B(n2), .C(n3), .D(n4), .E(n5), .F(n6), .Y(c6));
   igdar__tielo_1 t0 (.LO(lo));
   igdar__tiehi_1 t1 (.HI(hi));
 endmodule

@@ -1,0 +1,6 @@
+# igdar__ndrc2_1: MOS-NDR inverted C-element, 2 inputs (see ndrc.tcl).
+# Inputs 0.42/1.0; inner NMOS (MNDR) one finger 0.42/1.25 (same W/L as 0.84/2.5).
+namespace eval igdar::lay {
+    source [file join [file dirname [info script]] ndrc.tcl]
+    ndrc igdar__ndrc2_1 13 {A B} 1.0 0.42 1.25 0.42 1 0.5
+}

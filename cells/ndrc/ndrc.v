@@ -1,0 +1,11 @@
+// Functional models of the Igdar MOS-NDR inverted C-elements:
+// Y falls when every input is 1, rises when every input is 0, else holds.
+module igdar__ndrc2_1 (input A, input B, output reg Y);
+  always @* if (A & B) Y = 1'b0; else if (~(A | B)) Y = 1'b1;
+endmodule
+module igdar__ndrc4_1 (input A, input B, input C, input D, output reg Y);
+  always @* if (A & B & C & D) Y = 1'b0; else if (~(A | B | C | D)) Y = 1'b1;
+endmodule
+module igdar__ndrc6_1 (input A, input B, input C, input D, input E, input F, output reg Y);
+  always @* if (A & B & C & D & E & F) Y = 1'b0; else if (~(A | B | C | D | E | F)) Y = 1'b1;
+endmodule

@@ -4,8 +4,9 @@ A SKY130 standard-cell library for 3.3 V asynchronous control, built only from
 the kit's thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and
 `sky130_fd_pr__pfet_g5v0d10v5` (L >= 0.5 um). Its aim is a family of Muller
 C-elements for completion detection over dual-rail words, centred on a compact
-MOS-NDR inverted C-element; this release holds the row template, the per-cell
-pipeline and the first cells (see `reports/cells.md`).
+MOS-NDR inverted C-element. This release holds the row template, the per-cell
+pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6, LEF and Liberty at
+three corners (see `reports/cells.md`, `reports/compare_hvl.md`).
 
 ## Two commands
 
@@ -59,11 +60,50 @@ makes every layout depend on the table).
 | igdar__decap_4/8 | NMOS (gate VPWR) + PMOS (gate VGND) capacitors, measured C in the report |
 | igdar__fill_1/2/4 | rails, wells, implants only |
 | igdar__tap_4 | nwell to VPWR, substrate to VGND |
+| igdar__nand2_1, igdar__nor2_1 | Y = !(A&B), Y = !(A\|B) |
+| igdar__or2_1 | X = A\|B (NOR2 + inverter) |
+| igdar__buf_2/4 | X = A |
+| igdar__ndrc2_1/4/6 | MOS-NDR inverted Muller C-element: Y = 0 when all inputs are 1, Y = 1 when all are 0, else Y holds |
+
+### The MOS-NDR C-elements (`cells/ndrc/`)
+N input PMOS (0.42/1.0) in parallel from VPWR to Y against an NDR load from Y to
+VGND: the inner NMOS `MNDR` (Y to VGND, gate `NDRG`), the inverter `MPINV`/`MNINV`
+(0.42/0.5) from Y to `NDRG`, and the valley PMOS `MPVAL` (0.42/0.5, source Y, gate
+and drain VGND) whose current lets Y fall back when every input turns off.
+`MNDR` is 0.42/1.25 (C2), 2 x 0.42/1.1 (C4), 2 x 0.42/0.65 (C6): each finger stays
+drawable at half width. The paper's valley device sits in its own n-well tied to Y;
+on this row it cannot: a second HV n-well must stay 2.0 um (nwell.8) from the row's
+n-well band, more than the 1.72 um below it. `MPVAL`'s body is therefore the row
+n-well (VPB); at L = 0.5 it still gives ~1 uA at the valley (measured, schematic
+level, tt 3.3 V) and keeps Y at ~2.3 V with one input on. The output swing is
+reduced (low ~0.5-0.7 V with N-1 inputs on, high ~2.3 V with one on), so the sim
+states a 35 % level limit and checks that an `igdar__inv_1` behind Y restores full
+rail (10 %). Reset is set by the valley current: the Liberty of these cells uses a
+smaller load range (to 20 fF) and a 40 ns edge window.
 
 Each cell lives in `cells/<function>/`: the xschem schematic and symbol
 (`<cell>.sch`, `.sym`), the Magic Tcl layout script (`<cell>.tcl`), the Verilog
 model (`<function>.v`) and `cell.tcl` (kind and description).
 `tools/mkschem.tcl` writes a first schematic from a device table when a cell is created.
+
+## Views
+- LEF: Magic `lef write` per cell (pins from the port labels on li1, OBS for the rest),
+  plus `lef/igdar_site.lef` from the rule table. Committed under `lef/`.
+- Liberty: `lib/igdar__tt_025C_3v30.lib`, `igdar__ss_100C_3v00.lib`,
+  `igdar__ff_n40C_3v60.lib`. NLDM 5 slews x 5 loads (delay, transition, internal
+  energy), leakage per input state, rise/fall pin capacitance, function strings;
+  the C-elements carry a `statetable`. Thresholds: delays at 50 %, transitions
+  35-65 % (the NDR cells' reduced swing; see `char/liberty.tcl`).
+- The characteriser is our own Tcl driving ngspice (`char/liberty.tcl`): it reads
+  the Magic R+C netlists directly, writes one deck per cell and corner (models
+  loaded once per deck), and its stimulus for state-holding cells (set the other
+  inputs first, then the last input decides) is a few lines of Tcl. The registry
+  characterisers we could use (charlib, librecell's lctime) either want their own
+  netlist and cell descriptions or do not handle a reduced-swing, valley-current
+  state element; adapting them would have been more code than this.
+- `make views` regenerates everything into `build/views/`; the test fails when a
+  committed file differs; `make views-update` copies the new views in.
+  `build/reports/char_benchmark.md` records the characterisation time per cell deck.
 
 ## What `make test` checks, per cell
 
@@ -83,4 +123,12 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    both DRC decks, and a flat extraction of TAP | inv | TAP showing both bodies on
    their rails.
 
-Results land in `build/` (never committed); `reports/cells.md` is regenerated.
+7. LEF: every PIN rectangle lies on a shape of the same net in the GDS
+   (`scripts/lefcheck.py`, KLayout's netlist extractor over li1/mcon/met1 and labels);
+8. views: committed `lef/` and `lib/` equal the regenerated ones; OpenSTA reads each
+   Liberty with no warning and times `tests/cases/sta_chain.v` (every logic cell);
+   one arc per logic cell re-simulated in a fresh deck lands within 10 % of the
+   committed tt table.
+
+Results land in `build/` (never committed); `reports/cells.md` and
+`reports/compare_hvl.md` are regenerated.
