@@ -78,9 +78,11 @@ views-update: views
 	cp build/views/lib/*.lib lib/
 build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_chain.v scripts/sta_check.tcl
 	@$(IGDAR) sta $<
-build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS)
+build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) char/libcheck.tcl char/liberty.tcl
 	@$(IGDAR) resim tt_025C_3v30 $<
-VIEWCHECKS := build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
+build/results/bench-char.result: $(LIBS)
+	@$(IGDAR) bench $(LIBCORNERS)
+VIEWCHECKS := build/results/bench-char.result build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
               build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result
 
 # ---- simulation: one deck per corner holds every cell (models load once) --
@@ -108,7 +110,7 @@ RESULTS += $(EXTRA_RESULTS)
 
 reports/cells.md: $(RESULTS)
 	@$(IGDAR) report
-reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS) char/liberty.tcl
+reports/compare_hvl.md: $(wildcard lib/*.lib) $(LAYOUTS) char/libcheck.tcl
 	@$(IGDAR) compare
 report: reports/cells.md reports/compare_hvl.md
 

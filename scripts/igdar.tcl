@@ -8,4 +8,5 @@ set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
 source [file join $::root char liberty.tcl]
+source [file join $::root char libcheck.tcl]
 igdar::main $argv

@@ -1,0 +1,11 @@
+# MOS-NDR characterisation report (issue 4): NDR I-V, hold-window margins, levels,
+# inverter drive and a transient per cell at 5 corners x 3.0/3.3/3.6 V, plus the
+# inner-NMOS length study.  A report, not a pass/fail check: deliberately NOT in
+# EXTRA_RESULTS.  Writes reports/ndr.md, decks and data under build/ndr/, PNG plots
+# under build/reports/.  Uses the extracted R+C netlists (hence the layout deps).
+NDRCELLS := $(filter igdar__ndrc%,$(CELLS))
+reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch) \
+        $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result
+	@$(TCLSH) char/ndr.tcl
+.PHONY: ndr
+ndr: reports/ndr.md

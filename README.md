@@ -130,5 +130,17 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    one arc per logic cell re-simulated in a fresh deck lands within 10 % of the
    committed tt table.
 
+9. damage (`tests/damage/`, `mk/damage.mk`, faults in `tests/cases/damage/`): copies of
+   the built cells are damaged under `build/damage/` and each must be caught, while an
+   undamaged control copy passes: a li1 (and poly) spacing cut below its rule (Magic and
+   KLayout both fail), the only contacts of a node erased (LVS), two inputs swapped or an
+   inner node cut (LVS and, where it changes function, the extracted-netlist sim), every
+   LEF pin moved off its shape (lefcheck), a Liberty delay halved (re-simulation). A
+   KLayout XOR of diff/poly/met1 finds no Igdar cell equal to any of ~4000 kit cells, and
+   finds a kit cell copied into the set (self-test). `make damage` runs only these.
+10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
+   tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
+   of C2/C4/C6 from the extracted cells, PNG plots in `build/reports/`.
+
 Results land in `build/` (never committed); `reports/cells.md` and
 `reports/compare_hvl.md` are regenerated.
