@@ -9,3 +9,5 @@ reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch) \
 	@$(TCLSH) char/ndr.tcl
 .PHONY: ndr
 ndr: reports/ndr.md
+# part of the library build (`make`), not of `make test`
+all: ndr

@@ -15,13 +15,16 @@ LAYERS = {"li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20)
 TEXTS = {"li1": (67, 5), "met1": (68, 5)}
 
 
-def lef_pins(path):
-    pins, pin, layer = [], None, None
-    for line in open(path):
+def parse_lef(lines):
+    """-> ([(pin, layer, line index, [x1 y1 x2 y2]) for every RECT inside a PIN], SIZE)."""
+    out, pin, layer, size = [], None, None, None
+    for k, line in enumerate(lines):
         t = line.split()
         if not t:
             continue
-        if t[0] == "PIN":
+        if t[0] == "SIZE":
+            size = (float(t[1]), float(t[3]))
+        elif t[0] == "PIN":
             pin = t[1]
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
@@ -30,8 +33,14 @@ def lef_pins(path):
         elif t[0] == "LAYER":
             layer = t[1]
         elif t[0] == "RECT" and pin:
-            pins.append((pin, layer, [float(v) for v in t[1:5]]))
-    return pins
+            out.append((pin, layer, k, [float(v) for v in t[1:5]]))
+    return out, size
+
+
+def lef_pins(path):
+    with open(path) as f:
+        rects, _ = parse_lef(f.readlines())
+    return [(pin, layer, box) for pin, layer, _, box in rects]
 
 
 def main(lef, gds):

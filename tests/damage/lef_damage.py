@@ -30,28 +30,6 @@ lefcheck = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lefcheck)
 
 
-def parse(lines):
-    """-> list of (pin, layer, lineno, [x1 y1 x2 y2]) for RECTs inside PINs, and SIZE."""
-    out, pin, layer, size = [], None, None, None
-    for k, line in enumerate(lines):
-        t = line.split()
-        if not t:
-            continue
-        if t[0] == "SIZE":
-            size = (float(t[1]), float(t[3]))
-        elif t[0] == "PIN":
-            pin = t[1]
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif t[0] == "OBS":
-            pin = None
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT" and pin:
-            out.append((pin, layer, k, [float(v) for v in t[1:5]]))
-    return out, size
-
-
 def moved(lines, rects, dx, dy):
     new = list(lines)
     for _, _, k, (x1, y1, x2, y2) in rects:
@@ -62,7 +40,7 @@ def moved(lines, rects, dx, dy):
 
 def main(lef, gds, outdir, noop=False):
     lines = open(lef).readlines()
-    rects, size = parse(lines)
+    rects, size = lefcheck.parse_lef(lines)
     ly = db.Layout()
     ly.read(gds)
     top = ly.top_cell()
