@@ -86,10 +86,20 @@ VIEWCHECKS := build/results/bench-char.result build/results/views-committed.resu
               build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result
 
 # ---- simulation: one deck per corner holds every cell (models load once) --
-SIMDONE := $(CORNERS:%=build/sim/%/done)
-build/sim/%/done: $(LAYOUTS) $(wildcard cells/*/*.v) $(CELLS:%=$(B)/%/schematic.result)
+# the quick logic cells share one deck per corner; each state-holding cell (long
+# benches) gets its own, so make runs them in parallel
+SIMFAST := $(shell $(IGDAR) list-sim-fast)
+SIMSLOW := $(shell $(IGDAR) list-sim-slow)
+SIMDONE := $(CORNERS:%=build/sim/%/group.done) $(foreach k,$(CORNERS),$(SIMSLOW:%=build/sim/$(k)/%.done))
+build/sim/%/group.done: $(LAYOUTS) $(wildcard cells/*/*.v) $(CELLS:%=$(B)/%/schematic.result)
 	@mkdir -p $(@D)
-	@$(IGDAR) sim $* $(SIMCELLS) && touch $@ || touch $@
+	@$(IGDAR) sim $* $(SIMFAST) && touch $@ || touch $@
+define SLOWSIM
+build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(wildcard cells/*/*.v)
+	@mkdir -p $$(@D)
+	@$(IGDAR) sim $(1) $(2) && touch $$@ || touch $$@
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(SIMSLOW),$(eval $(call SLOWSIM,$(k),$(c)))))
 sim: $(SIMDONE)
 $(foreach c,$(SIMCELLS),$(eval sim-$(c): $(B)/$(c)/layout.result $(B)/$(c)/schematic.result ; @for k in $(CORNERS); do $(IGDAR) sim $$$$k $(c); done))
 

@@ -394,11 +394,15 @@ proc igdar::model_outputs {name ins outs vecs} {
         append tb "  #9 \$display(\"V %b\", {[join $outs ,]});\n  #1;\n"
     }
     append tb "  \$finish;\nend\nendmodule\n"
-    spit [file join $d tb.v] $tb
+    # per process: two corners may ask for the same cell's model at once
+    set tbv [file join $d tb_[pid].v]
+    set tbx [file join $d tb_[pid].vvp]
+    spit $tbv $tb
     set vfiles [glob [file join $::root cells * *.v]]
-    lassign [run iverilog -g2012 -o [file join $d tb.vvp] [file join $d tb.v] {*}$vfiles] st out
+    lassign [run iverilog -g2012 -o $tbx $tbv {*}$vfiles] st out
     if {$st} { error "iverilog: $out" }
-    lassign [run vvp -n [file join $d tb.vvp]] st out
+    lassign [run vvp -n $tbx] st out
+    file delete $tbv $tbx
     set res {}
     foreach {- v} [regexp -all -inline -line {^V (\S+)$} $out] { lappend res $v }
     if {[llength $res] != [llength $vecs]} { error "model printed [llength $res] of [llength $vecs] vectors" }
@@ -421,7 +425,9 @@ proc igdar::sim_corner {corner names} {
     if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
-    set d [file join $::root build sim $corner]
+    # one deck per group: the quick logic cells together, each slow
+    # state-holding cell alone (one long bench slows every cell in its deck)
+    set d [file join $::root build sim $corner [expr {[llength $names] == 1 ? [lindex $names 0] : "group"}]]
     file mkdir $d
     set deck "* Igdar extracted-netlist check at $corner (generated)\n"
     append deck ".lib [pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
@@ -775,6 +781,8 @@ proc igdar::main {argv} {
         check-env { puts "IGDAR check-env PASS kit $::igdar::pdk" }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} ? $c : [continue]}}] \n] }
+        list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
+        list-sim-slow { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] ne "" ? $c : [continue]}}] \n] }
         report    { step_report }
         lefcheck  { step_lefcheck [lindex $args 0] }
         char      { step_char [lindex $args 0] [lindex $args 1] }
