@@ -185,7 +185,7 @@ proc main_deck {corner mode} {
     }
     global TLAST
     set tend [expr {12*$TSTEP + $TLAST}]
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     foreach v $VDDS {
         append d "alter vdd = $v\n"
         if {$mode eq "dc"} {
@@ -252,7 +252,7 @@ proc l_deck {corner} {
     }
     # L outer (alterparam + reset re-evaluates the netlist without re-reading
     # the model library), supplies inner (reset restores Vdd, so alter after it)
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     set j 0
     foreach L $LGRID {
         append d "alterparam lndr=$L\nreset\n"

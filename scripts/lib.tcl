@@ -508,7 +508,7 @@ proc igdar::sim_corner {corner names} {
     set tend [expr {max($tend, 20)}]
     set data [file join $d out.txt]
     set acdata [file join $d ac.txt]
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
     append deck "tran 0.02n ${tend}n\n"
     if {[llength $saves]} { append deck "wrdata $data [join [lmap s $saves {string cat "v($s)"}]]\n" }
     set decaps [dict keys [dict filter $plan script {k v} {expr {[lindex $v 0] eq "decap"}}]]
