@@ -245,9 +245,9 @@ proc igdar::char::run_corner {corner names {only {}}} {
         }
     }
     set out [file join $d out.txt]
-    append deck ".option method=gear\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     # one ngspice thread: with OpenMP threads from parallel decks sharing two
     # cores, a 4 s deck took 170 s (spin-waiting), so make supplies the parallelism
+    append deck ".option method=gear\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     # TMAX stays at the 0.05 ns print step: a looser step (0.5 ns) moved delays by
     # up to 13 % between a 25-instance deck and a single-instance one
     append deck "tran 0.05n ${tend}n\n"
