@@ -176,6 +176,7 @@ proc igdar::step_char_bench {corners} {
     append t "| **sum** |"
     foreach k $corners { append t " [format %.0f [dict get $tot $k]] |" }
     append t "\n"
+    file mkdir [file join $::root build reports]
     igdar::spit [file join $::root build reports char_benchmark.md] $t
     return [result bench char 1 "build/reports/char_benchmark.md"]
 }
