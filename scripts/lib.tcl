@@ -151,8 +151,30 @@ proc igdar::step_layout {name} {
         if {![info exists msg]} { set msg [string range $out end-400 end] }
         return [result layout $name 0 $msg]
     }
+    canon_pex [file join $d ${name}_pex.spice]
     lassign [cell_size $name] w h
     return [result layout $name 1 "[format %.2f $w] x [format %.2f $h] um"]
+}
+
+# Magic writes coupling capacitors in hash order, which changes from run to run
+# (and with the build path); ngspice's sums then differ in the last bits and a
+# Liberty value on a rounding edge flipped its 5th decimal. Put every capacitor
+# in one order (nodes sorted within the line, lines sorted, renumbered) so the
+# same layout always gives the same deck.
+proc igdar::canon_pex {f} {
+    set caps {}
+    set head {}
+    set tail {}
+    foreach l [split [string trimright [slurp $f] \n] \n] {
+        if {[regexp {^C\d+ (\S+) (\S+) (\S+)$} $l -> a b v]} {
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+        } elseif {![llength $caps]} { lappend head $l } else { lappend tail $l }
+    }
+    set k -1
+    set out [join $head \n]
+    foreach c [lsort -index 1 [lsort -index 0 $caps]] { append out "\nC[incr k] [join $c { }]" }
+    if {[llength $tail]} { append out \n[join $tail \n] }
+    spit $f $out\n
 }
 
 # cell width/height from FIXED_BBOX of the saved .mag (internal units, 200/um)
