@@ -13,5 +13,5 @@ namespace eval igdar::lay {
     rect mvnsubdiff [expr {$x-$h}] [rule ntap_lo] [expr {$x+$h}] [rule ntap_hi]
     contacts mvnsubdiffcont $x [rule ntap_lo] [rule ntap_hi] [rule tap_cont_1d]
     li $x [rule ntap_lo] $x [rule row_h]
-    finish igdar__tap_$n WELLTAP
+    finish igdar__tap_$n {CORE WELLTAP}
 }
