@@ -33,6 +33,7 @@ help:
 	@echo "make sch-C | drc-C | lvs-C    one check on one cell"
 	@echo "make sim        extracted-netlist sims at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
+	@echo "make block      test block: Yosys, OpenROAD on our rows, merged-GDS DRC/LVS, STA (reports/block.md)"
 	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"
 	@echo "make views-update  copy build/views into the committed lef/ and lib/"
 	@echo "make clean      remove build/"

@@ -21,7 +21,10 @@ foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
 }
 foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_3v30
               sta-igdar__ss_100C_3v00 sta-igdar__ff_n40C_3v60
-              resim-tt_025C_3v30-igdar__tt_025C_3v30.lib} {
+              resim-tt_025C_3v30-igdar__tt_025C_3v30.lib
+              block-synth-igdar_block block-cover-igdar_block block-pnr-igdar_block
+              block-merge-igdar_block block-drc-igdar_block block-lvs-igdar_block
+              block-sta-igdar_block block-damage-igdar_block} {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
 set pass 0; set fail 0

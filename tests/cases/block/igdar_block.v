@@ -1,0 +1,50 @@
+// Igdar test block (issue 7): completion detection over a 6-bit dual-rail word,
+// small enough for CI, using every row cell of the library at least once.
+// Yosys maps the RTL part to Igdar cells; the C-elements and the drive-strength
+// cells that synthesis would not choose are instantiated by hand below.
+// The flow's coverage check (flow/block.tcl cover) FAILS when a logic or tie
+// cell of the registry (cells/*/cell.tcl) is missing from the synthesised
+// netlist: a new cell is added by one more instance in the section marked
+// "C-elements" (or "drivers"), fed from the valid/rail wires already here.
+module igdar_block (
+  input  [5:0] t,        // true rails
+  input  [5:0] f,        // false rails
+  output       c2_n,     // C2 of bits 0-1, restored (active low: all valid)
+  output       c4_n,     // C4 of bits 2-5
+  output       c6_n,     // C6 of bits 0-5
+  output       done,     // all three agree that the word is complete
+  output       err,      // some bit has both rails high (illegal code)
+  output       any,      // some bit is valid (buffered, x4)
+  output       id_hi,    // constants: tie cells
+  output       id_lo
+);
+  // ---- synthesised logic -------------------------------------------------
+  wire [5:0] v = t | f;                 // per-bit valid
+  assign err   = |(t & f);
+  wire   any_i = |v;
+
+  // ---- C-elements (by hand: statetable cells, Yosys does not infer them) --
+  // Each MOS-NDR output has a reduced swing: an igdar__inv_1 right behind it
+  // restores full rail (as in the cell's own simulation).
+  wire y2, y4, y6;
+  igdar__ndrc2_1 uc2 (.A(v[0]), .B(v[1]), .Y(y2));
+  igdar__ndrc4_1 uc4 (.A(v[2]), .B(v[3]), .C(v[4]), .D(v[5]), .Y(y4));
+  igdar__ndrc6_1 uc6 (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .F(v[5]), .Y(y6));
+  wire r2, r4, r6;                      // restored, active high: complete
+  igdar__inv_1   ur2 (.A(y2), .Y(r2));
+  igdar__inv_1   ur4 (.A(y4), .Y(r4));
+  igdar__inv_1   ur6 (.A(y6), .Y(r6));
+
+  // ---- output drivers (by hand: synthesis picks no drive strengths) ------
+  wire r6b;
+  igdar__inv_2   ud2 (.A(r2), .Y(c2_n));
+  igdar__inv_4   ud4 (.A(r4), .Y(c4_n));
+  igdar__buf_2   ud6 (.A(r6), .X(r6b));
+  assign c6_n  = ~r6b;
+  assign done  = r2 & r4 & r6b;
+  igdar__buf_4   uda (.A(any_i), .X(any));
+
+  // ---- constants (Yosys hilomap puts tie cells here) ---------------------
+  assign id_hi = 1'b1;
+  assign id_lo = 1'b0;
+endmodule
