@@ -61,6 +61,12 @@ proc blk::metrics {name} {
 
 # ---------------------------------------------------------------- platform
 proc blk::step_platform {} {
+    foreach t {yosys openroad sta} {
+        if {[auto_execok $t] eq ""} { igdar::die "block: tool not found on PATH: $t" }
+    }
+    foreach v {TECH_LEF RCX_RULES} {
+        if {![file exists [env $v]]} { igdar::die "block: $v = [env $v] does not exist (PDK_ROOT / FLOW_HOME set?)" }
+    }
     lassign [tool platform.log tclsh [file join $::root flow platform.tcl] [env PLATFORM_BUILD]] st out
     if {$st} { igdar::die "platform: $out" }
     puts $out
@@ -364,7 +370,8 @@ proc blk::step_report {} {
         append t "C-elements' reduced swing and valley-current reset give slow edges (see README),\n"
         append t "which is why each drives an inverter placed right behind it.\n"
     }
-    append t "\nFlow wall time, all steps: [format %.1f $total] s (one run, this machine).\n"
+    append t "\nRuntime: the steps took [format %.1f $total] s together (each step's wall time, summed;\n"
+    append t "make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.\n"
     file mkdir [file join $::root reports]
     igdar::spit [file join $::root reports block.md] $t
     puts "IGDAR report block PASS reports/block.md"

@@ -15,13 +15,14 @@ make -j$(nproc)          # build the library: every cell, its checks, reports/
 make -j$(nproc) test     # the same, then tally every check: "N passed, M failed"
 ```
 
-`.ci/run` runs exactly the second. `make help` lists the per-cell targets
+`.ci/run` runs exactly the second. `make block` runs only the test block (see the last section). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
 
 ## Prerequisites
 
 On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
-`tclsh` 8.6, GNU make. `PDK_ROOT` must point at an open_pdks install holding `sky130A`
+`tclsh` 8.6, GNU make; for the test block also `yosys`, `openroad`, `sta` and
+`FLOW_HOME` pointing at OpenROAD-flow-scripts' `flow/` (its sky130hd RC rules are read). `PDK_ROOT` must point at an open_pdks install holding `sky130A`
 (its `libs.tech` magic, netgen, klayout, xschem and `combined/sky130.lib.spice`).
 The first make step checks all of these and stops with a message naming what is
 missing. The hvl comparison reads `../shared/anchors/sky130_fd_sc_hvl_anchor.csv`
@@ -144,3 +145,63 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 
 Results land in `build/` (never committed); `reports/cells.md` and
 `reports/compare_hvl.md` are regenerated.
+
+## The OpenROAD platform and the test block (`make block`)
+
+`make block` takes a small block from Verilog to a checked, merged GDS on our rows, in
+about 40 s of CPU (20 s wall at -j4); `make test` runs it too (`mk/block.mk` adds its
+results to `EXTRA_RESULTS`) and `reports/block.md` is its generated summary.
+
+**Platform** (`flow/platform/`), in the shape of an OpenROAD-flow-scripts platform:
+- `flow/platform/config.mk`: the named part, as ORFS `export VAR := value` lines
+  (`TECH_LEF`, `SC_LEF`, `LIB_FILES`, `PLACE_SITE`, `TAP_CELL_NAME`, `FILL_CELLS`,
+  `TIEHI/TIELO_CELL_AND_PORT`, `MIN/MAX_ROUTING_LAYER`, `MAKE_TRACKS`, `PDN_TCL`,
+  `TAPCELL_TCL`, `RCX_RULES`). Cell names come from the registry through
+  `flow/registry.tcl` (tap, fill + decap, tie cells by their constant), so no cell is
+  named twice.
+- `flow/platform.tcl` writes the numeric part into `build/block/platform/` from
+  `tech/rules.tcl`: `make_tracks.tcl` (li1 and met1 on the template tracks: x 0.24 + 0.48 k,
+  y 0.185 + 0.37 j; upper layers at whole multiples of those pitches, each the smallest
+  meeting the kit's pitch), `tapcell.tcl` (the TAP at both row ends and OpenROAD's
+  checkerboard at `-distance lu_dist`), `pdn.tcl` (met1 follow-pins of `rail_m1_w` on the
+  cells' own rails, met2 strap pairs one `tap_pitch_max` apart, which are the power pins).
+- Technology LEF: the kit's `sky130_fd_sc_hd__nom.tlef`, read where it lies; our site is
+  its own LEF (`lef/igdar_site.lef`), so nothing in it had to be replaced. Parasitics:
+  OpenRCX with ORFS's sky130hd rules file, where it lies (same metal stack).
+- Pins are li1 pads on template track crossings; the router stays on met1-met4 and reaches
+  them with an mcon (the kit's `L1M1_PR` vias), as the kit's hd flow does. No cell or
+  template change was needed; the TAP's LEF class was fixed (`CORE WELLTAP`, the bare
+  `WELLTAP` is not LEF and made OpenROAD discard the file).
+
+**Why our own Tcl rather than the ORFS Makefile:** the block is clockless and ~40 cells;
+ORFS would run some fifteen stages (CTS, resizer, repair, each a new process writing an
+ODB) and wants more platform files (KLayout layer maps, a CDL whose LVS deck does not read
+the kit cells) for checks we do with Magic, KLayout's kit deck and netgen anyway. One
+`openroad` run (`flow/pnr.tcl`, ~4 s) does floorplan, tracks, taps, PDN, pins, global and
+detailed placement, fillers, global and detailed routing, RC extraction and the outputs.
+The variable names are ORFS's, so the platform could be handed to ORFS later (not tried).
+
+**Block** (`tests/cases/block/igdar_block.v`, `config.mk`, `.sdc`): completion detection
+over a 6-bit dual-rail word. Yosys (`flow/synth.tcl`) maps the RTL to our tt Liberty (ABC;
+constants through `hilomap` to the tie cells); the C-elements and the drive strengths
+synthesis would not pick are instantiated by hand. To add a cell, add one instance in the
+marked section. Steps and checks (`flow/block.tcl`, one `IGDAR block-<step> igdar_block`
+result each):
+1. `synth`: the netlist holds registry cells only;
+2. `cover`: every logic and tie cell of the registry is in the synthesised and the routed
+   netlist (fails naming the missing ones; a self-test removes each cell in turn);
+3. `pnr`: zero detailed-route violations (TritonRoute's report), no unrouted net, and a
+   measured tap check: in every row no stretch without a tap longer than
+   `tap_pitch_max` - TAP width (row ends count double);
+4. `merge`: Magic reads our cells' GDS (`build/cells/<cell>/<cell>.gds`, `gds readonly`, so
+   they are copied as they are) and the routed DEF, writes `build/block/igdar_block.gds`;
+5. `drc`: that file in Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol,
+   offgrid), both 0;
+6. `lvs`: Magic extracts that file; netgen (kit setup) compares it with the routed netlist
+   with power pins, whose cells are our xschem netlists; "match uniquely", no property
+   errors (tap and fill cells have no devices and are left out of both sides);
+7. `sta`: OpenSTA reads the three Liberty corners, the routed netlist and the SPEF, reports
+   the worst path per corner; pins over the Liberty max transition are listed (the MOS-NDR
+   outputs), not judged;
+8. `damage`: a 0.10 um met1 square added to a copy of the GDS must be found by both DRC
+   decks, and a copy of the DEF with one signal net's routing removed must fail LVS.
