@@ -10,13 +10,13 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 | check | result | detail |
 |---|---|---|
 | synth | PASS | 39 cells of 13 Igdar types, area 476.7 um2 (0.3 s) |
-| cover | PASS | all 13 logic/tie cells of the registry placed and routed; self-test caught 13 of 13 removals (0.2 s) |
+| cover | PASS | all 13 logic/tie cells of the registry placed and routed; self-test caught 13 of 13 removals (0.1 s) |
 | pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 7 rows; 39 cells 476.7 um2 in core 970.9 um2 (49.1 %) (3.0 s) |
-| merge | PASS | igdar_block.gds, 171064 bytes (0.8 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (7.5 s) |
-| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 59/59 cell instances, 53/53 nets (3.5 s) |
+| merge | PASS | igdar_block.gds, 171064 bytes (0.5 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (7.8 s) |
+| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 59/59 cell instances, 53/53 nets (2.6 s) |
 | sta | PASS | tt arrival 3.329 ns slack 16.671 ns (MET); ss arrival 4.634 ns slack 15.366 ns (MET); ff arrival 2.287 ns slack 17.713 ns (MET); OpenRCX SPEF on every signal net; max-slew limit exceeded on 3 pins (0.1 s) |
-| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (13.9 s) |
+| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (12.5 s) |
 
 ## Numbers
 
@@ -48,5 +48,5 @@ A pin over the Liberty's max transition is reported, not judged: the MOS-NDR
 C-elements' reduced swing and valley-current reset give slow edges (see README),
 which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 29.3 s together (each step's wall time, summed;
+Runtime: the steps took 26.9 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.
