@@ -731,9 +731,14 @@ proc igdar::read_result {file} {
     return [list $st $det]
 }
 
-# hvl anchor: cell -> area (um2), from ../shared/anchors (read where it lies)
+# The kit's hvl library is not installed here; its published figures (areas,
+# delays, energies) come from the team's shared anchors, copied verbatim into
+# tests/fixtures/ so a checkout is self-contained.
+proc igdar::hvl_anchor {} { return [file join $::root tests fixtures sky130_fd_sc_hvl_anchor.csv] }
+
+# hvl anchor: cell -> area (um2)
 proc igdar::hvl_areas {} {
-    set f [file join $::root .. shared anchors sky130_fd_sc_hvl_anchor.csv]
+    set f [hvl_anchor]
     set a [dict create]
     if {![file exists $f]} { return $a }
     foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] {

@@ -25,9 +25,8 @@ On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog
 `FLOW_HOME` pointing at OpenROAD-flow-scripts' `flow/` (its sky130hd RC rules are read). `PDK_ROOT` must point at an open_pdks install holding `sky130A`
 (its `libs.tech` magic, netgen, klayout, xschem and `combined/sky130.lib.spice`).
 The first make step checks all of these and stops with a message naming what is
-missing. The hvl comparison reads `../shared/anchors/sky130_fd_sc_hvl_anchor.csv`
-where it lies (the kit's hvl library is not installed here); without it the ratio
-column is left empty.
+missing. The hvl comparison reads `tests/fixtures/sky130_fd_sc_hvl_anchor.csv`, a verbatim
+copy of the team's shared anchor file (the kit's hvl library is not installed here).
 
 ## The row template (`tech/rules.tcl`)
 
