@@ -5,7 +5,10 @@
 # Conventions: delays 50 %-50 %; transitions 35 %-65 % of VDD (slew_derate 1):
 # the MOS-NDR C-elements hold high at ~2.3 V of 3.3 V with one input on (70 %) and
 # reach ~2.6 V with all on, so wider thresholds miss their edges; input slews are
-# 35-65 times of a ramp; energies in pJ (V x pF):
+# 35-65 times of a ramp. The MOS-NDR cells' output edges start from held levels
+# (a tracking C4 holds low at up to 40 % of VDD), so their transitions are twice
+# the 50-65 % (rise) / 50-35 % (fall) time, equal to 35-65 on a linear edge.
+# Energies in pJ (V x pF):
 # rise_power = E(VDD) - C_load*VDD^2, fall_power = E(VDD), so that
 # internal + the tool's C V^2 / 2 per transition equals the supply energy.
 
@@ -288,8 +291,17 @@ proc igdar::char::run_corner {corner names {only {}}} {
                     set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
                     set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0]
                     set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0]
-                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0]
-                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0]
+                    if {[igdar::cell $name seq] eq "ndr"} {
+                        # MOS-NDR cells start their edges from a held level (the tracking
+                        # C4 holds low at up to 40 % of VDD at ss 100C): the transition is
+                        # twice the 50-65 % (rise) or 50-35 % (fall) time
+                        set ta $tout
+                        set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0]
+                        if {$tb ne "" && $ta ne ""} { set tb [expr {$ta + 2 * ($tb - $ta)}] }
+                    } else {
+                        set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0]
+                        set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0]
+                    }
                     if {$tin eq "" || $tout eq "" || $ta eq "" || $tb eq ""} {
                         error "$name arc $p->$o at $corner: output did not switch (slew $s, load $l)"
                     }

@@ -36,6 +36,7 @@ namespace eval igdar {
     def cont_diff_1d  0.06   "diffusion enclosure of contact, one direction (licon.5c)"
     def tap_cont_1d   0.12   "tap enclosure of contact, one direction (licon.7)"
     def poly_sp       0.21   "poly spacing (poly.2)"
+    def poly_diff_sp  0.075  "poly on field to diffusion (poly.4)"
     def poly_ext      0.13   "poly extension past diffusion (poly.8)"
     def diff_ext      0.25   "diffusion extension past gate (poly.7)"
     def pc_encl       0.05   "poly enclosure of poly contact (licon.8)"

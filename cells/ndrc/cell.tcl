@@ -5,3 +5,10 @@
 cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 2 inputs"
 cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 4 inputs"
 cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 6 inputs"
+# Tracking variants (ndrct.tcl): the limiter in series with MNDR carries a mirrored
+# copy of an input replica's current, so the peak follows the inputs; the price is
+# a higher held-low level (its rising branch is the limiter's knee): up to ~40 %
+# of VDD with N-1 inputs on at ss 3.0 V, hence a stated 45 % level limit, with the
+# same check that an igdar__inv_1 behind Y restores full rail (10 %).
+cell igdar__ndrct2_1 -kind logic -seq ndr -tol 0.45 -period 40 -desc "Tracking MOS-NDR inverted C-element, 2 inputs"
+cell igdar__ndrct4_1 -kind logic -seq ndr -tol 0.45 -period 40 -desc "Tracking MOS-NDR inverted C-element, 4 inputs"

@@ -64,6 +64,7 @@ makes every layout depend on the table).
 | igdar__or2_1 | X = A\|B (NOR2 + inverter) |
 | igdar__buf_2/4 | X = A |
 | igdar__ndrc2_1/4/6 | MOS-NDR inverted Muller C-element: Y = 0 when all inputs are 1, Y = 1 when all are 0, else Y holds |
+| igdar__ndrct2_1/4 | the same function, tracking variant: NDR peak mirrored from a replica of an input |
 
 ### The MOS-NDR C-elements (`cells/ndrc/`)
 N input PMOS (0.42/1.0) in parallel from VPWR to Y against an NDR load from Y to
@@ -80,6 +81,38 @@ reduced (low ~0.5-0.7 V with N-1 inputs on, high ~2.3 V with one on), so the sim
 states a 35 % level limit and checks that an `igdar__inv_1` behind Y restores full
 rail (10 %). Reset is set by the valley current: the Liberty of these cells uses a
 smaller load range (to 20 fF) and a 40 ns edge window.
+
+### The tracking variants `igdar__ndrct2_1`, `igdar__ndrct4_1` (`cells/ndrc/ndrct.tcl`)
+The baseline's peak current is set by MNDR in triode while the inputs are saturated
+PMOS, so Ip/I1 moves with the N/P skew and the supply (C4: 3.21-3.94 over 5 corners
+x 3.0/3.3/3.6 V against a window of 3-4). The variant copies an input instead:
+`MPREF` (an input PMOS, 0.42/1.0, gate on VGND) feeds the diode `MNB` (2 x 0.42/0.5);
+the limiter `MNLIM` (2N-1 units 0.42/0.5, gate NB) sits in series with the inner
+NMOS switch `MNDR` (2 x 0.42/0.5, gate NDRG), so Ip ~ (N - 1/2) I1 whatever the
+corner. `MNINV` is longer (0.5 for C2, 0.9 for C4) and `MPINV` wider (1.2/0.5) so the
+inverter trips after the limiter saturates. From the extracted cells (`make ndr`,
+reports/ndr.md, no mismatch):
+
+| | area um2 | worst g_lo / g_hi (15 conditions) | failing conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake |
+|---|---|---|---|---|---|---|
+| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 (sf: reset > 100 ns) | 1.0 / 3.7 | 98 / 24 | 34.5 |
+| igdar__ndrct4_1 (tracking) | 44.93 | +8.4 % / +4.0 % | 0 | 0.9 / 1.1 | 130 / 58 | 62.8 |
+| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 (sf: reset > 100 ns) | 1.1 / 3.2 | 34 / 24 | 9.4 |
+| igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 | 1.1 / 1.1 | 65 / 58 | 25.2 |
+
+(tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
+30 ns, static current included.) The tracking C4 narrows Ip/I1 to 3.21-3.72 and its
+valley current stays above 1.5 uA at sf (baseline: 2 nA, a 600 ns reset). It costs 5
+sites (+28 %), the replica's constant ~I1 (~25-35 uA) and a higher held-low level
+(~40 % of VDD with N-1 on at ss 3.0 V, which the inverter behind still restores).
+**C6 has no tracking variant.** The schematic study (`python3 tools/ndrt_study.py 6
+...`) found no sizing positive at all 15 conditions with the held-low level below the
+inverter's threshold: with 11 limiter units the best worst cases were -0.6 % / +2.6 %
+(lni 2.0, L2 up to 90 % of VDD where the low state vanishes), +0.9 % / +4.5 % with
+1.0 um units (L2 up to 56 % of VDD), +4.3 % / +1.4 % with a 0.84 um switch (L2 47 %
+of VDD). Holding low with 5 of 6 inputs on needs 5/5.5 = 91 % of the limiter's
+saturated current, which sits on its knee, so the low level rises to the inverter
+threshold. The baseline C6 keeps its recorded failures (reports/ndr.md).
 
 Each cell lives in `cells/<function>/`: the xschem schematic and symbol
 (`<cell>.sch`, `.sym`), the Magic Tcl layout script (`<cell>.tcl`), the Verilog
