@@ -45,7 +45,7 @@ $(B)/$(1)/schematic.result: $(call srcdir,$(1))$(1).sch
 	@$(IGDAR) schematic $(1)
 $(B)/$(1)/layout.result: $(wildcard $(call srcdir,$(1))*.tcl) $(TECH) scripts/mag_cell.tcl
 	@$(IGDAR) layout $(1)
-$(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl
+$(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl scripts/mag_drc_count.tcl
 	@$(IGDAR) drc $(1)
 $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
@@ -105,7 +105,7 @@ sim: $(SIMDONE)
 $(foreach c,$(SIMCELLS),$(eval sim-$(c): $(B)/$(c)/layout.result $(B)/$(c)/schematic.result ; @for k in $(CORNERS); do $(IGDAR) sim $$$$k $(c); done))
 
 # ---- whole-library checks ----------------------------------------------
-build/results/abut-array.result: $(LAYOUTS) scripts/mag_place_drc.tcl
+build/results/abut-array.result: $(LAYOUTS) scripts/mag_place_drc.tcl scripts/mag_drc_count.tcl
 	@$(IGDAR) abut
 build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/drc.result
 	@$(IGDAR) tapnet

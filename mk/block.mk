@@ -22,7 +22,7 @@ $(call BLK_RES,cover): $(call BLK_RES,synth) $(call BLK_RES,pnr) flow/registry.t
 	@$(BLOCKTCL) cover
 $(call BLK_RES,merge): $(call BLK_RES,pnr) $(LAYOUTS) flow/mag_merge.tcl
 	@$(BLOCKTCL) merge
-$(call BLK_RES,drc): $(call BLK_RES,merge) flow/mag_drc.tcl
+$(call BLK_RES,drc): $(call BLK_RES,merge) flow/mag_drc.tcl scripts/mag_drc_count.tcl
 	@$(BLOCKTCL) drc
 $(call BLK_RES,lvs): $(call BLK_RES,merge) $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl flow/lvs.tcl
 	@$(BLOCKTCL) lvs

@@ -26,16 +26,8 @@ foreach row $rows {
     incr y $H
     incr r
 }
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-if {$n eq ""} { set n 0 }
-set why {}
-foreach {w b} [drc listall why] { lappend why "$w x[llength $b]" }
-puts "IGDAR-DRC $n"
-puts "IGDAR-DRC-WHY [join [lrange $why 0 4] {; }]"
+source [file join [file dirname [info script]] mag_drc_count.tcl]
+igdar_drc_count
 save $top
 gds write $top.gds
 quit -noprompt
