@@ -113,9 +113,12 @@ proc mc::patterns {n full} {
     }
     return [lmap x [lsort -integer -index 0 [lsort -integer -index 1 $ps]] {lindex $x 1}]
 }
+# seeds per model section and chunk: every deck of a section (CI, full run,
+# fault copies) draws the same samples, the CI ones being the full run's first
 proc mc::seed {cond k} {
     variable conds
-    return [expr {1000 * ([lsearch [dict keys $conds] $cond] + 1) + $k + 1}]
+    set libs [lsort -unique [lmap {c v} $conds {dict get $v lib}]]
+    return [expr {1000 * ([lsearch $libs [dict get [cond $cond] lib]] + 1) + $k + 1}]
 }
 
 # ---------------------------------------------------------------- deck
@@ -433,9 +436,12 @@ proc mc::check {dir cell} {
 }
 
 # ---------------------------------------------------------------- report
-proc mc::hist {name title xs lo hi bins {refs {}}} {
+proc mc::hist {name title xs bins} {
     set xs [lmap x $xs {expr {$x eq "" ? [continue] : $x}}]
     if {![llength $xs]} return
+    # x range: the data and 0, on whole percent
+    set lo [expr {floor(100 * min(0, [tcl::mathfunc::min {*}$xs])) / 100.0 - 0.01}]
+    set hi [expr {ceil(100 * max(0, [tcl::mathfunc::max {*}$xs])) / 100.0 + 0.01}]
     set w [expr {($hi - $lo) / double($bins)}]
     set cnt [lrepeat $bins 0]
     foreach x $xs {
@@ -446,7 +452,7 @@ proc mc::hist {name title xs lo hi bins {refs {}}} {
     set ym [tcl::mathfunc::max {*}$cnt]
     set ym [expr {max(5, int(ceil($ym * 1.15 / 5.0)) * 5)}]
     set s "size 480 320\ntitle [string toupper $title]\nxlabel MARGIN %\nylabel SAMPLES\n"
-    append s "xrange [expr {100 * $lo}] [expr {100 * $hi}]\nxticks [expr {max(1, round(100 * ($hi - $lo) / 8.0))}]\n"
+    append s "xrange [expr {100 * $lo}] [expr {100 * $hi}]\nxticks [expr {max(1, round(100 * ($hi - $lo) / 6.0))}]\n"
     append s "yrange 0 $ym\nyticks [expr {max(1, $ym / 5)}]\nvline 0 200 0 0\n"
     append s "series 0 0 200 2 [string toupper [file tail $name]]\n"
     set x $lo
@@ -546,7 +552,7 @@ proc mc::report {dir args} {
                     set x [lindex $l [expr {[lsearch {chunk inst ip vp iv vv glo gset ghh mlo mhi olo ohi} $k]}]]
                     if {$x ne "-"} { lappend xs $x }
                 }
-                hist [file join $plots mc_${short}_${c}_$k] "$short $c $lab" $xs -0.15 0.35 50
+                hist [file join $plots mc_${short}_${c}_$k] "$short $c $lab" $xs 40
             }
         }
     }

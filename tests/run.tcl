@@ -27,6 +27,19 @@ foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_
               block-sta-igdar_block block-damage-igdar_block} {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
+# Monte Carlo of every MOS-NDR cell and the active planted faults (issue 6):
+# a crashed run leaves no result, which must count as a failure
+set musts {}
+foreach c $igdar::order {
+    if {[igdar::cell $c seq] eq "ndr"} { lappend musts mc-$c }
+}
+foreach f [glob -nocomplain [file join $root tests cases faults *.txt]] {
+    set fc [lindex [regexp -inline -line {^cell\s+(\S+)} [igdar::slurp $f]] 1]
+    if {$fc ne "" && [dict exists $igdar::cells $fc]} { lappend musts fault-[file rootname [file tail $f]]-$fc }
+}
+foreach must $musts {
+    if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
+}
 set pass 0; set fail 0
 foreach e $expected {
     lassign $e what f
