@@ -13,6 +13,7 @@
 #                                            section), N samples each -> DIR/CELL/COND.sum
 #   tclsh char/mc.tcl check DIR CELL         CI verdict over CELL's claimed
 #                                            conditions -> build/results/mc-CELL.result
+#   tclsh char/mc.tcl devices DIR N           single-device spread (process, mismatch)
 #   tclsh char/mc.tcl report DIR ?-jobs J?   reports/mc.md, histograms in build/reports/
 #
 # Definitions (the margins are those of char/ndr.tcl, reports/ndr.md; its
@@ -61,7 +62,9 @@ namespace eval mc {
         fs_mm_3v60 {lib fs_mm vdd 3.6 kind mm}
     }
     variable temp 25          ;# C, as reports/ndr.md
-    variable dv 0.025         ;# V, DC sweep step of Y
+    # V(Y) grid: 0.1 V steps to 0.2 V, 0.025 V to 2.0 V (the NDR peak, valley and
+    # the held-low levels lie there), 0.1 V to VDD (only the high levels)
+    variable grid {0.2 0.1 2.0 0.025 0.1}
     variable chunk 20         ;# instances per parse (ngspice's setup and Newton
                               ;# iterations grow faster than linearly with them)
     variable load igdar__inv_1
@@ -122,11 +125,25 @@ proc mc::seed {cond k} {
 }
 
 # ---------------------------------------------------------------- deck
+# the x -> V(Y) breakpoints of the grid (x counts steps); x_end for VDD
+proc mc::grid_pwl {} {
+    variable grid
+    lassign $grid v1 s1 v2 s2 s3
+    set x1 [expr {round($v1 / $s1)}]; set x2 [expr {$x1 + round(($v2 - $v1) / $s2)}]
+    return [list 0 0 $x1 $v1 $x2 $v2 [expr {$x2 + 100}] [expr {$v2 + 100 * $s3}]]
+}
+proc mc::grid_end {vdd} {
+    variable grid
+    set p [grid_pwl]
+    set k [expr {($vdd - [lindex $grid 2]) / [lindex $grid 4]}]
+    if {abs($k - round($k)) > 1e-6} { die "VDD $vdd is not on the grid above [lindex $grid 2] V" }
+    return [expr {[lindex $p 4] + round($k)}]
+}
 # One deck for the conditions CONDS of one model section (they differ in VDD
 # only, set by alter): chunk k = `setseed; mc_source` then, per supply, one DC
 # sweep per pattern.  Returns {deck-text inputs}.
 proc mc::deck {cell conds pex m nchunks full dir} {
-    variable temp; variable dv; variable load
+    variable temp; variable load
     set c [cond [lindex $conds 0]]
     set vdd0 [dict get $c vdd]
     lassign [igdar::io $cell] ins outs
@@ -146,7 +163,8 @@ proc mc::deck {cell conds pex m nchunks full dir} {
         append d ".param MC_MM_SWITCH=1\n"
     }
     append d ".option klu\n.temp $temp\n.include $pex\n.include $lpex\n"
-    append d "Vdd vdd 0 $vdd0\nVsw ysw 0 0\n"
+    # Y forced through the ammeters by ysw = the grid as a function of the swept x
+    append d "Vdd vdd 0 $vdd0\nVx x 0 0\nBsw ysw 0 V = pwl(v(x), [join [grid_pwl] {, }])\n"
     foreach p $ins { append d "VG$p g$p 0 $vdd0\n" }
     set vecs {}
     for {set i 1} {$i <= $m} {incr i} {
@@ -156,6 +174,7 @@ proc mc::deck {cell conds pex m nchunks full dir} {
         append d [igdar::inst_line l$i $load $lpex [dict create VPWR vdd VGND 0 VPB vdd VNB 0 A y$i Y o$i]] "\n"
         lappend vecs i(vy$i) v(o$i)
     }
+    set vecs [linsert $vecs 0 v(ysw)]
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     set n [llength $ins]
     for {set k 0} {$k < $nchunks} {incr k} {
@@ -167,7 +186,7 @@ proc mc::deck {cell conds pex m nchunks full dir} {
             foreach pm [patterns $n [expr {$full && $k == 0}]] {
                 set i 0
                 foreach p $ins { append d "alter vg$p = [expr {($pm >> $i) & 1 ? 0 : $vdd}]\n"; incr i }
-                append d "dc vsw 0 $vdd $dv\nwrdata [file join $dir c${k}_v${vi}_p$pm.dat] [join $vecs { }]\ndestroy all\n"
+                append d "dc vx 0 [grid_end $vdd] 1\nwrdata [file join $dir c${k}_v${vi}_p$pm.dat] [join $vecs { }]\ndestroy all\n"
             }
             incr vi
         }
@@ -203,9 +222,15 @@ proc mc::minin {vs fs lo hi} {
 proc mc::sample {vs curves n vdd} {
     variable level
     set all [expr {(1 << $n) - 1}]
+    variable grid
     lassign [dict get $curves 0] F0
     set r [dict create fails {} ip {} vp {} iv {} vv {} glo {} gset {} ghh {} mlo {} mhi {} olo {} ohi {}]
-    set np [ndrpar $vs $F0]
+    # peak and valley on the uniform fine segment (ndrpar assumes equal steps)
+    set fv {}; set ff {}
+    foreach v $vs f $F0 {
+        if {$v >= [lindex $grid 0] - 1e-9 && $v <= [lindex $grid 2] + 1e-9} { lappend fv $v; lappend ff $f }
+    }
+    set np [ndrpar $fv $ff]
     if {$np eq ""} { dict set r fails {no-ndr}; return $r }
     set ip [dict get $np ip]; set vp [dict get $np vp]; set vv [dict get $np vv]
     dict set r ip $ip; dict set r vp $vp; dict set r vv $vv
@@ -352,7 +377,7 @@ proc mc::run {cell conds n dir args} {
                 if {![file exists $f]} { die "missing $f (see [file join $wd ngspice.log])" }
                 dict set data $pm [readdat $f]
             }
-            set vs [dict get [dict get $data 0] v-sweep]
+            set vs [dict get [dict get $data 0] v(ysw)]
             for {set i 1} {$i <= $m} {incr i} {
                 set curves [dict create]
                 foreach pm $pms {
@@ -415,6 +440,50 @@ proc mc::verdict {s} {
     set txt "[dict get $s n] samples, g_lo min [pct [dict get $g min]], g_set min [pct [dict get $h min]]"
     if {[llength $bad]} { return [list 0 "[join $bad {; }]; $txt"] }
     return [list 1 "0 failures in $txt"]
+}
+
+# ---------------------------------------------------------------- devices
+# What the kit's statistics do to single devices: drain current at
+# |Vgs| = |Vds| = 3.3 V of an NMOS 0.42/0.5 and a PMOS 0.42/1.0 (the inverter and
+# input sizes), over N process draws (`mc`, one device each, setseed+mc_source)
+# and over N instances of one `tt_mm` parse (mismatch).  -> DIR/devices.sum
+proc mc::devices {dir n} {
+    variable temp
+    set wd [file normalize [file join $dir devices]]
+    file delete -force $wd
+    file mkdir $wd
+    set lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice]
+    set res [dict create]
+    foreach {what sec m draws} [list process mc 1 $n mismatch tt_mm $n 1] {
+        set d "* Igdar device spread, $what (generated by char/mc.tcl)\n.lib $lib $sec\n.temp $temp\nVdd vdd 0 3.3\n"
+        set vecs {}
+        for {set i 1} {$i <= $m} {incr i} {
+            append d "VN$i vdd dn$i 0\nXN$i dn$i vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5\n"
+            append d "VP$i dp$i 0 0\nXP$i dp$i 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1.0\n"
+            lappend vecs i(vn$i) i(vp$i)
+        }
+        append d ".control\nset num_threads=1\nset wr_vecnames\noption numdgt=7\n"
+        for {set k 0} {$k < $draws} {incr k} {
+            append d "setseed [expr {$k + 1}]\nmc_source\nop\nwrdata [file join $wd ${what}_$k.dat] [join $vecs { }]\ndestroy all\n"
+        }
+        append d "rusage time\n.endc\n.end\n"
+        igdar::spit [file join $wd $what.cir] $d
+        set here [pwd]; cd $wd
+        catch {exec ngspice -b $what.cir > $what.log 2>@1}
+        cd $here
+        set ns {}; set ps {}
+        for {set k 0} {$k < $draws} {incr k} {
+            set f [file join $wd ${what}_$k.dat]
+            if {![file exists $f]} { die "devices: $what draw $k missing (see $wd/$what.log)" }
+            set l [split [string trim [igdar::slurp $f]] \n]
+            foreach h [lindex $l 0] v [lindex $l 1] {
+                if {[string match i(vn*) $h]} { lappend ns [expr {abs($v)}] } elseif {[string match i(vp*) $h]} { lappend ps [expr {abs($v)}] }
+            }
+        }
+        dict set res $what [list nmos [stats $ns] pmos [stats $ps]]
+    }
+    igdar::spit [file join $dir devices.sum] "$res\n"
+    puts "IGDAR mc-devices: [dict size $res] sets of $n"
 }
 
 # ---------------------------------------------------------------- check (CI)
@@ -484,12 +553,27 @@ proc mc::report {dir args} {
     append o "  exist only as comments (`vary ... std=0.010/0.02`) and stay 0, tox, mobility and vsat do not vary.\n"
     append o "  The `mc` section has no mismatch (`MC_MM_SWITCH=0`); the process + mismatch conditions below load\n"
     append o "  it and set `.param MC_MM_SWITCH=1` after it (checked: instances then differ). Measured spread of\n"
-    append o "  the device currents under that process draw: see the device table below.\n\n"
+    append o "  the device currents under that process draw:\n\n"
+    set dv [readsum [file join $dir devices.sum]]
+    if {$dv ne ""} {
+        append o "| spread of Id at abs(Vgs) = abs(Vds) = 3.3 V, tt, [set mc::temp] C | NMOS 0.42/0.5 | PMOS 0.42/1.0 |\n|---|---|---|\n"
+        foreach {w lab} {process "process (`mc`), one device per draw" mismatch "mismatch (`tt_mm`), instances of one parse"} {
+            set x [dict get $dv $w]
+            append o "| $lab, n = [dict get $x nmos n] | mean [format %.1f [expr {1e6 * [dict get $x nmos mean]}]] uA, sigma [format %.2f [expr {100 * [dict get $x nmos sd] / [dict get $x nmos mean]}]] % |"
+            append o " mean [format %.1f [expr {1e6 * [dict get $x pmos mean]}]] uA, sigma [format %.2f [expr {100 * [dict get $x pmos sd] / [dict get $x pmos mean]}]] % |\n"
+        }
+        append o "\nFor comparison the corners move these currents by -13 .. +14 % (ss/ff, reports/ndr.md): the kit's\n"
+        append o "process Monte Carlo spans a small part of its corner box, hence the mismatch runs at the four corners.\n\n"
+    } else {
+        append o "(no device data: run `tclsh char/mc.tcl devices $dir 200`)\n\n"
+    }
     append o "## Method\n\n"
     append o "Magic R+C netlists (`build/cells/<cell>/<cell>_pex.spice`), one extracted igdar__inv_1 on Y per\n"
     append o "sample, [set mc::temp] C. One deck per cell and condition, models loaded once; the deck holds [set mc::chunk]\n"
-    append o "instances (one chunk), each with its own 0 V ammeter on Y, all forced by one source swept 0..VDD in\n"
-    append o "[set mc::dv] V; `setseed S; mc_source` redraws the next chunk (a new process draw and new mismatch).\n"
+    lassign $mc::grid g1 s1 g2 s2 s3
+    append o "instances (one chunk), each with its own 0 V ammeter on Y, all forced by one source swept 0..VDD\n"
+    append o "(steps $s1 V to $g1 V, $s2 V to $g2 V, $s3 V above); `setseed S; mc_source` redraws the next chunk (a new\n"
+    append o "process draw and new mismatch).\n"
     append o "Per chunk the input patterns k = 0, 1, N-1, N are swept (k = 2..N-2 follow: see monotony); the first\n"
     append o "chunk of each deck sweeps all 2^N patterns and checks that F only falls as inputs turn on.\n"
     append o "Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own Ip):\n\n"
@@ -518,45 +602,57 @@ proc mc::report {dir args} {
     append o "[dict size $sums] decks, [format %.1f [expr {$tot / 60}]] deck-minutes (each deck one ngspice process, one thread),\n"
     append o "[format %.1f [expr {($n1 - $n0) / 60.0}]] min from the first deck's start to the last one's end"
     append o "[expr {$jobs ne "" ? " with `make -j$jobs`" : ""}] on a machine with [exec nproc] cores (shared).\n\n"
-    append o "## Results\n\n"
-    append o "| cell | condition | claimed | samples | failures | why | yield (95 %) | g_lo min / mean / sigma | g_lo sigmas | g_set min / mean / sigma | g_set sigmas | g_hh min | Iv min nA | mono | verdict |\n"
-    append o "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append o "## Verdicts\n\n"
+    append o "| cell | condition | claimed | samples | failing | why (samples) | yield, 95 % lower bound | monotone | verdict |\n"
+    append o "|---|---|---|---|---|---|---|---|---|\n"
     set known {}; set claimedbad {}
+    set mt "## Margins\n\nIn % of the sample's own Ip (Iv in nA): min / mean / sigma, then mean/sigma (the distance of the\n"
+    append mt "mean from failure in sigmas). The worst-case margin in sigmas per row is the smallest of the three.\n\n"
+    append mt "| cell | condition | g_lo hold-low (peak) | sigmas | g_set set (peak) | sigmas | g_hh hold-high (valley) | sigmas | worst, sigmas | Iv reset (valley) nA |\n"
+    append mt "|---|---|---|---|---|---|---|---|---|---|\n"
+    set f1 {x {expr {$x eq "" ? "-" : [format %.1f [expr {100.0 * $x}]]}}}
+    set zz {d {expr {![dict exists $d z] ? "-" : ([dict get $d z] eq "inf" ? "inf" : [format %.1f [dict get $d z]])}}}
     foreach cell $cells {
         set cl [claims $cell]
         foreach c [dict keys $conds] {
-            if {![dict exists $sums [list $cell $c]]} { append o "| $cell | $c | [expr {$c in $cl ? {yes} : {no}}] | not run | | | | | | | | | | | |\n"; continue }
+            set isc [expr {$c in $cl}]
+            if {![dict exists $sums [list $cell $c]]} {
+                append o "| $cell | $c | [expr {$isc ? {yes} : {no}}] | not run | | | | | |\n"
+                continue
+            }
             set s [dict get $sums [list $cell $c]]
             lassign [verdict $s] ok txt
-            set isc [expr {$c in $cl}]
-            set v [expr {$ok ? "pass" : ($isc ? "**FAIL**" : "FAIL-known")}]
+            set v [expr {$ok ? ($isc ? "pass" : "pass (not claimed)") : ($isc ? "**FAIL**" : "FAIL-known")}]
             if {!$ok && !$isc} { lappend known "$cell $c: $txt" }
             if {!$ok && $isc} { lappend claimedbad "$cell $c: $txt" }
-            if {$ok && !$isc} { set v "pass (not claimed)" }
-            set g [dict get $s st_glo]; set h [dict get $s st_gset]; set hh [dict get $s st_ghh]; set iv [dict get $s st_iv]
-            set f3 {x {expr {$x eq "" ? "-" : [format %.1f [expr {100.0 * $x}]]}}}
-            set zz {d {expr {![dict exists $d z] ? "-" : ([dict get $d z] eq "inf" ? "inf" : [format %.1f [dict get $d z]])}}}
             set why [join [lmap {k x} [dict get $s why] {string cat $k " " $x}] ", "]
-            append o "| $cell | $c | [expr {$isc ? {yes} : {no}}] | [dict get $s n] | [dict get $s fail] | $why | [format %.4f [dict get $s yield_lb]] |"
-            foreach d [list $g $h] {
-                if {[dict get $d n]} {
-                    append o " [apply $f3 [dict get $d min]] / [apply $f3 [dict get $d mean]] / [apply $f3 [dict get $d sd]] % | [apply $zz $d] |"
-                } else { append o " - | - |" }
+            append o "| $cell | $c | [expr {$isc ? {yes} : {no}}] | [dict get $s n] | [dict get $s fail] | $why |"
+            append o " [format %.2f [expr {100 * [dict get $s yield_lb]}]] % | [expr {[dict get $s mono] <= $mc::monotol ? "yes" : "NO"}] | $v |\n"
+            append mt "| $cell | $c |"
+            set worst 1e99
+            foreach k {glo gset ghh} {
+                set d [dict get $s st_$k]
+                if {![dict get $d n]} { append mt " - | - |"; continue }
+                append mt " [apply $f1 [dict get $d min]] / [apply $f1 [dict get $d mean]] / [apply $f1 [dict get $d sd]] | [apply $zz $d] |"
+                if {[dict get $d z] ne "inf"} { set worst [expr {min($worst, [dict get $d z])}] }
             }
-            append o " [expr {[dict get $hh n] ? "[apply $f3 [dict get $hh min]] %" : "-"}] | [expr {[dict get $iv n] ? [format %.3g [expr {1e9 * [dict get $iv min]}]] : "-"}] |"
-            append o " [expr {[dict get $s mono] <= $mc::monotol ? "ok" : "NO"}] | $v |\n"
+            set iv [dict get $s st_iv]
+            append mt " [expr {$worst < 1e99 ? [format %.1f $worst] : "-"}] |"
+            append mt " [expr {[dict get $iv n] ? "[format %.3g [expr {1e9 * [dict get $iv min]}]] / [format %.3g [expr {1e9 * [dict get $iv mean]}]] / [format %.3g [expr {1e9 * [dict get $iv sd]}]]" : "-"}] |\n"
             set short [string map {igdar__ndrc C igdar__ndrct CT _1 ""} $cell]
+            set cols {chunk inst ip vp iv vv glo gset ghh mlo mhi olo ohi}
             foreach {k lab} {glo hold-low gset set} {
                 set xs {}
                 foreach l [lrange [split [string trim [igdar::slurp [file join $dir $cell $c.samples]]] \n] 1 end] {
-                    set x [lindex $l [expr {[lsearch {chunk inst ip vp iv vv glo gset ghh mlo mhi olo ohi} $k]}]]
+                    set x [lindex $l [lsearch $cols $k]]
                     if {$x ne "-"} { lappend xs $x }
                 }
                 hist [file join $plots mc_${short}_${c}_$k] "$short $c $lab" $xs 40
             }
         }
     }
-    append o "\nMargins in %, of the sample's own NDR peak current Ip. Worst sample numbers and every sample: `$dir/<cell>/<cond>.samples`.\n\n"
+    append o "\n$mt"
+    append o "\nEvery sample: `$dir/<cell>/<condition>.samples` (also the formula margins m_lo, m_hi).\n\n"
     append o "## Claims and known failures\n\n"
     foreach cell $cells {
         set cl [claims $cell]
@@ -613,6 +709,7 @@ proc mc::main {argv} {
             check $dir $cell
         }
         report { report {*}$a }
+        devices { devices {*}$a }
         default { die "unknown command '$cmd' (list conds claims run check report)" }
     }
 }

@@ -6,12 +6,14 @@
 # model section, so make runs them in parallel.
 #   make test  -> build/results/mc-<cell>.result: MC_CI_N samples per claimed
 #                 condition, PASS only when every sample switches and holds
-#   make mc    -> reports/mc.md: MC_N samples per cell and every condition, the
+#   make mc    -> reports/mc.md: MC_N (MC_N_<cell>) samples per cell and every condition, the
 #                 first chunk of each deck sweeping all 2^N input patterns
 # Needs: Makefile variables B, TCLSH, srcdir.
 MC      := $(TCLSH) char/mc.tcl
 MC_CI_N ?= 20
 MC_N    ?= 1000
+# C6 costs ~1.7x C4 per sample and fails several conditions outright: 500 suffice
+MC_N_igdar__ndrc6_1 ?= 500
 MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 MC_CELLS := $(shell $(MC) list)
@@ -31,8 +33,9 @@ endef
 define MC_CELL
 MC_CI_$(1)   := $(shell $(MC) groups $(1) claimed)
 MC_FULL_$(1) := $(shell $(MC) groups $(1) all)
+MC_N_$(1)    ?= $(MC_N)
 $$(foreach g,$$(MC_CI_$(1)),$$(eval $$(call MC_DECK,$(1),ci,$$(g),$(MC_CI_N),)))
-$$(foreach g,$$(MC_FULL_$(1)),$$(eval $$(call MC_DECK,$(1),full,$$(g),$(MC_N),-full)))
+$$(foreach g,$$(MC_FULL_$(1)),$$(eval $$(call MC_DECK,$(1),full,$$(g),$$(MC_N_$(1)),-full)))
 build/results/mc-$(1).result: $$(foreach g,$$(MC_CI_$(1)),build/mc/ci/$(1)/$$(call mc_sec,$$(g)).done)
 	@$(MC) check build/mc/ci $(1)
 endef
@@ -41,7 +44,9 @@ $(foreach c,$(MC_CELLS),$(eval $(call MC_CELL,$(c))))
 MC_RESULTS := $(MC_CELLS:%=build/results/mc-%.result)
 EXTRA_RESULTS += $(MC_RESULTS)
 MC_FULL := $(foreach c,$(MC_CELLS),$(foreach g,$(MC_FULL_$(c)),build/mc/full/$(c)/$(call mc_sec,$(g)).done))
-reports/mc.md: $(MC_FULL)
+build/mc/full/devices.sum: char/mc.tcl
+	@$(MC) devices build/mc/full 200
+reports/mc.md: $(MC_FULL) build/mc/full/devices.sum
 	@$(MC) report build/mc/full -jobs "$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))"
 mc: reports/mc.md
 mc-ci: $(MC_RESULTS)
