@@ -18,15 +18,14 @@ MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 MC_CELLS := $(shell $(MC) list)
 endif
-MC_DEP   = $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(B)/igdar__inv_1/layout.result \
-           $(MCSRC) $(call srcdir,$(1))cell.tcl
+MC_DEP   = $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(B)/igdar__inv_1/layout.result $(MCSRC)
 mc_sec   = $(word 1,$(subst :, ,$(1)))
 mc_cnd   = $(word 2,$(subst :, ,$(1)))
 
-# 1 cell, 2 run (ci|full), 3 SECTION:COND,COND, 4 samples, 5 flags
+# 1 cell, 2 run (ci|full), 3 SECTION:COND,COND, 4 samples, 5 flags, 6 more deps
 # (a crashed deck leaves no .sum: the check then FAILs naming it "not run")
 define MC_DECK
-build/mc/$(2)/$(1)/$(call mc_sec,$(3)).done: $(call MC_DEP,$(1))
+build/mc/$(2)/$(1)/$(call mc_sec,$(3)).done: $(call MC_DEP,$(1)) $(6)
 	@mkdir -p $$(@D)
 	@$(MC) run $(1) $(call mc_cnd,$(3)) $(4) build/mc/$(2) $(5); touch $$@
 endef
@@ -34,7 +33,7 @@ define MC_CELL
 MC_CI_$(1)   := $(shell $(MC) groups $(1) claimed)
 MC_FULL_$(1) := $(shell $(MC) groups $(1) all)
 MC_N_$(1)    ?= $(MC_N)
-$$(foreach g,$$(MC_CI_$(1)),$$(eval $$(call MC_DECK,$(1),ci,$$(g),$(MC_CI_N),)))
+$$(foreach g,$$(MC_CI_$(1)),$$(eval $$(call MC_DECK,$(1),ci,$$(g),$(MC_CI_N),,$(call srcdir,$(1))cell.tcl)))
 $$(foreach g,$$(MC_FULL_$(1)),$$(eval $$(call MC_DECK,$(1),full,$$(g),$$(MC_N_$(1)),-full)))
 build/results/mc-$(1).result: $$(foreach g,$$(MC_CI_$(1)),build/mc/ci/$(1)/$$(call mc_sec,$$(g)).done)
 	@$(MC) check build/mc/ci $(1)
@@ -46,7 +45,7 @@ EXTRA_RESULTS += $(MC_RESULTS)
 MC_FULL := $(foreach c,$(MC_CELLS),$(foreach g,$(MC_FULL_$(c)),build/mc/full/$(c)/$(call mc_sec,$(g)).done))
 build/mc/full/devices.sum: char/mc.tcl
 	@$(MC) devices build/mc/full 200
-reports/mc.md: $(MC_FULL) build/mc/full/devices.sum
+reports/mc.md: $(MC_FULL) build/mc/full/devices.sum char/mc_report.tcl
 	@$(MC) report build/mc/full -jobs "$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))"
 mc: reports/mc.md
 mc-ci: $(MC_RESULTS)

@@ -2,6 +2,11 @@
 # Reduced swing: Y holds low at up to ~0.7 V with N-1 inputs on and high at ~2.3 V
 # with one input on (tt), so the stated level tolerance is 35 % of VDD; the sim
 # also checks that an igdar__inv_1 behind Y restores full rail (10 %).
-cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 2 inputs"
-cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 4 inputs"
-cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -desc "MOS-NDR inverted C-element, 6 inputs"
+# -claim: the Monte Carlo conditions (char/mc.tcl, reports/mc.md) at which the cell
+# switches and holds in every sample; `make test` checks them (mk/mc.mk), the rest are
+# reported as FAIL-known.  From the full run (make mc): C4 fails to set in 2 of 1000
+# samples at 3.0 V under process + mismatch and at ss 3.0 V, and in 24 % at sf 3.0 V;
+# C6's window (1/11 of Ip) is narrower than its spread at both supply extremes.
+cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim all -desc "MOS-NDR inverted C-element, 2 inputs"
+cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v30 mc_3v60 ss_mm_3v60 ff_mm_3v00 ff_mm_3v60 sf_mm_3v60 fs_mm_3v00 fs_mm_3v60} -desc "MOS-NDR inverted C-element, 4 inputs"
+cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"

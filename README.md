@@ -142,6 +142,12 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
    tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
    of C2/C4/C6 from the extracted cells, PNG plots in `build/reports/`.
+11. Monte Carlo (`mk/mc.mk`, `char/mc.tcl`): every `-seq ndr` cell at each condition it
+   claims, `MC_CI_N` = 20 samples each; PASS only when every sample switches and holds (see
+   the section below). `make mc` (not part of the test) is the full run, `reports/mc.md`.
+12. planted faults (`mk/faults.mk`, `tests/faults/`, described in `tests/cases/faults/`): C4
+   with its inner NMOS gate cut (LVS and the function check must fail), C4 with the inner NMOS
+   at half width (the Monte Carlo check must fail), each beside an undamaged copy that passes.
 
 Results land in `build/` (never committed); `reports/cells.md` and
 `reports/compare_hvl.md` are regenerated.
