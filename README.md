@@ -152,6 +152,76 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 Results land in `build/` (never committed); `reports/cells.md` and
 `reports/compare_hvl.md` are regenerated.
 
+## Monte Carlo and planted faults (`make mc`, issue 6)
+
+**What the kit provides for g5v0d10v5** (read from `combined/`, measured in `reports/mc.md`):
+mismatch (`*_mm` sections, `MC_MM_SWITCH=1`) is a per-instance Vth shift only, 8.2 mV/sqrt(WL)
+(NMOS) and 12 mV/sqrt(WL) (PMOS, "estimated" in the kit). The process section `mc`
+(`MC_PR_SWITCH=1`) varies only the global CDs (`sw_polycd`, `sw_activecd`) and junction
+capacitance for these devices: its per-device Vth spreads exist only as comments. Id then varies
+by ~1.8 % (NMOS) / 1.6 % (PMOS) sigma, a small part of the -13..+14 % corner box. The `mc`
+section has no mismatch: the process + mismatch conditions load it and set
+`.param MC_MM_SWITCH=1` after it.
+
+**Conditions** (`char/mc.tcl`): `mc_3v00`, `mc_3v30`, `mc_3v60` (process + mismatch), and
+`ss_mm`, `ff_mm`, `sf_mm`, `fs_mm` at `3v00` and `3v60` (mismatch at the corner), 25 C.
+
+**Method.** Magic R+C netlists with one extracted igdar__inv_1 on Y. One ngspice deck per cell
+and model section, the models loaded once. It holds 20 instances, each with its own 0 V ammeter
+on Y, forced by one swept source. `setseed S; mc_source` draws the next 20 (new process draw, new
+mismatch). The supplies of a section are set by `alter` in the same deck. Per sample and input
+pattern the DC stable states are found. Turning one more input on only adds current into Y (checked
+on every simulated pair), so k = 0, 1, N-1 and N bound all patterns. The first chunk of each full-run
+deck sweeps all 2^N patterns.
+
+A sample fails if any of these holds:
+- with no input on, Y has a high state (reset);
+- with all inputs on, Y has a low state (set);
+- a partial pattern (k of N inputs changed, from either state) lacks its low or high state;
+- the inverter on Y misreads a state (10 % of VDD).
+
+Margins are `reports/ndr.md`'s gap margins against the sample's own NDR peak (g_lo hold-low,
+g_set set) and valley (g_hh hold-high, Iv reset). The report gives min/mean/sigma, mean/sigma,
+yield with its 95 % lower bound, and histograms (`build/reports/mc_*.png`). Seeds depend on the
+model section, so the CI samples are the full run's first 20.
+
+**Claims** (`-claim` in `cells/ndrc/cell.tcl`; a `-seq ndr` cell without one claims every
+condition, so a new variant such as a tracking NDR cell drops in and is held to all):
+- igdar__ndrc2_1: every condition, 0 failures in 1000 samples each; worst g_set 5.8 sigma at
+  mc 3.0 V.
+- igdar__ndrc4_1: every condition except 3.0 V at tt process (`mc_3v00`: 2 of 1000 fail to set),
+  ss (2 of 1000) and sf (243 of 1000). Worst claimed margin: g_lo 4.9 sigma at fs_mm 3.6 V. So
+  **the mission's requirement (every sample at 3.3 V +/- 10 %) is met at 3.3 and 3.6 V, not at
+  3.0 V**: the set margin N I1 - Ip is only 6.7 % +/- 2.3 % there.
+- igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
+  It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
+  `reports/ndr.md` predicted for its 1/11 window.
+
+The conditions not claimed are reported as FAIL-known with their numbers. Nothing is loosened:
+a claimed condition with one failing sample fails `make test`.
+
+**CI** (`make test`, `mk/mc.mk`): `MC_CI_N` = 20 samples per claimed condition and cell, all
+patterns k = 0, 1, N-1, N (no all-2^N chunk), 15 decks. About 5.5 CPU-min, plus 1.6 for the
+planted faults: 3.4 min wall at `-j2`. `build/results/mc-<cell>.result` PASSes only when every
+sample of every claimed condition switches and holds. **Full run** (`make mc`, not in `make
+all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 33 decks, 161 deck-minutes, 45 min
+at `make -j4` on the shared 8-core machine. It writes `reports/mc.md`.
+
+**Planted faults** (`tests/faults/faults.tcl`, `mk/faults.mk`). Each is described in
+`tests/cases/faults/<fault>.txt` and built under `build/faults/` from the real cell at test time.
+Each result names the check that caught it and PASSes only if an undamaged copy, built the same
+way, passes the same checks.
+1. `gatecut`: C4 with MNDR's gate cut from the inverter. The li1 of net NDRG is erased between the
+   inverter drains and the gate contact; the band is found on the GDS (`tests/faults/gatecut.py`)
+   and erased in a copy of the .mag. Caught by LVS (netgen) and by the function check (extracted
+   R+C sim against the Verilog model: the cell no longer holds low).
+2. `drswap`: the dual-rail latch with data and enable labels swapped (the damage planner's label
+   swap), caught by the function check. Inactive until `igdar__drlatch_1` is in the registry.
+   The pins are found by name (`pins auto`) or named in the case file.
+3. `halfwidth`: C4 drawn by its own layout script, copied under `build/`, with MNDR at one
+   0.42 um finger instead of two. Caught by the Monte Carlo margin check at `mc_3v30` (every
+   sample loses its held-low state). The undamaged copy's netlist equals the cell's.
+
 ## The OpenROAD platform and the test block (`make block`)
 
 `make block` takes a small block from Verilog to a checked, merged GDS on our rows, in
