@@ -34,6 +34,8 @@ help:
 	@echo "make sim        extracted-netlist sims at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
 	@echo "make block      test block: Yosys, OpenROAD on our rows, merged-GDS DRC/LVS, STA (reports/block.md)"
+	@echo "make mc         Monte Carlo full run of the MOS-NDR cells (reports/mc.md, ~45 min at -j4)"
+	@echo "make faults     the planted faults only;  make mc-ci  the Monte Carlo checks of make test"
 	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"
 	@echo "make views-update  copy build/views into the committed lef/ and lib/"
 	@echo "make clean      remove build/"
