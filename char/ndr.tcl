@@ -34,8 +34,8 @@ set TLAST   1000          ;# ns, the last step (reset) runs this long to time a 
 # baseline (the paper's plain topology) and tracking variants (limiter mirrored
 # from an input replica); the inner-NMOS L study applies to the baseline only
 set LCELLS  {igdar__ndrc2_1 2 igdar__ndrc4_1 4 igdar__ndrc6_1 6}
-set CELLS   [concat $LCELLS {igdar__ndrct2_1 2 igdar__ndrct4_1 4}]
-# bench key per cell (node and vector names): 2 4 6 t2 t4
+set CELLS   [concat $LCELLS {igdar__ndrct2_1 2}]
+# bench key per cell (node and vector names): 2 4 6 t2
 foreach {cell n} $CELLS { set KEY($cell) [string map {igdar__ndrc "" _1 ""} $cell] }
 set INV     igdar__inv_1
 set W       build/ndr

@@ -16,4 +16,3 @@ cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v30 ss
 # of VDD with N-1 inputs on at ss 3.0 V, hence a stated 45 % level limit, with the
 # same check that an igdar__inv_1 behind Y restores full rail (10 %).
 cell igdar__ndrct2_1 -kind logic -seq ndr -tol 0.45 -period 40 -claim all -desc "Tracking MOS-NDR inverted C-element, 2 inputs"
-cell igdar__ndrct4_1 -kind logic -seq ndr -tol 0.45 -period 40 -claim all -desc "Tracking MOS-NDR inverted C-element, 4 inputs"

@@ -14,6 +14,3 @@ endmodule
 module igdar__ndrct2_1 (input A, input B, output Y);
   igdar__ndrc2_1 m (.A(A), .B(B), .Y(Y));
 endmodule
-module igdar__ndrct4_1 (input A, input B, input C, input D, output Y);
-  igdar__ndrc4_1 m (.A(A), .B(B), .C(C), .D(D), .Y(Y));
-endmodule

@@ -34,12 +34,10 @@ module igdar_block (
   igdar__inv_1   ur2 (.A(y2), .Y(r2));
   igdar__inv_1   ur4 (.A(y4), .Y(r4));
   igdar__inv_1   ur6 (.A(y6), .Y(r6));
-  // tracking variants over the same bits
-  wire yt2, yt4, rt2, rt4;
+  // tracking variant over the same bits
+  wire yt2, rt2;
   igdar__ndrct2_1 ut2 (.A(v[0]), .B(v[1]), .Y(yt2));
-  igdar__ndrct4_1 ut4 (.A(v[2]), .B(v[3]), .C(v[4]), .D(v[5]), .Y(yt4));
   igdar__inv_1   urt2 (.A(yt2), .Y(rt2));
-  igdar__inv_1   urt4 (.A(yt4), .Y(rt4));
 
   // ---- output drivers (by hand: synthesis picks no drive strengths) ------
   wire r6b;
@@ -47,7 +45,7 @@ module igdar_block (
   igdar__inv_4   ud4 (.A(r4), .Y(c4_n));
   igdar__buf_2   ud6 (.A(r6), .X(r6b));
   assign c6_n  = ~r6b;
-  assign done  = r2 & r4 & r6b & rt2 & rt4;
+  assign done  = r2 & r4 & r6b & rt2;
   igdar__buf_4   uda (.A(any_i), .X(any));
 
   // ---- constants (Yosys hilomap puts tie cells here) ---------------------

@@ -1,7 +1,0 @@
-# igdar__ndrct4_1: tracking MOS-NDR inverted C-element, 4 inputs (see ndrct.tcl).
-# Inputs and replica 0.42/1.0; MNDR 2 x 0.42/0.5; limiter 7 x 0.42/0.5 from a
-# 2-unit diode (Ip ~ 3.5 I1); MNINV 0.42/0.9, MPINV 1.2/0.5.
-namespace eval igdar::lay {
-    source [file join [file dirname [info script]] ndrct.tcl]
-    ndrct igdar__ndrct4_1 {A B C D} 1.0 0.5 0.9 0.5 1.2 7
-}

@@ -64,7 +64,7 @@ makes every layout depend on the table).
 | igdar__or2_1 | X = A\|B (NOR2 + inverter) |
 | igdar__buf_2/4 | X = A |
 | igdar__ndrc2_1/4/6 | MOS-NDR inverted Muller C-element: Y = 0 when all inputs are 1, Y = 1 when all are 0, else Y holds |
-| igdar__ndrct2_1/4 | the same function, tracking variant: NDR peak mirrored from a replica of an input |
+| igdar__ndrct2_1 | the same function as ndrc2, tracking variant: NDR peak mirrored from a replica of an input |
 
 ### The MOS-NDR C-elements (`cells/ndrc/`)
 N input PMOS (0.42/1.0) in parallel from VPWR to Y against an NDR load from Y to
@@ -82,37 +82,53 @@ states a 35 % level limit and checks that an `igdar__inv_1` behind Y restores fu
 rail (10 %). Reset is set by the valley current: the Liberty of these cells uses a
 smaller load range (to 20 fF) and a 40 ns edge window.
 
-### The tracking variants `igdar__ndrct2_1`, `igdar__ndrct4_1` (`cells/ndrc/ndrct.tcl`)
+### The tracking variant `igdar__ndrct2_1` (`cells/ndrc/ndrct.tcl`), and why there is no tracking C4 or C6
 The baseline's peak current is set by MNDR in triode while the inputs are saturated
 PMOS, so Ip/I1 moves with the N/P skew and the supply (C4: 3.21-3.94 over 5 corners
-x 3.0/3.3/3.6 V against a window of 3-4). The variant copies an input instead:
+x 3.0/3.3/3.6 V against a window of 3-4). The tracking variant copies an input instead:
 `MPREF` (an input PMOS, 0.42/1.0, gate on VGND) feeds the diode `MNB` (2 x 0.42/0.5);
 the limiter `MNLIM` (2N-1 units 0.42/0.5, gate NB) sits in series with the inner
 NMOS switch `MNDR` (2 x 0.42/0.5, gate NDRG), so Ip ~ (N - 1/2) I1 whatever the
-corner. `MNINV` is longer (0.5 for C2, 0.9 for C4) and `MPINV` wider (1.2/0.5) so the
-inverter trips after the limiter saturates. From the extracted cells (`make ndr`,
-reports/ndr.md, no mismatch):
+corner. `MPINV` is wider (1.2/0.5) so the inverter trips after the limiter saturates.
+`ndrct.tcl` draws any even N with an odd limiter count (li1 routing plus one met1
+strip for the limiter node).
 
-| | area um2 | worst g_lo / g_hi (15 conditions) | failing conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake |
-|---|---|---|---|---|---|---|
-| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 (sf: reset > 100 ns) | 1.0 / 3.7 | 98 / 24 | 34.5 |
-| igdar__ndrct4_1 (tracking) | 44.93 | +8.4 % / +4.0 % | 0 | 0.9 / 1.1 | 130 / 58 | 62.8 |
-| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 (sf: reset > 100 ns) | 1.1 / 3.2 | 34 / 24 | 9.4 |
-| igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 | 1.1 / 1.1 | 65 / 58 | 25.2 |
+Measured on the extracted cells (reports/ndr.md: 5 corners x 3 supplies, no mismatch;
+reports/mc.md: 1000 samples per condition, kit process + mismatch):
+
+| cell | area um2 | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo |
+|---|---|---|---|---|---|---|---|
+| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 3.2 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
+| igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 of 15 | 1.1 / 1.1 | 65 / 58 | 25.2 | 0 failures in 11 x 1000 |
+| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 3.7 | 98 / 24 | 34.5 | 2/1000 at 3.0 V (set), 243/1000 at sf 3.0 V |
+| tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish) |
 
 (tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
-30 ns, static current included.) The tracking C4 narrows Ip/I1 to 3.21-3.72 and its
-valley current stays above 1.5 uA at sf (baseline: 2 nA, a 600 ns reset). It costs 5
-sites (+28 %), the replica's constant ~I1 (~25-35 uA) and a higher held-low level
-(~40 % of VDD with N-1 on at ss 3.0 V, which the inverter behind still restores).
-**C6 has no tracking variant.** The schematic study (`python3 tools/ndrt_study.py 6
-...`) found no sizing positive at all 15 conditions with the held-low level below the
+30 ns, static current included.) The tracking C2 is the better C2 at every corner (fast
+reset at sf: its valley current stays above 0.3 uA where the baseline's falls to 2 nA)
+for 8 more um2 and the replica's constant ~I1 (~25-35 uA).
+
+**The tracking C4 was built, checked and withdrawn from the library.** It passed DRC,
+LVS, both extracted sims and all 15 corner x supply conditions with better worst
+margins than the baseline (Ip/I1 3.21-3.72), but under the kit's mismatch it failed
+19 % of the samples at tt 3.3 V and 13-57 % elsewhere (mc_3v30: 186 "level", 5 set,
+1 hold-low of 1000). Two reasons, both measured: (1) the mirror (replica, 2-unit diode,
+7 limiter units of 0.42/0.5 at ~I1/2 each, low overdrive) multiplies threshold
+mismatch: its g_lo / g_set sigmas were 3.4 / 4.5 % against the baseline C4's 1.8 /
+2.3 %; (2) holding low with 3 of 4 inputs on needs 3/3.5 = 86 % of the limiter's
+saturated current, on its knee, so the held-low level is ~35-40 % of VDD and the
+inverter behind Y (its own mismatch) no longer reads it within 10 % of its rail. The
+drawing is reproducible: `ndrct igdar__ndrct4_1 {A B C D} 1.0 0.5 0.9 0.5 1.2 7` in a
+cell script beside `igdar__ndrct2_1.tcl` (MNINV 0.42/0.9). Lowering the held-low level
+needs roughly twice the limiter W/L (14 units from a 4-unit diode) and a wider switch,
+which takes the area to ~60 um2, 1.7 x the baseline: not pursued.
+**No tracking C6.** The schematic study (`python3 tools/ndrt_study.py 6 ...`) found no
+sizing positive at all 15 corner conditions with the held-low level below the
 inverter's threshold: with 11 limiter units the best worst cases were -0.6 % / +2.6 %
-(lni 2.0, L2 up to 90 % of VDD where the low state vanishes), +0.9 % / +4.5 % with
-1.0 um units (L2 up to 56 % of VDD), +4.3 % / +1.4 % with a 0.84 um switch (L2 47 %
-of VDD). Holding low with 5 of 6 inputs on needs 5/5.5 = 91 % of the limiter's
-saturated current, which sits on its knee, so the low level rises to the inverter
-threshold. The baseline C6 keeps its recorded failures (reports/ndr.md).
+(L2 up to 90 % of VDD where the low state vanishes), +0.9 % / +4.5 % with 1.0 um units
+(L2 up to 56 % of VDD), +4.3 % / +1.4 % with a 0.84 um switch (L2 47 % of VDD): 5 of 6
+inputs need 91 % of the limiter's saturated current. The baseline C6 keeps its recorded
+failures (reports/ndr.md, reports/mc.md).
 
 Each cell lives in `cells/<function>/`: the xschem schematic and symbol
 (`<cell>.sch`, `.sym`), the Magic Tcl layout script (`<cell>.tcl`), the Verilog

@@ -46,8 +46,8 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 
 ## Benchmark
 
-33 decks, 160.7 deck-minutes (each deck one ngspice process, one thread),
-45.2 min from the first deck's start to the last one's end with `make -j4` on a machine with 8 cores (shared).
+44 decks, 194.6 deck-minutes (each deck one ngspice process, one thread),
+74.6 min from the first deck's start to the last one's end with `make -j4` on a machine with 8 cores (shared).
 
 ## Verdicts
 
@@ -86,6 +86,17 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrc6_1 | sf_mm_3v60 | yes | 500 | 0 |  | 99.40 % | yes | pass |
 | igdar__ndrc6_1 | fs_mm_3v00 | yes | 500 | 0 |  | 99.40 % | yes | pass |
 | igdar__ndrc6_1 | fs_mm_3v60 | no | 500 | 498 | hold-low 498 | 0.07 % | yes | FAIL-known |
+| igdar__ndrct2_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 
 ## Margins
 
@@ -127,6 +138,17 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrc6_1 | sf_mm_3v60 | 2.8 / 6.4 / 1.2 | 5.3 | 6.9 / 11.3 / 1.4 | 7.9 | 16.9 / 17.7 / 0.3 | 66.2 | 5.3 | 15.1 / 107 / 44.4 |
 | igdar__ndrc6_1 | fs_mm_3v00 | 2.7 / 6.2 / 1.2 | 5.0 | 6.6 / 11.5 / 1.4 | 7.9 | 13.4 / 14.9 / 0.5 | 30.7 | 5.0 | 2.56e+03 / 3.65e+03 / 517 |
 | igdar__ndrc6_1 | fs_mm_3v60 | -6.5 / -3.3 / 1.2 | -2.8 | 18.0 / 22.8 / 1.4 | 16.3 | 14.5 / 16.0 / 0.5 | 34.0 | -2.8 | 5.12e+03 / 6.58e+03 / 649 |
+| igdar__ndrct2_1 | mc_3v00 | 14.5 / 29.5 / 4.1 | 7.1 | 10.4 / 36.8 / 7.9 | 4.7 | 47.7 / 58.8 / 3.8 | 15.4 | 4.7 | 1.52e+03 / 2.71e+03 / 413 |
+| igdar__ndrct2_1 | mc_3v30 | 20.1 / 32.5 / 3.4 | 9.4 | 8.8 / 30.8 / 6.5 | 4.7 | 43.2 / 52.4 / 3.2 | 16.4 | 4.7 | 3.37e+03 / 5.07e+03 / 547 |
+| igdar__ndrct2_1 | mc_3v60 | 24.4 / 35.2 / 2.9 | 12.0 | 6.6 / 25.3 / 5.5 | 4.6 | 37.9 / 46.4 / 2.7 | 17.0 | 4.6 | 5.99e+03 / 8.14e+03 / 682 |
+| igdar__ndrct2_1 | ss_mm_3v00 | 11.5 / 27.5 / 4.1 | 6.7 | 18.3 / 41.3 / 7.9 | 5.2 | 51.4 / 64.0 / 3.8 | 16.7 | 5.2 | 686 / 1.5e+03 / 290 |
+| igdar__ndrct2_1 | ss_mm_3v60 | 23.9 / 33.2 / 2.7 | 12.1 | 13.0 / 30.0 / 5.3 | 5.7 | 42.5 / 51.9 / 2.6 | 20.0 | 5.7 | 4.07e+03 / 5.63e+03 / 506 |
+| igdar__ndrct2_1 | ff_mm_3v00 | 21.1 / 32.2 / 3.5 | 9.3 | 12.1 / 31.7 / 6.7 | 4.7 | 43.2 / 53.5 / 3.3 | 16.0 | 4.7 | 2.86e+03 / 4.44e+03 / 514 |
+| igdar__ndrct2_1 | ff_mm_3v60 | 30.1 / 37.8 / 2.3 | 16.3 | 6.3 / 20.4 / 4.4 | 4.6 | 33.6 / 41.0 / 2.3 | 18.1 | 4.6 | 9.18e+03 / 1.15e+04 / 756 |
+| igdar__ndrct2_1 | sf_mm_3v00 | 17.8 / 31.1 / 3.9 | 7.9 | 11.1 / 34.2 / 7.6 | 4.5 | 53.9 / 64.9 / 3.8 | 17.2 | 4.5 | 85.3 / 329 / 111 |
+| igdar__ndrct2_1 | sf_mm_3v60 | 25.0 / 33.7 / 2.8 | 12.2 | 12.4 / 29.0 / 5.3 | 5.4 | 48.7 / 56.0 / 2.6 | 21.3 | 5.4 | 2.31e+03 / 3.65e+03 / 432 |
+| igdar__ndrct2_1 | fs_mm_3v00 | 21.7 / 33.3 / 3.4 | 9.7 | 9.0 / 29.6 / 6.6 | 4.5 | 32.8 / 43.8 / 3.1 | 14.0 | 4.5 | 5.6e+03 / 7.51e+03 / 611 |
+| igdar__ndrct2_1 | fs_mm_3v60 | 31.9 / 39.4 / 2.3 | 17.1 | 3.6 / 17.3 / 4.4 | 4.0 | 26.1 / 33.6 / 2.1 | 15.9 | 4.0 | 1.21e+04 / 1.46e+04 / 788 |
 
 Every sample: `build/mc/full/<cell>/<condition>.samples` (also the formula margins m_lo, m_hi).
 
@@ -139,6 +161,7 @@ transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed
 - igdar__ndrc2_1 claims every condition
 - igdar__ndrc4_1 claims mc_3v30, mc_3v60, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v60, fs_mm_3v00, fs_mm_3v60
 - igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
+- igdar__ndrct2_1 claims every condition
 
 FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 
