@@ -170,9 +170,11 @@ proc igdar::char::run_corner {corner names {only {}}} {
         lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
         lassign [igdar::io $name] ins outs
         set seq [igdar::cell $name seq]
-        if {$seq eq "ndr"} {
-            # inverted C-element: the last input to agree drives Y (both edges)
-            set arcs [lmap p $ins {list $p [lindex $outs 0] negative_unate SEQ}]
+        if {$seq in {ndr c}} {
+            # C-element: the last input to agree drives Y (both edges); the
+            # MOS-NDR ones (ndr) invert, the stacked and tree ones (c) do not
+            set un [expr {$seq eq "ndr" ? "negative_unate" : "positive_unate"}]
+            set arcs [lmap p $ins {list $p [lindex $outs 0] $un SEQ}]
         } else {
             set arcs [expr {[igdar::cell $name kind] eq "logic" ? [comb_arcs $name] : {}}]
         }
@@ -418,12 +420,14 @@ proc igdar::char::write_lib {corner names res} {
             append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n    \}\n"
         }
         set seq [igdar::cell $name seq]
-        if {$seq eq "ndr"} {
-            # inverted C-element: Y low when every input is high, high when every
-            # input is low, else it holds (N)
+        if {$seq in {ndr c}} {
+            # C-element: Y follows the inputs when every input agrees (inverted
+            # for ndr: low when every input is high), else it holds (N)
+            set hi [expr {$seq eq "ndr" ? "L" : "H"}]
+            set lo [expr {$seq eq "ndr" ? "H" : "L"}]
             set rows {}
-            lappend rows "[join [lrepeat [llength $ins] H]] : - : L"
-            lappend rows "[join [lrepeat [llength $ins] L]] : - : H"
+            lappend rows "[join [lrepeat [llength $ins] H]] : - : $hi"
+            lappend rows "[join [lrepeat [llength $ins] L]] : - : $lo"
             foreach i $ins {
                 foreach j $ins {
                     if {$i eq $j} continue
@@ -434,7 +438,7 @@ proc igdar::char::write_lib {corner names res} {
         }
         foreach o $outs {
             append t "    pin ($o) \{\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-            if {$seq eq "ndr"} { append t "      state_function : \"IQ\";\n" }
+            if {$seq in {ndr c}} { append t "      state_function : \"IQ\";\n" }
             if {[dict exists [igdar::cell $name func] $o]} {
                 append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
             }

@@ -348,8 +348,8 @@ proc igdar::vectors {name ins} {
         return $v
     }
     set n [llength $ins]
-    if {[cell $name seq] eq "ndr"} {
-        # inverted C-element: from each settled state, every partial pattern of
+    if {[cell $name seq] in {ndr c}} {
+        # C-element (ndr: inverted): from each settled state, every partial pattern of
         # k ones (k = 1..n-1, rotated subsets) must hold; all-equal must switch
         set zero [string repeat 0 $n]; set one [string repeat 1 $n]
         set v [list $zero]

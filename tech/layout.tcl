@@ -303,6 +303,49 @@ proc igdar::lay::pin {name x y dir {side 0}} {
     port_rect $name locali [expr {$tx-$h}] [expr {$ty-$h}] [expr {$tx+$h}] [expr {$ty+$h}] $dir $use
 }
 
+# ---- inner routes on met1 (cells with more nets than li1 alone can carry).
+# Pins stay on li1; met1 is only drawn inside the cell, clear of the rails and
+# of the left/right edges, so LEF sees it as OBS.
+
+# An mcon at (x,y) on a li1 square, under a met1 pad stretched along DIR
+# (h: in x, v: in y) by the one-direction enclosure.
+proc igdar::lay::via {x y {dir h}} {
+    sq locali $x $y [rule li_w]
+    sq viali $x $y [rule mcon]
+    set e [expr {[rule mcon] / 2.0 + [rule m1_mcon]}]
+    set f [expr {[rule mcon] / 2.0 + [rule m1_mcon_1d]}]
+    if {$dir eq "h"} {
+        rect metal1 [expr {$x-$f}] [expr {$y-$e}] [expr {$x+$f}] [expr {$y+$e}]
+    } else {
+        rect metal1 [expr {$x-$e}] [expr {$y-$f}] [expr {$x+$e}] [expr {$y+$f}]
+    }
+}
+
+# A met1 route at height Y joining TERMS, a list of {x ys}: at each x a li1
+# stub runs from ys (where li1 already lies: a contact strip or a gate pad)
+# to Y, an mcon joins it to the met1 bar that spans every x.
+proc igdar::lay::net {y terms} {
+    variable cellw
+    set xs {}
+    foreach t $terms {
+        lassign $t x ys
+        if {abs($ys - $y) > 1e-9} { li $x $ys $x $y }
+        via $x $y
+        lappend xs $x
+    }
+    set f [expr {[rule mcon] / 2.0 + [rule m1_mcon_1d]}]
+    set h [expr {[rule m1_w_route] / 2.0}]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $f}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $f}]
+    if {$x0 < [rule edge_m1] - 1e-9 || $x1 > $cellw - [rule edge_m1] + 1e-9} {
+        error "net at y=$y: met1 from $x0 to $x1 leaves the cell (keep [rule edge_m1] um from the edges)"
+    }
+    if {($x1 - $x0) * 2 * $h < [rule m1_area] - 1e-9} {
+        error "net at y=$y: met1 bar of [format %.4f [expr {($x1 - $x0) * 2 * $h}]] um2 is below m1.6"
+    }
+    rect metal1 $x0 [expr {$y-$h}] $x1 [expr {$y+$h}]
+}
+
 # Finish: abstract properties for LEF, then save.
 proc igdar::lay::finish {name class {sym {X Y}}} {
     property LEFclass $class

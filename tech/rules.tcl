@@ -51,6 +51,8 @@ namespace eval igdar {
     def m1_w          0.14   "met1 width (m1.1)"
     def m1_sp         0.14   "met1 spacing (m1.2)"
     def m1_mcon_1d    0.06   "met1 enclosure of mcon, one direction (m1.5)"
+    def m1_mcon       0.03   "met1 enclosure of mcon (m1.4)"
+    def m1_area       0.083  "met1 minimum area (m1.6)"
     def impl_sp       0.38   "nsdm/psdm spacing and width (nsdm.1/2, psdm.1/2)"
     def impl_encl     0.125  "nsdm/psdm enclosure of diffusion and tap (nsd/psd.5)"
     def tap_in_nw_sp  0.76   "MV diffusion or tap in nwell to p-tap (diff/tap.20)"
@@ -74,6 +76,9 @@ namespace eval igdar {
                               edge: Magic's generated hvntm must stay inside the cell"
     def edge_li       "li_sp / 2"     "li1 keep-out from the left/right cell edge"
     def edge_poly     "poly_sp / 2"   "poly keep-out from the left/right cell edge"
+    def edge_m1       "m1_sp / 2"     "met1 keep-out from the left/right cell edge (inner routes)"
+    def m1_w_route    "mcon + 2 * m1_mcon" "inner met1 route width: the via pad's width, so a\
+                              route and its pads are one straight bar"
     def ndiff_lo      "hvntm_encl + hvntm_w / 2 + grid" "bottom of every NMOS diffusion: Magic's DRC\
                               regrows hvntm from diffusion (without mask hints), so NMOS of two\
                               rows sharing VGND must keep their grown hvntm >= 0.7 um apart"
