@@ -114,13 +114,44 @@ proc igdar::char::pulse {vdd slew half} {
 
 proc igdar::char::dc {v} { return "DC $v" }
 
+# PWL of an input pulsed once per window of 2 x half: window k rises at
+# k 2 half + t0 with the k-th of SLEWS (35-65) and falls half later.
+proc igdar::char::train {vdd slews half} {
+    variable t0
+    set p "0 0"
+    set k 0
+    foreach s $slews {
+        set r [expr {$s / 0.3}]
+        set a [expr {$k * 2 * $half + $t0}]; set b [expr {$a + $r}]
+        set c [expr {$a + $half}]; set d [expr {$c + $r}]
+        append p " ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0"
+        incr k
+    }
+    return "PWL($p)"
+}
+
+# The other inputs of a C-element bench, per window: high from 0.25 ns into
+# it until the middle of the pulse of the input under test (see run_corner).
+proc igdar::char::others {vdd n half} {
+    variable t0
+    set p "0 0"
+    for {set k 0} {$k < $n} {incr k} {
+        set b [expr {$k * 2 * $half}]
+        set m [expr {$b + $t0 + $half / 2}]
+        append p " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0"
+    }
+    return "PWL($p)"
+}
+
 # -------------------------------------------------------------- waveform math
-# first time after tmin where v crosses level in direction dir (1 up, 0 down)
-proc igdar::char::cross {ts vs level dir tmin} {
+# first time after tmin (and before tmax, if given) where v crosses level in
+# direction dir (1 up, 0 down)
+proc igdar::char::cross {ts vs level dir tmin {tmax {}}} {
     set n [llength $ts]
     for {set k 1} {$k < $n} {incr k} {
         set t1 [lindex $ts $k]
         if {$t1 < $tmin} continue
+        if {$tmax ne "" && [lindex $ts [expr {$k-1}]] > $tmax} { return "" }
         set v0 [lindex $vs [expr {$k-1}]]; set v1 [lindex $vs $k]
         if {($dir && $v0 < $level && $v1 >= $level) || (!$dir && $v0 > $level && $v1 <= $level)} {
             set t0 [lindex $ts [expr {$k-1}]]
@@ -165,6 +196,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
     append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
     set plan {}
     set inc {}
+    set nwin 1
     foreach name $names {
         if {[igdar::cell $name kind] ni {logic tie}} continue
         lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
@@ -181,28 +213,36 @@ proc igdar::char::run_corner {corner names {only {}}} {
         set ai 0
         foreach arc $arcs {
             lassign $arc p o unate sides
-            set si 0
-            foreach s $slews {
-                set li 0
-                foreach l $loads {
-                    if {$only ne "" && [lsearch -exact $only [list $name $ai $si $li]] < 0} { incr li; continue }
-                    set tag "a${ai}_${si}_${li}_$name"
-                    set drives [dict create $p [pulse $vdd $s $half]]
-                    if {$sides eq "SEQ"} {
-                        # others rise first (Y holds 1), P rises (Y falls); others
-                        # fall mid-window (Y holds 0), P falls (Y rises)
-                        set m [expr {$t0 + $half / 2}]
-                        foreach q $ins {
-                            if {$q ne $p} { dict set drives $q "PWL(0 0 0.2n 0 0.25n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0)" }
-                        }
-                    } else {
-                        dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
-                    }
-                    append deck [bench $tag $name $drives $l]
-                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate $s $l]
-                    incr li
+            set li 0
+            foreach l $loads {
+                # one instance per arc and load runs through its slews, one
+                # window of 2 x half each: ngspice's subcircuit expansion grows
+                # faster than linearly with the devices in a deck (1200 kit
+                # devices: 31 s, 300: 3.7 s), so fewer, longer benches are cheaper
+                set sis {}
+                for {set si 0} {$si < [llength $slews]} {incr si} {
+                    if {$only eq "" || [lsearch -exact $only [list $name $ai $si $li]] >= 0} { lappend sis $si }
                 }
-                incr si
+                if {![llength $sis]} { incr li; continue }
+                set tag "a${ai}_${li}_$name"
+                set drives [dict create $p [train $vdd [lmap si $sis {lindex $slews $si}] $half]]
+                if {$sides eq "SEQ"} {
+                    # per window: others rise first (Y holds), P rises (Y switches);
+                    # others fall mid-window (Y holds), P falls (Y switches back)
+                    foreach q $ins {
+                        if {$q ne $p} { dict set drives $q [others $vdd [llength $sis] $half] }
+                    }
+                } else {
+                    dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
+                }
+                append deck [bench $tag $name $drives $l]
+                set k 0
+                foreach si $sis {
+                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k]
+                    incr k
+                }
+                set nwin [expr {max($nwin, [llength $sis])}]
+                incr li
             }
             incr ai
         }
@@ -237,11 +277,15 @@ proc igdar::char::run_corner {corner names {only {}}} {
     }
     foreach f [lsort -unique $inc] { set deck ".include $f\n$deck" }
     set deck "* Igdar characterisation at $corner (generated)\n$deck"
-    set tend [expr {$t0 + 2 * $half}]
+    set tend [expr {$t0 + 2 * $half * $nwin}]
     set vecs {}
     foreach e $plan {
         switch [lindex $e 0] {
-            arc  { set tag [lindex $e 5]; lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
+            arc  {
+                # windows of one instance share its vectors
+                set tag [lindex $e 5]
+                if {[lindex $e end] == 0} { lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
+            }
             cap  { set tag [lindex $e 3]; lappend vecs "i(Vi_$tag)" }
             leak { set tag [lindex $e 3]; lappend vecs "i(Vam_$tag)" }
         }
@@ -249,7 +293,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
     set out [file join $d out.txt]
     # one ngspice thread: with OpenMP threads from parallel decks sharing two
     # cores, a 4 s deck took 170 s (spin-waiting), so make supplies the parallelism
-    append deck ".option method=gear\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck ".option method=gear klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     # TMAX stays at the 0.05 ns print step: a looser step (0.5 ns) moved delays by
     # up to 13 % between a 25-instance deck and a single-instance one
     append deck "tran 0.05n ${tend}n\n"
@@ -280,20 +324,21 @@ proc igdar::char::run_corner {corner names {only {}}} {
     foreach e $plan {
         switch [lindex $e 0] {
             arc {
-                lassign $e - name ai si li tag p o unate s l
+                lassign $e - name ai si li tag p o unate s l k
                 set vi [dict get $w [string tolower "v(${tag}_$p)"]]
                 set vo [dict get $w [string tolower "v(${tag}_$o)"]]
                 set ia [dict get $w [string tolower "i(vam_$tag)"]]
                 foreach edge {0 1} {
-                    set tin0 [expr {($t0 + $edge * $half) * 1e-9}]
+                    set tin0 [expr {($t0 + (2 * $k + $edge) * $half) * 1e-9}]
+                    set tlim [expr {$tin0 + $half * 1e-9}]
                     set indir [expr {$edge == 0}]
                     set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
-                    set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0]
-                    set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0]
-                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0]
-                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0]
+                    set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0 $tlim]
+                    set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0 $tlim]
+                    set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0 $tlim]
+                    set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0 $tlim]
                     if {$tin eq "" || $tout eq "" || $ta eq "" || $tb eq ""} {
-                        error "$name arc $p->$o at $corner: output did not switch (slew $s, load $l)"
+                        error "$name arc $p->$o at $corner: output did not switch within its window (slew $s, load $l)"
                     }
                     # supply energy over the edge window (ammeter current flows into the cell)
                     set e [expr {$vdd * [integrate $ts $ia $tin0 [expr {$tin0 + $half * 1e-9 * 0.95}]]}]
@@ -310,7 +355,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 lassign $e - name p tag
                 set ii [dict get $w [string tolower "i(vi_$tag)"]]
                 set up [integrate $ts $ii [expr {$t0 * 1e-9}] [expr {($t0 + $half) * 1e-9}]]
-                set dn [integrate $ts $ii [expr {($t0 + $half) * 1e-9}] [expr {$tend * 1e-9}]]
+                set dn [integrate $ts $ii [expr {($t0 + $half) * 1e-9}] [expr {($t0 + 2 * $half) * 1e-9}]]
                 dict set res $name cap $p rise [expr {abs($up) / $vdd * 1e12}]
                 dict set res $name cap $p fall [expr {abs($dn) / $vdd * 1e12}]
             }
