@@ -16,7 +16,10 @@ namespace eval igdar::char {
     # ~1 uA): a smaller load range and a longer edge window
     variable loads_weak {0.001 0.002 0.005 0.01 0.02}
     variable half_weak 40.0
-    variable half 20.0                           ;# ns per edge window
+    variable half 20.0                           ;# ns per edge window (input capacitance)
+    # arcs of ordinary cells: each slew gets its own window, half of it
+    # 2 x (input ramp + settle): long enough for the slowest edge, short for the fast
+    variable settle 3.0
     variable t0 1.0                              ;# ns, first edge starts
 }
 
@@ -114,29 +117,51 @@ proc igdar::char::pulse {vdd slew half} {
 
 proc igdar::char::dc {v} { return "DC $v" }
 
-# PWL of an input pulsed once per window of 2 x half: window k rises at
-# k 2 half + t0 with the k-th of SLEWS (35-65) and falls half later.
-proc igdar::char::train {vdd slews half} {
+# Half-window (ns) of the arc window for input slew S: fixed for the weak
+# MOS-NDR cells (their reset waits for the valley current), else 2 x (ramp + settle).
+proc igdar::char::half_of {s weak} {
+    variable settle
+    if {$weak} { return $igdar::char::half_weak }
+    return [expr {2 * ($s / 0.3 + $settle)}]
+}
+
+# Windows of one bench: a list of {base half}, one per slew, back to back;
+# each is t0 + 2 x half long, so an edge's energy window (0.95 half after it)
+# ends before the next window's first input moves.
+proc igdar::char::windows {slews weak} {
+    variable t0
+    set b 0.0
+    set out {}
+    foreach s $slews {
+        set h [half_of $s $weak]
+        lappend out [list $b $h]
+        set b [expr {$b + $t0 + 2 * $h}]
+    }
+    return $out
+}
+
+# PWL of an input pulsed once per window {base half}: it rises at base + t0
+# with the window's slew (35-65) and falls half later.
+proc igdar::char::train {vdd slews wins} {
     variable t0
     set p "0 0"
-    set k 0
-    foreach s $slews {
+    foreach s $slews w $wins {
+        lassign $w base half
         set r [expr {$s / 0.3}]
-        set a [expr {$k * 2 * $half + $t0}]; set b [expr {$a + $r}]
+        set a [expr {$base + $t0}]; set b [expr {$a + $r}]
         set c [expr {$a + $half}]; set d [expr {$c + $r}]
         append p " ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0"
-        incr k
     }
     return "PWL($p)"
 }
 
 # The other inputs of a C-element bench, per window: high from 0.25 ns into
 # it until the middle of the pulse of the input under test (see run_corner).
-proc igdar::char::others {vdd n half} {
+proc igdar::char::others {vdd wins} {
     variable t0
     set p "0 0"
-    for {set k 0} {$k < $n} {incr k} {
-        set b [expr {$k * 2 * $half}]
+    foreach w $wins {
+        lassign $w b half
         set m [expr {$b + $t0 + $half / 2}]
         append p " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0"
     }
@@ -183,7 +208,8 @@ proc igdar::char::run_corner {corner names {only {}}} {
     # values stay as they are for the next call
     set loads $igdar::char::loads
     set half $igdar::char::half
-    if {[igdar::cell [lindex $names 0] seq] eq "ndr"} {
+    set weak [expr {[igdar::cell [lindex $names 0] seq] eq "ndr"}]
+    if {$weak} {
         set loads $igdar::char::loads_weak
         set half $igdar::char::half_weak
     }
@@ -196,7 +222,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
     append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
     set plan {}
     set inc {}
-    set nwin 1
+    set tarc 0.0
     foreach name $names {
         if {[igdar::cell $name kind] ni {logic tie}} continue
         lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
@@ -216,7 +242,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
             set li 0
             foreach l $loads {
                 # one instance per arc and load runs through its slews, one
-                # window of 2 x half each: ngspice's subcircuit expansion grows
+                # window each (windows): ngspice's subcircuit expansion grows
                 # faster than linearly with the devices in a deck (1200 kit
                 # devices: 31 s, 300: 3.7 s), so fewer, longer benches are cheaper
                 set sis {}
@@ -225,23 +251,26 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 }
                 if {![llength $sis]} { incr li; continue }
                 set tag "a${ai}_${li}_$name"
-                set drives [dict create $p [train $vdd [lmap si $sis {lindex $slews $si}] $half]]
+                set ss [lmap si $sis {lindex $slews $si}]
+                set wins [windows $ss $weak]
+                set drives [dict create $p [train $vdd $ss $wins]]
                 if {$sides eq "SEQ"} {
                     # per window: others rise first (Y holds), P rises (Y switches);
                     # others fall mid-window (Y holds), P falls (Y switches back)
                     foreach q $ins {
-                        if {$q ne $p} { dict set drives $q [others $vdd [llength $sis] $half] }
+                        if {$q ne $p} { dict set drives $q [others $vdd $wins] }
                     }
                 } else {
                     dict for {q b} $sides { dict set drives $q [dc [expr {$b ? $vdd : 0}]] }
                 }
                 append deck [bench $tag $name $drives $l]
                 set k 0
-                foreach si $sis {
-                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k]
+                foreach si $sis w $wins {
+                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k {*}$w]
                     incr k
                 }
-                set nwin [expr {max($nwin, [llength $sis])}]
+                lassign [lindex $wins end] b h
+                set tarc [expr {max($tarc, $b + $t0 + 2 * $h)}]
                 incr li
             }
             incr ai
@@ -277,14 +306,15 @@ proc igdar::char::run_corner {corner names {only {}}} {
     }
     foreach f [lsort -unique $inc] { set deck ".include $f\n$deck" }
     set deck "* Igdar characterisation at $corner (generated)\n$deck"
-    set tend [expr {$t0 + 2 * $half * $nwin}]
+    # the arcs' windows, and at least one 2 x half window (input capacitance)
+    set tend [expr {max($tarc, $t0 + 2 * $half)}]
     set vecs {}
     foreach e $plan {
         switch [lindex $e 0] {
             arc  {
                 # windows of one instance share its vectors
                 set tag [lindex $e 5]
-                if {[lindex $e end] == 0} { lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
+                if {[lindex $e 12] == 0} { lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
             }
             cap  { set tag [lindex $e 3]; lappend vecs "i(Vi_$tag)" }
             leak { set tag [lindex $e 3]; lappend vecs "i(Vam_$tag)" }
@@ -324,13 +354,13 @@ proc igdar::char::run_corner {corner names {only {}}} {
     foreach e $plan {
         switch [lindex $e 0] {
             arc {
-                lassign $e - name ai si li tag p o unate s l k
+                lassign $e - name ai si li tag p o unate s l k base hw
                 set vi [dict get $w [string tolower "v(${tag}_$p)"]]
                 set vo [dict get $w [string tolower "v(${tag}_$o)"]]
                 set ia [dict get $w [string tolower "i(vam_$tag)"]]
                 foreach edge {0 1} {
-                    set tin0 [expr {($t0 + (2 * $k + $edge) * $half) * 1e-9}]
-                    set tlim [expr {$tin0 + $half * 1e-9}]
+                    set tin0 [expr {($base + $t0 + $edge * $hw) * 1e-9}]
+                    set tlim [expr {$tin0 + $hw * 1e-9}]
                     set indir [expr {$edge == 0}]
                     set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
                     set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0 $tlim]
@@ -341,7 +371,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
                         error "$name arc $p->$o at $corner: output did not switch within its window (slew $s, load $l)"
                     }
                     # supply energy over the edge window (ammeter current flows into the cell)
-                    set e [expr {$vdd * [integrate $ts $ia $tin0 [expr {$tin0 + $half * 1e-9 * 0.95}]]}]
+                    set e [expr {$vdd * [integrate $ts $ia $tin0 [expr {$tin0 + $hw * 1e-9 * 0.95}]]}]
                     set rf [expr {$outdir ? "rise" : "fall"}]
                     set ej [expr {$e * 1e12}]
                     if {$outdir} { set ej [expr {$ej - $l * $vdd * $vdd}] }
