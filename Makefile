@@ -91,11 +91,11 @@ VIEWCHECKS := build/results/bench-char.result build/results/views-committed.resu
 SIMFAST := $(shell $(IGDAR) list-sim-fast)
 SIMSLOW := $(shell $(IGDAR) list-sim-slow)
 SIMDONE := $(CORNERS:%=build/sim/%/group.done) $(foreach k,$(CORNERS),$(SIMSLOW:%=build/sim/$(k)/%.done))
-build/sim/%/group.done: $(LAYOUTS) $(wildcard cells/*/*.v) $(CELLS:%=$(B)/%/schematic.result)
+build/sim/%/group.done: $(LAYOUTS) $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(CELLS:%=$(B)/%/schematic.result)
 	@mkdir -p $(@D)
 	@$(IGDAR) sim $* $(SIMFAST) && touch $@ || touch $@
 define SLOWSIM
-build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(wildcard cells/*/*.v)
+build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
 	@mkdir -p $$(@D)
 	@$(IGDAR) sim $(1) $(2) && touch $$@ || touch $$@
 endef

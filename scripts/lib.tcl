@@ -348,6 +348,11 @@ proc igdar::vectors {name ins} {
         return $v
     }
     set n [llength $ins]
+    if {[cell $name seq] eq "latch"} {
+        # a walk through all input combinations would move data and enable in
+        # one step, where a latch has no defined result
+        die "$name: a latch needs its vectors in $f (data and enable never in one step)"
+    }
     if {[cell $name seq] in {ndr c}} {
         # C-element (ndr: inverted): from each settled state, every partial pattern of
         # k ones (k = 1..n-1, rotated subsets) must hold; all-equal must switch

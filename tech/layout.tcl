@@ -287,6 +287,21 @@ proc igdar::lay::split_pair {wn wp L} {
     return [list $xl $xg $xr]
 }
 
+# Split gate in a stack: the gate column at x (length L) is cut between the
+# rows, so its NMOS and PMOS take different signals; each half gets a gate
+# contact on the split contact rows (pc_y_n, pc_y_p).  Only the gate's own
+# width is cut, so neighbouring gates stay whole.
+proc igdar::lay::split_gate {x {L {}}} {
+    if {$L eq {}} { set L [rule gate_l_min] }
+    set yn [rule pc_y_n]
+    set yp [rule pc_y_p]
+    set h [expr {[rule licon]/2.0 + [rule pc_encl]}]
+    box values [i [expr {$x-$L/2.0}]] [i [expr {$yn+$h}]] [i [expr {$x+$L/2.0}]] [i [expr {$yp-$h}]]
+    erase poly
+    gate_contact $x $yn
+    gate_contact $x $yp
+}
+
 # A signal pin: li1 from (x,y) to the nearest li1 track crossing (SIDE -1 or
 # +1: the nearest one left or right of x instead), labelled there.
 proc igdar::lay::pin {name x y dir {side 0}} {

@@ -1,0 +1,6 @@
+# Dual-rail latch: one bit slice of a dual-rail register.
+#   ports: DT, DF (true / false data rails), EN (enable), QT, QF (rails out)
+#   EN = 1: QT = DT, QF = DF (transparent); EN = 0: QT, QF hold.
+# Static and ratio-free: clocked-inverter input and feedback per rail, no keeper.
+# Liberty: two latch groups (IQT from DT, IQF from DF, both enabled by EN).
+cell igdar__drlatch_1 -kind logic -seq latch -desc "Dual-rail latch: QT/QF = DT/DF while EN = 1, hold while EN = 0"
