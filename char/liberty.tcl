@@ -128,16 +128,37 @@ proc igdar::char::half_of {s weak} {
 # Windows of one bench: a list of {base half}, one per slew, back to back;
 # each is t0 + 2 x half long, so an edge's energy window (0.95 half after it)
 # ends before the next window's first input moves.
-proc igdar::char::windows {slews weak} {
+proc igdar::char::windows {slews weak {m 2}} {
     variable t0
     set b 0.0
     set out {}
     foreach s $slews {
         set h [half_of $s $weak]
         lappend out [list $b $h]
-        set b [expr {$b + $t0 + 2 * $h}]
+        set b [expr {$b + $t0 + $m * $h}]
     }
     return $out
+}
+
+# Latch enable arc, per window {base half}: the data pin rises while EN is low,
+# EN pulses (Q rises at its rising edge), the data pin falls while EN is low,
+# EN pulses again (Q falls).  EN starts high for 0.05 ns so the DC state is
+# the transparent one with the data low (Q low).  Returns {en_pwl data_pwl}.
+proc igdar::char::latch_en {vdd slews wins} {
+    variable t0
+    set e "0 $vdd 0.05n $vdd 0.1n 0"
+    set d "0 0"
+    foreach s $slews w $wins {
+        lassign $w b h
+        set r [expr {$s / 0.3}]
+        foreach k {0 2} {
+            set a [expr {$b + $t0 + $k * $h}]
+            append e " ${a}n 0 [expr {$a + $r}]n $vdd [expr {$a + $h}]n $vdd [expr {$a + $h + $r}]n 0"
+        }
+        set f [expr {$b + $t0 + 1.5 * $h}]
+        append d " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${f}n $vdd [expr {$f + 0.05}]n 0"
+    }
+    return [list "PWL($e)" "PWL($d)"]
 }
 
 # PWL of an input pulsed once per window {base half}: it rises at base + t0
@@ -201,7 +222,10 @@ proc igdar::char::integrate {ts vs a b} {
 
 # -------------------------------------------------------------- one corner
 # Characterise NAMES at CORNER; returns dict name -> data used by write_lib.
-proc igdar::char::run_corner {corner names {only {}}} {
+# PART: "" everything; "en" only the latch enable arcs (their windows are twice
+# as long, so they get their own deck: an idle bench costs as much per time
+# step as a busy one); "noen" everything else.
+proc igdar::char::run_corner {corner names {only {}} {part {}}} {
     variable slews
     variable t0
     # a deck holds cells of one drive class; local copies, the namespace
@@ -233,6 +257,19 @@ proc igdar::char::run_corner {corner names {only {}}} {
             # MOS-NDR ones (ndr) invert, the stacked and tree ones (c) do not
             set un [expr {$seq eq "ndr" ? "negative_unate" : "positive_unate"}]
             set arcs [lmap p $ins {list $p [lindex $outs 0] $un SEQ}]
+        } elseif {$seq eq "latch"} {
+            # data arcs (transparent: enable high, other data low), then the
+            # enable arcs (Q follows the data at the enable's rising edge)
+            set en [igdar::cell $name enable]
+            set arcs {}
+            foreach {dp qp} [igdar::cell $name latch] {
+                set sides [dict create $en 1]
+                foreach q $ins { if {$q ni [list $dp $en]} { dict set sides $q 0 } }
+                lappend arcs [list $dp $qp positive_unate $sides]
+            }
+            foreach {dp qp} [igdar::cell $name latch] {
+                lappend arcs [list $en $qp non_unate [list LATCHEN $dp]]
+            }
         } else {
             set arcs [expr {[igdar::cell $name kind] eq "logic" ? [comb_arcs $name] : {}}]
         }
@@ -252,9 +289,16 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 if {![llength $sis]} { incr li; continue }
                 set tag "a${ai}_${li}_$name"
                 set ss [lmap si $sis {lindex $slews $si}]
-                set wins [windows $ss $weak]
+                set mode [expr {[lindex $sides 0] eq "LATCHEN" ? "en" : ""}]
+                if {($part eq "en" && $mode ne "en") || ($part eq "noen" && $mode eq "en")} break
+                set wins [windows $ss $weak [expr {$mode eq "en" ? 4 : 2}]]
                 set drives [dict create $p [train $vdd $ss $wins]]
-                if {$sides eq "SEQ"} {
+                if {$mode eq "en"} {
+                    lassign [latch_en $vdd $ss $wins] epwl dpwl
+                    set dp [lindex $sides 1]
+                    set drives [dict create $p $epwl $dp $dpwl]
+                    foreach q $ins { if {$q ni [list $p $dp]} { dict set drives $q [dc 0] } }
+                } elseif {$sides eq "SEQ"} {
                     # per window: others rise first (Y holds), P rises (Y switches);
                     # others fall mid-window (Y holds), P falls (Y switches back)
                     foreach q $ins {
@@ -266,16 +310,16 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 append deck [bench $tag $name $drives $l]
                 set k 0
                 foreach si $sis w $wins {
-                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k {*}$w]
+                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k {*}$w $mode]
                     incr k
                 }
                 lassign [lindex $wins end] b h
-                set tarc [expr {max($tarc, $b + $t0 + 2 * $h)}]
+                set tarc [expr {max($tarc, $b + $t0 + ($mode eq "en" ? 4 : 2) * $h)}]
                 incr li
             }
             incr ai
         }
-        if {$only ne ""} continue
+        if {$only ne "" || $part eq "en"} continue
         # input capacitance: slow ramp on one pin, others low, charge / VDD
         foreach p $ins {
             set tag "c_${p}_$name"
@@ -293,7 +337,12 @@ proc igdar::char::run_corner {corner names {only {}}} {
         set n [llength $ins]
         set states {}
         for {set k 0} {$k < (1 << $n)} {incr k} { lappend states [bits $k $n] }
-        if {$seq ne ""} { set states [list [string repeat 0 $n] [string repeat 1 $n]] }
+        if {$seq in {ndr c}} { set states [list [string repeat 0 $n] [string repeat 1 $n]] }
+        if {$seq eq "latch"} {
+            # transparent states only (enable high): the stored value is defined
+            set ei [lsearch $ins [igdar::cell $name enable]]
+            set states [lmap v $states {if {![string index $v $ei]} continue; set v}]
+        }
         set k -1
         foreach v $states {
             incr k
@@ -330,12 +379,12 @@ proc igdar::char::run_corner {corner names {only {}}} {
     # wrdata in chunks: one very long line is slow to write and read
     set chunks {}
     for {set k 0} {$k < [llength $vecs]} {incr k 60} {
-        set f [file join $d [lindex $names 0][expr {$only eq "" ? "" : "_resim"}]_[expr {$k / 60}].txt]
+        set f [file join $d [lindex $names 0][expr {$only eq "" ? "" : "_resim"}][expr {$part eq "" ? "" : "_$part"}]_[expr {$k / 60}].txt]
         lappend chunks $f
         append deck "wrdata $f [join [lrange $vecs $k [expr {$k + 59}]]]\n"
     }
     append deck "quit\n.endc\n.end\n"
-    set deckf [file join $d [expr {$only eq "" ? "[lindex $names 0].spice" : "resim_[lindex $names 0].spice"}]]
+    set deckf [file join $d [expr {$only eq "" ? "[lindex $names 0]" : "resim_[lindex $names 0]"}][expr {$part eq "" ? "" : "_$part"}].spice]
     igdar::spit $deckf $deck
     foreach f $chunks { file delete $f }
     lassign [igdar::run ngspice -b $deckf] st log
@@ -354,15 +403,22 @@ proc igdar::char::run_corner {corner names {only {}}} {
     foreach e $plan {
         switch [lindex $e 0] {
             arc {
-                lassign $e - name ai si li tag p o unate s l k base hw
+                lassign $e - name ai si li tag p o unate s l k base hw mode
                 set vi [dict get $w [string tolower "v(${tag}_$p)"]]
                 set vo [dict get $w [string tolower "v(${tag}_$o)"]]
                 set ia [dict get $w [string tolower "i(vam_$tag)"]]
                 foreach edge {0 1} {
-                    set tin0 [expr {($base + $t0 + $edge * $hw) * 1e-9}]
+                    if {$mode eq "en"} {
+                        # both edges follow a rising enable; Q rises, then falls
+                        set tin0 [expr {($base + $t0 + 2 * $edge * $hw) * 1e-9}]
+                        set indir 1
+                        set outdir [expr {$edge == 0}]
+                    } else {
+                        set tin0 [expr {($base + $t0 + $edge * $hw) * 1e-9}]
+                        set indir [expr {$edge == 0}]
+                        set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
+                    }
                     set tlim [expr {$tin0 + $hw * 1e-9}]
-                    set indir [expr {$edge == 0}]
-                    set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
                     set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0 $tlim]
                     set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0 $tlim]
                     set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0 $tlim]
@@ -375,7 +431,7 @@ proc igdar::char::run_corner {corner names {only {}}} {
                     set rf [expr {$outdir ? "rise" : "fall"}]
                     set ej [expr {$e * 1e12}]
                     if {$outdir} { set ej [expr {$ej - $l * $vdd * $vdd}] }
-                    dict set res $name arc $ai info [list $p $o $unate]
+                    dict set res $name arc $ai info [list $p $o $unate [expr {$mode eq "en" ? "rising_edge" : "combinational"}]]
                     dict set res $name arc $ai cell_$rf $si $li [expr {($tout - $tin) * 1e9}]
                     dict set res $name arc $ai ${rf}_transition $si $li [expr {($tb - $ta) * 1e9}]
                     dict set res $name arc $ai ${rf}_power $si $li $ej
@@ -396,6 +452,114 @@ proc igdar::char::run_corner {corner names {only {}}} {
                 set a [expr {($tend - 1.0) * 1e-9}]
                 set q [integrate $ts $ia $a [expr {$tend * 1e-9}]]
                 dict set res $name leak $v [expr {abs($q / 1e-9) * $vdd * 1e9}]
+            }
+        }
+    }
+    return $res
+}
+
+# -------------------------------------------------------------- setup / hold
+# Latch setup and hold to the enable's falling edge, one deck per corner: four
+# benches, each running a sweep of trials one after another (one instance each:
+# the models' expansion cost stays small).  Every bench moves both rails at
+# once, the true rail one way and the false rail the other:
+#   setup: old data while enable high; new data arrives OFF before the enable's
+#          falling 50 % point; after it the latch must hold the new data
+#   hold:  the data changes TH after that point; the latch must keep the old data
+# OFF and TH step by cstep ns over [cmin, cmax]; the constraint is the smallest
+# value from which every larger one passes (a grid value, so conservative by
+# at most one step).  Input slews: cslew (35-65).  A sweep whose largest value
+# still fails is an error.  Returns dict pin -> {setup {rise fall} hold {rise fall}}.
+namespace eval igdar::char {
+    variable cslew 0.4
+    variable cmin -1.0
+    variable cmax 2.0
+    variable cstep 0.1
+}
+proc igdar::char::run_constraints {corner name} {
+    variable cslew; variable cmin; variable cmax; variable cstep
+    set c [dict get $igdar::corners $corner]
+    set vdd [dict get $c vdd]
+    set en [igdar::cell $name enable]
+    lassign [igdar::io $name] ins outs
+    lassign [igdar::cell $name latch] dT qT dF qF
+    if {$dF eq ""} { error "$name: -latch needs two data/output pairs (true and false rail)" }
+    set r [expr {$cslew / 0.3}]
+    set tf 7.0                              ;# enable falls this long into a trial
+    set tl [expr {$tf + $r + 5.0}]          ;# trial length; sample 1 ns before its end
+    set nv [expr {int(round(($cmax - $cmin) / $cstep)) + 1}]
+    set vals [lmap k [lrange [lsearch -all [lrepeat $nv x] x] 0 end] {expr {$cmin + $k * $cstep}}]
+    set d [file join $::root build char $corner]
+    set deck "* Igdar latch setup/hold of $name at $corner (generated)\n"
+    append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
+    append deck ".include [file join [igdar::bdir $name] ${name}_pex.spice]\n"
+    set vecs {}
+    foreach kind {setup hold} {
+        foreach up {1 0} {
+            # up: the true rail rises (and the false rail falls) to the new data
+            set tag "${kind}${up}_$name"
+            set pe "0 0"; set pt "0 [expr {$up ? 0 : $vdd}]"; set pf "0 [expr {$up ? $vdd : 0}]"
+            set k 0
+            foreach v $vals {
+                set b [expr {$k * $tl}]
+                set e50 [expr {$b + $tf + $r / 2}]
+                # enable high from the trial start (old data set with it), falls at tf
+                append pe " [expr {$b + 0.1}]n 0 [expr {$b + 0.1 + $r}]n $vdd [expr {$b + $tf}]n $vdd [expr {$b + $tf + $r}]n 0"
+                set tc [expr {($kind eq "setup" ? $e50 - $v : $e50 + $v) - $r / 2}]
+                set o1 [expr {$up ? 0 : $vdd}]; set n1 [expr {$up ? $vdd : 0}]
+                append pt " [expr {$b + 0.1}]n $o1 ${tc}n $o1 [expr {$tc + $r}]n $n1 [expr {$b + $tl - 0.05}]n $n1"
+                append pf " [expr {$b + 0.1}]n $n1 ${tc}n $n1 [expr {$tc + $r}]n $o1 [expr {$b + $tl - 0.05}]n $o1"
+                incr k
+            }
+            set drives [dict create $en "PWL($pe)" $dT "PWL($pt)" $dF "PWL($pf)"]
+            foreach q $ins { if {$q ni [list $en $dT $dF]} { dict set drives $q [dc 0] } }
+            append deck [bench $tag $name $drives 0.005]
+            lappend vecs "v(${tag}_$qT)" "v(${tag}_$qF)"
+        }
+    }
+    set tend [expr {$nv * $tl}]
+    set out [file join $d ${name}_constraints.txt]
+    append deck ".option method=gear klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "tran 0.05n ${tend}n\nwrdata $out [join $vecs]\nquit\n.endc\n.end\n"
+    set deckf [file join $d ${name}_constraints.spice]
+    igdar::spit $deckf $deck
+    file delete $out
+    lassign [igdar::run ngspice -b $deckf] st log
+    igdar::spit [file rootname $deckf].log $log
+    if {![file exists $out]} { error "ngspice failed: [string range $log end-400 end]" }
+    set w [dict create]
+    dict for {k v} [igdar::read_wrdata $out] { dict set w [string tolower $k] $v }
+    set ts [dict get $w time]
+    set res [dict create]
+    foreach kind {setup hold} {
+        foreach up {1 0} {
+            set tag [string tolower "${kind}${up}_$name"]
+            foreach q [list $qT $qF] dp [list $dT $dF] rail {T F} {
+                # the new value of this rail's data
+                set new [expr {$rail eq "T" ? $up : !$up}]
+                set want [expr {$kind eq "setup" ? $new : !$new}]
+                set vs [dict get $w [string tolower "v(${tag}_$q)"]]
+                set pass {}
+                set k 0
+                foreach v $vals {
+                    set t [expr {(($k + 1) * $tl - 1.0) * 1e-9}]
+                    set lo 0; set hi [expr {[llength $ts] - 1}]
+                    while {$lo < $hi} {
+                        set mid [expr {($lo + $hi + 1) / 2}]
+                        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
+                    }
+                    set x [lindex $vs $lo]
+                    lappend pass [expr {$want ? $x > 0.9 * $vdd : $x < 0.1 * $vdd}]
+                    incr k
+                }
+                # setup: larger OFF is easier, hold: larger TH is easier
+                if {![lindex $pass end]} {
+                    error "$name $kind of $dp ([expr {$new ? "rise" : "fall"}]): fails even at [lindex $vals end] ns"
+                }
+                set cval [lindex $vals end]
+                for {set k [expr {$nv - 1}]} {$k >= 0 && [lindex $pass $k]} {incr k -1} { set cval [lindex $vals $k] }
+                dict set res $dp $kind [expr {$new ? "rise" : "fall"}] $cval
             }
         }
     }
@@ -488,13 +652,31 @@ proc igdar::char::write_lib {corner names res} {
             }
             append t "    cell_leakage_power : [fmt [expr {$tot / $n}]];\n"
         }
+        set seq [igdar::cell $name seq]
+        if {$seq eq "latch"} {
+            # one latch group per rail, all enabled by the same pin
+            foreach {dp qp} [igdar::cell $name latch] {
+                append t "    latch (I$qp, I${qp}N) \{\n      enable : \"[igdar::cell $name enable]\";\n      data_in : \"$dp\";\n    \}\n"
+            }
+        }
         foreach p $ins {
             set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
             append t "    pin ($p) \{\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
             append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"
-            append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n    \}\n"
+            append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n"
+            if {$seq eq "latch" && $p eq [igdar::cell $name enable]} { append t "      clock : true;\n" }
+            if {[dict exists $r constraint $p]} {
+                # setup / hold to the enable's falling edge (scalar, see run_constraints)
+                foreach {k tt} {setup setup_falling hold hold_falling} {
+                    append t "      timing () \{\n        related_pin : \"[igdar::cell $name enable]\";\n        timing_type : $tt;\n"
+                    foreach {rf c} {rise rise_constraint fall fall_constraint} {
+                        append t "        $c (scalar) \{\n          values (\"[fmt [dict get $r constraint $p $k $rf]]\");\n        \}\n"
+                    }
+                    append t "      \}\n"
+                }
+            }
+            append t "    \}\n"
         }
-        set seq [igdar::cell $name seq]
         if {$seq in {ndr c}} {
             # C-element: Y follows the inputs when every input agrees (inverted
             # for ndr: low when every input is high), else it holds (N)
@@ -514,15 +696,17 @@ proc igdar::char::write_lib {corner names res} {
         foreach o $outs {
             append t "    pin ($o) \{\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
             if {$seq in {ndr c}} { append t "      state_function : \"IQ\";\n" }
+            if {$seq eq "latch"} { append t "      function : \"I$o\";\n" }
             if {[dict exists [igdar::cell $name func] $o]} {
                 append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
             }
             append t "      max_capacitance : [fmt [lindex [expr {$seq eq "ndr" ? $igdar::char::loads_weak : $loads}] end]];\n"
             if {[dict exists $r arc]} {
                 dict for {ai a} [dict get $r arc] {
-                    lassign [dict get $a info] p ao unate
+                    lassign [dict get $a info] p ao unate ttype
                     if {$ao ne $o} continue
-                    append t "      timing () \{\n        related_pin : \"$p\";\n        timing_sense : $unate;\n        timing_type : combinational;\n"
+                    if {$ttype eq ""} { set ttype combinational }
+                    append t "      timing () \{\n        related_pin : \"$p\";\n        timing_sense : $unate;\n        timing_type : $ttype;\n"
                     set tpl [expr {$seq eq "ndr" ? "igdar_tbl_weak" : "igdar_tbl"}]
                     foreach k {cell_rise rise_transition cell_fall fall_transition} { append t [table $k [dict get $a $k] $tpl] }
                     append t "      \}\n"
@@ -549,8 +733,18 @@ proc igdar::step_char {corner name} {
     file delete $f
     set t0 [clock milliseconds]
     if {[igdar::cell $name kind] in {logic tie}} {
-        if {[catch {set res [char::run_corner $corner [list $name]]} err]} {
+        set latch [expr {[igdar::cell $name seq] eq "latch"}]
+        if {[catch {set res [char::run_corner $corner [list $name] {} [expr {$latch ? "noen" : ""}]]} err]} {
             return [result char-$corner $name 0 $err]
+        }
+        if {$latch} {
+            if {[catch {set en [char::run_corner $corner [list $name] {} en]} err]} {
+                return [result char-$corner $name 0 "enable arcs: $err"]
+            }
+            dict for {ai a} [dict get $en $name arc] { dict set res $name arc $ai $a }
+            if {[catch {dict set res $name constraint [char::run_constraints $corner $name]} err]} {
+                return [result char-$corner $name 0 "setup/hold: $err"]
+            }
         }
     } else {
         set res [dict create]

@@ -49,7 +49,7 @@ proc igdar::load_registry {} {
             if {$line eq "" || [string index $line 0] eq "#"} continue
             if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
             set name [lindex $line 1]
-            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {}]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {}]
             foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
             if {[dict get $opts kind] ni {logic tap fill tie decap}} {
                 die "$f: cell $name has unknown kind [dict get $opts kind]"
