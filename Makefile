@@ -78,11 +78,14 @@ views-update: views
 	cp build/views/lib/*.lib lib/
 build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_chain.v scripts/sta_check.tcl
 	@$(IGDAR) sta $<
+build/results/sta_latch-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_latch.v tests/cases/sta_latch.sdc scripts/sta_check.tcl
+	@$(IGDAR) sta $< latch
 build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) char/libcheck.tcl char/liberty.tcl
 	@$(IGDAR) resim tt_025C_3v30 $<
 build/results/bench-char.result: $(LIBS)
 	@$(IGDAR) bench $(LIBCORNERS)
 VIEWCHECKS := build/results/bench-char.result build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
+              $(LIBCORNERS:%=build/results/sta_latch-igdar__%.result) \
               build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result
 
 # ---- simulation: one deck per corner holds every cell (models load once) --

@@ -12,7 +12,13 @@ proc igdar::char::lib_value {libtext cell ai kind si li} {
     set body [string range $libtext $a $b]
     set grp [expr {[string match *power $kind] ? "internal_power" : "timing"}]
     set timings [regexp -all -inline -indices "$grp \\(\\) " $body]
-    set pos [lindex $timings $ai 0]
+    # delay groups only: a latch's data pins also hold setup/hold groups
+    set starts [lmap m $timings {lindex $m 0}]
+    set keep {}
+    foreach a $starts b [lrange [concat $starts [string length $body]] 1 end] {
+        if {$grp ne "timing" || ![string match "*_constraint (*" [string range $body $a $b]]} { lappend keep [list $a] }
+    }
+    set pos [lindex $keep $ai 0]
     if {$pos eq ""} { error "$cell has no timing group $ai" }
     set re "$kind "
     append re {\(igdar_(?:tbl|pwr)(?:_weak)?\) \{\s*values \(([^;]*)\);}
@@ -36,9 +42,9 @@ proc igdar::step_resim {corner libfile} {
     }
     # one deck per drive class: the weak (MOS-NDR) cells use their own loads
     set res [dict create]
-    foreach cls {"" ndr} {
+    foreach weak {0 1} {
         set grp {}; set gonly {}
-        foreach c $names o $only { if {[igdar::cell $c seq] eq $cls} { lappend grp $c; lappend gonly $o } }
+        foreach c $names o $only { if {([igdar::cell $c seq] eq "ndr") == $weak} { lappend grp $c; lappend gonly $o } }
         if {![llength $grp]} continue
         if {[catch {set res [dict merge $res [char::run_corner $corner $grp $gonly]]} err]} { return [result resim $corner 0 $err] }
     }

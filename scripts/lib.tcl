@@ -689,21 +689,41 @@ proc igdar::step_views_check {} {
 }
 
 # ---------------------------------------------------------------- OpenSTA
-# Each Liberty must read with no error and no warning and time the chain.
-proc igdar::step_sta {libfile} {
+# Each Liberty must read with no error and no warning and time each case:
+# tests/cases/sta_chain.v (every logic cell on one path, a virtual clock) and
+# tests/cases/sta_latch.v with sta_latch.sdc (the latch clocked by its enable;
+# the .sdc's "# expect: RE" lines must all match the report).
+proc igdar::step_sta {libfile {case chain}} {
     set ::env(IGDAR_LIB) $libfile
-    set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_chain.v]
-    set ::env(IGDAR_TOP) sta_chain
+    set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_$case.v]
+    set ::env(IGDAR_TOP) sta_$case
+    set sdc [file join $::root tests cases sta_$case.sdc]
+    set ::env(IGDAR_SDC) [expr {[file exists $sdc] ? $sdc : ""}]
+    set what [expr {$case eq "chain" ? "sta" : "sta_$case"}]
+    if {![file exists $::env(IGDAR_NETLIST)]} { return [result $what [file rootname [file tail $libfile]] 0 "no case $::env(IGDAR_NETLIST)"] }
     lassign [run sta -no_init -no_splash -exit [file join $::root scripts sta_check.tcl]] st out
     set d [file join $::root build sta]
     file mkdir $d
-    spit [file join $d [file rootname [file tail $libfile]].log] $out
+    spit [file join $d [file rootname [file tail $libfile]][expr {$case eq "chain" ? "" : "_$case"}].log] $out
     set issues [regexp -all -inline -line {^.*(?:Error|Warning|error|warning).*$} $out]
     set path [regexp {data arrival time} $out]
+    set missing {}
+    if {$::env(IGDAR_SDC) ne ""} {
+        foreach {- re} [regexp -all -inline -line {^# expect: (.*)$} [slurp $sdc]] {
+            if {![regexp -line -- $re $out]} { lappend missing $re }
+        }
+    }
     regexp {(-?[0-9.]+)\s+data arrival time} $out -> arr
-    set ok [expr {$st == 0 && ![llength $issues] && $path}]
-    set det [expr {$ok ? "arrival [string trim $arr] ns through the chain" : "[string range [join [lrange $issues 0 2] { | }] 0 300] (exit $st, path $path)"}]
-    return [result sta [file rootname [file tail $libfile]] $ok $det]
+    set ok [expr {$st == 0 && ![llength $issues] && $path && ![llength $missing]}]
+    if {$ok} {
+        set det "arrival [string trim $arr] ns through the $case case"
+    } elseif {[llength $missing]} {
+        set det "report lacks: [join $missing { | }]"
+    } else {
+        set det "[string range [join [lrange $issues 0 2] { | }] 0 300] (exit $st, path $path)"
+    }
+    unset ::env(IGDAR_SDC)
+    return [result $what [file rootname [file tail $libfile]] $ok $det]
 }
 
 # ---------------------------------------------------------------- report
@@ -793,7 +813,7 @@ proc igdar::main {argv} {
         char      { step_char [lindex $args 0] [lindex $args 1] }
         lib       { step_lib [lindex $args 0] }
         resim     { step_resim [lindex $args 0] [lindex $args 1] }
-        sta       { step_sta [lindex $args 0] }
+        sta       { step_sta [lindex $args 0] {*}[lrange $args 1 1] }
         compare   { step_compare_hvl }
         bench     { step_char_bench $args }
         lefviews  { step_lefviews }

@@ -21,6 +21,7 @@ foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
 }
 foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_3v30
               sta-igdar__ss_100C_3v00 sta-igdar__ff_n40C_3v60
+              sta_latch-igdar__tt_025C_3v30 sta_latch-igdar__ss_100C_3v00 sta_latch-igdar__ff_n40C_3v60
               resim-tt_025C_3v30-igdar__tt_025C_3v30.lib} {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }

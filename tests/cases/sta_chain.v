@@ -1,5 +1,5 @@
 // A small netlist of Igdar cells for the OpenSTA check: every logic cell on one path.
-module sta_chain (input a, input b, output y, output c2, output c6);
+module sta_chain (input a, input b, output y, output c2, output c6, output ct);
   wire n1, n2, n3, n4, n5, n6, n7, hi, lo;
   igdar__inv_1   u1 (.A(a), .Y(n1));
   igdar__nand2_1 u2 (.A(n1), .B(b), .Y(n2));
@@ -13,6 +13,11 @@ module sta_chain (input a, input b, output y, output c2, output c6);
   igdar__ndrc4_1 u9 (.A(n8), .B(n1), .C(n2), .D(b), .Y(y));
   igdar__ndrc2_1 u10 (.A(n3), .B(n4), .Y(c2));
   igdar__ndrc6_1 u11 (.A(n1), .B(n2), .C(n3), .D(n4), .E(n5), .F(n6), .Y(c6));
+  // stacked and tree-and-latch C-elements in series (statetable cells)
+  wire s4, s2;
+  igdar__cstk4_1  u12 (.A(n1), .B(n2), .C(n3), .D(n4), .Y(s4));
+  igdar__cstk2_1  u13 (.A(s4), .B(n5), .Y(s2));
+  igdar__ctree4_1 u14 (.A(s2), .B(n6), .C(n7), .D(n8), .Y(ct));
   igdar__tielo_1 t0 (.LO(lo));
   igdar__tiehi_1 t1 (.HI(hi));
 endmodule
