@@ -10,8 +10,12 @@ the rails), or the stated test for tie/decap cells.
 |---|---|---|---|---|---|---|---|---|---|
 | igdar__buf_2 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | buf_2 | 1.00 |
 | igdar__buf_4 | logic | 10 | 19.54 | 0 / 0 | match | pass | pass | buf_4 | 1.00 |
+| igdar__cstk2_1 | logic | 12 | 23.44 | 0 / 0 | match | pass | pass | - | - |
+| igdar__cstk4_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | - | - |
+| igdar__ctree4_1 | logic | 32 | 62.52 | 0 / 0 | match | pass | pass | - | - |
 | igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.8 fF at 1 MHz | C = 8.7 fF at 1 MHz | decap_4 | 1.00 |
 | igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.2 fF at 1 MHz | C = 22.0 fF at 1 MHz | decap_8 | 1.00 |
+| igdar__drlatch_1 | logic | 20 | 39.07 | 0 / 0 | match | pass | pass | - | - |
 | igdar__fill_1 | fill | 1 | 1.95 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_1 | 1.00 |
 | igdar__fill_2 | fill | 2 | 3.91 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_2 | 1.00 |
 | igdar__fill_4 | fill | 4 | 7.81 | 0 / 0 | pass (no devices) | n/a (abut array) | n/a (abut array) | fill_4 | 1.00 |
@@ -28,6 +32,6 @@ the rails), or the stated test for tie/decap cells.
 | igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA (limit 5% of VDD) | HI = 2.909 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 | igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.052 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 
-Abutment array: PASS, 19 cells, 1205 placed in 3 rows; magic 0 klayout 0
+Abutment array: PASS, 23 cells, 1853 placed in 3 rows; magic 0 klayout 0
 
 TAP well connection: PASS, pfet body igdar__tap_4_1.VPWR, source igdar__tap_4_1.VPWR, nfet body igdar__inv_1_0.VNB, source igdar__inv_1_0.VNB
