@@ -92,8 +92,9 @@ and a series PMOS stack (1.2/0.5 each, A next to VPWR) onto the inner node YB, s
 is an inverted C-element; an output inverter (0.84/1.2) gives **Y, not inverted**. A
 **weak keeper** (a feedback inverter from Y back to YB, 0.42 wide, L 2.0 um in C2 and
 3.0 um in C4, in its own diffusion island) holds YB while neither stack conducts. It is
-ratioed: each stack must overpower it. Sized at schematic level (tools under /tmp, not
-kept): C4 keeper at L 2.0 lost against the 4-PMOS stack at sf, -40 C, 3.0 V; at L 3.0 the
+ratioed: each stack must overpower it. Sized by a schematic-level sweep while designing
+(not part of the build; the extracted cells are then checked at tt and ss by the function
+check and switch at all three corners in characterisation): C4 keeper at L 2.0 lost against the 4-PMOS stack at sf, -40 C, 3.0 V; at L 3.0 the
 stack wins down to 2.7 V (Y falls 1.4 ns after the last input); C2 keeper at L 1.0 lost
 at sf, -40 C, 3.0 V; at L 2.0 it wins at 2.7 V. Only the keeper gate route uses met1.
 
