@@ -93,12 +93,32 @@ proc igdar::run {args} {
     return [list $st $out]
 }
 
+# Magic's extraction sums parasitics in hash-table order, and its hash keys are
+# addresses: with address-space randomisation a capacitance's last printed digit
+# and the order of the R/C lines change from run to run (seen on drlatch:
+# 0.28352f / 0.28353f), which moved the 5th decimal of Liberty values between
+# two clean builds.  Run under `setarch -R` (randomisation off for Magic only):
+# three runs then gave byte-identical netlists.  Where the kernel or a seccomp
+# profile refuses it, Magic runs as before (and the committed views may differ
+# from a rebuild in the last digit).
+proc igdar::magic_cmd {} {
+    variable magic_cmd
+    if {![info exists magic_cmd]} {
+        set arch [exec uname -m]
+        set magic_cmd [list magic]
+        if {[auto_execok setarch] ne "" && ![catch {exec setarch $arch -R true}]} {
+            set magic_cmd [list setarch $arch -R magic]
+        }
+    }
+    return $magic_cmd
+}
+
 proc igdar::magic {script dir env} {
     foreach {k v} $env { set ::env($k) $v }
     set ::env(IGDAR_TECH) [file join $::root tech]
     set rc [pdkfile libs.tech/magic/sky130A.magicrc]
     set cwd [pwd]; cd $dir
-    lassign [run magic -dnull -noconsole -rcfile $rc $script] st out
+    lassign [run {*}[magic_cmd] -dnull -noconsole -rcfile $rc $script] st out
     cd $cwd
     set f [open [file join $dir [file rootname [file tail $script]].log] w]; puts $f $out; close $f
     return $out
@@ -803,7 +823,10 @@ proc igdar::main {argv} {
     env_check
     load_registry
     switch -- $step {
-        check-env { puts "IGDAR check-env PASS kit $::igdar::pdk" }
+        check-env {
+            set m [expr {[lindex [magic_cmd] 0] eq "setarch" ? "magic without address randomisation" : "magic WITH address randomisation (setarch -R refused): extraction may vary in the last digit"}]
+            puts "IGDAR check-env PASS kit $::igdar::pdk; $m"
+        }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} ? $c : [continue]}}] \n] }
         list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
