@@ -32,9 +32,9 @@ event after which it missed its level, and the worst level error in % of VDD.
 
 | f (Hz) | NDR cell uW | NDR load inv uW | NDR inputs uW | NDR function | tree cell uW | tree load inv uW | tree inputs uW | tree function |
 |---|---|---|---|---|---|---|---|---|
-| 1e+06 | 138.58 | 3.26 | 0.02 | ok (0 %) | 0.51 | 0.05 | 0.04 | ok (0 %) |
-| 2e+06 | 139.00 | 3.68 | 0.04 | ok (0 %) | 1.02 | 0.09 | 0.07 | ok (0 %) |
-| 5e+06 | 140.55 | 5.52 | 0.09 | ok (0 %) | 2.54 | 0.23 | 0.18 | ok (0 %) |
+| 1e+06 | 138.54 | 3.18 | 0.02 | ok (0 %) | 0.51 | 0.05 | 0.04 | ok (0 %) |
+| 2e+06 | 139.00 | 3.67 | 0.04 | ok (0 %) | 1.02 | 0.09 | 0.07 | ok (0 %) |
+| 5e+06 | 140.58 | 5.56 | 0.09 | ok (0 %) | 2.54 | 0.23 | 0.18 | ok (0 %) |
 | 1e+07 | 143.04 | 8.39 | 0.18 | ok (0 %) | 5.10 | 0.45 | 0.35 | ok (0 %) |
 | 2e+07 | 148.47 | 14.86 | 0.38 | ok (0 %) | 10.17 | 0.91 | 0.71 | ok (0 %) |
 | 5e+07 | 165.42 | 34.98 | 0.94 | ok (10 %) | 25.50 | 1.85 | 1.78 | ok (0 %) |
@@ -44,20 +44,20 @@ event after which it missed its level, and the worst level error in % of VDD.
 | 1e+09 | 111.22 | 9.25 | 10.33 | FAILS after all-1 (99 %) | 200.62 | -0.00 | 29.80 | FAILS after all-1 (100 %) |
 
 Straight-line fits P = P0 + E f over each cell's working points: MOS-NDR C4
-P0 = 137.79 uW, E = 0.549 pJ per period; tree-and-latch C4 P0 = 0.00 uW,
+P0 = 137.78 uW, E = 0.550 pJ per period; tree-and-latch C4 P0 = 0.00 uW,
 E = 0.510 pJ per period (two output transitions).
 
 **Crossover: none where both cells work** (the paper: above 1 GHz). The MOS-NDR C4
 follows its inputs up to 5e+07 Hz (fails at 1e+08, 2e+08, 5e+08, 1e+09 Hz), the tree-and-latch
 C4 up to 2e+08 Hz (fails at 5e+08, 1e+09).
 
-Why it moved: the NDR cell's power is mostly static: at 1e+06 Hz it draws 138.58 uW
+Why it moved: the NDR cell's power is mostly static: at 1e+06 Hz it draws 138.54 uW
 (an average 42 uA: whenever some inputs are on, its output holds against the NDR
 load with a current of the order of the NDR peak, which must exceed the current of a 0.42/1.0
 input PMOS at 3.3 V), the tree 0.51 uW. A crossover needs the tree's switched energy per
 period to exceed the NDR cell's by P0(NDR) / f, and the NDR cell to still work there.
 Neither holds here. Per period the NDR cell switches as much energy as the tree
-(0.549 against 0.510 pJ): its 0.42/1.0 input PMOS have twice the gate area of
+(0.550 against 0.510 pJ): its 0.42/1.0 input PMOS have twice the gate area of
 the tree's minimum devices, and its reduced-swing output moves slowly through the crowbar
 region of its inner inverter, so the fitted lines do not meet at any positive frequency.
 And the NDR cell stops following its inputs above 5e+07 Hz (events 5.0 ns apart
@@ -68,7 +68,7 @@ inverter turns the NDR NMOS on; its devices are 0.5-1.1 um long thick-oxide ones
 where the paper's were 130 nm ones at 1.2 V.
 From 1e+08 Hz on, the NDR curve in the plot is flat only because the cell no longer
 switches fully.
-The MOS-NDR load inverter also draws static current (3.26 uW at 1e+06 Hz against
+The MOS-NDR load inverter also draws static current (3.18 uW at 1e+06 Hz against
 0.05 uW behind the tree): the NDR output's reduced swing leaves it partly on.
 
 Plot (generated, not committed): build/reports/paper_power.png (log10 P against log10 f;
