@@ -49,7 +49,7 @@ proc igdar::load_registry {} {
             if {$line eq "" || [string index $line 0] eq "#"} continue
             if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
             set name [lindex $line 1]
-            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {}]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {}]
             foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
             if {[dict get $opts kind] ni {logic tap fill tie decap}} {
                 die "$f: cell $name has unknown kind [dict get $opts kind]"
@@ -93,12 +93,32 @@ proc igdar::run {args} {
     return [list $st $out]
 }
 
+# Magic's extraction sums parasitics in hash-table order, and its hash keys are
+# addresses: with address-space randomisation a capacitance's last printed digit
+# and the order of the R/C lines change from run to run (seen on drlatch:
+# 0.28352f / 0.28353f), which moved the 5th decimal of Liberty values between
+# two clean builds.  Run under `setarch -R` (randomisation off for Magic only):
+# three runs then gave byte-identical netlists.  Where the kernel or a seccomp
+# profile refuses it, Magic runs as before (and the committed views may differ
+# from a rebuild in the last digit).
+proc igdar::magic_cmd {} {
+    variable magic_cmd
+    if {![info exists magic_cmd]} {
+        set arch [exec uname -m]
+        set magic_cmd [list magic]
+        if {[auto_execok setarch] ne "" && ![catch {exec setarch $arch -R true}]} {
+            set magic_cmd [list setarch $arch -R magic]
+        }
+    }
+    return $magic_cmd
+}
+
 proc igdar::magic {script dir env} {
     foreach {k v} $env { set ::env($k) $v }
     set ::env(IGDAR_TECH) [file join $::root tech]
     set rc [pdkfile libs.tech/magic/sky130A.magicrc]
     set cwd [pwd]; cd $dir
-    lassign [run magic -dnull -noconsole -rcfile $rc $script] st out
+    lassign [run {*}[magic_cmd] -dnull -noconsole -rcfile $rc $script] st out
     cd $cwd
     set f [open [file join $dir [file rootname [file tail $script]].log] w]; puts $f $out; close $f
     return $out
@@ -370,8 +390,13 @@ proc igdar::vectors {name ins} {
         return $v
     }
     set n [llength $ins]
-    if {[cell $name seq] eq "ndr"} {
-        # inverted C-element: from each settled state, every partial pattern of
+    if {[cell $name seq] eq "latch"} {
+        # a walk through all input combinations would move data and enable in
+        # one step, where a latch has no defined result
+        die "$name: a latch needs its vectors in $f (data and enable never in one step)"
+    }
+    if {[cell $name seq] in {ndr c}} {
+        # C-element (ndr: inverted): from each settled state, every partial pattern of
         # k ones (k = 1..n-1, rotated subsets) must hold; all-equal must switch
         set zero [string repeat 0 $n]; set one [string repeat 1 $n]
         set v [list $zero]
@@ -706,21 +731,41 @@ proc igdar::step_views_check {} {
 }
 
 # ---------------------------------------------------------------- OpenSTA
-# Each Liberty must read with no error and no warning and time the chain.
-proc igdar::step_sta {libfile} {
+# Each Liberty must read with no error and no warning and time each case:
+# tests/cases/sta_chain.v (every logic cell on one path, a virtual clock) and
+# tests/cases/sta_latch.v with sta_latch.sdc (the latch clocked by its enable;
+# the .sdc's "# expect: RE" lines must all match the report).
+proc igdar::step_sta {libfile {case chain}} {
     set ::env(IGDAR_LIB) $libfile
-    set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_chain.v]
-    set ::env(IGDAR_TOP) sta_chain
+    set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_$case.v]
+    set ::env(IGDAR_TOP) sta_$case
+    set sdc [file join $::root tests cases sta_$case.sdc]
+    set ::env(IGDAR_SDC) [expr {[file exists $sdc] ? $sdc : ""}]
+    set what [expr {$case eq "chain" ? "sta" : "sta_$case"}]
+    if {![file exists $::env(IGDAR_NETLIST)]} { return [result $what [file rootname [file tail $libfile]] 0 "no case $::env(IGDAR_NETLIST)"] }
     lassign [run sta -no_init -no_splash -exit [file join $::root scripts sta_check.tcl]] st out
     set d [file join $::root build sta]
     file mkdir $d
-    spit [file join $d [file rootname [file tail $libfile]].log] $out
+    spit [file join $d [file rootname [file tail $libfile]][expr {$case eq "chain" ? "" : "_$case"}].log] $out
     set issues [regexp -all -inline -line {^.*(?:Error|Warning|error|warning).*$} $out]
     set path [regexp {data arrival time} $out]
+    set missing {}
+    if {$::env(IGDAR_SDC) ne ""} {
+        foreach {- re} [regexp -all -inline -line {^# expect: (.*)$} [slurp $sdc]] {
+            if {![regexp -line -- $re $out]} { lappend missing $re }
+        }
+    }
     regexp {(-?[0-9.]+)\s+data arrival time} $out -> arr
-    set ok [expr {$st == 0 && ![llength $issues] && $path}]
-    set det [expr {$ok ? "arrival [string trim $arr] ns through the chain" : "[string range [join [lrange $issues 0 2] { | }] 0 300] (exit $st, path $path)"}]
-    return [result sta [file rootname [file tail $libfile]] $ok $det]
+    set ok [expr {$st == 0 && ![llength $issues] && $path && ![llength $missing]}]
+    if {$ok} {
+        set det "arrival [string trim $arr] ns through the $case case"
+    } elseif {[llength $missing]} {
+        set det "report lacks: [join $missing { | }]"
+    } else {
+        set det "[string range [join [lrange $issues 0 2] { | }] 0 300] (exit $st, path $path)"
+    }
+    unset ::env(IGDAR_SDC)
+    return [result $what [file rootname [file tail $libfile]] $ok $det]
 }
 
 # ---------------------------------------------------------------- report
@@ -805,7 +850,10 @@ proc igdar::main {argv} {
     env_check
     load_registry
     switch -- $step {
-        check-env { puts "IGDAR check-env PASS kit $::igdar::pdk" }
+        check-env {
+            set m [expr {[lindex [magic_cmd] 0] eq "setarch" ? "magic without address randomisation" : "magic WITH address randomisation (setarch -R refused): extraction may vary in the last digit"}]
+            puts "IGDAR check-env PASS kit $::igdar::pdk; $m"
+        }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} ? $c : [continue]}}] \n] }
         list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
@@ -815,7 +863,7 @@ proc igdar::main {argv} {
         char      { step_char [lindex $args 0] [lindex $args 1] }
         lib       { step_lib [lindex $args 0] }
         resim     { step_resim [lindex $args 0] [lindex $args 1] }
-        sta       { step_sta [lindex $args 0] }
+        sta       { step_sta [lindex $args 0] {*}[lrange $args 1 1] }
         compare   { step_compare_hvl }
         bench     { step_char_bench $args }
         lefviews  { step_lefviews }
