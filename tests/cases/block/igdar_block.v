@@ -9,6 +9,9 @@
 module igdar_block (
   input  [5:0] t,        // true rails
   input  [5:0] f,        // false rails
+  input        en,       // dual-rail latch enable
+  output       qt0,      // bit 0 latched, true rail
+  output       qf0,      // bit 0 latched, false rail
   output       c2_n,     // C2 of bits 0-1, restored (active low: all valid)
   output       c4_n,     // C4 of bits 2-5
   output       c6_n,     // C6 of bits 0-5
@@ -38,6 +41,13 @@ module igdar_block (
   wire yt2, rt2;
   igdar__ndrct2_1 ut2 (.A(v[0]), .B(v[1]), .Y(yt2));
   igdar__inv_1   urt2 (.A(yt2), .Y(rt2));
+  // conventional C-elements (output not inverted) over the same bits
+  wire s2, s4, st4;
+  igdar__cstk2_1  us2 (.A(v[0]), .B(v[1]), .Y(s2));
+  igdar__cstk4_1  us4 (.A(v[2]), .B(v[3]), .C(v[4]), .D(v[5]), .Y(s4));
+  igdar__ctree4_1 ust (.A(v[2]), .B(v[3]), .C(v[4]), .D(v[5]), .Y(st4));
+  // one bit slice of a dual-rail register
+  igdar__drlatch_1 ul0 (.DT(t[0]), .DF(f[0]), .EN(en), .QT(qt0), .QF(qf0));
 
   // ---- output drivers (by hand: synthesis picks no drive strengths) ------
   wire r6b;
@@ -45,7 +55,7 @@ module igdar_block (
   igdar__inv_4   ud4 (.A(r4), .Y(c4_n));
   igdar__buf_2   ud6 (.A(r6), .X(r6b));
   assign c6_n  = ~r6b;
-  assign done  = r2 & r4 & r6b & rt2;
+  assign done  = r2 & r4 & r6b & rt2 & s2 & s4 & st4;
   igdar__buf_4   uda (.A(any_i), .X(any));
 
   // ---- constants (Yosys hilomap puts tie cells here) ---------------------
