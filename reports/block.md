@@ -9,44 +9,44 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 
 | check | result | detail |
 |---|---|---|
-| synth | PASS | 45 cells of 15 Igdar types, area 586.1 um2 (0.4 s) |
-| cover | PASS | all 15 logic/tie cells of the registry placed and routed; self-test caught 15 of 15 removals (0.2 s) |
-| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 8 rows; 45 cells 586.1 um2 in core 1219.0 um2 (48.1 %) (6.7 s) |
-| merge | PASS | igdar_block.gds, 207836 bytes (0.9 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (10.9 s) |
-| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 74/74 cell instances, 59/59 nets (5.9 s) |
-| sta | PASS | tt arrival 4.280 ns slack 15.720 ns (MET); ss arrival 5.700 ns slack 14.300 ns (MET); ff arrival 2.948 ns slack 17.052 ns (MET); OpenRCX SPEF on every signal net; max-slew limit exceeded on 3 pins (0.1 s) |
-| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (19.0 s) |
+| synth | PASS | 49 cells of 18 Igdar types, area 717.0 um2 (0.3 s) |
+| cover | PASS | all 18 logic/tie cells of the registry placed and routed; self-test caught 18 of 18 removals (0.2 s) |
+| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 9 rows; 49 cells 717.0 um2 in core 1529.7 um2 (46.9 %) (7.1 s) |
+| merge | PASS | igdar_block.gds, 261422 bytes (0.7 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (7.6 s) |
+| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 86/86 cell instances, 65/65 nets (3.3 s) |
+| sta | PASS | tt arrival 4.613 ns slack 15.387 ns (MET); ss arrival 6.169 ns slack 13.831 ns (MET); ff arrival 3.192 ns slack 16.808 ns (MET); OpenRCX SPEF on every signal net; max-slew limit exceeded on 3 pins (0.1 s) |
+| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (12.8 s) |
 
 ## Numbers
 
 | quantity | value |
 |---|---|
-| die width (um) | 42.27 |
-| die height (um) | 42.27 |
-| core area (um2) | 1219.0 |
-| logic/tie cells | 45 |
-| their area (um2) | 586.1 |
-| utilisation (%) | 48.1 |
-| instances with taps and fillers | 132 |
+| die width (um) | 46.34 |
+| die height (um) | 46.34 |
+| core area (um2) | 1529.7 |
+| logic/tie cells | 49 |
+| their area (um2) | 717.0 |
+| utilisation (%) | 46.9 |
+| instances with taps and fillers | 150 |
 | route violations | 0 |
 | unrouted nets | 0 |
 | longest run without a tap (um) | 26.88 |
 | allowed (um) | 28.080 |
-| OpenROAD time (s) | 6.2 |
+| OpenROAD time (s) | 6.7 |
 
-Cells placed (master = count): igdar__inv_1=8, igdar__or2_1=8, igdar__nand2_1=14, igdar__nor2_1=4, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__ndrct2_1=1, igdar__ndrct4_1=1, igdar__tap_4=26, igdar__decap_8=14, igdar__fill_2=16, igdar__fill_1=16, igdar__decap_4=15
+Cells placed (master = count): igdar__inv_1=7, igdar__or2_1=9, igdar__nand2_1=15, igdar__nor2_1=4, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__drlatch_1=1, igdar__cstk2_1=1, igdar__cstk4_1=1, igdar__ctree4_1=1, igdar__ndrct2_1=1, igdar__tap_4=29, igdar__decap_8=25, igdar__decap_4=12, igdar__fill_2=17, igdar__fill_1=18
 
 ## Timing (OpenSTA, OpenRCX parasitics, virtual clock 20 ns)
 
-- tt arrival 4.280 ns slack 15.720 ns (MET)
-- ss arrival 5.700 ns slack 14.300 ns (MET)
-- ff arrival 2.948 ns slack 17.052 ns (MET)
-- max transition exceeded on 3 pins: uc4/Y (igdar__ndrc4_1), uc2/Y (igdar__ndrc2_1), uc6/Y (igdar__ndrc6_1)
+- tt arrival 4.613 ns slack 15.387 ns (MET)
+- ss arrival 6.169 ns slack 13.831 ns (MET)
+- ff arrival 3.192 ns slack 16.808 ns (MET)
+- max transition exceeded on 3 pins: uc4/Y (igdar__ndrc4_1), uc6/Y (igdar__ndrc6_1), uc2/Y (igdar__ndrc2_1)
 
 A pin over the Liberty's max transition is reported, not judged: the MOS-NDR
 C-elements' reduced swing and valley-current reset give slow edges (see README),
 which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 44.1 s together (each step's wall time, summed;
+Runtime: the steps took 32.1 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.

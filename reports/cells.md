@@ -26,12 +26,13 @@ the rails), or the stated test for tie/decap cells.
 | igdar__ndrc2_1 | logic | 13 | 25.40 | 0 / 0 | match | pass | pass | - | - |
 | igdar__ndrc4_1 | logic | 18 | 35.16 | 0 / 0 | match | pass | pass | - | - |
 | igdar__ndrc6_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | - | - |
+| igdar__ndrct2_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | - | - |
 | igdar__nor2_1 | logic | 5 | 9.77 | 0 / 0 | match | pass | pass | nor2_1 | 1.00 |
 | igdar__or2_1 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | or2_1 | 1.00 |
 | igdar__tap_4 | tap | 4 | 7.81 | 0 / 0 | pass (no devices) | n/a (tapnet) | n/a (tapnet) | - | - |
 | igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA (limit 5% of VDD) | HI = 2.909 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 | igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.052 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 
-Abutment array: PASS, 23 cells, 1853 placed in 3 rows; magic 0 klayout 0
+Abutment array: PASS, 24 cells, 2028 placed in 3 rows; magic 0 klayout 0
 
 TAP well connection: PASS, pfet body igdar__tap_4_1.VPWR, source igdar__tap_4_1.VPWR, nfet body igdar__inv_1_0.VNB, source igdar__inv_1_0.VNB
