@@ -701,6 +701,8 @@ proc igdar::step_lefviews {} {
     variable order
     set d [file join $::root build views lef]
     file mkdir $d
+    # a cell taken out of the registry must not leave its LEF behind
+    foreach f [glob -nocomplain -directory $d *.lef] { file delete $f }
     spit [file join $d igdar_site.lef] [site_lef]
     foreach c $order {
         set src [file join [bdir $c] $c.lef]
