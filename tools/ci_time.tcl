@@ -14,6 +14,9 @@ set stages {
     views/sta/resim {results/views-*.result results/sta-*.result results/resim-*.result}
     abut/tapnet {results/abut-*.result results/tapnet-*.result}
     damage     {results/damage-*.result results/xor-*.result}
+    block      {results/block-*.result}
+    montecarlo {results/mc-*.result}
+    faults     {results/fault-*.result}
 }
 set all {}
 foreach {n pats} $stages {
