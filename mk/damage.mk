@@ -45,14 +45,3 @@ DAMAGE_RESULTS := $(CELLS:%=build/results/damage-spacing-%.result) \
 EXTRA_RESULTS += $(DAMAGE_RESULTS)
 damage: $(DAMAGE_RESULTS)
 .PHONY: damage
-
-# 7: faults the mission names (tests/cases/damage/planted.txt), each built from
-# the real cell; its named check (the function check) must catch it
-ifeq ($(filter help clean,$(MAKECMDGOALS)),)
-DMG_PLANTED := $(shell $(DMG) list planted)
-endif
-build/results/damage-planted-%.result: $(LAYOUTS) $(CELLS:%=$(B)/%/schematic.result) tests/cases/damage/planted.txt \
-        $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(DMGSRC)
-	@$(DMG) planted $*
-EXTRA_RESULTS += $(DMG_PLANTED:%=build/results/damage-planted-%.result)
-damage: $(DMG_PLANTED:%=build/results/damage-planted-%.result)

@@ -520,71 +520,6 @@ proc dmg::lib {corner {libfile {}}} {
     }
 }
 
-# ---------------------------------------------------------------- 7 planted
-# Faults listed in tests/cases/damage/planted.txt (see there).  Each is built
-# from the real cell; the named check must catch it and pass the control copy.
-proc dmg::faults {} {
-    set f [file join $::root tests cases damage planted.txt]
-    set out {}
-    foreach l [split [igdar::slurp $f] \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "#"} continue
-        if {[lindex $l 0] ne "fault" || [llength $l] != 7 || [lindex $l 3] ne "swap" || [lindex $l 6] ne "function"} {
-            error "$f: cannot read '$l' (want: fault NAME CELL swap PIN1 PIN2 function)"
-        }
-        lappend out [lrange $l 1 end]
-    }
-    return $out
-}
-proc dmg::planted {fault {corner tt_025C_3v30}} {
-    variable alias
-    set spec {}
-    foreach x [faults] { if {[lindex $x 0] eq $fault} { set spec $x } }
-    if {$spec eq ""} { igdar::die "no fault '$fault' in tests/cases/damage/planted.txt" }
-    lassign $spec name cell - a b check
-    lassign [igdar::io $cell] ins outs
-    foreach p [list $a $b] {
-        if {$p ni [concat $ins $outs]} { error "fault $name: $cell has no pin $p" }
-    }
-    set vs [plan swap $cell [list --swap $a,$b] [list planted $name]]
-    set names {}; set desc [dict create]; set lvs [dict create]
-    foreach v $vs {
-        lassign $v vname vdesc extra dir
-        puts "  planted $name $vname: $vdesc"
-        build_copy $cell $dir
-        lassign [check $cell $dir [list igdar::step_lvs $cell]] lok ldet
-        set al [string map {- _} "${cell}__planted_${name}_$vname"]
-        foreach f {pex sch} {
-            set t [igdar::slurp [file join $dir ${cell}_$f.spice]]
-            regsub -line "^\\.subckt $cell " $t ".subckt $al " t
-            igdar::spit [file join $dir ${al}_$f.spice] $t
-        }
-        dict set alias $al $cell
-        dict set ::igdar::cells $al [dict get $::igdar::cells $cell]
-        dict set ::dmg::redirect $al $dir
-        lappend names $al
-        dict set desc $al [list $vname $vdesc]
-        dict set lvs $al [expr {$lok ? "LVS matches" : "LVS fails ($ldet)"}]
-    }
-    set c [corner $corner dmgp_${name}_]
-    set res [igdar::sim_corner $c $names]
-    set caught {}; set missed {}; set ctl ""
-    foreach al $names {
-        lassign [dict get $desc $al] vname vdesc
-        lassign [expr {[dict exists $res $al] ? [dict get $res $al] : {0 {not simulated}}}] sok sdet
-        set txt "function check $corner [expr {$sok ? "passes" : "FAILS"}] ([short $sdet 110]); [dict get $lvs $al]"
-        igdar::spit [file join [top] planted $name $cell $vname verdict.txt] "$txt\n"
-        if {$vname eq "control"} {
-            set ctl [list [expr {!$sok}] $txt]
-        } elseif {!$sok} {
-            lappend caught "$vname ($vdesc) caught by the $txt"
-        } else {
-            lappend missed "$vname ($vdesc) NOT caught: $txt"
-        }
-    }
-    finish planted $name $caught $missed $ctl
-}
-
 # ---------------------------------------------------------------- main
 proc dmg::main {argv} {
     variable noop
@@ -593,7 +528,6 @@ proc dmg::main {argv} {
     igdar::load_registry
     lassign $argv kind arg
     if {$kind eq "list"} {
-        if {$arg eq "planted"} { puts [join [lmap x [faults] {lindex $x 0}] \n]; return }
         puts [join [applies $arg] \n]; return
     }
     if {$kind in {spacing contact swap cut lef} && $arg ni [applies $kind]} {
@@ -607,7 +541,6 @@ proc dmg::main {argv} {
             funcsim { funcsim $arg }
             lef     { lef $arg }
             lib     { lib $arg {*}[lrange $argv 2 2] }
-            planted { planted $arg }
             default { igdar::die "unknown damage kind '$kind'" }
         }
     } err]} {

@@ -63,6 +63,9 @@ proc flt::case {fault} {
     }
     foreach k {fault cell} { if {![dict exists $d $k]} { igdar::die "$f: no '$k' line" } }
     if {[dict get $d fault] ne $fault} { igdar::die "$f: 'fault [dict get $d fault]' does not match its file name" }
+    # the test that builds it: a "kind" line, else the fault's own name
+    if {![dict exists $d kind]} { dict set d kind $fault }
+    if {[info procs ::flt::[dict get $d kind]] eq ""} { igdar::die "$f: no fault test '[dict get $d kind]'" }
     return $d
 }
 proc flt::faults {} {
@@ -218,7 +221,7 @@ proc flt::drswap {c n} {
     set corner [dict get $c corner]
     lassign [pins $cell [expr {[dict exists $c pins] ? [dict get $c pins] : "auto"}]] a b
     lassign [igdar::io $cell] ins outs
-    set top [top drswap]
+    set top [top [dict get $c fault]]
     file delete -force $top
     set pd [file join $top plan]
     lassign [igdar::run python3 [file join $::root tests damage plan.py] swap $cell \
@@ -260,7 +263,7 @@ proc flt::main {argv} {
             if {![dict exists $::igdar::cells $cell]} { igdar::die "fault $fault: cell $cell is not in the registry" }
             if {$n eq ""} { set n 20 }
             if {![string is integer -strict $n] || $n < 1} { igdar::die "sample count '$n' is not a positive integer" }
-            if {[catch {flt::$fault $c $n} r]} {
+            if {[catch {flt::[dict get $c kind] $c $n} r]} {
                 puts stderr $::errorInfo
                 set r [list 0 "fault test crashed: [short $r 300]"]
             }

@@ -257,10 +257,8 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    inner node cut (LVS and, where it changes function, the extracted-netlist sim), every
    LEF pin moved off its shape (lefcheck), a Liberty delay halved (re-simulation). A
    KLayout XOR of diff/poly/met1 finds no Igdar cell equal to any of ~4000 kit cells, and
-   finds a kit cell copied into the set (self-test). Planted faults the mission names
-   (`tests/cases/damage/planted.txt`): a dual-rail latch copy with DT and EN (and one
-   with DF and EN) swapped must fail **the function check** (its result names it; LVS is
-   reported but does not count), while an undamaged copy passes. `make damage` runs only these.
+   finds a kit cell copied into the set (self-test). `make damage` runs only these
+   (the mission's planted faults are item 12).
 10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
    tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
    of C2/C4/C6 from the extracted cells, PNG plots in `build/reports/`.
@@ -269,9 +267,11 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    the section below). `make mc` (not part of the test) is the full run, `reports/mc.md`.
 12. planted faults (`mk/faults.mk`, `tests/faults/`, described in `tests/cases/faults/`): C4
    with its inner NMOS gate cut (LVS and the function check must fail), C4 with the inner NMOS
-   at half width (the Monte Carlo check must fail), each beside an undamaged copy that passes.
+   at half width (the Monte Carlo check must fail), the dual-rail latch with DT and EN (and,
+   second case, DF and EN) swapped (the function check must fail), each beside an undamaged
+   copy that passes.
 
-11. `make paper` (part of `make`, not of the test; ~2.5 min): `reports/paper_compare.md`,
+13. `make paper` (part of `make`, not of the test; ~2.5 min): `reports/paper_compare.md`,
    the DoCEIS 2012 paper's area ratio and power crossover recomputed for
    igdar__ndrc4_1 and igdar__ctree4_1 (compare only), plot `build/reports/paper_power.png`.
    Summary (tt, 3.3 V): gate area W x L 3.23 um2 (NDR C4) against 7.32 um2 (tree C4),
