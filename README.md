@@ -5,10 +5,12 @@ the kit's thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and
 `sky130_fd_pr__pfet_g5v0d10v5` (L >= 0.5 um). Its aim is a family of Muller
 C-elements for completion detection over dual-rail words, centred on a compact
 MOS-NDR inverted C-element. This release holds the row template, the per-cell
-pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6, the stacked static
-C-elements C2/C4, the tree-and-latch C4 after Wuu and Vrudhula, a dual-rail latch,
-LEF and Liberty at three corners (see `reports/cells.md`, `reports/compare_hvl.md`,
-`reports/paper_compare.md`).
+pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6 and a tracking C2, the
+stacked static C-elements C2/C4, the tree-and-latch C4 after Wuu and Vrudhula, a
+dual-rail latch, LEF and Liberty at three corners, a Monte Carlo of the NDR cells, and
+an OpenROAD test block on our rows (see `reports/cells.md`, `reports/compare_hvl.md`,
+`reports/ndr.md`, `reports/mc.md`, `reports/paper_compare.md`, `reports/block.md`,
+`reports/ci_time.md`).
 
 ## Two commands
 
@@ -103,9 +105,9 @@ reports/mc.md: 1000 samples per condition, kit process + mismatch):
 
 | cell | area um2 | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo |
 |---|---|---|---|---|---|---|---|
-| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 3.2 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
+| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 4.0 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
 | igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 of 15 | 1.1 / 1.1 | 65 / 58 | 25.2 | 0 failures in 11 x 1000 |
-| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 3.7 | 98 / 24 | 34.5 | 2/1000 at 3.0 V (set), 243/1000 at sf 3.0 V |
+| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 4.3 | 98 / 24 | 34.5 | 2/1000 at 3.0 V (set), 243/1000 at sf 3.0 V |
 | tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish) |
 
 (tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
