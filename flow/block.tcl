@@ -5,7 +5,7 @@
 #   tclsh flow/block.tcl synth|cover|pnr|merge|drc|lvs|sta|damage|report
 # Settings come from the environment: flow/platform/config.mk (platform) and
 # tests/cases/block/config.mk (design), both included by mk/block.mk.
-# Work files land in build/block/ (never committed); reports/block.md is the
+# Work files land in $BLOCK_DIR (default build/block/; never committed); reports/block.md is the
 # generated summary.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
@@ -14,7 +14,9 @@ igdar::env_check
 igdar::load_registry
 
 namespace eval blk {
-    variable dir [file join $::root build block]
+    # work folder: BLOCK_DIR from the design's config.mk, else build/block
+    variable dir [expr {[info exists ::env(BLOCK_DIR)] && $::env(BLOCK_DIR) ne ""
+                        ? [file normalize $::env(BLOCK_DIR)] : [file join $::root build block]}]
     variable t0 [clock milliseconds]
 }
 
@@ -213,7 +215,7 @@ proc blk::step_lvs {} {
     set gds [f [design].gds]
     if {![file exists $gds]} { return [timed lvs 0 "no merged GDS"] }
     if {![file exists [f 6_final_pwr.v]]} { return [timed lvs 0 "no routed netlist"] }
-    if {![extract $gds ext]} { return [timed lvs 0 "Magic extraction failed (see build/block/ext/ext.log)"] }
+    if {![extract $gds ext]} { return [timed lvs 0 "Magic extraction failed (see [f ext/ext.log])"] }
     lassign [netgen ext 6_final_pwr.v] ok det
     set r [igdar::slurp [f ext/netgen.log]]
     # the top cell's counts come last in netgen's log

@@ -3,36 +3,51 @@
 # `make block` runs it; its result files join EXTRA_RESULTS, so `make test`
 # and tests/run.tcl count them. Platform: flow/platform/config.mk (names) +
 # flow/platform.tcl (numbers from tech/rules.tcl, into build/block/platform);
-# design: tests/cases/block/config.mk. Needs: CELLS, B, LAYOUTS, TCLSH.
+# design: tests/cases/block/config.mk. Other designs (mk/datapath.mk) call
+# BLOCK_DESIGN with their own config.mk and steps. Needs: CELLS, B, LAYOUTS, TCLSH.
 include flow/platform/config.mk
-include tests/cases/block/config.mk
 BLOCKTCL := $(TCLSH) flow/block.tcl
 BR       := build/results
-BLK_RES   = $(foreach s,$(1),$(BR)/block-$(s)-$(DESIGN_NAME).result)
 BLK_PLAT := $(PLATFORM_BUILD)/.done
 BLK_SRC  := flow/block.tcl scripts/lib.tcl
+# the design variables a config.mk sets; each design's targets export its own
+# values (target-specific), so several designs share these rules
+BLK_VARS := DESIGN_NAME VERILOG_FILES SDC_FILE CORE_UTILIZATION CORE_MARGIN PLACE_DENSITY BLOCK_DIR
 
 $(BLK_PLAT): flow/platform.tcl flow/registry.tcl tech/rules.tcl $(wildcard cells/*/cell.tcl) $(SC_LEF)
 	@$(BLOCKTCL) platform && touch $@
-$(call BLK_RES,synth): $(VERILOG_FILES) $(LIB_FILES) flow/synth.tcl $(BLK_SRC) $(wildcard cells/*/cell.tcl)
+
+# $(call BLOCK_DESIGN,CONFIG,STEPS): the flow's rules for the design of CONFIG
+# (an ORFS-shaped config.mk), one result per step of STEPS; sets BLOCK_RESULTS
+# to them. BLOCK_DIR (work folder) defaults to build/block.
+define BLOCK_DESIGN
+$(eval BLOCK_DIR := $(IGDAR_ROOT)/build/block)
+$(eval include $(1))
+$(eval BLOCK_RESULTS := $(foreach s,$(2),$(BR)/block-$(s)-$(DESIGN_NAME).result))
+$(foreach v,$(BLK_VARS),$(eval $(BLOCK_RESULTS): export $(v) := $($(v))))
+$(eval $(call BLOCK_RULES,$(1)))
+endef
+define BLOCK_RULES
+$(BR)/block-synth-$(DESIGN_NAME).result: $(VERILOG_FILES) $(LIB_FILES) flow/synth.tcl $(BLK_SRC) $(wildcard cells/*/cell.tcl)
 	@$(BLOCKTCL) synth
-$(call BLK_RES,pnr): $(call BLK_RES,synth) $(BLK_PLAT) $(SDC_FILE) flow/pnr.tcl flow/platform/config.mk tests/cases/block/config.mk
+$(BR)/block-pnr-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BLK_PLAT) $(SDC_FILE) flow/pnr.tcl flow/platform/config.mk $(1)
 	@$(BLOCKTCL) pnr
-$(call BLK_RES,cover): $(call BLK_RES,synth) $(call BLK_RES,pnr) flow/registry.tcl $(wildcard cells/*/cell.tcl)
+$(BR)/block-cover-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BR)/block-pnr-$(DESIGN_NAME).result flow/registry.tcl $(wildcard cells/*/cell.tcl)
 	@$(BLOCKTCL) cover
-$(call BLK_RES,merge): $(call BLK_RES,pnr) $(LAYOUTS) flow/mag_merge.tcl
+$(BR)/block-merge-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LAYOUTS) flow/mag_merge.tcl
 	@$(BLOCKTCL) merge
-$(call BLK_RES,drc): $(call BLK_RES,merge) flow/mag_drc.tcl scripts/mag_drc_count.tcl
+$(BR)/block-drc-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result flow/mag_drc.tcl scripts/mag_drc_count.tcl
 	@$(BLOCKTCL) drc
-$(call BLK_RES,lvs): $(call BLK_RES,merge) $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl flow/lvs.tcl
+$(BR)/block-lvs-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl flow/lvs.tcl
 	@$(BLOCKTCL) lvs
-$(call BLK_RES,sta): $(call BLK_RES,pnr) $(LIB_FILES) $(SLOW_LIB_FILES) $(FAST_LIB_FILES) flow/sta.tcl
+$(BR)/block-sta-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LIB_FILES) $(SLOW_LIB_FILES) $(FAST_LIB_FILES) flow/sta.tcl
 	@$(BLOCKTCL) sta
-$(call BLK_RES,damage): $(call BLK_RES,merge) $(CELLS:%=$(B)/%/schematic.result) flow/gds_damage.py \
+$(BR)/block-damage-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result $(CELLS:%=$(B)/%/schematic.result) flow/gds_damage.py \
         flow/mag_drc.tcl flow/mag_ext.tcl flow/mag_merge.tcl flow/lvs.tcl
 	@$(BLOCKTCL) damage
+endef
 
-BLOCK_RESULTS := $(call BLK_RES,synth pnr cover merge drc lvs sta damage)
+$(call BLOCK_DESIGN,tests/cases/block/config.mk,synth pnr cover merge drc lvs sta damage)
 reports/block.md: $(BLOCK_RESULTS)
 	@$(BLOCKTCL) report
 EXTRA_RESULTS += $(BLOCK_RESULTS)
