@@ -114,4 +114,22 @@ namespace eval igdar {
     def tap_impl_edge impl_sp "TAP: keeps nsdm along VGND and psdm along VPWR this deep, as every\
                               other cell, so no implant meets its kind corner to corner across rows"
     def tap_pitch_max "2 * lu_dist" "max centre-to-centre distance of taps in a row"
+    # ---- upper metals: routing drawn over placed cells (datapath column, issue 8).
+    # Magic draws a via as its cut plus the all-round enclosure (the tech's
+    # "width v1/m1 260"), and checks the extra one-direction enclosure itself.
+    def via1_sz       0.26   "via1 as drawn in Magic: 0.15 cut + 2 x 0.055 (via.1a, via.4a)"
+    def via1_1d       0.03   "further met1/met2 enclosure of via1 on one pair of sides (via.5a, met2.5)"
+    def via2_sz       0.28   "via2 as drawn in Magic: 0.20 cut + 2 x 0.04 (via2.1a, via2.4)"
+    def via2_1d       0.045  "further met2 enclosure of via2 on one pair of sides (via2.4a)"
+    def m3_via2       0.025  "met3 enclosure of the drawn via2 (met3.4)"
+    def m2_w          0.14   "met2 width (met2.1)"
+    def m2_sp         0.14   "met2 spacing (met2.2)"
+    def m2_area       0.0676 "met2 minimum area (met2.6)"
+    def m3_w          0.30   "met3 width (met3.1)"
+    def m3_sp         0.30   "met3 spacing (met3.2)"
+    def m3_area       0.24   "met3 minimum area (met3.6)"
+    def m1_stub_w     via1_sz "vertical met1 stub from a pin's mcon up or down to a via1: as wide\
+                              as the drawn via1, so it encloses the mcon by 0.045 (>= m1_mcon)"
+    def m2_route_w    "via2_sz"      "met2 route (horizontal): as tall as a drawn via2"
+    def m3_route_w    "via2_sz + 2 * m3_via2" "met3 line (vertical): a drawn via2 and its enclosure"
 }
