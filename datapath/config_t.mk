@@ -5,7 +5,9 @@ export DESIGN_NAME      := igdar_dp_t
 export VERILOG_FILES    := $(IGDAR_ROOT)/datapath/igdar_dp.v
 export SDC_FILE         := $(IGDAR_ROOT)/datapath/igdar_dp.sdc
 export BLOCK_DIR        := $(IGDAR_ROOT)/build/datapath/pnr_t
-# core utilisation in percent; the core margin (um) leaves room for the IO pins
-export CORE_UTILIZATION := 50
+# core utilisation in percent (35: the 15.4 um tree C4 must fit between the
+# taps OpenROAD puts every 15 um in alternate rows; at 50 % it did not);
+# the core margin (um) leaves room for the IO pins
+export CORE_UTILIZATION := 35
 export CORE_MARGIN      := 2
 export PLACE_DENSITY    := 0.65

@@ -128,8 +128,8 @@ namespace eval igdar {
     def m3_w          0.30   "met3 width (met3.1)"
     def m3_sp         0.30   "met3 spacing (met3.2)"
     def m3_area       0.24   "met3 minimum area (met3.6)"
-    def m1_stub_w     via1_sz "vertical met1 stub from a pin's mcon up or down to a via1: as wide\
-                              as the drawn via1, so it encloses the mcon by 0.045 (>= m1_mcon)"
+    def m1_stub_w     "via1_sz + 2 * via1_1d" "vertical met1 bar from a pin's mcon up or down to a via1:\
+                              as wide as the via1's pad, so no narrower neck leaves a notch"
     def m2_route_w    "via2_sz"      "met2 route (horizontal): as tall as a drawn via2"
     def m3_route_w    "via2_sz + 2 * m3_via2" "met3 line (vertical): a drawn via2 and its enclosure"
 }

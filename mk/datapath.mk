@@ -1,0 +1,56 @@
+# Datapath (issue 8, datapath/): the 8-bit dual-rail register with completion
+# detection, built two ways in two flavours (N: MOS-NDR C4/C2, T: tree C4 +
+# stacked C2):
+#   pnr_n, pnr_t  Yosys + OpenROAD on our rows through the block flow
+#                 (mk/block.mk BLOCK_DESIGN with datapath/config_<f>.mk)
+#   col_n, col_t  the full-custom column (datapath/column.tcl + route.tcl)
+# then, for all four, Magic C extraction of the GDS and ngspice at tt/ss/ff
+# over the handshake stimulus (tests/cases/datapath/handshakes.txt).
+# Every step writes one build/results/*.result; all join EXTRA_RESULTS.
+#   make datapath     everything here, reports/datapath.md
+#   make datapath-mc  the full Monte Carlo (benchmark, not in make test)
+# Needs: Makefile variables B, LAYOUTS, CELLS, TCLSH (and mk/block.mk first).
+DP      := $(TCLSH) datapath/dp.tcl
+DPSRC   := datapath/dp.tcl scripts/lib.tcl tech/rules.tcl
+DPR     := build/results
+DP_FL   := n t
+DP_BUILDS := col_n col_t pnr_n pnr_t
+DP_CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+DP_PNR  :=
+$(call BLOCK_DESIGN,datapath/config_n.mk,synth pnr merge drc lvs sta)
+DP_PNR  += $(BLOCK_RESULTS)
+$(call BLOCK_DESIGN,datapath/config_t.mk,synth pnr merge drc lvs sta)
+DP_PNR  += $(BLOCK_RESULTS)
+
+$(DPR)/datapath-stim-handshakes.result: tests/cases/datapath/handshakes.txt datapath/igdar_dp.v $(DPSRC) \
+        $(DPR)/block-synth-igdar_dp_n.result $(DPR)/block-synth-igdar_dp_t.result $(wildcard cells/*/*.v)
+	@$(DP) stim
+define DP_COL
+$(DPR)/datapath-column-col_$(1).result: $(LAYOUTS) datapath/column.tcl datapath/route.tcl $(DPSRC)
+	@$(DP) column $(1)
+$(DPR)/datapath-drc-col_$(1).result: $(DPR)/datapath-column-col_$(1).result flow/mag_drc.tcl scripts/mag_drc_count.tcl
+	@$(DP) drc $(1)
+$(DPR)/datapath-lvs-col_$(1).result: $(DPR)/datapath-column-col_$(1).result $(DPR)/block-synth-igdar_dp_$(1).result \
+        $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl
+	@$(DP) lvs $(1)
+$(DPR)/datapath-damage-col_$(1).result: $(DPR)/datapath-lvs-col_$(1).result flow/gds_damage.py
+	@$(DP) damage $(1)
+$(DPR)/datapath-pex-col_$(1).result: $(DPR)/datapath-column-col_$(1).result datapath/mag_pex.tcl
+	@$(DP) pex col_$(1)
+$(DPR)/datapath-pex-pnr_$(1).result: $(DPR)/block-merge-igdar_dp_$(1).result datapath/mag_pex.tcl
+	@$(DP) pex pnr_$(1)
+endef
+$(foreach f,$(DP_FL),$(eval $(call DP_COL,$(f))))
+define DP_SIM
+$(DPR)/datapath-sim-$(2)-$(1).result: $(DPR)/datapath-pex-$(1).result tests/cases/datapath/handshakes.txt
+	@$(DP) sim $(1) $(2)
+endef
+$(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k)))))
+
+DP_RESULTS := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
+    $(foreach f,$(DP_FL),$(foreach s,column drc lvs damage,$(DPR)/datapath-$(s)-col_$(f).result)) \
+    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result) \
+    $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(DPR)/datapath-sim-$(k)-$(b).result))
+EXTRA_RESULTS += $(DP_RESULTS)
+datapath: $(DP_RESULTS)
+.PHONY: datapath
