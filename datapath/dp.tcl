@@ -35,7 +35,15 @@ namespace eval dp {
     variable tops {col_n igdar_col_n col_t igdar_col_t pnr_n igdar_dp_n pnr_t igdar_dp_t}
     variable models {col_n igdar_dp_n col_t igdar_dp_t pnr_n igdar_dp_n pnr_t igdar_dp_t}
     # the two C4 outputs as the C2 sees them (after the inverters in N)
-    variable probes {n {r0 {i0 Y} r1 {i1 Y}} t {r0 {c0 Y} r1 {c1 Y}}}
+    # probed inner nets: name -> {candidate net names} model-node inverted
+    # (flat extraction names a net after one of its pins: either may appear).
+    # r0/r1: the two C4 results as the C2 sees them; in N also the MOS-NDR
+    # outputs themselves (reduced swing, inverted)
+    variable probes {
+        n {r0 {{i0/Y c2/A} r0 0} r1 {{i1/Y c2/B} r1 0}
+           y0 {{c0/Y i0/A} r0 1} y1 {{c1/Y i1/A} r1 1} yd {{c2/Y i2/A} done 1}}
+        t {r0 {{c0/Y c2/A} r0 0} r1 {{c1/Y c2/B} r1 0}}
+    }
     variable cells_n {igdar__tap_4 igdar__drlatch_1 igdar__or2_1 igdar__ndrc4_1 igdar__ndrc2_1 igdar__inv_1}
     variable cells_t {igdar__tap_4 igdar__drlatch_1 igdar__or2_1 igdar__ctree4_1 igdar__cstk2_1}
 }
@@ -443,60 +451,50 @@ proc dp::step_damage {fl} {
 # devices, wiring C to substrate and coupling C, hierarchical (our cells as
 # subcircuits with their own parasitics).
 proc dp::step_pex {build} {
+    variable probes
     set t [top $build]
     set gds [gds $build]
     set d [f $build pex]
     file delete -force $d; file mkdir $d
     if {![file exists $gds]} { return [igdar::result datapath-pex $build 0 "no GDS $gds"] }
     set out [magic [file join $::root datapath mag_pex.tcl] $d [list IGDAR_GDS $gds IGDAR_TOP $t]]
+    set raw [file join $d ${t}_flat.spice]
+    if {![file exists $raw]} { return [igdar::result datapath-pex $build 0 "extraction failed: [string range $out end-200 end]"] }
+    # Magic writes the flat netlist without a subcircuit (a GDS carries no port
+    # list): wrap it, its ports the datapath's pins and, as extra ports, the two
+    # C4 outputs the C2 sees (probed by the bench), found by their pin names
+    set txt [igdar::slurp $raw]
+    set nodes [dict create]
+    foreach l [split $txt \n] {
+        if {[regexp {^([XC]\S*) (.*)$} $l -> - rest]} {
+            foreach w [lrange [split $rest] 0 [expr {[string match C* $l] ? 1 : 3}]] { dict set nodes $w 1 }
+        }
+    }
+    set ports {}
+    foreach r {dt df qt qf} { for {set b 0} {$b < 8} {incr b} { lappend ports "$r\[$b\]" } }
+    lappend ports en done VPWR VGND
+    set miss [lmap p $ports {expr {[dict exists $nodes $p] ? [continue] : $p}}]
+    if {[llength $miss]} { return [igdar::result datapath-pex $build 0 "extracted netlist lacks the nets [join $miss {, }]"] }
+    set pr {}
+    dict for {name pv} [dict get $probes [flav $build]] {
+        set cands [lindex $pv 0]
+        set hit ""
+        foreach c $cands { if {[dict exists $nodes $c]} { set hit $c; break } }
+        if {$hit eq ""} { return [igdar::result datapath-pex $build 0 "no net named any of {$cands} (probe $name)"] }
+        lappend pr $name $hit
+    }
     set p [file join $d ${t}_pex.spice]
-    if {![file exists $p]} { return [igdar::result datapath-pex $build 0 "extraction failed: [string range $out end-200 end]"] }
-    set n [regexp -all -line {^X} [igdar::slurp $p]]
-    set c [regexp -all -line {^C} [igdar::slurp $p]]
-    return [igdar::result datapath-pex $build 1 "[file tail $p]: $n device and cell lines, $c capacitors"]
+    set body [regsub -all -line {^\.end$} $txt ""]
+    # Magic marks capacitors to the substrate node "**FLOATING": a comment ngspice does not take
+    set body [regsub -all -line {\s+\*\*FLOATING$} $body ""]
+    igdar::spit $p "* $t: Magic extraction of [file tail $gds] (datapath/mag_pex.tcl), wrapped by datapath/dp.tcl\n.subckt $t [join $ports] [join [dict values $pr]]\n$body\n.ends\n"
+    igdar::spit [file join $d probes.txt] "$pr\n"
+    set n [regexp -all -line {^X} $txt]
+    set c [regexp -all -line {^C} $txt]
+    return [igdar::result datapath-pex $build 1 "[file tail $p]: $n devices, $c capacitors (probes [join $pr { }])"]
 }
 
 # ================================================================ simulation
-# nodes of the top subcircuit of a hierarchical netlist: instance name ->
-# {port net ...} (ports from the cells' .subckt lines in the same file)
-proc dp::inst_nets {pex top} {
-    set txt [igdar::slurp $pex]
-    set ports [dict create]
-    foreach {- c pl} [regexp -all -inline -line {^\.subckt (\S+) (.*)$} $txt] { dict set ports $c $pl }
-    if {![regexp "\\.subckt $top \[^\n\]*\n(.*?)\\.ends" $txt -> body]} { die "$pex: no subckt $top" }
-    set m [dict create]
-    # continuation lines
-    set body [string map {"\n+" " "} $body]
-    foreach l [split $body \n] {
-        if {![regexp {^X(\S+) (.*)$} $l -> inst rest]} continue
-        set w [split [string trim $rest]]
-        set w [lmap x $w {expr {$x eq "" || [string match *=* $x] ? [continue] : $x}}]
-        set cell [lindex $w end]
-        if {![dict exists $ports $cell]} continue
-        set nets [lrange $w 0 end-1]
-        set pm [dict create]
-        foreach p [dict get $ports $cell] n $nets { dict set pm $p $n }
-        dict set m $inst $pm
-    }
-    return $m
-}
-proc dp::probe_nodes {build pex} {
-    variable probes
-    set t [top $build]
-    set in [inst_nets $pex $t]
-    set out {}
-    dict for {name ip} [dict get $probes [flav $build]] {
-        lassign $ip inst pin
-        set hit ""
-        dict for {i pm} $in {
-            if {$i eq $inst || [string match "*$inst" $i] && [regexp "(^|\[^A-Za-z0-9\])$inst\$" $i]} { set hit [dict get $pm $pin]; break }
-        }
-        if {$hit eq ""} { die "$pex: no instance $inst (for $name)" }
-        lappend out $name $hit
-    }
-    return $out
-}
-
 # The bench: the extracted datapath, inputs from 0/1 PWL sources scaled by the
 # supply (B sources), so an `alter` of VDD moves every level. Returns the deck
 # lines between the models and the .control block.
@@ -523,6 +521,9 @@ proc dp::bench {build pex} {
     foreach p $ports {
         if {[regexp {^(dt|df|qt|qf)\[(\d)\]$} $p -> r b]} { dict set map $p $r$b } elseif {$p in {en done}} { dict set map $p $p }
     }
+    # the probes: the extra ports after VPWR VGND, in the order of probes.txt
+    set pr [igdar::slurp [file join [file dirname $pex] probes.txt]]
+    foreach p [lrange $ports [expr {[lsearch $ports VGND] + 1}] end] {name -} $pr { dict set map $p probe_$name }
     set nets {}
     foreach p $ports {
         if {![dict exists $map $p]} { die "$pex: port $p of $t not known to the bench" }
@@ -536,8 +537,13 @@ proc dp::bench {build pex} {
 
 # control lines for one transient at supply VDD: measures, then the probes
 # written to FILE on a 0.1 ns grid
-proc dp::run_lines {probes marks tend vdd file} {
-    set c "alter vdd = $vdd\ntran 0.1n ${tend}n\n"
+proc dp::run_lines {probes ev marks tend vdd file {tmax 0.1}} {
+    variable tr
+    # TMAX: the largest internal step. 0.1 ns for the corner runs (0.05 ns gave
+    # the same delays to 0.01 ns at tt; 0.3 ns moved the reset delay by 6 %);
+    # the Monte Carlo uses 0.3 ns (see README). Delays come from ngspice's own
+    # crossing measures, levels from the 0.1 ns grid written out.
+    set c "alter vdd = $vdd\ntran 0.1n ${tend}n 0 ${tmax}n\n"
     foreach m $marks {
         lassign $m k mode word start tlast tfull trl tend_h
         append c "meas tran q_hs$k integ i(vdd) from=${start}n to=${tend_h}n\n"
@@ -545,7 +551,18 @@ proc dp::run_lines {probes marks tend vdd file} {
         append c "meas tran i_full$k avg i(vdd) from=[expr {$tfull - 5}]n to=${tfull}n\n"
         append c "meas tran i_empty$k avg i(vdd) from=[expr {$tend_h - 5}]n to=${tend_h}n\n"
     }
-    set vs [list v(done) v(xdp.[dict get $probes r0]) v(xdp.[dict get $probes r1])]
+    # done's 50 % crossing after every event that must switch it
+    set mid [expr {$vdd / 2.0}]
+    set i 0
+    foreach e [expect $ev $tend] {
+        lassign $e te tn st ch
+        if {"done" in $ch} {
+            append c "meas tran tdone$i when v(done)=$mid [expr {[dict get $st done] ? {rise} : {fall}}]=1 td=${te}n\n"
+        }
+        incr i
+    }
+    set vs [list v(done)]
+    foreach {name -} $probes { lappend vs v(probe_$name) }
     for {set b 0} {$b < 8} {incr b} { lappend vs v(qt$b) v(qf$b) }
     append c "linearize [join $vs { }]\nwrdata $file [join $vs { }]\n"
     return $c
@@ -555,54 +572,56 @@ proc dp::run_lines {probes marks tend vdd file} {
 # Returns a dict: fails {..} set {delays} reset {delays} enreset {delays}
 # hold (worst hold distance from VDD/2, fraction of VDD) e (J per handshake)
 # ifull iempty
-proc dp::analyse {file logpart ev marks tend vdd} {
-    variable level; variable tr
+proc dp::analyse {file logpart ev marks tend vdd flav} {
+    variable level; variable tr; variable probes
     set w [igdar::read_wrdata $file]
     set ts [dict get $w time]
-    set cols [dict keys $w]
-    set key [dict create done [lindex $cols 1] r0 [lindex $cols 2] r1 [lindex $cols 3]]
-    set k 4
-    for {set b 0} {$b < 8} {incr b} { dict set key qt$b [lindex $cols $k]; incr k; dict set key qf$b [lindex $cols $k]; incr k }
     set dt [expr {([lindex $ts end] - [lindex $ts 0]) / ([llength $ts] - 1)}]
+    # node -> {column model-node inverted tolerance}
+    set nodes [dict create done [list v(done) done 0 $level]]
+    set ntol [igdar::cell igdar__ndrc4_1 tol]
+    dict for {name pv} [dict get $probes $flav] {
+        lassign $pv - mn inv
+        dict set nodes $name [list v(probe_$name) $mn $inv [expr {$inv ? $ntol : $level}]]
+    }
+    for {set b 0} {$b < 8} {incr b} {
+        foreach r {qt qf} { dict set nodes $r$b [list v($r$b) $r$b 0 $level] }
+    }
     set exp [expect $ev $tend]
-    set fails {}; set hold 1.0
+    set fails {}; set hold [dict create restored 1.0 ndr 1.0]
     set dset {}; set dres {}; set den {}
     set mid [expr {$vdd / 2.0}]
+    set i -1
     foreach e $exp {
+        incr i
         lassign $e te tn st ch
-        lassign [lindex $ev [lsearch -index 0 -real $ev $te]] - what val
+        lassign [lindex $ev $i] - what val
         set i0 [expr {int(ceil(($te * 1e-9 - [lindex $ts 0]) / $dt))}]
         set i1 [expr {int(floor(($tn * 1e-9 - 0.2e-9 - [lindex $ts 0]) / $dt))}]
-        dict for {node x} $st {
-            set vs [dict get $w [dict get $key $node]]
+        dict for {node nv} $nodes {
+            lassign $nv col mn inv tol
+            set vs [dict get $w $col]
+            set x [expr {[dict get $st $mn] ^ $inv}]
             set vend [lindex $vs $i1]
             set err [expr {$x ? ($vdd - $vend) / $vdd : $vend / $vdd}]
-            if {$err > $level} {
+            if {$err > $tol} {
                 lappend fails "[format %.1f $te] ns $node=[format %.2f $vend] V, want $x"
                 continue
             }
-            if {$node ni {done r0 r1}} continue
-            if {$node in $ch} {
-                # switched: the delay from the input's 50 % to this node's 50 %
-                set tin [expr {($te + $tr / 2.0) * 1e-9}]
-                for {set i $i0} {$i <= $i1} {incr i} {
-                    set a [lindex $vs $i]
-                    if {($x && $a >= $mid) || (!$x && $a <= $mid)} break
+            if {$node eq "done" && "done" in $ch} {
+                if {![regexp "tdone$i\\s*=\\s*(\\S+)" $logpart -> tc]} {
+                    lappend fails "[format %.1f $te] ns: done did not cross mid-rail"
+                    continue
                 }
-                if {$i > $i0} {
-                    set a0 [lindex $vs [expr {$i-1}]]; set a1 [lindex $vs $i]
-                    set tc [expr {[lindex $ts [expr {$i-1}]] + $dt * ($mid - $a0) / ($a1 - $a0)}]
-                } else { set tc [lindex $ts $i] }
-                set d [expr {($tc - $tin) * 1e9}]
-                if {$node eq "done"} {
-                    if {$what eq "en"} { lappend den $d } elseif {$x} { lappend dset $d } else { lappend dres $d }
-                }
-            } else {
-                # must hold: its worst excursion toward the other rail
-                foreach a [lrange $vs $i0 $i1] {
-                    set m [expr {$x ? ($a - $mid) / $vdd : ($mid - $a) / $vdd}]
-                    if {$m < $hold} { set hold $m }
-                }
+                set d [expr {($tc - ($te + $tr / 2.0) * 1e-9) * 1e9}]
+                if {$what eq "en"} { lappend den $d } elseif {$x} { lappend dset $d } else { lappend dres $d }
+            }
+            if {![regexp {^(done|r0|r1|y0|y1|yd)$} $node] || $mn in $ch} continue
+            # must hold through the interval: its worst excursion toward mid-rail
+            set k [expr {$inv ? "ndr" : "restored"}]
+            foreach a [lrange $vs $i0 $i1] {
+                set m [expr {$x ? ($a - $mid) / $vdd : ($mid - $a) / $vdd}]
+                if {$m < [dict get $hold $k]} { dict set hold $k $m }
             }
         }
     }
@@ -629,12 +648,12 @@ proc dp::step_sim {build corner} {
     if {![file exists $pex]} { return [igdar::result datapath-sim-$corner $build 0 "no extracted netlist $pex"] }
     set d [f $build sim $corner]; file delete -force $d; file mkdir $d
     lassign [bench $build $pex] b ev marks tend
-    set probes [probe_nodes $build $pex]
+    set probes [igdar::slurp [f $build pex probes.txt]]
     set deck "* Igdar datapath $build at $corner (generated by datapath/dp.tcl)\n"
     append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\n.option klu\n$b"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append deck [run_lines $probes $marks $tend $vdd [file join $d wave.txt]]
+    append deck [run_lines $probes $ev $marks $tend $vdd [file join $d wave.txt]]
     append deck "rusage time\nquit\n.endc\n.end\n"
     igdar::spit [file join $d deck.cir] $deck
     set t0 [clock milliseconds]
@@ -647,7 +666,7 @@ proc dp::step_sim {build corner} {
     if {![file exists [file join $d wave.txt]]} {
         return [igdar::result datapath-sim-$corner $build 0 "ngspice failed (see [file join $d ngspice.log])"]
     }
-    set r [analyse [file join $d wave.txt] $log $ev $marks $tend $vdd]
+    set r [analyse [file join $d wave.txt] $log $ev $marks $tend $vdd [flav $build]]
     dict set r secs $secs; dict set r vdd $vdd
     igdar::spit [file join $d result.dict] "$r\n"
     set fails [dict get $r fails]
@@ -655,10 +674,270 @@ proc dp::step_sim {build corner} {
     lassign [stats [concat [dict get $r reset]]] r0 r1 r2
     lassign [stats [dict get $r e]] e0 e1 e2
     set ok [expr {![llength $fails] && [llength [dict get $r set]] == [llength $marks]}]
+    set h [dict get $r hold]
     set det [format "set %.2f..%.2f ns, reset %.2f..%.2f ns, %.1f pJ/handshake, worst hold %+.0f%% of VDD from mid-rail (%d handshakes, %.0f s)" \
-                 $s0 $s2 $r0 $r2 [expr {$e1 * 1e12}] [expr {100 * [dict get $r hold]}] [llength $marks] $secs]
+                 $s0 $s2 $r0 $r2 [expr {$e1 * 1e12}] [expr {100 * [dict get $h restored]}] [llength $marks] $secs]
+    if {[flav $build] eq "n"} { append det [format ", MOS-NDR outputs %+.0f%%" [expr {100 * [dict get $h ndr]}]] }
     if {!$ok} { set det "[llength $fails] failed checks: [join [lrange $fails 0 3] {; }]; $det" }
     return [igdar::result datapath-sim-$corner $build $ok $det]
+}
+
+# ================================================================ Monte Carlo
+# The kit's process (`mc` section) with its mismatch switched on
+# (MC_MM_SWITCH=1), as char/mc.tcl; every sample at 3.0, 3.3 and 3.6 V, 25 C.
+# A sample passes when every check of every handshake passes at every supply
+# (the levels, done switching after the last input only, within the window).
+# One deck per chunk of samples (the models load once; `setseed; mc_source`
+# draws the next sample); sample k always has seed mc_seed0 + k, so the CI's
+# samples are the full run's first.
+namespace eval dp {
+    variable mc_vdds {3.0 3.3 3.6}
+    variable mc_seed0 7000
+    variable mc_tmax 0.3
+}
+proc dp::step_mc {build first count dir} {
+    variable mc_vdds; variable mc_seed0; variable mc_tmax
+    if {[flav $build] ne "n"} { die "mc: $build is not an MOS-NDR build" }
+    foreach v [list $first $count] { if {![string is integer -strict $v] || $v < 0} { die "mc: '$v' is not a count" } }
+    set pex [f $build pex [top $build]_pex.spice]
+    if {![file exists $pex]} { die "mc: no extracted netlist $pex" }
+    set wd [file normalize [file join $dir $build chunk$first]]
+    file delete -force $wd; file mkdir $wd
+    lassign [bench $build $pex] b ev marks tend
+    set probes [igdar::slurp [f $build pex probes.txt]]
+    set deck "* Igdar datapath $build Monte Carlo, samples $first..[expr {$first + $count - 1}] (generated by datapath/dp.tcl)\n"
+    append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] mc\n.param MC_MM_SWITCH=1\n"
+    append deck ".temp 25\n.option klu\n$b"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    for {set k $first} {$k < $first + $count} {incr k} {
+        append deck "setseed [expr {$mc_seed0 + $k}]\nmc_source\n"
+        set j 0
+        foreach v $mc_vdds {
+            append deck "echo IGDAR-RUN $k $j\n"
+            append deck [run_lines $probes $ev $marks $tend $v [file join $wd w${k}_$j.txt] $mc_tmax]
+            append deck "destroy all\n"
+            incr j
+        }
+    }
+    append deck "echo IGDAR-RUN end\nrusage time\nquit\n.endc\n.end\n"
+    igdar::spit [file join $wd deck.cir] $deck
+    set t0 [clock milliseconds]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]; cd $wd
+    catch {exec ngspice -b deck.cir > ngspice.log 2>@1}
+    cd $here
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set log [igdar::slurp [file join $wd ngspice.log]]
+    set parts [split [string map [list IGDAR-RUN \x01] $log] \x01]
+    set rows {}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        set j 0
+        foreach v $mc_vdds {
+            set part ""
+            foreach p $parts { if {[regexp "^\\s*$k $j\\s" $p]} { set part $p; break } }
+            set wf [file join $wd w${k}_$j.txt]
+            if {$part eq "" || ![file exists $wf]} {
+                set r [dict create fails [list "run $k at $v V did not complete (see $wd/ngspice.log)"] set {} reset {} enreset {} hold {restored - ndr -} e {} ifull {} iempty {}]
+            } else {
+                set r [analyse $wf $part $ev $marks $tend $v [flav $build]]
+                file delete $wf
+            }
+            dict set r sample $k; dict set r vdd $v
+            lappend rows $r
+            incr j
+        }
+    }
+    igdar::spit [file join $dir $build chunk$first.rows] [join $rows \n]\n
+    set nf [llength [lmap r $rows {expr {[llength [dict get $r fails]] ? 1 : [continue]}}]]
+    puts "IGDAR datapath-mc-run $build samples $first..[expr {$first + $count - 1}]: $nf of [llength $rows] runs fail ([format %.0f $secs] s)"
+}
+
+# all rows of a Monte Carlo folder: list of dicts
+proc dp::mc_rows {dir build} {
+    set rows {}
+    foreach f [lsort -dictionary [glob -nocomplain [file join $dir $build chunk*.rows]]] {
+        foreach l [split [string trim [igdar::slurp $f]] \n] { if {$l ne ""} { lappend rows $l } }
+    }
+    return $rows
+}
+# summary per supply: {vdd {n fails failing-samples set-max reset-max enreset-max
+#   hold-restored-min hold-ndr-min e-mean first-failure}}
+proc dp::mc_summary {rows} {
+    variable mc_vdds
+    set out [dict create]
+    foreach v $mc_vdds {
+        set n 0; set nf 0; set bad {}; set sm {}; set rm {}; set em {}; set hr {}; set hn {}; set es {}; set first ""
+        foreach r $rows {
+            if {[dict get $r vdd] != $v} continue
+            incr n
+            if {[llength [dict get $r fails]]} {
+                incr nf; lappend bad [dict get $r sample]
+                if {$first eq ""} { set first "sample [dict get $r sample]: [lindex [dict get $r fails] 0]" }
+            }
+            foreach {k l} [list set sm reset rm enreset em] { foreach x [dict get $r $k] { lappend $l $x } }
+            set h [dict get $r hold]
+            if {[dict get $h restored] ne "-"} { lappend hr [dict get $h restored]; lappend hn [dict get $h ndr] }
+            foreach x [dict get $r e] { lappend es $x }
+        }
+        set mx {l {expr {[llength $l] ? [tcl::mathfunc::max {*}$l] : "-"}}}
+        set mn {l {expr {[llength $l] ? [tcl::mathfunc::min {*}$l] : "-"}}}
+        dict set out $v [dict create n $n fail $nf samples $bad set_max [apply $mx $sm] reset_max [apply $mx $rm] \
+            enreset_max [apply $mx $em] set_min [apply $mn $sm] hold_restored [apply $mn $hr] hold_ndr [apply $mn $hn] \
+            e_mean [expr {[llength $es] ? [tcl::mathop::+ {*}$es] / [llength $es] : "-"}] first $first]
+    }
+    return $out
+}
+proc dp::step_mccheck {dir build want {full 0}} {
+    set rows [mc_rows $dir $build]
+    set sum [mc_summary $rows]
+    set parts {}; set ok 1; set nall 0
+    dict for {v s} $sum {
+        incr nall [dict get $s n]
+        if {[dict get $s n] < $want} { set ok 0 }
+        if {[dict get $s fail]} { set ok 0 }
+        lappend parts [format "%.1f V: %d samples, %d fail, set <= %s ns, reset <= %s ns, hold >= %s / NDR %s of VDD%s" $v \
+            [dict get $s n] [dict get $s fail] [fmt [dict get $s set_max]] [fmt [dict get $s reset_max]] \
+            [fmtp [dict get $s hold_restored]] [fmtp [dict get $s hold_ndr]] \
+            [expr {[dict get $s fail] ? " ([dict get $s first])" : ""}]]
+    }
+    if {$nall == 0} { set ok 0; lappend parts "no sample run" }
+    set det "Monte Carlo (process + mismatch), every handshake: [join $parts { | }]"
+    if {$full} {
+        # the full run is a benchmark: its verdict stays beside it
+        set line "IGDAR datapath-mc-full $build [expr {$ok ? {PASS} : {FAIL}}] $det"
+        igdar::spit [file join $dir verdict.txt] $line\n
+        puts $line
+        return $ok
+    }
+    return [igdar::result datapath-mc $build $ok $det]
+}
+proc dp::fmt {x} { expr {$x eq "-" ? "-" : [format %.2f $x]} }
+proc dp::fmtp {x} { expr {$x eq "-" ? "-" : [format %+.0f%% [expr {100 * $x}]]} }
+
+# ================================================================ report
+proc dp::res {step what} {
+    return [igdar::read_result [file join $::root build results $step-$what.result]]
+}
+proc dp::kv {file} {
+    set m [dict create]
+    if {![file exists $file]} { return $m }
+    foreach l [split [igdar::slurp $file] \n] { if {[llength $l] >= 2} { dict set m [lindex $l 0] [lrange $l 1 end] } }
+    return $m
+}
+proc dp::simres {build corner} {
+    set f [f $build sim $corner result.dict]
+    if {![file exists $f]} { return {} }
+    return [string trim [igdar::slurp $f]]
+}
+proc dp::rng {xs {fmt %.2f}} {
+    if {![llength $xs]} { return - }
+    lassign [stats $xs] a - b
+    if {abs($b - $a) < 0.005} { return [format $fmt $a] }
+    return "[format $fmt $a]-[format $fmt $b]"
+}
+proc dp::step_report {mcdir} {
+    variable t0; variable ts; variable tw; variable tr; variable cq; variable cd
+    set hs [stim_read]
+    lassign [timeline $hs] ev marks tend
+    set names {col_n "custom column, N (MOS-NDR C4/C2)" col_t "custom column, T (tree C4, stacked C2)"
+               pnr_n "Yosys + OpenROAD, N" pnr_t "Yosys + OpenROAD, T"}
+    set t "# Igdar datapath: 8-bit dual-rail register with completion detection\n\n"
+    append t "Generated by \`make datapath\` (\`tclsh datapath/dp.tcl report\`) from build/; do not edit.\n"
+    append t "Design: \`datapath/igdar_dp.v\` (model, handshake, both flavours); README section \"The datapath\".\n\n"
+    append t "## Builds, area, checks\n\n"
+    append t "| build | area um2 | outline | DRC magic / klayout | LVS | other |\n|---|---|---|---|---|---|\n"
+    foreach b {col_n col_t pnr_n pnr_t} {
+        set fl [flav $b]
+        if {[string match col_* $b]} {
+            set sz [kv [f $b size.txt]]
+            set w [lindex [split [string trim [igdar::slurp [f $b size.txt]]]] 0]
+            set h [lindex [split [string trim [igdar::slurp [f $b size.txt]]]] 1]
+            set area [format %.1f [expr {$w * $h}]]
+            set outline "[format %.2f $w] x [format %.2f $h] um (11 rows)"
+            lassign [res datapath-drc $b] st det
+            regexp {magic drc\(full\) (\d+), klayout [^)]*\) (\d+)} $det -> m k
+            set drc [expr {$st eq "PASS" ? "$m / $k" : "**$st**"}]
+            lassign [res datapath-lvs $b] st det
+            set lvs [expr {$st eq "PASS" ? "match (Yosys netlist)" : "**$st**"}]
+            lassign [res datapath-damage $b] st det
+            set other "damage: $st"
+        } else {
+            set m [kv [f $b pnr.metrics]]
+            set area "[dict get $m core_area_um2] core, [format %.1f [expr {[dict get $m die_w_um] * [dict get $m die_h_um]}]] die"
+            set outline "die [dict get $m die_w_um] x [dict get $m die_h_um] um, cells [dict get $m cell_area_um2] um2 ([dict get $m utilisation_pct] % of core)"
+            lassign [res block-drc igdar_dp_$fl] st det
+            regexp {magic drc\(full\) (\d+), klayout [^)]*\) (\d+)} $det -> mm k
+            set drc [expr {$st eq "PASS" ? "$mm / $k" : "**$st**"}]
+            lassign [res block-lvs igdar_dp_$fl] st det
+            set lvs [expr {$st eq "PASS" ? "match (routed netlist)" : "**$st**"}]
+            lassign [res block-sta igdar_dp_$fl] st det
+            regexp {tt arrival ([0-9.]+) ns.*ss arrival ([0-9.]+) ns.*ff arrival ([0-9.]+) ns} $det -> a1 a2 a3
+            set other [expr {[info exists a1] ? "STA en->done tt/ss/ff $a1 / $a2 / $a3 ns" : "STA: $st"}]
+            unset -nocomplain a1
+        }
+        append t "| [dict get $names $b] | $area | $outline | $drc | $lvs | $other |\n"
+    }
+    append t "\nThe column: every row starts with a TAP (latch-up span), rows abut and alternate\n"
+    append t "(MX) to share rails, the tree in rows 0-2, bit i in row 3+i; routing on met1 stubs, met2\n"
+    append t "tracks and met3 lines (datapath/route.tcl), power straps on met2 over the TAP column.\n"
+    append t "The P&R die includes the IO ring margin; its core holds the cells plus taps, fill and decap.\n\n"
+    # ---- simulation
+    append t "## Completion delay and energy (extracted netlists)\n\n"
+    append t "ngspice on Magic's extraction of each GDS (devices, wiring C to substrate and coupling C;\n"
+    append t "no wiring R). Stimulus \`tests/cases/datapath/handshakes.txt\`: [llength $hs] four-phase handshakes\n"
+    append t "(6 with en = 1, 2 capturing with en), one rail every $ts ns, a $tw ns window after the last one,\n"
+    append t "ramps $tr ns, [expr {$cq * 1000}] fF on each q rail, [expr {$cd * 1000}] fF on done. Every interval checks done, both C4 results,\n"
+    append t "(N: the three MOS-NDR outputs) and all 16 q rails against the model (10 % of VDD; the\n"
+    append t "reduced-swing MOS-NDR outputs 35 %).\n\n"
+    append t "- set: last rail valid (50 %) to done rising (50 %); reset: last rail empty to done falling\n"
+    append t "  (en = 1 handshakes); en: en rising to done falling (capture handshakes);\n"
+    append t "- E: supply energy per handshake over the bench's own cycle (about [expr {round(($ts * 7 + $tw) * 2)}] ns for an en = 1 handshake),\n"
+    append t "  static current included; I_empty / I_full: supply current at rest, empty (done = 0) and full;\n"
+    append t "- hold: the worst approach to mid-rail of done and the C4 results (N: of the MOS-NDR outputs\n"
+    append t "  too) while they must hold, as a fraction of VDD (50 % = on the rail).\n\n"
+    append t "| build | corner | check | set ns | reset ns | en ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach b {col_n pnr_n col_t pnr_t} {
+        foreach k {tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60} {
+            set r [simres $b $k]
+            lassign [res datapath-sim-$k $b] st det
+            if {$r eq ""} { append t "| $b | $k | $st | | | | | | | | |\n"; continue }
+            set e [lmap x [dict get $r e] {expr {$x * 1e12}}]
+            lassign [stats $e] - em -
+            lassign [stats [dict get $r iempty]] - ie -
+            lassign [stats [dict get $r ifull]] - if -
+            set h [dict get $r hold]
+            append t "| $b | $k | $st | [rng [dict get $r set]] | [rng [dict get $r reset]] | [rng [dict get $r enreset]] | [format %.1f $em] | [format %.1f [expr {$ie * 1e6}]] | [format %.2f [expr {$if * 1e6}]] | [format %.0f%% [expr {100 * [dict get $h restored]}]] | [expr {[flav $b] eq "n" ? [format %.0f%% [expr {100 * [dict get $h ndr]}]] : "-"}] |\n"
+        }
+    }
+    append t "\nThe MOS-NDR flavour draws its static current while empty: each C-element's output held\n"
+    append t "high with every input stage on sinks its NDR load current (README, the MOS-NDR cells); full,\n"
+    append t "every input stage is off and the register draws leakage only. The tree/stacked flavour is\n"
+    append t "static CMOS: leakage only in both states, so its energy is almost all switching.\n\n"
+    # ---- Monte Carlo
+    append t "## Monte Carlo of the extracted MOS-NDR column (process + mismatch)\n\n"
+    set rows [expr {$mcdir ne "" ? [mc_rows $mcdir col_n] : {}}]
+    if {![llength $rows]} {
+        append t "Not run in this build (\`make datapath-mc\`).\n"
+    } else {
+        set sum [mc_summary $rows]
+        append t "The kit's \`mc\` section (process) with MC_MM_SWITCH=1 (mismatch), as char/mc.tcl; each sample\n"
+        append t "runs the whole stimulus at 3.0, 3.3 and 3.6 V (25 C), maximum step 0.3 ns. A sample passes\n"
+        append t "only if every check of every handshake passes (levels, done never early, done within the\n"
+        append t "$tw ns window). From \`[string map [list $::root/ {}] $mcdir]\`.\n\n"
+        append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | hold min | MOS-NDR hold min |\n"
+        append t "|---|---|---|---|---|---|---|---|---|\n"
+        dict for {v x} $sum {
+            set n [dict get $x n]; set nf [dict get $x fail]
+            append t "| $v | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+        }
+        dict for {v x} $sum {
+            if {[dict get $x fail]} { append t "\nAt $v V samples [join [dict get $x samples] {, }] fail; first: [dict get $x first]\n" }
+        }
+    }
+    file mkdir [file join $::root reports]
+    igdar::spit [file join $::root reports datapath.md] $t
+    puts "IGDAR report datapath PASS reports/datapath.md"
 }
 
 # ================================================================ main
@@ -674,6 +953,28 @@ proc dp::main {argv} {
         damage  { step_damage [lindex $a 0] }
         pex     { step_pex [lindex $a 0] }
         sim     { step_sim [lindex $a 0] [lindex $a 1] }
+        mc      {
+            if {[llength $a] != 4} { die "usage: dp.tcl mc BUILD FIRST COUNT DIR" }
+            step_mc {*}$a
+        }
+        mccheck {
+            if {[llength $a] != 3} { die "usage: dp.tcl mccheck DIR BUILD SAMPLES" }
+            step_mccheck {*}$a
+        }
+        mcfull {
+            if {[llength $a] != 3} { die "usage: dp.tcl mcfull DIR BUILD SAMPLES" }
+            step_mccheck {*}$a 1
+        }
+        report  {
+            source [file join $::root char mc.tcl]
+            # the full Monte Carlo if it ran, else the CI one
+            set md [lindex $a 0]
+            if {$md eq ""} {
+                set md [f mc full]
+                if {![llength [mc_rows $md col_n]]} { set md [f mc ci] }
+            }
+            step_report $md
+        }
         default { die "unknown command '$cmd' (stim column drc lvs damage pex sim mc mccheck report)" }
     }
 }

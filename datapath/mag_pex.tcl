@@ -1,7 +1,8 @@
 # Magic batch: a GDS as delivered (the datapath column, or a merged routed
 # block) extracted for simulation: devices, wiring capacitance to substrate and
-# coupling capacitance, hierarchical (each of our cells a subcircuit with its
-# own parasitics). Wiring resistance is not extracted (see README).
+# coupling capacitance, written flat (every device and capacitor in one
+# netlist, nets named after a pin: i0/Y). Wiring resistance is not extracted
+# (see README). datapath/dp.tcl wraps the result in a subcircuit.
 # env: IGDAR_GDS (file), IGDAR_TOP (top cell); run in the output folder
 set top $env(IGDAR_TOP)
 drc off
@@ -14,6 +15,7 @@ extract do coupling
 extract all
 ext2spice default
 ext2spice cthresh 0
-ext2spice -o ${top}_pex.spice
+ext2spice hierarchy off
+ext2spice -o ${top}_flat.spice
 puts "IGDAR-OK pex"
 quit -noprompt

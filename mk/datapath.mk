@@ -47,10 +47,37 @@ $(DPR)/datapath-sim-$(2)-$(1).result: $(DPR)/datapath-pex-$(1).result tests/case
 endef
 $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k)))))
 
-DP_RESULTS := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
+# Monte Carlo of the extracted MOS-NDR column (process + mismatch, 3.0/3.3/3.6 V):
+# make test runs the first DP_MC_CI_N samples; make datapath-mc the first DP_MC_N,
+# DP_MC_CHUNK per deck (a benchmark: its verdict goes to build/datapath/mc/full,
+# not to build/results, and reports/datapath.md reports it)
+DP_MC_CI_N  ?= 1
+DP_MC_N     ?= 200
+DP_MC_CHUNK ?= 10
+DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
+build/datapath/mc/ci/col_n/chunk0.rows: $(DP_MC_DEP)
+	@mkdir -p $(@D)
+	@$(DP) mc col_n 0 $(DP_MC_CI_N) build/datapath/mc/ci
+$(DPR)/datapath-mc-col_n.result: build/datapath/mc/ci/col_n/chunk0.rows
+	@$(DP) mccheck build/datapath/mc/ci col_n $(DP_MC_CI_N)
+DP_MC_CHUNKS := $(shell seq 0 $(DP_MC_CHUNK) $$(( $(DP_MC_N) - 1 )))
+$(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/datapath/mc/full/col_n/chunk%.rows: $(DP_MC_DEP)
+	@mkdir -p $(@D)
+	@$(DP) mc col_n $* $(DP_MC_CHUNK) build/datapath/mc/full
+build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
+	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
+
+# make test: every structural check, the tt runs of all four builds, the CI
+# Monte Carlo; make datapath adds the ss and ff runs and the report
+DP_CI := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
     $(foreach f,$(DP_FL),$(foreach s,column drc lvs damage,$(DPR)/datapath-$(s)-col_$(f).result)) \
-    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result) \
-    $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(DPR)/datapath-sim-$(k)-$(b).result))
-EXTRA_RESULTS += $(DP_RESULTS)
-datapath: $(DP_RESULTS)
-.PHONY: datapath
+    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result $(DPR)/datapath-sim-tt_025C_3v30-$(b).result) \
+    $(DPR)/datapath-mc-col_n.result
+DP_FULL := $(DP_CI) $(foreach b,$(DP_BUILDS),$(foreach k,ss_100C_3v00 ff_n40C_3v60,$(DPR)/datapath-sim-$(k)-$(b).result))
+EXTRA_RESULTS += $(DP_CI)
+reports/datapath.md: $(DP_FULL) $(wildcard build/datapath/mc/full/verdict.txt)
+	@$(DP) report
+datapath: reports/datapath.md
+datapath-mc: build/datapath/mc/full/verdict.txt
+	@$(DP) report
+.PHONY: datapath datapath-mc
