@@ -34,6 +34,8 @@ help:
 	@echo "make sim        extracted-netlist sims at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
 	@echo "make block      test block: Yosys, OpenROAD on our rows, merged-GDS DRC/LVS, STA (reports/block.md)"
+	@echo "make datapath   8-bit dual-rail register: custom column + P&R, N and T flavours, tt/ss/ff sims (reports/datapath.md)"
+	@echo "make datapath-mc  Monte Carlo of the extracted MOS-NDR column (DP_MC_N samples, a benchmark, hours)"
 	@echo "make mc         Monte Carlo full run of the MOS-NDR cells (reports/mc.md, ~45 min at -j4)"
 	@echo "make faults     the planted faults only;  make mc-ci  the Monte Carlo checks of make test"
 	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"

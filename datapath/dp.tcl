@@ -213,8 +213,8 @@ proc dp::expect {ev tend} {
 proc dp::step_stim {} {
     set hs [stim_read]
     set bad [stim_claims $hs]
-    # self-test: a stimulus with the last two handshakes' orders made equal to
-    # the first must be refused (the coverage claims can fail)
+    # self-test: the stimulus with every handshake given the first one's
+    # orders must be refused (the coverage claims can fail)
     set dam [lmap h $hs {lreplace $h 2 3 [lindex $hs 0 2] [lindex $hs 0 3]}]
     set selfbad [stim_claims $dam]
     if {![llength $selfbad]} { lappend bad "self-test: a stimulus with one order everywhere passed the claims" }
@@ -573,7 +573,7 @@ proc dp::run_lines {probes ev marks tend vdd file {tmax 0.1}} {
 # hold (worst hold distance from VDD/2, fraction of VDD) e (J per handshake)
 # ifull iempty
 proc dp::analyse {file logpart ev marks tend vdd flav} {
-    variable level; variable tr; variable probes
+    variable level; variable tr; variable probes; variable tw
     set w [igdar::read_wrdata $file]
     set ts [dict get $w time]
     set dt [expr {([lindex $ts end] - [lindex $ts 0]) / ([llength $ts] - 1)}]
@@ -602,6 +602,10 @@ proc dp::analyse {file logpart ev marks tend vdd flav} {
             lassign $nv col mn inv tol
             set vs [dict get $w $col]
             set x [expr {[dict get $st $mn] ^ $inv}]
+            # a C-element result that switches at an arrival step (its group
+            # complete, the word not yet) only has to be there by the end of the
+            # next step; done and q must settle within their own interval
+            if {$node ni {done} && ![string match q* $node] && $mn in $ch && $tn - $te < $tw - 1e-9} continue
             set vend [lindex $vs $i1]
             set err [expr {$x ? ($vdd - $vend) / $vdd : $vend / $vdd}]
             if {$err > $tol} {
@@ -670,6 +674,15 @@ proc dp::step_sim {build corner} {
     dict set r secs $secs; dict set r vdd $vdd
     igdar::spit [file join $d result.dict] "$r\n"
     set fails [dict get $r fails]
+    # self-test on the same waveforms: the model told that the first word's
+    # last bit never arrives must see done (rising anyway) as wrong
+    set i [lsearch -index 1 -all $ev {d[tf]*}]
+    set cut [lindex $i 7]
+    set ev2 [lreplace $ev $cut $cut]
+    set r2 [analyse [file join $d wave.txt] $log $ev2 $marks $tend $vdd [flav $build]]
+    if {![llength [lsearch -all -glob [dict get $r2 fails] "* done=*"]]} {
+        lappend fails "self-test: a model missing one arrival was not contradicted by done"
+    }
     lassign [stats [dict get $r set]] s0 s1 s2
     lassign [stats [concat [dict get $r reset]]] r0 r1 r2
     lassign [stats [dict get $r e]] e0 e1 e2

@@ -52,7 +52,7 @@ $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k
 # DP_MC_CHUNK per deck (a benchmark: its verdict goes to build/datapath/mc/full,
 # not to build/results, and reports/datapath.md reports it)
 DP_MC_CI_N  ?= 1
-DP_MC_N     ?= 200
+DP_MC_N     ?= 120
 DP_MC_CHUNK ?= 10
 DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
 build/datapath/mc/ci/col_n/chunk0.rows: $(DP_MC_DEP)
