@@ -920,7 +920,7 @@ proc dp::step_report {mcdir} {
             lassign [stats [dict get $r iempty]] - ie -
             lassign [stats [dict get $r ifull]] - if -
             set h [dict get $r hold]
-            append t "| $b | $k | $st | [rng [dict get $r set]] | [rng [dict get $r reset]] | [rng [dict get $r enreset]] | [format %.1f $em] | [format %.1f [expr {$ie * 1e6}]] | [format %.2f [expr {$if * 1e6}]] | [format %.0f%% [expr {100 * [dict get $h restored]}]] | [expr {[flav $b] eq "n" ? [format %.0f%% [expr {100 * [dict get $h ndr]}]] : "-"}] |\n"
+            append t "| $b | $k | $st | [rng [dict get $r set]] | [rng [dict get $r reset]] | [rng [dict get $r enreset]] | [format %.1f $em] | [format %.3g [expr {$ie * 1e6}]] | [format %.3g [expr {$if * 1e6}]] | [format %.0f%% [expr {100 * [dict get $h restored]}]] | [expr {[flav $b] eq "n" ? [format %.0f%% [expr {100 * [dict get $h ndr]}]] : "-"}] |\n"
         }
     }
     append t "\nThe MOS-NDR flavour draws its static current while empty: each C-element's output held\n"

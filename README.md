@@ -8,7 +8,8 @@ MOS-NDR inverted C-element. This release holds the row template, the per-cell
 pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6, the stacked static
 C-elements C2/C4, the tree-and-latch C4 after Wuu and Vrudhula, a dual-rail latch,
 LEF and Liberty at three corners (see `reports/cells.md`, `reports/compare_hvl.md`,
-`reports/paper_compare.md`).
+`reports/paper_compare.md`), and the 8-bit dual-rail register with completion
+detection built from them, full custom and placed and routed (`reports/datapath.md`).
 
 ## Two commands
 
@@ -17,7 +18,8 @@ make -j$(nproc)          # build the library: every cell, its checks, reports/
 make -j$(nproc) test     # the same, then tally every check: "N passed, M failed"
 ```
 
-`.ci/run` runs exactly the second. `make block` runs only the test block (see the last section). `make help` lists the per-cell targets
+`.ci/run` runs exactly the second. `make block` runs only the test block, `make datapath`
+only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
 
 ## Prerequisites
@@ -415,3 +417,113 @@ result each):
    outputs), not judged;
 8. `damage`: a 0.10 um met1 square added to a copy of the GDS must be found by both DRC
    decks, and a copy of the DEF with one signal net's routing removed must fail LVS.
+
+**Other designs** use the same rules: `mk/block.mk` defines them per design with
+`$(call BLOCK_DESIGN,CONFIG.mk,STEPS)` (the design variables of CONFIG are exported to
+that design's steps only; `BLOCK_DIR` is its work folder, default `build/block`). The
+datapath below is two such designs.
+
+## The datapath (`make datapath`, issue 8)
+
+An 8-bit dual-rail register with completion detection (`datapath/igdar_dp.v`, written
+from the mission's description): eight bit slices, each a dual-rail latch
+(`igdar__drlatch_1`) and a valid OR of its two latched rails (`igdar__or2_1`), the eight
+valid signals merged four at a time by two C4s, those two by a C2 whose output is `done`.
+
+**Ports** (every build): `dt[7:0]`, `df[7:0]` true and false rails (00 = empty spacer,
+10 = 1, 01 = 0), `en` (1: the register is transparent, 0: it holds), `qt[7:0]`, `qf[7:0]`
+the latched rails, `done`, VPWR, VGND.
+
+**Completion polarity: `done` is active high in both flavours** (1 once every latched bit
+is valid, 0 once every latched bit is empty, else it holds).
+- Flavour **N** (MOS-NDR): `igdar__ndrc4_1` x 2, `igdar__ndrc2_1`. These are *inverted*
+  C-elements with a reduced swing, so each C4 output passes an `igdar__inv_1` (which
+  restores polarity and full swing) before the C2, and the C2 output a last `igdar__inv_1`.
+  Inside, the C4 outputs are active low (`y0`, `y1` low = group complete), the inverted
+  ones (`r0`, `r1`) active high, the C2 output `yd` active low.
+- Flavour **T**: `igdar__ctree4_1` x 2 (tree-and-latch) and `igdar__cstk2_1` (stacked),
+  non-inverted and full swing: `r0`, `r1` and `done` active high, no inverter.
+
+**Four-phase handshake** (return to zero; also at the top of `datapath/igdar_dp.v`):
+- sender to register: the word is the request, `done` the acknowledge. (1) `en` = 1, the
+  word empty, `done` = 0; (2) the sender makes every bit valid, in any order and with any
+  delays; (3) `done` rises after the last bit is valid, never before; (4) the sender
+  returns every bit to 00, in any order; (5) `done` falls after the last bit is empty,
+  never before; back to (1).
+- register to receiver: `done` = 1 is the request of the latched word `q`. While `done`
+  = 1 the receiver may lower `en` to hold `q` (the sender may then return to the spacer
+  at once: `q` and `done` hold); raising `en` again lets `q` follow the spacer and `done`
+  falls as in (5). `en` changes only while `done` is stable.
+
+The model `igdar_dp_model` states exactly this; `igdar_dp_n` and `igdar_dp_t` are the two
+flavours' structures (latches and C-elements instantiated, the valid ORs written as
+`qt | qf` for Yosys to map; it maps them to `igdar__or2_1`).
+
+**Four builds** (`reports/datapath.md` has their numbers):
+- `pnr_n`, `pnr_t`: Yosys and OpenROAD through the block flow (`datapath/config_n.mk`,
+  `config_t.mk`, `igdar_dp.sdc`): synth, pnr, merge, drc, lvs, sta as for the test block.
+  The SDC makes `en` a clock (OpenSTA times latch paths only from one) and the rails'
+  setup to the latches a false path (the handshake orders data and `en`), so STA reports
+  `en` -> latch -> OR -> C4 -> C2 -> `done`. T runs at 35 % utilisation: at 50 % the
+  15.4 um tree C4 did not fit between the taps OpenROAD puts every 15 um.
+- `col_n`, `col_t`: the full-custom column, drawn once by `datapath/column.tcl` (Magic)
+  from the plan of `datapath/route.tcl`. Rows of our cells on the template, abutted,
+  odd rows flipped to share rails: rows 0-2 the completion tree at the column's end, rows
+  3-10 bits 0-7 (TAP | drlatch | or2), every row starting with a TAP (the longest run to
+  a TAP is 12.96 um, inside the 15 um latch-up distance) and filled to the column width
+  with fill cells (N: 31 sites, 14.88 um; T: 40 sites, set by TAP | ctree4 | TAP).
+  Routing is drawn over the cells, whose li1 and met1 stay theirs: an mcon on the pin's
+  li1 and a vertical met1 bar to a via1; one met2 track per net and row; met3 lines for
+  the nets that span rows (`en`, the eight valid signals, `r0`, `r1`); power on two met2
+  straps over the TAP column with a via1 on every rail. The planner reads every size from
+  `tech/rules.tcl` (new entries: via1/via2 as Magic draws them, met2/met3 widths, spacings
+  and areas, the stub and track widths; no existing cell reads them) and the cells' pins
+  and obstructions from their LEF; a track is taken only where every new shape keeps its
+  spacing to every other shape of its layer (same net: touching or spaced), then both DRC
+  decks and LVS judge the result. The ports are labels on the cells' li1 pins (`dt`, `df`,
+  `qt`, `qf`, `done`), on the `en` line and on the straps.
+
+**Checks** (`mk/datapath.mk`; each one `build/results/*.result`, all counted by `make test`):
+1. `datapath-stim`: the stimulus file `tests/cases/datapath/handshakes.txt` (8 handshakes)
+   proves its own claims: each C4 visits all 16 subsets of its valid inputs while the word
+   arrives and again while it leaves (six orders, the fewest possible: a maximal chain
+   meets one 2-subset of four), every C4 input is last at least once, each C4 completes
+   first in some handshake (both partial states of the C2), every bit carries 0 and 1, the
+   two capture handshakes hold both values in every bit. A self-test (every handshake given
+   the first one's orders) must be refused. Then iverilog runs the model and both
+   synthesised netlists on the stimulus: equal at every step.
+2. block steps `synth pnr merge drc lvs sta` for `igdar_dp_n` and `igdar_dp_t`.
+3. `datapath-column`, `-drc` (Magic `drc(full)` and the kit's KLayout deck with feol, beol,
+   offgrid on the column's GDS, both 0), `-lvs` (netgen, kit setup: the column's GDS,
+   extracted by Magic, against the **Yosys netlist of the same flavour** written as SPICE
+   over our xschem cell netlists, every VPB on VPWR and VNB on VGND; never from the
+   layout), `-damage` (a met1 sliver in a copy of the GDS must fail both DRC decks; the
+   column drawn with `qf[3]`'s met2 track left out must fail LVS).
+4. `datapath-pex`: Magic extracts each of the four GDS (devices, wiring C to substrate,
+   coupling C; flat; **no wiring R**: the longest route is a ~37 um met3 line) and
+   `datapath/dp.tcl` wraps it with the ports, plus the C4 results (and in N the three
+   MOS-NDR outputs) as probe ports, found by their pin names.
+5. `datapath-sim-<corner>`: ngspice (models once per deck, `num_threads=1`, KLU) runs the
+   whole stimulus on the extracted netlist; inputs ramp in 0.2 ns, 5 fF on every `q` rail,
+   10 fF on `done`. Each interval between input events is checked at its end against the
+   model: `done`, `q` (10 % of VDD), `r0`/`r1` (10 %), the MOS-NDR outputs (35 %, their
+   stated level limit); a C4 result that switches at an arrival step is checked from the
+   next step on. So `done` must not move before the last bit, and must switch within the
+   60 ns window after it. Delays come from ngspice's own 50 % crossing measures (maximum
+   internal step 0.1 ns: 0.05 ns gave the same delays to 0.01 ns), energy from the integral
+   of the supply current per handshake, static currents from the last 5 ns of the full and
+   empty rests. A self-test re-reads the same waveforms with the first word's last bit
+   removed from the model: `done` must be found wrong. `make test` runs tt for all four
+   builds; `make datapath` adds ss and ff and writes `reports/datapath.md`.
+6. `datapath-mc-col_n`: the Monte Carlo below, its first sample (CI).
+
+**Monte Carlo** (`make datapath-mc`, a benchmark: hours; not part of `make test`): the
+extracted N column under the kit's process + mismatch statistics, loaded as
+`char/mc.tcl` does (section `mc`, `.param MC_MM_SWITCH=1`), 25 C, each sample at 3.0, 3.3
+and 3.6 V over the whole stimulus (maximum step 0.3 ns; at tt this moved the reset delay
+by 6 %, the pass/fail not at all). Sample k has seed 7000 + k, so CI's sample is the full
+run's first. One deck per 10 samples (`setseed; mc_source` per sample). A sample passes
+only if every check of item 5 passes at every supply. The report gives per supply the
+failing samples, the yield's 95 % lower bound, the longest set/reset delays and the worst
+hold levels (the restored nodes and the MOS-NDR outputs). Its verdict is written beside
+the run (`build/datapath/mc/full/verdict.txt`), not into `build/results`.
