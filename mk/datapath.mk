@@ -67,13 +67,16 @@ $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/
 build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
 	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
 
-# make test: every structural check, the tt runs of all four builds, the CI
-# Monte Carlo; make datapath adds the ss and ff runs and the report
+# make test (CI budget: a few CPU-minutes): every structural check of all four
+# builds, the extractions, the tt runs of the two columns, the CI Monte Carlo.
+# make datapath adds the tt runs of the routed builds (their netlists are the
+# columns' by LVS; only the wiring differs), ss and ff for all, and the report
 DP_CI := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
     $(foreach f,$(DP_FL),$(foreach s,column drc lvs damage,$(DPR)/datapath-$(s)-col_$(f).result)) \
-    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result $(DPR)/datapath-sim-tt_025C_3v30-$(b).result) \
+    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result) \
+    $(foreach f,$(DP_FL),$(DPR)/datapath-sim-tt_025C_3v30-col_$(f).result) \
     $(DPR)/datapath-mc-col_n.result
-DP_FULL := $(DP_CI) $(foreach b,$(DP_BUILDS),$(foreach k,ss_100C_3v00 ff_n40C_3v60,$(DPR)/datapath-sim-$(k)-$(b).result))
+DP_FULL := $(DP_CI) $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(DPR)/datapath-sim-$(k)-$(b).result))
 EXTRA_RESULTS += $(DP_CI)
 reports/datapath.md: $(DP_FULL) $(wildcard build/datapath/mc/full/verdict.txt)
 	@$(DP) report

@@ -29,14 +29,15 @@ foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
 # The datapath (issue 8, mk/datapath.mk): both flavours placed and routed,
-# both custom columns and their checks, the tt runs of all four builds, the CI
+# both custom columns and their checks, the tt runs of the two columns, the CI
 # Monte Carlo; a step that crashed leaves no result, which must fail
 set dpm {datapath-stim-handshakes datapath-mc-col_n}
 foreach fl {n t} {
     foreach s {synth pnr merge drc lvs sta} { lappend dpm block-$s-igdar_dp_$fl }
     foreach s {column drc lvs damage} { lappend dpm datapath-$s-col_$fl }
 }
-foreach b {col_n col_t pnr_n pnr_t} { lappend dpm datapath-pex-$b datapath-sim-tt_025C_3v30-$b }
+foreach b {col_n col_t pnr_n pnr_t} { lappend dpm datapath-pex-$b }
+foreach b {col_n col_t} { lappend dpm datapath-sim-tt_025C_3v30-$b }
 foreach must $dpm {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
