@@ -646,6 +646,8 @@ proc dp::stats {xs} {
 
 # one corner: tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60
 proc dp::step_sim {build corner} {
+    top $build
+    if {![dict exists $::igdar::corners $corner]} { die "unknown corner '$corner' (have: [dict keys $::igdar::corners])" }
     set c [dict get $::igdar::corners $corner]
     set vdd [dict get $c vdd]
     set pex [f $build pex [top $build]_pex.spice]
