@@ -66,6 +66,13 @@ $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/
 	@$(DP) mc col_n $* $(DP_MC_CHUNK) build/datapath/mc/full
 build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
 	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
+# the 3.0 V screen: DP_MC_SCREEN_N samples (the same seeds), the first handshake
+# only, 100 per deck: enough samples to meet the C4's 0.2 % failure to set
+DP_MC_SCREEN_N ?= 1000
+DP_MC_SCREEN := $(foreach k,$(shell seq 0 100 $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen30/col_n/chunk$(k).rows)
+$(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
+	@mkdir -p $(@D)
+	@$(DP) mc col_n $* 100 build/datapath/mc/screen30 3.0 1
 
 # make test (CI budget: a few CPU-minutes): every structural check of all four
 # builds, the extractions, the tt runs of the two columns, the CI Monte Carlo.
@@ -81,6 +88,6 @@ EXTRA_RESULTS += $(DP_CI)
 reports/datapath.md: $(DP_FULL) $(wildcard build/datapath/mc/full/verdict.txt)
 	@$(DP) report
 datapath: reports/datapath.md
-datapath-mc: build/datapath/mc/full/verdict.txt
+datapath-mc: build/datapath/mc/full/verdict.txt $(DP_MC_SCREEN)
 	@$(DP) report
 .PHONY: datapath datapath-mc
