@@ -529,3 +529,8 @@ only if every check of item 5 passes at every supply. The report gives per suppl
 failing samples, the yield's 95 % lower bound, the longest set/reset delays and the worst
 hold levels (the restored nodes and the MOS-NDR outputs). Its verdict is written beside
 the run (`build/datapath/mc/full/verdict.txt`), not into `build/results`.
+The cell's Monte Carlo found `igdar__ndrc4_1` failing to set in 2 of 1000 samples at 3.0 V;
+with two C4s the datapath should fail in ~0.4 % of samples, more than the full run can
+resolve. So `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
+samples (same seeds), only the first handshake (its reset phase turns every C4 input on,
+where that failure shows), same checks, 100 samples per deck (~7 s a sample).
