@@ -807,21 +807,41 @@ proc dp::mc_summary {rows} {
     }
     return $out
 }
+# The supplies the MOS-NDR datapath claims: those at which every MOS-NDR cell
+# it uses claims the Monte Carlo condition (cells/ndrc/cell.tcl -claim, the
+# cells' own Monte Carlo, reports/mc.md). The others are run and reported,
+# FAIL-known, as the cells' unclaimed conditions are.
+proc dp::mc_claims {} {
+    variable mc_vdds
+    source [file join $::root char mc.tcl]
+    set out {}
+    foreach v $mc_vdds {
+        set c [format mc_%dv%02d [expr {int($v)}] [expr {round(($v - int($v)) * 100)}]]
+        set ok 1
+        foreach cell {igdar__ndrc4_1 igdar__ndrc2_1} { if {$c ni [mc::claims $cell]} { set ok 0 } }
+        if {$ok} { lappend out $v }
+    }
+    return $out
+}
 proc dp::step_mccheck {dir build want {full 0}} {
     set rows [mc_rows $dir $build]
     set sum [mc_summary $rows]
+    set claims [mc_claims]
     set parts {}; set ok 1; set nall 0
+    foreach v $claims { if {![dict exists $sum $v]} { set ok 0; lappend parts "$v V: claimed, not run" } }
     dict for {v s} $sum {
         incr nall [dict get $s n]
-        if {[dict get $s n] < $want} { set ok 0 }
-        if {[dict get $s fail]} { set ok 0 }
-        lappend parts [format "%.1f V: %d samples, %d fail, set <= %s ns, reset <= %s ns, hold >= %s / NDR %s of VDD%s" $v \
+        set cl [expr {$v in $claims}]
+        if {$cl && [dict get $s n] < $want} { set ok 0 }
+        if {$cl && [dict get $s fail]} { set ok 0 }
+        lappend parts [format "%.1f V%s: %d samples, %d fail, set <= %s ns, reset <= %s ns, hold >= %s / NDR %s of VDD%s" $v \
+            [expr {$cl ? "" : " (not claimed, FAIL-known)"}] \
             [dict get $s n] [dict get $s fail] [fmt [dict get $s set_max]] [fmt [dict get $s reset_max]] \
             [fmtp [dict get $s hold_restored]] [fmtp [dict get $s hold_ndr]] \
             [expr {[dict get $s fail] ? " ([dict get $s first])" : ""}]]
     }
     if {$nall == 0} { set ok 0; lappend parts "no sample run" }
-    set det "Monte Carlo (process + mismatch), every handshake: [join $parts { | }]"
+    set det "Monte Carlo (process + mismatch), every handshake, claimed [join $claims { and }] V: [join $parts { | }]"
     if {$full} {
         # the full run is a benchmark: its verdict stays beside it
         set line "IGDAR datapath-mc-full $build [expr {$ok ? {PASS} : {FAIL}}] $det"
@@ -949,14 +969,28 @@ proc dp::step_report {mcdir} {
         append t "runs the whole stimulus at 3.0, 3.3 and 3.6 V (25 C), maximum step 0.3 ns. A sample passes\n"
         append t "only if every check of every handshake passes (levels, done never early, done within the\n"
         append t "$tw ns window). From \`[string map [list $::root/ {}] $mcdir]\`.\n\n"
-        append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | hold min | MOS-NDR hold min |\n"
-        append t "|---|---|---|---|---|---|---|---|---|\n"
+        set claims [mc_claims]
+        append t "Claimed supplies: [join $claims { and }] V, those at which both MOS-NDR cells claim their own Monte Carlo\n"
+        append t "condition (cells/ndrc/cell.tcl); \`make test\` checks the first sample there. The others are reported\n"
+        append t "as FAIL-known, as for the cells.\n\n"
+        append t "| VDD | claimed | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | hold min | MOS-NDR hold min |\n"
+        append t "|---|---|---|---|---|---|---|---|---|---|\n"
         dict for {v x} $sum {
             set n [dict get $x n]; set nf [dict get $x fail]
-            append t "| $v | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+            append t "| $v | [expr {$v in $claims ? "yes" : "no"}] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
         }
         dict for {v x} $sum {
-            if {[dict get $x fail]} { append t "\nAt $v V samples [join [dict get $x samples] {, }] fail; first: [dict get $x first]\n" }
+            if {![dict get $x fail]} continue
+            append t "\nAt $v V, failing samples (seed 7000 + sample): [join [dict get $x samples] {, }].\n"
+            foreach k [dict get $x samples] {
+                set r [lsearch -inline -all [lmap r $rows {expr {[dict get $r sample] == $k && [dict get $r vdd] == $v ? $r : [continue]}}] *]
+                set fs [dict get [lindex $r 0] fails]
+                append t "- sample $k: [llength $fs] failed checks, the first: [join [lrange $fs 0 3] {; }]"
+                if {[regexp {y[01]=[0-9.]+ V, want 1} [join $fs]]} {
+                    append t ". A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set\n  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo\n  at 3.0 V (2 of 1000, reports/mc.md); done then never falls and the handshake cannot complete"
+                }
+                append t ".\n"
+            }
         }
     }
     # ---- the 3.0 V screen
@@ -1005,6 +1039,7 @@ proc dp::main {argv} {
             if {[llength $a] != 3} { die "usage: dp.tcl mccheck DIR BUILD SAMPLES" }
             step_mccheck {*}$a
         }
+        claims  { puts [mc_claims] }
         mcfull {
             if {[llength $a] != 3} { die "usage: dp.tcl mcfull DIR BUILD SAMPLES" }
             step_mccheck {*}$a 1

@@ -48,16 +48,21 @@ endef
 $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k)))))
 
 # Monte Carlo of the extracted MOS-NDR column (process + mismatch, 3.0/3.3/3.6 V):
-# make test runs the first DP_MC_CI_N samples; make datapath-mc the first DP_MC_N,
+# make test runs the first DP_MC_CI_N samples at the claimed supplies (those at
+# which every MOS-NDR cell it uses claims its own condition: dp.tcl claims);
+# make datapath-mc the first DP_MC_N at every supply,
 # DP_MC_CHUNK per deck (a benchmark: its verdict goes to build/datapath/mc/full,
 # not to build/results, and reports/datapath.md reports it)
 DP_MC_CI_N  ?= 1
 DP_MC_N     ?= 120
 DP_MC_CHUNK ?= 10
 DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
-build/datapath/mc/ci/col_n/chunk0.rows: $(DP_MC_DEP)
+ifeq ($(filter help clean,$(MAKECMDGOALS)),)
+DP_MC_CLAIMS := $(shell $(DP) claims)
+endif
+build/datapath/mc/ci/col_n/chunk0.rows: $(DP_MC_DEP) cells/ndrc/cell.tcl
 	@mkdir -p $(@D)
-	@$(DP) mc col_n 0 $(DP_MC_CI_N) build/datapath/mc/ci
+	@$(DP) mc col_n 0 $(DP_MC_CI_N) build/datapath/mc/ci "$(DP_MC_CLAIMS)"
 $(DPR)/datapath-mc-col_n.result: build/datapath/mc/ci/col_n/chunk0.rows
 	@$(DP) mccheck build/datapath/mc/ci col_n $(DP_MC_CI_N)
 DP_MC_CHUNKS := $(shell seq 0 $(DP_MC_CHUNK) $$(( $(DP_MC_N) - 1 )))

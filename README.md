@@ -517,7 +517,11 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    columns (the routed builds' netlists equal theirs by LVS; only the wiring differs);
    `make datapath` adds the routed builds at tt, ss and ff for all four, and writes
    `reports/datapath.md`.
-6. `datapath-mc-col_n`: the Monte Carlo below, its first sample (CI).
+6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
+   (CI). The datapath claims a supply when every MOS-NDR cell it uses claims that
+   condition in its own Monte Carlo (`-claim` in `cells/ndrc/cell.tcl`): igdar__ndrc4_1
+   does not claim `mc_3v00`, so the N datapath claims 3.3 and 3.6 V; 3.0 V is run in the
+   full Monte Carlo and reported FAIL-known with its numbers, as the cell's is.
 
 **Monte Carlo** (`make datapath-mc`, a benchmark: hours; not part of `make test`): the
 extracted N column under the kit's process + mismatch statistics, loaded as
