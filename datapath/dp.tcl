@@ -237,10 +237,10 @@ proc dp::step_stim {} {
         append tb "igdar_dp_t t (.dt(dt), .df(df), .en(en), .qt(qtt), .qf(qft), .done(dt_));\n"
         append tb "integer bad; initial begin bad = 0; dt = 0; df = 0; en = 1;\n"
         set tprev 0.0
+        set i -1
         foreach e $exp {
             lassign $e t tn st
-            set i [lsearch -index 0 -real $ev $t]
-            lassign [lindex $ev $i] - what val
+            lassign [lindex $ev [incr i]] - what val
             append tb "  #[format %.3f [expr {$t - $tprev}]] "
             if {$what eq "en"} { append tb "en = $val;\n" } else {
                 append tb "[string range $what 0 1]\[[string index $what 2]\] = $val;\n"
@@ -253,22 +253,30 @@ proc dp::step_stim {} {
         }
         append tb "  \$display(\"CHECKED [llength $exp] bad %0d\", bad); \$finish;\nend\nendmodule\n"
         igdar::spit [file join $d tb.v] $tb
-        set vf [concat [list [file join $d tb.v] [file join $::root datapath igdar_dp.v]] [dict get $nets n] [dict get $nets t] \
-                    [glob [file join $::root cells * *.v]]]
-        # the synthesised modules replace the RTL ones of the same name
-        set n1 [file join $d synth_n.v]; set n2 [file join $d synth_t.v]
-        file copy -force [dict get $nets n] $n1; file copy -force [dict get $nets t] $n2
+        # the model from the design file; the synthesised modules, not the RTL ones
         set model [file join $d model.v]
         igdar::spit $model [lindex [regexp -inline {// ---- behaviour.*?endmodule} [igdar::slurp [file join $::root datapath igdar_dp.v]]] 0]\n
-        lassign [igdar::run iverilog -g2012 -o [file join $d tb.vvp] [file join $d tb.v] $model $n1 $n2 {*}[glob [file join $::root cells * *.v]]] st out
-        if {$st} { lappend bad "iverilog: [string range $out 0 300]" } else {
-            lassign [igdar::run vvp -n [file join $d tb.vvp]] st out
-            igdar::spit [file join $d vvp.log] $out
+        set tn [igdar::slurp [dict get $nets n]]
+        # self-test: the N netlist with the C2 fed r0 twice (r1 cut) must differ
+        set dmg [regsub {(igdar__ndrc2_1 \S+ \(\s*\.A\(r0\),\s*\.B\()r1\)} $tn {\1r0)}]
+        if {$dmg eq $tn} { lappend bad "self-test: no C2 input r1 found to cut in [dict get $nets n]" }
+        foreach {tag netn} [list real $tn cut $dmg] {
+            set n1 [file join $d synth_n_$tag.v]; set n2 [file join $d synth_t.v]
+            igdar::spit $n1 $netn
+            file copy -force [dict get $nets t] $n2
+            lassign [igdar::run iverilog -g2012 -o [file join $d tb_$tag.vvp] [file join $d tb.v] $model $n1 $n2 {*}[glob [file join $::root cells * *.v]]] st out
+            if {$st} { lappend bad "iverilog: [string range $out 0 300]"; break }
+            lassign [igdar::run vvp -n [file join $d tb_$tag.vvp]] st out
+            igdar::spit [file join $d vvp_$tag.log] $out
             if {![regexp {CHECKED (\d+) bad (\d+)} $out -> nchk nbad]} {
-                lappend bad "simulation printed no verdict: [string range $out 0 200]"
-            } elseif {$nbad > 0} {
+                lappend bad "simulation ($tag) printed no verdict: [string range $out 0 200]"
+            } elseif {$tag eq "real" && $nbad > 0} {
                 lappend bad "$nbad of $nchk steps differ from the model: [lindex [regexp -inline -line {^MISMATCH.*$} $out] 0]"
-            } else { set res "; synthesised N and T equal the model at all $nchk steps (iverilog)" }
+            } elseif {$tag eq "real"} {
+                set res "; synthesised N and T equal the model at all $nchk steps (iverilog)"
+            } elseif {$nbad == 0} {
+                lappend bad "self-test: the N netlist with its C2 input r1 cut passed"
+            } else { append res "; with r1 cut from the C2, $nbad steps differ (self-test)" }
         }
     }
     set ok [expr {![llength $bad]}]

@@ -491,7 +491,8 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    first in some handshake (both partial states of the C2), every bit carries 0 and 1, the
    two capture handshakes hold both values in every bit. A self-test (every handshake given
    the first one's orders) must be refused. Then iverilog runs the model and both
-   synthesised netlists on the stimulus: equal at every step.
+   synthesised netlists on the stimulus: equal at every step; a copy of the N netlist with
+   its C2 fed `r0` twice must differ (self-test).
 2. block steps `synth pnr merge drc lvs sta` for `igdar_dp_n` and `igdar_dp_t`.
 3. `datapath-column`, `-drc` (Magic `drc(full)` and the kit's KLayout deck with feol, beol,
    offgrid on the column's GDS, both 0), `-lvs` (netgen, kit setup: the column's GDS,
