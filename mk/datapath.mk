@@ -1,0 +1,98 @@
+# Datapath (issue 8, datapath/): the 8-bit dual-rail register with completion
+# detection, built two ways in two flavours (N: MOS-NDR C4/C2, T: tree C4 +
+# stacked C2):
+#   pnr_n, pnr_t  Yosys + OpenROAD on our rows through the block flow
+#                 (mk/block.mk BLOCK_DESIGN with datapath/config_<f>.mk)
+#   col_n, col_t  the full-custom column (datapath/column.tcl + route.tcl)
+# then, for all four, Magic C extraction of the GDS and ngspice at tt/ss/ff
+# over the handshake stimulus (tests/cases/datapath/handshakes.txt).
+# Every step writes one build/results/*.result; all join EXTRA_RESULTS.
+#   make datapath     everything here, reports/datapath.md
+#   make datapath-mc  the full Monte Carlo (benchmark, not in make test)
+# Needs: Makefile variables B, LAYOUTS, CELLS, TCLSH (and mk/block.mk first).
+DP      := $(TCLSH) datapath/dp.tcl
+DPSRC   := datapath/dp.tcl scripts/lib.tcl tech/rules.tcl
+DPR     := build/results
+DP_FL   := n t
+DP_BUILDS := col_n col_t pnr_n pnr_t
+DP_CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+DP_PNR  :=
+$(call BLOCK_DESIGN,datapath/config_n.mk,synth pnr merge drc lvs sta)
+DP_PNR  += $(BLOCK_RESULTS)
+$(call BLOCK_DESIGN,datapath/config_t.mk,synth pnr merge drc lvs sta)
+DP_PNR  += $(BLOCK_RESULTS)
+
+$(DPR)/datapath-stim-handshakes.result: tests/cases/datapath/handshakes.txt datapath/igdar_dp.v $(DPSRC) \
+        $(DPR)/block-synth-igdar_dp_n.result $(DPR)/block-synth-igdar_dp_t.result $(wildcard cells/*/*.v)
+	@$(DP) stim
+define DP_COL
+$(DPR)/datapath-column-col_$(1).result: $(LAYOUTS) datapath/column.tcl datapath/route.tcl $(DPSRC)
+	@$(DP) column $(1)
+$(DPR)/datapath-drc-col_$(1).result: $(DPR)/datapath-column-col_$(1).result flow/mag_drc.tcl scripts/mag_drc_count.tcl
+	@$(DP) drc $(1)
+$(DPR)/datapath-lvs-col_$(1).result: $(DPR)/datapath-column-col_$(1).result $(DPR)/block-synth-igdar_dp_$(1).result \
+        $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl
+	@$(DP) lvs $(1)
+$(DPR)/datapath-damage-col_$(1).result: $(DPR)/datapath-lvs-col_$(1).result flow/gds_damage.py
+	@$(DP) damage $(1)
+$(DPR)/datapath-pex-col_$(1).result: $(DPR)/datapath-column-col_$(1).result datapath/mag_pex.tcl
+	@$(DP) pex col_$(1)
+$(DPR)/datapath-pex-pnr_$(1).result: $(DPR)/block-merge-igdar_dp_$(1).result datapath/mag_pex.tcl
+	@$(DP) pex pnr_$(1)
+endef
+$(foreach f,$(DP_FL),$(eval $(call DP_COL,$(f))))
+define DP_SIM
+$(DPR)/datapath-sim-$(2)-$(1).result: $(DPR)/datapath-pex-$(1).result tests/cases/datapath/handshakes.txt
+	@$(DP) sim $(1) $(2)
+endef
+$(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k)))))
+
+# Monte Carlo of the extracted MOS-NDR column (process + mismatch, 3.0/3.3/3.6 V):
+# make test runs the first DP_MC_CI_N samples at the claimed supplies (those at
+# which every MOS-NDR cell it uses claims its own condition: dp.tcl claims);
+# make datapath-mc the first DP_MC_N at every supply,
+# DP_MC_CHUNK per deck (a benchmark: its verdict goes to build/datapath/mc/full,
+# not to build/results, and reports/datapath.md reports it)
+DP_MC_CI_N  ?= 1
+DP_MC_N     ?= 120
+DP_MC_CHUNK ?= 10
+DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
+ifeq ($(filter help clean,$(MAKECMDGOALS)),)
+DP_MC_CLAIMS := $(shell $(DP) claims)
+endif
+build/datapath/mc/ci/col_n/chunk0.rows: $(DP_MC_DEP) cells/ndrc/cell.tcl
+	@mkdir -p $(@D)
+	@$(DP) mc col_n 0 $(DP_MC_CI_N) build/datapath/mc/ci "$(DP_MC_CLAIMS)"
+$(DPR)/datapath-mc-col_n.result: build/datapath/mc/ci/col_n/chunk0.rows
+	@$(DP) mccheck build/datapath/mc/ci col_n $(DP_MC_CI_N)
+DP_MC_CHUNKS := $(shell seq 0 $(DP_MC_CHUNK) $$(( $(DP_MC_N) - 1 )))
+$(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/datapath/mc/full/col_n/chunk%.rows: $(DP_MC_DEP)
+	@mkdir -p $(@D)
+	@$(DP) mc col_n $* $(DP_MC_CHUNK) build/datapath/mc/full
+build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
+	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
+# the 3.0 V screen: DP_MC_SCREEN_N samples (the same seeds), the first handshake
+# only, 100 per deck: enough samples to meet the C4's 0.2 % failure to set
+DP_MC_SCREEN_N ?= 1000
+DP_MC_SCREEN := $(foreach k,$(shell seq 0 100 $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen30/col_n/chunk$(k).rows)
+$(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
+	@mkdir -p $(@D)
+	@$(DP) mc col_n $* 100 build/datapath/mc/screen30 3.0 1
+
+# make test (CI budget: a few CPU-minutes): every structural check of all four
+# builds, the extractions, the tt runs of the two columns, the CI Monte Carlo.
+# make datapath adds the tt runs of the routed builds (their netlists are the
+# columns' by LVS; only the wiring differs), ss and ff for all, and the report
+DP_CI := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
+    $(foreach f,$(DP_FL),$(foreach s,column drc lvs damage,$(DPR)/datapath-$(s)-col_$(f).result)) \
+    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result) \
+    $(foreach f,$(DP_FL),$(DPR)/datapath-sim-tt_025C_3v30-col_$(f).result) \
+    $(DPR)/datapath-mc-col_n.result
+DP_FULL := $(DP_CI) $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(DPR)/datapath-sim-$(k)-$(b).result))
+EXTRA_RESULTS += $(DP_CI)
+reports/datapath.md: $(DP_FULL) $(wildcard build/datapath/mc/full/verdict.txt)
+	@$(DP) report
+datapath: reports/datapath.md
+datapath-mc: build/datapath/mc/full/verdict.txt $(DP_MC_SCREEN)
+	@$(DP) report
+.PHONY: datapath datapath-mc
