@@ -599,15 +599,20 @@ proc dp::analyse {file logpart ev marks tend vdd flav} {
     }
     set exp [expect $ev $tend]
     set fails {}; set hold [dict create restored 1.0 ndr 1.0]
-    set dset {}; set dres {}; set den {}
+    set dset {}; set dres {}; set den {}; set csw {}
     set mid [expr {$vdd / 2.0}]
+    set lastch [dict create]
     set i -1
     foreach e $exp {
         incr i
         lassign $e te tn st ch
         lassign [lindex $ev $i] - what val
+        foreach mn $ch { dict set lastch $mn $i }
         set i0 [expr {int(ceil(($te * 1e-9 - [lindex $ts 0]) / $dt))}]
         set i1 [expr {int(floor(($tn * 1e-9 - 0.2e-9 - [lindex $ts 0]) / $dt))}]
+        # the end of the next interval (a C4 result may take that long)
+        set tn2 [expr {$i + 1 < [llength $exp] ? [lindex $exp [expr {$i + 1}] 1] : $tn}]
+        set i2 [expr {min([llength $ts] - 1, int(floor(($tn2 * 1e-9 - 0.2e-9 - [lindex $ts 0]) / $dt)))}]
         dict for {node nv} $nodes {
             lassign $nv col mn inv tol
             set vs [dict get $w $col]
@@ -630,8 +635,20 @@ proc dp::analyse {file logpart ev marks tend vdd flav} {
                 set d [expr {($tc - ($te + $tr / 2.0) * 1e-9) * 1e9}]
                 if {$what eq "en"} { lappend den $d } elseif {$x} { lappend dset $d } else { lappend dres $d }
             }
-            if {![regexp {^(done|r0|r1|y0|y1|yd)$} $node] || $mn in $ch} continue
-            # must hold through the interval: its worst excursion toward mid-rail
+            if {$node in {r0 r1} && $mn in $ch} {
+                # a C4 result switching: the time from the input event to its
+                # mid-rail crossing (the MOS-NDR valley reset can be slow)
+                for {set j $i0} {$j <= $i2} {incr j} {
+                    set a [lindex $vs $j]
+                    if {($x && $a >= $mid) || (!$x && $a <= $mid)} break
+                }
+                if {$j <= $i2} { lappend csw [expr {[lindex $ts $j] * 1e9 - $te - $tr / 2.0}] }
+            }
+            # must hold: the intervals in which its expected value changed at
+            # neither this nor the previous event; its worst excursion toward
+            # mid-rail
+            if {![regexp {^(done|r0|r1|y0|y1|yd)$} $node]} continue
+            if {[dict exists $lastch $mn] && [dict get $lastch $mn] >= $i - 1} continue
             set k [expr {$inv ? "ndr" : "restored"}]
             foreach a [lrange $vs $i0 $i1] {
                 set m [expr {$x ? ($a - $mid) / $vdd : ($mid - $a) / $vdd}]
@@ -646,7 +663,7 @@ proc dp::analyse {file logpart ev marks tend vdd flav} {
         if {[regexp "i_full$k\\s*=\\s*(\\S+)" $logpart -> i]} { lappend if [expr {-$i}] }
         if {[regexp "i_empty$k\\s*=\\s*(\\S+)" $logpart -> i]} { lappend ie [expr {-$i}] }
     }
-    return [dict create fails $fails set $dset reset $dres enreset $den hold $hold e $e ifull $if iempty $ie]
+    return [dict create fails $fails set $dset reset $dres enreset $den hold $hold e $e ifull $if iempty $ie csw $csw]
 }
 
 proc dp::stats {xs} {
@@ -794,15 +811,17 @@ proc dp::mc_rows {dir build} {
 proc dp::mc_summary {rows} {
     set out [dict create]
     foreach v [lsort -real -unique [lmap r $rows {dict get $r vdd}]] {
-        set n 0; set nf 0; set bad {}; set sm {}; set rm {}; set em {}; set hr {}; set hn {}; set es {}; set first ""
+        set n 0; set nf 0; set bad {}; set sm {}; set rm {}; set em {}; set hr {}; set hn {}; set es {}; set cs {}; set first ""
         foreach r $rows {
             if {[dict get $r vdd] != $v} continue
             incr n
             if {[llength [dict get $r fails]]} {
                 incr nf; lappend bad [dict get $r sample]
                 if {$first eq ""} { set first "sample [dict get $r sample]: [lindex [dict get $r fails] 0]" }
+                # the margins are those of the passing samples
+                continue
             }
-            foreach {k l} [list set sm reset rm enreset em] { foreach x [dict get $r $k] { lappend $l $x } }
+            foreach {k l} [list set sm reset rm enreset em csw cs] { if {[dict exists $r $k]} { foreach x [dict get $r $k] { lappend $l $x } } }
             set h [dict get $r hold]
             if {[dict get $h restored] ne "-"} { lappend hr [dict get $h restored]; lappend hn [dict get $h ndr] }
             foreach x [dict get $r e] { lappend es $x }
@@ -810,7 +829,7 @@ proc dp::mc_summary {rows} {
         set mx {l {expr {[llength $l] ? [tcl::mathfunc::max {*}$l] : "-"}}}
         set mn {l {expr {[llength $l] ? [tcl::mathfunc::min {*}$l] : "-"}}}
         dict set out $v [dict create n $n fail $nf samples $bad set_max [apply $mx $sm] reset_max [apply $mx $rm] \
-            enreset_max [apply $mx $em] set_min [apply $mn $sm] hold_restored [apply $mn $hr] hold_ndr [apply $mn $hn] \
+            enreset_max [apply $mx $em] csw_max [apply $mx $cs] set_min [apply $mn $sm] hold_restored [apply $mn $hr] hold_ndr [apply $mn $hn] \
             e_mean [expr {[llength $es] ? [tcl::mathop::+ {*}$es] / [llength $es] : "-"}] first $first]
     }
     return $out
@@ -945,21 +964,24 @@ proc dp::step_report {mcdir} {
     append t "  (en = 1 handshakes); en: en rising to done falling (capture handshakes);\n"
     append t "- E: supply energy per handshake over the bench's own cycle (about [expr {round(($ts * 7 + $tw) * 2)}] ns for an en = 1 handshake),\n"
     append t "  static current included; I_empty / I_full: supply current at rest, empty (done = 0) and full;\n"
+    append t "- C4 switch: input event to a C4 result (r0, r1: after the inverter in N) crossing mid-rail\n"
+    append t "  (0.1 ns grid), where a group of four completes or empties;\n"
     append t "- hold: the worst approach to mid-rail of done and the C4 results (N: of the MOS-NDR outputs\n"
-    append t "  too) while they must hold, as a fraction of VDD (50 % = on the rail).\n\n"
-    append t "| build | corner | check | set ns | reset ns | en ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "  too) in every interval in which their expected value changed at neither this nor the\n"
+    append t "  previous input event, as a fraction of VDD (50 % = on the rail).\n\n"
+    append t "| build | corner | check | set ns | reset ns | en ns | C4 switch ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach b {col_n pnr_n col_t pnr_t} {
         foreach k {tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60} {
             set r [simres $b $k]
             lassign [res datapath-sim-$k $b] st det
-            if {$r eq ""} { append t "| $b | $k | $st | | | | | | | | |\n"; continue }
+            if {$r eq ""} { append t "| $b | $k | $st | | | | | | | | | |\n"; continue }
             set e [lmap x [dict get $r e] {expr {$x * 1e12}}]
             lassign [stats $e] - em -
             lassign [stats [dict get $r iempty]] - ie -
             lassign [stats [dict get $r ifull]] - if -
             set h [dict get $r hold]
-            append t "| $b | $k | $st | [rng [dict get $r set]] | [rng [dict get $r reset]] | [rng [dict get $r enreset]] | [format %.1f $em] | [format %.3g [expr {$ie * 1e6}]] | [format %.3g [expr {$if * 1e6}]] | [format %.0f%% [expr {100 * [dict get $h restored]}]] | [expr {[flav $b] eq "n" ? [format %.0f%% [expr {100 * [dict get $h ndr]}]] : "-"}] |\n"
+            append t "| $b | $k | $st | [rng [dict get $r set]] | [rng [dict get $r reset]] | [rng [dict get $r enreset]] | [rng [expr {[dict exists $r csw] ? [dict get $r csw] : {}}]] | [format %.1f $em] | [format %.3g [expr {$ie * 1e6}]] | [format %.3g [expr {$if * 1e6}]] | [format %.0f%% [expr {100 * [dict get $h restored]}]] | [expr {[flav $b] eq "n" ? [format %.0f%% [expr {100 * [dict get $h ndr]}]] : "-"}] |\n"
         }
     }
     append t "\nThe MOS-NDR flavour draws its static current while empty: each C-element's output held\n"
@@ -981,11 +1003,13 @@ proc dp::step_report {mcdir} {
         append t "Claimed supplies: [join $claims { and }] V, those at which both MOS-NDR cells claim their own Monte Carlo\n"
         append t "condition (cells/ndrc/cell.tcl); \`make test\` checks the first sample there. The others are reported\n"
         append t "as FAIL-known, as for the cells.\n\n"
-        append t "| VDD | claimed | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | hold min | MOS-NDR hold min |\n"
-        append t "|---|---|---|---|---|---|---|---|---|---|\n"
+        append t "Delays and hold levels: the worst over the passing samples (a failing sample's stuck node\n"
+        append t "would show as a hold level on the wrong side of mid-rail).\n\n"
+        append t "| VDD | claimed | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | C4 switch max ns | hold min | MOS-NDR hold min |\n"
+        append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
         dict for {v x} $sum {
             set n [dict get $x n]; set nf [dict get $x fail]
-            append t "| $v | [expr {$v in $claims ? "yes" : "no"}] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+            append t "| $v | [expr {$v in $claims ? "yes" : "no"}] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
         }
         dict for {v x} $sum {
             if {![dict get $x fail]} continue
@@ -1014,9 +1038,9 @@ proc dp::step_report {mcdir} {
         append t "the full stimulus above cannot resolve. The screen runs the same extracted column, seeds\n"
         append t "and checks with only the first handshake of the stimulus (its reset phase turns every C4\n"
         append t "input on, where that failure shows) at 3.0 V (\`make datapath-mc\`, DP_MC_SCREEN_N).\n\n"
-        append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | hold min | MOS-NDR hold min |\n"
-        append t "|---|---|---|---|---|---|---|---|\n"
-        append t "| 3.0 | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+        append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | C4 switch max ns | hold min | MOS-NDR hold min |\n"
+        append t "|---|---|---|---|---|---|---|---|---|\n"
+        append t "| 3.0 | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
         if {$nf} {
             append t "\nFailing samples (seed 7000 + sample): [join [dict get $x samples] {, }]; first: [dict get $x first]\n"
         }
