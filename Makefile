@@ -47,7 +47,8 @@ help:
 define CELL_RULES
 $(B)/$(1)/schematic.result: $(call srcdir,$(1))$(1).sch
 	@$(IGDAR) schematic $(1)
-$(B)/$(1)/layout.result: $(wildcard $(call srcdir,$(1))*.tcl) $(TECH) scripts/mag_cell.tcl
+# (scripts/lib.tcl: the layout step canonicalises the extracted netlist, canon_pex)
+$(B)/$(1)/layout.result: $(wildcard $(call srcdir,$(1))*.tcl) $(TECH) scripts/mag_cell.tcl scripts/lib.tcl
 	@$(IGDAR) layout $(1)
 $(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl scripts/mag_drc_count.tcl
 	@$(IGDAR) drc $(1)

@@ -72,12 +72,15 @@ $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/
 build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
 	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
 # the 3.0 V screen: DP_MC_SCREEN_N samples (the same seeds), the first handshake
-# only, 100 per deck: enough samples to meet the C4's 0.2 % failure to set
+# only, DP_MC_SCREEN_CHUNK per deck: enough samples to meet the C4's 0.2 % failure
+# to set. ngspice grows by ~75 MB a sample (mc_source re-reads the circuit; `destroy
+# all` does not return it): 100 a deck reached 5 GB and the OOM killer took decks at -j6
 DP_MC_SCREEN_N ?= 1000
-DP_MC_SCREEN := $(foreach k,$(shell seq 0 100 $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen30/col_n/chunk$(k).rows)
+DP_MC_SCREEN_CHUNK ?= 20
+DP_MC_SCREEN := $(foreach k,$(shell seq 0 $(DP_MC_SCREEN_CHUNK) $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen30/col_n/chunk$(k).rows)
 $(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
 	@mkdir -p $(@D)
-	@$(DP) mc col_n $* 100 build/datapath/mc/screen30 3.0 1
+	@$(DP) mc col_n $* $(DP_MC_SCREEN_CHUNK) build/datapath/mc/screen30 3.0 1
 
 # make test (CI budget: a few CPU-minutes): every structural check of all four
 # builds, the extractions, the tt runs of the two columns, the CI Monte Carlo.

@@ -27,7 +27,7 @@ mc_cnd   = $(word 2,$(subst :, ,$(1)))
 define MC_DECK
 build/mc/$(2)/$(1)/$(call mc_sec,$(3)).done: $(call MC_DEP,$(1)) $(6)
 	@mkdir -p $$(@D)
-	@$(MC) run $(1) $(call mc_cnd,$(3)) $(4) build/mc/$(2) $(5); touch $$@
+	@$(MC) run $(1) $(call mc_cnd,$(3)) $(4) build/mc/$(2) $(5) && touch $$@
 endef
 define MC_CELL
 MC_CI_$(1)   := $(shell $(MC) groups $(1) claimed)

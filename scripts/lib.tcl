@@ -180,19 +180,31 @@ proc igdar::step_layout {name} {
 # (and with the build path); ngspice's sums then differ in the last bits and a
 # Liberty value on a rounding edge flipped its 5th decimal. Put every capacitor
 # in one order (nodes sorted within the line, lines sorted, renumbered) so the
-# same layout always gives the same deck.
+# same layout always gives the same deck. The values themselves also move: Magic
+# sums a node's area and fringe parts in that hash order, so a capacitor's 6th
+# digit changes between runs (measured: igdar__ctree4_1's VNB-a_771_108.n1
+# 1.56462f in one clean build, 1.56463f in another, flipping ten Liberty values).
+# Each value is rounded to 4 significant digits (0.1 % , far below the
+# extraction's own accuracy), which that noise no longer reaches.
 proc igdar::canon_pex {f} {
     set caps {}
     set head {}
     set tail {}
     foreach l [split [string trimright [slurp $f] \n] \n] {
         if {[regexp {^C\d+ (\S+) (\S+) (\S+)$} $l -> a b v]} {
-            lappend caps [list {*}[lsort [list $a $b]] $v]
+            set num 0
+            if {[regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $v -> num unit]} {
+                set num [expr {double([format %.4g $num])}]
+                set v $num$unit
+            }
+            lappend caps [list {*}[lsort [list $a $b]] $num $v]
         } elseif {![llength $caps]} { lappend head $l } else { lappend tail $l }
     }
     set k -1
     set out [join $head \n]
-    foreach c [lsort -index 1 [lsort -index 0 $caps]] { append out "\nC[incr k] [join $c { }]" }
+    foreach c [lsort -index 1 [lsort -index 0 [lsort -index 2 -real $caps]]] {
+        append out "\nC[incr k] [lindex $c 0] [lindex $c 1] [lindex $c 3]"
+    }
     if {[llength $tail]} { append out \n[join $tail \n] }
     spit $f $out\n
 }

@@ -540,4 +540,4 @@ The cell's Monte Carlo found `igdar__ndrc4_1` failing to set in 2 of 1000 sample
 with two C4s the datapath should fail in ~0.4 % of samples, more than the full run can
 resolve. So `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
 samples (same seeds), only the first handshake (its reset phase turns every C4 input on,
-where that failure shows), same checks, 100 samples per deck (~7 s a sample).
+where that failure shows), same checks, 20 samples per deck (~7 s a sample; ngspice grows ~75 MB with every `mc_source`, so 100 a deck ran out of memory at -j6).
