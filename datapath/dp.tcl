@@ -1019,7 +1019,7 @@ proc dp::step_report {mcdir} {
                 set fs [dict get [lindex $r 0] fails]
                 append t "- sample $k: [llength $fs] failed checks, the first: [join [lrange $fs 0 3] {; }]"
                 if {[regexp {y[01]=[0-9.]+ V, want 1} [join $fs]]} {
-                    append t ". A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set\n  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo\n  at 3.0 V (2 of 1000, reports/mc.md); done then never falls and the handshake cannot complete"
+                    append t ". A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set\n  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo\n  (reports/mc.md gives its margin at 3.0 V); done then never falls and the handshake cannot complete"
                 }
                 append t ".\n"
             }
@@ -1032,10 +1032,10 @@ proc dp::step_report {mcdir} {
         set x [dict get [mc_summary $rows] 3.0]
         set n [dict get $x n]; set nf [dict get $x fail]
         append t "\n### 3.0 V screen: more samples, the first handshake only\n\n"
-        append t "The cell-level Monte Carlo (reports/mc.md) found igdar__ndrc4_1 failing to set (all inputs on,\n"
-        append t "no high state: here, a C4 that cannot return to empty) in 2 of 1000 samples at 3.0 V under\n"
-        append t "process + mismatch; with two C4s the datapath should fail in about 0.4 % of samples, which\n"
-        append t "the full stimulus above cannot resolve. The screen runs the same extracted column, seeds\n"
+        append t "The C4's set margin at 3.0 V (all inputs on must give the high state: here, a C4 that\n"
+        append t "returns to empty) is the datapath's weakest point (reports/mc.md: 3.9 sigma, 0 of 1000\n"
+        append t "failing in the cell); rates of ~0.1 % are beyond the full stimulus's sample count.\n"
+        append t "The screen runs the same extracted column, seeds\n"
         append t "and checks with only the first handshake of the stimulus (its reset phase turns every C4\n"
         append t "input on, where that failure shows) at 3.0 V (\`make datapath-mc\`, DP_MC_SCREEN_N).\n\n"
         append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | C4 switch max ns | hold min | MOS-NDR hold min |\n"

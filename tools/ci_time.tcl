@@ -14,7 +14,8 @@ set stages {
     views/sta/resim {results/views-*.result results/sta-*.result results/resim-*.result}
     abut/tapnet {results/abut-*.result results/tapnet-*.result}
     damage     {results/damage-*.result results/xor-*.result}
-    block      {results/block-*.result}
+    block      {results/block-*-igdar_block.result}
+    datapath   {results/block-*-igdar_dp_*.result results/datapath-*.result}
     montecarlo {results/mc-*.result}
     faults     {results/fault-*.result}
 }

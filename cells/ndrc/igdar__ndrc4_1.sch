@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=l23 lab=VGND}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l24 lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=MNDR
 W=0.84
-L=1.1
+L=1.13
 nf=2
 mult=1
 model=nfet_g5v0d10v5

@@ -80,7 +80,7 @@ N input PMOS (0.42/1.0) in parallel from VPWR to Y against an NDR load from Y to
 VGND: the inner NMOS `MNDR` (Y to VGND, gate `NDRG`), the inverter `MPINV`/`MNINV`
 (0.42/0.5) from Y to `NDRG`, and the valley PMOS `MPVAL` (0.42/0.5, source Y, gate
 and drain VGND) whose current lets Y fall back when every input turns off.
-`MNDR` is 0.42/1.25 (C2), 2 x 0.42/1.1 (C4), 2 x 0.42/0.65 (C6): each finger stays
+`MNDR` is 0.42/1.25 (C2), 2 x 0.42/1.13 (C4), 2 x 0.42/0.65 (C6): each finger stays
 drawable at half width. The paper's valley device sits in its own n-well tied to Y;
 on this row it cannot: a second HV n-well must stay 2.0 um (nwell.8) from the row's
 n-well band, more than the 1.72 um below it. `MPVAL`'s body is therefore the row
@@ -109,7 +109,7 @@ reports/mc.md: 1000 samples per condition, kit process + mismatch):
 |---|---|---|---|---|---|---|---|
 | igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 4.0 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
 | igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 of 15 | 1.1 / 1.1 | 65 / 58 | 25.2 | 0 failures in 11 x 1000 |
-| igdar__ndrc4_1 (baseline) | 35.16 | +7.1 % / +1.2 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 4.3 | 98 / 24 | 34.5 | 2/1000 at 3.0 V (set), 243/1000 at sf 3.0 V |
+| igdar__ndrc4_1 (baseline) | 35.16 | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 4.3 | 98 / 24 | 34.6 | 0 failures at tt 3.0/3.3/3.6 V; 22/1000 at sf 3.0 V (set), 1/1000 at ff and fs 3.6 V (hold) |
 | tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish) |
 
 (tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
@@ -327,10 +327,16 @@ model section, so the CI samples are the full run's first 20.
 condition, so a new variant such as a tracking NDR cell drops in and is held to all):
 - igdar__ndrc2_1: every condition, 0 failures in 1000 samples each; worst g_set 5.8 sigma at
   mc 3.0 V.
-- igdar__ndrc4_1: every condition except 3.0 V at tt process (`mc_3v00`: 2 of 1000 fail to set),
-  ss (2 of 1000) and sf (243 of 1000). Worst claimed margin: g_lo 4.9 sigma at fs_mm 3.6 V. So
-  **the mission's requirement (every sample at 3.3 V +/- 10 %) is met at 3.3 and 3.6 V, not at
-  3.0 V**: the set margin N I1 - Ip is only 6.7 % +/- 2.3 % there.
+- igdar__ndrc4_1: **every sample at tt process and 3.0, 3.3 and 3.6 V (the mission's
+  condition)**, and ss at both supplies, ff and fs at 3.0 V, sf at 3.6 V. Worst claimed margin:
+  3.9 sigma, g_set at mc 3.0 V (9.2 % +/- 2.3 %) and g_lo at mc 3.6 V (7.4 % +/- 1.9 %). Not
+  claimed: sf 3.0 V (22 of 1000 fail to set), ff and fs 3.6 V (1 of 1000 each fails to hold
+  low). MNDR was 0.42/1.1 until this release: then mc 3.0 V failed 2 of 1000 (set margin
+  6.7 % +/- 2.3 %, 2.9 sigma) while the hold-low margin at 3.6 V had sigmas to spare. L 1.13
+  lowers Ip by ~2.5 % and balances the two (1000 samples each, measured); the cost is the
+  fast-N 3.6 V corners (g_lo 4.4 % / 3.5 % +/- 1.2 %, were 6.6 / 5.6 %). L 1.125 was tried
+  first: its gate edge falls on a half grid and Magic flags licon.11. The window is simply
+  narrower than the corners' spread.
 - igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
   It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
   `reports/ndr.md` predicted for its 1/11 window.
@@ -522,9 +528,8 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    `reports/datapath.md`.
 6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
    (CI). The datapath claims a supply when every MOS-NDR cell it uses claims that
-   condition in its own Monte Carlo (`-claim` in `cells/ndrc/cell.tcl`): igdar__ndrc4_1
-   does not claim `mc_3v00`, so the N datapath claims 3.3 and 3.6 V; 3.0 V is run in the
-   full Monte Carlo and reported FAIL-known with its numbers, as the cell's is.
+   condition in its own Monte Carlo (`-claim` in `cells/ndrc/cell.tcl`): both claim
+   `mc_3v00`, `mc_3v30` and `mc_3v60`, so CI runs the sample at 3.0, 3.3 and 3.6 V.
 
 **Monte Carlo** (`make datapath-mc`, a benchmark: hours; not part of `make test`): the
 extracted N column under the kit's process + mismatch statistics, loaded as
@@ -536,8 +541,8 @@ only if every check of item 5 passes at every supply. The report gives per suppl
 failing samples, the yield's 95 % lower bound, the longest set/reset delays and the worst
 hold levels (the restored nodes and the MOS-NDR outputs). Its verdict is written beside
 the run (`build/datapath/mc/full/verdict.txt`), not into `build/results`.
-The cell's Monte Carlo found `igdar__ndrc4_1` failing to set in 2 of 1000 samples at 3.0 V;
-with two C4s the datapath should fail in ~0.4 % of samples, more than the full run can
-resolve. So `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
+The cell's set margin at 3.0 V is the datapath's weakest point (3.9 sigma in the cell's
+Monte Carlo, 0 of 1000 failing; with MNDR L 1.1 it was 2 of 1000, and the datapath's
+full run lost sample 15 to it). Rates of ~0.1 % are more than 120 samples can resolve, so `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
 samples (same seeds), only the first handshake (its reset phase turns every C4 input on,
 where that failure shows), same checks, 20 samples per deck (~7 s a sample; ngspice grows ~75 MB with every `mc_source`, so 100 a deck ran out of memory at -j6).

@@ -1,30 +1,33 @@
 # CI time
 
 Measured by `tools/ci_time.tcl` on a clean clone: `time taskset -c 0,1 bash .ci/run`
-(2 cores). Total wall time: **1625 s** (27.1 min).
+(2 cores). Total wall time: **1564 s** (26.1 min).
 
 Stages overlap (make -j2 runs them side by side); the columns give when the first
 and the last result of each stage was written, in seconds after the first one.
 
 | stage | results | first s | last s |
 |---|---|---|---|
-| schematic | 24 | 0 | 7 |
-| layout | 24 | 0 | 7 |
-| drc | 24 | 11 | 1290 |
-| lvs | 24 | 1209 | 1283 |
-| lefcheck | 24 | 2 | 1276 |
-| sim | 18 | 15 | 71 |
-| char | 72 | 77 | 896 |
-| liberty | 3 | 1284 | 1284 |
-| views/sta/resim | 5 | 911 | 1414 |
-| abut/tapnet | 2 | 114 | 1284 |
-| damage | 120 | 905 | 1623 |
-| block | 8 | 897 | 1454 |
-| montecarlo | 4 | 1414 | 1414 |
-| faults | 3 | 1042 | 1071 |
+| schematic | 24 | 0 | 11 |
+| layout | 24 | 0 | 10 |
+| drc | 24 | 15 | 1270 |
+| lvs | 24 | 1184 | 1265 |
+| lefcheck | 24 | 1 | 1260 |
+| sim | 18 | 23 | 93 |
+| char | 72 | 99 | 748 |
+| liberty | 3 | 1266 | 1266 |
+| views/sta/resim | 5 | 761 | 1510 |
+| abut/tapnet | 2 | 134 | 1266 |
+| damage | 118 | 756 | 1536 |
+| block | 8 | 748 | 1553 |
+| datapath | 28 | 851 | 1562 |
+| montecarlo | 4 | 1510 | 1510 |
+| faults | 4 | 973 | 1025 |
 
-Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of e3c96e0,
-"311 passed, 0 failed", 49.5 CPU-min of user time. Another engineer's build shared
-the machine, so the figure is an upper bound. The longest serial chains are the
-MOS-NDR characterisation decks (40 ns edge windows) and the KLayout deck of the
-damage tests (~4 s a run, 120 results).
+Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of 3621dab (the
+datapath merged), "338 passed, 0 failed". Other builds (a Monte Carlo on the remaining
+six cores) shared the machine, so the figure is an upper bound. The datapath adds its
+four builds' structural checks, two extracted tt runs and one Monte Carlo sample at the
+claimed supplies; the longest serial chains stay the MOS-NDR characterisation decks and
+the KLayout deck of the damage tests (~4 s a run). The 3.0 V datapath sample claimed
+since the re-centred C4 adds one run of ~45 s.

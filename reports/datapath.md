@@ -9,7 +9,7 @@ Design: `datapath/igdar_dp.v` (model, handshake, both flavours); README section 
 |---|---|---|---|---|---|---|
 | custom column, N (MOS-NDR C4/C2) | 666.2 | 14.88 x 44.77 um (11 rows) | 535.3 | 0 / 0 | match (Yosys netlist) | damage: PASS |
 | custom column, T (tree C4, stacked C2) | 859.6 | 19.20 x 44.77 um (11 rows) | 570.5 | 0 / 0 | match (Yosys netlist) | damage: PASS |
-| Yosys + OpenROAD, N | 916.2 core, 1348.4 die | die 36.72 x 36.72 um, cells 535.3 um2 (58.4 % of core) | 535.3 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 6.642 / 8.589 / 4.605 ns |
+| Yosys + OpenROAD, N | 916.2 core, 1348.4 die | die 36.72 x 36.72 um, cells 535.3 um2 (58.4 % of core) | 535.3 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 6.658 / 8.608 / 4.618 ns |
 | Yosys + OpenROAD, T | 1459.3 core, 1968.7 die | die 44.37 x 44.37 um, cells 570.5 um2 (39.1 % of core) | 570.5 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 2.283 / 3.222 / 1.692 ns |
 
 The column: every row starts with a TAP (latch-up span), rows abut and alternate
@@ -39,12 +39,12 @@ reduced-swing MOS-NDR outputs 35 %).
 
 | build | corner | check | set ns | reset ns | en ns | C4 switch ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| col_n | tt_025C_3v30 | PASS | 4.72-4.81 | 2.93-2.98 | 3.32 | 1.90-2.80 | 80.7 | 132 | 0.00593 | 48% | 19% |
-| col_n | ss_100C_3v00 | PASS | 6.56-6.70 | 3.43-3.51 | 4.11 | 2.20-3.80 | 47.0 | 81.8 | 0.00948 | 47% | 20% |
-| col_n | ff_n40C_3v60 | PASS | 3.08-3.14 | 2.43-2.46 | 2.64 | 1.60-1.90 | 136.4 | 209 | 0.00314 | 48% | 19% |
-| pnr_n | tt_025C_3v30 | PASS | 5.33-6.28 | 3.26-3.55 | 3.85 | 1.90-3.60 | 81.8 | 132 | 0.0058 | 49% | 20% |
-| pnr_n | ss_100C_3v00 | PASS | 7.42-8.70 | 3.87-4.18 | 4.76 | 2.20-5.00 | 47.7 | 81.8 | 0.00919 | 48% | 20% |
-| pnr_n | ff_n40C_3v60 | PASS | 3.48-4.06 | 2.66-2.92 | 3.11 | 1.60-2.40 | 137.6 | 209 | 0.00258 | 49% | 19% |
+| col_n | tt_025C_3v30 | PASS | 4.72-4.81 | 2.81-2.86 | 3.21 | 1.80-2.80 | 80.7 | 132 | 0.00591 | 48% | 19% |
+| col_n | ss_100C_3v00 | PASS | 6.56-6.70 | 3.35-3.42 | 4.03 | 2.10-3.80 | 47.0 | 81.8 | 0.00949 | 47% | 20% |
+| col_n | ff_n40C_3v60 | PASS | 3.08-3.14 | 2.28-2.31 | 2.51 | 1.50-1.90 | 136.3 | 209 | 0.00328 | 48% | 19% |
+| pnr_n | tt_025C_3v30 | PASS | 5.33-6.28 | 3.14-3.41 | 3.72 | 1.80-3.60 | 81.7 | 132 | 0.0058 | 49% | 20% |
+| pnr_n | ss_100C_3v00 | PASS | 7.42-8.70 | 3.79-4.08 | 4.68 | 2.10-5.00 | 47.7 | 81.8 | 0.0092 | 48% | 20% |
+| pnr_n | ff_n40C_3v60 | PASS | 3.48-4.06 | 2.53-2.75 | 2.94 | 1.50-2.40 | 137.5 | 209 | 0.00259 | 49% | 19% |
 | col_t | tt_025C_3v30 | PASS | 1.80-1.89 | 2.14-2.17 | 2.33-2.34 | 1.50-1.80 | 5.9 | 0.0115 | 0.00721 | 46% | - |
 | col_t | ss_100C_3v00 | PASS | 2.59-2.73 | 3.04-3.09 | 3.33-3.36 | 2.10-2.70 | 4.9 | 0.0154 | 0.0121 | 46% | - |
 | col_t | ff_n40C_3v60 | PASS | 1.30-1.38 | 1.56-1.59 | 1.72-1.73 | 1.10-1.40 | 7.1 | 0.00624 | 0.00335 | 47% | - |
@@ -64,7 +64,7 @@ runs the whole stimulus at 3.0, 3.3 and 3.6 V (25 C), maximum step 0.3 ns. A sam
 only if every check of every handshake passes (levels, done never early, done within the
 60.0 ns window). From `build/datapath/mc/full`.
 
-Claimed supplies: 3.3 and 3.6 V, those at which both MOS-NDR cells claim their own Monte Carlo
+Claimed supplies: 3.0 and 3.3 and 3.6 V, those at which both MOS-NDR cells claim their own Monte Carlo
 condition (cells/ndrc/cell.tcl); `make test` checks the first sample there. The others are reported
 as FAIL-known, as for the cells.
 
@@ -73,11 +73,19 @@ would show as a hold level on the wrong side of mid-rail).
 
 | VDD | claimed | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | C4 switch max ns | hold min | MOS-NDR hold min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3.0 | no | 120 | 1 | 0.9611 | 10.2 | 9.15 | 8.78 | 7.8 | +48% | +18% |
-| 3.3 | yes | 120 | 0 | 0.9753 | 5.83 | 3.35 | 3.57 | 3.5 | +48% | +17% |
-| 3.6 | yes | 120 | 0 | 0.9753 | 4.17 | 2.65 | 2.89 | 2.6 | +47% | +17% |
+| 3.0 | yes | 120 | 0 | 0.9753 | 10.21 | 5.06 | 5.15 | 6.1 | +48% | +18% |
+| 3.3 | yes | 120 | 0 | 0.9753 | 5.83 | 3.12 | 3.29 | 3.5 | +48% | +17% |
+| 3.6 | yes | 120 | 0 | 0.9753 | 4.16 | 2.55 | 2.7 | 2.6 | +47% | +17% |
 
-At 3.0 V, failing samples (seed 7000 + sample): 15.
-- sample 15: 225 failed checks, the first: 210.0 ns done=3.00 V, want 0; 210.0 ns r1=2.97 V, want 0; 210.0 ns y1=0.91 V, want 1; 210.0 ns yd=0.42 V, want 1. A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set
-  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo
-  at 3.0 V (2 of 1000, reports/mc.md); done then never falls and the handshake cannot complete.
+### 3.0 V screen: more samples, the first handshake only
+
+The C4's set margin at 3.0 V (all inputs on must give the high state: here, a C4 that
+returns to empty) is the datapath's weakest point (reports/mc.md: 3.9 sigma, 0 of 1000
+failing in the cell); rates of ~0.1 % are beyond the full stimulus's sample count.
+The screen runs the same extracted column, seeds
+and checks with only the first handshake of the stimulus (its reset phase turns every C4
+input on, where that failure shows) at 3.0 V (`make datapath-mc`, DP_MC_SCREEN_N).
+
+| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | C4 switch max ns | hold min | MOS-NDR hold min |
+|---|---|---|---|---|---|---|---|---|
+| 3.0 | 1000 | 0 | 0.9970 | 12.02 | 6.72 | 7.5 | +48% | +18% |

@@ -46,8 +46,8 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 
 ## Benchmark
 
-44 decks, 194.6 deck-minutes (each deck one ngspice process, one thread),
-74.6 min from the first deck's start to the last one's end with `make -j4` on a machine with 8 cores (shared).
+44 decks, 128.8 deck-minutes (each deck one ngspice process, one thread),
+21.8 min from the first deck's start to the last one's end with `make -j8` on a machine with 8 cores (shared).
 
 ## Verdicts
 
@@ -64,17 +64,17 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrc2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | mc_3v00 | no | 1000 | 2 | set 2 | 99.37 % | yes | FAIL-known |
+| igdar__ndrc4_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ss_mm_3v00 | no | 1000 | 2 | set 2 | 99.37 % | yes | FAIL-known |
+| igdar__ndrc4_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | sf_mm_3v00 | no | 1000 | 243 | set 243 | 73.36 % | yes | FAIL-known |
+| igdar__ndrc4_1 | ff_mm_3v60 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
+| igdar__ndrc4_1 | sf_mm_3v00 | no | 1000 | 22 | set 22 | 96.87 % | yes | FAIL-known |
 | igdar__ndrc4_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | fs_mm_3v60 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
 | igdar__ndrc6_1 | mc_3v00 | no | 500 | 92 | set 92 | 78.51 % | yes | FAIL-known |
 | igdar__ndrc6_1 | mc_3v30 | yes | 500 | 0 |  | 99.40 % | yes | pass |
 | igdar__ndrc6_1 | mc_3v60 | no | 500 | 49 | hold-low 49 | 87.73 % | yes | FAIL-known |
@@ -116,17 +116,17 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrc2_1 | sf_mm_3v60 | 30.6 / 34.9 / 1.2 | 29.8 | 22.1 / 28.9 / 2.1 | 13.7 | 57.2 / 61.3 / 1.1 | 54.2 | 13.7 | 10.3 / 60.7 / 33.3 |
 | igdar__ndrc2_1 | fs_mm_3v00 | 31.6 / 34.8 / 1.2 | 28.1 | 21.5 / 28.7 / 2.2 | 13.3 | 46.9 / 52.1 / 1.7 | 30.0 | 13.3 | 2.12e+03 / 3.47e+03 / 501 |
 | igdar__ndrc2_1 | fs_mm_3v60 | 27.3 / 30.2 / 1.1 | 26.7 | 31.5 / 37.9 / 2.0 | 19.0 | 49.1 / 54.0 / 1.6 | 33.4 | 19.0 | 4.48e+03 / 6.29e+03 / 629 |
-| igdar__ndrc4_1 | mc_3v00 | 12.3 / 18.7 / 1.8 | 10.4 | -0.2 / 6.7 / 2.3 | 2.9 | 22.5 / 24.7 / 0.6 | 38.4 | 2.9 | 63.5 / 388 / 157 |
-| igdar__ndrc4_1 | mc_3v30 | 7.2 / 13.9 / 1.8 | 7.5 | 6.1 / 13.0 / 2.3 | 5.5 | 23.4 / 25.8 / 0.7 | 37.3 | 5.5 | 263 / 939 / 269 |
-| igdar__ndrc4_1 | mc_3v60 | 2.7 / 9.5 / 1.9 | 5.1 | 11.6 / 18.6 / 2.4 | 7.8 | 24.3 / 26.6 / 0.7 | 36.9 | 5.1 | 729 / 1.8e+03 / 378 |
-| igdar__ndrc4_1 | ss_mm_3v00 | 15.7 / 20.5 / 1.2 | 16.7 | -1.0 / 4.5 / 1.6 | 2.9 | 23.1 / 24.6 / 0.5 | 53.4 | 2.9 | 20.1 / 138 / 70.8 |
-| igdar__ndrc4_1 | ss_mm_3v60 | 6.9 / 11.5 / 1.2 | 9.8 | 11.1 / 16.3 / 1.5 | 10.7 | 25.0 / 26.8 / 0.5 | 52.1 | 9.8 | 347 / 978 / 253 |
-| igdar__ndrc4_1 | ff_mm_3v00 | 11.0 / 15.8 / 1.3 | 11.9 | 5.5 / 10.6 / 1.7 | 6.3 | 23.5 / 25.4 / 0.6 | 43.1 | 6.3 | 277 / 891 / 264 |
-| igdar__ndrc4_1 | ff_mm_3v60 | 2.2 / 6.6 / 1.2 | 5.3 | 17.9 / 22.5 / 1.6 | 14.1 | 25.2 / 27.0 / 0.6 | 43.7 | 5.3 | 1.76e+03 / 3e+03 / 463 |
-| igdar__ndrc4_1 | sf_mm_3v00 | 18.2 / 23.0 / 1.3 | 17.1 | -4.6 / 1.2 / 1.7 | 0.7 | 22.7 / 24.2 / 0.5 | 49.7 | 0.7 | 0.524 / 2.95 / 1.75 |
-| igdar__ndrc4_1 | sf_mm_3v60 | 7.8 / 12.3 / 1.3 | 9.7 | 9.6 / 15.1 / 1.7 | 9.2 | 25.9 / 27.5 / 0.5 | 58.6 | 9.2 | 15 / 76.3 / 39.4 |
-| igdar__ndrc4_1 | fs_mm_3v00 | 8.3 / 12.3 / 1.2 | 10.1 | 10.0 / 15.1 / 1.6 | 9.7 | 20.9 / 23.2 / 0.7 | 31.3 | 9.7 | 1.71e+03 / 3.59e+03 / 484 |
-| igdar__ndrc4_1 | fs_mm_3v60 | 1.9 / 5.6 / 1.2 | 4.9 | 19.1 / 23.8 / 1.5 | 16.1 | 22.0 / 24.2 / 0.7 | 34.9 | 4.9 | 4.16e+03 / 6.46e+03 / 614 |
+| igdar__ndrc4_1 | mc_3v00 | 10.9 / 16.8 / 1.8 | 9.1 | 1.7 / 9.2 / 2.3 | 3.9 | 23.3 / 25.3 / 0.7 | 37.7 | 3.9 | 63.5 / 387 / 157 |
+| igdar__ndrc4_1 | mc_3v30 | 6.0 / 11.8 / 1.9 | 6.3 | 8.0 / 15.7 / 2.4 | 6.5 | 24.3 / 26.4 / 0.7 | 37.0 | 6.3 | 263 / 937 / 269 |
+| igdar__ndrc4_1 | mc_3v60 | 1.6 / 7.4 / 1.9 | 3.9 | 13.7 / 21.4 / 2.4 | 8.8 | 25.1 / 27.2 / 0.7 | 36.5 | 3.9 | 729 / 1.8e+03 / 378 |
+| igdar__ndrc4_1 | ss_mm_3v00 | 14.3 / 18.6 / 1.3 | 14.8 | 1.9 / 7.0 / 1.6 | 4.3 | 23.3 / 25.2 / 0.5 | 53.1 | 4.3 | 19.6 / 137 / 70.9 |
+| igdar__ndrc4_1 | ss_mm_3v60 | 5.3 / 9.5 / 1.2 | 7.8 | 14.2 / 19.0 / 1.6 | 12.2 | 25.4 / 27.4 / 0.5 | 51.8 | 7.8 | 341 / 976 / 253 |
+| igdar__ndrc4_1 | ff_mm_3v00 | 8.6 / 13.7 / 1.3 | 10.4 | 7.8 / 13.2 / 1.7 | 7.8 | 24.2 / 26.0 / 0.6 | 44.0 | 7.8 | 265 / 889 / 264 |
+| igdar__ndrc4_1 | ff_mm_3v60 | -0.3 / 4.4 / 1.2 | 3.6 | 20.3 / 25.3 / 1.6 | 15.8 | 25.9 / 27.7 / 0.6 | 44.5 | 3.6 | 1.72e+03 / 2.99e+03 / 464 |
+| igdar__ndrc4_1 | sf_mm_3v00 | 15.9 / 21.1 / 1.4 | 15.1 | -2.6 / 3.7 / 1.8 | 2.0 | 23.3 / 24.8 / 0.5 | 49.6 | 2.0 | 0.601 / 2.91 / 1.74 |
+| igdar__ndrc4_1 | sf_mm_3v60 | 5.4 / 10.3 / 1.3 | 7.7 | 11.9 / 17.9 / 1.7 | 10.4 | 26.7 / 28.1 / 0.5 | 58.1 | 7.7 | 15.8 / 75.4 / 39.4 |
+| igdar__ndrc4_1 | fs_mm_3v00 | 6.3 / 10.3 / 1.3 | 8.2 | 12.2 / 17.7 / 1.6 | 11.0 | 21.6 / 23.7 / 0.8 | 31.2 | 8.2 | 1.74e+03 / 3.59e+03 / 485 |
+| igdar__ndrc4_1 | fs_mm_3v60 | -0.5 / 3.5 / 1.2 | 3.0 | 21.3 / 26.6 / 1.5 | 17.4 | 22.8 / 24.7 / 0.7 | 34.7 | 3.0 | 4.16e+03 / 6.46e+03 / 614 |
 | igdar__ndrc6_1 | mc_3v00 | 9.4 / 14.3 / 1.6 | 8.7 | -4.1 / 1.7 / 1.9 | 0.9 | 14.2 / 15.7 / 0.4 | 39.0 | 0.9 | 83.5 / 411 / 167 |
 | igdar__ndrc6_1 | mc_3v30 | 3.0 / 8.0 / 1.7 | 4.7 | 3.1 / 9.2 / 2.0 | 4.6 | 15.1 / 16.6 / 0.4 | 37.9 | 4.6 | 344 / 985 / 289 |
 | igdar__ndrc6_1 | mc_3v60 | -2.9 / 2.2 / 1.7 | 1.3 | 9.7 / 16.0 / 2.0 | 7.8 | 15.7 / 17.3 / 0.5 | 37.3 | 1.3 | 873 / 1.88e+03 / 396 |
@@ -154,20 +154,20 @@ Every sample: `build/mc/full/<cell>/<condition>.samples` (also the formula margi
 
 Reset: Iv > 0 in every sample, so Y has no high stable state with every input off, but where Iv is
 below 10 nA the fall from the valley takes microseconds (C(Y) ~ 10 fF x ~1 V / Iv); reports/ndr.md's
-transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed claim: igdar__ndrc2_1 sf_mm_3v00 (Iv min 0.35 nA); igdar__ndrc4_1 sf_mm_3v00 (Iv min 0.52 nA); igdar__ndrc6_1 sf_mm_3v00 (Iv min 0.64 nA).
+transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed claim: igdar__ndrc2_1 sf_mm_3v00 (Iv min 0.35 nA); igdar__ndrc4_1 sf_mm_3v00 (Iv min 0.6 nA); igdar__ndrc6_1 sf_mm_3v00 (Iv min 0.64 nA).
 
 ## Claims and known failures
 
 - igdar__ndrc2_1 claims every condition
-- igdar__ndrc4_1 claims mc_3v30, mc_3v60, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v60, fs_mm_3v00, fs_mm_3v60
+- igdar__ndrc4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
 - igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
 - igdar__ndrct2_1 claims every condition
 
 FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 
-- igdar__ndrc4_1 mc_3v00: 2 of 1000 samples fail (set=2); 1000 samples, g_lo min +12.3%, g_set min -0.2%
-- igdar__ndrc4_1 ss_mm_3v00: 2 of 1000 samples fail (set=2); 1000 samples, g_lo min +15.7%, g_set min -1.0%
-- igdar__ndrc4_1 sf_mm_3v00: 243 of 1000 samples fail (set=243); 1000 samples, g_lo min +18.2%, g_set min -4.6%
+- igdar__ndrc4_1 ff_mm_3v60: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.3%, g_set min +20.3%
+- igdar__ndrc4_1 sf_mm_3v00: 22 of 1000 samples fail (set=22); 1000 samples, g_lo min +15.9%, g_set min -2.6%
+- igdar__ndrc4_1 fs_mm_3v60: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.5%, g_set min +21.3%
 - igdar__ndrc6_1 mc_3v00: 92 of 500 samples fail (set=92); 500 samples, g_lo min +9.4%, g_set min -4.1%
 - igdar__ndrc6_1 mc_3v60: 49 of 500 samples fail (hold-low=49); 500 samples, g_lo min -2.9%, g_set min +9.7%
 - igdar__ndrc6_1 ss_mm_3v00: 339 of 500 samples fail (set=339); 500 samples, g_lo min +13.3%, g_set min -4.7%

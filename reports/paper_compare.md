@@ -9,14 +9,14 @@ Source: shared/refs/000_e2dccf08651293d8.txt (Núñez, Avedillo, Quintana, DoCEI
 
 | | paper (um2) | igdar__ndrc4_1 / igdar__ctree4_1 gate area W x L (um2) | placed cell area (um2) |
 |---|---|---|---|
-| MOS-NDR C4 | 0.312 | 3.234 (8 devices) | 35.16 (8.64 x 4.07) |
+| MOS-NDR C4 | 0.312 | 3.259 (8 devices) | 35.16 (8.64 x 4.07) |
 | tree-and-latch C4 | 2.506 (1.728 tree + 0.778 latch) | 7.320 (32 devices: trees 5.040, latch 1.260, output inverter 1.020) | 62.52 (15.36 x 4.07) |
-| ratio tree / NDR | 8.03 | 2.26 | 1.78 |
+| ratio tree / NDR | 8.03 | 2.25 | 1.78 |
 
 Why the ratio shrinks here: the paper's NDR cell uses minimum devices, but on this kit
 its devices are sized for the NDR window (inputs 0.42/1.0, inner NMOS 2 x 0.42/1.1, see
 README and reports/ndr.md) while every tree device is already at the kit minimum
-(0.42/0.5), so the NDR cell's gate area is 15.40 minimum devices' worth for 8
+(0.42/0.5), so the NDR cell's gate area is 15.52 minimum devices' worth for 8
 devices and the tree's 34.86 for 32. Placed, the NDR cell also pays for its
 separate valley-PMOS island and long gates, the tree for its five diffusion islands and
 met1 routing; the row template (4.07 um) is the same for both.
@@ -32,43 +32,42 @@ event after which it missed its level, and the worst level error in % of VDD.
 
 | f (Hz) | NDR cell uW | NDR load inv uW | NDR inputs uW | NDR function | tree cell uW | tree load inv uW | tree inputs uW | tree function |
 |---|---|---|---|---|---|---|---|---|
-| 1e+06 | 138.54 | 3.18 | 0.02 | ok (0 %) | 0.51 | 0.05 | 0.04 | ok (0 %) |
-| 2e+06 | 139.00 | 3.67 | 0.04 | ok (0 %) | 1.02 | 0.09 | 0.07 | ok (0 %) |
-| 5e+06 | 140.58 | 5.56 | 0.09 | ok (0 %) | 2.54 | 0.23 | 0.18 | ok (0 %) |
-| 1e+07 | 143.04 | 8.39 | 0.18 | ok (0 %) | 5.10 | 0.45 | 0.35 | ok (0 %) |
-| 2e+07 | 148.47 | 14.86 | 0.38 | ok (0 %) | 10.17 | 0.91 | 0.71 | ok (0 %) |
-| 5e+07 | 165.42 | 34.98 | 0.94 | ok (10 %) | 25.50 | 1.85 | 1.78 | ok (0 %) |
+| 1e+06 | 138.48 | 3.24 | 0.02 | ok (0 %) | 0.51 | 0.05 | 0.04 | ok (0 %) |
+| 2e+06 | 138.88 | 3.65 | 0.04 | ok (0 %) | 1.02 | 0.09 | 0.07 | ok (0 %) |
+| 5e+06 | 140.41 | 5.60 | 0.09 | ok (0 %) | 2.54 | 0.22 | 0.18 | ok (0 %) |
+| 1e+07 | 142.81 | 8.51 | 0.19 | ok (0 %) | 5.07 | 0.45 | 0.35 | ok (0 %) |
+| 2e+07 | 147.99 | 14.95 | 0.38 | ok (0 %) | 10.14 | 0.89 | 0.71 | ok (0 %) |
+| 5e+07 | 164.20 | 35.16 | 0.93 | FAILS after all-1 (10 %) | 25.50 | 1.86 | 1.78 | ok (0 %) |
 | 1e+08 | 106.04 | 35.74 | 1.16 | FAILS after all-1 (31 %) | 51.15 | 3.57 | 3.05 | ok (0 %) |
 | 2e+08 | 105.54 | 31.19 | 1.69 | FAILS after all-1 (80 %) | 102.01 | 6.81 | 5.07 | ok (0 %) |
 | 5e+08 | 107.08 | 18.74 | 4.31 | FAILS after all-1 (96 %) | 166.08 | 0.00 | 13.56 | FAILS after all-0 (100 %) |
 | 1e+09 | 111.22 | 9.25 | 10.33 | FAILS after all-1 (99 %) | 200.62 | -0.00 | 29.80 | FAILS after all-1 (100 %) |
 
 Straight-line fits P = P0 + E f over each cell's working points: MOS-NDR C4
-P0 = 137.78 uW, E = 0.550 pJ per period; tree-and-latch C4 P0 = 0.00 uW,
+P0 = 137.90 uW, E = 0.502 pJ per period; tree-and-latch C4 P0 = -0.01 uW,
 E = 0.510 pJ per period (two output transitions).
 
 **Crossover: none where both cells work** (the paper: above 1 GHz). The MOS-NDR C4
-follows its inputs up to 5e+07 Hz (fails at 1e+08, 2e+08, 5e+08, 1e+09 Hz), the tree-and-latch
+follows its inputs up to 2e+07 Hz (fails at 5e+07, 1e+08, 2e+08, 5e+08, 1e+09 Hz), the tree-and-latch
 C4 up to 2e+08 Hz (fails at 5e+08, 1e+09).
+The two fitted lines meet at **1.64e+10 Hz**, where the MOS-NDR cell no longer
+works and neither does the tree-and-latch cell.
 
-Why it moved: the NDR cell's power is mostly static: at 1e+06 Hz it draws 138.54 uW
+Why it moved: the NDR cell's power is mostly static: at 1e+06 Hz it draws 138.48 uW
 (an average 42 uA: whenever some inputs are on, its output holds against the NDR
 load with a current of the order of the NDR peak, which must exceed the current of a 0.42/1.0
 input PMOS at 3.3 V), the tree 0.51 uW. A crossover needs the tree's switched energy per
 period to exceed the NDR cell's by P0(NDR) / f, and the NDR cell to still work there.
-Neither holds here. Per period the NDR cell switches as much energy as the tree
-(0.550 against 0.510 pJ): its 0.42/1.0 input PMOS have twice the gate area of
-the tree's minimum devices, and its reduced-swing output moves slowly through the crowbar
-region of its inner inverter, so the fitted lines do not meet at any positive frequency.
-And the NDR cell stops following its inputs above 5e+07 Hz (events 5.0 ns apart
-work, 2.5 ns do not; it first misses its level after all-1). When
+The fitted lines would meet at 1.64e+10 Hz.
+And the NDR cell stops following its inputs above 2e+07 Hz (events 12.5 ns apart
+work, 5.0 ns do not; it first misses its level after all-1). When
 all inputs turn on, Y can start to fall only through the valley current (~1 uA here; the
 paper's valley PMOS in its own n-well cannot be drawn on this row, README) until the inner
 inverter turns the NDR NMOS on; its devices are 0.5-1.1 um long thick-oxide ones at 3.3 V
 where the paper's were 130 nm ones at 1.2 V.
-From 1e+08 Hz on, the NDR curve in the plot is flat only because the cell no longer
+From 5e+07 Hz on, the NDR curve in the plot is flat only because the cell no longer
 switches fully.
-The MOS-NDR load inverter also draws static current (3.18 uW at 1e+06 Hz against
+The MOS-NDR load inverter also draws static current (3.24 uW at 1e+06 Hz against
 0.05 uW behind the tree): the NDR output's reduced swing leaves it partly on.
 
 Plot (generated, not committed): build/reports/paper_power.png (log10 P against log10 f;
