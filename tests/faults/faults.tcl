@@ -110,9 +110,12 @@ proc flt::lvs {cell dir} {
     return $captured
 }
 # the extracted-netlist function check of igdar::step_sim, under a corner
-# name of its own so its deck does not overwrite the real one
+# name of the copy's own (fault and copy in it) so its deck overwrites neither
+# the real one nor another copy's: two faults of one cell (drswap, drswapf) run
+# side by side under make -j, and with one shared name a clean-clone CI had one
+# read the other's half-written deck ("can't use empty string as operand")
 proc flt::func {cell dir corner} {
-    set c flt_$corner
+    set c flt_[file tail [file dirname $dir]]_[file tail $dir]_$corner
     dict set ::igdar::corners $c [dict get $::igdar::corners $corner]
     set r [with_copy $cell $dir [list igdar::sim_corner $c [list $cell]]]
     if {![dict exists $r $cell]} { return [list 0 "not simulated"] }
