@@ -352,16 +352,8 @@ proc mc::run {cell conds n dir args} {
     foreach c $conds { file delete [file join $dir $cell $c.sum] [file join $dir $cell $c.samples] }
     lassign [deck $cell $conds $pex $m $nch $full $wd] txt ins
     set nin [llength $ins]
-    igdar::spit [file join $wd deck.cir] $txt
-    set t0 [clock milliseconds]
     set tstart [clock seconds]
-    set ::env(OMP_NUM_THREADS) 1
-    # in the deck's directory: ngspice writes bsim4v5.out (model checks) there
-    set here [pwd]; cd $wd
-    set st [catch {exec ngspice -b deck.cir > ngspice.log 2>@1} err]
-    cd $here
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set log [igdar::slurp [file join $wd ngspice.log]]
+    lassign [igdar::ngspice_in $wd deck $txt] secs log err
     if {[string first "Total analysis time" $log] < 0} {
         die "ngspice did not complete $cell $lib (see [file join $wd ngspice.log]): [string range $err 0 200]"
     }
@@ -469,10 +461,7 @@ proc mc::devices {dir n} {
             append d "setseed [expr {$k + 1}]\nmc_source\nop\nwrdata [file join $wd ${what}_$k.dat] [join $vecs { }]\ndestroy all\n"
         }
         append d "rusage time\n.endc\n.end\n"
-        igdar::spit [file join $wd $what.cir] $d
-        set here [pwd]; cd $wd
-        catch {exec ngspice -b $what.cir > $what.log 2>@1}
-        cd $here
+        igdar::ngspice_in $wd $what $d
         set ns {}; set ps {}
         for {set k 0} {$k < $draws} {incr k} {
             set f [file join $wd ${what}_$k.dat]

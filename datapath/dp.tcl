@@ -51,17 +51,6 @@ namespace eval dp {
 proc dp::die {m} { puts stderr "datapath: $m"; exit 2 }
 proc dp::f {args} { variable dir; return [file join $dir {*}$args] }
 proc dp::flav {build} { return [string index $build end] }
-# write DECK as DIR/deck.cir, run ngspice there (one thread; a crash is judged by
-# the caller from what the log holds); returns {seconds log}
-proc dp::ngspice {dir deck} {
-    igdar::spit [file join $dir deck.cir] $deck
-    set t0 [clock milliseconds]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]; cd $dir
-    catch {exec ngspice -b deck.cir > ngspice.log 2>@1}
-    cd $here
-    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] [igdar::slurp [file join $dir ngspice.log]]]
-}
 proc dp::top {build} {
     variable tops
     if {![dict exists $tops $build]} { die "unknown build '$build' (have: [dict keys $tops])" }
@@ -699,7 +688,7 @@ proc dp::step_sim {build corner} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append deck [run_lines $probes $ev $marks $tend $vdd [file join $d wave.txt]]
     append deck "rusage time\nquit\n.endc\n.end\n"
-    lassign [ngspice $d $deck] secs log
+    lassign [igdar::ngspice_in $d deck $deck] secs log
     if {![file exists [file join $d wave.txt]]} {
         return [igdar::result datapath-sim-$corner $build 0 "ngspice failed (see [file join $d ngspice.log])"]
     }
@@ -770,7 +759,7 @@ proc dp::step_mc {build first count dir {vdds {}} {nhs 0}} {
         }
     }
     append deck "echo IGDAR-RUN end\nrusage time\nquit\n.endc\n.end\n"
-    lassign [ngspice $wd $deck] secs log
+    lassign [igdar::ngspice_in $wd deck $deck] secs log
     set parts [split [string map [list IGDAR-RUN \x01] $log] \x01]
     set rows {}
     for {set k $first} {$k < $first + $count} {incr k} {

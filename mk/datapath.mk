@@ -72,8 +72,8 @@ $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/
 build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
 	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
 # the 3.0 V screen: DP_MC_SCREEN_N samples (the same seeds), the first handshake
-# only, DP_MC_SCREEN_CHUNK per deck: enough samples to meet the C4's 0.2 % failure
-# to set. ngspice grows by ~75 MB a sample (mc_source re-reads the circuit; `destroy
+# only, DP_MC_SCREEN_CHUNK per deck: enough samples to see a C4 failure to set at
+# 3.0 V of ~0.1 % (the old MNDR L 1.1 failed 0.2 %; reports/mc.md). ngspice grows by ~75 MB a sample (mc_source re-reads the circuit; `destroy
 # all` does not return it): 100 a deck reached 5 GB and the OOM killer took decks at -j6
 DP_MC_SCREEN_N ?= 1000
 DP_MC_SCREEN_CHUNK ?= 20

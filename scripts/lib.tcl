@@ -93,6 +93,20 @@ proc igdar::run {args} {
     return [list $st $out]
 }
 
+# Write TEXT as DIR/NAME.cir and run ngspice on it in DIR (one thread; ngspice
+# writes bsim4v5.out there), its output in DIR/NAME.log. Whether the run did what
+# it should is the caller's to judge from the log and its files.
+# Returns {seconds log catch-message}.
+proc igdar::ngspice_in {dir name text} {
+    spit [file join $dir $name.cir] $text
+    set t0 [clock milliseconds]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]; cd $dir
+    catch {exec ngspice -b $name.cir > $name.log 2>@1} err
+    cd $here
+    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] [slurp [file join $dir $name.log]] $err]
+}
+
 # Magic's extraction sums parasitics in hash-table order, and its hash keys are
 # addresses: with address-space randomisation a capacitance's last printed digit
 # and the order of the R/C lines change from run to run (seen on drlatch:

@@ -6,7 +6,8 @@
 # switches and holds in every sample; `make test` checks them (mk/mc.mk), the rest are
 # reported as FAIL-known.  From the full run (make mc): C4 (MNDR L 1.13, re-centred for
 # the mission's tt 3.0 V) passes 1000 of 1000 at tt process 3.0/3.3/3.6 V; it fails to set
-# in 2.2 % at sf 3.0 V and to hold low in 1 of 1000 at ff and fs 3.6 V; C6's window (1/11 of Ip) is narrower than its spread at both supply extremes.
+# in 2.2 % at sf 3.0 V and to hold low in 1 of 1000 at ff and fs 3.6 V; C6's window
+# (1/11 of Ip) is narrower than its spread at both supply extremes.
 cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim all -desc "MOS-NDR inverted C-element, 2 inputs"
 cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 4 inputs"
 cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"
