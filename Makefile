@@ -16,6 +16,9 @@ endif
 endif
 CELLS   := $(shell $(IGDAR) list)
 TAP     := $(filter igdar__tap_%,$(CELLS))
+# bias cells (kind bias) are instantiated in the benches of the cells they feed
+BIAS    := $(shell $(IGDAR) list-bias)
+BIASLAY := $(BIAS:%=$(B)/%/layout.result)
 # cells with a simulated check (logic, tie, decap); tap and fill have other tests
 SIMCELLS := $(shell $(IGDAR) list-sim)
 srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
@@ -56,7 +59,7 @@ $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
 $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 	@$(IGDAR) lefcheck $(1)
-$(foreach k,$(LIBCORNERS),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result char/liberty.tcl $(call srcdir,$(1))cell.tcl
+$(foreach k,$(LIBCORNERS),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl
 	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
 layout-$(1): $(B)/$(1)/layout.result
@@ -104,7 +107,7 @@ build/sim/%/group.done: $(LAYOUTS) $(wildcard cells/*/*.v tests/cases/vectors/*.
 	@mkdir -p $(@D)
 	@$(IGDAR) sim $* $(SIMFAST) && touch $@ || touch $@
 define SLOWSIM
-build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
+build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(BIASLAY) $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
 	@mkdir -p $$(@D)
 	@$(IGDAR) sim $(1) $(2) && touch $$@ || touch $$@
 endef

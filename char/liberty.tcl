@@ -105,6 +105,12 @@ proc igdar::char::bench {tag name drives load} {
         dict set map $o ${tag}_$o
         append t "C${tag}_$o ${tag}_$o 0 ${load}p\n"
     }
+    # a -bias pin: its bias cell, unless this bench drives the pin itself
+    if {![dict exists $drives [lindex [igdar::cell $name bias] 0]]} {
+        lassign [igdar::bias_bench $name $tag vdd] - btxt bmap
+        append t $btxt
+        set map [dict merge $map $bmap]
+    }
     append t [igdar::inst_line $tag $name $pex $map]\n
     return $t
 }
@@ -252,7 +258,7 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
     set tarc 0.0
     foreach name $names {
         if {[igdar::cell $name kind] ni {logic tie}} continue
-        lappend inc [file join [igdar::bdir $name] ${name}_pex.spice]
+        lappend inc [file join [igdar::bdir $name] ${name}_pex.spice] {*}[lindex [igdar::bias_bench $name inc vdd] 0]
         lassign [igdar::io $name] ins outs
         set seq [igdar::cell $name seq]
         if {$seq in {ndr c}} {
@@ -324,7 +330,8 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
         }
         if {$only ne "" || $part eq "en"} continue
         # input capacitance: slow ramp on one pin, others low, charge / VDD
-        foreach p $ins {
+        # (a -bias pin too: the load its bias cell sees)
+        foreach p [concat $ins [lindex [igdar::cell $name bias] 0]] {
             set tag "c_${p}_$name"
             set drives [dict create $p [pulse $vdd 1.0 $half]]
             foreach q $ins { if {$q ne $p} { dict set drives $q [dc 0] } }
@@ -649,6 +656,14 @@ proc igdar::char::write_lib {corner names res} {
             set ty [dict get {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} $pg]
             append t "    pg_pin ($pg) \{\n      pg_type : $ty;\n      voltage_name : $pg;\n    \}\n"
         }
+        if {$kind eq "bias"} {
+            # an analogue bias source: its pins, no function, never for synthesis
+            append t "    dont_use : true;\n"
+            dict for {p d} [igdar::pin_dirs $name] {
+                if {$p in $pgs} continue
+                append t "    pin ($p) \{\n      direction : [expr {$d eq "O" ? "output" : "input"}];\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    \}\n"
+            }
+        }
         if {$kind ni {logic tie}} { append t "  \}\n"; continue }
         lassign [igdar::io $name] ins outs
         set r [dict get $res $name]
@@ -671,7 +686,7 @@ proc igdar::char::write_lib {corner names res} {
                 append t "    latch (I$qp, I${qp}N) \{\n      enable : \"[igdar::cell $name enable]\";\n      data_in : \"$dp\";\n    \}\n"
             }
         }
-        foreach p $ins {
+        foreach p [concat $ins [lindex [igdar::cell $name bias] 0]] {
             set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
             append t "    pin ($p) \{\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
             append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"

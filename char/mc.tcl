@@ -165,6 +165,8 @@ proc mc::deck {cell conds pex m nchunks full dir} {
         append d ".param MC_MM_SWITCH=1\n"
     }
     append d ".option klu\n.temp $temp\n.include $pex\n.include $lpex\n"
+    # a -bias cell: each sample has its own bias cell (its own mismatch draw)
+    foreach f [lindex [igdar::bias_bench $cell c vdd] 0] { append d ".include $f\n" }
     # Y forced through the ammeters by ysw = the grid as a function of the swept x
     append d "Vdd vdd 0 $vdd0\nVx x 0 0\nBsw ysw 0 V = pwl(v(x), [join [grid_pwl] {, }])\n"
     foreach p $ins { append d "VG$p g$p 0 $vdd0\n" }
@@ -172,6 +174,9 @@ proc mc::deck {cell conds pex m nchunks full dir} {
     for {set i 1} {$i <= $m} {incr i} {
         set map [dict create VPWR vdd VGND 0 VPB vdd VNB 0 $out y$i]
         foreach p $ins { dict set map $p g$p }
+        lassign [igdar::bias_bench $cell c$i vdd] - btxt bmap
+        append d $btxt
+        set map [dict merge $map $bmap]
         append d "VY$i ysw y$i 0\n" [igdar::inst_line c$i $cell $pex $map] "\n"
         append d [igdar::inst_line l$i $load $lpex [dict create VPWR vdd VGND 0 VPB vdd VNB 0 A y$i Y o$i]] "\n"
         lappend vecs i(vy$i) v(o$i)

@@ -129,7 +129,7 @@ proc blk::step_cover {} {
         if {$caught != $tried} { lappend bad "self-test: only $caught of $tried removed cells caught" }
     }
     set ok [expr {![llength $bad] && $tried > 0}]
-    return [timed cover $ok [expr {$ok ? "all $tried logic/tie cells of the registry placed and routed; self-test caught $caught of $tried removals" : [join $bad {; }]}]]
+    return [timed cover $ok [expr {$ok ? "all $tried logic/tie/bias cells of the registry placed and routed; self-test caught $caught of $tried removals" : [join $bad {; }]}]]
 }
 
 # ---------------------------------------------------------------- pnr

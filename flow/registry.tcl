@@ -4,7 +4,7 @@
 #   tclsh flow/registry.tcl tap            the one tap cell
 #   tclsh flow/registry.tcl fill           fill and decap cells, widest first
 #   tclsh flow/registry.tcl tie 1|0        "CELL PORT" of the tie-high / tie-low cell
-#   tclsh flow/registry.tcl cover          logic and tie cells (the block must use each)
+#   tclsh flow/registry.tcl cover          logic, tie and bias cells (the block must use each)
 #   tclsh flow/registry.tcl nodevice       tap and fill cells (no devices: not in LVS netlists)
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
@@ -43,7 +43,7 @@ switch -- [lindex $argv 0] {
         }
         igdar::die "no tie cell with a constant $want in the registry"
     }
-    cover { puts [join [of_kind logic tie] " "] }
+    cover { puts [join [of_kind logic tie bias] " "] }
     nodevice { puts [join [of_kind tap fill] " "] }
     default { igdar::die "usage: registry.tcl tap|fill|tie 1|tie 0|cover|nodevice" }
 }

@@ -25,7 +25,7 @@ build/damage/cut/%.prep: $(B)/%/layout.result $(B)/%/schematic.result $(DMGSRC)
 	@$(DMG) cut $*
 DMG_FUNC := $(DMG_LOGIC:%=build/results/damage-swap-%.result) $(DMG_LOGIC:%=build/results/damage-cut-%.result)
 $(DMG_FUNC) &: $(DMG_LOGIC:%=build/damage/swap/%.prep) $(DMG_LOGIC:%=build/damage/cut/%.prep) \
-        $(wildcard cells/*/*.v) $(B)/igdar__inv_1/layout.result
+        $(wildcard cells/*/*.v) $(B)/igdar__inv_1/layout.result $(BIASLAY)
 	@$(DMG) funcsim tt_025C_3v30
 # 4: a LEF pin moved off its shape -> scripts/lefcheck.py
 build/results/damage-lef-%.result: $(B)/%/layout.result scripts/lefcheck.py tests/damage/lef_damage.py

@@ -12,7 +12,7 @@ FLT_LIST := $(shell $(FLT) list 2>/dev/null)
 endif
 define FLT_RULE
 build/results/fault-$(1)-$(2).result: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result \
-        $(B)/igdar__inv_1/layout.result tests/cases/faults/$(1).txt $(FLTSRC) $(wildcard cells/*/*.v)
+        $(B)/igdar__inv_1/layout.result $(BIASLAY) tests/cases/faults/$(1).txt $(FLTSRC) $(wildcard cells/*/*.v)
 	@$(FLT) run $(1) $$(MC_CI_N)
 endef
 $(foreach f,$(FLT_LIST),$(eval $(call FLT_RULE,$(word 1,$(subst :, ,$(f))),$(word 2,$(subst :, ,$(f))))))

@@ -18,7 +18,7 @@ MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 MC_CELLS := $(shell $(MC) list)
 endif
-MC_DEP   = $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(B)/igdar__inv_1/layout.result $(MCSRC)
+MC_DEP   = $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(B)/igdar__inv_1/layout.result $(BIASLAY) $(MCSRC)
 mc_sec   = $(word 1,$(subst :, ,$(1)))
 mc_cnd   = $(word 2,$(subst :, ,$(1)))
 

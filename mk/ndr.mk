@@ -4,7 +4,7 @@
 # EXTRA_RESULTS.  Writes reports/ndr.md, decks and data under build/ndr/, PNG plots
 # under build/reports/.  Uses the extracted R+C netlists (hence the layout deps).
 NDRCELLS := $(filter igdar__ndrc%,$(CELLS))
-reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch) \
+reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch cells/ndrcb/*.sch) \
         $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result
 	@$(TCLSH) char/ndr.tcl
 .PHONY: ndr

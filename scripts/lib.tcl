@@ -37,6 +37,8 @@ proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
 
 # ---------------------------------------------------------------- registry
 # cells/<fn>/cell.tcl lines: cell NAME -kind K -desc TEXT ?-hvl NAME? ?-period NS?
+#   ?-bias {PIN BIASCELL BIASPIN}?: PIN is an analogue bias input fed by BIASCELL's
+#   BIASPIN (one bias cell serves a row); every bench instantiates that cell for it
 proc igdar::load_registry {} {
     variable cells
     variable order
@@ -49,9 +51,9 @@ proc igdar::load_registry {} {
             if {$line eq "" || [string index $line 0] eq "#"} continue
             if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
             set name [lindex $line 1]
-            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {}]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {} bias {} mirror {}]
             foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
-            if {[dict get $opts kind] ni {logic tap fill tie decap}} {
+            if {[dict get $opts kind] ni {logic tap fill tie decap bias}} {
                 die "$f: cell $name has unknown kind [dict get $opts kind]"
             }
             foreach ext {sch sym tcl} {
@@ -59,6 +61,14 @@ proc igdar::load_registry {} {
             }
             dict set cells $name $opts
             lappend order $name
+        }
+    }
+    dict for {name opts} $cells {
+        set b [dict get $opts bias]
+        if {![llength $b]} continue
+        lassign $b pin bcell bpin
+        if {[llength $b] != 3 || ![dict exists $cells $bcell] || [dict get $cells $bcell kind] ne "bias"} {
+            die "cell $name: -bias wants {PIN BIASCELL BIASPIN} naming a cell of kind bias, got '$b'"
         }
     }
 }
@@ -443,12 +453,30 @@ proc igdar::vectors {name ins} {
     return [concat $v [lreverse $v]]
 }
 
+# Logic inputs and outputs in pin order; a -bias pin is an analogue input, not a
+# logic one (benches feed it from its bias cell, see bias_bench).
 proc igdar::io {name} {
     set ins {}; set outs {}
+    set bias [lindex [cell $name bias] 0]
     dict for {p d} [pin_dirs $name] {
+        if {$p eq $bias} continue
         if {$d eq "I"} { lappend ins $p } elseif {$d eq "O"} { lappend outs $p }
     }
     return [list $ins $outs]
+}
+
+# The bias cell of a -bias cell in one bench, powered from VDDNET (not through the
+# cell's own ammeter: one bias cell serves a row, its current is not the cell's).
+# Returns {includes netlist netmap}; all three empty for a cell without -bias.
+proc igdar::bias_bench {name tag vddnet} {
+    set b [cell $name bias]
+    if {![llength $b]} { return [list {} {} {}] }
+    lassign $b pin bcell bpin
+    set pex [file join [bdir $bcell] ${bcell}_pex.spice]
+    if {![file exists $pex]} { error "$name: its bias cell $bcell is not extracted ($pex)" }
+    set net ${tag}_$pin
+    set t [inst_line bias_$tag $bcell $pex [dict create VPWR $vddnet VGND 0 VPB $vddnet VNB 0 $bpin $net]]\n
+    return [list [list $pex] $t [dict create $pin $net]]
 }
 
 # Expected outputs from the Verilog model: one line per vector, one char per output.
@@ -509,11 +537,16 @@ proc igdar::sim_corner {corner names} {
     set tend 0
     set plan [dict create]
     set saves {}
+    set isaves {}
     foreach name $names {
         set pex [file join [bdir $name] ${name}_pex.spice]
         append deck ".include $pex\n"
         set kind [cell $name kind]
         set map [dict create VPWR vdd VGND 0 VPB vdd VNB 0]
+        lassign [bias_bench $name $name vdd] binc btxt bmap
+        foreach f $binc { if {[string first ".include $f\n" $deck] < 0} { append deck ".include $f\n" } }
+        append deck $btxt
+        set map [dict merge $map $bmap]
         if {$kind eq "logic"} {
             lassign [io $name] ins outs
             set vecs [vectors $name $ins]
@@ -568,6 +601,24 @@ proc igdar::sim_corner {corner names} {
                 lappend saves ${name}_$p
             }
             dict set plan $name [list tie $outs]
+        } elseif {$kind eq "bias"} {
+            # stated DC test (-mirror {PW PL NW NL} in cell.tcl): the bias output
+            # gates one NMOS unit (NW/NL) with its drain at 1.0 V, near the limiter's
+            # operating point; it must carry the current of one input PMOS (PW/PL,
+            # gate low, drain at 1.0 V like an input near the NDR peak) within 10 %,
+            # and the output sit between 0.8 and 2.2 V
+            lassign [cell $name mirror] pw pl nw nl
+            if {$nl eq ""} { die "$name: a bias cell needs -mirror {PW PL NW NL} in its cell.tcl" }
+            foreach {side node} [list p ${name}_pd n ${name}_nd] {
+                append deck "V${name}_$side ${node}s 0 1.0\n"
+                append deck "V${name}_${side}am ${node}s $node 0\n"
+            }
+            append deck "X${name}_p ${name}_pd 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=$pw l=$pl\n"
+            append deck "X${name}_n ${name}_nd ${name}_NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=$nw l=$nl\n"
+            foreach p [dict keys [pin_dirs $name]] { if {![dict exists $map $p]} { dict set map $p ${name}_$p } }
+            lappend saves ${name}_NB
+            lappend isaves V${name}_pam V${name}_nam
+            dict set plan $name [list bias ${name}_NB]
         } elseif {$kind eq "decap"} {
             # its own supply with a 1 MHz current probe: C = I / (2 pi f V)
             set map [dict create VPWR ${name}_vp VGND 0 VPB ${name}_vp VNB 0]
@@ -583,7 +634,7 @@ proc igdar::sim_corner {corner names} {
     set acdata [file join $d ac.txt]
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
     append deck "tran 0.02n ${tend}n\n"
-    if {[llength $saves]} { append deck "wrdata $data [join [lmap s $saves {string cat "v($s)"}]]\n" }
+    if {[llength $saves]} { append deck "wrdata $data [join [concat [lmap s $saves {string cat "v($s)"}] [lmap s $isaves {string cat "i($s)"}]]]\n" }
     set decaps [dict keys [dict filter $plan script {k v} {expr {[lindex $v 0] eq "decap"}}]]
     if {[llength $decaps]} {
         append deck "op\nac lin 1 1meg 1meg\n"
@@ -650,6 +701,15 @@ proc igdar::sim_corner {corner names} {
                 set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
                 dict set res $name [list [expr {$err <= 0.05}] "$o = [format %.3f $v] V under 10 uA (limit 5% of VDD)"]
             }
+            bias {
+                set t [expr {$tend * 1e-9}]
+                set vnb [sample $wave [lindex $p 1] $t]
+                set ip [expr {abs([isample $wave V${name}_pam $t])}]
+                set in [expr {abs([isample $wave V${name}_nam $t])}]
+                set r [expr {$ip > 0 ? $in / $ip : 0}]
+                set ok [expr {abs($r - 1.0) <= 0.10 && $vnb >= 0.8 && $vnb <= 2.2}]
+                dict set res $name [list $ok "[lindex $p 1] = [format %.3f $vnb] V (0.8-2.2); unit NMOS [format %.2f [expr {$in * 1e6}]] uA / input PMOS [format %.2f [expr {$ip * 1e6}]] uA = [format %.3f $r] (1 +/- 0.10)"]
+            }
             decap {
                 set ac [read_wrdata $acdata]
                 set i [expr {abs([lindex [dict get $ac "imag(i(V${name}_s))"] 0])}]
@@ -686,6 +746,14 @@ proc igdar::sample {wave node t} {
         if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
     }
     return [lindex $vs $lo]
+}
+
+# current through voltage source SRC at time t (as sample)
+proc igdar::isample {wave src t} {
+    set key "i($src)"
+    if {![dict exists $wave $key]} { set key [string tolower $key] }
+    dict set wave "v(__i)" [dict get $wave $key]
+    return [sample $wave __i $t]
 }
 
 proc igdar::step_sim {corner names} {
@@ -883,9 +951,10 @@ proc igdar::main {argv} {
             puts "IGDAR check-env PASS kit $::igdar::pdk; $m"
         }
         list      { puts [join $order \n] }
-        list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} ? $c : [continue]}}] \n] }
-        list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
-        list-sim-slow { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap} && [cell $c seq] ne "" ? $c : [continue]}}] \n] }
+        list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} ? $c : [continue]}}] \n] }
+        list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
+        list-sim-slow { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} && [cell $c seq] ne "" ? $c : [continue]}}] \n] }
+        list-bias { puts [join [lmap c $order {expr {[cell $c kind] eq "bias" ? $c : [continue]}}] \n] }
         report    { step_report }
         lefcheck  { step_lefcheck [lindex $args 0] }
         char      { step_char [lindex $args 0] [lindex $args 1] }

@@ -128,7 +128,7 @@ proc dmg::applies {kind} {
         set k [igdar::cell $c kind]
         switch $kind {
             spacing - lef - all { lappend out $c }
-            contact { if {$k in {logic tie decap}} { lappend out $c } }
+            contact { if {$k in {logic tie decap bias}} { lappend out $c } }
             swap - cut - logic { if {$k eq "logic"} { lappend out $c } }
             lib { if {$k eq "logic" && [string match "*  cell ($c) \{*" [libtext]]} { lappend out $c } }
         }

@@ -178,18 +178,22 @@ proc flt::gatecut {c n} {
 proc flt::halfwidth {c n} {
     set cell [dict get $c cell]
     set cond [dict get $c cond]
-    set top [top halfwidth]
+    set top [top [dict get $c fault]]
     file delete -force $top
     set src [file join [igdar::cell $cell dir] $cell.tcl]
     set text [igdar::slurp $src]
     # the script sources its family's procedures beside it: point that at the real folder
     set text [string map [list {[file dirname [info script]]} "{[igdar::cell $cell dir]}"] $text]
     set lines [split $text \n]
-    set k [lsearch -regexp $lines "^\\s*ndrc\\s+$cell\\s"]
-    if {$k < 0} { error "$src has no `ndrc $cell ...` call" }
+    # which argument of which generator call counts the halved device's fingers:
+    # `draw PROC ARG FULL HALF` in the case file; default the baseline's MNDR
+    # (`ndrc NAME NSITES INS LIN WPIN LNDR WNDR 2 LVAL`, argument 8: 2 -> 1)
+    lassign [expr {[dict exists $c draw] ? [dict get $c draw] : {ndrc 8 2 1}}] gen arg full halfn
+    set k [lsearch -regexp $lines "^\\s*$gen\\s+$cell\\s"]
+    if {$k < 0} { error "$src has no `$gen $cell ...` call" }
     set call [string trim [lindex $lines $k]]
-    if {[llength $call] != 10 || [lindex $call 8] != 2} { error "$src: expected `ndrc $cell NSITES INS LIN WPIN LNDR WNDR 2 LVAL`, have `$call`" }
-    set half [lreplace $call 8 8 1]
+    if {[lindex $call $arg] ne $full} { error "$src: expected argument $arg of `$gen $cell ...` to be $full, have `$call`" }
+    set half [lreplace $call $arg $arg $halfn]
     set res [dict create]
     foreach v {halfwidth control} {
         set dir [file join $top $v]

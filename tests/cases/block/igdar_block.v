@@ -41,6 +41,13 @@ module igdar_block (
   wire yt2, rt2;
   igdar__ndrct2_1 ut2 (.A(v[0]), .B(v[1]), .Y(yt2));
   igdar__inv_1   urt2 (.A(yt2), .Y(rt2));
+  // row-biased variants: one bias cell, its NB net routed to both
+  wire nb, yb4, yb6, rb4, rb6;
+  igdar__ndrbias_1 ubias (.NB(nb));
+  igdar__ndrcb4_1 ub4 (.A(v[2]), .B(v[3]), .C(v[4]), .D(v[5]), .NB(nb), .Y(yb4));
+  igdar__ndrcb6_1 ub6 (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .F(v[5]), .NB(nb), .Y(yb6));
+  igdar__inv_1   urb4 (.A(yb4), .Y(rb4));
+  igdar__inv_1   urb6 (.A(yb6), .Y(rb6));
   // conventional C-elements (output not inverted) over the same bits
   wire s2, s4, st4;
   igdar__cstk2_1  us2 (.A(v[0]), .B(v[1]), .Y(s2));
@@ -55,7 +62,7 @@ module igdar_block (
   igdar__inv_4   ud4 (.A(r4), .Y(c4_n));
   igdar__buf_2   ud6 (.A(r6), .X(r6b));
   assign c6_n  = ~r6b;
-  assign done  = r2 & r4 & r6b & rt2 & s2 & s4 & st4;
+  assign done  = r2 & r4 & r6b & rt2 & rb4 & rb6 & s2 & s4 & st4;
   igdar__buf_4   uda (.A(any_i), .X(any));
 
   // ---- constants (Yosys hilomap puts tie cells here) ---------------------

@@ -1,0 +1,11 @@
+# Row-biased MOS-NDR inverted C-elements (tracking variant): Y = 0 when all inputs
+# are 1, 1 when all are 0, else hold.  The NDR load is the inner NMOS switch MNDR
+# (gate NDRG, driven from Y by the inverter MPINV/MNINV) in series with a limiter
+# MNLIM of unit NMOS (0.84/1.0) whose gate NB comes from one igdar__ndrbias_1 per
+# row: there, four copies of an input PMOS feed a diode of four such units, so the
+# peak current is a copy of the input current (Ip ~ 0.84-0.91 x N_lim x I1 over
+# 5 corners x 3.0/3.3/3.6 V, reports/ndr.md).  The valley current comes from the
+# diode-connected MNVAL.  No -claim: each claims every Monte Carlo condition.
+cell igdar__ndrbias_1 -kind bias -mirror {0.42 2.0 0.84 1.0} -desc "Bias for the row-biased MOS-NDR C-elements: NB = diode voltage of 4 input-PMOS replicas' current"
+cell igdar__ndrcb4_1 -kind logic -seq ndr -tol 0.35 -period 40 -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 4 inputs"
+cell igdar__ndrcb6_1 -kind logic -seq ndr -tol 0.35 -period 40 -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 6 inputs"

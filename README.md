@@ -5,7 +5,8 @@ the kit's thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and
 `sky130_fd_pr__pfet_g5v0d10v5` (L >= 0.5 um). Its aim is a family of Muller
 C-elements for completion detection over dual-rail words, centred on a compact
 MOS-NDR inverted C-element. This release holds the row template, the per-cell
-pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6 and a tracking C2, the
+pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6, a tracking C2, row-biased
+(tracking) C4 and C6 with their bias cell, the
 stacked static C-elements C2/C4, the tree-and-latch C4 after Wuu and Vrudhula, a
 dual-rail latch, LEF and Liberty at three corners, a Monte Carlo of the NDR cells, an
 OpenROAD test block on our rows, and the 8-bit dual-rail register with completion
@@ -71,6 +72,8 @@ makes every layout depend on the table).
 | igdar__buf_2/4 | X = A |
 | igdar__ndrc2_1/4/6 | MOS-NDR inverted Muller C-element: Y = 0 when all inputs are 1, Y = 1 when all are 0, else Y holds |
 | igdar__ndrct2_1 | the same function as ndrc2, tracking variant: NDR peak mirrored from a replica of an input |
+| igdar__ndrcb4_1, igdar__ndrcb6_1 | the same function as ndrc4/ndrc6, row-biased tracking variant: NDR peak = a limiter mirrored from the row's bias cell (input pin **NB**) |
+| igdar__ndrbias_1 | bias for the row-biased C-elements: output **NB** (an analogue voltage, ~1.3-1.5 V), one per row; no logic function |
 | igdar__cstk2_1, igdar__cstk4_1 | stacked static Muller C-element, **Y not inverted**: Y = 1 when all inputs are 1, 0 when all are 0, else Y holds; **weak keeper** |
 | igdar__ctree4_1 | tree-and-latch Muller C-element (Wuu and Vrudhula 1993), 4 inputs, **Y not inverted**, ratio-free latch (no keeper) |
 | igdar__drlatch_1 | dual-rail latch (one bit slice): QT = DT, QF = DF while EN = 1; QT, QF hold while EN = 0 |
@@ -91,7 +94,7 @@ states a 35 % level limit and checks that an `igdar__inv_1` behind Y restores fu
 rail (10 %). Reset is set by the valley current: the Liberty of these cells uses a
 smaller load range (to 20 fF) and a 40 ns edge window.
 
-### The tracking variant `igdar__ndrct2_1` (`cells/ndrc/ndrct.tcl`), and why there is no tracking C4 or C6
+### The tracking variant `igdar__ndrct2_1` (`cells/ndrc/ndrct.tcl`)
 The baseline's peak current is set by MNDR in triode while the inputs are saturated
 PMOS, so Ip/I1 moves with the N/P skew and the supply (C4: 3.21-3.94 over 5 corners
 x 3.0/3.3/3.6 V against a window of 3-4). The tracking variant copies an input instead:
@@ -117,27 +120,65 @@ reports/mc.md: 1000 samples per condition, kit process + mismatch):
 reset at sf: its valley current stays above 0.3 uA where the baseline's falls to 2 nA)
 for 8 more um2 and the replica's constant ~I1 (~25-35 uA).
 
-**The tracking C4 was built, checked and withdrawn from the library.** It passed DRC,
-LVS, both extracted sims and all 15 corner x supply conditions with better worst
-margins than the baseline (Ip/I1 3.21-3.72), but under the kit's mismatch it failed
-19 % of the samples at tt 3.3 V and 13-57 % elsewhere (mc_3v30: 186 "level", 5 set,
-1 hold-low of 1000). Two reasons, both measured: (1) the mirror (replica, 2-unit diode,
-7 limiter units of 0.42/0.5 at ~I1/2 each, low overdrive) multiplies threshold
-mismatch: its g_lo / g_set sigmas were 3.4 / 4.5 % against the baseline C4's 1.8 /
-2.3 %; (2) holding low with 3 of 4 inputs on needs 3/3.5 = 86 % of the limiter's
-saturated current, on its knee, so the held-low level is ~35-40 % of VDD and the
-inverter behind Y (its own mismatch) no longer reads it within 10 % of its rail. The
-drawing is reproducible: `ndrct igdar__ndrct4_1 {A B C D} 1.0 0.5 0.9 0.5 1.2 7` in a
-cell script beside `igdar__ndrct2_1.tcl` (MNINV 0.42/0.9). Lowering the held-low level
-needs roughly twice the limiter W/L (14 units from a 4-unit diode) and a wider switch,
-which takes the area to ~60 um2, 1.7 x the baseline: not pursued.
-**No tracking C6.** The schematic study (`python3 tools/ndrt_study.py 6 ...`) found no
-sizing positive at all 15 corner conditions with the held-low level below the
-inverter's threshold: with 11 limiter units the best worst cases were -0.6 % / +2.6 %
-(L2 up to 90 % of VDD where the low state vanishes), +0.9 % / +4.5 % with 1.0 um units
-(L2 up to 56 % of VDD), +4.3 % / +1.4 % with a 0.84 um switch (L2 47 % of VDD): 5 of 6
-inputs need 91 % of the limiter's saturated current. The baseline C6 keeps its recorded
-failures (reports/ndr.md, reports/mc.md).
+**The in-cell tracking C4 was built, checked and withdrawn from the library.** It passed DRC,
+LVS, both extracted sims and all 15 corner x supply conditions (Ip/I1 3.21-3.72), but under
+the kit's mismatch it failed 19 % of the samples at tt 3.3 V and 13-57 % elsewhere. Two
+reasons, both measured: (1) the in-cell mirror (one replica, a 2-unit diode, 7 limiter units
+of 0.42/0.5 at low overdrive) multiplies threshold mismatch (g_lo / g_set sigmas 3.4 / 4.5 %
+against the baseline's 1.8 / 2.3 %); (2) it tripped late, so holding low with 3 of 4 inputs
+on sat on the limiter's knee at ~35-40 % of VDD, where the inverter behind Y no longer reads
+it within 10 % of its rail. (Drawing: `ndrct igdar__ndrct4_1 {A B C D} 1.0 0.5 0.9 0.5 1.2 7`.)
+The row-biased cells below answer both.
+
+### The row-biased variants `igdar__ndrcb4_1`, `igdar__ndrcb6_1` and `igdar__ndrbias_1` (`cells/ndrcb/`)
+The team's second schematic study (shared/notes/ndr_feasibility.md) found that a bias shared
+by a row tracks where a per-cell mirror cannot. `tools/ndrb_study.py` (schematic level, 5
+corners x 3.0/3.3/3.6 V and 100 mismatch samples per corner and supply) chose the sizes:
+- **`igdar__ndrbias_1`** (one per row, 23.44 um2): four replicas of an input PMOS
+  (0.42/2.0, gate VGND) into a diode `MNB` of four units 0.84/1.0. Output **NB**.
+- **the cell**: inputs 0.42/2.0; the inner NMOS switch `MNDR` (C4 one 0.42/0.5 finger, C6
+  two) in series with the limiter `MNLIM`, N_lim units 0.84/1.0 (C4 4, C6 6) gated by NB, so
+  one unit carries one input current; the inverter `MPINV`/`MNINV` 0.42/0.5 from Y to NDRG;
+  the valley device `MNVAL`, a diode-connected NMOS 0.42/3.0 from Y to VGND.
+- **Why these choices** (study numbers, C4): the inverter trips early (Vp 0.95-1.3 V), before
+  the limiter is fully saturated, so Ip = 0.84-0.91 x N_lim x I1. A late trip (MNINV 0.42/1.0,
+  MPINV 1.2/0.5) let the limiter's channel-length modulation and the replica/input drain
+  voltages add a supply and N/P trend back: Ip/I1 3.45-3.92 against 3.44-3.60 with the early
+  trip. Inputs at L 2.0 halve I1, so the limiter needs half the units for the same overdrive
+  (held low at <= 0.27 VDD in the extracted C4 and C6 over the 15 conditions), and the
+  static current and the input mismatch halve too. `MNVAL` replaces the baseline's `MPVAL` (PMOS, body at VPB): an NMOS square law
+  from ~0.7 V gives 1.3-4.3 uA at the valley at every corner and supply (MPVAL: 2 nA at sf
+  3.0 V, a 605 ns reset) while the held-high level stays >= 0.66 VDD (extracted).
+- **NB is a pin**: LEF pin on a li1 track like any input; Liberty `direction : input` with
+  its capacitance and no arcs (the bias cell: `pin (NB)` output, no function, `dont_use`);
+  the Verilog models leave it unread; `cell.tcl` says `-bias {NB igdar__ndrbias_1 NB}` and
+  every bench (function sims, Liberty, Monte Carlo, `make ndr`) instantiates the extracted
+  bias cell for it, powered from VDD but not through the cell's ammeter (the bias current
+  is the row's, not the cell's). In the Monte Carlo each sample has its own bias cell (its
+  own mismatch draw). The test block routes one bias cell's NB to both cells.
+- **The bias cell's check** (kind `bias`, a stated DC test at tt and ss): one unit NMOS
+  (0.84/1.0) on NB with its drain at 1.0 V must carry the current of one input PMOS (0.42/2.0,
+  gate low, drain at 1.0 V) within 10 %, and NB must lie between 0.8 and 2.2 V. Measured:
+  tt 1.416 V, 15.74 / 16.60 uA = 0.948; ss 100 C 3.0 V 1.327 V, 0.954.
+
+Measured on the extracted cells (reports/ndr.md, reports/mc.md):
+
+| cell | area um2 | Ip/I1 over 15 conditions (window) | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo (1000 samples per condition) |
+|---|---|---|---|---|---|---|---|---|
+| igdar__ndrc4_1 (baseline) | 35.16 | 3.14-3.84 (3-4) | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | MC_C4 |
+| igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.8 % / +11.9 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | MC_CB4 |
+| igdar__ndrc6_1 (baseline) | 44.93 | 4.80-6.22 (5-6) | -2.3 % / -4.9 % | 4 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | MC_C6 |
+| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.8 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | MC_CB6 |
+
+(tt 3.3 V for delay, currents and energy, one `igdar__inv_1` on Y; the bias cell's current,
+4 x I1 = ~66 uA per row at tt 3.3 V, is not in the cells' columns.) The price: +28 % (C4)
+and +30 % (C6) area plus one 23.44 um2 bias cell and ~66 uA per row, and a set delay 1.6-1.8
+ns instead of 0.9 (half the input current); the energy per handshake halves.
+**No row-biased C2**: the tracking C2 `igdar__ndrct2_1` already holds everywhere, and with
+two limiter units the study put Ip/I1 at 1.88-1.95, too near the set edge of its window 1-2.
+The planted half-width fault of the mission stays on the baseline C4 (the paper's cell). In
+the row-biased C4 the device that sets the peak is the limiter; its half (2 units) is drawable
+and a second planted fault (`halfwidthb`) draws it, which the Monte Carlo check must catch.
 
 ### The stacked static C-elements (`cells/cstk/`)
 The conventional gate: A..D drive a series NMOS stack (0.84/0.5 each, A next to VGND)
@@ -239,7 +280,9 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    loaded once per corner for all cells), every input vector compared with the
    Verilog model; every output within 10 % of VDD of its rail after each 10 ns step,
    10 fF load. Tie cells: level within 5 % of VDD with 10 uA pulled against it.
-   Decaps: capacitance from a 1 MHz AC probe, must exceed 1 fF;
+   Decaps: capacitance from a 1 MHz AC probe, must exceed 1 fF. Bias cells: the stated
+   DC test above (mirror within 10 %, NB within 0.8-2.2 V). A cell with `-bias` is
+   simulated with its extracted bias cell on that pin;
 6. library-wide: an abutment array (every ordered pair of cells side by side, three
    rows R0 / MX / R0 sharing both rails, taps inserted at the latch-up span) clean in
    both DRC decks, and a flat extraction of TAP | inv | TAP showing both bodies on
@@ -265,7 +308,8 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    (the mission's planted faults are item 12).
 10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
    tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
-   of C2/C4/C6 from the extracted cells, PNG plots in `build/reports/`.
+   of every MOS-NDR cell (baseline, tracking, row-biased) from the extracted cells, PNG
+   plots in `build/reports/`.
 11. Monte Carlo (`mk/mc.mk`, `char/mc.tcl`): every `-seq ndr` cell at each condition it
    claims, `MC_CI_N` = 20 samples each; PASS only when every sample switches and holds (see
    the section below). `make mc` (not part of the test) is the full run, `reports/mc.md`.
@@ -273,7 +317,8 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
    with its inner NMOS gate cut (LVS and the function check must fail), C4 with the inner NMOS
    at half width (the Monte Carlo check must fail), the dual-rail latch with DT and EN (and,
    second case, DF and EN) swapped (the function check must fail), each beside an undamaged
-   copy that passes.
+   copy that passes; and the row-biased C4 with its limiter at half width (`halfwidthb`, the
+   Monte Carlo check must fail).
 
 13. `make paper` (part of `make`, not of the test; ~2.5 min): `reports/paper_compare.md`,
    the DoCEIS 2012 paper's area ratio and power crossover recomputed for
