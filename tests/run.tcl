@@ -12,7 +12,7 @@ set expected {}
 foreach c $igdar::order {
     set d [file join $root build cells $c]
     foreach s {schematic layout drc lvs lefcheck} { lappend expected [list "$s $c" [file join $d $s.result]] }
-    if {[igdar::cell $c kind] in {logic tie decap}} {
+    if {[igdar::cell $c kind] in {logic tie decap bias}} {
         foreach k {tt_025C_3v30 ss_100C_3v00} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
     }
 }

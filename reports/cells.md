@@ -27,12 +27,15 @@ the rails), or the stated test for tie/decap cells.
 | igdar__ndrc4_1 | logic | 18 | 35.16 | 0 / 0 | match | pass | pass | - | - |
 | igdar__ndrc6_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | - | - |
 | igdar__ndrct2_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | - | - |
+| igdar__ndrbias_1 | bias | 12 | 23.44 | 0 / 0 | match | igdar__ndrbias_1_NB = 1.416 V (0.8-2.2); unit NMOS 15.74 uA / input PMOS 16.60 uA = 0.948 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.327 V (0.8-2.2); unit NMOS 9.43 uA / input PMOS 9.89 uA = 0.954 (1 +/- 0.10) | - | - |
+| igdar__ndrcb4_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | - | - |
+| igdar__ndrcb6_1 | logic | 30 | 58.61 | 0 / 0 | match | pass | pass | - | - |
 | igdar__nor2_1 | logic | 5 | 9.77 | 0 / 0 | match | pass | pass | nor2_1 | 1.00 |
 | igdar__or2_1 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | or2_1 | 1.00 |
 | igdar__tap_4 | tap | 4 | 7.81 | 0 / 0 | pass (no devices) | n/a (tapnet) | n/a (tapnet) | - | - |
 | igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA (limit 5% of VDD) | HI = 2.909 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 | igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.052 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
 
-Abutment array: PASS, 24 cells, 2028 placed in 3 rows; magic 0 klayout 0
+Abutment array: PASS, 27 cells, 2642 placed in 3 rows; magic 0 klayout 0
 
 TAP well connection: PASS, pfet body igdar__tap_4_1.VPWR, source igdar__tap_4_1.VPWR, nfet body igdar__inv_1_0.VNB, source igdar__inv_1_0.VNB
