@@ -7,8 +7,14 @@ Each sample = one bias + one cell (own mismatch draws), an igdar__inv_1-sized in
 Y of every sample is forced by one swept source through its own 0 V ammeter (F = I(load) - I(inputs)).
 
   python3 tools/ndrb_study.py N [key=value ...]      keys: see P below
-  sec=tt,ss,ff,sf,fs (corners, no mismatch, 1 sample) or sec=tt_mm,... with n=samples seeds=k
-Prints per condition: worst g_lo, g_set (fractions of Ip), L2/VDD max, H1/VDD min, Iv min, fails.
+  sec=tt,ss,ff,sf,fs (corners, no mismatch, 1 sample) or sec=tt_mm,...,mc with n=samples seeds=k
+Prints per condition: mean Vp, V(NB), Ip/I1, g_lo and g_set (fractions of Ip: min, mean, sd,
+mean/sd), L2/VDD max, H1/VDD min, Iv min, failing samples and why.
+The drawn cells (cells/ndrcb/) use, for the C4 and the C6:
+  python3 tools/ndrb_study.py 4 r=4 d=4 uw=0.84 ul=1.0 nc=4 swf=1 lin=2.0 lni=0.5 wpi=0.42 lv=0 nv=3.0
+  python3 tools/ndrb_study.py 6 r=4 d=4 uw=0.84 ul=1.0 nc=6 swf=2 lin=2.0 lni=0.5 wpi=0.42 lv=0 nv=3.0
+(lv=0: no PMOS valley device; nv: L of the diode-connected NMOS valley device). The drawn
+cells are judged by char/ndr.tcl and char/mc.tcl on their extracted netlists.
 """
 import subprocess, numpy as np, os, sys
 from multiprocessing import Pool
@@ -16,7 +22,7 @@ LIB = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.li
 WD = os.path.abspath("build/ndrb_study")
 P = dict(r=4, d=8, uw=0.42, ul=1.0, nc=7, sw=0.42, swf=2, lsw=0.5, wpi=0.42, lpi=0.5,
          lni=0.5, lv=0.5, win=0.42, lin=1.0, n=1, seeds=1, sec="tt,ss,ff,sf,fs", vdds="3.0,3.3,3.6",
-         nl=0.75, pl=1.5, cas=0, nv=0.0)
+         nl=0.75, pl=1.5, nv=0.0)
 N_ = "sky130_fd_pr__nfet_g5v0d10v5"; P_ = "sky130_fd_pr__pfet_g5v0d10v5"
 
 def netlist(N, p):

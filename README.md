@@ -140,15 +140,17 @@ corners x 3.0/3.3/3.6 V and 100 mismatch samples per corner and supply) chose th
   two) in series with the limiter `MNLIM`, N_lim units 0.84/1.0 (C4 4, C6 6) gated by NB, so
   one unit carries one input current; the inverter `MPINV`/`MNINV` 0.42/0.5 from Y to NDRG;
   the valley device `MNVAL`, a diode-connected NMOS 0.42/3.0 from Y to VGND.
-- **Why these choices** (study numbers, C4): the inverter trips early (Vp 0.95-1.3 V), before
-  the limiter is fully saturated, so Ip = 0.84-0.91 x N_lim x I1. A late trip (MNINV 0.42/1.0,
-  MPINV 1.2/0.5) let the limiter's channel-length modulation and the replica/input drain
-  voltages add a supply and N/P trend back: Ip/I1 3.45-3.92 against 3.44-3.60 with the early
-  trip. Inputs at L 2.0 halve I1, so the limiter needs half the units for the same overdrive
-  (held low at <= 0.27 VDD in the extracted C4 and C6 over the 15 conditions), and the
-  static current and the input mismatch halve too. `MNVAL` replaces the baseline's `MPVAL` (PMOS, body at VPB): an NMOS square law
-  from ~0.7 V gives 1.3-4.3 uA at the valley at every corner and supply (MPVAL: 2 nA at sf
-  3.0 V, a 605 ns reset) while the held-high level stays >= 0.66 VDD (extracted).
+- **Why these choices** (schematic study numbers for the C4, extracted ones marked): the
+  inverter trips early (extracted Vp 0.95-1.34 V), before the limiter is fully saturated, so
+  Ip = 0.84-0.91 x N_lim x I1 (extracted). A late trip (MNINV 0.42/1.0, MPINV 1.2/0.5) let
+  the limiter's channel-length modulation and the replica/input drain voltages add a supply
+  and N/P trend back: Ip/I1 3.45-3.92 against 3.44-3.60 with the early trip (inputs 0.42/1.0
+  in that comparison). Inputs at L 2.0
+  halve I1, so the limiter needs half the units for the same overdrive (held low at <= 0.27
+  VDD, extracted C4 and C6, 15 conditions), and the static current and the input mismatch
+  halve too. `MNVAL` replaces the baseline's `MPVAL` (PMOS, body at VPB): an NMOS square law
+  from ~0.7 V gives 1.3-4.3 uA at the valley at every corner and supply (extracted; MPVAL: 2
+  nA at sf 3.0 V, a 605 ns reset) while the held-high level stays >= 0.66 VDD (extracted).
 - **NB is a pin**: LEF pin on a li1 track like any input; Liberty `direction : input` with
   its capacitance and no arcs (the bias cell: `pin (NB)` output, no function, `dont_use`);
   the Verilog models leave it unread; `cell.tcl` says `-bias {NB igdar__ndrbias_1 NB}` and
