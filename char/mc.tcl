@@ -68,6 +68,9 @@ namespace eval mc {
     variable grid {0.2 0.1 2.0 0.025 0.1}
     variable chunk 20         ;# instances per parse (ngspice's setup and Newton
                               ;# iterations grow faster than linearly with them)
+    variable part 10          ;# chunks per ngspice process: each mc_source grows
+                              ;# ngspice by ~75 MB, and 50 chunks of a row-biased C6
+                              ;# (~4 GB a process) OOM-killed `make -j7 mc` on 24 GB
     variable load igdar__inv_1
     variable level 0.10       ;# inverter output within 10 % of VDD of its rail
     variable monotol 1e-9     ;# A: F_Q above F_P (P in Q) by more is a violation
@@ -144,7 +147,7 @@ proc mc::grid_end {vdd} {
 # One deck for the conditions CONDS of one model section (they differ in VDD
 # only, set by alter): chunk k = `setseed; mc_source` then, per supply, one DC
 # sweep per pattern.  Returns {deck-text inputs}.
-proc mc::deck {cell conds pex m nchunks full dir} {
+proc mc::deck {cell conds pex m ks full dir} {
     variable temp; variable load
     set c [cond [lindex $conds 0]]
     set vdd0 [dict get $c vdd]
@@ -184,7 +187,7 @@ proc mc::deck {cell conds pex m nchunks full dir} {
     set vecs [linsert $vecs 0 v(ysw)]
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     set n [llength $ins]
-    for {set k 0} {$k < $nchunks} {incr k} {
+    foreach k $ks {
         append d "setseed [seed [lindex $conds 0] $k]\nmc_source\n"
         set vi 0
         foreach cd $conds {
@@ -355,13 +358,23 @@ proc mc::run {cell conds n dir args} {
     file delete -force $wd
     file mkdir $wd
     foreach c $conds { file delete [file join $dir $cell $c.sum] [file join $dir $cell $c.samples] }
-    lassign [deck $cell $conds $pex $m $nch $full $wd] txt ins
-    set nin [llength $ins]
+    # the chunks in parts of at most `part` per ngspice process (seeds are per chunk,
+    # so the samples are the same however the chunks are split)
+    variable part
     set tstart [clock seconds]
-    lassign [igdar::ngspice_in $wd deck $txt] secs log err
-    if {[string first "Total analysis time" $log] < 0} {
-        die "ngspice did not complete $cell $lib (see [file join $wd ngspice.log]): [string range $err 0 200]"
+    set secs 0.0
+    for {set k0 0} {$k0 < $nch} {incr k0 $part} {
+        set ks {}
+        for {set k $k0} {$k < min($nch, $k0 + $part)} {incr k} { lappend ks $k }
+        lassign [deck $cell $conds $pex $m $ks $full $wd] txt ins
+        set name deck[expr {$k0 / $part}]
+        lassign [igdar::ngspice_in $wd $name $txt] s log err
+        set secs [expr {$secs + $s}]
+        if {[string first "Total analysis time" $log] < 0} {
+            die "ngspice did not complete $cell $lib chunks $k0.. (see [file join $wd $name.log]): [string range $err 0 200]"
+        }
     }
+    set nin [llength $ins]
     set keys {ip vp iv vv glo gset ghh mlo mhi olo ohi}
     set vi 0
     foreach cd $conds {
@@ -373,7 +386,7 @@ proc mc::run {cell conds n dir args} {
             set data [dict create]
             foreach pm $pms {
                 set f [file join $wd c${k}_v${vi}_p$pm.dat]
-                if {![file exists $f]} { die "missing $f (see [file join $wd ngspice.log])" }
+                if {![file exists $f]} { die "missing $f (see the deck*.log in $wd)" }
                 dict set data $pm [readdat $f]
             }
             set vs [dict get [dict get $data 0] v(ysw)]
