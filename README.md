@@ -167,10 +167,10 @@ Measured on the extracted cells (reports/ndr.md, reports/mc.md):
 
 | cell | area um2 | Ip/I1 over 15 conditions (window) | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo (1000 samples per condition) |
 |---|---|---|---|---|---|---|---|---|
-| igdar__ndrc4_1 (baseline) | 35.16 | 3.14-3.84 (3-4) | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | MC_C4 |
-| igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.8 % / +11.9 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | MC_CB4 |
-| igdar__ndrc6_1 (baseline) | 44.93 | 4.80-6.22 (5-6) | -2.3 % / -4.9 % | 4 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | MC_C6 |
-| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.8 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | MC_CB6 |
+| igdar__ndrc4_1 (baseline) | 35.16 | 3.14-3.84 (3-4) | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures in 8 of 11 conditions; 22 of 1000 at sf 3.0 V, 1 at ff and at fs 3.6 V |
+| igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.8 % / +11.9 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | **0 failures in all 11 conditions** (worst 4.7 sigma) |
+| igdar__ndrc6_1 (baseline) | 44.93 | 4.80-6.22 (5-6) | -2.3 % / -4.9 % | 4 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | fails 6 of 11 conditions (49-500 of 500) |
+| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.8 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | 0 failures in 10 of 11; 1 of 1000 at fs 3.0 V (worst 3.6 sigma) |
 
 (tt 3.3 V for delay, currents and energy, one `igdar__inv_1` on Y; the bias cell's current,
 4 x I1 = ~66 uA per row at tt 3.3 V, is not in the cells' columns.) The price: +28 % (C4)
@@ -387,16 +387,26 @@ condition, so a new variant such as a tracking NDR cell drops in and is held to 
 - igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
   It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
   `reports/ndr.md` predicted for its 1/11 window.
+- igdar__ndrcb4_1 (row-biased): **every condition**, 0 failures in 1000 samples each; worst
+  4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma.
+- igdar__ndrcb6_1 (row-biased): every condition but fs_mm_3v00, 0 failures in 1000 each;
+  at fs_mm_3v00 1 of 1000 loses its held-low state (g_lo -0.1 %). Its margins sit 3.6-3.8
+  sigma from 0 at mc 3.0 V (g_lo 7.8 % +/- 2.2 %, g_set 9.7 % +/- 2.6 %) and fs 3.0 V
+  (g_lo 6.4 % +/- 1.7 %): the window (+/- 1/11 of Ip) is only ~4 mismatch sigmas wide on
+  each side, and moving Ip would trade fs 3.0 V's hold-low for mc 3.0 V's set.
 
 The conditions not claimed are reported as FAIL-known with their numbers. Nothing is loosened:
 a claimed condition with one failing sample fails `make test`.
 
 **CI** (`make test`, `mk/mc.mk`): `MC_CI_N` = 20 samples per claimed condition and cell, all
-patterns k = 0, 1, N-1, N (no all-2^N chunk), 15 decks. About 5.5 CPU-min, plus 1.6 for the
-planted faults: 3.4 min wall at `-j2`. `build/results/mc-<cell>.result` PASSes only when every
-sample of every claimed condition switches and holds. **Full run** (`make mc`, not in `make
-all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 33 decks, 161 deck-minutes, 45 min
-at `make -j4` on the shared 8-core machine. It writes `reports/mc.md`.
+patterns k = 0, 1, N-1, N (no all-2^N chunk), 30 decks. `build/results/mc-<cell>.result` PASSes
+only when every sample of every claimed condition switches and holds. **Full run** (`make mc`,
+not in `make all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 66 decks, 325
+deck-minutes (the row-biased C6's decks take ~28 min each). A deck's chunks run in parts of at
+most 10 per ngspice process (ngspice grows ~75 MB per chunk; whole 50-chunk decks of the
+row-biased cells were OOM-killed under `make -j7 mc` on 24 GB); the samples do not depend on
+the split. This release's run took two passes (the killed decks rerun), 89 min wall in all on
+the shared 8-core machine. It writes `reports/mc.md`.
 
 **Planted faults** (`tests/faults/faults.tcl`, `mk/faults.mk`). Each is described in
 `tests/cases/faults/<fault>.txt` and built under `build/faults/` from the real cell at test time.

@@ -1,32 +1,33 @@
 # CI time
 
 Measured by `tools/ci_time.tcl` on a clean clone: `time taskset -c 0,1 bash .ci/run`
-(2 cores). Total wall time: **1426 s** (23.8 min).
+(2 cores). Total wall time: **1826 s** (30.4 min).
 
 Stages overlap (make -j2 runs them side by side); the columns give when the first
 and the last result of each stage was written, in seconds after the first one.
 
 | stage | results | first s | last s |
 |---|---|---|---|
-| schematic | 24 | 0 | 7 |
-| layout | 24 | 0 | 7 |
-| drc | 24 | 10 | 1158 |
-| lvs | 24 | 1084 | 1154 |
-| lefcheck | 24 | 0 | 1149 |
-| sim | 18 | 14 | 65 |
-| char | 72 | 71 | 663 |
-| liberty | 3 | 1155 | 1155 |
-| views/sta/resim | 5 | 678 | 1277 |
-| abut/tapnet | 2 | 103 | 1155 |
-| damage | 118 | 671 | 1424 |
-| block | 8 | 663 | 1338 |
-| datapath | 28 | 751 | 1356 |
-| montecarlo | 4 | 1277 | 1277 |
-| faults | 4 | 908 | 967 |
+| schematic | 27 | 0 | 9 |
+| layout | 27 | 0 | 9 |
+| drc | 27 | 12 | 1503 |
+| lvs | 27 | 1416 | 1501 |
+| lefcheck | 27 | 1 | 1496 |
+| sim | 22 | 17 | 99 |
+| char | 81 | 105 | 989 |
+| liberty | 3 | 1502 | 1502 |
+| views/sta/resim | 5 | 962 | 1780 |
+| abut/tapnet | 2 | 152 | 1502 |
+| damage | 133 | 968 | 1806 |
+| block | 8 | 962 | 1818 |
+| datapath | 28 | 1066 | 1825 |
+| montecarlo | 6 | 1780 | 1780 |
+| faults | 5 | 1102 | 1154 |
 
-Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of b4fa35c (the
-datapath merged, the re-centred C4), "338 passed, 0 failed". Another build shared the
-machine's other cores for part of the run, so the figure is an upper bound. The datapath
-adds its four builds' structural checks, two extracted tt runs and one Monte Carlo sample
-at 3.0, 3.3 and 3.6 V; the longest serial chains stay the MOS-NDR characterisation decks
-and the KLayout deck of the damage tests (~4 s a run).
+Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of 2d917d8 (the
+row-biased C4 and C6, their bias cell and the halfwidthb fault added), "377 passed, 0
+failed". Other jobs (a Monte Carlo full run) shared the machine's other cores for the whole
+run, so the figure is an upper bound. Against the last measurement (1426 s at b4fa35c) the
+three new cells add their DRC/LVS/sims, 9 characterisation decks, 10 Monte Carlo CI decks, a
+planted fault and their damage tests; the longest serial chains stay the MOS-NDR
+characterisation decks and the KLayout deck of the damage tests (~4 s a run).

@@ -46,8 +46,8 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 
 ## Benchmark
 
-44 decks, 128.8 deck-minutes (each deck one ngspice process, one thread),
-21.8 min from the first deck's start to the last one's end with `make -j8` on a machine with 8 cores (shared).
+66 decks, 325.4 deck-minutes (each deck one ngspice process, one thread),
+89.2 min from the first deck's start to the last one's end on a machine with 8 cores (shared).
 
 ## Verdicts
 
@@ -97,6 +97,28 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrct2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrct2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrct2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | fs_mm_3v00 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
+| igdar__ndrcb6_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 
 ## Margins
 
@@ -149,6 +171,28 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrct2_1 | sf_mm_3v60 | 25.0 / 33.7 / 2.8 | 12.2 | 12.4 / 29.0 / 5.3 | 5.4 | 48.7 / 56.0 / 2.6 | 21.3 | 5.4 | 2.31e+03 / 3.65e+03 / 432 |
 | igdar__ndrct2_1 | fs_mm_3v00 | 21.7 / 33.3 / 3.4 | 9.7 | 9.0 / 29.6 / 6.6 | 4.5 | 32.8 / 43.8 / 3.1 | 14.0 | 4.5 | 5.6e+03 / 7.51e+03 / 611 |
 | igdar__ndrct2_1 | fs_mm_3v60 | 31.9 / 39.4 / 2.3 | 17.1 | 3.6 / 17.3 / 4.4 | 4.0 | 26.1 / 33.6 / 2.1 | 15.9 | 4.0 | 1.21e+04 / 1.46e+04 / 788 |
+| igdar__ndrcb4_1 | mc_3v00 | 8.1 / 14.1 / 2.2 | 6.4 | 3.8 / 13.3 / 2.8 | 4.7 | 20.6 / 23.5 / 0.8 | 30.1 | 4.7 | 1.33e+03 / 1.68e+03 / 125 |
+| igdar__ndrcb4_1 | mc_3v30 | 7.8 / 13.3 / 2.0 | 6.6 | 5.5 / 14.3 / 2.6 | 5.6 | 20.2 / 23.1 / 0.7 | 31.1 | 5.6 | 2e+03 / 2.48e+03 / 158 |
+| igdar__ndrcb4_1 | mc_3v60 | 6.8 / 12.3 / 1.9 | 6.5 | 7.2 / 15.5 / 2.4 | 6.5 | 19.9 / 22.7 / 0.7 | 31.4 | 6.5 | 2.85e+03 / 3.45e+03 / 196 |
+| igdar__ndrcb4_1 | ss_mm_3v00 | 9.6 / 15.3 / 1.8 | 8.7 | 5.1 / 12.1 / 2.3 | 5.2 | 22.0 / 23.9 / 0.6 | 38.5 | 5.2 | 1.09e+03 / 1.34e+03 / 93.1 |
+| igdar__ndrcb4_1 | ss_mm_3v60 | 9.9 / 14.3 / 1.3 | 11.0 | 8.1 / 13.5 / 1.7 | 8.0 | 21.4 / 23.0 / 0.5 | 46.3 | 8.0 | 2.42e+03 / 2.82e+03 / 137 |
+| igdar__ndrcb4_1 | ff_mm_3v00 | 8.5 / 13.5 / 1.6 | 8.3 | 8.0 / 14.4 / 2.1 | 6.8 | 21.9 / 23.8 / 0.6 | 39.3 | 6.8 | 1.71e+03 / 2.09e+03 / 125 |
+| igdar__ndrcb4_1 | ff_mm_3v60 | 7.2 / 11.1 / 1.2 | 9.1 | 13.0 / 17.5 / 1.6 | 11.0 | 21.4 / 23.0 / 0.5 | 44.8 | 9.1 | 3.68e+03 / 4.22e+03 / 182 |
+| igdar__ndrcb4_1 | sf_mm_3v00 | 9.4 / 15.4 / 1.8 | 8.7 | 4.8 / 11.9 / 2.3 | 5.1 | 22.2 / 24.1 / 0.6 | 37.9 | 5.1 | 1.12e+03 / 1.4e+03 / 99 |
+| igdar__ndrcb4_1 | sf_mm_3v60 | 9.4 / 13.6 / 1.3 | 10.5 | 9.2 / 14.4 / 1.7 | 8.5 | 21.5 / 23.2 / 0.5 | 44.7 | 8.5 | 2.69e+03 / 3.14e+03 / 151 |
+| igdar__ndrcb4_1 | fs_mm_3v00 | 6.9 / 12.3 / 1.6 | 7.8 | 9.2 / 16.0 / 2.1 | 7.7 | 21.8 / 23.6 / 0.6 | 38.8 | 7.7 | 1.69e+03 / 2.03e+03 / 124 |
+| igdar__ndrcb4_1 | fs_mm_3v60 | 6.9 / 10.9 / 1.2 | 9.2 | 12.9 / 17.8 / 1.5 | 11.5 | 21.3 / 22.8 / 0.5 | 45.0 | 9.2 | 3.39e+03 / 3.89e+03 / 172 |
+| igdar__ndrcb6_1 | mc_3v00 | 1.5 / 7.8 / 2.2 | 3.6 | 2.1 / 9.7 / 2.6 | 3.8 | 13.4 / 15.1 / 0.5 | 30.4 | 3.6 | 1.37e+03 / 1.72e+03 / 124 |
+| igdar__ndrcb6_1 | mc_3v30 | 2.0 / 7.7 / 2.0 | 3.9 | 3.0 / 9.8 / 2.4 | 4.2 | 13.1 / 14.7 / 0.5 | 31.2 | 3.9 | 2.06e+03 / 2.53e+03 / 157 |
+| igdar__ndrcb6_1 | mc_3v60 | 1.8 / 7.5 / 1.9 | 4.0 | 3.6 / 10.0 / 2.2 | 4.6 | 12.7 / 14.3 / 0.5 | 31.3 | 4.0 | 2.95e+03 / 3.53e+03 / 195 |
+| igdar__ndrcb6_1 | ss_mm_3v00 | 3.0 / 8.8 / 1.9 | 4.8 | 2.4 / 8.8 / 2.2 | 4.0 | 14.2 / 15.4 / 0.4 | 39.1 | 4.0 | 1.09e+03 / 1.37e+03 / 95.9 |
+| igdar__ndrcb6_1 | ss_mm_3v60 | 4.3 / 8.8 / 1.4 | 6.3 | 4.1 / 8.9 / 1.7 | 5.4 | 13.6 / 14.7 / 0.3 | 46.6 | 5.4 | 2.43e+03 / 2.87e+03 / 140 |
+| igdar__ndrcb6_1 | ff_mm_3v00 | 2.8 / 7.7 / 1.6 | 4.7 | 4.7 / 10.2 / 1.9 | 5.2 | 14.1 / 15.2 / 0.4 | 41.1 | 4.7 | 1.72e+03 / 2.13e+03 / 131 |
+| igdar__ndrcb6_1 | ff_mm_3v60 | 3.4 / 7.1 / 1.2 | 5.8 | 6.6 / 10.9 / 1.5 | 7.4 | 13.5 / 14.4 / 0.3 | 47.1 | 5.8 | 3.76e+03 / 4.32e+03 / 190 |
+| igdar__ndrcb6_1 | sf_mm_3v00 | 1.9 / 8.9 / 1.9 | 4.8 | 2.4 / 8.8 / 2.2 | 4.0 | 14.2 / 15.5 / 0.4 | 39.2 | 4.0 | 1.13e+03 / 1.44e+03 / 103 |
+| igdar__ndrcb6_1 | sf_mm_3v60 | 3.3 / 8.4 / 1.4 | 6.1 | 4.5 / 9.3 / 1.6 | 5.7 | 13.6 / 14.7 / 0.3 | 46.3 | 5.7 | 2.77e+03 / 3.23e+03 / 157 |
+| igdar__ndrcb6_1 | fs_mm_3v00 | -0.1 / 6.4 / 1.7 | 3.8 | 5.9 / 11.7 / 2.0 | 5.9 | 14.0 / 15.1 / 0.4 | 41.2 | 3.8 | 1.7e+03 / 2.06e+03 / 123 |
+| igdar__ndrcb6_1 | fs_mm_3v60 | 1.9 / 6.6 / 1.3 | 5.2 | 7.0 / 11.5 / 1.5 | 7.7 | 13.4 / 14.4 / 0.3 | 47.7 | 5.2 | 3.43e+03 / 3.95e+03 / 170 |
 
 Every sample: `build/mc/full/<cell>/<condition>.samples` (also the formula margins m_lo, m_hi).
 
@@ -162,6 +206,8 @@ transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed
 - igdar__ndrc4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
 - igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
 - igdar__ndrct2_1 claims every condition
+- igdar__ndrcb4_1 claims every condition
+- igdar__ndrcb6_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v60
 
 FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 
@@ -174,5 +220,6 @@ FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 - igdar__ndrc6_1 ff_mm_3v60: 397 of 500 samples fail (hold-low=397); 500 samples, g_lo min -4.7%, g_set min +16.2%
 - igdar__ndrc6_1 sf_mm_3v00: 500 of 500 samples fail (set=500); 500 samples, g_lo min +16.2%, g_set min -9.4%
 - igdar__ndrc6_1 fs_mm_3v60: 498 of 500 samples fail (hold-low=498); 500 samples, g_lo min -6.5%, g_set min +18.0%
+- igdar__ndrcb6_1 fs_mm_3v00: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.1%, g_set min +5.9%
 
 Histograms: `build/reports/mc_<C>_<condition>_glo.png` (hold-low) / `_gset.png` (set); x: margin in %, 0 marked red.
