@@ -5,8 +5,15 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
-CORNERS := tt_025C_3v30 ss_100C_3v00
-LIBCORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+# corners per supply (3v3: 3.0-3.6 V, 5v0: 4.5-5.5 V, named as the kit names its own);
+# function sims at the typical and slow corner, Liberty at all three; a cell is
+# built and checked at the supplies its cell.tcl -supply names (default both)
+SIMCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00
+SIMCORNERS_5v0 := tt_025C_5v00 ss_100C_4v50
+LIBCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+LIBCORNERS_5v0 := tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50
+CORNERS := $(SIMCORNERS_3v3) $(SIMCORNERS_5v0)
+LIBCORNERS := $(LIBCORNERS_3v3) $(LIBCORNERS_5v0)
 TECH    := tech/rules.tcl tech/layout.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 ENVCHECK := $(shell $(IGDAR) check-env 2>&1)
@@ -15,6 +22,10 @@ $(error $(ENVCHECK))
 endif
 endif
 CELLS   := $(shell $(IGDAR) list)
+CELLS_3v3 := $(shell $(IGDAR) list-at tt_025C_3v30)
+CELLS_5v0 := $(shell $(IGDAR) list-at tt_025C_5v00)
+# the Liberty corners of cell $(1)
+libcorners = $(if $(filter $(1),$(CELLS_3v3)),$(LIBCORNERS_3v3)) $(if $(filter $(1),$(CELLS_5v0)),$(LIBCORNERS_5v0))
 TAP     := $(filter igdar__tap_%,$(CELLS))
 # bias cells (kind bias) are instantiated in the benches of the cells they feed
 BIAS    := $(shell $(IGDAR) list-bias)
@@ -59,7 +70,7 @@ $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
 $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 	@$(IGDAR) lefcheck $(1)
-$(foreach k,$(LIBCORNERS),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl
+$(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl
 	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
 layout-$(1): $(B)/$(1)/layout.result
@@ -73,7 +84,9 @@ CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$
 
 # ---- views: LEF and Liberty regenerated in build/views, compared with lef/ lib/
 LIBS    := $(LIBCORNERS:%=build/views/lib/igdar__%.lib)
-build/views/lib/igdar__%.lib: $(foreach c,$(CELLS),build/char/%/$(c).dat)
+$(foreach k,$(LIBCORNERS_3v3),$(eval build/views/lib/igdar__$(k).lib: $(foreach c,$(CELLS_3v3),build/char/$(k)/$(c).dat)))
+$(foreach k,$(LIBCORNERS_5v0),$(eval build/views/lib/igdar__$(k).lib: $(foreach c,$(CELLS_5v0),build/char/$(k)/$(c).dat)))
+build/views/lib/igdar__%.lib:
 	@$(IGDAR) lib $*
 build/views/lef/.done: $(LAYOUTS)
 	@$(IGDAR) lefviews && touch $@
@@ -85,7 +98,7 @@ views-update: views
 	rm -f lef/*.lef lib/*.lib
 	cp build/views/lef/*.lef lef/
 	cp build/views/lib/*.lib lib/
-build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_chain.v scripts/sta_check.tcl
+build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_chain.v tests/cases/sta_chain_5v0.v scripts/sta_check.tcl
 	@$(IGDAR) sta $<
 build/results/sta_latch-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_latch.v tests/cases/sta_latch.sdc scripts/sta_check.tcl
 	@$(IGDAR) sta $< latch
@@ -100,18 +113,25 @@ VIEWCHECKS := build/results/bench-char.result build/results/views-committed.resu
 # ---- simulation: one deck per corner holds every cell (models load once) --
 # the quick logic cells share one deck per corner; each state-holding cell (long
 # benches) gets its own, so make runs them in parallel
-SIMFAST := $(shell $(IGDAR) list-sim-fast)
-SIMSLOW := $(shell $(IGDAR) list-sim-slow)
-SIMDONE := $(CORNERS:%=build/sim/%/group.done) $(foreach k,$(CORNERS),$(SIMSLOW:%=build/sim/$(k)/%.done))
-build/sim/%/group.done: $(LAYOUTS) $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(CELLS:%=$(B)/%/schematic.result)
-	@mkdir -p $(@D)
-	@$(IGDAR) sim $* $(SIMFAST) && touch $@ || touch $@
+SIMFAST_3v3 := $(shell $(IGDAR) list-sim-fast 3v3)
+SIMSLOW_3v3 := $(shell $(IGDAR) list-sim-slow 3v3)
+SIMFAST_5v0 := $(shell $(IGDAR) list-sim-fast 5v0)
+SIMSLOW_5v0 := $(shell $(IGDAR) list-sim-slow 5v0)
+SIMDONE :=
+# 1 corner, 2 its supply
+define SIMCORNER
+build/sim/$(1)/group.done: $(LAYOUTS) $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(CELLS:%=$(B)/%/schematic.result)
+	@mkdir -p $$(@D)
+	@$(IGDAR) sim $(1) $(SIMFAST_$(2)) && touch $$@ || touch $$@
+SIMDONE += build/sim/$(1)/group.done $(SIMSLOW_$(2):%=build/sim/$(1)/%.done)
+endef
 define SLOWSIM
 build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(BIASLAY) $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
 	@mkdir -p $$(@D)
 	@$(IGDAR) sim $(1) $(2) && touch $$@ || touch $$@
 endef
-$(foreach k,$(CORNERS),$(foreach c,$(SIMSLOW),$(eval $(call SLOWSIM,$(k),$(c)))))
+$(foreach v,3v3 5v0,$(foreach k,$(SIMCORNERS_$(v)),$(eval $(call SIMCORNER,$(k),$(v))) \
+    $(foreach c,$(SIMSLOW_$(v)),$(eval $(call SLOWSIM,$(k),$(c))))))
 sim: $(SIMDONE)
 $(foreach c,$(SIMCELLS),$(eval sim-$(c): $(B)/$(c)/layout.result $(B)/$(c)/schematic.result ; @for k in $(CORNERS); do $(IGDAR) sim $$$$k $(c); done))
 

@@ -785,7 +785,8 @@ proc igdar::step_char {corner name} {
 proc igdar::step_lib {corner} {
     set res [dict create]
     set total 0.0
-    foreach name $igdar::order {
+    set names [igdar::cells_at $corner]
+    foreach name $names {
         set f [file join $::root build char $corner $name.dat]
         if {![file exists $f]} { return [result lib $corner 0 "no characterisation of $name"] }
         lassign [igdar::slurp $f] r s
@@ -794,7 +795,7 @@ proc igdar::step_lib {corner} {
     }
     set d [file join $::root build views lib]
     file mkdir $d
-    igdar::spit [file join $d igdar__$corner.lib] [char::write_lib $corner $igdar::order $res]
+    igdar::spit [file join $d igdar__$corner.lib] [char::write_lib $corner $names $res]
     return [result lib $corner 1 "igdar__$corner.lib, [format %.0f $total] s of cell characterisation"]
 }
 

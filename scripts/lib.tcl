@@ -11,6 +11,9 @@ namespace eval igdar {
         tt_025C_3v30 {lib tt temp 25 vdd 3.3}
         ss_100C_3v00 {lib ss temp 100 vdd 3.0}
         ff_n40C_3v60 {lib ff temp -40 vdd 3.6}
+        tt_025C_5v00 {lib tt temp 25 vdd 5.0}
+        ss_100C_4v50 {lib ss temp 100 vdd 4.5}
+        ff_n40C_5v50 {lib ff temp -40 vdd 5.5}
     }
 }
 
@@ -37,6 +40,9 @@ proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
 
 # ---------------------------------------------------------------- registry
 # cells/<fn>/cell.tcl lines: cell NAME -kind K -desc TEXT ?-hvl NAME? ?-period NS?
+#   ?-supply {3v3 5v0}?: the supplies the cell is made for (default both; 3v3 = 3.0-3.6 V,
+#   5v0 = 4.5-5.5 V); a corner's supply follows from its VDD (corner_supply)
+#   ?-tol5 F?: the level limit at 5v0 corners of a reduced-swing cell (default -tol)
 #   ?-bias {PIN BIASCELL BIASPIN}?: PIN is an analogue bias input fed by BIASCELL's
 #   BIASPIN (one bias cell serves a row); every bench instantiates that cell for it
 proc igdar::load_registry {} {
@@ -51,13 +57,16 @@ proc igdar::load_registry {} {
             if {$line eq "" || [string index $line 0] eq "#"} continue
             if {[lindex $line 0] ne "cell"} { die "$f: unknown line '$line'" }
             set name [lindex $line 1]
-            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {} bias {} mirror {}]
+            set opts [dict create kind logic desc "" hvl "" period 10 dir $dir seq "" tol 0.10 func {} enable "" latch {} bias {} mirror {} supply {3v3 5v0} tol5 {}]
             foreach {k v} [lrange $line 2 end] { dict set opts [string range $k 1 end] $v }
             if {[dict get $opts kind] ni {logic tap fill tie decap bias}} {
                 die "$f: cell $name has unknown kind [dict get $opts kind]"
             }
             foreach ext {sch sym tcl} {
                 if {![file exists [file join $dir $name.$ext]]} { die "cell $name: missing $dir/$name.$ext" }
+            }
+            foreach v [dict get $opts supply] {
+                if {$v ni {3v3 5v0}} { die "$f: cell $name has unknown supply '$v' (3v3, 5v0)" }
             }
             dict set cells $name $opts
             lappend order $name
@@ -71,6 +80,24 @@ proc igdar::load_registry {} {
             die "cell $name: -bias wants {PIN BIASCELL BIASPIN} naming a cell of kind bias, got '$b'"
         }
     }
+}
+
+# the supply class of a corner: 5v0 above 4 V, else 3v3
+proc igdar::corner_supply {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
+    return [expr {[dict get $corners $corner vdd] > 4.0 ? "5v0" : "3v3"}]
+}
+# the registry's cells made for CORNER's supply, in registry order
+proc igdar::cells_at {corner} {
+    variable order
+    set v [corner_supply $corner]
+    return [lmap c $order {expr {$v in [cell $c supply] ? $c : [continue]}}]
+}
+# a cell's level limit at CORNER (-tol5 at 5v0 corners where given)
+proc igdar::tol_at {name corner} {
+    if {[corner_supply $corner] eq "5v0" && [cell $name tol5] ne ""} { return [cell $name tol5] }
+    return [cell $name tol]
 }
 
 proc igdar::cell {name key} {
@@ -585,7 +612,7 @@ proc igdar::sim_corner {corner names} {
                 }
             }
             set tend [expr {max($tend, [llength $vecs] * $per)}]
-            dict set plan $name [list logic $outs $exp $per [cell $name tol] $drv]
+            dict set plan $name [list logic $outs $exp $per [tol_at $name $corner] $drv]
         } elseif {$kind eq "tie"} {
             lassign [io $name] ins outs
             foreach p $outs {
@@ -758,6 +785,13 @@ proc igdar::isample {wave src t} {
 
 proc igdar::step_sim {corner names} {
     set ok 1
+    # a cell runs only at the supplies it is made for (-supply)
+    set v [corner_supply $corner]
+    foreach name $names {
+        if {$v ni [cell $name supply]} { puts "IGDAR sim-$corner $name SKIP made for [cell $name supply] only" }
+    }
+    set names [lmap n $names {expr {$v in [cell $n supply] ? $n : [continue]}}]
+    if {![llength $names]} { return 1 }
     set res [sim_corner $corner $names]
     foreach name $names {
         if {![dict exists $res $name]} continue
@@ -833,11 +867,16 @@ proc igdar::step_views_check {} {
 # the .sdc's "# expect: RE" lines must all match the report).
 proc igdar::step_sta {libfile {case chain}} {
     set ::env(IGDAR_LIB) $libfile
+    # the chain case at a 5v0 corner: its own netlist (cells made for 3v3 only left out)
+    regexp {igdar__(.*)\.lib$} [file tail $libfile] -> corner
+    if {$case eq "chain" && [info exists corner] && [dict exists $igdar::corners $corner] && [corner_supply $corner] eq "5v0"} {
+        set case chain_5v0
+    }
     set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_$case.v]
     set ::env(IGDAR_TOP) sta_$case
     set sdc [file join $::root tests cases sta_$case.sdc]
     set ::env(IGDAR_SDC) [expr {[file exists $sdc] ? $sdc : ""}]
-    set what [expr {$case eq "chain" ? "sta" : "sta_$case"}]
+    set what [expr {$case in {chain chain_5v0} ? "sta" : "sta_$case"}]
     if {![file exists $::env(IGDAR_NETLIST)]} { return [result $what [file rootname [file tail $libfile]] 0 "no case $::env(IGDAR_NETLIST)"] }
     lassign [run sta -no_init -no_splash -exit [file join $::root scripts sta_check.tcl]] st out
     set d [file join $::root build sta]
@@ -898,9 +937,11 @@ proc igdar::step_report {} {
     append t "Row 4.07 um (11 x 0.37), site 0.48 um. DRC: the cell between two TAP cells,\n"
     append t "Magic drc(full) / KLayout sky130A_mr.drc (feol, beol, offgrid). Sim: Magic R+C\n"
     append t "extracted netlist in ngspice against the Verilog model (levels within 10 % of\n"
-    append t "the rails), or the stated test for tie/decap cells.\n\n"
-    append t "| cell | kind | sites | area um2 | DRC magic/klayout | LVS | sim tt_025C_3v30 | sim ss_100C_3v00 | hvl cell | area / hvl |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-supply:\n"
+    append t "'3v3 only' = not made for 5 V, see cells/*/cell.tcl).\n\n"
+    set simks {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50}
+    append t "| cell | kind | sites | area um2 | DRC magic/klayout | LVS | [join [lmap k $simks {string cat "sim $k"}] { | }] | hvl cell | area / hvl |\n"
+    append t "|---|---|---|---|---|---|[string repeat ---| [llength $simks]]---|---|\n"
     foreach c $order {
         set d [bdir $c]
         if {[file exists [file join $d $c.mag]]} {
@@ -913,9 +954,11 @@ proc igdar::step_report {} {
         lassign [read_result [file join $d lvs.result]] lst ldet
         set lvs [expr {$lst eq "PASS" ? ($ldet eq "match" ? "match" : "pass (no devices)") : "**$lst**"}]
         set sims {}
-        foreach k {tt_025C_3v30 ss_100C_3v00} {
+        foreach k $simks {
             lassign [read_result [file join $d sim-$k.result]] sst sdet
-            if {[cell $c kind] in {tap fill}} {
+            if {[corner_supply $k] ni [cell $c supply]} {
+                lappend sims "n/a ([join [cell $c supply] ,] only)"
+            } elseif {[cell $c kind] in {tap fill}} {
                 lappend sims "n/a ([expr {[cell $c kind] eq "tap" ? "tapnet" : "abut array"}])"
             } elseif {$sst eq "PASS"} {
                 lappend sims [expr {[cell $c kind] eq "logic" ? "pass" : $sdet}]
@@ -952,8 +995,14 @@ proc igdar::main {argv} {
         }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} ? $c : [continue]}}] \n] }
-        list-sim-fast { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} && [cell $c seq] eq "" ? $c : [continue]}}] \n] }
-        list-sim-slow { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} && [cell $c seq] ne "" ? $c : [continue]}}] \n] }
+        list-sim-fast - list-sim-slow {
+            # ?SUPPLY?: only the cells made for it (3v3, 5v0)
+            set v [lindex $args 0]
+            set slow [expr {$step eq "list-sim-slow"}]
+            puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} && ([cell $c seq] ne "") == $slow
+                                              && ($v eq "" || $v in [cell $c supply]) ? $c : [continue]}}] \n]
+        }
+        list-at { puts [join [cells_at [lindex $args 0]] \n] }
         list-bias { puts [join [lmap c $order {expr {[cell $c kind] eq "bias" ? $c : [continue]}}] \n] }
         report    { step_report }
         lefcheck  { step_lefcheck [lindex $args 0] }

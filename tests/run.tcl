@@ -13,7 +13,10 @@ foreach c $igdar::order {
     set d [file join $root build cells $c]
     foreach s {schematic layout drc lvs lefcheck} { lappend expected [list "$s $c" [file join $d $s.result]] }
     if {[igdar::cell $c kind] in {logic tie decap bias}} {
-        foreach k {tt_025C_3v30 ss_100C_3v00} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
+        # the typical and slow corner of each supply the cell is made for
+        foreach k {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50} {
+            if {[igdar::corner_supply $k] in [igdar::cell $c supply]} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
+        }
     }
 }
 foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
@@ -22,6 +25,8 @@ foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
 foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_3v30
               sta-igdar__ss_100C_3v00 sta-igdar__ff_n40C_3v60
               sta_latch-igdar__tt_025C_3v30 sta_latch-igdar__ss_100C_3v00 sta_latch-igdar__ff_n40C_3v60
+              sta-igdar__tt_025C_5v00 sta-igdar__ss_100C_4v50 sta-igdar__ff_n40C_5v50
+              sta_latch-igdar__tt_025C_5v00 sta_latch-igdar__ss_100C_4v50 sta_latch-igdar__ff_n40C_5v50
               resim-tt_025C_3v30-igdar__tt_025C_3v30.lib
               block-synth-igdar_block block-cover-igdar_block block-pnr-igdar_block
               block-merge-igdar_block block-drc-igdar_block block-lvs-igdar_block

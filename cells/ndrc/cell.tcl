@@ -8,9 +8,12 @@
 # the mission's tt 3.0 V) passes 1000 of 1000 at tt process 3.0/3.3/3.6 V; it fails to set
 # in 2.2 % at sf 3.0 V and to hold low in 1 of 1000 at ff and fs 3.6 V; C6's window
 # (1/11 of Ip) is narrower than its spread at both supply extremes.
+# -supply 3v3 (C4, C6): at 5 V the fixed-size peak has moved out of the window (the
+# extracted C4 and C6 lose the held-low state at tt 5.0 V and ss 4.5 V, make sim), so
+# they are made for 3.0-3.6 V only and are not in the 5 V Liberty.
 cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim all -desc "MOS-NDR inverted C-element, 2 inputs"
-cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 4 inputs"
-cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"
+cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 4 inputs"
+cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"
 # Tracking variants (ndrct.tcl): the limiter in series with MNDR carries a mirrored
 # copy of an input replica's current, so the peak follows the inputs; the price is
 # a higher held-low level (its rising branch is the limiter's knee): up to ~40 %

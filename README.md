@@ -8,7 +8,7 @@ MOS-NDR inverted C-element. This release holds the row template, the per-cell
 pipeline, the basic cells, the MOS-NDR C-elements C2/C4/C6, a tracking C2, row-biased
 (tracking) C4 and C6 with their bias cell, the
 stacked static C-elements C2/C4, the tree-and-latch C4 after Wuu and Vrudhula, a
-dual-rail latch, LEF and Liberty at three corners, a Monte Carlo of the NDR cells, an
+dual-rail latch, LEF and Liberty at three corners at 3.3 V and three at 5 V, a Monte Carlo of the NDR cells, an
 OpenROAD test block on our rows, and the 8-bit dual-rail register with completion
 detection built from them, full custom and placed and routed (see `reports/cells.md`,
 `reports/compare_hvl.md`, `reports/ndr.md`, `reports/mc.md`, `reports/paper_compare.md`,
@@ -245,7 +245,8 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 - LEF: Magic `lef write` per cell (pins from the port labels on li1, OBS for the rest),
   plus `lef/igdar_site.lef` from the rule table. Committed under `lef/`.
 - Liberty: `lib/igdar__tt_025C_3v30.lib`, `igdar__ss_100C_3v00.lib`,
-  `igdar__ff_n40C_3v60.lib`. NLDM 5 slews x 5 loads (delay, transition, internal
+  `igdar__ff_n40C_3v60.lib`, and at 5 V (next section) `igdar__tt_025C_5v00.lib`,
+  `igdar__ss_100C_4v50.lib`, `igdar__ff_n40C_5v50.lib`. NLDM 5 slews x 5 loads (delay, transition, internal
   energy), leakage per input state, rise/fall pin capacitance, function strings;
   the C-elements carry a `statetable`, the dual-rail latch two `latch` groups with
   setup/hold (see above). Thresholds: delays at 50 %, transitions
@@ -269,6 +270,29 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 - `make views` regenerates everything into `build/views/`; the test fails when a
   committed file differs; `make views-update` copies the new views in.
   `build/reports/char_benchmark.md` records the characterisation time per cell deck.
+
+## 5 V operation (issue 10, first part)
+The g5v0d10v5 devices are rated for 5 V, so every cell is also built for 5.0 V +/- 10 %:
+corners `tt_025C_5v00`, `ss_100C_4v50`, `ff_n40C_5v50` (named as the kit names its own).
+A cell states the supplies it is made for in its `cell.tcl` (`-supply {3v3 5v0}`, the
+default both); `make test` runs its function check at the typical and slow corner of each
+(tt/ss 3.3 V and tt 5.0 V / ss 4.5 V), and the Liberty of a corner holds the cells made
+for its supply. OpenSTA times `tests/cases/sta_chain_5v0.v` with each 5 V Liberty.
+
+**Which cells work at 5 V** (extracted R+C netlists, the same checks as at 3.3 V):
+- every logic, tie, decap, tap and fill cell, the stacked and tree C-elements, the
+  dual-rail latch, the bias cell (its mirror within 10 %: 0.912 at tt 5.0 V, 0.918 at ss
+  4.5 V), the MOS-NDR C2 and the tracking C2 (levels within their stated 35 % / 45 %);
+- the row-biased C4 and C6: they switch and hold, the inverter behind Y at its rail, but the
+  held-high level with one input on falls to ~0.64 VDD (36 % from the rail at tt 5.0 V,
+  38 % at ff 5.5 V), so their stated swing at 5 V is 40 % (`-tol5 0.40`; 35 % at 3.3 V);
+- **not the baseline MOS-NDR C4 and C6** (`-supply 3v3`): at tt 5.0 V and ss 4.5 V they lose
+  the held-low state with N-1 inputs on (Y rises to 4.15 V at tt 5.0 V): the fixed-size peak
+  has moved out of the window, as the supply trend of reports/ndr.md predicts. They are not in
+  the 5 V Liberty.
+Not yet done for 5 V: the NDR margins (`make ndr`) and the Monte Carlo at 4.5 / 5.0 / 5.5 V;
+no comparison with the kit's hvl library at 5 V (the anchor file holds 3.3 V corners only).
+`make test` now runs 428 checks (the 5 V sims, Liberty and STA add 51).
 
 ## What `make test` checks, per cell
 
