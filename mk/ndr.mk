@@ -5,9 +5,13 @@
 # under build/reports/.  Uses the extracted R+C netlists (hence the layout deps).
 NDRCELLS := $(filter igdar__ndrc%,$(CELLS))
 reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch cells/ndrcb/*.sch) \
-        $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result
+        $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result $(BIASLAY)
 	@$(TCLSH) char/ndr.tcl
+# the same at 4.5 / 5.0 / 5.5 V (issue 10), without the L study
+reports/ndr_5v0.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch cells/ndrcb/*.sch) \
+        $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result $(BIASLAY)
+	@$(TCLSH) char/ndr.tcl -supply 5v0
 .PHONY: ndr
-ndr: reports/ndr.md
+ndr: reports/ndr.md reports/ndr_5v0.md
 # part of the library build (`make`), not of `make test`
 all: ndr

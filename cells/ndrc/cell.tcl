@@ -19,4 +19,6 @@ cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim
 # a higher held-low level (its rising branch is the limiter's knee): up to ~40 %
 # of VDD with N-1 inputs on at ss 3.0 V, hence a stated 45 % level limit, with the
 # same check that an igdar__inv_1 behind Y restores full rail (10 %).
-cell igdar__ndrct2_1 -kind logic -seq ndr -tol 0.45 -period 40 -claim all -desc "Tracking MOS-NDR inverted C-element, 2 inputs"
+# -supply 3v3: at 5 V the tracking C2 cannot set at fs 5.0 / 5.5 V and ff 5.5 V (gap set
+# margin -0.1 .. -4.1 %, reports/ndr_5v0.md), though tt 5.0 V and ss 4.5 V pass.
+cell igdar__ndrct2_1 -kind logic -seq ndr -tol 0.45 -period 40 -supply 3v3 -claim all -desc "Tracking MOS-NDR inverted C-element, 2 inputs"

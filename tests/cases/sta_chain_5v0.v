@@ -1,7 +1,7 @@
 // The OpenSTA chain at the 5v0 corners: the cells made for 5 V on one path (the
-// baseline MOS-NDR C4 and C6 are made for 3v3 only; the row-biased ones take their
-// place, with their bias cell).
-module sta_chain_5v0 (input a, input b, output y, output c2, output c6, output ct, output t2);
+// baseline MOS-NDR C4 and C6 and the tracking C2 are made for 3v3 only; the row-biased
+// C4 and C6 take their place, with their bias cell).
+module sta_chain_5v0 (input a, input b, output y, output c2, output c6, output ct);
   wire n1, n2, n3, n4, n5, n6, n7, hi, lo, nb;
   igdar__inv_1   u1 (.A(a), .Y(n1));
   igdar__nand2_1 u2 (.A(n1), .B(b), .Y(n2));
@@ -16,7 +16,6 @@ module sta_chain_5v0 (input a, input b, output y, output c2, output c6, output c
   igdar__ndrcb4_1 u9 (.A(n8), .B(n1), .C(n2), .D(b), .NB(nb), .Y(y));
   igdar__ndrc2_1 u10 (.A(n3), .B(n4), .Y(c2));
   igdar__ndrcb6_1 u11 (.A(n1), .B(n2), .C(n3), .D(n4), .E(n5), .F(n6), .NB(nb), .Y(c6));
-  igdar__ndrct2_1 u15 (.A(n5), .B(n6), .Y(t2));
   // stacked and tree-and-latch C-elements in series (statetable cells)
   wire s4, s2;
   igdar__cstk4_1  u12 (.A(n1), .B(n2), .C(n3), .D(n4), .Y(s4));

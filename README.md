@@ -279,20 +279,25 @@ default both); `make test` runs its function check at the typical and slow corne
 (tt/ss 3.3 V and tt 5.0 V / ss 4.5 V), and the Liberty of a corner holds the cells made
 for its supply. OpenSTA times `tests/cases/sta_chain_5v0.v` with each 5 V Liberty.
 
-**Which cells work at 5 V** (extracted R+C netlists, the same checks as at 3.3 V):
+**Which cells work at 5 V** (extracted R+C netlists; the function check at tt 5.0 V and
+ss 4.5 V, and `reports/ndr_5v0.md`: the MOS-NDR cells at tt/ss/ff/sf/fs x 4.5/5.0/5.5 V):
 - every logic, tie, decap, tap and fill cell, the stacked and tree C-elements, the
   dual-rail latch, the bias cell (its mirror within 10 %: 0.912 at tt 5.0 V, 0.918 at ss
-  4.5 V), the MOS-NDR C2 and the tracking C2 (levels within their stated 35 % / 45 %);
-- the row-biased C4 and C6: they switch and hold, the inverter behind Y at its rail, but the
-  held-high level with one input on falls to ~0.64 VDD (36 % from the rail at tt 5.0 V,
-  38 % at ff 5.5 V), so their stated swing at 5 V is 40 % (`-tol5 0.40`; 35 % at 3.3 V);
-- **not the baseline MOS-NDR C4 and C6** (`-supply 3v3`): at tt 5.0 V and ss 4.5 V they lose
-  the held-low state with N-1 inputs on (Y rises to 4.15 V at tt 5.0 V): the fixed-size peak
-  has moved out of the window, as the supply trend of reports/ndr.md predicts. They are not in
-  the 5 V Liberty.
-Not yet done for 5 V: the NDR margins (`make ndr`) and the Monte Carlo at 4.5 / 5.0 / 5.5 V;
-no comparison with the kit's hvl library at 5 V (the anchor file holds 3.3 V corners only).
-`make test` now runs 428 checks (the 5 V sims, Liberty and STA add 51).
+  4.5 V) and the MOS-NDR C2 (all 15 conditions, worst gap margins +20 % / +44 %);
+- the row-biased C4 and C6: all 15 conditions (Ip/I1 3.08-3.43 and 5.19-5.45; worst gap
+  margins +3.9 % / +16.1 % and +5.4 % / +8.8 %, the thinnest at ff 5.5 V), the inverter
+  behind Y at its rail, but the held-high level with one input on falls to ~0.64 VDD (36 %
+  from the rail at tt 5.0 V), so their stated swing at 5 V is 40 % (`-tol5 0.40`; 35 % at
+  3.3 V);
+- **not** (`-supply 3v3`, left out of the 5 V Liberty): the baseline MOS-NDR C4 and C6, which
+  lose the held-low state at every 5 V condition but two (C4 gap margin down to -10 %, C6 to
+  -24 %: Ip/I1 2.73-3.02 and 3.96-4.57, below their windows), and the tracking C2, which
+  cannot set at fs 5.0 / 5.5 V and ff 5.5 V (gap set margin -0.1 .. -4.1 %) although tt 5.0 V
+  and ss 4.5 V pass.
+`make ndr` writes both reports (`reports/ndr.md`, `reports/ndr_5v0.md`, the latter without
+the L study). Not yet done for 5 V: the Monte Carlo at 4.5 / 5.0 / 5.5 V (the row-biased C4's
+5.5 V margins, +3.9 % at ff, are thin for the mismatch sigma of ~2 %); no comparison with the
+kit's hvl library at 5 V (the anchor file holds 3.3 V corners only).
 
 ## What `make test` checks, per cell
 

@@ -27,7 +27,7 @@ the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-s
 | igdar__ndrc2_1 | logic | 13 | 25.40 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ndrc4_1 | logic | 18 | 35.16 | 0 / 0 | match | pass | pass | n/a (3v3 only) | n/a (3v3 only) | - | - |
 | igdar__ndrc6_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | n/a (3v3 only) | n/a (3v3 only) | - | - |
-| igdar__ndrct2_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | pass | pass | - | - |
+| igdar__ndrct2_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | n/a (3v3 only) | n/a (3v3 only) | - | - |
 | igdar__ndrbias_1 | bias | 12 | 23.44 | 0 / 0 | match | igdar__ndrbias_1_NB = 1.416 V (0.8-2.2); unit NMOS 15.74 uA / input PMOS 16.60 uA = 0.948 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.327 V (0.8-2.2); unit NMOS 9.43 uA / input PMOS 9.89 uA = 0.954 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.832 V (0.8-2.2); unit NMOS 38.43 uA / input PMOS 42.12 uA = 0.912 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.700 V (0.8-2.2); unit NMOS 22.72 uA / input PMOS 24.74 uA = 0.918 (1 +/- 0.10) | - | - |
 | igdar__ndrcb4_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ndrcb6_1 | logic | 30 | 58.61 | 0 / 0 | match | pass | pass | pass | pass | - | - |

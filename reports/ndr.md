@@ -44,10 +44,11 @@ The row-biased variants igdar__ndrcbN_1 (tracking, `tools/ndrb_study.py` chose t
 series with MNLIM, N_lim units of 0.84/1.0 whose gate NB comes from igdar__ndrbias_1 (1.68/2.0 nf=4 replicas
 of an input PMOS, gates low, into a diode MNB 3.36/1.0 nf=4 of the same units), one per row. A unit
 carries one input current, so the peak is Ip ~ N_lim x I1 x (the share the limiter reaches before the
-inverter trips, ~0.9): the N/P skew and the supply cancel in the mirror, and the inverter trips early (MNINV
+inverter trips, 0.84-0.91 measured at 3.0-3.6 V): the N/P skew and the supply cancel in the mirror, and the inverter trips early (MNINV
 0.42/0.5 against MPINV 0.42/0.5) so the limiter's channel-length modulation does not add the supply trend
 back. The valley current comes from the diode-connected MNVAL (0.42/3.0): an NMOS square law from
-~0.7 V, so ~1.5-5 uA at the valley at every corner (the baseline's MPVAL, body at VPB, falls to nA at sf)
+~0.7 V, so 1.3-4.3 uA at the valley at every corner and 3.0-3.6 V supply (the baseline's MPVAL, body at
+VPB, falls to 2 nA at sf 3.0 V)
 while staying below I1 at H1. Inputs 0.42/2.0 halve I1 and with it the limiter, the static current and
 the input mismatch.
 
