@@ -61,11 +61,16 @@ namespace eval mc {
         sf_mm_3v60 {lib sf_mm vdd 3.6 kind mm}
         fs_mm_3v00 {lib fs_mm vdd 3.0 kind mm}
         fs_mm_3v60 {lib fs_mm vdd 3.6 kind mm}
+        mc_4v50    {lib mc    vdd 4.5 kind pm}
+        mc_5v00    {lib mc    vdd 5.0 kind pm}
+        mc_5v50    {lib mc    vdd 5.5 kind pm}
     }
     variable temp 25          ;# C, as reports/ndr.md
     # V(Y) grid: 0.1 V steps to 0.2 V, 0.025 V to 2.0 V (the NDR peak, valley and
     # the held-low levels lie there), 0.1 V to VDD (only the high levels)
     variable grid {0.2 0.1 2.0 0.025 0.1}
+    # at 4.5-5.5 V the valley lies at 1.9-2.6 V: the fine segment runs to 3.0 V there
+    variable grid5 {0.2 0.1 3.0 0.025 0.1}
     variable chunk 20         ;# instances per parse (ngspice's setup and Newton
                               ;# iterations grow faster than linearly with them)
     variable part 10          ;# chunks per ngspice process: each mc_source grows
@@ -98,15 +103,25 @@ proc mc::cond {c} {
     if {![dict exists $conds $c]} { die "unknown condition '$c' (have: [dict keys $conds])" }
     return [dict get $conds $c]
 }
+# the supply class of a condition (3v3 / 5v0, as igdar::corner_supply) and the
+# conditions at the supplies a cell is made for (cell.tcl -supply)
+proc mc::supply {c} { expr {[dict get [cond $c] vdd] > 4.0 ? "5v0" : "3v3"} }
+proc mc::conds_of {cell} {
+    variable conds
+    set sup [igdar::cell $cell supply]
+    lmap c [dict keys $conds] {expr {[supply $c] in $sup ? $c : [continue]}}
+}
+# one deck per model section and supply class (its conditions differ in VDD only)
+proc mc::deckkey {c} { return "[dict get [cond $c] lib][expr {[supply $c] eq "5v0" ? "_5v0" : ""}]" }
 proc mc::cells {} {
     lmap c $::igdar::order {expr {[igdar::cell $c seq] eq "ndr" ? $c : [continue]}}
 }
 # -claim {COND ...} or -claim all in cell.tcl; without it the cell claims
-# every condition (a new cell is held to all until it states otherwise)
+# every condition at its supplies (a new cell is held to all until it states otherwise)
 proc mc::claims {cell} {
     variable conds
     set o [dict get $::igdar::cells $cell]
-    if {![dict exists $o claim] || [dict get $o claim] eq "all"} { return [dict keys $conds] }
+    if {![dict exists $o claim] || [dict get $o claim] eq "all"} { return [conds_of $cell] }
     set cl [dict get $o claim]
     foreach c $cl { if {![dict exists $conds $c]} { die "$cell: -claim names unknown condition '$c' (have: [dict keys $conds])" } }
     return $cl
@@ -131,15 +146,19 @@ proc mc::seed {cond k} {
 
 # ---------------------------------------------------------------- deck
 # the x -> V(Y) breakpoints of the grid (x counts steps); x_end for VDD
-proc mc::grid_pwl {} {
-    variable grid
-    lassign $grid v1 s1 v2 s2 s3
+# the grid of a supply (VDD above 4 V: grid5)
+proc mc::grid_of {vdd} {
+    variable grid; variable grid5
+    expr {$vdd > 4.0 ? $grid5 : $grid}
+}
+proc mc::grid_pwl {vdd} {
+    lassign [grid_of $vdd] v1 s1 v2 s2 s3
     set x1 [expr {round($v1 / $s1)}]; set x2 [expr {$x1 + round(($v2 - $v1) / $s2)}]
     return [list 0 0 $x1 $v1 $x2 $v2 [expr {$x2 + 100}] [expr {$v2 + 100 * $s3}]]
 }
 proc mc::grid_end {vdd} {
-    variable grid
-    set p [grid_pwl]
+    set grid [grid_of $vdd]
+    set p [grid_pwl $vdd]
     set k [expr {($vdd - [lindex $grid 2]) / [lindex $grid 4]}]
     if {abs($k - round($k)) > 1e-6} { die "VDD $vdd is not on the grid above [lindex $grid 2] V" }
     return [expr {[lindex $p 4] + round($k)}]
@@ -171,7 +190,7 @@ proc mc::deck {cell conds pex m ks full dir} {
     # a -bias cell: each sample has its own bias cell (its own mismatch draw)
     foreach f [lindex [igdar::bias_bench $cell c vdd] 0] { append d ".include $f\n" }
     # Y forced through the ammeters by ysw = the grid as a function of the swept x
-    append d "Vdd vdd 0 $vdd0\nVx x 0 0\nBsw ysw 0 V = pwl(v(x), [join [grid_pwl] {, }])\n"
+    append d "Vdd vdd 0 $vdd0\nVx x 0 0\nBsw ysw 0 V = pwl(v(x), [join [grid_pwl $vdd0] {, }])\n"
     foreach p $ins { append d "VG$p g$p 0 $vdd0\n" }
     set vecs {}
     for {set i 1} {$i <= $m} {incr i} {
@@ -232,7 +251,7 @@ proc mc::minin {vs fs lo hi} {
 proc mc::sample {vs curves n vdd} {
     variable level
     set all [expr {(1 << $n) - 1}]
-    variable grid
+    set grid [grid_of $vdd]
     lassign [dict get $curves 0] F0
     set r [dict create fails {} ip {} vp {} iv {} vv {} glo {} gset {} ghh {} mlo {} mhi {} olo {} ohi {}]
     # peak and valley on the uniform fine segment (ndrpar assumes equal steps)
@@ -347,14 +366,15 @@ proc mc::run {cell conds n dir args} {
     }
     set conds [split $conds ,]
     set lib [dict get [cond [lindex $conds 0]] lib]
+    set key [deckkey [lindex $conds 0]]
     foreach c $conds {
-        if {[dict get [cond $c] lib] ne $lib} { die "run: $c is not of model section $lib (one deck per section)" }
+        if {[deckkey $c] ne $key} { die "run: $c is not of deck $key (one deck per model section and supply)" }
     }
     if {![string is integer -strict $n] || $n < 1} { die "run: sample count '$n' is not a positive integer" }
     if {![file exists $pex]} { die "no extracted netlist $pex (make layout-$cell)" }
     set m [expr {min($n, $chunk)}]
     set nch [expr {($n + $m - 1) / $m}]
-    set wd [file normalize [file join $dir $cell $lib]]
+    set wd [file normalize [file join $dir $cell $key]]
     file delete -force $wd
     file mkdir $wd
     foreach c $conds { file delete [file join $dir $cell $c.sum] [file join $dir $cell $c.samples] }
@@ -430,7 +450,7 @@ proc mc::run {cell conds n dir args} {
         puts "IGDAR mc-run $cell $cd: [llength $rows] samples, $nf failing[expr {$nf ? " ([join [lmap {k v} $why {string cat $k = $v}] {, }])" : ""}],\
  g_lo min [pct [dict get $g min]], g_set min [pct [dict get $s min]]"
     }
-    puts "IGDAR mc-run $cell deck $lib ([join $conds {, }]): [format %.1f $secs] s"
+    puts "IGDAR mc-run $cell deck $key ([join $conds {, }]): [format %.1f $secs] s"
 }
 proc mc::pct {x} { expr {$x eq "" ? "-" : [format %+.1f%% [expr {100.0 * $x}]]} }
 proc mc::readsum {f} {
@@ -507,7 +527,7 @@ proc mc::check {dir cell} {
         lappend parts "$c [expr {$v ? {pass} : {FAIL}}]: $txt"
     }
     if {![llength $cl]} { set ok 0; lappend parts "the cell claims no condition" }
-    set unc [lmap c [dict keys $mc::conds] {expr {$c in $cl ? [continue] : $c}}]
+    set unc [lmap c [conds_of $cell] {expr {$c in $cl ? [continue] : $c}}]
     set det "Monte Carlo, claimed [llength $cl] conditions: [join $parts { | }]"
     if {[llength $unc]} { append det " | not claimed (FAIL-known, make mc): [join $unc {, }]" }
     return [igdar::result mc $cell $ok $det]
@@ -536,9 +556,9 @@ proc mc::main {argv} {
         groups {
             lassign $a cell which
             if {$cell ni [cells]} { die "groups: '$cell' is not an NDR cell (have: [cells])" }
-            set cs [expr {$which eq "claimed" ? [claims $cell] : [dict keys $mc::conds]}]
+            set cs [expr {$which eq "claimed" ? [claims $cell] : [conds_of $cell]}]
             set g [dict create]
-            foreach c $cs { dict lappend g [dict get [cond $c] lib] $c }
+            foreach c $cs { dict lappend g [deckkey $c] $c }
             dict for {l x} $g { puts "$l:[join $x ,]" }
         }
         check {

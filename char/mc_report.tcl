@@ -87,7 +87,7 @@ proc mc::report {dir args} {
     set tot 0.0; set n0 1e99; set n1 0
     set sums [dict create]
     foreach cell $cells {
-        foreach c [dict keys $conds] {
+        foreach c [conds_of $cell] {
             set s [readsum [file join $dir $cell $c.sum]]
             if {$s eq ""} continue
             dict set sums [list $cell $c] $s
@@ -113,7 +113,7 @@ proc mc::report {dir args} {
     set zz {d {expr {![dict exists $d z] ? "-" : ([dict get $d z] eq "inf" ? "inf" : [format %.1f [dict get $d z]])}}}
     foreach cell $cells {
         set cl [claims $cell]
-        foreach c [dict keys $conds] {
+        foreach c [conds_of $cell] {
             set isc [expr {$c in $cl}]
             if {![dict exists $sums [list $cell $c]]} {
                 append o "| $cell | $c | [expr {$isc ? {yes} : {no}}] | not run | | | | | |\n"
@@ -168,8 +168,9 @@ proc mc::report {dir args} {
     append o "## Claims and known failures\n\n"
     foreach cell $cells {
         set cl [claims $cell]
-        set all [dict keys $conds]
-        append o "- $cell claims [expr {[llength $cl] == [llength $all] ? "every condition" : [join $cl {, }]}]\n"
+        set all [conds_of $cell]
+        set sup [igdar::cell $cell supply]
+        append o "- $cell claims [expr {[llength $cl] == [llength $all] ? "every condition" : [join $cl {, }]}][expr {[llength $sup] < 2 ? " (made for $sup only)" : ""}]\n"
     }
     append o "\n"
     if {[llength $claimedbad]} {

@@ -295,9 +295,11 @@ ss 4.5 V, and `reports/ndr_5v0.md`: the MOS-NDR cells at tt/ss/ff/sf/fs x 4.5/5.
   cannot set at fs 5.0 / 5.5 V and ff 5.5 V (gap set margin -0.1 .. -4.1 %) although tt 5.0 V
   and ss 4.5 V pass.
 `make ndr` writes both reports (`reports/ndr.md`, `reports/ndr_5v0.md`, the latter without
-the L study). Not yet done for 5 V: the Monte Carlo at 4.5 / 5.0 / 5.5 V (the row-biased C4's
-5.5 V margins, +3.9 % at ff, are thin for the mismatch sigma of ~2 %); no comparison with the
-kit's hvl library at 5 V (the anchor file holds 3.3 V corners only).
+the L study). Monte Carlo at 4.5 / 5.0 / 5.5 V (kit process + mismatch, 1000 samples each,
+reports/mc.md): the C2 and the row-biased C6 pass all three, the row-biased C4 mc 4.5 and
+5.0 V but loses 1 of 1000 at 5.5 V (see the claims below). Not done for 5 V: mismatch at the
+skewed corners, and a comparison with the kit's hvl library (the anchor file holds 3.3 V
+corners only).
 
 ## What `make test` checks, per cell
 
@@ -378,7 +380,10 @@ section has no mismatch: the process + mismatch conditions load it and set
 `.param MC_MM_SWITCH=1` after it.
 
 **Conditions** (`char/mc.tcl`): `mc_3v00`, `mc_3v30`, `mc_3v60` (process + mismatch), and
-`ss_mm`, `ff_mm`, `sf_mm`, `fs_mm` at `3v00` and `3v60` (mismatch at the corner), 25 C.
+`ss_mm`, `ff_mm`, `sf_mm`, `fs_mm` at `3v00` and `3v60` (mismatch at the corner), 25 C; for
+cells made for 5 V (`-supply`) also `mc_4v50`, `mc_5v00`, `mc_5v50` (process + mismatch, their
+own deck; the V(Y) grid's fine segment runs to 3.0 V there, as the valley moves up). A cell
+is held to the conditions of its supplies only.
 
 **Method.** Magic R+C netlists with one extracted igdar__inv_1 on Y. One ngspice deck per cell
 and model section, the models loaded once. It holds 20 instances, each with its own 0 V ammeter
@@ -416,13 +421,18 @@ condition, so a new variant such as a tracking NDR cell drops in and is held to 
 - igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
   It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
   `reports/ndr.md` predicted for its 1/11 window.
-- igdar__ndrcb4_1 (row-biased): **every condition**, 0 failures in 1000 samples each; worst
-  4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma.
+- igdar__ndrc2_1 at 5 V: mc 4.5 / 5.0 / 5.5 V, 0 failures in 1000 each (worst 10.1 sigma).
+- igdar__ndrcb4_1 (row-biased): **every 3.0-3.6 V condition**, 0 failures in 1000 samples each;
+  worst 4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma;
+  at 5 V mc 4.5 and 5.0 V (0 of 1000, 5.0 / 4.0 sigma) but not mc 5.5 V: 1 of 1000 loses its
+  held-low state (g_lo 5.6 % +/- 1.9 %): at 5 V its Ip/I1 falls to 3.08-3.43, toward the
+  hold-low edge of its window.
 - igdar__ndrcb6_1 (row-biased): every condition but fs_mm_3v00, 0 failures in 1000 each;
   at fs_mm_3v00 1 of 1000 loses its held-low state (g_lo -0.1 %). Its margins sit 3.6-3.8
   sigma from 0 at mc 3.0 V (g_lo 7.8 % +/- 2.2 %, g_set 9.7 % +/- 2.6 %) and fs 3.0 V
   (g_lo 6.4 % +/- 1.7 %): the window (+/- 1/11 of Ip) is only ~4 mismatch sigmas wide on
-  each side, and moving Ip would trade fs 3.0 V's hold-low for mc 3.0 V's set.
+  each side, and moving Ip would trade fs 3.0 V's hold-low for mc 3.0 V's set. At 5 V: mc
+  4.5 / 5.0 / 5.5 V, 0 failures in 1000 each (4.1-4.2 sigma).
 
 The conditions not claimed are reported as FAIL-known with their numbers. Nothing is loosened:
 a claimed condition with one failing sample fails `make test`.

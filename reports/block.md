@@ -9,12 +9,12 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 
 | check | result | detail |
 |---|---|---|
-| synth | PASS | 19 cells of 4 Igdar types, area 570.5 um2 (0.2 s) |
+| synth | PASS | 19 cells of 4 Igdar types, area 570.5 um2 (0.1 s) |
 | cover | MISSING | not run |
-| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 9 rows; 19 cells 570.5 um2 in core 1459.3 um2 (39.1 %) (5.6 s) |
-| merge | PASS | igdar_dp_t.gds, 143822 bytes (0.5 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (5.9 s) |
-| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 62/62 cell instances, 46/46 nets (3.2 s) |
+| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 9 rows; 19 cells 570.5 um2 in core 1459.3 um2 (39.1 %) (4.0 s) |
+| merge | PASS | igdar_dp_t.gds, 143822 bytes (0.7 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (5.2 s) |
+| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 62/62 cell instances, 46/46 nets (2.6 s) |
 | sta | PASS | tt arrival 2.283 ns slack 17.717 ns (MET); ss arrival 3.222 ns slack 16.778 ns (MET); ff arrival 1.692 ns slack 18.308 ns (MET); OpenRCX SPEF on every signal net; max-slew limit exceeded on 0 pins (0.1 s) |
 | damage | MISSING | not run |
 
@@ -33,7 +33,7 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 | unrouted nets | 0 |
 | longest run without a tap (um) | 26.88 |
 | allowed (um) | 28.080 |
-| OpenROAD time (s) | 5.5 |
+| OpenROAD time (s) | 3.8 |
 
 Cells placed (master = count): igdar__or2_1=8, igdar__ctree4_1=2, igdar__cstk2_1=1, igdar__drlatch_1=8, igdar__tap_4=29, igdar__decap_8=30, igdar__fill_2=17, igdar__fill_1=13, igdar__decap_4=13
 
@@ -48,5 +48,5 @@ A pin over the Liberty's max transition is reported, not judged: the MOS-NDR
 C-elements' reduced swing and valley-current reset give slow edges (see README),
 which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 15.5 s together (each step's wall time, summed;
+Runtime: the steps took 12.7 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.

@@ -1,33 +1,35 @@
 # CI time
 
 Measured by `tools/ci_time.tcl` on a clean clone: `time taskset -c 0,1 bash .ci/run`
-(2 cores). Total wall time: **1826 s** (30.4 min).
+(2 cores). Total wall time: **1841 s** (30.7 min).
 
 Stages overlap (make -j2 runs them side by side); the columns give when the first
 and the last result of each stage was written, in seconds after the first one.
 
 | stage | results | first s | last s |
 |---|---|---|---|
-| schematic | 27 | 0 | 9 |
-| layout | 27 | 0 | 9 |
-| drc | 27 | 12 | 1503 |
-| lvs | 27 | 1416 | 1501 |
-| lefcheck | 27 | 1 | 1496 |
-| sim | 22 | 17 | 99 |
-| char | 81 | 105 | 989 |
-| liberty | 3 | 1502 | 1502 |
-| views/sta/resim | 5 | 962 | 1780 |
-| abut/tapnet | 2 | 152 | 1502 |
-| damage | 133 | 968 | 1806 |
-| block | 8 | 962 | 1818 |
-| datapath | 28 | 1066 | 1825 |
-| montecarlo | 6 | 1780 | 1780 |
-| faults | 5 | 1102 | 1154 |
+| schematic | 27 | 0 | 5 |
+| layout | 27 | 0 | 5 |
+| drc | 27 | 7 | 1563 |
+| lvs | 27 | 1515 | 1562 |
+| lefcheck | 27 | 4 | 1559 |
+| sim | 40 | 10 | 122 |
+| char | 156 | 127 | 1258 |
+| liberty | 6 | 1562 | 1562 |
+| views/sta/resim | 8 | 1222 | 1799 |
+| abut/tapnet | 2 | 162 | 1562 |
+| damage | 133 | 1226 | 1823 |
+| block | 8 | 1222 | 1833 |
+| datapath | 28 | 1294 | 1839 |
+| montecarlo | 6 | 1799 | 1799 |
+| faults | 5 | 1315 | 1348 |
 
-Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of 2d917d8 (the
-row-biased C4 and C6, their bias cell and the halfwidthb fault added), "377 passed, 0
-failed". Other jobs (a Monte Carlo full run) shared the machine's other cores for the whole
-run, so the figure is an upper bound. Against the last measurement (1426 s at b4fa35c) the
-three new cells add their DRC/LVS/sims, 9 characterisation decks, 10 Monte Carlo CI decks, a
-planted fault and their damage tests; the longest serial chains stay the MOS-NDR
-characterisation decks and the KLayout deck of the damage tests (~4 s a run).
+Run on 2026-12-16 with `make -j2` (nproc under taskset) on a clean clone of 383878e (the
+row-biased C4 and C6 with their bias cell, the halfwidthb fault, the 5 V corners: Liberty at
+three more corners, function sims at tt 5.0 V / ss 4.5 V, STA of the 5 V chain), "428 passed,
+0 failed". Other jobs (Monte Carlo decks) shared the machine's other cores for the whole run,
+so the figure is an upper bound. The clone of 2d917d8 before the 5 V corners took 1826 s ("377
+passed"); the 5 V work added little wall time because make -j2 overlaps it with the
+serial chains, which stay the MOS-NDR characterisation decks and the KLayout deck of the
+damage tests (~4 s a run). Later commits add the Monte Carlo CI decks at 4.5-5.5 V (20
+samples each for the cells made for 5 V).

@@ -46,8 +46,8 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 
 ## Benchmark
 
-66 decks, 325.4 deck-minutes (each deck one ngspice process, one thread),
-89.2 min from the first deck's start to the last one's end on a machine with 8 cores (shared).
+75 decks, 382.4 deck-minutes (each deck one ngspice process, one thread),
+160.0 min from the first deck's start to the last one's end on a machine with 8 cores (shared).
 
 ## Verdicts
 
@@ -64,6 +64,9 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrc2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | mc_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
@@ -108,6 +111,9 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrcb4_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_5v50 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
 | igdar__ndrcb6_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
@@ -119,6 +125,9 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 | igdar__ndrcb6_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | fs_mm_3v00 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
 | igdar__ndrcb6_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 
 ## Margins
 
@@ -138,6 +147,9 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrc2_1 | sf_mm_3v60 | 30.6 / 34.9 / 1.2 | 29.8 | 22.1 / 28.9 / 2.1 | 13.7 | 57.2 / 61.3 / 1.1 | 54.2 | 13.7 | 10.3 / 60.7 / 33.3 |
 | igdar__ndrc2_1 | fs_mm_3v00 | 31.6 / 34.8 / 1.2 | 28.1 | 21.5 / 28.7 / 2.2 | 13.3 | 46.9 / 52.1 / 1.7 | 30.0 | 13.3 | 2.12e+03 / 3.47e+03 / 501 |
 | igdar__ndrc2_1 | fs_mm_3v60 | 27.3 / 30.2 / 1.1 | 26.7 | 31.5 / 37.9 / 2.0 | 19.0 | 49.1 / 54.0 / 1.6 | 33.4 | 19.0 | 4.48e+03 / 6.29e+03 / 629 |
+| igdar__ndrc2_1 | mc_4v50 | 19.2 / 25.8 / 2.0 | 12.9 | 37.1 / 46.4 / 3.6 | 12.7 | 56.4 / 62.1 / 2.0 | 31.2 | 12.7 | 3.82e+03 / 5.85e+03 / 689 |
+| igdar__ndrc2_1 | mc_5v00 | 16.4 / 23.0 / 2.0 | 11.3 | 42.5 / 51.9 / 3.7 | 14.0 | 56.6 / 62.5 / 2.0 | 30.8 | 11.3 | 6.54e+03 / 9.19e+03 / 864 |
+| igdar__ndrc2_1 | mc_5v50 | 14.2 / 20.9 / 2.1 | 10.1 | 46.2 / 55.9 / 3.8 | 14.8 | 56.2 / 62.2 / 2.1 | 29.9 | 10.1 | 1e+04 / 1.33e+04 / 1.04e+03 |
 | igdar__ndrc4_1 | mc_3v00 | 10.9 / 16.8 / 1.8 | 9.1 | 1.7 / 9.2 / 2.3 | 3.9 | 23.3 / 25.3 / 0.7 | 37.7 | 3.9 | 63.5 / 387 / 157 |
 | igdar__ndrc4_1 | mc_3v30 | 6.0 / 11.8 / 1.9 | 6.3 | 8.0 / 15.7 / 2.4 | 6.5 | 24.3 / 26.4 / 0.7 | 37.0 | 6.3 | 263 / 937 / 269 |
 | igdar__ndrc4_1 | mc_3v60 | 1.6 / 7.4 / 1.9 | 3.9 | 13.7 / 21.4 / 2.4 | 8.8 | 25.1 / 27.2 / 0.7 | 36.5 | 3.9 | 729 / 1.8e+03 / 378 |
@@ -182,6 +194,9 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrcb4_1 | sf_mm_3v60 | 9.4 / 13.6 / 1.3 | 10.5 | 9.2 / 14.4 / 1.7 | 8.5 | 21.5 / 23.2 / 0.5 | 44.7 | 8.5 | 2.69e+03 / 3.14e+03 / 151 |
 | igdar__ndrcb4_1 | fs_mm_3v00 | 6.9 / 12.3 / 1.6 | 7.8 | 9.2 / 16.0 / 2.1 | 7.7 | 21.8 / 23.6 / 0.6 | 38.8 | 7.7 | 1.69e+03 / 2.03e+03 / 124 |
 | igdar__ndrcb4_1 | fs_mm_3v60 | 6.9 / 10.9 / 1.2 | 9.2 | 12.9 / 17.8 / 1.5 | 11.5 | 21.3 / 22.8 / 0.5 | 45.0 | 9.2 | 3.39e+03 / 3.89e+03 / 172 |
+| igdar__ndrcb4_1 | mc_4v50 | 3.4 / 9.1 / 1.8 | 5.0 | 12.2 / 19.7 / 2.2 | 8.8 | 18.9 / 21.5 / 0.7 | 29.2 | 5.0 | 6.47e+03 / 7.5e+03 / 344 |
+| igdar__ndrcb4_1 | mc_5v00 | 1.5 / 7.3 / 1.8 | 4.0 | 14.8 / 22.0 / 2.3 | 9.7 | 18.2 / 20.8 / 0.8 | 27.3 | 4.0 | 9.18e+03 / 1.05e+04 / 451 |
+| igdar__ndrcb4_1 | mc_5v50 | -0.3 / 5.6 / 1.9 | 3.0 | 16.7 / 24.1 / 2.3 | 10.4 | 17.4 / 20.0 / 0.8 | 25.3 | 3.0 | 1.25e+04 / 1.42e+04 / 579 |
 | igdar__ndrcb6_1 | mc_3v00 | 1.5 / 7.8 / 2.2 | 3.6 | 2.1 / 9.7 / 2.6 | 3.8 | 13.4 / 15.1 / 0.5 | 30.4 | 3.6 | 1.37e+03 / 1.72e+03 / 124 |
 | igdar__ndrcb6_1 | mc_3v30 | 2.0 / 7.7 / 2.0 | 3.9 | 3.0 / 9.8 / 2.4 | 4.2 | 13.1 / 14.7 / 0.5 | 31.2 | 3.9 | 2.06e+03 / 2.53e+03 / 157 |
 | igdar__ndrcb6_1 | mc_3v60 | 1.8 / 7.5 / 1.9 | 4.0 | 3.6 / 10.0 / 2.2 | 4.6 | 12.7 / 14.3 / 0.5 | 31.3 | 4.0 | 2.95e+03 / 3.53e+03 / 195 |
@@ -193,6 +208,9 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 | igdar__ndrcb6_1 | sf_mm_3v60 | 3.3 / 8.4 / 1.4 | 6.1 | 4.5 / 9.3 / 1.6 | 5.7 | 13.6 / 14.7 / 0.3 | 46.3 | 5.7 | 2.77e+03 / 3.23e+03 / 157 |
 | igdar__ndrcb6_1 | fs_mm_3v00 | -0.1 / 6.4 / 1.7 | 3.8 | 5.9 / 11.7 / 2.0 | 5.9 | 14.0 / 15.1 / 0.4 | 41.2 | 3.8 | 1.7e+03 / 2.06e+03 / 123 |
 | igdar__ndrcb6_1 | fs_mm_3v60 | 1.9 / 6.6 / 1.3 | 5.2 | 7.0 / 11.5 / 1.5 | 7.7 | 13.4 / 14.4 / 0.3 | 47.7 | 5.2 | 3.43e+03 / 3.95e+03 / 170 |
+| igdar__ndrcb6_1 | mc_4v50 | 1.5 / 7.0 / 1.6 | 4.2 | 4.6 / 10.6 / 1.9 | 5.5 | 11.6 / 13.1 / 0.4 | 29.5 | 4.2 | 6.66e+03 / 7.69e+03 / 347 |
+| igdar__ndrcb6_1 | mc_5v00 | 1.3 / 6.6 / 1.6 | 4.2 | 5.1 / 10.9 / 1.9 | 5.9 | 10.9 / 12.4 / 0.5 | 27.6 | 4.2 | 9.5e+03 / 1.09e+04 / 457 |
+| igdar__ndrcb6_1 | mc_5v50 | 1.1 / 6.3 / 1.5 | 4.1 | 5.4 / 11.3 / 1.8 | 6.2 | 10.2 / 11.7 / 0.5 | 25.5 | 4.1 | 1.3e+04 / 1.47e+04 / 588 |
 
 Every sample: `build/mc/full/<cell>/<condition>.samples` (also the formula margins m_lo, m_hi).
 
@@ -203,11 +221,11 @@ transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed
 ## Claims and known failures
 
 - igdar__ndrc2_1 claims every condition
-- igdar__ndrc4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
-- igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00
-- igdar__ndrct2_1 claims every condition
-- igdar__ndrcb4_1 claims every condition
-- igdar__ndrcb6_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v60
+- igdar__ndrc4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (made for 3v3 only)
+- igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (made for 3v3 only)
+- igdar__ndrct2_1 claims every condition (made for 3v3 only)
+- igdar__ndrcb4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v00, fs_mm_3v60, mc_4v50, mc_5v00
+- igdar__ndrcb6_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v60, mc_4v50, mc_5v00, mc_5v50
 
 FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 
@@ -220,6 +238,7 @@ FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 - igdar__ndrc6_1 ff_mm_3v60: 397 of 500 samples fail (hold-low=397); 500 samples, g_lo min -4.7%, g_set min +16.2%
 - igdar__ndrc6_1 sf_mm_3v00: 500 of 500 samples fail (set=500); 500 samples, g_lo min +16.2%, g_set min -9.4%
 - igdar__ndrc6_1 fs_mm_3v60: 498 of 500 samples fail (hold-low=498); 500 samples, g_lo min -6.5%, g_set min +18.0%
+- igdar__ndrcb4_1 mc_5v50: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.3%, g_set min +16.7%
 - igdar__ndrcb6_1 fs_mm_3v00: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.1%, g_set min +5.9%
 
 Histograms: `build/reports/mc_<C>_<condition>_glo.png` (hold-low) / `_gset.png` (set); x: margin in %, 0 marked red.
