@@ -8,6 +8,7 @@ B       := build/cells
 # corners per supply (3v3: 3.0-3.6 V, 5v0: 4.5-5.5 V, named as the kit names its own);
 # function sims at the typical and slow corner, Liberty at all three; a cell is
 # built and checked at the supplies its cell.tcl -supply names (default both)
+# (the same four as igdar::simcorners in scripts/lib.tcl, which tests/run.tcl expects)
 SIMCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00
 SIMCORNERS_5v0 := tt_025C_5v00 ss_100C_4v50
 LIBCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60

@@ -15,6 +15,9 @@ namespace eval igdar {
         ss_100C_4v50 {lib ss temp 100 vdd 4.5}
         ff_n40C_5v50 {lib ff temp -40 vdd 5.5}
     }
+    # the function-sim corners (typical and slow of each supply), as the Makefile's
+    # SIMCORNERS_3v3 / SIMCORNERS_5v0
+    variable simcorners {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50}
 }
 
 # ---------------------------------------------------------------- environment
@@ -939,7 +942,7 @@ proc igdar::step_report {} {
     append t "extracted netlist in ngspice against the Verilog model (levels within 10 % of\n"
     append t "the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-supply:\n"
     append t "'3v3 only' = not made for 5 V, see cells/*/cell.tcl).\n\n"
-    set simks {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50}
+    set simks $igdar::simcorners
     append t "| cell | kind | sites | area um2 | DRC magic/klayout | LVS | [join [lmap k $simks {string cat "sim $k"}] { | }] | hvl cell | area / hvl |\n"
     append t "|---|---|---|---|---|---|[string repeat ---| [llength $simks]]---|---|\n"
     foreach c $order {

@@ -14,7 +14,7 @@ foreach c $igdar::order {
     foreach s {schematic layout drc lvs lefcheck} { lappend expected [list "$s $c" [file join $d $s.result]] }
     if {[igdar::cell $c kind] in {logic tie decap bias}} {
         # the typical and slow corner of each supply the cell is made for
-        foreach k {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50} {
+        foreach k $igdar::simcorners {
             if {[igdar::corner_supply $k] in [igdar::cell $c supply]} { lappend expected [list "sim-$k $c" [file join $d sim-$k.result]] }
         }
     }
