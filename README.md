@@ -438,14 +438,15 @@ The conditions not claimed are reported as FAIL-known with their numbers. Nothin
 a claimed condition with one failing sample fails `make test`.
 
 **CI** (`make test`, `mk/mc.mk`): `MC_CI_N` = 20 samples per claimed condition and cell, all
-patterns k = 0, 1, N-1, N (no all-2^N chunk), 30 decks. `build/results/mc-<cell>.result` PASSes
+patterns k = 0, 1, N-1, N (no all-2^N chunk), 33 decks. `build/results/mc-<cell>.result` PASSes
 only when every sample of every claimed condition switches and holds. **Full run** (`make mc`,
-not in `make all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 66 decks, 325
-deck-minutes (the row-biased C6's decks take ~28 min each). A deck's chunks run in parts of at
-most 10 per ngspice process (ngspice grows ~75 MB per chunk; whole 50-chunk decks of the
-row-biased cells were OOM-killed under `make -j7 mc` on 24 GB); the samples do not depend on
-the split. This release's run took two passes (the killed decks rerun), 89 min wall in all on
-the shared 8-core machine. It writes `reports/mc.md`.
+not in `make all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 75 conditions in
+33 decks, 382 deck-minutes (the row-biased C6's decks take ~28-36 min each). A deck's chunks
+run in parts of at most 10 per ngspice process (ngspice grows ~75 MB per chunk; whole
+50-chunk decks of the row-biased cells were OOM-killed under `make -j7 mc` on 24 GB); the
+samples do not depend on the split. This release's run took three passes (the killed decks
+rerun, then the 5 V conditions), so reports/mc.md's wall figure (160 min) spans the gaps
+between them. It writes `reports/mc.md`.
 
 **Planted faults** (`tests/faults/faults.tcl`, `mk/faults.mk`). Each is described in
 `tests/cases/faults/<fault>.txt` and built under `build/faults/` from the real cell at test time.
