@@ -106,7 +106,7 @@ proc igdar::char::bench {tag name drives load} {
         append t "C${tag}_$o ${tag}_$o 0 ${load}p\n"
     }
     # a -bias pin: its bias cell, unless this bench drives the pin itself
-    if {![dict exists $drives [lindex [igdar::cell $name bias] 0]]} {
+    if {![dict exists $drives [igdar::bias_pin $name]]} {
         lassign [igdar::bias_bench $name $tag vdd] - btxt bmap
         append t $btxt
         set map [dict merge $map $bmap]
@@ -331,7 +331,7 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
         if {$only ne "" || $part eq "en"} continue
         # input capacitance: slow ramp on one pin, others low, charge / VDD
         # (a -bias pin too: the load its bias cell sees)
-        foreach p [concat $ins [lindex [igdar::cell $name bias] 0]] {
+        foreach p [concat $ins [igdar::bias_pin $name]] {
             set tag "c_${p}_$name"
             set drives [dict create $p [pulse $vdd 1.0 $half]]
             foreach q $ins { if {$q ne $p} { dict set drives $q [dc 0] } }
@@ -686,7 +686,7 @@ proc igdar::char::write_lib {corner names res} {
                 append t "    latch (I$qp, I${qp}N) \{\n      enable : \"[igdar::cell $name enable]\";\n      data_in : \"$dp\";\n    \}\n"
             }
         }
-        foreach p [concat $ins [lindex [igdar::cell $name bias] 0]] {
+        foreach p [concat $ins [igdar::bias_pin $name]] {
             set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
             append t "    pin ($p) \{\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
             append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"

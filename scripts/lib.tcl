@@ -483,11 +483,14 @@ proc igdar::vectors {name ins} {
     return [concat $v [lreverse $v]]
 }
 
+# the cell's -bias pin ("" without -bias)
+proc igdar::bias_pin {name} { return [lindex [cell $name bias] 0] }
+
 # Logic inputs and outputs in pin order; a -bias pin is an analogue input, not a
 # logic one (benches feed it from its bias cell, see bias_bench).
 proc igdar::io {name} {
     set ins {}; set outs {}
-    set bias [lindex [cell $name bias] 0]
+    set bias [bias_pin $name]
     dict for {p d} [pin_dirs $name] {
         if {$p eq $bias} continue
         if {$d eq "I"} { lappend ins $p } elseif {$d eq "O"} { lappend outs $p }
