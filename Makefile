@@ -5,17 +5,26 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
-# corners per supply (3v3: 3.0-3.6 V, 5v0: 4.5-5.5 V, named as the kit names its own);
-# function sims at the typical and slow corner, Liberty at all three; a cell is
-# built and checked at the supplies its cell.tcl -supply names (default both)
-# (the same four as igdar::simcorners in scripts/lib.tcl, which tests/run.tcl expects)
-SIMCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00
-SIMCORNERS_5v0 := tt_025C_5v00 ss_100C_4v50
-LIBCORNERS_3v3 := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
-LIBCORNERS_5v0 := tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50
+# The spec (tech/spec.tcl) gives the corners per supply (named as the kit names
+# its own), the sample counts and every other number of the request, once:
+# build/spec.mk is written from it. Function sims at the typical and slow corner
+# of each supply, Liberty at all three; a cell is built and checked at the
+# supplies its cell.tcl -supply names (default both).
+SPEC_MK := build/spec.mk
+$(SPEC_MK): tech/spec.tcl scripts/lib.tcl
+	@mkdir -p $(@D)
+	@$(IGDAR) spec-mk > $@.tmp && mv $@.tmp $@
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(SPEC_MK)
+endif
+SIMCORNERS_3v3 := $(SPEC_SIMCORNERS_3v3)
+SIMCORNERS_5v0 := $(SPEC_SIMCORNERS_5v0)
+LIBCORNERS_3v3 := $(SPEC_LIBCORNERS_3v3)
+LIBCORNERS_5v0 := $(SPEC_LIBCORNERS_5v0)
 CORNERS := $(SIMCORNERS_3v3) $(SIMCORNERS_5v0)
 LIBCORNERS := $(LIBCORNERS_3v3) $(LIBCORNERS_5v0)
 TECH    := tech/rules.tcl tech/layout.tcl
+SPEC    := tech/spec.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 ENVCHECK := $(shell $(IGDAR) check-env 2>&1)
 ifeq ($(findstring PASS,$(ENVCHECK)),)

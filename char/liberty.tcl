@@ -397,7 +397,7 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
     set deckf [file join $d [expr {$only eq "" ? "[lindex $names 0]" : "resim_[lindex $names 0]"}][expr {$part eq "" ? "" : "_$part"}].spice]
     igdar::spit $deckf $deck
     foreach f $chunks { file delete $f }
-    lassign [igdar::run ngspice -b $deckf] st log
+    lassign [igdar::ngspice_deck $deckf] st log
     igdar::spit [file rootname $deckf].log $log
     set w [dict create]
     foreach f $chunks {
@@ -544,7 +544,7 @@ proc igdar::char::run_constraints {corner name} {
     set deckf [file join $d ${name}_constraints.spice]
     igdar::spit $deckf $deck
     file delete $out
-    lassign [igdar::run ngspice -b $deckf] st log
+    lassign [igdar::ngspice_deck $deckf] st log
     igdar::spit [file rootname $deckf].log $log
     if {![file exists $out]} { error "ngspice failed: [string range $log end-400 end]" }
     set w [dict create]

@@ -47,23 +47,20 @@ source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
 
 namespace eval mc {
-    # name -> {lib SECTION vdd V kind pm|mm}; pm = the kit's `mc` section
-    # (process) with MC_MM_SWITCH=1 added (mismatch); mm = CORNER_mm (mismatch)
-    variable conds {
-        mc_3v00    {lib mc    vdd 3.0 kind pm}
-        mc_3v30    {lib mc    vdd 3.3 kind pm}
-        mc_3v60    {lib mc    vdd 3.6 kind pm}
-        ss_mm_3v00 {lib ss_mm vdd 3.0 kind mm}
-        ss_mm_3v60 {lib ss_mm vdd 3.6 kind mm}
-        ff_mm_3v00 {lib ff_mm vdd 3.0 kind mm}
-        ff_mm_3v60 {lib ff_mm vdd 3.6 kind mm}
-        sf_mm_3v00 {lib sf_mm vdd 3.0 kind mm}
-        sf_mm_3v60 {lib sf_mm vdd 3.6 kind mm}
-        fs_mm_3v00 {lib fs_mm vdd 3.0 kind mm}
-        fs_mm_3v60 {lib fs_mm vdd 3.6 kind mm}
-        mc_4v50    {lib mc    vdd 4.5 kind pm}
-        mc_5v00    {lib mc    vdd 5.0 kind pm}
-        mc_5v50    {lib mc    vdd 5.5 kind pm}
+    # name -> {lib SECTION vdd V kind pm|mm}, from the spec (tech/spec.tcl): pm = the
+    # kit's process section (`mc`) with MC_MM_SWITCH=1 added (mismatch) at each
+    # supply's low, nominal and high VDD; mm = CORNER_mm (mismatch) at its low and
+    # high VDD. Names: SECTION_VvVV (mc_3v00, ss_mm_4v50).
+    variable conds {}
+    foreach {v vdds} [igdar::spec mc_vdd] {
+        foreach sec [igdar::spec mc_process] {
+            foreach x $vdds { dict set conds ${sec}_[string map {. v} [format %.2f $x]] [list lib $sec vdd $x kind pm] }
+        }
+        foreach sec [igdar::spec mc_mismatch] {
+            foreach x [list [lindex $vdds 0] [lindex $vdds end]] {
+                dict set conds ${sec}_[string map {. v} [format %.2f $x]] [list lib $sec vdd $x kind mm]
+            }
+        }
     }
     variable temp 25          ;# C, as reports/ndr.md
     # V(Y) grid: 0.1 V steps to 0.2 V, 0.025 V to 2.0 V (the NDR peak, valley and
@@ -516,21 +513,58 @@ proc mc::devices {dir n} {
 }
 
 # ---------------------------------------------------------------- check (CI)
+# The committed full run's verdicts (reports/mc.md, make mc): dict "CELL COND" ->
+# {samples N failing F why TEXT verdict V}; empty without the report.
+proc mc::full_verdicts {} {
+    set f [file join $::root reports mc.md]
+    set res [dict create]
+    if {![file exists $f]} { return $res }
+    set in 0
+    foreach l [split [igdar::slurp $f] \n] {
+        if {[string match "## Verdicts*" $l]} { set in 1; continue }
+        if {$in && [string match "## *" $l]} break
+        if {!$in || ![regexp {^\| (igdar__\S+) \| (\S+) \| [^|]* \| (\d+) \| (\d+) \| ([^|]*)\|.*\| ([^|]+) \|$} $l -> c cd n nf why v]} continue
+        dict set res "$c $cd" [dict create samples $n failing $nf why [string trim $why] verdict [string trim $v]]
+    }
+    return $res
+}
+# CI verdict over the claimed conditions (every sample holds and switches, at
+# least the spec's mc_ci_n samples each); UNMET rows: every condition at the
+# cell's supplies it does not claim, with the full run's count, and every
+# claimed one the full run lacks or ran with fewer than mc_full_n samples
 proc mc::check {dir cell} {
     set cl [claims $cell]
+    set nci [igdar::spec mc_ci_n]
+    set nfull [igdar::spec mc_full_n]
+    set rule [igdar::spec mc_rule]
     set ok 1; set parts {}
     foreach c $cl {
         set s [readsum [file join $dir $cell $c.sum]]
         if {$s eq ""} { set ok 0; lappend parts "$c: not run"; continue }
         lassign [verdict $s] v txt
+        if {[dict get $s n] < $nci} { set v 0; set txt "[dict get $s n] samples, fewer than the spec's $nci; $txt" }
         if {!$v} { set ok 0 }
         lappend parts "$c [expr {$v ? {pass} : {FAIL}}]: $txt"
     }
     if {![llength $cl]} { set ok 0; lappend parts "the cell claims no condition" }
+    set full [full_verdicts]
+    set unmet {}
+    foreach c [conds_of $cell] {
+        set have [dict exists $full "$cell $c"]
+        if {$have} { set fv [dict get $full "$cell $c"] }
+        if {$c ni $cl} {
+            set num [expr {!$have ? "not run by make mc" : "not claimed; full run [dict get $fv failing] of [dict get $fv samples] samples fail[expr {[dict get $fv why] ne {} ? " ([dict get $fv why])" : ""}]"}]
+            lappend unmet [igdar::row "Monte Carlo condition" "$cell $c (reports/mc.md)" $num "$rule, $nfull samples"]
+        } elseif {!$have} {
+            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "claimed, not in the full run" "$rule, $nfull samples"]
+        } elseif {[dict get $fv samples] < $nfull} {
+            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "[dict get $fv samples] samples, [dict get $fv failing] failing" "$nfull samples"]
+        }
+    }
     set unc [lmap c [conds_of $cell] {expr {$c in $cl ? [continue] : $c}}]
     set det "Monte Carlo, claimed [llength $cl] conditions: [join $parts { | }]"
-    if {[llength $unc]} { append det " | not claimed (FAIL-known, make mc): [join $unc {, }]" }
-    return [igdar::result mc $cell $ok $det]
+    if {[llength $unc]} { append det " | [llength $unc] conditions not claimed (UNMET rows)" }
+    return [igdar::result mc $cell $ok $det $unmet]
 }
 
 # ---------------------------------------------------------------- main

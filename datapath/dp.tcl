@@ -719,14 +719,15 @@ proc dp::step_sim {build corner} {
 
 # ================================================================ Monte Carlo
 # The kit's process (`mc` section) with its mismatch switched on
-# (MC_MM_SWITCH=1), as char/mc.tcl; every sample at 3.0, 3.3 and 3.6 V, 25 C.
+# (MC_MM_SWITCH=1), as char/mc.tcl; every sample at the spec's Monte Carlo
+# supplies of 3v3 (tech/spec.tcl mc_vdd: 3.0, 3.3 and 3.6 V), 25 C.
 # A sample passes when every check of every handshake passes at every supply
 # (the levels, done switching after the last input only, within the window).
 # One deck per chunk of samples (the models load once; `setseed; mc_source`
 # draws the next sample); sample k always has seed mc_seed0 + k, so the CI's
 # samples are the full run's first.
 namespace eval dp {
-    variable mc_vdds {3.0 3.3 3.6}
+    variable mc_vdds [lmap x [dict get [igdar::spec mc_vdd] 3v3] {expr {double($x)}}]
     variable mc_seed0 7000
     variable mc_tmax 0.3
 }
@@ -855,6 +856,15 @@ proc dp::step_mccheck {dir build want {full 0}} {
     }
     if {$nall == 0} { set ok 0; lappend parts "no sample run" }
     set det "Monte Carlo (process + mismatch), every handshake, claimed [join $claims { and }] V: [join $parts { | }]"
+    # a supply not claimed: an UNMET row (the request: every sample at 3.3 V +/- 10 %)
+    variable mc_vdds
+    set unmet {}
+    foreach v $mc_vdds {
+        if {$v ni $claims} {
+            lappend unmet [igdar::row "datapath Monte Carlo supply not claimed" "$build at $v V (reports/datapath.md)" \
+                               "an MOS-NDR cell it uses does not claim mc at $v V (reports/mc.md)" "[igdar::spec mc_rule]"]
+        }
+    }
     if {$full} {
         # the full run is a benchmark: its verdict stays beside it
         set line "IGDAR datapath-mc-full $build [expr {$ok ? {PASS} : {FAIL}}] $det"
@@ -862,7 +872,7 @@ proc dp::step_mccheck {dir build want {full 0}} {
         puts $line
         return $ok
     }
-    return [igdar::result datapath-mc $build $ok $det]
+    return [igdar::result datapath-mc $build $ok $det $unmet]
 }
 proc dp::fmt {x} { expr {$x eq "-" ? "-" : [format %.2f $x]} }
 proc dp::fmtp {x} { expr {$x eq "-" ? "-" : [format %+.0f%% [expr {100 * $x}]]} }

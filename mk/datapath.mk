@@ -53,8 +53,8 @@ $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k
 # make datapath-mc the first DP_MC_N at every supply,
 # DP_MC_CHUNK per deck (a benchmark: its verdict goes to build/datapath/mc/full,
 # not to build/results, and reports/datapath.md reports it)
-DP_MC_CI_N  ?= 1
-DP_MC_N     ?= 120
+DP_MC_CI_N  ?= $(SPEC_DP_MC_CI_N)
+DP_MC_N     ?= $(SPEC_DP_MC_N)
 DP_MC_CHUNK ?= 10
 DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)

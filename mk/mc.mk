@@ -10,8 +10,8 @@
 #                 first chunk of each deck sweeping all 2^N input patterns
 # Needs: Makefile variables B, TCLSH, srcdir.
 MC      := $(TCLSH) char/mc.tcl
-MC_CI_N ?= 20
-MC_N    ?= 1000
+MC_CI_N ?= $(SPEC_MC_CI_N)
+MC_N    ?= $(SPEC_MC_FULL_N)
 # C6 costs ~1.7x C4 per sample and fails several conditions outright: 500 suffice
 MC_N_igdar__ndrc6_1 ?= 500
 MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl

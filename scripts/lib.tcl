@@ -3,39 +3,51 @@
 #   IGDAR <step> <what> PASS|FAIL <detail>
 # A result file build/cells/<cell>/<step>.result holds the same line.
 
+source [file join [file dirname [info script]] .. tech spec.tcl]
+
 namespace eval igdar {
     variable cells          ;# dict: name -> {kind dir desc hvl ...}
     variable order {}       ;# cell names in registry order
     variable pdk
-    variable corners {
-        tt_025C_3v30 {lib tt temp 25 vdd 3.3}
-        ss_100C_3v00 {lib ss temp 100 vdd 3.0}
-        ff_n40C_3v60 {lib ff temp -40 vdd 3.6}
-        tt_025C_5v00 {lib tt temp 25 vdd 5.0}
-        ss_100C_4v50 {lib ss temp 100 vdd 4.5}
-        ff_n40C_5v50 {lib ff temp -40 vdd 5.5}
-    }
-    # the function-sim corners (typical and slow of each supply), as the Makefile's
-    # SIMCORNERS_3v3 / SIMCORNERS_5v0
-    variable simcorners {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50}
+    # corner -> {lib tt temp 25 vdd 3.3 supply 3v3}: the Liberty corners of the spec
+    variable corners [spec libcorners]
+    # the function-sim corners (typical and slow of each supply)
+    variable simcorners [spec simcorners]
 }
 
 # ---------------------------------------------------------------- environment
 proc igdar::die {msg} { puts stderr "igdar: $msg"; exit 2 }
 
+# Igdar is built for one kit, sky130A (the only one whose g5v0d10v5 devices,
+# rules and decks it knows): PDK, where set, must name it.
 proc igdar::env_check {} {
     variable pdk
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         die "PDK_ROOT is not set: point it at the open_pdks install holding sky130A"
     }
+    if {[info exists ::env(PDK)] && $::env(PDK) ne "" && $::env(PDK) ne "sky130A"} {
+        die "kit '$::env(PDK)' is not supported: Igdar's cells, rules and decks are sky130A's (set PDK=sky130A or unset it)"
+    }
     set pdk [file join $::env(PDK_ROOT) sky130A]
     foreach f [list libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl \
                    libs.tech/klayout/drc/sky130A_mr.drc libs.tech/combined/sky130.lib.spice \
-                   libs.tech/xschem/xschemrc] {
+                   libs.tech/xschem/xschemrc libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef] {
         if {![file exists [file join $pdk $f]]} { die "kit file missing: $pdk/$f" }
     }
-    foreach t {magic netgen klayout xschem ngspice iverilog vvp} {
+    foreach t {magic netgen klayout xschem ngspice iverilog vvp yosys openroad sta python3 setarch} {
         if {[auto_execok $t] eq ""} { die "tool not found on PATH: $t" }
+    }
+    # the block flow reads OpenROAD-flow-scripts' RC rules; the scripts' GDS work
+    # needs KLayout's Python module, in python3 (which runs them) and in PYTHON_EXE
+    if {![info exists ::env(FLOW_HOME)] || ![file isdirectory $::env(FLOW_HOME)]} {
+        die "FLOW_HOME is not set to OpenROAD-flow-scripts' flow/ folder"
+    }
+    set rcx [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+    if {![file exists $rcx]} { die "FLOW_HOME lacks the RC rules the block flow reads: $rcx" }
+    set pys [list python3]
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { lappend pys $::env(PYTHON_EXE) }
+    foreach py $pys {
+        if {[catch {exec $py -c "import klayout.db" 2>@1} m]} { die "$py cannot import klayout.db: [string range $m 0 200]" }
     }
 }
 
@@ -85,11 +97,18 @@ proc igdar::load_registry {} {
     }
 }
 
-# the supply class of a corner: 5v0 above 4 V, else 3v3
+# the supply class of a corner (3v3, 5v0), as the spec's libcorners give it
 proc igdar::corner_supply {corner} {
     variable corners
     if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
-    return [expr {[dict get $corners $corner vdd] > 4.0 ? "5v0" : "3v3"}]
+    return [dict get $corners $corner supply]
+}
+# the bounds of a supply class from the spec: {lo nom hi} in V (3v3: 2.97 3.30 3.63)
+proc igdar::supply_bounds {v} {
+    set s [spec supplies]
+    if {![dict exists $s $v]} { die "unknown supply '$v' (have [dict keys $s])" }
+    set nom [dict get $s $v nom]; set tol [dict get $s $v tol]
+    return [lmap x [list [expr {$nom * (1 - $tol)}] $nom [expr {$nom * (1 + $tol)}]] {format %.2f $x}]
 }
 # the registry's cells made for CORNER's supply, in registry order
 proc igdar::cells_at {corner} {
@@ -115,16 +134,39 @@ proc igdar::bdir {name} {
     return $d
 }
 
-proc igdar::result {step what ok detail} {
+# A step's verdict: one line "IGDAR step what PASS|FAIL detail", printed and
+# written to its result file. UNMET: rows (igdar::row) of what this step found
+# short of the spec without failing it (a condition a cell does not claim, a
+# damage variant noted as not caught, a limit a report only mentions); each
+# follows as an "UNMET ..." line, and tests/run.tcl lists them all.
+proc igdar::result {step what ok detail {unmet {}}} {
     set line "IGDAR $step $what [expr {$ok ? {PASS} : {FAIL}}] $detail"
     puts $line
+    set text $line\n
+    foreach r $unmet {
+        if {[llength $r] != 4} { error "igdar::result: an UNMET row wants {what where number limit}, got '$r'" }
+        append text "UNMET [join $r \t]\n"
+        puts "  UNMET [row_text $r]"
+    }
     if {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|sim-.*|char-.*)$} $step]} {
-        set f [open [file join [bdir $what] $step.result] w]; puts $f $line; close $f
+        spit [file join [bdir $what] $step.result] $text
     } else {
         file mkdir [file join $::root build results]
-        set f [open [file join $::root build results $step-$what.result] w]; puts $f $line; close $f
+        spit [file join $::root build results $step-$what.result] $text
     }
     return $ok
+}
+# An UNMET row: what is short, where (cell, condition, file), the number seen
+# and the limit or request it falls short of.
+proc igdar::row {what where number limit} {
+    foreach x [list $what $where $number $limit] {
+        if {[string match *\t* $x] || [string match *\n* $x]} { error "igdar::row: no tabs or newlines in '$x'" }
+    }
+    return [list $what $where $number $limit]
+}
+proc igdar::row_text {r} {
+    lassign $r what where number limit
+    return "$what | $where | $number | limit: $limit"
 }
 
 proc igdar::run {args} {
@@ -145,6 +187,17 @@ proc igdar::ngspice_in {dir name text} {
     catch {exec ngspice -b $name.cir > $name.log 2>@1} err
     cd $here
     return [list [expr {([clock milliseconds] - $t0) / 1000.0}] [slurp [file join $dir $name.log]] $err]
+}
+
+# Run ngspice on the deck file DECKF with the deck's folder as working folder
+# (ngspice writes bsim4v5.out and any relative output there, never into the
+# caller's folder). Returns {status output}, as run.
+proc igdar::ngspice_deck {deckf} {
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]; cd [file dirname $deckf]
+    set r [run ngspice -b [file tail $deckf]]
+    cd $here
+    return $r
 }
 
 # Magic's extraction sums parasitics in hash-table order, and its hash keys are
@@ -676,7 +729,7 @@ proc igdar::sim_corner {corner names} {
     append deck "quit\n.endc\n.end\n"
     spit [file join $d deck.spice] $deck
     file delete $data $acdata
-    lassign [run ngspice -b [file join $d deck.spice]] st out
+    lassign [ngspice_deck [file join $d deck.spice]] st out
     spit [file join $d ngspice.log] $out
     set res [dict create]
     if {![file exists $data] && [llength $saves]} {
@@ -707,7 +760,9 @@ proc igdar::sim_corner {corner names} {
                             if {$first eq ""} { set first "vector $k: $o=[format %.2f $v] V, model $want" }
                         }
                         if {$o in $drv} {
-                            # the inverter behind it: full rail within 10 %
+                            # the inverter behind it: full rail within 10 % (a level
+                            # checked of its own, so counted in n as well as in bad)
+                            incr n
                             set r [sample $wave ${name}_${o}_r $t]
                             set rerr [expr {$want ? $r / $vdd : ($vdd - $r) / $vdd}]
                             if {$rerr > 0.10} {
@@ -720,10 +775,10 @@ proc igdar::sim_corner {corner names} {
                 if {$n == 0} {
                     dict set res $name [list 0 "no output compared"]
                 } elseif {$bad} {
-                    dict set res $name [list 0 "$bad of $n samples off by >[expr {round(100*$tol)}]% of VDD; first: $first"]
+                    dict set res $name [list 0 "$bad of $n levels off (output >[expr {round(100*$tol)}]% of VDD from its rail[expr {[llength $drv] ? ", inverter behind >10%" : ""}]); first: $first"]
                 } else {
                     set extra [expr {[llength $drv] ? ", inverter behind restores full rail" : ""}]
-                    dict set res $name [list 1 "$n samples, worst level [format %.1f [expr {100*$worst}]]% of VDD from rail (limit [expr {round(100*$tol)}]%)$extra"]
+                    dict set res $name [list 1 "$n levels, worst output [format %.1f [expr {100*$worst}]]% of VDD from rail (limit [expr {round(100*$tol)}]%)$extra"]
                 }
             }
             tie {
@@ -912,9 +967,18 @@ proc igdar::step_sta {libfile {case chain}} {
 # ---------------------------------------------------------------- report
 proc igdar::read_result {file} {
     if {![file exists $file]} { return [list MISSING "not run"] }
-    set l [string trim [slurp $file]]
-    regexp {^IGDAR \S+ \S+ (PASS|FAIL) ?(.*)$} $l -> st det
+    set l [lindex [split [string trim [slurp $file]] \n] 0]
+    if {![regexp {^IGDAR \S+ \S+ (PASS|FAIL) ?(.*)$} $l -> st det]} { return [list FAIL "unreadable result file $file"] }
     return [list $st $det]
+}
+# the UNMET rows a result file carries (a missing file: none)
+proc igdar::read_unmet {file} {
+    if {![file exists $file]} { return {} }
+    set rows {}
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^UNMET (.*)$} $l -> r]} { lappend rows [split $r \t] }
+    }
+    return $rows
 }
 
 # The kit's hvl library is not installed here; its published figures (areas,
@@ -986,12 +1050,27 @@ proc igdar::step_report {} {
     puts "IGDAR report cells PASS reports/cells.md"
 }
 
+# ---------------------------------------------------------------- spec for make
+# The spec values the Makefile needs, as make assignments (build/spec.mk).
+proc igdar::spec_mk {} {
+    set t "# Generated from tech/spec.tcl by `tclsh scripts/igdar.tcl spec-mk`; do not edit.\n"
+    foreach v [dict keys [spec supplies]] {
+        set sim [lmap k [spec simcorners] {expr {[corner_supply $k] eq $v ? $k : [continue]}}]
+        set lib [lmap k [dict keys [spec libcorners]] {expr {[corner_supply $k] eq $v ? $k : [continue]}}]
+        append t "SPEC_SIMCORNERS_$v := $sim\nSPEC_LIBCORNERS_$v := $lib\n"
+    }
+    foreach k {mc_full_n mc_ci_n dp_mc_n dp_mc_ci_n} { append t "SPEC_[string toupper $k] := [spec $k]\n" }
+    return [string trimright $t]
+}
+
 # ---------------------------------------------------------------- main
 proc igdar::main {argv} {
     variable order
     set step [lindex $argv 0]
     set args [lrange $argv 1 end]
     if {$step eq "rule"} { puts [rule [lindex $args 0]]; return }
+    if {$step eq "spec"} { puts [spec [lindex $args 0]]; return }
+    if {$step eq "spec-mk"} { puts [spec_mk]; return }
     env_check
     load_registry
     switch -- $step {

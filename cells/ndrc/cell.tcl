@@ -11,7 +11,9 @@
 # -supply 3v3 (C4, C6): at 5 V the fixed-size peak has moved out of the window (the
 # extracted C4 and C6 lose the held-low state at tt 5.0 V and ss 4.5 V, make sim), so
 # they are made for 3.0-3.6 V only and are not in the 5 V Liberty.
-cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim all -desc "MOS-NDR inverted C-element, 2 inputs"
+# The C2 claims every condition the full run has measured (0 of 1000 in each); the
+# skewed-corner mismatch at 4.5/5.5 V has not been run (an UNMET row until it is).
+cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 ff_mm_3v60 sf_mm_3v00 sf_mm_3v60 fs_mm_3v00 fs_mm_3v60 mc_4v50 mc_5v00 mc_5v50} -desc "MOS-NDR inverted C-element, 2 inputs"
 cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 4 inputs"
 cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"
 # Tracking variants (ndrct.tcl): the limiter in series with MNDR carries a mirrored

@@ -48,13 +48,13 @@ proc igdar::bdir {name} {
     return [igdar::dmg_bdir_orig $name]
 }
 rename igdar::result igdar::dmg_result_orig
-proc igdar::result {step what ok detail} {
+proc igdar::result {step what ok detail {unmet {}}} {
     if {$::dmg::capture} {
         set ::dmg::captured [list $step $what $ok $detail]
         puts "    check: IGDAR $step $what [expr {$ok ? {PASS} : {FAIL}}] $detail"
         return $ok
     }
-    return [igdar::dmg_result_orig $step $what $ok $detail]
+    return [igdar::dmg_result_orig $step $what $ok $detail $unmet]
 }
 # run a check procedure on the copy in DIR of CELL (CELL "": no redirection);
 # returns {ok detail}
@@ -112,9 +112,9 @@ proc dmg::top {} {
     variable noop
     return [file join $::root build damage {*}[expr {$noop ? "noop" : ""}]]
 }
-proc dmg::report {kind cell ok detail} {
+proc dmg::report {kind cell ok detail {unmet {}}} {
     variable noop
-    if {!$noop} { return [igdar::dmg_result_orig damage-$kind $cell $ok $detail] }
+    if {!$noop} { return [igdar::dmg_result_orig damage-$kind $cell $ok $detail $unmet] }
     set line "IGDAR damage-$kind $cell [expr {$ok ? {PASS} : {FAIL}}] (noop run) $detail"
     puts $line
     set d [file join [top] results]
@@ -211,7 +211,8 @@ proc dmg::run_kind {kind cell what} {
     finish $kind $cell $caught $missed $ctl
 }
 
-proc dmg::finish {kind cell caught missed ctl {notes {}}} {
+# UNMET: rows for damage that was tried beyond the required variants and not caught
+proc dmg::finish {kind cell caught missed ctl {notes {}} {unmet {}}} {
     set ok [expr {[llength $caught] > 0 && ![llength $missed] && [lindex $ctl 0] == 0}]
     set det {}
     if {![llength $caught] && ![llength $missed]} { lappend det "no damage could be placed in this cell" }
@@ -222,7 +223,7 @@ proc dmg::finish {kind cell caught missed ctl {notes {}}} {
     lappend det "[llength $caught] of [expr {[llength $caught] + [llength $missed]}] caught: [join $caught {; }]"
     if {[llength $ctl] && ![lindex $ctl 0]} { lappend det "control passes" }
     foreach n $notes { lappend det "note: $n" }
-    return [report $kind $cell $ok [join $det { | }]]
+    return [report $kind $cell $ok [join $det { | }] $unmet]
 }
 
 # ---------------------------------------------------------------- 1 spacing
@@ -486,7 +487,7 @@ proc dmg::lib {corner {libfile {}}} {
     foreach cell $cells {
         set d [file join [top] lib $cell]
         file delete -force $d
-        set caught {}; set missed {}; set ctl ""; set notes {}
+        set caught {}; set missed {}; set ctl ""; set notes {}; set unmet {}
         foreach {name si li} {control - - rise_2_2 2 2 rise_0_0 0 0} {
             set vd [file join $d $name]
             file mkdir $vd
@@ -507,16 +508,21 @@ proc dmg::lib {corner {libfile {}}} {
             if {$name eq "control"} {
                 set ctl [list [expr {!$ok}] $det]
             } elseif {$name eq "rise_0_0"} {
-                # outside the re-simulated point: reported, not required
-                lappend notes "halving slew 0/load 0 instead: [expr {$got ? {caught} : {NOT caught (resim compares only slew 2/load 2 of timing 0)}}]"
+                # outside the re-simulated point: not required by the check as it
+                # stands, so a miss is an UNMET row (the request: a halved delay is caught)
+                lappend notes "halving slew 0/load 0 instead: [expr {$got ? {caught} : {NOT caught (UNMET)}}]"
+                if {!$got} {
+                    lappend unmet [igdar::row "damage not caught" "lib $cell cell_rise slew 0 load 0 halved ([file tail $libfile])" \
+                                       "passes the re-simulation (it compares timing 0, slew 2, load 2 only)" "every Liberty delay halved is caught"]
+                }
             } elseif {$got} {
                 lappend caught "$name caught by resim ([short $det 90])"
             } else {
                 lappend missed "$name NOT caught ($desc): $det"
             }
         }
-        if {$noop} { set notes {} }
-        finish lib $cell $caught $missed $ctl $notes
+        if {$noop} { set notes {}; set unmet {} }
+        finish lib $cell $caught $missed $ctl $notes $unmet
     }
 }
 

@@ -29,13 +29,13 @@ proc igdar::bdir {name} {
     return [igdar::flt_bdir_orig $name]
 }
 rename igdar::result igdar::flt_result_orig
-proc igdar::result {step what ok detail} {
+proc igdar::result {step what ok detail {unmet {}}} {
     if {$::flt::capture} {
         set ::flt::captured [list $ok $detail]
         puts "    check: IGDAR $step $what [expr {$ok ? {PASS} : {FAIL}}] $detail"
         return $ok
     }
-    return [igdar::flt_result_orig $step $what $ok $detail]
+    return [igdar::flt_result_orig $step $what $ok $detail $unmet]
 }
 proc flt::with_copy {cell dir script} {
     variable redirect
