@@ -80,7 +80,7 @@ $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
 $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 	@$(IGDAR) lefcheck $(1)
-$(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl
+$(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl $(SPEC)
 	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
 layout-$(1): $(B)/$(1)/layout.result
@@ -112,7 +112,7 @@ build/results/sta-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_
 	@$(IGDAR) sta $<
 build/results/sta_latch-igdar__%.result: build/views/lib/igdar__%.lib tests/cases/sta_latch.v tests/cases/sta_latch.sdc scripts/sta_check.tcl
 	@$(IGDAR) sta $< latch
-build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) char/libcheck.tcl char/liberty.tcl
+build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) char/libcheck.tcl char/liberty.tcl $(SPEC)
 	@$(IGDAR) resim tt_025C_3v30 $<
 build/results/bench-char.result: $(LIBS)
 	@$(IGDAR) bench $(LIBCORNERS)
@@ -130,13 +130,13 @@ SIMSLOW_5v0 := $(shell $(IGDAR) list-sim-slow 5v0)
 SIMDONE :=
 # 1 corner, 2 its supply
 define SIMCORNER
-build/sim/$(1)/group.done: $(LAYOUTS) $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(CELLS:%=$(B)/%/schematic.result)
+build/sim/$(1)/group.done: $(LAYOUTS) $(SPEC) $(wildcard cells/*/*.v tests/cases/vectors/*.vec) $(CELLS:%=$(B)/%/schematic.result)
 	@mkdir -p $$(@D)
 	@$(IGDAR) sim $(1) $(SIMFAST_$(2)) && touch $$@ || touch $$@
 SIMDONE += build/sim/$(1)/group.done $(SIMSLOW_$(2):%=build/sim/$(1)/%.done)
 endef
 define SLOWSIM
-build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(BIASLAY) $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
+build/sim/$(1)/$(2).done: $(B)/$(2)/layout.result $(B)/$(2)/schematic.result $(B)/igdar__inv_1/layout.result $(BIASLAY) $(SPEC) $(wildcard cells/*/*.v tests/cases/vectors/*.vec)
 	@mkdir -p $$(@D)
 	@$(IGDAR) sim $(1) $(2) && touch $$@ || touch $$@
 endef

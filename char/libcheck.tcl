@@ -3,7 +3,8 @@
 # Kept apart from liberty.tcl so that editing them does not re-characterise.
 
 # Re-simulate one arc per cell from scratch (a fresh deck, all cells in it)
-# and compare with the committed Liberty: within 10 % or the check fails.
+# and compare with the committed Liberty: within the spec's resim_tol (10 %) or
+# the check fails.
 proc igdar::char::lib_value {libtext cell ai kind si li} {
     set a [string first "  cell ($cell) \{" $libtext]
     if {$a < 0} { error "cell $cell not in Liberty" }
@@ -50,17 +51,18 @@ proc igdar::step_resim {corner libfile} {
     }
     set bad {}
     set worst 0.0
+    set tol [spec resim_tol]
     foreach c $names {
         foreach k {cell_rise cell_fall} {
             set new [dict get $res $c arc 0 $k 2 2]
             if {[catch {set old [char::lib_value $lt $c 0 $k 2 2]} err]} { lappend bad $err; continue }
             set dev [expr {abs($new - $old) / max(abs($new), 1e-6)}]
             set worst [expr {max($worst, $dev)}]
-            if {$dev > 0.10} { lappend bad "$c $k table [format %.4f $old] ns, re-simulated [format %.4f $new] ns" }
+            if {$dev > $tol} { lappend bad "$c $k table [format %.4f $old] ns, re-simulated [format %.4f $new] ns" }
         }
     }
     set ok [expr {![llength $bad]}]
-    return [result resim $corner-[file tail $libfile] $ok [expr {$ok ? "[llength $names] cells, worst deviation [format %.1f [expr {100*$worst}]] %" : [join [lrange $bad 0 3] {; }]}]]
+    return [result resim $corner-[file tail $libfile] $ok [expr {$ok ? "[llength $names] cells, worst deviation [format %.1f [expr {100*$worst}]] % (limit [format %g [expr {100*$tol}]] %)" : [join [lrange $bad 0 3] {; }]}]]
 }
 
 # -------------------------------------------------------------- hvl comparison

@@ -11,7 +11,7 @@
 #   make datapath-mc  the full Monte Carlo (benchmark, not in make test)
 # Needs: Makefile variables B, LAYOUTS, CELLS, TCLSH (and mk/block.mk first).
 DP      := $(TCLSH) datapath/dp.tcl
-DPSRC   := datapath/dp.tcl scripts/lib.tcl tech/rules.tcl
+DPSRC   := datapath/dp.tcl scripts/lib.tcl tech/rules.tcl tech/spec.tcl
 DPR     := build/results
 DP_FL   := n t
 DP_BUILDS := col_n col_t pnr_n pnr_t

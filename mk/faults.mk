@@ -6,7 +6,7 @@
 # Needs: Makefile variables B, TECH, TCLSH; MC_CI_N from mk/mc.mk.
 FLT    := $(TCLSH) tests/faults/faults.tcl
 FLTSRC := tests/faults/faults.tcl tests/faults/gatecut.py tests/damage/plan.py scripts/lib.tcl \
-          scripts/mag_cell.tcl char/mc.tcl char/ndr.tcl $(TECH)
+          scripts/mag_cell.tcl char/mc.tcl char/ndr.tcl $(TECH) $(SPEC)
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 FLT_LIST := $(shell $(FLT) list 2>/dev/null)
 endif

@@ -14,7 +14,7 @@ MC_CI_N ?= $(SPEC_MC_CI_N)
 MC_N    ?= $(SPEC_MC_FULL_N)
 # C6 costs ~1.7x C4 per sample and fails several conditions outright: 500 suffice
 MC_N_igdar__ndrc6_1 ?= 500
-MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl
+MCSRC   := char/mc.tcl char/ndr.tcl scripts/lib.tcl tech/rules.tcl tech/spec.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 MC_CELLS := $(shell $(MC) list)
 endif
@@ -35,6 +35,8 @@ MC_FULL_$(1) := $(shell $(MC) groups $(1) all)
 MC_N_$(1)    ?= $(MC_N)
 $$(foreach g,$$(MC_CI_$(1)),$$(eval $$(call MC_DECK,$(1),ci,$$(g),$(MC_CI_N),,$(call srcdir,$(1))cell.tcl)))
 $$(foreach g,$$(MC_FULL_$(1)),$$(eval $$(call MC_DECK,$(1),full,$$(g),$$(MC_N_$(1)),-full)))
+# (its UNMET rows quote the committed full run, reports/mc.md; not a prerequisite:
+# make would then run the full Monte Carlo to bring the report up to date)
 build/results/mc-$(1).result: $$(foreach g,$$(MC_CI_$(1)),build/mc/ci/$(1)/$$(call mc_sec,$$(g)).done)
 	@$(MC) check build/mc/ci $(1)
 endef
