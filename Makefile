@@ -44,7 +44,7 @@ BIASLAY := $(BIAS:%=$(B)/%/layout.result)
 SIMCELLS := $(shell $(IGDAR) list-sim)
 srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
 
-.PHONY: all test help clean report abut tapnet sim views views-update $(addprefix layout-,$(CELLS)) \
+.PHONY: all test release help clean report abut tapnet sim views views-update $(addprefix layout-,$(CELLS)) \
         $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS))
 .DELETE_ON_ERROR:
 
@@ -55,15 +55,17 @@ help:
 	@echo "make test       the same, then tally every check (N passed, M failed)"
 	@echo "make layout-C   draw cell C (GDS, LVS and R+C netlists in $(B)/C)"
 	@echo "make sch-C | drc-C | lvs-C    one check on one cell"
-	@echo "make sim        extracted-netlist sims at $(CORNERS)"
+	@echo "make sim-C      the extracted-netlist sims of cell C at $(CORNERS)"
+	@echo "make sim        extracted-netlist sims of every cell at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
 	@echo "make block      test block: Yosys, OpenROAD on our rows, merged-GDS DRC/LVS, STA (reports/block.md)"
 	@echo "make datapath   8-bit dual-rail register: custom column + P&R, N and T flavours, tt/ss/ff sims (reports/datapath.md)"
 	@echo "make datapath-mc  Monte Carlo of the extracted MOS-NDR column (DP_MC_N samples, a benchmark, hours)"
-	@echo "make mc         Monte Carlo full run of the MOS-NDR cells (reports/mc.md, ~45 min at -j4)"
+	@echo "make mc         Monte Carlo full run of the MOS-NDR cells (reports/mc.md; ~380 deck-minutes, hours: see README)"
 	@echo "make faults     the planted faults only;  make mc-ci  the Monte Carlo checks of make test"
 	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"
 	@echo "make views-update  copy build/views into the committed lef/ and lib/"
+	@echo "make release    refuses while a check fails or the UNMET list (tests/unmet.tcl) holds a row"
 	@echo "make clean      remove build/"
 	@echo "cells: $(CELLS)"
 
@@ -169,6 +171,12 @@ report: reports/cells.md reports/compare_hvl.md
 test: $(RESULTS)
 	@$(MAKE) --no-print-directory report
 	@$(TCLSH) tests/run.tcl
+
+# No release while a check fails or the UNMET list holds a row; what a release
+# packages comes later, here the target only judges
+release: $(RESULTS)
+	@$(MAKE) --no-print-directory report
+	@$(TCLSH) tests/run.tcl -release
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ DPSRC   := datapath/dp.tcl scripts/lib.tcl tech/rules.tcl tech/spec.tcl
 DPR     := build/results
 DP_FL   := n t
 DP_BUILDS := col_n col_t pnr_n pnr_t
-DP_CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
+DP_CORNERS := $(LIBCORNERS_3v3)
 DP_PNR  :=
 $(call BLOCK_DESIGN,datapath/config_n.mk,synth pnr merge drc lvs sta)
 DP_PNR  += $(BLOCK_RESULTS)

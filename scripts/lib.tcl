@@ -238,9 +238,12 @@ proc igdar::spit {f s} { set h [open $f w]; puts -nonewline $h $s; close $h }
 proc igdar::step_schematic {name} {
     set d [bdir $name]
     set src [file join [cell $name dir] $name.sch]
+    # xschem started in parallel with no ~/.xschem (a fresh HOME) sometimes exits 1
+    # without a netlist; the folder made first, and undo kept in memory, it does not
+    if {[info exists ::env(HOME)] && $::env(HOME) ne ""} { catch {file mkdir [file join $::env(HOME) .xschem]} }
     set cwd [pwd]; cd [cell $name dir]
     lassign [run xschem -n -s -q -x --rcfile [pdkfile libs.tech/xschem/xschemrc] \
-                 --tcl {set top_is_subckt 1; set lvs_netlist 1} -o $d -N ${name}_sch.spice $src] st out
+                 --tcl {set top_is_subckt 1; set lvs_netlist 1; set undo_type memory} -o $d -N ${name}_sch.spice $src] st out
     cd $cwd
     set net [file join $d ${name}_sch.spice]
     if {![file exists $net] || ![regexp -line "^\\.subckt $name " [slurp $net]]} {
@@ -1007,8 +1010,8 @@ proc igdar::step_report {} {
     append t "Row 4.07 um (11 x 0.37), site 0.48 um. DRC: the cell between two TAP cells,\n"
     append t "Magic drc(full) / KLayout sky130A_mr.drc (feol, beol, offgrid). Sim: Magic R+C\n"
     append t "extracted netlist in ngspice against the Verilog model (levels within 10 % of\n"
-    append t "the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-supply:\n"
-    append t "'3v3 only' = not made for 5 V, see cells/*/cell.tcl).\n\n"
+    append t "the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-supply in\n"
+    append t "cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET list).\n\n"
     set simks $igdar::simcorners
     append t "| cell | kind | sites | area um2 | DRC magic/klayout | LVS | [join [lmap k $simks {string cat "sim $k"}] { | }] | hvl cell | area / hvl |\n"
     append t "|---|---|---|---|---|---|[string repeat ---| [llength $simks]]---|---|\n"
@@ -1027,9 +1030,14 @@ proc igdar::step_report {} {
         foreach k $simks {
             lassign [read_result [file join $d sim-$k.result]] sst sdet
             if {[corner_supply $k] ni [cell $c supply]} {
-                lappend sims "n/a ([join [cell $c supply] ,] only)"
+                # an UNMET row of the test run (tests/unmet.tcl)
+                lappend sims "not made for [corner_supply $k] (UNMET)"
             } elseif {[cell $c kind] in {tap fill}} {
-                lappend sims "n/a ([expr {[cell $c kind] eq "tap" ? "tapnet" : "abut array"}])"
+                # no function: the check standing in for the sim is the tap well
+                # connection (tap) or the abutment array (fill)
+                set alt [expr {[cell $c kind] eq "tap" ? "tapnet-[tap_cell]" : "abut-array"}]
+                lassign [read_result [file join $::root build results $alt.result]] ast adet
+                lappend sims "[lindex [split $alt -] 0] [expr {$ast eq "PASS" ? "pass" : "**$ast**"}]"
             } elseif {$sst eq "PASS"} {
                 lappend sims [expr {[cell $c kind] eq "logic" ? "pass" : $sdet}]
             } else { lappend sims "**$sst**" }
@@ -1069,10 +1077,16 @@ proc igdar::main {argv} {
     set step [lindex $argv 0]
     set args [lrange $argv 1 end]
     if {$step eq "rule"} { puts [rule [lindex $args 0]]; return }
-    if {$step eq "spec"} { puts [spec [lindex $args 0]]; return }
+    if {$step eq "spec"} {
+        if {[catch {spec [lindex $args 0]} v]} { die $v }
+        puts $v; return
+    }
     if {$step eq "spec-mk"} { puts [spec_mk]; return }
     env_check
     load_registry
+    # the steps that take a cell name: an unknown one stops here with a clear error
+    if {$step in {lefcheck schematic layout drc lvs}} { cell [lindex $args 0] kind }
+    if {$step eq "char"} { cell [lindex $args 1] kind }
     switch -- $step {
         check-env {
             set m [expr {[lindex [magic_cmd] 0] eq "setarch" ? "magic without address randomisation" : "magic WITH address randomisation (setarch -R refused): extraction may vary in the last digit"}]

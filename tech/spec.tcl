@@ -30,19 +30,19 @@ namespace eval igdar {
     # named as the kit names its own (process, temperature, supply); the slow and
     # fast Liberty corners sit at the kit's 3.00 / 3.60 V and 4.50 / 5.50 V
     sdef libcorners {
-        tt_025C_3v30 {lib tt temp 25  vdd 3.30 supply 3v3}
-        ss_100C_3v00 {lib ss temp 100 vdd 3.00 supply 3v3}
-        ff_n40C_3v60 {lib ff temp -40 vdd 3.60 supply 3v3}
-        tt_025C_5v00 {lib tt temp 25  vdd 5.00 supply 5v0}
-        ss_100C_4v50 {lib ss temp 100 vdd 4.50 supply 5v0}
-        ff_n40C_5v50 {lib ff temp -40 vdd 5.50 supply 5v0}
+        tt_025C_3v30 {lib tt temp 25  vdd 3.3 supply 3v3}
+        ss_100C_3v00 {lib ss temp 100 vdd 3.0 supply 3v3}
+        ff_n40C_3v60 {lib ff temp -40 vdd 3.6 supply 3v3}
+        tt_025C_5v00 {lib tt temp 25  vdd 5.0 supply 5v0}
+        ss_100C_4v50 {lib ss temp 100 vdd 4.5 supply 5v0}
+        ff_n40C_5v50 {lib ff temp -40 vdd 5.5 supply 5v0}
     } "Liberty corners: the typical, slow and fast corner of each supply"
     sdef simcorners {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50} \
         "function sims of the extracted cells against the Verilog model: a typical and a slow corner (the request) of each supply"
     # ---- Monte Carlo ----------------------------------------------------------
     sdef mc_rule "every sample holds and switches" \
         "the request: the extracted C4 and the full datapath hold and switch correctly in every sample"
-    sdef mc_vdd {3v3 {3.00 3.30 3.60} 5v0 {4.50 5.00 5.50}} \
+    sdef mc_vdd {3v3 {3.0 3.3 3.6} 5v0 {4.5 5.0 5.5}} \
         "supplies the Monte Carlo runs at (low, nominal, high); the request asks 3.3 V +/- 10 %, so a value off the supply's bounds is an UNMET row"
     sdef mc_process {mc} \
         "the kit's process section (mismatch switched on), run at the low, nominal and high supply"
@@ -86,9 +86,9 @@ namespace eval igdar {
         igdar__nmaj3n_1  {what "MOBILE inverted-majority gate NMAJ3, negative-edge-triggered (NET), 3.3 V" release 2}
     } "the request's cells"
     sdef systems {
-        datapath {what "8-bit dual-rail register with completion detection" release 1}
-        pipeline {what "single-phase clocked pipeline of alternating PET and NET NMAJ3 gates with latches, the paper's four-gate experiment, highest clock in every Monte Carlo sample" release 2}
-    } "the request's systems beyond single cells"
+        datapath {what "8-bit dual-rail register with completion detection" release 1 results datapath-*}
+        pipeline {what "single-phase clocked pipeline of alternating PET and NET NMAJ3 gates with latches, the paper's four-gate experiment, highest clock in every Monte Carlo sample" release 2 results pipeline-*}
+    } "the request's systems beyond single cells; results: the result files that show one built"
     sdef datapath_builds {
         col_n {what "full-custom column, MOS-NDR C-elements"}
         col_t {what "full-custom column, tree-and-latch C-elements"}

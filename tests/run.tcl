@@ -1,12 +1,20 @@
 #!/usr/bin/env tclsh
 # Igdar test runner: every check of every cell must have run and passed.
 # Reads the result files the Makefile steps wrote; prints failures with
-# their first errors, then "N passed, M failed"; exits 1 on any failure.
+# their first errors, then "N passed, M failed", then the UNMET list (what the
+# spec asks that is not built, met or measured yet: tests/unmet.tcl); exits 1
+# on any failure.
+#   tclsh tests/run.tcl            the tally and the UNMET list (make test)
+#   tclsh tests/run.tcl -release   the same; exits 1 unless nothing failed and the
+#                                  UNMET list is empty (make release)
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::root $root
 source [file join $root tech rules.tcl]
 source [file join $root scripts lib.tcl]
+source [file join $root tests unmet.tcl]
 igdar::load_registry
+set release [expr {[lindex $argv 0] eq "-release"}]
+if {[llength $argv] && !$release} { igdar::die "usage: tclsh tests/run.tcl ?-release?" }
 
 set expected {}
 foreach c $igdar::order {
@@ -22,15 +30,14 @@ foreach c $igdar::order {
 foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
     lappend expected [list [file rootname [file tail $f]] $f]
 }
-foreach must {abut-array tapnet-igdar__tap_4 views-committed sta-igdar__tt_025C_3v30
-              sta-igdar__ss_100C_3v00 sta-igdar__ff_n40C_3v60
-              sta_latch-igdar__tt_025C_3v30 sta_latch-igdar__ss_100C_3v00 sta_latch-igdar__ff_n40C_3v60
-              sta-igdar__tt_025C_5v00 sta-igdar__ss_100C_4v50 sta-igdar__ff_n40C_5v50
-              sta_latch-igdar__tt_025C_5v00 sta_latch-igdar__ss_100C_4v50 sta_latch-igdar__ff_n40C_5v50
-              resim-tt_025C_3v30-igdar__tt_025C_3v30.lib
-              block-synth-igdar_block block-cover-igdar_block block-pnr-igdar_block
-              block-merge-igdar_block block-drc-igdar_block block-lvs-igdar_block
-              block-sta-igdar_block block-damage-igdar_block} {
+# OpenSTA reads and times the Liberty of every corner of the spec
+set stamusts {}
+foreach k [dict keys $igdar::corners] { lappend stamusts sta-igdar__$k sta_latch-igdar__$k }
+foreach must [list abut-array tapnet-igdar__tap_4 views-committed {*}$stamusts \
+              resim-tt_025C_3v30-igdar__tt_025C_3v30.lib \
+              block-synth-igdar_block block-cover-igdar_block block-pnr-igdar_block \
+              block-merge-igdar_block block-drc-igdar_block block-lvs-igdar_block \
+              block-sta-igdar_block block-damage-igdar_block] {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
 # The datapath (issue 8, mk/datapath.mk): both flavours placed and routed,
@@ -56,6 +63,8 @@ foreach f [glob -nocomplain [file join $root tests cases faults *.txt]] {
     set fc [lindex [regexp -inline -line {^cell\s+(\S+)} [igdar::slurp $f]] 1]
     if {$fc ne "" && [dict exists $igdar::cells $fc]} { lappend musts fault-[file rootname [file tail $f]]-$fc }
 }
+# the command cases (tests/cases/cli: clear errors, the release gate)
+foreach f [glob -nocomplain [file join $root tests cases cli *.txt]] { lappend musts cli-[file rootname [file tail $f]] }
 foreach must $musts {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
@@ -65,5 +74,12 @@ foreach e $expected {
     lassign [igdar::read_result $f] st det
     if {$st eq "PASS"} { incr pass } else { incr fail; puts "FAIL $what: $det" }
 }
+set rows [unmet::all [lmap e $expected {lindex $e 1}]]
 puts "$pass passed, $fail failed"
+unmet::print $rows
+if {$release} {
+    lassign [unmet::release_verdict $fail $rows] ok msg
+    puts $msg
+    exit [expr {!$ok}]
+}
 exit [expr {$fail > 0}]

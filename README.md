@@ -25,14 +25,55 @@ make -j$(nproc) test     # the same, then tally every check: "N passed, M failed
 only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
 
+## The spec and the UNMET list
+
+`tech/spec.tcl` holds every number and list the user's request fixes, once: the supplies
+(3.3 V and 5.0 V, each +/- 10 %), the Liberty and function-sim corners, the Monte Carlo
+supplies, sections and sample counts (full run and CI), the "every sample holds and switches"
+rule, the Liberty re-simulation tolerance (10 %), the CI limit (60 min on 2 cores), every
+cell the request names (the later release's MOBILE NMAJ3 PET and NET included), the systems
+(the datapath, the single-phase pipeline), the four datapath builds and their figures, the
+three planted faults and the five CI damage kinds. The Makefile (through `build/spec.mk`),
+the steps, the checks and the report writers read it (`igdar::spec NAME` stops on an unknown
+name); `tclsh scripts/igdar.tcl spec NAME` prints one value.
+
+`make test` ends with `N passed, M failed` and then the **UNMET list**, one block with its
+own count:
+
+```
+426 passed, 0 failed
+UNMET 27
+  Monte Carlo condition | igdar__ndrc4_1 sf_mm_3v00 (reports/mc.md) | not claimed; full run 22 of 1000 samples fail (set 22) | limit: every sample holds and switches, 1000 samples
+  requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: the request names it
+  ...
+```
+
+Each row says what falls short, where (cell, condition, build, file), the number seen and
+the limit or request it falls short of. A row is not a failed check: the checks pass or fail
+on what this release claims, and the list shows everything the request asks that is not
+built, met or measured yet. Rows come from two places: the steps write them into their result
+files (`igdar::result ... unmet`, `igdar::row`: Monte Carlo conditions a cell does not claim,
+with the full run's count from `reports/mc.md`; damage noted as not caught; pins over the
+Liberty's max transition and violated slack in the routed blocks; datapath supplies not
+claimed), and `tests/unmet.tcl` compares the spec with the registry, this run's results and
+the committed reports (requested cells and systems not built, cells not made for a supply,
+Monte Carlo supplies off the request's +/- 10 %, faults or damage kinds not run, datapath
+figures not measured in this run, the CI time last measured in `reports/ci_time.md`). The
+list is empty only when everything is built and met; `make release` refuses, naming the
+rows, while it holds one (or while a check fails).
+
 ## Prerequisites
 
 On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
-`tclsh` 8.6, GNU make; for the test block also `yosys`, `openroad`, `sta` and
-`FLOW_HOME` pointing at OpenROAD-flow-scripts' `flow/` (its sky130hd RC rules are read). `PDK_ROOT` must point at an open_pdks install holding `sky130A`
-(its `libs.tech` magic, netgen, klayout, xschem and `combined/sky130.lib.spice`).
-The first make step checks all of these and stops with a message naming what is
-missing. The hvl comparison reads `tests/fixtures/sky130_fd_sc_hvl_anchor.csv`, a verbatim
+`tclsh` 8.6, GNU make, `setarch`, `python3` with KLayout's `klayout.db` module (also in
+`PYTHON_EXE` where set); for the blocks `yosys`, `openroad`, `sta` and `FLOW_HOME` pointing at
+OpenROAD-flow-scripts' `flow/` (its sky130hd RC rules are read). `PDK_ROOT` must point at an
+open_pdks install holding `sky130A` (its `libs.tech` magic, netgen, klayout, xschem and
+`combined/sky130.lib.spice`, and sky130_fd_sc_hd's technology LEF); `PDK`, where set, must be
+`sky130A` (another kit name stops the build: `tests/cases/cli/nokit.txt`). The first make step
+(`tclsh scripts/igdar.tcl check-env`) checks all of these and stops with a message naming what
+is missing. `.ci/run` installs the Debian packages and the Python module a fresh machine may
+lack (tcl, make, util-linux, python3, `pip install klayout`) before the test command. The hvl comparison reads `tests/fixtures/sky130_fd_sc_hvl_anchor.csv`, a verbatim
 copy of the team's shared anchor file (the kit's hvl library is not installed here).
 
 ## The row template (`tech/rules.tcl`)
