@@ -83,13 +83,13 @@ $(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
 	@$(DP) mc col_n $* $(DP_MC_SCREEN_CHUNK) build/datapath/mc/screen30 3.0 1
 
 # make test (CI budget: a few CPU-minutes): every structural check of all four
-# builds, the extractions, the tt runs of the two columns, the CI Monte Carlo.
-# make datapath adds the tt runs of the routed builds (their netlists are the
-# columns' by LVS; only the wiring differs), ss and ff for all, and the report
+# builds, the extractions, the tt runs of all four (each ~1 min: the request's
+# figures, delay and energy, measured in every run), the CI Monte Carlo.
+# make datapath adds ss and ff for all, and the report
 DP_CI := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \
     $(foreach f,$(DP_FL),$(foreach s,column drc lvs damage,$(DPR)/datapath-$(s)-col_$(f).result)) \
     $(foreach b,$(DP_BUILDS),$(DPR)/datapath-pex-$(b).result) \
-    $(foreach f,$(DP_FL),$(DPR)/datapath-sim-tt_025C_3v30-col_$(f).result) \
+    $(foreach b,$(DP_BUILDS),$(DPR)/datapath-sim-$(firstword $(DP_CORNERS))-$(b).result) \
     $(DPR)/datapath-mc-col_n.result
 DP_FULL := $(DP_CI) $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(DPR)/datapath-sim-$(k)-$(b).result))
 EXTRA_RESULTS += $(DP_CI)

@@ -48,8 +48,8 @@ foreach fl {n t} {
     foreach s {synth pnr merge drc lvs sta} { lappend dpm block-$s-igdar_dp_$fl }
     foreach s {column drc lvs damage} { lappend dpm datapath-$s-col_$fl }
 }
-foreach b {col_n col_t pnr_n pnr_t} { lappend dpm datapath-pex-$b }
-foreach b {col_n col_t} { lappend dpm datapath-sim-tt_025C_3v30-$b }
+foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-pex-$b }
+foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-sim-[lindex $igdar::simcorners 0]-$b }
 foreach must $dpm {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }

@@ -660,9 +660,9 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    internal step 0.1 ns: 0.05 ns gave the same delays to 0.01 ns), energy from the integral
    of the supply current per handshake, static currents from the last 5 ns of the full and
    empty rests. A self-test re-reads the same waveforms with the first word's last bit
-   removed from the model: `done` must be found wrong. `make test` runs tt for the two
-   columns (the routed builds' netlists equal theirs by LVS; only the wiring differs);
-   `make datapath` adds the routed builds at tt, ss and ff for all four, and writes
+   removed from the model: `done` must be found wrong. `make test` runs tt for all four
+   builds (the request's figures, completion delay and energy per handshake, measured in
+   every run; ~1 min each); `make datapath` adds ss and ff for all four, and writes
    `reports/datapath.md`.
 6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
    (CI). The datapath claims a supply when every MOS-NDR cell it uses claims that
