@@ -18,6 +18,7 @@ set stages {
     datapath   {results/block-*-igdar_dp_*.result results/datapath-*.result}
     montecarlo {results/mc-*.result}
     faults     {results/fault-*.result}
+    cases      {results/cli-*.result results/synthcase-*.result}
 }
 set all {}
 foreach {n pats} $stages {
