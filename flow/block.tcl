@@ -3,6 +3,7 @@
 #   IGDAR block-<step> <design> PASS|FAIL <detail>
 # line written to build/results/ by the project's igdar::result.
 #   tclsh flow/block.tcl synth|cover|pnr|merge|drc|lvs|sta|damage|report
+# (synthcase: the synth check on a case of tests/cases/synth/ that must fail)
 # Settings come from the environment: flow/platform/config.mk (platform) and
 # tests/cases/block/config.mk (design), both included by mk/block.mk.
 # Work files land in $BLOCK_DIR (default build/block/; never committed); reports/block.md is the
@@ -75,31 +76,113 @@ proc blk::step_platform {} {
 }
 
 # ---------------------------------------------------------------- synth
-# Yosys against our Liberty; the result must hold Igdar cells only.
+# Yosys against our Liberty; the result must hold Igdar cells only. Any other
+# cell type in synth.v (a Yosys internal $_..._ cell ABC left unmapped, e.g. a
+# flip-flop or latch from RTL, for which Igdar has no cell) fails the step,
+# named with its count.
 proc blk::step_synth {} {
-    file delete [f synth.v]
+    file delete [f synth.v] [f synth.stat]
     lassign [tool synth.log yosys -q -c [file join $::root flow synth.tcl]] st out
     if {$st || ![file exists [f synth.v]]} {
         return [timed synth 0 "yosys failed: [string range [lindex [split [string trim $out] \n] end] 0 200]"]
     }
     set types [netlist_types [f synth.v]]
-    set foreign [lmap t [dict keys $types] {expr {[dict exists $::igdar::cells $t] ? [continue] : $t}}]
-    if {[llength $foreign]} {
-        return [timed synth 0 "cells not in the Igdar registry: [join [lrange $foreign 0 5] {, }]"]
+    set foreign [dict filter $types script {t n} {expr {![dict exists $::igdar::cells $t]}}]
+    if {[dict size $foreign]} {
+        return [timed synth 0 [unmapped_text $foreign $out]]
     }
+    if {![dict size $types]} { return [timed synth 0 "no cells in synth.v"] }
     set n [tcl::mathop::+ {*}[dict values $types]]
-    regexp {Chip area for module[^:]*:\s*([0-9.]+)} [igdar::slurp [f synth.stat]] -> area
-    return [timed synth 1 "$n cells of [dict size $types] Igdar types, area [format %.1f $area] um2"]
+    set det "$n cells of [dict size $types] Igdar types"
+    if {[regexp {Chip area for module[^:]*:\s*([0-9.]+)} [igdar::slurp [f synth.stat]] -> area]} {
+        append det ", area [format %.1f $area] um2"
+    } else {
+        append det ", area not in synth.stat"
+    }
+    return [timed synth 1 $det]
 }
 
-# instance counts per cell type in a flat structural Verilog netlist
+# Yosys's internal cell types that hold state: $_DFF_*, $_SDFFE_*, $_DLATCH_*,
+# $_SR_*, $_FF_, and the word-level $dff, $adff, $dlatch, ...
+proc blk::is_state_cell {t} {
+    return [regexp -nocase {^\$_?(?:[a-z]*dff[a-z]*|[a-z]*dlatch[a-z]*|sr|ff)(?:_|$)} $t]
+}
+# "unmapped after synthesis: T xN, ... (why)" for FOREIGN (type -> count);
+# LOG: Yosys's output, for its latch warning
+proc blk::unmapped_text {foreign log} {
+    set state {}; set internal {}; set other {}
+    foreach t [lsort [dict keys $foreign]] {
+        set s "$t x[dict get $foreign $t]"
+        if {[is_state_cell $t]} { lappend state $s
+        } elseif {[string index $t 0] eq "\$"} { lappend internal $s
+        } else { lappend other $s }
+    }
+    set parts {}
+    if {[llength $state]} { lappend parts "[join $state {, }] (Igdar has no flip-flop or latch that Yosys can map to)" }
+    if {[llength $internal]} { lappend parts "[join $internal {, }] (Yosys internal cells that ABC did not map to the Igdar Liberty)" }
+    if {[llength $other]} { lappend parts "[join $other {, }] (not in the Igdar registry, cells/*/cell.tcl)" }
+    set msg "unmapped after synthesis: [join $parts {; }]"
+    if {[regexp {Latch inferred for signal `([^']*)'} $log -> sig]} { append msg "; yosys: latch inferred for $sig" }
+    return $msg
+}
+
+# instance counts per cell type in a flat structural Verilog netlist (Yosys or
+# OpenROAD write_verilog): every "TYPE NAME (" or "TYPE #(" statement, escaped
+# identifiers (\$_SDFFE_PP0P_ ) included and named without their backslash;
+# comments (Yosys puts /* name */ between an instance and its '(') ignored
 proc blk::netlist_types {file} {
+    set text [igdar::slurp $file]
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all -line {//.*$} $text {} text
+    # ID: an escaped identifier (to the next white space) or a simple one
+    set re [string map {ID {(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)}} {^[ \t]*(ID)[ \t]+(?:#|ID[ \t]*(?:\[[^\]]*\][ \t]*)?\()}]
     set c [dict create]
-    foreach {- t} [regexp -all -inline -line {^[ \t]*([A-Za-z_]\S*)[ \t]+\S+[ \t]*\(} [igdar::slurp $file]] {
-        if {$t in {module input output inout wire assign}} continue
+    foreach {- t} [regexp -all -inline -line $re $text] {
+        if {$t in {module input output inout wire reg assign supply0 supply1 tri}} continue
+        if {[string index $t 0] eq "\\"} { set t [string range $t 1 end] }
         dict incr c $t
     }
     return $c
+}
+
+# ---------------------------------------------------------------- synthcase
+# The synth check must be able to fail (tests/cases/synth/*.v, each a design
+# with state Igdar cannot map). The real synth step runs on the case
+# (DESIGN_NAME, VERILOG_FILES, BLOCK_DIR from mk/block.mk); this step PASSes
+# only when that step FAILed naming every unmapped cell with its count, and
+# as many of them as the case's "// expect-unmapped: N" line says. The synth
+# step's own result is moved to BLOCK_DIR/synth.result: in build/results its
+# intended FAIL would count as a failure in tests/run.tcl.
+proc blk::step_synthcase {} {
+    set d [design]
+    set case [lindex [env VERILOG_FILES] 0]
+    set rf [file join $::root build results block-synth-$d.result]
+    file delete $rf [f synth.result]
+    set st [catch {exec [info nameofexecutable] [file join $::root flow block.tcl] synth 2>@1} out]
+    if {![file exists $rf]} {
+        return [igdar::result synthcase $d 0 "synth step left no result (exit $st): [string range [string trim $out] end-300 end]"]
+    }
+    file rename -force $rf [f synth.result]
+    lassign [igdar::read_result [f synth.result]] sst sdet
+    set bad {}
+    if {$st} { lappend bad "synth step exited $st" }
+    if {$sst ne "FAIL"} { lappend bad "synth step said $sst" }
+    if {![string match "unmapped after synthesis: *" $sdet]} { lappend bad "no 'unmapped after synthesis' in its detail" }
+    set foreign {}
+    if {[file exists [f synth.v]]} {
+        set foreign [dict filter [netlist_types [f synth.v]] script {t n} {expr {![dict exists $::igdar::cells $t]}}]
+    }
+    if {![dict size $foreign]} { lappend bad "synth.v holds no unmapped cell" }
+    dict for {t n} $foreign {
+        if {[string first "$t x$n" $sdet] < 0} { lappend bad "$t x$n not named" }
+    }
+    if {![regexp -line {//\s*expect-unmapped:\s*(\d+)} [igdar::slurp $case] -> want]} {
+        lappend bad "[file tail $case] has no '// expect-unmapped: N' line"
+    } elseif {[dict size $foreign] && [tcl::mathop::+ {*}[dict values $foreign]] != $want} {
+        lappend bad "[tcl::mathop::+ {*}[dict values $foreign]] unmapped cells, the case expects $want"
+    }
+    set ok [expr {![llength $bad]}]
+    return [igdar::result synthcase $d $ok [expr {$ok ? "synth FAILed as it must: $sdet" : "[join $bad {; }] (synth: $sst $sdet)"}]]
 }
 
 # ---------------------------------------------------------------- cover
@@ -380,8 +463,8 @@ proc blk::step_report {} {
 }
 
 set step [lindex $argv 0]
-if {$step ni {platform synth cover pnr merge drc lvs sta damage report}} {
-    igdar::die "usage: flow/block.tcl platform|synth|cover|pnr|merge|drc|lvs|sta|damage|report"
+if {$step ni {platform synth synthcase cover pnr merge drc lvs sta damage report}} {
+    igdar::die "usage: flow/block.tcl platform|synth|synthcase|cover|pnr|merge|drc|lvs|sta|damage|report"
 }
 file mkdir $blk::dir
 blk::step_$step

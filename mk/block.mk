@@ -4,7 +4,9 @@
 # and tests/run.tcl count them. Platform: flow/platform/config.mk (names) +
 # flow/platform.tcl (numbers from tech/rules.tcl, into build/block/platform);
 # design: tests/cases/block/config.mk. Other designs (mk/datapath.mk) call
-# BLOCK_DESIGN with their own config.mk and steps. Needs: CELLS, B, LAYOUTS, TCLSH.
+# BLOCK_DESIGN with their own config.mk and steps. The synth cases of
+# tests/cases/synth/ (synthcase-*.result, `make synthcases`) check that the
+# synth step fails on what Igdar cannot map. Needs: CELLS, B, LAYOUTS, TCLSH.
 include flow/platform/config.mk
 BLOCKTCL := $(TCLSH) flow/block.tcl
 BR       := build/results
@@ -54,3 +56,23 @@ EXTRA_RESULTS += $(BLOCK_RESULTS)
 block: $(BLOCK_RESULTS) reports/block.md
 report: reports/block.md
 .PHONY: block
+
+# Synth check cases (tests/cases/synth/NAME.v, module NAME): state Igdar cannot
+# map (a counter's flip-flops, an always @* latch). The real synth step runs
+# on each, with its own DESIGN_NAME, VERILOG_FILES and BLOCK_DIR (the other
+# design variables empty); build/results/synthcase-NAME.result PASSes only when
+# that step FAILed naming the unmapped cells (flow/block.tcl synthcase).
+SYNTHCASES := $(basename $(notdir $(wildcard tests/cases/synth/*.v)))
+define SYNTHCASE
+$(foreach v,$(BLK_VARS),$(eval $(BR)/synthcase-$(1).result: export $(v) :=))
+$(BR)/synthcase-$(1).result: export DESIGN_NAME := $(1)
+$(BR)/synthcase-$(1).result: export VERILOG_FILES := $(IGDAR_ROOT)/tests/cases/synth/$(1).v
+$(BR)/synthcase-$(1).result: export BLOCK_DIR := $(IGDAR_ROOT)/build/synthcase/$(1)
+$(BR)/synthcase-$(1).result: tests/cases/synth/$(1).v $(LIB_FILES) flow/synth.tcl $(BLK_SRC) $(wildcard cells/*/cell.tcl)
+	@$(BLOCKTCL) synthcase
+endef
+$(foreach c,$(SYNTHCASES),$(eval $(call SYNTHCASE,$(c))))
+SYNTHCASE_RESULTS := $(SYNTHCASES:%=$(BR)/synthcase-%.result)
+EXTRA_RESULTS += $(SYNTHCASE_RESULTS)
+synthcases: $(SYNTHCASE_RESULTS)
+.PHONY: synthcases
