@@ -22,13 +22,20 @@ $(BLK_PLAT): flow/platform.tcl flow/registry.tcl tech/rules.tcl $(wildcard cells
 # $(call BLOCK_DESIGN,CONFIG,STEPS): the flow's rules for the design of CONFIG
 # (an ORFS-shaped config.mk), one result per step of STEPS; sets BLOCK_RESULTS
 # to them. BLOCK_DIR (work folder) defaults to build/block.
+# Each design's values are also kept as BLK_<design>_<VAR>, so any other
+# target can be keyed to a design with BLOCK_KEYED (the report below): the
+# global DESIGN_NAME etc. are those of the last config.mk included.
 define BLOCK_DESIGN
 $(eval BLOCK_DIR := $(IGDAR_ROOT)/build/block)
 $(eval include $(1))
 $(eval BLOCK_RESULTS := $(foreach s,$(2),$(BR)/block-$(s)-$(DESIGN_NAME).result))
-$(foreach v,$(BLK_VARS),$(eval $(BLOCK_RESULTS): export $(v) := $($(v))))
+$(foreach v,$(BLK_VARS),$(eval BLK_$(DESIGN_NAME)_$(v) := $($(v))))
+$(call BLOCK_KEYED,$(BLOCK_RESULTS),$(DESIGN_NAME))
 $(eval $(call BLOCK_RULES,$(1)))
 endef
+# $(call BLOCK_KEYED,TARGETS,DESIGN): TARGETS' recipes run with DESIGN's
+# config.mk variables (target-specific exports; DESIGN called BLOCK_DESIGN)
+BLOCK_KEYED = $(if $(BLK_$(2)_DESIGN_NAME),,$(error BLOCK_KEYED: no design $(2) (call BLOCK_DESIGN first)))$(foreach v,$(BLK_VARS),$(eval $(1): export $(v) := $(BLK_$(2)_$(v))))
 define BLOCK_RULES
 $(BR)/block-synth-$(DESIGN_NAME).result: $(VERILOG_FILES) $(LIB_FILES) flow/synth.tcl $(BLK_SRC) $(wildcard cells/*/cell.tcl)
 	@$(BLOCKTCL) synth
@@ -50,6 +57,9 @@ $(BR)/block-damage-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).resul
 endef
 
 $(call BLOCK_DESIGN,tests/cases/block/config.mk,synth pnr cover merge drc lvs sta damage)
+# the report describes the test block: its recipe gets igdar_block's variables
+# (not those of the last config.mk included, mk/datapath.mk's)
+$(call BLOCK_KEYED,reports/block.md,igdar_block)
 reports/block.md: $(BLOCK_RESULTS)
 	@$(BLOCKTCL) report
 EXTRA_RESULTS += $(BLOCK_RESULTS)
