@@ -41,11 +41,12 @@ proc blk::tool {log args} {
 }
 
 # wall time of a step, kept beside its log for the report
-proc blk::timed {step ok detail} {
+# (UNMET: the step's UNMET rows, igdar::row)
+proc blk::timed {step ok detail {unmet {}}} {
     variable t0
     set s [expr {([clock milliseconds] - $t0) / 1000.0}]
     igdar::spit [f $step.time] [format %.1f $s]
-    return [igdar::result block-$step [design] $ok "$detail ([format %.1f $s] s)"]
+    return [igdar::result block-$step [design] $ok "$detail ([format %.1f $s] s)" $unmet]
 }
 
 proc blk::magic {script log} {
@@ -319,8 +320,11 @@ proc blk::step_sta {} {
     if {![file exists [f 6_final.v]]} { return [timed sta 0 "no routed netlist"] }
     lassign [tool sta.log sta -no_init -no_splash -exit [file join $::root flow sta.tcl]] st out
     set bad [regexp -all -inline -line {^.*(?:Error|Warning).*$} $out]
+    # the worst path of each corner: the text between IGDAR-STA-CORNER marks,
+    # up to IGDAR-STA-CHECKS
+    set paths [lindex [split [string map [list IGDAR-STA-CHECKS \x02] $out] \x02] 0]
     set res {}; set ncorner 0
-    set parts [lrange [split [string map [list IGDAR-STA-CORNER \x01] $out] \x01] 1 end]
+    set parts [lrange [split [string map [list IGDAR-STA-CORNER \x01] $paths] \x01] 1 end]
     foreach p $parts {
         set k [lindex [split $p] 1]
         set body $p
@@ -335,18 +339,44 @@ proc blk::step_sta {} {
     if {[regexp {Found (\d+) unannotated drivers\.\n((?:\s+\S+\n)*)} $out -> cnt list]} {
         foreach d $list { if {$d ni {VPWR VGND}} { incr unann } }
     }
-    # pins over the Liberty's max transition (reported, not judged: see report)
-    set slewpins {}
-    foreach {- p} [regexp -all -inline -line {^(\S+)\s+[0-9.]+\s+[0-9.]+\s+-[0-9.]+ \(VIOLATED\)} [lindex [regexp -inline {max slew.*} $out] 0]] {
-        lappend slewpins $p
-    }
-    set slews [llength $slewpins]
-    set pinlist [join [lmap p $slewpins {set c [lindex [split $p /] 0]; string cat $p " (" [cell_of $c] ")"}] {, }]
-    igdar::spit [f sta.summary] "[join $res \n]\nmax transition exceeded on $slews pins: $pinlist\n"
+    # short of the spec without failing the step (UNMET rows): every endpoint
+    # with a violated slack and every pin over the Liberty's max transition,
+    # at each corner
+    lassign [sta_unmet $out] unmet nslack nslew
+    igdar::spit [f sta.summary] "[join $res \n]\n"
     set ok [expr {$st == 0 && ![llength $bad] && $ncorner == 3 && $spef && $unann == 0}]
-    set det [expr {$ok ? "[join $res {; }]; OpenRCX SPEF on every signal net; max-slew limit exceeded on $slews pins" \
+    set det [expr {$ok ? "[join $res {; }]; OpenRCX SPEF on every signal net; UNMET rows: $nslew pin/corner over max transition, $nslack violated endpoint slack/corner" \
                        : "exit $st, corners $ncorner, spef $spef, unannotated $unann: [string range [join [lrange $bad 0 2] { | }] 0 300]"}]
-    return [timed sta $ok $det]
+    return [timed sta $ok $det $unmet]
+}
+# {rows nslack nslew} from the IGDAR-STA-UNMET / IGDAR-STA-SLEW sections of
+# flow/sta.tcl's output (OpenSTA -format end and report_check_types tables,
+# one line per endpoint or pin: name, limit or required, actual, slack)
+proc blk::sta_unmet {out} {
+    set d [design]
+    set sdc [expr {[info exists ::env(SDC_FILE)] && [file exists $::env(SDC_FILE)] ? [igdar::slurp $::env(SDC_FILE)] : ""}]
+    set trsrc [expr {[regexp {set_max_transition} $sdc] ? "Liberty or SDC" : "Liberty"}]
+    set clk [expr {[regexp {create_clock\s+-name\s+(\S+)} $sdc -> c] ? $c : "?"}]
+    set rows {}; set nslack 0; set nslew 0
+    set num {(-?[0-9.]+)}
+    set line "^(\\S+(?: \\(\[^)\]*\\))?)\\s+$num\\s+$num\\s+$num \\(VIOLATED\\)\\s*\$"
+    foreach sec [lrange [split [string map [list IGDAR-STA-UNMET \x01] $out] \x01] 1 end] {
+        set k [lindex [split $sec] 1]
+        set s2 [split [string map [list IGDAR-STA-SLEW \x02] $sec] \x02]
+        foreach {- ep req act sl} [regexp -all -inline -line $line [lindex $s2 0]] {
+            incr nslack
+            lappend rows [igdar::row "negative slack (max delay)" "$d endpoint $ep, corner $k" \
+                              "arrival $act ns, slack $sl ns" "required $req ns (SDC, clock $clk)"]
+        }
+        foreach {- pin lim slew sl} [regexp -all -inline -line $line [lindex $s2 1]] {
+            incr nslew
+            set inst [join [lrange [split $pin /] 0 end-1] /]
+            set where [expr {$inst eq "" ? "$d port $pin" : "$d pin $pin ([cell_of $inst])"}]
+            lappend rows [igdar::row "max transition exceeded" "$where, corner $k" \
+                              "$slew ns" "max_transition $lim ns ($trsrc)"]
+        }
+    }
+    return [list $rows $nslack $nslew]
 }
 
 # ---------------------------------------------------------------- damage

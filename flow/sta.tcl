@@ -1,5 +1,8 @@
 # OpenSTA (run in build/block): our Liberty, the routed netlist and the
 # OpenRCX parasitics; the worst input-to-output path at each corner given.
+# Then, per corner (IGDAR-STA-UNMET k), every endpoint with a violated slack
+# and every pin over its max transition, one line each (flow/block.tcl sta
+# turns them into UNMET rows).
 # env: LIB_FILES SLOW_LIB_FILES FAST_LIB_FILES DESIGN_NAME SDC_FILE
 set corners {}
 foreach {k v} {tt LIB_FILES ss SLOW_LIB_FILES ff FAST_LIB_FILES} { lappend corners $k }
@@ -18,5 +21,13 @@ foreach k $corners {
     puts "IGDAR-STA-CORNER $k"
     report_checks -corner $k -path_delay max -fields {slew cap} -digits 3
 }
+puts "IGDAR-STA-CHECKS"
 report_parasitic_annotation -report_unannotated
 report_check_types -max_slew -max_capacitance -violators
+foreach k $corners {
+    puts "IGDAR-STA-UNMET $k"
+    report_checks -corner $k -path_delay max -slack_max 0 -group_path_count 100000 -endpoint_path_count 1 \
+        -format end -digits 3 -no_line_splits
+    puts "IGDAR-STA-SLEW $k"
+    report_check_types -corner $k -max_slew -violators -digits 3 -no_line_splits
+}
