@@ -3,6 +3,7 @@
 #   IGDAR block-<step> <design> PASS|FAIL <detail>
 # line written to build/results/ by the project's igdar::result.
 #   tclsh flow/block.tcl synth|cover|pnr|merge|drc|lvs|sta|damage|report
+# (synthcase: the synth check on a case of tests/cases/synth/ that must fail)
 # Settings come from the environment: flow/platform/config.mk (platform) and
 # tests/cases/block/config.mk (design), both included by mk/block.mk.
 # Work files land in $BLOCK_DIR (default build/block/; never committed); reports/block.md is the
@@ -40,11 +41,12 @@ proc blk::tool {log args} {
 }
 
 # wall time of a step, kept beside its log for the report
-proc blk::timed {step ok detail} {
+# (UNMET: the step's UNMET rows, igdar::row)
+proc blk::timed {step ok detail {unmet {}}} {
     variable t0
     set s [expr {([clock milliseconds] - $t0) / 1000.0}]
     igdar::spit [f $step.time] [format %.1f $s]
-    return [igdar::result block-$step [design] $ok "$detail ([format %.1f $s] s)"]
+    return [igdar::result block-$step [design] $ok "$detail ([format %.1f $s] s)" $unmet]
 }
 
 proc blk::magic {script log} {
@@ -75,31 +77,113 @@ proc blk::step_platform {} {
 }
 
 # ---------------------------------------------------------------- synth
-# Yosys against our Liberty; the result must hold Igdar cells only.
+# Yosys against our Liberty; the result must hold Igdar cells only. Any other
+# cell type in synth.v (a Yosys internal $_..._ cell ABC left unmapped, e.g. a
+# flip-flop or latch from RTL, for which Igdar has no cell) fails the step,
+# named with its count.
 proc blk::step_synth {} {
-    file delete [f synth.v]
+    file delete [f synth.v] [f synth.stat]
     lassign [tool synth.log yosys -q -c [file join $::root flow synth.tcl]] st out
     if {$st || ![file exists [f synth.v]]} {
         return [timed synth 0 "yosys failed: [string range [lindex [split [string trim $out] \n] end] 0 200]"]
     }
     set types [netlist_types [f synth.v]]
-    set foreign [lmap t [dict keys $types] {expr {[dict exists $::igdar::cells $t] ? [continue] : $t}}]
-    if {[llength $foreign]} {
-        return [timed synth 0 "cells not in the Igdar registry: [join [lrange $foreign 0 5] {, }]"]
+    set foreign [dict filter $types script {t n} {expr {![dict exists $::igdar::cells $t]}}]
+    if {[dict size $foreign]} {
+        return [timed synth 0 [unmapped_text $foreign $out]]
     }
+    if {![dict size $types]} { return [timed synth 0 "no cells in synth.v"] }
     set n [tcl::mathop::+ {*}[dict values $types]]
-    regexp {Chip area for module[^:]*:\s*([0-9.]+)} [igdar::slurp [f synth.stat]] -> area
-    return [timed synth 1 "$n cells of [dict size $types] Igdar types, area [format %.1f $area] um2"]
+    set det "$n cells of [dict size $types] Igdar types"
+    if {[regexp {Chip area for module[^:]*:\s*([0-9.]+)} [igdar::slurp [f synth.stat]] -> area]} {
+        append det ", area [format %.1f $area] um2"
+    } else {
+        append det ", area not in synth.stat"
+    }
+    return [timed synth 1 $det]
 }
 
-# instance counts per cell type in a flat structural Verilog netlist
+# Yosys's internal cell types that hold state: $_DFF_*, $_SDFFE_*, $_DLATCH_*,
+# $_SR_*, $_FF_, and the word-level $dff, $adff, $dlatch, ...
+proc blk::is_state_cell {t} {
+    return [regexp -nocase {^\$_?(?:[a-z]*dff[a-z]*|[a-z]*dlatch[a-z]*|sr|ff)(?:_|$)} $t]
+}
+# "unmapped after synthesis: T xN, ... (why)" for FOREIGN (type -> count);
+# LOG: Yosys's output, for its latch warning
+proc blk::unmapped_text {foreign log} {
+    set state {}; set internal {}; set other {}
+    foreach t [lsort [dict keys $foreign]] {
+        set s "$t x[dict get $foreign $t]"
+        if {[is_state_cell $t]} { lappend state $s
+        } elseif {[string index $t 0] eq "\$"} { lappend internal $s
+        } else { lappend other $s }
+    }
+    set parts {}
+    if {[llength $state]} { lappend parts "[join $state {, }] (Igdar has no flip-flop or latch that Yosys can map to)" }
+    if {[llength $internal]} { lappend parts "[join $internal {, }] (Yosys internal cells that ABC did not map to the Igdar Liberty)" }
+    if {[llength $other]} { lappend parts "[join $other {, }] (not in the Igdar registry, cells/*/cell.tcl)" }
+    set msg "unmapped after synthesis: [join $parts {; }]"
+    if {[regexp {Latch inferred for signal `([^']*)'} $log -> sig]} { append msg "; yosys: latch inferred for $sig" }
+    return $msg
+}
+
+# instance counts per cell type in a flat structural Verilog netlist (Yosys or
+# OpenROAD write_verilog): every "TYPE NAME (" or "TYPE #(" statement, escaped
+# identifiers (\$_SDFFE_PP0P_ ) included and named without their backslash;
+# comments (Yosys puts /* name */ between an instance and its '(') ignored
 proc blk::netlist_types {file} {
+    set text [igdar::slurp $file]
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all -line {//.*$} $text {} text
+    # ID: an escaped identifier (to the next white space) or a simple one
+    set re [string map {ID {(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)}} {^[ \t]*(ID)[ \t]+(?:#|ID[ \t]*(?:\[[^\]]*\][ \t]*)?\()}]
     set c [dict create]
-    foreach {- t} [regexp -all -inline -line {^[ \t]*([A-Za-z_]\S*)[ \t]+\S+[ \t]*\(} [igdar::slurp $file]] {
-        if {$t in {module input output inout wire assign}} continue
+    foreach {- t} [regexp -all -inline -line $re $text] {
+        if {$t in {module input output inout wire reg assign supply0 supply1 tri}} continue
+        if {[string index $t 0] eq "\\"} { set t [string range $t 1 end] }
         dict incr c $t
     }
     return $c
+}
+
+# ---------------------------------------------------------------- synthcase
+# The synth check must be able to fail (tests/cases/synth/*.v, each a design
+# with state Igdar cannot map). The real synth step runs on the case
+# (DESIGN_NAME, VERILOG_FILES, BLOCK_DIR from mk/block.mk); this step PASSes
+# only when that step FAILed naming every unmapped cell with its count, and
+# as many of them as the case's "// expect-unmapped: N" line says. The synth
+# step's own result is moved to BLOCK_DIR/synth.result: in build/results its
+# intended FAIL would count as a failure in tests/run.tcl.
+proc blk::step_synthcase {} {
+    set d [design]
+    set case [lindex [env VERILOG_FILES] 0]
+    set rf [file join $::root build results block-synth-$d.result]
+    file delete $rf [f synth.result]
+    set st [catch {exec [info nameofexecutable] [file join $::root flow block.tcl] synth 2>@1} out]
+    if {![file exists $rf]} {
+        return [igdar::result synthcase $d 0 "synth step left no result (exit $st): [string range [string trim $out] end-300 end]"]
+    }
+    file rename -force $rf [f synth.result]
+    lassign [igdar::read_result [f synth.result]] sst sdet
+    set bad {}
+    if {$st} { lappend bad "synth step exited $st" }
+    if {$sst ne "FAIL"} { lappend bad "synth step said $sst" }
+    if {![string match "unmapped after synthesis: *" $sdet]} { lappend bad "no 'unmapped after synthesis' in its detail" }
+    set foreign {}
+    if {[file exists [f synth.v]]} {
+        set foreign [dict filter [netlist_types [f synth.v]] script {t n} {expr {![dict exists $::igdar::cells $t]}}]
+    }
+    if {![dict size $foreign]} { lappend bad "synth.v holds no unmapped cell" }
+    dict for {t n} $foreign {
+        if {[string first "$t x$n" $sdet] < 0} { lappend bad "$t x$n not named" }
+    }
+    if {![regexp -line {//\s*expect-unmapped:\s*(\d+)} [igdar::slurp $case] -> want]} {
+        lappend bad "[file tail $case] has no '// expect-unmapped: N' line"
+    } elseif {[dict size $foreign] && [tcl::mathop::+ {*}[dict values $foreign]] != $want} {
+        lappend bad "[tcl::mathop::+ {*}[dict values $foreign]] unmapped cells, the case expects $want"
+    }
+    set ok [expr {![llength $bad]}]
+    return [igdar::result synthcase $d $ok [expr {$ok ? "synth FAILed as it must: $sdet" : "[join $bad {; }] (synth: $sst $sdet)"}]]
 }
 
 # ---------------------------------------------------------------- cover
@@ -236,8 +320,11 @@ proc blk::step_sta {} {
     if {![file exists [f 6_final.v]]} { return [timed sta 0 "no routed netlist"] }
     lassign [tool sta.log sta -no_init -no_splash -exit [file join $::root flow sta.tcl]] st out
     set bad [regexp -all -inline -line {^.*(?:Error|Warning).*$} $out]
+    # the worst path of each corner: the text between IGDAR-STA-CORNER marks,
+    # up to IGDAR-STA-CHECKS
+    set paths [lindex [split [string map [list IGDAR-STA-CHECKS \x02] $out] \x02] 0]
     set res {}; set ncorner 0
-    set parts [lrange [split [string map [list IGDAR-STA-CORNER \x01] $out] \x01] 1 end]
+    set parts [lrange [split [string map [list IGDAR-STA-CORNER \x01] $paths] \x01] 1 end]
     foreach p $parts {
         set k [lindex [split $p] 1]
         set body $p
@@ -252,18 +339,44 @@ proc blk::step_sta {} {
     if {[regexp {Found (\d+) unannotated drivers\.\n((?:\s+\S+\n)*)} $out -> cnt list]} {
         foreach d $list { if {$d ni {VPWR VGND}} { incr unann } }
     }
-    # pins over the Liberty's max transition (reported, not judged: see report)
-    set slewpins {}
-    foreach {- p} [regexp -all -inline -line {^(\S+)\s+[0-9.]+\s+[0-9.]+\s+-[0-9.]+ \(VIOLATED\)} [lindex [regexp -inline {max slew.*} $out] 0]] {
-        lappend slewpins $p
-    }
-    set slews [llength $slewpins]
-    set pinlist [join [lmap p $slewpins {set c [lindex [split $p /] 0]; string cat $p " (" [cell_of $c] ")"}] {, }]
-    igdar::spit [f sta.summary] "[join $res \n]\nmax transition exceeded on $slews pins: $pinlist\n"
+    # short of the spec without failing the step (UNMET rows): every endpoint
+    # with a violated slack and every pin over the Liberty's max transition,
+    # at each corner
+    lassign [sta_unmet $out] unmet nslack nslew
+    igdar::spit [f sta.summary] "[join $res \n]\n"
     set ok [expr {$st == 0 && ![llength $bad] && $ncorner == 3 && $spef && $unann == 0}]
-    set det [expr {$ok ? "[join $res {; }]; OpenRCX SPEF on every signal net; max-slew limit exceeded on $slews pins" \
+    set det [expr {$ok ? "[join $res {; }]; OpenRCX SPEF on every signal net; UNMET rows: $nslew pin/corner over max transition, $nslack violated endpoint slack/corner" \
                        : "exit $st, corners $ncorner, spef $spef, unannotated $unann: [string range [join [lrange $bad 0 2] { | }] 0 300]"}]
-    return [timed sta $ok $det]
+    return [timed sta $ok $det $unmet]
+}
+# {rows nslack nslew} from the IGDAR-STA-UNMET / IGDAR-STA-SLEW sections of
+# flow/sta.tcl's output (OpenSTA -format end and report_check_types tables,
+# one line per endpoint or pin: name, limit or required, actual, slack)
+proc blk::sta_unmet {out} {
+    set d [design]
+    set sdc [expr {[info exists ::env(SDC_FILE)] && [file exists $::env(SDC_FILE)] ? [igdar::slurp $::env(SDC_FILE)] : ""}]
+    set trsrc [expr {[regexp {set_max_transition} $sdc] ? "Liberty or SDC" : "Liberty"}]
+    set clk [expr {[regexp {create_clock\s+-name\s+(\S+)} $sdc -> c] ? $c : "?"}]
+    set rows {}; set nslack 0; set nslew 0
+    set num {(-?[0-9.]+)}
+    set line "^(\\S+(?: \\(\[^)\]*\\))?)\\s+$num\\s+$num\\s+$num \\(VIOLATED\\)\\s*\$"
+    foreach sec [lrange [split [string map [list IGDAR-STA-UNMET \x01] $out] \x01] 1 end] {
+        set k [lindex [split $sec] 1]
+        set s2 [split [string map [list IGDAR-STA-SLEW \x02] $sec] \x02]
+        foreach {- ep req act sl} [regexp -all -inline -line $line [lindex $s2 0]] {
+            incr nslack
+            lappend rows [igdar::row "negative slack (max delay)" "$d endpoint $ep, corner $k" \
+                              "arrival $act ns, slack $sl ns" "required $req ns (SDC, clock $clk)"]
+        }
+        foreach {- pin lim slew sl} [regexp -all -inline -line $line [lindex $s2 1]] {
+            incr nslew
+            set inst [join [lrange [split $pin /] 0 end-1] /]
+            set where [expr {$inst eq "" ? "$d port $pin" : "$d pin $pin ([cell_of $inst])"}]
+            lappend rows [igdar::row "max transition exceeded" "$where, corner $k" \
+                              "$slew ns" "max_transition $lim ns ($trsrc)"]
+        }
+    }
+    return [list $rows $nslack $nslew]
 }
 
 # ---------------------------------------------------------------- damage
@@ -338,19 +451,26 @@ proc blk::open_net {def} {
 }
 
 # ---------------------------------------------------------------- report
+# reports/block.md for the design make gives (mk/block.mk keys the report to
+# igdar_block: DESIGN_NAME, VERILOG_FILES, BLOCK_DIR are its own). Its line
+# says FAIL, naming them, when a step of the design is missing or failed.
 proc blk::step_report {} {
+    variable dir
     set d [design]
+    set rel [string map [list $::root/ {}] $dir]
+    set src [join [lmap v [env VERILOG_FILES] {string map [list $::root/ {}] $v}] {, }]
     set m [metrics pnr.metrics]
-    set t "# Igdar test block\n\nGenerated by \`make block\` (flow/block.tcl report) from build/block; do not edit.\n\n"
-    append t "Design \`$d\` (tests/cases/block/$d.v): completion detection over a 6-bit dual-rail\n"
+    set t "# Igdar test block\n\nGenerated by \`make block\` (flow/block.tcl report) from $rel and build/results; do not edit.\n\n"
+    append t "Design \`$d\` ($src): completion detection over a 6-bit dual-rail\n"
     append t "word, every logic and tie cell of the registry at least once. Yosys maps it to our\n"
     append t "Liberty; OpenROAD places and routes it on the Igdar platform (flow/platform/), site\n"
     append t "igdar_site [igdar::rule site_w] x [igdar::rule row_h] um; Magic merges our cells' GDS under the routed DEF.\n\n"
     append t "| check | result | detail |\n|---|---|---|\n"
-    set total 0.0
-    foreach s {synth cover pnr merge drc lvs sta damage} {
+    set total 0.0; set short {}; set steps {synth cover pnr merge drc lvs sta damage}
+    foreach s $steps {
         lassign [igdar::read_result [file join $::root build results block-$s-$d.result]] st det
-        append t "| $s | $st | [string map {| /} $det] |\n"
+        if {$st ne "PASS"} { lappend short "$s $st" }
+        append t "| $s | [expr {$st eq "PASS" ? $st : "**$st**"}] | [string map {| /} $det] |\n"
         if {[file exists [f $s.time]]} { set total [expr {$total + [igdar::slurp [f $s.time]]}] }
     }
     append t "\n## Numbers\n\n"
@@ -364,24 +484,40 @@ proc blk::step_report {} {
             if {[dict exists $m $k]} { append t "| $label | [dict get $m $k] |\n" }
         }
         append t "\nCells placed (master = count): [string map {, {, }} [dict get $m masters]]\n"
+    } else {
+        append t "No placement metrics ($rel/pnr.metrics missing).\n"
     }
     if {[file exists [f sta.summary]]} {
         append t "\n## Timing (OpenSTA, OpenRCX parasitics, virtual clock 20 ns)\n\n"
         foreach l [split [string trim [igdar::slurp [f sta.summary]]] \n] { append t "- $l\n" }
-        append t "\nA pin over the Liberty's max transition is reported, not judged: the MOS-NDR\n"
-        append t "C-elements' reduced swing and valley-current reset give slow edges (see README),\n"
+        set unmet [igdar::read_unmet [file join $::root build results block-sta-$d.result]]
+        if {[llength $unmet]} {
+            append t "\nShort of the spec without failing the step (UNMET rows of block-sta-$d):\n\n"
+            append t "| what | where | seen | limit |\n|---|---|---|---|\n"
+            foreach r $unmet { append t "| [join [lmap x $r {string map {| /} $x}] { | }] |\n" }
+        } else {
+            append t "\nNo pin over the Liberty's max transition and no violated slack at any corner.\n"
+        }
+        append t "\nA pin over the Liberty's max transition is reported (an UNMET row), not judged: the\n"
+        append t "MOS-NDR C-elements' reduced swing and valley-current reset give slow edges (see README),\n"
         append t "which is why each drives an inverter placed right behind it.\n"
     }
     append t "\nRuntime: the steps took [format %.1f $total] s together (each step's wall time, summed;\n"
     append t "make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.\n"
     file mkdir [file join $::root reports]
     igdar::spit [file join $::root reports block.md] $t
-    puts "IGDAR report block PASS reports/block.md"
+    # not a result file (tests/run.tcl counts the steps' own): the line only
+    # says what was written and whether every step of the design passed
+    if {[llength $short]} {
+        puts "IGDAR report block FAIL reports/block.md written for $d, not every step passed: [join $short {, }]"
+    } else {
+        puts "IGDAR report block PASS reports/block.md written for $d, all [llength $steps] steps PASS"
+    }
 }
 
 set step [lindex $argv 0]
-if {$step ni {platform synth cover pnr merge drc lvs sta damage report}} {
-    igdar::die "usage: flow/block.tcl platform|synth|cover|pnr|merge|drc|lvs|sta|damage|report"
+if {$step ni {platform synth synthcase cover pnr merge drc lvs sta damage report}} {
+    igdar::die "usage: flow/block.tcl platform|synth|synthcase|cover|pnr|merge|drc|lvs|sta|damage|report"
 }
 file mkdir $blk::dir
 blk::step_$step
