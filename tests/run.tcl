@@ -63,8 +63,10 @@ foreach f [glob -nocomplain [file join $root tests cases faults *.txt]] {
     set fc [lindex [regexp -inline -line {^cell\s+(\S+)} [igdar::slurp $f]] 1]
     if {$fc ne "" && [dict exists $igdar::cells $fc]} { lappend musts fault-[file rootname [file tail $f]]-$fc }
 }
-# the command cases (tests/cases/cli: clear errors, the release gate)
+# the command cases (tests/cases/cli: clear errors, the release gate) and the
+# synth cases (tests/cases/synth: unmapped cells must fail synthesis)
 foreach f [glob -nocomplain [file join $root tests cases cli *.txt]] { lappend musts cli-[file rootname [file tail $f]] }
+foreach f [glob -nocomplain [file join $root tests cases synth *.v]] { lappend musts synthcase-[file rootname [file tail $f]] }
 foreach must $musts {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }

@@ -545,7 +545,12 @@ constants through `hilomap` to the tie cells); the C-elements and the drive stre
 synthesis would not pick are instantiated by hand. To add a cell, add one instance in the
 marked section. Steps and checks (`flow/block.tcl`, one `IGDAR block-<step> igdar_block`
 result each):
-1. `synth`: the netlist holds registry cells only;
+1. `synth`: the netlist holds registry cells only; any other cell type, Yosys's internal
+   `$_...` cells included, fails the step naming each with its count (e.g. `$_SDFFE_PP0P_
+   x4`: Igdar has no flip-flop or latch Yosys can map to). `make synthcases` checks this with
+   the real synth step on `tests/cases/synth/counter4.v` and `latch.v`
+   (`synthcase-<case>` results, part of `make test`): each passes only when synthesis fails
+   naming those cells;
 2. `cover`: every logic and tie cell of the registry is in the synthesised and the routed
    netlist (fails naming the missing ones; a self-test removes each cell in turn);
 3. `pnr`: zero detailed-route violations (TritonRoute's report), no unrouted net, and a
@@ -559,15 +564,17 @@ result each):
    with power pins, whose cells are our xschem netlists; "match uniquely", no property
    errors (tap and fill cells have no devices and are left out of both sides);
 7. `sta`: OpenSTA reads the three Liberty corners, the routed netlist and the SPEF, reports
-   the worst path per corner; pins over the Liberty max transition are listed (the MOS-NDR
-   outputs), not judged;
+   the worst path per corner; every pin over the Liberty max transition (the MOS-NDR
+   outputs) and every violated slack, per corner, is an UNMET row (not yet a gate);
 8. `damage`: a 0.10 um met1 square added to a copy of the GDS must be found by both DRC
    decks, and a copy of the DEF with one signal net's routing removed must fail LVS.
 
 **Other designs** use the same rules: `mk/block.mk` defines them per design with
 `$(call BLOCK_DESIGN,CONFIG.mk,STEPS)` (the design variables of CONFIG are exported to
-that design's steps only; `BLOCK_DIR` is its work folder, default `build/block`). The
-datapath below is two such designs.
+that design's steps only; `BLOCK_DIR` is its work folder, default `build/block`), and any
+other target is keyed to a design with `$(call BLOCK_KEYED,TARGET,DESIGN)`: `reports/block.md`
+is always the test block's (its report line says FAIL, naming the steps, when one of them is
+missing or failed). The datapath below is two such designs.
 
 ## The datapath (`make datapath`, issue 8)
 
