@@ -7,6 +7,9 @@
 # which stops with an error on an unknown name, like [igdar::rule NAME].
 namespace eval igdar {
     variable S
+    # sourced anew (a script that sources lib.tcl twice): the table starts empty,
+    # so only a name given twice in this file is an error
+    array unset S
     array set S {}
     # sdef NAME VALUE COMMENT -- a value (a number, a list or a dict), once
     proc sdef {name value comment} {
