@@ -41,12 +41,23 @@ name); `tclsh scripts/igdar.tcl spec NAME` prints one value.
 own count:
 
 ```
-426 passed, 0 failed
-UNMET 27
-  Monte Carlo condition | igdar__ndrc4_1 sf_mm_3v00 (reports/mc.md) | not claimed; full run 22 of 1000 samples fail (set 22) | limit: every sample holds and switches, 1000 samples
-  requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: the request names it
+437 passed, 0 failed
+UNMET 89
   ...
+  Monte Carlo condition | igdar__ndrc4_1 sf_mm_3v00 (reports/mc.md) | not claimed; full run 22 of 1000 samples fail (set 22) | limit: every sample holds and switches, 1000 samples
+  ...
+  max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.379 ns | limit: max_transition 2.500 ns (Liberty)
+  ...
+  requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: the request names it
 ```
+
+In this release (a clean-clone run of the issue-15 head): 35 Monte Carlo conditions a cell does
+not claim (the baseline C4/C6's FAIL-known ones, and the skewed-corner mismatch at 4.5/5.5 V,
+never run), 5 claimed conditions the full run has at 500 samples only (the baseline C6), the
+Monte Carlo at 3.0/3.6 V where the request says 2.97/3.63 V, 3 cells made for 3.3 V only,
+18 Liberty delays halved outside the one re-simulated point and not caught, 23 pin/corner
+pairs over the Liberty's max transition in the routed blocks (the MOS-NDR outputs), the two
+MOBILE NMAJ3 cells and the single-phase pipeline not built.
 
 Each row says what falls short, where (cell, condition, build, file), the number seen and
 the limit or request it falls short of. A row is not a failed check: the checks pass or fail
