@@ -21,7 +21,8 @@ make -j$(nproc)          # build the library: every cell, its checks, reports/
 make -j$(nproc) test     # the same, then tally every check: "N passed, M failed", then the UNMET list
 ```
 
-`.ci/run` installs what a fresh machine may lack, then runs exactly the second. `make block` runs only the test block, `make datapath`
+`.ci/run` installs what a fresh machine may lack, then runs exactly the second (38.3 min on
+2 cores from a clean clone, `reports/ci_time.md`; the user's limit is 60). `make block` runs only the test block, `make datapath`
 only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
 
