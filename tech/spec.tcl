@@ -22,7 +22,6 @@ namespace eval igdar {
         if {![info exists S($name)]} { error "igdar spec has no entry '$name'" }
         return $S($name)
     }
-    proc spec_names {} { variable S; return [lsort [array names S]] }
 }
 
 namespace eval igdar {
