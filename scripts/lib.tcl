@@ -175,29 +175,27 @@ proc igdar::run {args} {
     return [list $st $out]
 }
 
-# Write TEXT as DIR/NAME.cir and run ngspice on it in DIR (one thread; ngspice
-# writes bsim4v5.out there), its output in DIR/NAME.log. Whether the run did what
-# it should is the caller's to judge from the log and its files.
-# Returns {seconds log catch-message}.
-proc igdar::ngspice_in {dir name text} {
-    spit [file join $dir $name.cir] $text
-    set t0 [clock milliseconds]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]; cd $dir
-    catch {exec ngspice -b $name.cir > $name.log 2>@1} err
-    cd $here
-    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] [slurp [file join $dir $name.log]] $err]
-}
-
 # Run ngspice on the deck file DECKF with the deck's folder as working folder
 # (ngspice writes bsim4v5.out and any relative output there, never into the
-# caller's folder). Returns {status output}, as run.
+# caller's folder), one thread. Returns {status output}, as run.
 proc igdar::ngspice_deck {deckf} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]; cd [file dirname $deckf]
     set r [run ngspice -b [file tail $deckf]]
     cd $here
     return $r
+}
+
+# Write TEXT as DIR/NAME.cir and run it (ngspice_deck), its output in DIR/NAME.log.
+# Whether the run did what it should is the caller's to judge from the log and
+# its files. Returns {seconds log error}; error is "" when ngspice exited 0.
+proc igdar::ngspice_in {dir name text} {
+    set cir [file join $dir $name.cir]
+    spit $cir $text
+    set t0 [clock milliseconds]
+    lassign [ngspice_deck $cir] st out
+    spit [file join $dir $name.log] $out
+    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] $out [expr {$st ? "ngspice exited abnormally" : ""}]]
 }
 
 # Magic's extraction sums parasitics in hash-table order, and its hash keys are
