@@ -46,6 +46,10 @@ set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
 
+# a condition's name: model section and VDD (mc 3.0 -> mc_3v00, ss_mm 4.5 -> ss_mm_4v50)
+namespace eval mc {}
+proc mc::cond_name {sec vdd} { return ${sec}_[string map {. v} [format %.2f $vdd]] }
+
 namespace eval mc {
     # name -> {lib SECTION vdd V kind pm|mm}, from the spec (tech/spec.tcl): pm = the
     # kit's process section (`mc`) with MC_MM_SWITCH=1 added (mismatch) at each
@@ -54,11 +58,11 @@ namespace eval mc {
     variable conds {}
     foreach {v vdds} [igdar::spec mc_vdd] {
         foreach sec [igdar::spec mc_process] {
-            foreach x $vdds { dict set conds ${sec}_[string map {. v} [format %.2f $x]] [list lib $sec vdd $x kind pm] }
+            foreach x $vdds { dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind pm] }
         }
         foreach sec [igdar::spec mc_mismatch] {
             foreach x [list [lindex $vdds 0] [lindex $vdds end]] {
-                dict set conds ${sec}_[string map {. v} [format %.2f $x]] [list lib $sec vdd $x kind mm]
+                dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind mm]
             }
         }
     }

@@ -830,7 +830,7 @@ proc dp::mc_claims {} {
     source [file join $::root char mc.tcl]
     set out {}
     foreach v $mc_vdds {
-        set c [format mc_%dv%02d [expr {int($v)}] [expr {round(($v - int($v)) * 100)}]]
+        set c [mc::cond_name mc $v]
         set ok 1
         foreach cell {igdar__ndrc4_1 igdar__ndrc2_1} { if {$c ni [mc::claims $cell]} { set ok 0 } }
         if {$ok} { lappend out $v }
