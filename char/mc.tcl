@@ -11,8 +11,9 @@
 #   tclsh char/mc.tcl run CELL COND,.. N DIR ?-pex FILE? ?-full? ?-keep?
 #                                            one deck (conditions of one model
 #                                            section), N samples each -> DIR/CELL/COND.sum
-#   tclsh char/mc.tcl check DIR CELL         CI verdict over CELL's claimed
+#   tclsh char/mc.tcl check DIR CELL ?-print?  CI verdict over CELL's claimed
 #                                            conditions -> build/results/mc-CELL.result
+#                                            (-print: the line only, no result file)
 #   tclsh char/mc.tcl devices DIR N           single-device spread (process, mismatch)
 #   tclsh char/mc.tcl report DIR ?-jobs J?   reports/mc.md, histograms in build/reports/
 #                                            (char/mc_report.tcl)
@@ -536,7 +537,9 @@ proc mc::full_verdicts {} {
 # least the spec's mc_ci_n samples each); UNMET rows: every condition at the
 # cell's supplies it does not claim, with the full run's count, and every
 # claimed one the full run lacks or ran with fewer than mc_full_n samples
-proc mc::check {dir cell} {
+# PRINT: print the verdict line only, writing no result file (the gate's own
+# cases, tests/cases/cli/mc_ci_n_*.txt)
+proc mc::check {dir cell {print 0}} {
     set cl [claims $cell]
     set nci [igdar::spec mc_ci_n]
     set nfull [igdar::spec mc_full_n]
@@ -568,6 +571,10 @@ proc mc::check {dir cell} {
     set unc [lmap c [conds_of $cell] {expr {$c in $cl ? [continue] : $c}}]
     set det "Monte Carlo, claimed [llength $cl] conditions: [join $parts { | }]"
     if {[llength $unc]} { append det " | [llength $unc] conditions not claimed (UNMET rows)" }
+    if {$print} {
+        puts "IGDAR mc $cell [expr {$ok ? {PASS} : {FAIL}}] $det"
+        return $ok
+    }
     return [igdar::result mc $cell $ok $det $unmet]
 }
 
@@ -600,9 +607,10 @@ proc mc::main {argv} {
             dict for {l x} $g { puts "$l:[join $x ,]" }
         }
         check {
-            lassign $a dir cell
+            lassign $a dir cell opt
             if {$cell ni [cells]} { die "check: '$cell' is not an NDR cell (have: [cells])" }
-            check $dir $cell
+            if {$opt ni {"" -print}} { die "check: unknown option '$opt' (-print)" }
+            check $dir $cell [expr {$opt eq "-print"}]
         }
         report { uplevel #0 [list source [file join $::root char mc_report.tcl]]; report {*}$a }
         devices { devices {*}$a }
