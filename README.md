@@ -42,7 +42,7 @@ name); `tclsh scripts/igdar.tcl spec NAME` prints one value.
 own count:
 
 ```
-437 passed, 0 failed
+441 passed, 0 failed
 UNMET 89
   ...
   Monte Carlo condition | igdar__ndrc4_1 sf_mm_3v00 (reports/mc.md) | not claimed; full run 22 of 1000 samples fail (set 22) | limit: every sample holds and switches, 1000 samples
