@@ -116,9 +116,11 @@ build/results/sta_latch-igdar__%.result: build/views/lib/igdar__%.lib tests/case
 	@$(IGDAR) sta $< latch
 build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) char/libcheck.tcl char/liberty.tcl $(SPEC)
 	@$(IGDAR) resim tt_025C_3v30 $<
-build/results/bench-char.result: $(LIBS)
+# (a report of the characterisation's cost, written with the views)
+build/reports/char_benchmark.md: $(LIBS)
 	@$(IGDAR) bench $(LIBCORNERS)
-VIEWCHECKS := build/results/bench-char.result build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
+views: build/reports/char_benchmark.md
+VIEWCHECKS := build/results/views-committed.result $(LIBCORNERS:%=build/results/sta-igdar__%.result) \
               $(LIBCORNERS:%=build/results/sta_latch-igdar__%.result) \
               build/results/resim-tt_025C_3v30-igdar__tt_025C_3v30.lib.result
 

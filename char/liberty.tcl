@@ -788,7 +788,7 @@ proc igdar::step_lib {corner} {
     set names [igdar::cells_at $corner]
     foreach name $names {
         set f [file join $::root build char $corner $name.dat]
-        if {![file exists $f]} { return [result lib $corner 0 "no characterisation of $name"] }
+        if {![file exists $f]} { die "lib $corner: no characterisation of $name ($f)" }
         lassign [igdar::slurp $f] r s
         set res [dict merge $res $r]
         set total [expr {$total + $s}]
@@ -796,6 +796,6 @@ proc igdar::step_lib {corner} {
     set d [file join $::root build views lib]
     file mkdir $d
     igdar::spit [file join $d igdar__$corner.lib] [char::write_lib $corner $names $res]
-    return [result lib $corner 1 "igdar__$corner.lib, [format %.0f $total] s of cell characterisation"]
+    puts "IGDAR lib $corner written: igdar__$corner.lib, [format %.0f $total] s of cell characterisation"
 }
 

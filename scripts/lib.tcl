@@ -87,6 +87,7 @@ proc igdar::load_registry {} {
             lappend order $name
         }
     }
+    case_overlay
     dict for {name opts} $cells {
         set b [dict get $opts bias]
         if {![llength $b]} continue
@@ -130,8 +131,48 @@ proc igdar::cell {name key} {
 
 proc igdar::bdir {name} {
     set d [file join $::root build cells $name]
+    if {[case_dir] ne "" && [dict exists $::igdar::cells $name] && [dict get $::igdar::cells $name case]} {
+        set d [file join [case_build] $name]
+    }
     file mkdir $d
     return $d
+}
+
+# Case mode, for the planted cases of the gate table (tests/gates.tcl): with
+# IGDAR_CASE naming a folder (relative to the repository root) that holds
+# replacement sources for some cells (files named as in cells/<family>/), those
+# cells are read from a copy of their family folder with the case's files laid
+# over it and built under build/gatecases/<case>/<cell>; every other cell is the
+# one already built. Results go to build/gatecases/<case>/results only, never
+# into build/results or build/cells.
+proc igdar::case_dir {} {
+    if {![info exists ::env(IGDAR_CASE)] || $::env(IGDAR_CASE) eq ""} { return "" }
+    set d [file join $::root $::env(IGDAR_CASE)]
+    if {![file isdirectory $d]} { die "IGDAR_CASE: no folder $d" }
+    return $d
+}
+proc igdar::case_build {} { return [file join $::root build gatecases [file tail [case_dir]]] }
+proc igdar::case_overlay {} {
+    variable cells
+    set cd [case_dir]
+    dict for {name opts} $cells { dict set cells $name case 0 }
+    if {$cd eq ""} return
+    set n 0
+    dict for {name opts} $cells {
+        if {![llength [glob -nocomplain -directory $cd $name.*]]} continue
+        set src [file join [case_build] src [file tail [dict get $opts dir]]]
+        if {![info exists laid($src)]} {
+            file delete -force $src
+            file mkdir [file dirname $src]
+            file copy -force [dict get $opts dir] $src
+            foreach f [glob -nocomplain -directory $cd *] { file copy -force $f $src }
+            set laid($src) 1
+        }
+        dict set cells $name dir $src
+        dict set cells $name case 1
+        incr n
+    }
+    if {!$n} { die "IGDAR_CASE: $cd holds no source of a registry cell" }
 }
 
 # A step's verdict: one line "IGDAR step what PASS|FAIL detail", printed and
@@ -148,7 +189,10 @@ proc igdar::result {step what ok detail {unmet {}}} {
         append text "UNMET [join $r \t]\n"
         puts "  UNMET [row_text $r]"
     }
-    if {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|sim-.*|char-.*)$} $step]} {
+    if {[case_dir] ne ""} {
+        file mkdir [file join [case_build] results]
+        spit [file join [case_build] results $step-$what.result] $text
+    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|sim-.*|char-.*)$} $step]} {
         spit [file join [bdir $what] $step.result] $text
     } else {
         file mkdir [file join $::root build results]
@@ -247,7 +291,27 @@ proc igdar::step_schematic {name} {
     if {![file exists $net] || ![regexp -line "^\\.subckt $name " [slurp $net]]} {
         return [result schematic $name 0 "xschem netlist failed: [string range $out 0 300]"]
     }
-    return [result schematic $name 1 "[llength [regexp -all -inline -line {^X} [slurp $net]]] devices"]
+    return [result schematic $name {*}[schematic_verdict [slurp $net] $name]]
+}
+# A netlist from a schematic with a wire or label missing still comes out:
+# the device pin gets a net of its own (netN) and a port may be left unused.
+# So every net a device pin is on must reach another pin or a port, and (in a
+# cell with devices) every port must reach a device. Returns {ok detail}.
+proc igdar::schematic_verdict {text name} {
+    if {![regexp -line "^\\.subckt $name (.*)$" $text -> ports]} { return [list 0 "no .subckt $name"] }
+    set use [dict create]
+    set ndev 0
+    foreach l [split $text \n] {
+        if {![regexp {^X\S+\s+(.*)$} $l -> rest]} continue
+        incr ndev
+        set toks [lmap t $rest {expr {[string match *=* $t] ? [continue] : $t}}]
+        foreach n [lrange $toks 0 end-1] { dict incr use $n }
+    }
+    set bad {}
+    dict for {n k} $use { if {$k < 2 && $n ni $ports} { lappend bad "$n reaches one device pin only" } }
+    if {$ndev} { foreach p $ports { if {![dict exists $use $p]} { lappend bad "port $p reaches no device" } } }
+    if {[llength $bad]} { return [list 0 "[llength $bad] dangling: [join [lrange $bad 0 3] {; }]"] }
+    return [list 1 "$ndev devices, every device pin and port connected"]
 }
 
 # ports of a subckt in a spice file: list of names; PININFO gives directions
@@ -896,10 +960,10 @@ proc igdar::step_lefviews {} {
     spit [file join $d igdar_site.lef] [site_lef]
     foreach c $order {
         set src [file join [bdir $c] $c.lef]
-        if {![file exists $src]} { return [result lefviews all 0 "no LEF for $c"] }
+        if {![file exists $src]} { die "lefviews: no LEF for $c ($src)" }
         spit [file join $d $c.lef] "# Generated by `make views` (Magic lef write); do not edit.\n[slurp $src]"
     }
-    return [result lefviews all 1 "[llength $order] cells + site in build/views/lef"]
+    puts "IGDAR lefviews written: [llength $order] cells + site in build/views/lef"
 }
 
 # committed views must equal the regenerated ones, file by file

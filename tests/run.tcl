@@ -12,6 +12,7 @@ set ::root $root
 source [file join $root tech rules.tcl]
 source [file join $root scripts lib.tcl]
 source [file join $root tests unmet.tcl]
+source [file join $root tests gatecheck.tcl]
 igdar::load_registry
 set release [expr {[lindex $argv 0] eq "-release"}]
 if {[llength $argv] && !$release} { igdar::die "usage: tclsh tests/run.tcl ?-release?" }
@@ -75,6 +76,16 @@ foreach e $expected {
     lassign $e what f
     lassign [igdar::read_result $f] st det
     if {$st eq "PASS"} { incr pass } else { incr fail; puts "FAIL $what: $det" }
+}
+# the gate table (tests/gates.tcl): every result judged by a gate, every gate
+# seen to pass just inside and fail just past its limit
+gates::load
+lassign [gates::verdict $expected] gok gdet gbad
+if {$gok} { incr pass } else {
+    incr fail
+    puts "FAIL gate table: $gdet"
+    foreach b [lrange $gbad 0 29] { puts "  $b" }
+    if {[llength $gbad] > 30} { puts "  ... [expr {[llength $gbad] - 30}] more" }
 }
 set rows [unmet::all [lmap e $expected {lindex $e 1}]]
 puts "$pass passed, $fail failed"

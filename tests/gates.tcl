@@ -1,0 +1,188 @@
+# Igdar's gate table: every check that gives a verdict against a limit, and
+# the planted cases that show it bite just past that limit and pass just inside
+# it. Read by tests/gatecheck.tcl (its header says how cases run); tests/run.tcl
+# fails the run when a result is judged by no gate here, when a gate lacks, for
+# one of its labels, a just-inside (PASS) or a just-past (FAIL) case, or when a
+# case did not get its verdict.
+#
+#   gate NAME -limit TEXT -judges {PATTERNS} -labels {LABELS}
+#       -judges: glob patterns over "STEP WHAT" of the result files it writes
+#       -labels: the sides of its limit and the kinds of input it judges
+#   case GATE NAME -labels {LABELS} -verdict PASS|FAIL (-run {CMD} | -result NAME) ?-expect TEXT?
+#       "just": one 5 nm grid step for geometry, about 5 % of an analogue limit,
+#       one count for counts.
+
+# ============================================================ per cell
+gate schematic -limit "xschem writes the cell's .subckt; every device pin reaches another pin or a port, every port a device" \
+    -judges {{schematic *}} -labels {dangling}
+
+gate layout -limit "the layout script runs and Magic writes GDS, LVS and R+C netlists" \
+    -judges {{layout *}} -labels {script_error}
+
+gate cell_drc -limit "Magic drc(full) 0 errors and the kit's KLayout deck (feol, beol, offgrid) 0 errors, the cell between two taps" \
+    -judges {{drc *}} -labels {li1_spacing poly_spacing magic klayout}
+
+gate lvs -limit "netgen: circuits match uniquely, no property errors" \
+    -judges {{lvs *}} -labels {net property}
+
+gate lefcheck -limit "every LEF pin rectangle lies on a GDS shape of its own net and layer" \
+    -judges {{lefcheck *}} -labels {offshape}
+
+gate sim_level -limit "extracted cell against its Verilog model: every output level within the cell's stated limit of its rail (10 %, 35 %/40 %/45 % for the MOS-NDR cells), the inverter behind a reduced-swing output within 10 %" \
+    -judges {{sim-* *}} -labels {tt_low tt_high ss_low ss_high 5v_low 5v_high inv_behind logic}
+
+gate tie_level -limit "tie output within 5 % of VDD of its rail with 10 uA pulled against it" \
+    -judges {{sim-* igdar__tie*}} -labels {HI LO}
+
+gate bias_dc -limit "bias cell: unit NMOS current / input PMOS current 1 +/- 0.10, NB between 0.8 and 2.2 V" \
+    -judges {{sim-* igdar__ndrbias*}} -labels {ratio_low ratio_high nb_low nb_high}
+
+gate decap_c -limit "decap capacitance above 1 fF at 1 MHz" \
+    -judges {{sim-* igdar__decap*}} -labels {low}
+
+# ============================================================ library
+gate abut_array -limit "every ordered pair of row cells abutted, three rows with taps: Magic and KLayout 0 errors" \
+    -judges {{abut array}} -labels {spacing}
+
+gate tapnet -limit "between taps, the inverter's PMOS body is VPWR and its NMOS body VGND" \
+    -judges {{tapnet *}} -labels {body}
+
+gate views_committed -limit "the committed lef/ and lib/ equal the regenerated views, file by file" \
+    -judges {{views committed}} -labels {differs missing extra}
+
+gate sta_lib -limit "OpenSTA reads each Liberty without error or warning and times the chain" \
+    -judges {{sta *}} -labels {error nopath}
+
+gate sta_latch -limit "OpenSTA times the latch case and its report holds every '# expect:' line of the SDC" \
+    -judges {{sta_latch *}} -labels {expect}
+
+gate resim -limit "a Liberty entry re-simulated lies within the spec's resim_tol (10 %) of its table value" \
+    -judges {{resim *}} -labels {high low}
+
+gate xor_kit -limit "no cell's diff/poly/met1 equals a kit cell's (KLayout XOR)" \
+    -judges {{xor kit} {xor selftest}} -labels {equal}
+
+gate mc_ci -limit "Monte Carlo: every sample of every claimed condition holds and switches, at least the spec's mc_ci_n samples each" \
+    -judges {{mc *}} -labels {count set reset hold_high hold_low level}
+
+# ============================================================ blocks
+gate block_synth -limit "the synthesised netlist holds registry cells only" \
+    -judges {{block-synth *}} -labels {unmapped}
+
+gate block_cover -limit "every logic, tie and bias cell of the registry placed and routed in the test block" \
+    -judges {{block-cover *}} -labels {missing}
+
+gate block_pnr -limit "zero detailed-route violations, no unrouted net, no row stretch without a tap longer than the span" \
+    -judges {{block-pnr *}} -labels {violations unrouted tap_span}
+
+gate block_merge -limit "Magic merges the routed DEF over the cells' GDS" \
+    -judges {{block-merge *}} -labels {broken}
+
+gate block_drc -limit "merged block or column GDS: Magic drc(full) 0 and KLayout 0" \
+    -judges {{block-drc *} {datapath-drc *}} -labels {met1}
+
+gate block_lvs -limit "merged block or column GDS extracted matches its netlist (netgen)" \
+    -judges {{block-lvs *} {datapath-lvs *}} -labels {open}
+
+gate block_sta -limit "OpenSTA with the Liberty corners and SPEF: setup slack >= 0 at every corner against the spec's clock" \
+    -judges {{block-sta *}} -labels {slack}
+
+# ============================================================ datapath
+gate datapath_stim -limit "the handshake stimulus proves its own coverage claims; model and both netlists agree under iverilog" \
+    -judges {{datapath-stim *}} -labels {coverage}
+
+gate datapath_column -limit "the full-custom column is drawn from its plan" \
+    -judges {{datapath-column *}} -labels {broken}
+
+gate datapath_pex -limit "the extracted datapath holds every port and probe net" \
+    -judges {{datapath-pex *}} -labels {missing}
+
+gate datapath_sim -limit "extracted datapath against its model at every interval: done, q, r0/r1 within 10 % of VDD, MOS-NDR outputs within 35 %" \
+    -judges {{datapath-sim-* *}} -labels {level early}
+
+gate datapath_mc -limit "datapath Monte Carlo: every sample passes every check at every claimed supply" \
+    -judges {{datapath-mc *}} -labels {sample}
+
+# ============================================================ the run itself
+gate env_check -limit "check-env stops with a clear error on a wrong kit, a missing FLOW_HOME or a Python without klayout" \
+    -judges {{check-env *}} -labels {kit flow_home python}
+
+gate names -limit "an unknown cell or spec name stops with a clear error" \
+    -judges {{names *}} -labels {cell spec}
+
+gate release -limit "no release while a check fails or the UNMET list holds a row" \
+    -judges {{release *}} -labels {failed row}
+
+gate gate_table -limit "every gate here has, for each label, a just-inside and a just-past case" \
+    -judges {{gate-table *}} -labels {missing_case}
+
+# ============================================================ cases
+# -result cases are other steps' results: a damage, fault, synth or command case
+# PASSes only when its planted input got the verdict written here (a damage or
+# fault result also holds its undamaged control copy, which must pass the gate).
+
+case schematic real_cells -labels {dangling} -verdict PASS -result {schematic igdar__*}
+case schematic one_label_removed -labels {dangling} -verdict FAIL \
+    -run {env IGDAR_CASE=tests/cases/gates/sch_dangling tclsh scripts/igdar.tcl schematic igdar__inv_1} \
+    -expect {net1 reaches one device pin only}
+
+case layout real_cells -labels {script_error} -verdict PASS -result {layout igdar__*}
+case layout unknown_rule -labels {script_error} -verdict FAIL \
+    -run {env IGDAR_CASE=tests/cases/gates/lay_unknown_rule tclsh scripts/igdar.tcl layout igdar__inv_1} \
+    -expect {no entry 'no_such_rule'}
+
+case cell_drc spacing_damage -labels {li1_spacing poly_spacing} -verdict FAIL -result damage-spacing-*
+case cell_drc real_cells -labels {li1_spacing poly_spacing magic klayout} -verdict PASS -result {drc igdar__*}
+
+case lvs contact_damage -labels {net} -verdict FAIL -result damage-contact-*
+case lvs gatecut_fault -labels {net} -verdict FAIL -result fault-gatecut-igdar__ndrc4_1
+case lvs real_cells -labels {net property} -verdict PASS -result {lvs igdar__*}
+
+case lefcheck pin_moved -labels {offshape} -verdict FAIL -result damage-lef-*
+case lefcheck real_cells -labels {offshape} -verdict PASS -result {lefcheck igdar__*}
+
+case sim_level swap_damage -labels {logic} -verdict FAIL -result damage-swap-*
+case sim_level cut_damage -labels {logic} -verdict FAIL -result damage-cut-*
+case sim_level drswap_fault -labels {logic} -verdict FAIL -result fault-drswap-igdar__drlatch_1
+case sim_level drswapf_fault -labels {logic} -verdict FAIL -result fault-drswapf-igdar__drlatch_1
+case sim_level real_cells -labels {logic} -verdict PASS -result {sim-* igdar__*}
+
+case resim halved -labels {low} -verdict FAIL -result damage-lib-*
+case resim real_lib -labels {high low} -verdict PASS -result resim-*
+
+case xor_kit kit_cell_copied -labels {equal} -verdict FAIL -result xor-selftest
+case xor_kit real_cells -labels {equal} -verdict PASS -result xor-kit
+
+case mc_ci n19 -labels {count} -verdict FAIL -result cli-mc_ci_n_19
+case mc_ci n20 -labels {count} -verdict PASS -result cli-mc_ci_n_20
+case mc_ci halfwidth_fault -labels {hold_low} -verdict FAIL -result fault-halfwidth-igdar__ndrc4_1
+case mc_ci halfwidthb_fault -labels {hold_low} -verdict FAIL -result fault-halfwidthb-igdar__ndrcb4_1
+
+case block_synth counter4 -labels {unmapped} -verdict FAIL -result synthcase-counter4
+case block_synth latch -labels {unmapped} -verdict FAIL -result synthcase-latch
+case block_synth real_blocks -labels {unmapped} -verdict PASS -result block-synth-*
+
+case block_drc met1_sliver -labels {met1} -verdict FAIL -result block-damage-igdar_block
+case block_drc column_met1_sliver -labels {met1} -verdict FAIL -result datapath-damage-*
+case block_drc real_blocks -labels {met1} -verdict PASS -result block-drc-*
+case block_lvs open_net -labels {open} -verdict FAIL -result block-damage-igdar_block
+case block_lvs real_blocks -labels {open} -verdict PASS -result block-lvs-*
+
+case env_check nokit -labels {kit} -verdict FAIL -result cli-nokit
+case env_check no_flow_home -labels {flow_home} -verdict FAIL -result cli-no_flow_home
+case env_check python_no_klayout -labels {python} -verdict FAIL -result cli-python_no_klayout
+case env_check kit_ok -labels {kit flow_home python} -verdict PASS -result cli-kit_ok
+
+case names unknown_cell -labels {cell} -verdict FAIL -result cli-unknown_cell
+case names unknown_spec -labels {spec} -verdict FAIL -result cli-unknown_spec
+case names known_cell -labels {cell} -verdict PASS -result cli-known_cell
+case names known_spec -labels {spec} -verdict PASS -result cli-known_spec
+
+case release one_failed -labels {failed} -verdict FAIL -result cli-release_fail
+case release one_row -labels {row} -verdict FAIL -result cli-release_row
+case release clean -labels {failed row} -verdict PASS -result cli-release_clean
+
+case gate_table no_fail_case -labels {missing_case} -verdict FAIL \
+    -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_no_fail_case.tcl} -expect {no case just past (FAIL)}
+case gate_table complete -labels {missing_case} -verdict PASS \
+    -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_complete.tcl}
