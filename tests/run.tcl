@@ -84,8 +84,7 @@ lassign [gates::verdict $expected] gok gdet gbad
 if {$gok} { incr pass } else {
     incr fail
     puts "FAIL gate table: $gdet"
-    foreach b [lrange $gbad 0 29] { puts "  $b" }
-    if {[llength $gbad] > 30} { puts "  ... [expr {[llength $gbad] - 30}] more" }
+    foreach b $gbad { puts "  $b" }
 }
 set rows [unmet::all [lmap e $expected {lindex $e 1}]]
 puts "$pass passed, $fail failed"
