@@ -20,6 +20,7 @@
 #   tclsh tests/gatecheck.tcl mk              make rules of the -run cases (build/gates.mk)
 #   tclsh tests/gatecheck.tcl run GATE/CASE   one -run case -> its result
 #   tclsh tests/gatecheck.tcl table ?FILE?    the table's own consistency (a copy: FILE)
+#   tclsh tests/gatecheck.tcl results DIR     every result file in DIR judged by a gate
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 
 namespace eval gates {
@@ -132,22 +133,30 @@ proc gates::verdict {results} {
         if {!$nbad} { incr npass }
     }
     # every result of the run is judged by a gate or is a case
-    set orphans {}
+    set orphans [orphans [lmap r $results {expr {[dict exists $caseres [lindex $r 0]] ? [continue] : $r}}]]
+    if {[llength $orphans]} { lappend bad "[llength $orphans] results judged by no gate of tests/gates.tcl: [join [lrange $orphans 0 5] {, }]" }
+    set ok [expr {![llength $bad]}]
+    set det "[dict size $gates] gates, [dict size $cases] cases ($npass seen as they must)"
+    return [list $ok $det $bad]
+}
+
+# the results of RESULTS ({name file} pairs) that no gate judges (a gatecase
+# result is a case's own)
+proc gates::orphans {results} {
+    variable gates
+    set out {}
     foreach r $results {
         lassign $r name f
-        if {[dict exists $caseres $name] || [string match gatecase-* $name]} continue
+        if {[string match gatecase-* $name]} continue
         set sw [result_step_what $f $name]
         set judged 0
         dict for {g v} $gates {
             foreach p [dict get $v judges] { if {[string match $p $sw]} { set judged 1; break } }
             if {$judged} break
         }
-        if {!$judged} { lappend orphans "$name ($sw)" }
+        if {!$judged} { lappend out "$name ($sw)" }
     }
-    if {[llength $orphans]} { lappend bad "[llength $orphans] results judged by no gate of tests/gates.tcl: [join [lrange $orphans 0 5] {, }]" }
-    set ok [expr {![llength $bad]}]
-    set det "[dict size $gates] gates, [dict size $cases] cases ($npass seen as they must)"
-    return [list $ok $det $bad]
+    return $out
 }
 
 # "STEP WHAT" of a result file (its first line), or its name when it has none
@@ -198,6 +207,16 @@ proc gates::main {argv} {
             puts "GATECASE_RESULTS := [join $all]"
         }
         run { run_case [lindex $argv 1] }
+        results {
+            # the orphan part of the verdict on a folder of made-up result files
+            # (its own cases): each must be judged by a gate of the table
+            set dir [file join $::root [lindex $argv 1]]
+            set rs [lmap f [lsort [glob -nocomplain -directory $dir *.result]] {list [file rootname [file tail $f]] $f}]
+            if {![llength $rs]} { igdar::die "no result files in $dir" }
+            set orph [orphans $rs]
+            set ok [expr {![llength $orph]}]
+            puts "IGDAR gate-results [file tail $dir] [expr {$ok ? {PASS} : {FAIL}}] [llength $rs] results, [expr {$ok ? "each judged by a gate" : "judged by no gate: [join $orph {, }]"}]"
+        }
         table {
             # the table check on a copy (its own cases: a gate with no FAIL case)
             if {[llength $argv] > 1} { load [lindex $argv 1] }

@@ -113,8 +113,8 @@ gate names -limit "an unknown cell or spec name stops with a clear error" \
 gate release -limit "no release while a check fails or the UNMET list holds a row" \
     -judges {{release *}} -labels {failed row}
 
-gate gate_table -limit "every gate here has, for each label, a just-inside and a just-past case" \
-    -judges {{gate-table *}} -labels {missing_case}
+gate gate_table -limit "every gate here has, for each label, a just-inside and a just-past case; every result of the run is judged by a gate" \
+    -judges {{gate-table *} {gate-results *}} -labels {missing_case orphan}
 
 # ============================================================ cases
 # -result cases are other steps' results: a damage, fault, synth or command case
@@ -184,5 +184,9 @@ case release clean -labels {failed row} -verdict PASS -result cli-release_clean
 
 case gate_table no_fail_case -labels {missing_case} -verdict FAIL \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_no_fail_case.tcl} -expect {no case just past (FAIL)}
+case gate_table orphan -labels {orphan} -verdict FAIL \
+    -run {tclsh tests/gatecheck.tcl results tests/cases/gates/table_orphan} -expect {frobnicate-igdar__inv_1}
+case gate_table judged -labels {orphan} -verdict PASS \
+    -run {tclsh tests/gatecheck.tcl results tests/cases/gates/table_judged}
 case gate_table complete -labels {missing_case} -verdict PASS \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_complete.tcl}
