@@ -74,6 +74,21 @@ figures not measured in this run, the CI time last measured in `reports/ci_time.
 list is empty only when everything is built and met; `make release` refuses, naming the
 rows, while it holds one (or while a check fails).
 
+## Gates and their cases (`tests/gates.tcl`)
+
+Every check that gives a verdict against a limit is a gate, and every gate is a row of
+`tests/gates.tcl`: its limit, the result files it judges, and its labels (each side of a
+two-sided limit, each kind of input it judges). For every label a planted case just inside
+the limit must PASS and one just past it must FAIL ("just": one 5 nm grid step for geometry,
+about 5 % of an analogue limit, one count for counts), judged by the gate's own code: a
+`-run` case runs the real step or its verdict procedure on a copy, a synthetic input or an
+injected number (`build/results/gatecase-GATE-CASE.result`), a `-result` case is a damage,
+fault, synth or command case whose result says it got that verdict. `make test` fails
+("FAIL gate table") when a result of the run is judged by no gate, a label lacks either
+case, or a case did not get its verdict (`tclsh tests/gatecheck.tcl table` checks the table
+alone). Cases that need a cell's sources changed use case mode: `IGDAR_CASE=tests/cases/gates/X`
+lays that folder over the cell's family folder and builds under `build/gatecases/X`.
+
 ## Prerequisites
 
 On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
