@@ -1,4 +1,5 @@
-# Paper comparison (issue 5): the DoCEIS 2012 MOS-NDR paper's area ratio (2.506 vs
+# Paper comparison (the specification, section 6): "Compact and Power Efficient MOS-NDR
+# Muller C-Elements", section 4: the area ratio (2.506 vs
 # 0.312 um2) and power crossover (above 1 GHz) recomputed for igdar__ndrc4_1 and
 # igdar__ctree4_1.  Compare only, never pass/fail: deliberately NOT in
 # EXTRA_RESULTS.  Writes reports/paper_compare.md, decks under build/paper/, the
