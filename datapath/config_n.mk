@@ -3,7 +3,7 @@
 # the shape of an ORFS design config.mk.
 export DESIGN_NAME      := igdar_dp_n
 export VERILOG_FILES    := $(IGDAR_ROOT)/datapath/igdar_dp.v
-export SDC_FILE         := $(IGDAR_ROOT)/datapath/igdar_dp.sdc
+export SDC_FILE         := $(IGDAR_ROOT)/datapath/igdar_dp_n.sdc
 export BLOCK_DIR        := $(IGDAR_ROOT)/build/datapath/pnr_n
 # core utilisation in percent; the core margin (um) leaves room for the IO pins
 export CORE_UTILIZATION := 50

@@ -3,7 +3,7 @@
 # the shape of an ORFS design config.mk.
 export DESIGN_NAME      := igdar_dp_t
 export VERILOG_FILES    := $(IGDAR_ROOT)/datapath/igdar_dp.v
-export SDC_FILE         := $(IGDAR_ROOT)/datapath/igdar_dp.sdc
+export SDC_FILE         := $(IGDAR_ROOT)/datapath/igdar_dp_t.sdc
 export BLOCK_DIR        := $(IGDAR_ROOT)/build/datapath/pnr_t
 # core utilisation in percent (35: the 15.4 um tree C4 must fit between the
 # taps OpenROAD puts every 15 um in alternate rows; at 50 % it did not);

@@ -4,7 +4,9 @@
 # GDS as it is (no LEF abstract, no redraw); the kit's technology LEF gives
 # the router's fixed vias.
 # env: TECH_LEF, GDS_DIR (build/cells), DESIGN_NAME; IGDAR_DEF / IGDAR_GDS_OUT
-# (defaults 6_final.def / <design>.gds) let the damage test merge a copy
+# (defaults 6_final.def / <design>.gds) let the damage test merge a copy.
+# Prints IGDAR-GDS-READ CELL for every cell GDS read (flow/block.tcl checks
+# that each master the DEF places is one of them).
 set top $env(DESIGN_NAME)
 set def [expr {[info exists env(IGDAR_DEF)] ? $env(IGDAR_DEF) : "6_final.def"}]
 set out [expr {[info exists env(IGDAR_GDS_OUT)] ? $env(IGDAR_GDS_OUT) : "$top.gds"}]
@@ -16,6 +18,7 @@ if {[catch {
         set c [file tail $d]
         if {![file exists [file join $d $c.gds]]} continue
         gds read [file join $d $c.gds]
+        puts "IGDAR-GDS-READ $c"
     }
     lef read $env(TECH_LEF)
     def read $def

@@ -6,6 +6,7 @@
 #   tclsh flow/registry.tcl tie 1|0        "CELL PORT" of the tie-high / tie-low cell
 #   tclsh flow/registry.tcl cover          logic, tie and bias cells (the block must use each)
 #   tclsh flow/registry.tcl nodevice       tap and fill cells (no devices: not in LVS netlists)
+#   tclsh flow/registry.tcl bias           "CELL PIN BIASCELL BIASPIN" of every row-biased cell
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
@@ -45,5 +46,13 @@ switch -- [lindex $argv 0] {
     }
     cover { puts [join [of_kind logic tie bias] " "] }
     nodevice { puts [join [of_kind tap fill] " "] }
-    default { igdar::die "usage: registry.tcl tap|fill|tie 1|tie 0|cover|nodevice" }
+    bias {
+        set out {}
+        foreach c $::igdar::order {
+            set b [igdar::cell $c bias]
+            if {[llength $b]} { lappend out $c {*}$b }
+        }
+        puts [join $out " "]
+    }
+    default { igdar::die "usage: registry.tcl tap|fill|tie 1|tie 0|cover|nodevice|bias" }
 }

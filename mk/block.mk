@@ -29,6 +29,7 @@ define BLOCK_DESIGN
 $(eval BLOCK_DIR := $(IGDAR_ROOT)/build/block)
 $(eval include $(1))
 $(eval BLOCK_RESULTS := $(foreach s,$(2),$(BR)/block-$(s)-$(DESIGN_NAME).result))
+$(eval EXTRA_RESULTS += $(BR)/bias-rows-$(DESIGN_NAME).result)
 $(foreach v,$(BLK_VARS),$(eval BLK_$(DESIGN_NAME)_$(v) := $($(v))))
 $(call BLOCK_KEYED,$(BLOCK_RESULTS),$(DESIGN_NAME))
 $(eval $(call BLOCK_RULES,$(1)))
@@ -39,18 +40,20 @@ BLOCK_KEYED = $(if $(BLK_$(2)_DESIGN_NAME),,$(error BLOCK_KEYED: no design $(2) 
 define BLOCK_RULES
 $(BR)/block-synth-$(DESIGN_NAME).result: $(VERILOG_FILES) $(LIB_FILES) flow/synth.tcl $(BLK_SRC) $(wildcard cells/*/cell.tcl)
 	@$(BLOCKTCL) synth
-$(BR)/block-pnr-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BLK_PLAT) $(SDC_FILE) flow/pnr.tcl flow/platform/config.mk $(1)
+$(BR)/block-pnr-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BLK_PLAT) $(SDC_FILE) flow/pnr.tcl flow/block.tcl flow/platform/config.mk $(1)
 	@$(BLOCKTCL) pnr
-$(BR)/block-cover-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BR)/block-pnr-$(DESIGN_NAME).result flow/registry.tcl $(wildcard cells/*/cell.tcl)
+$(BR)/block-cover-$(DESIGN_NAME).result: $(BR)/block-synth-$(DESIGN_NAME).result $(BR)/block-pnr-$(DESIGN_NAME).result flow/registry.tcl flow/block.tcl $(wildcard cells/*/cell.tcl)
 	@$(BLOCKTCL) cover
-$(BR)/block-merge-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LAYOUTS) flow/mag_merge.tcl
+$(BR)/block-merge-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LAYOUTS) flow/mag_merge.tcl flow/block.tcl
 	@$(BLOCKTCL) merge
 $(BR)/block-drc-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result flow/mag_drc.tcl scripts/mag_drc_count.tcl
 	@$(BLOCKTCL) drc
 $(BR)/block-lvs-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result $(CELLS:%=$(B)/%/schematic.result) flow/mag_ext.tcl flow/lvs.tcl
 	@$(BLOCKTCL) lvs
-$(BR)/block-sta-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LIB_FILES) $(SLOW_LIB_FILES) $(FAST_LIB_FILES) flow/sta.tcl
+$(BR)/block-sta-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result $(LIB_FILES) $(SLOW_LIB_FILES) $(FAST_LIB_FILES) flow/sta.tcl flow/block.tcl $(SDC_FILE)
 	@$(BLOCKTCL) sta
+$(BR)/bias-rows-$(DESIGN_NAME).result: $(BR)/block-pnr-$(DESIGN_NAME).result flow/bias_rows.tcl $(wildcard cells/*/cell.tcl)
+	@$(TCLSH) flow/bias_rows.tcl def $(DESIGN_NAME) $(BLOCK_DIR)/6_final.def
 $(BR)/block-damage-$(DESIGN_NAME).result: $(BR)/block-merge-$(DESIGN_NAME).result $(CELLS:%=$(B)/%/schematic.result) flow/gds_damage.py \
         flow/mag_drc.tcl flow/mag_ext.tcl flow/mag_merge.tcl flow/lvs.tcl
 	@$(BLOCKTCL) damage
@@ -60,12 +63,22 @@ $(call BLOCK_DESIGN,tests/cases/block/config.mk,synth pnr cover merge drc lvs st
 # the report describes the test block: its recipe gets igdar_block's variables
 # (not those of the last config.mk included, mk/datapath.mk's)
 $(call BLOCK_KEYED,reports/block.md,igdar_block)
-reports/block.md: $(BLOCK_RESULTS)
+reports/block.md: $(BLOCK_RESULTS) $(BR)/bias-rows-igdar_block.result
 	@$(BLOCKTCL) report
 EXTRA_RESULTS += $(BLOCK_RESULTS)
-block: $(BLOCK_RESULTS) reports/block.md
+block: $(BLOCK_RESULTS) $(BR)/bias-rows-igdar_block.result reports/block.md
 report: reports/block.md
 .PHONY: block
+
+# One bias cell per row (flow/bias_rows.tcl) on every placed block (BLOCK_DESIGN
+# adds bias-rows-<design>) and on the datapath's full-custom columns (mk/datapath.mk
+# draws them): rows from the drawn .mag, nets from the column's LVS extraction
+define BIAS_COL
+$(BR)/bias-rows-col_$(1).result: $(BR)/datapath-column-col_$(1).result flow/bias_rows.tcl $(wildcard cells/*/cell.tcl)
+	@$(TCLSH) flow/bias_rows.tcl column col_$(1) build/datapath/col_$(1)/igdar_col_$(1).mag build/datapath/col_$(1)/igdar_col_$(1)_lvs.spice
+EXTRA_RESULTS += $(BR)/bias-rows-col_$(1).result
+endef
+$(foreach f,n t,$(eval $(call BIAS_COL,$(f))))
 
 # Synth check cases (tests/cases/synth/NAME.v, module NAME): state Igdar cannot
 # map (a counter's flip-flops, an always @* latch). The real synth step runs
@@ -86,3 +99,12 @@ SYNTHCASE_RESULTS := $(SYNTHCASES:%=$(BR)/synthcase-%.result)
 EXTRA_RESULTS += $(SYNTHCASE_RESULTS)
 synthcases: $(SYNTHCASE_RESULTS)
 .PHONY: synthcases
+
+# The flows against the spec (flow/spec_compare.tcl, gate spec_compare): every
+# SDC, derate, limit, block design and corner pair, read where it is set
+SPEC_CMP_IN := tech/spec.tcl flow/spec_compare.tcl flow/mkvars.tcl flow/platform/config.mk flow/sta.tcl \
+    flow/pnr.tcl scripts/sta_check.tcl $(wildcard lib/*.lib mk/*.mk */*.sdc */*/*.sdc */*/*/*.sdc) \
+    tests/cases/block/config.mk $(wildcard datapath/config_*.mk) $(BLK_PLAT)
+$(BR)/spec-compare-flows.result: $(filter-out build/%,$(SPEC_CMP_IN)) $(BLK_PLAT)
+	@$(TCLSH) flow/spec_compare.tcl
+EXTRA_RESULTS += $(BR)/spec-compare-flows.result

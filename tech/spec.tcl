@@ -116,3 +116,101 @@ namespace eval igdar {
         lib     {what "a Liberty delay halved" caught {resim}}
     } "the request's five CI damage kinds (swap and cut are its third: 'two inputs swapped or an inner node cut')"
 }
+
+# ============================================================ timing, limits and corners of the block flows
+# Every value below is what the block flows (flow/, mk/block.mk, the design
+# config.mk files, the SDC files, the Liberty) must use; flow/spec_compare.tcl
+# reads each of those files and fails on any difference (gate spec_compare).
+namespace eval igdar {
+    # ---- the clock each block is timed against --------------------------------
+    sdef sta_margin 0.25 \
+        "project decision: a block's STA clock is its measured completion delay plus 25 % (STA's NLDM tables and OpenRCX against ngspice on a Magic extraction; the slow Liberty is re-characterised as its corner moves)"
+    sdef dp_completion_ns {igdar_dp_n 8.70 igdar_dp_t 3.50} \
+        "the datapath's measured completion delay (the specification, section 4): the longest of its set, reset and en delays, P&R build, slow corner, ngspice on the extracted netlist (reports/datapath.md: pnr_n ss set 8.70 ns, pnr_t ss en 3.50 ns)"
+    sdef sta_clock_ns {igdar_block 10.9 igdar_dp_n 10.9 igdar_dp_t 4.4} \
+        "period of the clock each block's STA judges setup slack against (ns): dp_completion_ns x (1 + sta_margin), rounded up to 0.1 ns (N: 8.70 x 1.25 = 10.875 -> 10.9; T: 3.50 x 1.25 = 4.375 -> 4.4); the test block takes the N datapath's, its longest paths being the same MOS-NDR C-element and restoring inverter followed by a few gates. flow/spec_compare.tcl recomputes it"
+    # ---- the designs of the block flow and their constraints -------------------
+    sdef flow_designs {
+        igdar_block {config tests/cases/block/config.mk sdc tests/cases/block/igdar_block.sdc}
+        igdar_dp_n  {config datapath/config_n.mk sdc datapath/igdar_dp_n.sdc}
+        igdar_dp_t  {config datapath/config_t.mk sdc datapath/igdar_dp_t.sdc}
+    } "every design mk/*.mk runs through the block flow (BLOCK_DESIGN), with its config.mk and SDC (the specification, section 9: OpenROAD places and routes a block that uses every cell; section 4: the datapath)"
+    # SDC contents: clocks (period: a block's sta_clock_ns, else the value here;
+    # source: ports or {} for a virtual clock), input/output delays per clock and
+    # target, input transitions and loads per target, timing exceptions as written,
+    # derates (none). A target is the SDC's own query: all_inputs, all_outputs,
+    # ports:NAME,NAME.
+    sdef sdc {
+        tests/cases/block/igdar_block.sdc {
+            clocks {vclk {source {}}}
+            input_delay {{vclk all_inputs} 0}
+            output_delay {{vclk all_outputs} 0}
+            input_transition {all_inputs 0.2}
+            load {all_outputs 0.010}
+            exceptions {}
+            derate none
+        }
+        datapath/igdar_dp_n.sdc {
+            clocks {en {source ports:en} vclk {source {}}}
+            input_delay {{vclk ports:dt[*],df[*]} 0}
+            output_delay {{vclk all_outputs} 0}
+            input_transition {all_inputs 0.2}
+            load {all_outputs 0.010}
+            exceptions {{set_false_path -from ports:dt[*],df[*]}}
+            derate none
+        }
+        datapath/igdar_dp_t.sdc {
+            clocks {en {source ports:en} vclk {source {}}}
+            input_delay {{vclk ports:dt[*],df[*]} 0}
+            output_delay {{vclk all_outputs} 0}
+            input_transition {all_inputs 0.2}
+            load {all_outputs 0.010}
+            exceptions {{set_false_path -from ports:dt[*],df[*]}}
+            derate none
+        }
+        tests/cases/sta_latch.sdc {
+            clocks {en {source ports:en period 20}}
+            input_delay {{en ports:dt,df} 1}
+            output_delay {{en all_outputs} 0}
+            input_transition {all_inputs 0.2}
+            load {all_outputs 0.010}
+            exceptions {}
+            derate none
+        }
+        scripts/sta_check.tcl {
+            clocks {vclk {source {} period 20}}
+            input_delay {{vclk all_inputs} 0}
+            output_delay {{vclk all_outputs} 0}
+            input_transition {all_inputs 0.2}
+            load {all_outputs 0.010}
+            exceptions {}
+            derate none
+        }
+    } "project decision: input ramps 0.2 ns and 10 fF on every output as the datapath bench drives and loads done (README, the datapath); ports timed from t = 0 of their clock; the latch case's 1 ns input delay places its data inside the transparent phase; scripts/sta_check.tcl's own constraints time the Liberty chains"
+    sdef sta_derate none \
+        "project decision: no timing derate in any SDC or STA script (flow/sta.tcl, flow/pnr.tcl, scripts/sta_check.tcl); the corners carry the spread"
+    sdef lib_slew_derate 1.0 \
+        "Liberty slew_derate_from_library: transitions are tabled as measured between the slew thresholds (char/liberty.tcl)"
+    # ---- limits -----------------------------------------------------------------
+    sdef lib_max_transition_ns 2.5 \
+        "Liberty default_max_transition of every library: the largest input slew its tables hold (project decision: no claim beyond the table)"
+    sdef lib_max_capacitance_pf {logic 0.050 ndr 0.020} \
+        "Liberty max_capacitance of every output pin: the largest load its tables hold; ndr: the MOS-NDR cells (-seq ndr), whose tables stop at 20 fF (project decision, README: their valley-current reset)"
+    sdef flow_utilisation {
+        igdar_block {core_utilization 40 place_density 0.60}
+        igdar_dp_n  {core_utilization 50 place_density 0.65}
+        igdar_dp_t  {core_utilization 35 place_density 0.65}
+    } "project decision: core utilisation (%) and global-placement density per design; T at 35 % so the 15.4 um tree C4 fits between taps"
+    sdef tap_span_um {span 28.08 distance 15.0} \
+        "the block flow's tap limits: no row stretch without a tap longer than span (tap pitch 30 um less the 1.92 um TAP), OpenROAD's tapcell -distance 15 um; from the kit's latch-up rules LU.2/LU.3, 15 um from any diffusion to a tap (project decision: tech/rules.tcl lu_dist)"
+    sdef routing_layers {min met1 max met4 io_h met3 io_v met2} \
+        "project decision: signal routing on met1-met4 (met5 left free), IO pins on met3 (horizontal) and met2 (vertical), the kit's preferred directions"
+    # ---- RC corners ---------------------------------------------------------------
+    sdef rc_rules {
+        min libs.tech/openlane/rules.openrcx.sky130A.min.calibre
+        nom libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+        max libs.tech/openlane/rules.openrcx.sky130A.max.calibre
+    } "OpenRCX rules of each RC corner: the kit's calibre-derived files under sky130A (project decision: the kit's own, one SPEF per corner)"
+    sdef rc_pairs {tt nom ss max ff min} \
+        "the RC corner each Liberty corner (by its process: lib of libcorners, the block's supply 3v3) is timed with: slow devices with maximum wiring RC, typical with nominal, fast with minimum (project decision)"
+}

@@ -72,10 +72,10 @@ gate block_synth -limit "the synthesised netlist holds registry cells only" \
 gate block_cover -limit "every logic, tie and bias cell of the registry placed and routed in the test block" \
     -judges {{block-cover *}} -labels {missing}
 
-gate block_pnr -limit "zero detailed-route violations, no unrouted net, no row stretch without a tap longer than the span" \
+gate block_pnr -limit "zero detailed-route violations, no unrouted net, no row stretch without a tap longer than the span (28.08 um)" \
     -judges {{block-pnr *}} -labels {violations unrouted tap_span}
 
-gate block_merge -limit "Magic merges the routed DEF over the cells' GDS" \
+gate block_merge -limit "Magic merges the routed DEF over the cells' GDS: no DEF read error, every placed master read from its cell GDS" \
     -judges {{block-merge *}} -labels {broken}
 
 gate block_drc -limit "merged block or column GDS: Magic drc(full) 0 and KLayout 0" \
@@ -84,8 +84,8 @@ gate block_drc -limit "merged block or column GDS: Magic drc(full) 0 and KLayout
 gate block_lvs -limit "merged block or column GDS extracted matches its netlist (netgen)" \
     -judges {{block-lvs *} {datapath-lvs *}} -labels {open}
 
-gate block_sta -limit "OpenSTA with the Liberty corners and SPEF: setup slack >= 0 at every corner against the spec's clock" \
-    -judges {{block-sta *}} -labels {slack}
+gate block_sta -limit "OpenSTA, each Liberty corner with the SPEF of its RC corner: setup slack >= 0 at every corner against the SDC's clock (the spec's sta_clock_ns), no loop left for OpenSTA to cut" \
+    -judges {{block-sta *}} -labels {slack_tt slack_ss slack_ff loop}
 
 # ============================================================ datapath
 gate datapath_stim -limit "the handshake stimulus proves its own coverage claims; model and both netlists agree under iverilog" \
@@ -186,3 +186,140 @@ case gate_table no_fail_case -labels {missing_case} -verdict FAIL \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_no_fail_case.tcl} -expect {no case just past (FAIL)}
 case gate_table complete -labels {missing_case} -verdict PASS \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_complete.tcl}
+
+# ---- flow gates
+# (flow/: the block flows, their STA and their settings against the spec)
+gate spec_compare -limit "every SDC, derate, limit (Liberty max_transition / max_capacitance, utilisation, tap span, routing layers), block design and Liberty/RC corner pair the flows use equals tech/spec.tcl" \
+    -judges {{spec-compare *}} -labels {sdc derate clock max_transition max_capacitance utilisation tap_span routing rc_pair designs}
+
+gate bias_per_row -limit "every row holding a row-biased cell holds exactly one bias cell, which feeds that row's bias pins (placed blocks and the datapath columns)" \
+    -judges {{bias-rows *}} -labels {missing extra foreign column}
+
+# block_sta: OpenSTA rerun on a copy of the test block's SDC with its clock 2 %
+# shorter / longer than the worst path of one corner (that corner timed alone);
+# an acknowledge loop closed on chip, left to OpenSTA or cut in the SDC
+case block_sta slack_tt_past -labels {slack_tt} -verdict FAIL \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_tt_past scale tt 0.98} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl} -expect {tt slack -}
+case block_sta slack_tt_inside -labels {slack_tt} -verdict PASS \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_tt_inside scale tt 1.02} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl}
+case block_sta slack_ss_past -labels {slack_ss} -verdict FAIL \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_ss_past scale ss 0.98} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl} -expect {ss slack -}
+case block_sta slack_ss_inside -labels {slack_ss} -verdict PASS \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_ss_inside scale ss 1.02} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl}
+case block_sta slack_ff_past -labels {slack_ff} -verdict FAIL \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_ff_past scale ff 0.98} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl} -expect {ff slack -}
+case block_sta slack_ff_inside -labels {slack_ff} -verdict PASS \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_ff_inside scale ff 1.02} \
+    -needs {build/results/block-sta-igdar_block.result flow/block.tcl flow/sta.tcl}
+case block_sta loop_open -labels {loop} -verdict FAIL \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_loop_open netlist tests/cases/gates/flow_sta_loop open.sdc} \
+    -needs {flow/block.tcl flow/sta.tcl} -expect {cut by OpenSTA at c B->Y}
+case block_sta loop_cut -labels {loop} -verdict PASS \
+    -run {tclsh flow/block.tcl stacase igdar_block flow_sta_loop_cut netlist tests/cases/gates/flow_sta_loop cut.sdc} \
+    -needs {flow/block.tcl flow/sta.tcl} -expect {cut by the SDC at c B->Y}
+case block_sta real_blocks -labels {slack_tt slack_ss slack_ff loop} -verdict PASS -result block-sta-*
+
+# block_pnr: the verdict on OpenROAD's files (taps.rows, nets.status,
+# route_drc.rpt) of tests/cases/gates/flow_pnr_* (README there)
+case block_pnr span_28085 -labels {tap_span} -verdict FAIL \
+    -run {tclsh flow/block.tcl judge pnr tests/cases/gates/flow_pnr_span_28085} \
+    -needs {build/block/platform/.done flow/block.tcl} -expect {28.085 um without a tap}
+case block_pnr span_28100 -labels {tap_span} -verdict FAIL \
+    -run {tclsh flow/block.tcl judge pnr tests/cases/gates/flow_pnr_span_28100} \
+    -needs {build/block/platform/.done flow/block.tcl} -expect {28.100 um without a tap}
+case block_pnr one_violation -labels {violations} -verdict FAIL \
+    -run {tclsh flow/block.tcl judge pnr tests/cases/gates/flow_pnr_one_violation} \
+    -needs {build/block/platform/.done flow/block.tcl} -expect {1 detailed-route violation}
+case block_pnr one_unrouted -labels {unrouted} -verdict FAIL \
+    -run {tclsh flow/block.tcl judge pnr tests/cases/gates/flow_pnr_one_unrouted} \
+    -needs {build/block/platform/.done flow/block.tcl} -expect {1 unrouted net: v1}
+case block_pnr inside -labels {violations unrouted tap_span} -verdict PASS \
+    -run {tclsh flow/block.tcl judge pnr tests/cases/gates/flow_pnr_inside} \
+    -needs {build/block/platform/.done flow/block.tcl} -expect {tap span worst 28.080 um}
+case block_pnr real_blocks -labels {violations unrouted tap_span} -verdict PASS -result block-pnr-*
+
+# block_cover / block_merge: copies of the test block's netlists and DEF
+case block_cover no_nor2 -labels {missing} -verdict FAIL \
+    -run {tclsh flow/block.tcl covercase igdar_block flow_cover_no_nor2 igdar__nor2_1} \
+    -needs {build/results/block-cover-igdar_block.result flow/block.tcl} -expect {6_final.v lacks igdar__nor2_1}
+case block_cover copy -labels {missing} -verdict PASS \
+    -run {tclsh flow/block.tcl covercase igdar_block flow_cover_copy} \
+    -needs {build/results/block-cover-igdar_block.result flow/block.tcl}
+case block_cover real_blocks -labels {missing} -verdict PASS -result block-cover-*
+case block_merge no_gds -labels {broken} -verdict FAIL \
+    -run {tclsh flow/block.tcl mergecase igdar_block flow_merge_no_gds ud4 igdar__nosuch_1} \
+    -needs {build/results/block-merge-igdar_block.result flow/block.tcl flow/mag_merge.tcl} -expect {placed but read from no cell GDS: igdar__nosuch_1}
+case block_merge copy -labels {broken} -verdict PASS \
+    -run {tclsh flow/block.tcl mergecase igdar_block flow_merge_copy} \
+    -needs {build/results/block-merge-igdar_block.result flow/block.tcl flow/mag_merge.tcl}
+case block_merge real_blocks -labels {broken} -verdict PASS -result block-merge-*
+
+# spec_compare: one value of one file changed in a copy (-sub), SDC values by
+# 5 %, the tap span by one 5 nm step, names by one name
+case spec_compare as_built -labels {sdc derate clock max_transition max_capacitance utilisation tap_span routing rc_pair designs} -verdict PASS \
+    -run {tclsh flow/spec_compare.tcl -print} -needs {build/results/spec-compare-flows.result}
+case spec_compare same_value_written_otherwise -labels {sdc} -verdict PASS \
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {set_load 0.01} {set_load 0.0100}} \
+    -needs {build/results/spec-compare-flows.result}
+case spec_compare real_run -labels {sdc derate clock max_transition max_capacitance utilisation tap_span routing rc_pair designs} -verdict PASS -result spec-compare-flows
+case spec_compare sdc_load_5pc -labels {sdc} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {set_load 0.01} {set_load 0.0105}} \
+    -needs {build/results/spec-compare-flows.result} -expect {load all_outputs: 0.0105, spec 0.01}
+case spec_compare sdc_period_5pc -labels {sdc} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {-period 10.9} {-period 11.45}} \
+    -needs {build/results/spec-compare-flows.result} -expect {clock vclk period: 11.45, spec 10.9}
+case spec_compare derate_added -labels {derate} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {set_load 0.01 [all_outputs]} {set_load 0.01 [all_outputs]; set_timing_derate -late 1.05}} \
+    -needs {build/results/spec-compare-flows.result} -expect {set_timing_derate -late 1.05, spec none}
+case spec_compare completion_5pc -labels {clock} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub tech/spec.tcl {igdar_dp_t 3.50} {igdar_dp_t 3.68}} \
+    -needs {build/results/spec-compare-flows.result} -expect {sta_clock_ns igdar_dp_t}
+case spec_compare max_transition_5pc -labels {max_transition} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub lib/igdar__tt_025C_3v30.lib {default_max_transition : 2.5;} {default_max_transition : 2.625;}} \
+    -needs {build/results/spec-compare-flows.result} -expect {default_max_transition: 2.625, spec 2.5}
+case spec_compare max_capacitance_5pc -labels {max_capacitance} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -subfirst lib/igdar__tt_025C_3v30.lib {max_capacitance : 0.05000;} {max_capacitance : 0.05250;}} \
+    -needs {build/results/spec-compare-flows.result} -expect {max_capacitance: 0.0525, spec 0.05}
+case spec_compare utilisation_5pc -labels {utilisation} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/config.mk {CORE_UTILIZATION := 40} {CORE_UTILIZATION := 42}} \
+    -needs {build/results/spec-compare-flows.result} -expect {CORE_UTILIZATION: 42, spec 40}
+case spec_compare tap_span_5nm -labels {tap_span} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub build/block/platform/tapcell.tcl {igdar_tap_span_max 28.080} {igdar_tap_span_max 28.085}} \
+    -needs {build/results/spec-compare-flows.result} -expect {igdar_tap_span_max: 28.085, spec 28.08}
+case spec_compare routing_met5 -labels {routing} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub flow/platform/config.mk {MAX_ROUTING_LAYER := met4} {MAX_ROUTING_LAYER := met5}} \
+    -needs {build/results/spec-compare-flows.result} -expect {MAX_ROUTING_LAYER: met5, spec met4}
+case spec_compare ss_with_nom -labels {rc_pair} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub flow/platform/config.mk {ss:SLOW_LIB_FILES:max} {ss:SLOW_LIB_FILES:nom}} \
+    -needs {build/results/spec-compare-flows.result} -expect {RC corner: nom, spec max}
+case spec_compare wrong_sdc -labels {designs} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub datapath/config_t.mk {datapath/igdar_dp_t.sdc} {datapath/igdar_dp_n.sdc}} \
+    -needs {build/results/spec-compare-flows.result} -expect {SDC_FILE: datapath/igdar_dp_n.sdc, spec datapath/igdar_dp_t.sdc}
+
+# bias_per_row: small placed DEFs and a drawn column (.mag + extracted .spice)
+# in tests/cases/gates/flow_bias_* (README there), judged by flow/bias_rows.tcl
+case bias_per_row one_per_row -labels {missing extra foreign} -verdict PASS \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_one_per_row tests/cases/gates/flow_bias_def/one_per_row.def -print} \
+    -needs {flow/bias_rows.tcl} -expect {2 row-biased cell(s) in 2 row(s)}
+case bias_per_row one_feeds_two_rows -labels {missing foreign} -verdict FAIL \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_shared tests/cases/gates/flow_bias_def/shared.def -print} \
+    -needs {flow/bias_rows.tcl} -expect {row ROW_1 holds u1 and no bias cell} -expect {u1/NB (row ROW_1) fed by b0 of row ROW_0}
+case bias_per_row two_in_a_row -labels {extra} -verdict FAIL \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_two tests/cases/gates/flow_bias_def/two_in_row.def -print} \
+    -needs {flow/bias_rows.tcl} -expect {row ROW_0 holds 2 bias cells}
+case bias_per_row crossed -labels {foreign} -verdict FAIL \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_crossed tests/cases/gates/flow_bias_def/crossed.def -print} \
+    -needs {flow/bias_rows.tcl} -expect {u0/NB (row ROW_0) fed by b1 of row ROW_1}
+case bias_per_row column_one_per_row -labels {column} -verdict PASS \
+    -run {tclsh flow/bias_rows.tcl column flow_bias_col_ok tests/cases/gates/flow_bias_col/flow_bias_col_ok.mag tests/cases/gates/flow_bias_col/flow_bias_col_ok.spice -print} \
+    -needs {flow/bias_rows.tcl} -expect {2 row-biased cell(s) in 2 row(s)}
+case bias_per_row column_shared -labels {column} -verdict FAIL \
+    -run {tclsh flow/bias_rows.tcl column flow_bias_col_shared tests/cases/gates/flow_bias_col/flow_bias_col_shared.mag tests/cases/gates/flow_bias_col/flow_bias_col_shared.spice -print} \
+    -needs {flow/bias_rows.tcl} -expect {fed by b0 of row y 0.000}
+case bias_per_row real_blocks -labels {missing extra foreign} -verdict PASS -result bias-rows-igdar_*
+case bias_per_row real_columns -labels {column} -verdict PASS -result bias-rows-col_*

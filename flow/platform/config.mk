@@ -49,6 +49,9 @@ export FILL_CELLS    := $(shell $(IGDAR_REG) fill)
 # cells without devices (tap, fill): absent from Magic's extracted netlist, so
 # left out of the LVS reference netlist too
 export NODEVICE_CELLS := $(shell $(IGDAR_REG) nodevice)
+# row-biased cells: CELL PIN BIASCELL BIASPIN per entry (cells/*/cell.tcl -bias);
+# flow/pnr.tcl puts one BIASCELL in every row holding such a cell, like taps
+export BIAS_CELLS    := $(shell $(IGDAR_REG) bias)
 
 #-----------------------------------------------------------------------------
 # Route
@@ -57,6 +60,17 @@ export NODEVICE_CELLS := $(shell $(IGDAR_REG) nodevice)
 # an mcon from met1 (li1 stays inside the cells, as in the kit's hd flow).
 export MIN_ROUTING_LAYER := met1
 export MAX_ROUTING_LAYER := met4
-# parasitics: the kit's metal stack is that of sky130hd, so OpenRCX uses the
-# ORFS sky130hd rules file where it lies
-export RCX_RULES     := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+# parasitics: OpenRCX with the kit's calibre-derived rules, where they lie, one
+# SPEF per RC corner (6_final_<rc>.spef); tech/spec.tcl rc_rules names them
+export RCX_CORNERS   := min nom max
+export RCX_RULES_min := $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
+export RCX_RULES_nom := $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+export RCX_RULES_max := $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre
+
+#-----------------------------------------------------------------------------
+# Timing (OpenSTA)
+#-----------------------------------------------------------------------------
+# one STA corner per Liberty variable above, each with the SPEF of the RC
+# corner it pairs with (tech/spec.tcl rc_pairs: slow with max, typical with
+# nom, fast with min): NAME:LIBERTY_VARIABLE:RC_CORNER
+export STA_CORNERS   := tt:LIB_FILES:nom ss:SLOW_LIB_FILES:max ff:FAST_LIB_FILES:min

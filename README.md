@@ -66,7 +66,7 @@ on what this release claims, and the list shows everything the request asks that
 built, met or measured yet. Rows come from two places: the steps write them into their result
 files (`igdar::result ... unmet`, `igdar::row`: Monte Carlo conditions a cell does not claim,
 with the full run's count from `reports/mc.md`; damage noted as not caught; pins over the
-Liberty's max transition and violated slack in the routed blocks; datapath supplies not
+Liberty's max transition or max capacitance in the routed blocks; datapath supplies not
 claimed), and `tests/unmet.tcl` compares the spec with the registry, this run's results and
 the committed reports (requested cells and systems not built, cells not made for a supply,
 Monte Carlo supplies off the request's +/- 10 %, faults or damage kinds not run, datapath
@@ -79,7 +79,8 @@ rows, while it holds one (or while a check fails).
 On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
 `tclsh` 8.6, GNU make, `setarch`, `python3` with KLayout's `klayout.db` module (also in
 `PYTHON_EXE` where set); for the blocks `yosys`, `openroad`, `sta` and `FLOW_HOME` pointing at
-OpenROAD-flow-scripts' `flow/` (its sky130hd RC rules are read). `PDK_ROOT` must point at an
+OpenROAD-flow-scripts' `flow/` (check-env requires its sky130hd RC rules; the flow itself now
+reads the kit's OpenRCX rules). `PDK_ROOT` must point at an
 open_pdks install holding `sky130A` (its `libs.tech` magic, netgen, klayout, xschem and
 `combined/sky130.lib.spice`, and sky130_fd_sc_hd's technology LEF); `PDK`, where set, must be
 `sky130A` (another kit name stops the build: `tests/cases/cli/nokit.txt`). The first make step
@@ -210,7 +211,9 @@ corners x 3.0/3.3/3.6 V and 100 mismatch samples per corner and supply) chose th
   every bench (function sims, Liberty, Monte Carlo, `make ndr`) instantiates the extracted
   bias cell for it, powered from VDD but not through the cell's ammeter (the bias current
   is the row's, not the cell's). In the Monte Carlo each sample has its own bias cell (its
-  own mismatch draw). The test block routes one bias cell's NB to both cells.
+  own mismatch draw). In a placed block the flow puts one bias cell in every row holding a
+  row-biased cell and wires NB per row (`flow/pnr.tcl` `bias_rows`); the gate `bias_per_row`
+  (`flow/bias_rows.tcl`) checks every placed block and the datapath columns.
 - **The bias cell's check** (kind `bias`, a stated DC test at tt and ss): one unit NMOS
   (0.84/1.0) on NB with its drain at 1.0 V must carry the current of one input PMOS (0.42/2.0,
   gate low, drain at 1.0 V) within 10 %, and NB must lie between 0.8 and 2.2 V. Measured:
@@ -526,9 +529,9 @@ results to `EXTRA_RESULTS`) and `reports/block.md` is its generated summary.
 - `flow/platform/config.mk`: the named part, as ORFS `export VAR := value` lines
   (`TECH_LEF`, `SC_LEF`, `LIB_FILES`, `PLACE_SITE`, `TAP_CELL_NAME`, `FILL_CELLS`,
   `TIEHI/TIELO_CELL_AND_PORT`, `MIN/MAX_ROUTING_LAYER`, `MAKE_TRACKS`, `PDN_TCL`,
-  `TAPCELL_TCL`, `RCX_RULES`). Cell names come from the registry through
-  `flow/registry.tcl` (tap, fill + decap, tie cells by their constant), so no cell is
-  named twice.
+  `TAPCELL_TCL`, `RCX_CORNERS` with `RCX_RULES_<rc>`, `STA_CORNERS`, `BIAS_CELLS`). Cell names
+  come from the registry through `flow/registry.tcl` (tap, fill + decap, tie cells by their
+  constant, row-biased cells and their bias cell), so no cell is named twice.
 - `flow/platform.tcl` writes the numeric part into `build/block/platform/` from
   `tech/rules.tcl`: `make_tracks.tcl` (li1 and met1 on the template tracks: x 0.24 + 0.48 k,
   y 0.185 + 0.37 j; upper layers at whole multiples of those pitches, each the smallest
@@ -537,7 +540,9 @@ results to `EXTRA_RESULTS`) and `reports/block.md` is its generated summary.
   cells' own rails, met2 strap pairs one `tap_pitch_max` apart, which are the power pins).
 - Technology LEF: the kit's `sky130_fd_sc_hd__nom.tlef`, read where it lies; our site is
   its own LEF (`lef/igdar_site.lef`), so nothing in it had to be replaced. Parasitics:
-  OpenRCX with ORFS's sky130hd rules file, where it lies (same metal stack).
+  OpenRCX with the kit's calibre-derived rules (`libs.tech/openlane/rules.openrcx.sky130A.
+  {min,nom,max}.calibre`), one SPEF per RC corner; STA times ss with max, tt with nom, ff
+  with min (`STA_CORNERS`, the spec's `rc_pairs`).
 - Pins are li1 pads on template track crossings; the router stays on met1-met4 and reaches
   them with an mcon (the kit's `L1M1_PR` vias), as the kit's hd flow does. No cell or
   template change was needed; the TAP's LEF class was fixed (`CORE WELLTAP`, the bare
@@ -563,23 +568,35 @@ result each):
    the real synth step on `tests/cases/synth/counter4.v` and `latch.v`
    (`synthcase-<case>` results, part of `make test`): each passes only when synthesis fails
    naming those cells;
-2. `cover`: every logic and tie cell of the registry is in the synthesised and the routed
-   netlist (fails naming the missing ones; a self-test removes each cell in turn);
+2. `cover`: every logic, tie and bias cell of the registry is in the synthesised and the
+   routed netlist (fails naming the missing ones; a self-test removes each cell in turn);
 3. `pnr`: zero detailed-route violations (TritonRoute's report), no unrouted net, and a
    measured tap check: in every row no stretch without a tap longer than
-   `tap_pitch_max` - TAP width (row ends count double);
+   `tap_pitch_max` - TAP width (row ends count double). OpenROAD writes the data
+   (`route_drc.rpt`, `nets.status`, `taps.rows`); `flow/block.tcl` judges it. After
+   placement one bias cell goes into every row holding a row-biased cell (like taps);
 4. `merge`: Magic reads our cells' GDS (`build/cells/<cell>/<cell>.gds`, `gds readonly`, so
    they are copied as they are) and the routed DEF, writes `build/block/igdar_block.gds`;
+   fails on a DEF read error or a placed master read from no cell GDS;
 5. `drc`: that file in Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol,
    offgrid), both 0;
 6. `lvs`: Magic extracts that file; netgen (kit setup) compares it with the routed netlist
    with power pins, whose cells are our xschem netlists; "match uniquely", no property
    errors (tap and fill cells have no devices and are left out of both sides);
-7. `sta`: OpenSTA reads the three Liberty corners, the routed netlist and the SPEF, reports
-   the worst path per corner; every pin over the Liberty max transition (the MOS-NDR
-   outputs) and every violated slack, per corner, is an UNMET row (not yet a gate);
+7. `sta`: OpenSTA times the routed netlist at each Liberty corner with its RC corner's
+   SPEF and prints the slack per corner; it fails on a negative setup slack at any corner
+   against the SDC's clock, which is the spec's `sta_clock_ns` (the datapath's measured
+   completion delay plus `sta_margin`, 25 %; 10.9 ns here), and on a loop OpenSTA would
+   cut itself (every loop is listed; one the SDC cuts, its path under a stated
+   `set_max_delay`, passes). Pins over the Liberty's max transition or max capacitance
+   (the MOS-NDR outputs) are UNMET rows;
 8. `damage`: a 0.10 um met1 square added to a copy of the GDS must be found by both DRC
    decks, and a copy of the DEF with one signal net's routing removed must fail LVS.
+
+Every gate here has planted cases in `tests/gates.tcl` (`flow/block.tcl judge|covercase|
+mergecase|stacase`, inputs in `tests/cases/gates/flow_*`). `flow/spec_compare.tcl` (gate
+`spec_compare`) reads every SDC, derate, Liberty limit, utilisation, tap span, routing layer
+and Liberty/RC corner pair the flows use and fails on any difference from `tech/spec.tcl`.
 
 **Other designs** use the same rules: `mk/block.mk` defines them per design with
 `$(call BLOCK_DESIGN,CONFIG.mk,STEPS)` (the design variables of CONFIG are exported to
@@ -626,10 +643,14 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
 
 **Four builds** (`reports/datapath.md` has their numbers):
 - `pnr_n`, `pnr_t`: Yosys and OpenROAD through the block flow (`datapath/config_n.mk`,
-  `config_t.mk`, `igdar_dp.sdc`): synth, pnr, merge, drc, lvs, sta as for the test block.
-  The SDC makes `en` a clock (OpenSTA times latch paths only from one) and the rails'
-  setup to the latches a false path (the handshake orders data and `en`), so STA reports
-  `en` -> latch -> OR -> C4 -> C2 -> `done`. T runs at 35 % utilisation: at 50 % the
+  `config_t.mk`, `igdar_dp_n.sdc`, `igdar_dp_t.sdc`): synth, pnr, merge, drc, lvs, sta as for
+  the test block. The SDC makes `en` a clock (OpenSTA times latch paths only from one) and
+  the rails' setup to the latches a false path (the handshake orders data and `en`), so STA
+  times `en` -> latch -> OR -> C4 -> C2 -> `done`. That is the on-chip half of the
+  acknowledge loop (`done` acknowledges the sender and requests the receiver, which answers
+  on `en`; the loop closes outside the block), timed as a stated constraint: both clocks
+  have the spec's period for the flavour (N 10.9 ns, T 4.4 ns: the measured slow-corner
+  completion delay plus 25 %) and must hold at every corner. T runs at 35 % utilisation: at 50 % the
   15.4 um tree C4 did not fit between the taps OpenROAD puts every 15 um.
 - `col_n`, `col_t`: the full-custom column, drawn once by `datapath/column.tcl` (Magic)
   from the plan of `datapath/route.tcl`. Rows of our cells on the template, abutted,

@@ -6,17 +6,21 @@ Design `igdar_block` (tests/cases/block/igdar_block.v): completion detection ove
 word, every logic and tie cell of the registry at least once. Yosys maps it to our
 Liberty; OpenROAD places and routes it on the Igdar platform (flow/platform/), site
 igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
+Row-biased C-elements take their bias from a bias cell in their own row: after placement the
+flow puts one in every row that holds such a cell and wires its NB to them (flow/pnr.tcl
+bias_rows); bias-rows checks the routed DEF (flow/bias_rows.tcl).
 
 | check | result | detail |
 |---|---|---|
-| synth | PASS | 57 cells of 21 Igdar types, area 877.2 um2 (0.3 s) |
-| cover | PASS | all 21 logic/tie/bias cells of the registry placed and routed; self-test caught 21 of 21 removals (0.2 s) |
-| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 10 rows; 57 cells 877.2 um2 in core 1875.5 um2 (46.8 %) (10.1 s) |
-| merge | PASS | igdar_block.gds, 309632 bytes (0.5 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (4.9 s) |
-| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 104/104 cell instances, 73/73 nets (3.0 s) |
-| sta | PASS | tt arrival 4.635 ns slack 15.365 ns (MET); ss arrival 6.293 ns slack 13.707 ns (MET); ff arrival 3.217 ns slack 16.783 ns (MET); OpenRCX SPEF on every signal net; UNMET rows: 14 pin/corner over max transition, 0 violated endpoint slack/corner (0.1 s) |
-| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (10.4 s) |
+| synth | PASS | 57 cells of 21 Igdar types, area 877.2 um2 (0.2 s) |
+| cover | PASS | all 21 logic/tie/bias cells of the registry placed and routed; self-test caught 21 of 21 removals (0.4 s) |
+| pnr | PASS | route violations 0, unrouted nets 0 of 72, tap span worst 26.880 um (max 28.080) in 10 rows; bias cells: one in each of the 2 rows holding row-biased cells (1 of the netlist's replaced); 58 cells 900.6 um2 in core 1875.5 um2 (48.0 %) (13.6 s) |
+| merge | PASS | igdar_block.gds, 308428 bytes, 26 masters each from its cell GDS (1.4 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (9.8 s) |
+| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 104/104 cell instances, 74/74 nets (5.8 s) |
+| sta | PASS | tt slack 6.266 ns (arrival 4.634, required 10.900, RC nom); ss slack 4.651 ns (arrival 6.249, required 10.900, RC max); ff slack 7.680 ns (arrival 3.220, required 10.900, RC min); no loop; OpenRCX SPEF per RC corner on every signal net; UNMET rows: 14 pin/corner over max transition, 0 over max capacitance (0.1 s) |
+| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (15.4 s) |
+| bias-rows | PASS | placed block 6_final.def: 2 row-biased cell(s) in 2 row(s), each row with one bias cell feeding its own row's cells |
 
 ## Numbers
 
@@ -25,46 +29,52 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 | die width (um) | 50.83 |
 | die height (um) | 50.83 |
 | core area (um2) | 1875.5 |
-| logic/tie cells | 57 |
-| their area (um2) | 877.2 |
-| utilisation (%) | 46.8 |
-| instances with taps and fillers | 197 |
+| logic/tie cells | 58 |
+| their area (um2) | 900.6 |
+| utilisation (%) | 48.0 |
+| instances with taps and fillers | 195 |
 | route violations | 0 |
 | unrouted nets | 0 |
-| longest run without a tap (um) | 26.88 |
+| longest run without a tap (um) | 26.880 |
 | allowed (um) | 28.080 |
-| OpenROAD time (s) | 9.9 |
+| rows given a bias cell | 2 |
+| OpenROAD time (s) | 13.4 |
 
-Cells placed (master = count): igdar__inv_1=10, igdar__or2_1=8, igdar__nand2_1=17, igdar__nor2_1=5, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrcb4_1=1, igdar__ndrcb6_1=1, igdar__ndrbias_1=1, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__drlatch_1=1, igdar__cstk2_1=1, igdar__cstk4_1=1, igdar__ctree4_1=1, igdar__ndrct2_1=1, igdar__tap_4=38, igdar__fill_1=27, igdar__fill_2=28, igdar__decap_8=22, igdar__decap_4=25
+Cells placed (master = count): igdar__inv_1=10, igdar__or2_1=8, igdar__nand2_1=17, igdar__nor2_1=5, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrcb4_1=1, igdar__ndrcb6_1=1, igdar__ndrbias_1=2, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__drlatch_1=1, igdar__cstk2_1=1, igdar__cstk4_1=1, igdar__ctree4_1=1, igdar__ndrct2_1=1, igdar__tap_4=38, igdar__fill_1=27, igdar__decap_8=21, igdar__decap_4=25, igdar__fill_2=26
 
-## Timing (OpenSTA, OpenRCX parasitics, virtual clock 20 ns)
+## Timing (OpenSTA; OpenRCX SPEF per RC corner: tt with nom, ss with max, ff with min; clock 10.9 ns)
 
-- tt arrival 4.635 ns slack 15.365 ns (MET)
-- ss arrival 6.293 ns slack 13.707 ns (MET)
-- ff arrival 3.217 ns slack 16.783 ns (MET)
+The clock is the one tech/spec.tcl states for igdar_block (sta_clock_ns: the datapath's measured
+completion delay plus sta_margin); the step fails on a negative setup slack at any corner
+and on a loop OpenSTA would have to cut itself.
+
+- tt arrival 4.634 ns required 10.900 ns slack 6.266 ns (MET, RC nom)
+- ss arrival 6.249 ns required 10.900 ns slack 4.651 ns (MET, RC max)
+- ff arrival 3.220 ns required 10.900 ns slack 7.680 ns (MET, RC min)
+- loops: no loop
 
 Short of the spec without failing the step (UNMET rows of block-sta-igdar_block):
 
 | what | where | seen | limit |
 |---|---|---|---|
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.379 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner tt | 5.919 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner tt | 5.747 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner tt | 4.109 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner tt | 3.382 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ss | 7.646 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ss | 6.943 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ss | 6.935 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ss | 5.691 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ss | 4.673 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ff | 4.453 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ff | 4.159 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ff | 3.973 ns | max_transition 2.500 ns (Liberty) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ff | 2.684 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.380 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner tt | 5.921 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner tt | 5.748 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner tt | 4.106 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner tt | 3.384 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ss | 7.625 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ss | 6.966 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ss | 6.915 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ss | 5.680 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ss | 4.678 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ff | 4.469 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ff | 4.154 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ff | 3.991 ns | max_transition 2.500 ns (Liberty) |
+| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ff | 2.689 ns | max_transition 2.500 ns (Liberty) |
 
-A pin over the Liberty's max transition is reported (an UNMET row), not judged: the
-MOS-NDR C-elements' reduced swing and valley-current reset give slow edges (see README),
-which is why each drives an inverter placed right behind it.
+A pin over the Liberty's max transition or max capacitance is reported (an UNMET row),
+not judged: the MOS-NDR C-elements' reduced swing and valley-current reset give slow edges
+(see README), which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 29.5 s together (each step's wall time, summed;
+Runtime: the steps took 46.7 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.
