@@ -513,7 +513,7 @@ proc blk::sta_verdict {out st corners spef design netlist sdc} {
         if {[regexp {(-?[0-9.]+)\s+data arrival time} $sec -> arr]
             && [regexp {(-?[0-9.]+)\s+data required time} $sec -> req]
             && [regexp {(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)} $sec -> sl met]} {
-            lappend res "$k slack $sl ns (arrival $arr, required $req, $rctext)"
+            lappend res "$k arrival $arr ns slack $sl ns (required $req, $rctext)"
             lappend sum "$k arrival $arr ns required $req ns slack $sl ns ($met, $rctext)"
             if {$sl < 0 || $met ne "MET"} { lappend bad "$k slack $sl ns (VIOLATED: arrival $arr ns, required $req ns)" }
         } else {
