@@ -522,7 +522,7 @@ way, passes the same checks.
 ## The OpenROAD platform and the test block (`make block`)
 
 `make block` takes a small block from Verilog to a checked, merged GDS on our rows, in
-about 40 s of CPU (20 s wall at -j4); `make test` runs it too (`mk/block.mk` adds its
+about 50 s of CPU besides make's own start (66 s wall at -j1 on a shared machine); `make test` runs it too (`mk/block.mk` adds its
 results to `EXTRA_RESULTS`) and `reports/block.md` is its generated summary.
 
 **Platform** (`flow/platform/`), in the shape of an OpenROAD-flow-scripts platform:
@@ -552,7 +552,7 @@ results to `EXTRA_RESULTS`) and `reports/block.md` is its generated summary.
 ORFS would run some fifteen stages (CTS, resizer, repair, each a new process writing an
 ODB) and wants more platform files (KLayout layer maps, a CDL whose LVS deck does not read
 the kit cells) for checks we do with Magic, KLayout's kit deck and netgen anyway. One
-`openroad` run (`flow/pnr.tcl`, ~4 s) does floorplan, tracks, taps, PDN, pins, global and
+`openroad` run (`flow/pnr.tcl`, ~11 s of CPU) does floorplan, tracks, taps, PDN, pins, global and
 detailed placement, fillers, global and detailed routing, RC extraction and the outputs.
 The variable names are ORFS's, so the platform could be handed to ORFS later (not tried).
 
