@@ -308,16 +308,16 @@ case spec_compare wrong_sdc -labels {designs} -verdict FAIL \
 # bias_per_row: small placed DEFs and a drawn column (.mag + extracted .spice)
 # in tests/cases/gates/flow_bias_* (README there), judged by flow/bias_rows.tcl
 case bias_per_row one_per_row -labels {missing extra foreign} -verdict PASS \
-    -run {tclsh flow/bias_rows.tcl def flow_bias_one_per_row tests/cases/gates/flow_bias_def/one_per_row.def -print} \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_one_per_row tests/cases/gates/flow_bias_def/one_per_row.def.txt -print} \
     -needs {flow/bias_rows.tcl} -expect {2 row-biased cell(s) in 2 row(s)}
 case bias_per_row one_feeds_two_rows -labels {missing foreign} -verdict FAIL \
-    -run {tclsh flow/bias_rows.tcl def flow_bias_shared tests/cases/gates/flow_bias_def/shared.def -print} \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_shared tests/cases/gates/flow_bias_def/shared.def.txt -print} \
     -needs {flow/bias_rows.tcl} -expect {row ROW_1 holds u1 and no bias cell} -expect {u1/NB (row ROW_1) fed by b0 of row ROW_0}
 case bias_per_row two_in_a_row -labels {extra} -verdict FAIL \
-    -run {tclsh flow/bias_rows.tcl def flow_bias_two tests/cases/gates/flow_bias_def/two_in_row.def -print} \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_two tests/cases/gates/flow_bias_def/two_in_row.def.txt -print} \
     -needs {flow/bias_rows.tcl} -expect {row ROW_0 holds 2 bias cells}
 case bias_per_row crossed -labels {foreign} -verdict FAIL \
-    -run {tclsh flow/bias_rows.tcl def flow_bias_crossed tests/cases/gates/flow_bias_def/crossed.def -print} \
+    -run {tclsh flow/bias_rows.tcl def flow_bias_crossed tests/cases/gates/flow_bias_def/crossed.def.txt -print} \
     -needs {flow/bias_rows.tcl} -expect {u0/NB (row ROW_0) fed by b1 of row ROW_1}
 case bias_per_row column_one_per_row -labels {column} -verdict PASS \
     -run {tclsh flow/bias_rows.tcl column flow_bias_col_ok tests/cases/gates/flow_bias_col/flow_bias_col_ok.mag tests/cases/gates/flow_bias_col/flow_bias_col_ok.spice -print} \
