@@ -675,12 +675,36 @@ proc igdar::inst_line {inst name file netmap} {
 proc igdar::sim_corner {corner names} {
     variable corners
     if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
-    set c [dict get $corners $corner]
-    set vdd [dict get $c vdd]
     # one deck per group: the quick logic cells together, each slow
     # state-holding cell alone (one long bench slows every cell in its deck)
     set d [file join $::root build sim $corner [expr {[llength $names] == 1 ? [lindex $names 0] : "group"}]]
     file mkdir $d
+    set b [sim_bench $corner $names $d]
+    dict with b {}
+    spit [file join $d deck.spice] $deck
+    file delete $data $acdata
+    lassign [ngspice_deck [file join $d deck.spice]] st out
+    spit [file join $d ngspice.log] $out
+    set res [dict create]
+    if {![file exists $data] && [llength $saves]} {
+        foreach n $names { dict set res $n [list 0 "ngspice failed: [string range $out end-300 end]"] }
+        return $res
+    }
+    set wave [expr {[llength $saves] ? [read_wrdata $data] : {}}]
+    set ac [expr {[file exists $acdata] ? [read_wrdata $acdata] : {}}]
+    dict for {name p} $plan { dict set res $name [sim_verdict $name $p $wave $ac $vdd $tend] }
+    return $res
+}
+
+# The bench of CELLS at CORNER, its waveforms to be written under folder D
+# (nothing is written here). Returns a dict: deck (the ngspice deck), plan
+# (cell -> what sim_verdict judges: {logic OUTS EXPECTED PERIOD TOL INVERTED-OUTS},
+# {tie OUTS}, {bias NODE}, {decap}), vdd, tend (ns), saves, isaves, data, acdata
+# (the wrdata files of the transient and of the decaps' AC run).
+proc igdar::sim_bench {corner names d} {
+    variable corners
+    set c [dict get $corners $corner]
+    set vdd [dict get $c vdd]
     set deck "* Igdar extracted-netlist check at $corner (generated)\n"
     append deck ".lib [pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\n.option seed=1\n"
@@ -792,86 +816,115 @@ proc igdar::sim_corner {corner names} {
         append deck "wrdata $acdata [join [lmap n $decaps {string cat "imag(i(V${n}_s))"}]]\n"
     }
     append deck "quit\n.endc\n.end\n"
-    spit [file join $d deck.spice] $deck
-    file delete $data $acdata
-    lassign [ngspice_deck [file join $d deck.spice]] st out
-    spit [file join $d ngspice.log] $out
-    set res [dict create]
-    if {![file exists $data] && [llength $saves]} {
-        foreach n $names { dict set res $n [list 0 "ngspice failed: [string range $out end-300 end]"] }
-        return $res
+    return [dict create deck $deck plan $plan vdd $vdd tend $tend saves $saves isaves $isaves data $data acdata $acdata]
+}
+
+# The verdict on one cell of a bench: P its plan entry (sim_bench), WAVE the
+# transient waveforms and AC the decaps' AC run (read_wrdata dicts), VDD in V,
+# TEND in ns. Returns {ok detail}. The sim calls it on ngspice's output; the
+# gate cases (tests/gates.tcl) on synthetic waveforms (judge_sim).
+proc igdar::sim_verdict {name p wave ac vdd tend} {
+    switch [lindex $p 0] {
+        logic { return [level_verdict $name $p $wave $vdd] }
+        tie   {
+            set o [lindex $p 1 0]
+            return [tie_verdict $o [sample $wave ${name}_$o [expr {$tend * 1e-9}]] $vdd]
+        }
+        bias  {
+            set t [expr {$tend * 1e-9}]
+            return [bias_verdict [lindex $p 1] [sample $wave [lindex $p 1] $t] \
+                        [expr {abs([isample $wave V${name}_pam $t])}] [expr {abs([isample $wave V${name}_nam $t])}]]
+        }
+        decap {
+            return [decap_verdict [expr {abs([lindex [dict get $ac "imag(i(V${name}_s))"] 0])}]]
+        }
     }
-    set wave [expr {[llength $saves] ? [read_wrdata $data] : {}}]
-    dict for {name p} $plan {
-        switch [lindex $p 0] {
-            logic {
-                lassign $p - outs exp per tol drv
-                set bad 0; set first ""
-                set n 0
-                set worst 0.0
-                for {set k 0} {$k < [llength $exp]} {incr k} {
-                    set t [expr {(($k + 1) * $per - 0.5) * 1e-9}]
-                    set e [lindex $exp $k]
-                    set j 0
-                    foreach o $outs {
-                        set want [string index $e $j]; incr j
-                        if {$want ni {0 1}} continue
-                        set v [sample $wave ${name}_$o $t]
-                        incr n
-                        set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
-                        set worst [expr {max($worst, $err)}]
-                        if {$err > $tol} {
-                            incr bad
-                            if {$first eq ""} { set first "vector $k: $o=[format %.2f $v] V, model $want" }
-                        }
-                        if {$o in $drv} {
-                            # the inverter behind it: full rail within 10 % (a level
-                            # checked of its own, so counted in n as well as in bad)
-                            incr n
-                            set r [sample $wave ${name}_${o}_r $t]
-                            set rerr [expr {$want ? $r / $vdd : ($vdd - $r) / $vdd}]
-                            if {$rerr > 0.10} {
-                                incr bad
-                                if {$first eq ""} { set first "vector $k: inverter after $o at [format %.2f $r] V" }
-                            }
-                        }
-                    }
+    error "sim_verdict: unknown plan '[lindex $p 0]' for $name"
+}
+
+# Logic levels: at the end of every vector (0.5 ns before the next) each output
+# the model drives must lie within TOL (the cell's limit at this corner, tol_at)
+# of VDD from its rail; behind a reduced-swing output, our inverter within 10 %.
+proc igdar::level_verdict {name p wave vdd} {
+    lassign $p - outs exp per tol drv
+    set bad 0; set first ""
+    set n 0
+    set worst 0.0; set rworst 0.0
+    for {set k 0} {$k < [llength $exp]} {incr k} {
+        set t [expr {(($k + 1) * $per - 0.5) * 1e-9}]
+        set e [lindex $exp $k]
+        set j 0
+        foreach o $outs {
+            set want [string index $e $j]; incr j
+            if {$want ni {0 1}} continue
+            set v [sample $wave ${name}_$o $t]
+            incr n
+            set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
+            set worst [expr {max($worst, $err)}]
+            if {$err > $tol} {
+                incr bad
+                if {$first eq ""} { set first "vector $k: $o=[format %.3f $v] V ([format %.1f [expr {100 * $err}]] % of VDD from its rail), model $want" }
+            }
+            if {$o in $drv} {
+                # the inverter behind it: full rail within 10 % (a level
+                # checked of its own, so counted in n as well as in bad)
+                incr n
+                set r [sample $wave ${name}_${o}_r $t]
+                set rerr [expr {$want ? $r / $vdd : ($vdd - $r) / $vdd}]
+                set rworst [expr {max($rworst, $rerr)}]
+                if {$rerr > 0.10} {
+                    incr bad
+                    if {$first eq ""} { set first "vector $k: inverter after $o at [format %.3f $r] V ([format %.1f [expr {100 * $rerr}]] % of VDD from its rail)" }
                 }
-                if {$n == 0} {
-                    dict set res $name [list 0 "no output compared"]
-                } elseif {$bad} {
-                    dict set res $name [list 0 "$bad of $n levels off (output >[expr {round(100*$tol)}]% of VDD from its rail[expr {[llength $drv] ? ", inverter behind >10%" : ""}]); first: $first"]
-                } else {
-                    set extra [expr {[llength $drv] ? ", inverter behind restores full rail" : ""}]
-                    dict set res $name [list 1 "$n levels, worst output [format %.1f [expr {100*$worst}]]% of VDD from rail (limit [expr {round(100*$tol)}]%)$extra"]
-                }
-            }
-            tie {
-                lassign $p - outs
-                set o [lindex $outs 0]
-                set v [sample $wave ${name}_$o [expr {$tend * 1e-9}]]
-                set want [expr {$o eq "HI" ? 1 : 0}]
-                set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
-                dict set res $name [list [expr {$err <= 0.05}] "$o = [format %.3f $v] V under 10 uA (limit 5% of VDD)"]
-            }
-            bias {
-                set t [expr {$tend * 1e-9}]
-                set vnb [sample $wave [lindex $p 1] $t]
-                set ip [expr {abs([isample $wave V${name}_pam $t])}]
-                set in [expr {abs([isample $wave V${name}_nam $t])}]
-                set r [expr {$ip > 0 ? $in / $ip : 0}]
-                set ok [expr {abs($r - 1.0) <= 0.10 && $vnb >= 0.8 && $vnb <= 2.2}]
-                dict set res $name [list $ok "[lindex $p 1] = [format %.3f $vnb] V (0.8-2.2); unit NMOS [format %.2f [expr {$in * 1e6}]] uA / input PMOS [format %.2f [expr {$ip * 1e6}]] uA = [format %.3f $r] (1 +/- 0.10)"]
-            }
-            decap {
-                set ac [read_wrdata $acdata]
-                set i [expr {abs([lindex [dict get $ac "imag(i(V${name}_s))"] 0])}]
-                set cap [expr {$i / (2 * 3.14159265 * 1e6) * 1e15}]
-                dict set res $name [list [expr {$cap > 1.0}] "C = [format %.1f $cap] fF at 1 MHz"]
             }
         }
     }
-    return $res
+    if {$n == 0} { return [list 0 "no output compared"] }
+    if {$bad} {
+        return [list 0 "$bad of $n levels off (output >[format %g [expr {100 * $tol}]]% of VDD from its rail[expr {[llength $drv] ? ", inverter behind >10%" : ""}]); first: $first"]
+    }
+    set extra [expr {[llength $drv] ? ", inverter behind restores full rail (worst [format %.1f [expr {100 * $rworst}]]%, limit 10%)" : ""}]
+    return [list 1 "$n levels, worst output [format %.1f [expr {100*$worst}]]% of VDD from rail (limit [format %g [expr {100 * $tol}]]%)$extra"]
+}
+
+# Tie output O (HI or LO) at V under its 10 uA load: within 5 % of VDD of its rail.
+proc igdar::tie_verdict {o v vdd} {
+    set want [expr {$o eq "HI" ? 1 : 0}]
+    set err [expr {$want ? ($vdd - $v) / $vdd : $v / $vdd}]
+    return [list [expr {$err <= 0.05}] "$o = [format %.3f $v] V under 10 uA, [format %.1f [expr {100 * $err}]] % of VDD from its rail (limit 5% of VDD)"]
+}
+
+# Bias cell: the output NODE at VNB (V), the input PMOS current IP and the unit
+# NMOS current IN (A): IN/IP within 1 +/- 0.10, VNB between 0.8 and 2.2 V.
+proc igdar::bias_verdict {node vnb ip in} {
+    set r [expr {$ip > 0 ? $in / $ip : 0}]
+    set ok [expr {abs($r - 1.0) <= 0.10 && $vnb >= 0.8 && $vnb <= 2.2}]
+    return [list $ok "$node = [format %.3f $vnb] V (0.8-2.2); unit NMOS [format %.2f [expr {$in * 1e6}]] uA / input PMOS [format %.2f [expr {$ip * 1e6}]] uA = [format %.3f $r] (1 +/- 0.10)"]
+}
+
+# Decap: I (A) the 1 MHz current of a 1 V AC supply: C = I / (2 pi f) above 1 fF.
+proc igdar::decap_verdict {i} {
+    set cap [expr {$i / (2 * 3.14159265 * 1e6) * 1e15}]
+    return [list [expr {$cap > 1.0}] "C = [format %.2f $cap] fF at 1 MHz (limit: above 1 fF)"]
+}
+
+# The sim's verdict on waveforms not from ngspice (the gate cases of
+# tests/gates.tcl): CELL's bench at CORNER planned as the sim plans it
+# (sim_bench: the same outputs, model, periods and limits), FILE in ngspice's
+# wrdata form (the transient's vectors; a decap's: its AC run), judged by
+# sim_verdict. Prints the verdict line, writes no result file.
+proc igdar::judge_sim {corner name file} {
+    variable corners
+    if {![dict exists $corners $corner]} { die "unknown corner $corner (have [dict keys $corners])" }
+    cell $name kind
+    if {[corner_supply $corner] ni [cell $name supply]} { die "$name is not made for [corner_supply $corner]" }
+    if {![file exists $file]} { die "judge-sim: no file $file" }
+    set b [sim_bench $corner [list $name] [file join $::root build gatecases judge-sim]]
+    if {![dict exists $b plan $name]} { die "judge-sim: $name has no simulated check (kind [cell $name kind])" }
+    set w [read_wrdata $file]
+    lassign [sim_verdict $name [dict get $b plan $name] $w $w [dict get $b vdd] [dict get $b tend]] ok det
+    puts "IGDAR sim-$corner $name [expr {$ok ? {PASS} : {FAIL}}] $det ([string map [list $::root/ {}] [file normalize $file]])"
+    return $ok
 }
 
 proc igdar::read_wrdata {file} {
@@ -966,24 +1019,34 @@ proc igdar::step_lefviews {} {
     puts "IGDAR lefviews written: [llength $order] cells + site in build/views/lef"
 }
 
-# committed views must equal the regenerated ones, file by file
-proc igdar::step_views_check {} {
+# committed views must equal the regenerated ones, file by file. GEN and COM:
+# the folders holding the regenerated and the committed lef/ and lib/ (default
+# build/views and the repository's own); given, the verdict is printed and no
+# result written (the gate's cases, tests/elec_cases.tcl)
+proc igdar::step_views_check {{gen {}} {com {}}} {
+    set print [expr {$gen ne "" || $com ne ""}]
+    if {$gen eq ""} { set gen [file join $::root build views] }
+    if {$com eq ""} { set com $::root }
     set bad {}
     set n 0
     foreach sub {lef lib} {
-        set gen [file join $::root build views $sub]
-        set com [file join $::root $sub]
-        set g [lsort [lmap f [glob -nocomplain -directory $gen *] {file tail $f}]]
-        set c [lsort [lmap f [glob -nocomplain -directory $com *] {file tail $f}]]
+        set g [lsort [lmap f [glob -nocomplain -directory [file join $gen $sub] *] {file tail $f}]]
+        set c [lsort [lmap f [glob -nocomplain -directory [file join $com $sub] *] {file tail $f}]]
         foreach f $g { if {$f ni $c} { lappend bad "$sub/$f not committed" } }
         foreach f $c { if {$f ni $g} { lappend bad "$sub/$f not regenerated" } }
         foreach f $g {
             if {$f ni $c} continue
             incr n
-            if {[slurp [file join $gen $f]] ne [slurp [file join $com $f]]} { lappend bad "$sub/$f differs" }
+            if {[slurp [file join $gen $sub $f]] ne [slurp [file join $com $sub $f]]} { lappend bad "$sub/$f differs" }
         }
     }
-    return [result views committed [expr {![llength $bad] && $n > 0}] [expr {[llength $bad] ? [join [lrange $bad 0 4] {; }] : "$n files equal"}]]
+    set ok [expr {![llength $bad] && $n > 0}]
+    set det [expr {[llength $bad] ? [join [lrange $bad 0 4] {; }] : "$n files equal"}]
+    if {$print} {
+        puts "IGDAR views committed [expr {$ok ? {PASS} : {FAIL}}] $det ([string map [list $::root/ {}] [file normalize $gen]] vs [string map [list $::root/ {}] [file normalize $com]])"
+        return $ok
+    }
+    return [result views committed $ok $det]
 }
 
 # ---------------------------------------------------------------- OpenSTA
@@ -991,23 +1054,44 @@ proc igdar::step_views_check {} {
 # tests/cases/sta_chain.v (every logic cell on one path, a virtual clock) and
 # tests/cases/sta_latch.v with sta_latch.sdc (the latch clocked by its enable;
 # the .sdc's "# expect: RE" lines must all match the report).
-proc igdar::step_sta {libfile {case chain}} {
+# Options (the gate's cases, tests/gates.tcl): -netlist FILE (its module named
+# as the file) and -sdc FILE in place of the case's own, -print: the verdict
+# printed, no result written (implied by -netlist and -sdc).
+proc igdar::step_sta {libfile {case chain} args} {
+    set print 0; set netlist ""; set sdc ""
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set k [lindex $args $i]
+        switch -- $k {
+            -netlist - -sdc {
+                if {$i + 1 >= [llength $args]} { die "sta: $k wants a file" }
+                set [string range $k 1 end] [file normalize [lindex $args [incr i]]]
+                set print 1
+            }
+            -print  { set print 1 }
+            default { die "sta: unknown option '$k' (-netlist FILE, -sdc FILE, -print)" }
+        }
+    }
     set ::env(IGDAR_LIB) $libfile
+    set what [expr {$case in {chain chain_5v0} ? "sta" : "sta_$case"}]
     # the chain case at a 5v0 corner: its own netlist (cells made for 3v3 only left out)
     regexp {igdar__(.*)\.lib$} [file tail $libfile] -> corner
     if {$case eq "chain" && [info exists corner] && [dict exists $igdar::corners $corner] && [corner_supply $corner] eq "5v0"} {
         set case chain_5v0
     }
-    set ::env(IGDAR_NETLIST) [file join $::root tests cases sta_$case.v]
-    set ::env(IGDAR_TOP) sta_$case
-    set sdc [file join $::root tests cases sta_$case.sdc]
+    set ::env(IGDAR_NETLIST) [expr {$netlist ne "" ? $netlist : [file join $::root tests cases sta_$case.v]}]
+    set ::env(IGDAR_TOP) [file rootname [file tail $::env(IGDAR_NETLIST)]]
+    if {$sdc eq ""} { set sdc [file join $::root tests cases sta_$case.sdc] }
     set ::env(IGDAR_SDC) [expr {[file exists $sdc] ? $sdc : ""}]
-    set what [expr {$case in {chain chain_5v0} ? "sta" : "sta_$case"}]
-    if {![file exists $::env(IGDAR_NETLIST)]} { return [result $what [file rootname [file tail $libfile]] 0 "no case $::env(IGDAR_NETLIST)"] }
+    if {$netlist ne ""} { set case [regsub {^sta_} $::env(IGDAR_TOP) {}] }
+    set lib [file rootname [file tail $libfile]]
+    if {![file exists $::env(IGDAR_NETLIST)]} {
+        if {$print} { puts "IGDAR $what $lib FAIL no case $::env(IGDAR_NETLIST)"; return 0 }
+        return [result $what $lib 0 "no case $::env(IGDAR_NETLIST)"]
+    }
     lassign [run sta -no_init -no_splash -exit [file join $::root scripts sta_check.tcl]] st out
-    set d [file join $::root build sta]
+    set d [file join $::root build {*}[expr {$print ? {gatecases sta} : {sta}}]]
     file mkdir $d
-    spit [file join $d [file rootname [file tail $libfile]][expr {$case eq "chain" ? "" : "_$case"}].log] $out
+    spit [file join $d $lib[expr {$print ? "_$::env(IGDAR_TOP)_[pid]" : ($case eq "chain" ? "" : "_$case")}].log] $out
     set issues [regexp -all -inline -line {^.*(?:Error|Warning|error|warning).*$} $out]
     set path [regexp {data arrival time} $out]
     set missing {}
@@ -1022,11 +1106,18 @@ proc igdar::step_sta {libfile {case chain}} {
         set det "arrival [string trim $arr] ns through the $case case"
     } elseif {[llength $missing]} {
         set det "report lacks: [join $missing { | }]"
-    } else {
+    } elseif {$st || [llength $issues]} {
         set det "[string range [join [lrange $issues 0 2] { | }] 0 300] (exit $st, path $path)"
+    } else {
+        set det "no path timed: the report of $::env(IGDAR_TOP) holds no data arrival time"
     }
+    set used [lmap f [list $::env(IGDAR_NETLIST) $::env(IGDAR_SDC)] {expr {$f eq "" ? [continue] : [string map [list $::root/ {}] $f]}}]
     unset ::env(IGDAR_SDC)
-    return [result $what [file rootname [file tail $libfile]] $ok $det]
+    if {$print} {
+        puts "IGDAR $what $lib [expr {$ok ? {PASS} : {FAIL}}] $det ([join $used {, }])"
+        return $ok
+    }
+    return [result $what $lib $ok $det]
 }
 
 # ---------------------------------------------------------------- report
@@ -1170,11 +1261,26 @@ proc igdar::main {argv} {
         char      { step_char [lindex $args 0] [lindex $args 1] }
         lib       { step_lib [lindex $args 0] }
         resim     { step_resim [lindex $args 0] [lindex $args 1] }
-        sta       { step_sta [lindex $args 0] {*}[lrange $args 1 1] }
+        sta       {
+            # sta LIB ?CASE? ?-netlist FILE? ?-sdc FILE? ?-print?
+            set rest [lrange $args 1 end]
+            set case chain
+            if {[llength $rest] && ![string match -* [lindex $rest 0]]} { set case [lindex $rest 0]; set rest [lrange $rest 1 end] }
+            step_sta [lindex $args 0] $case {*}$rest
+        }
         compare   { step_compare_hvl }
         bench     { step_char_bench $args }
         lefviews  { step_lefviews }
-        views-check { step_views_check }
+        views-check {
+            # ?GEN COM?: two folders holding lef/ and lib/ (the verdict printed only)
+            if {[llength $args] ni {0 2}} { die "usage: igdar.tcl views-check ?GENERATED-FOLDER COMMITTED-FOLDER?" }
+            step_views_check {*}$args
+        }
+        judge-sim {
+            # the sim's verdict on given waveforms: CORNER CELL FILE (printed only)
+            if {[llength $args] != 3} { die "usage: igdar.tcl judge-sim CORNER CELL WRDATA-FILE" }
+            judge_sim {*}$args
+        }
         schematic { step_schematic [lindex $args 0] }
         layout    { step_layout [lindex $args 0] }
         drc       { step_drc [lindex $args 0] }
