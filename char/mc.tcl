@@ -14,6 +14,8 @@
 #   tclsh char/mc.tcl check DIR CELL ?-print?  CI verdict over CELL's claimed
 #                                            conditions -> build/results/mc-CELL.result
 #                                            (-print: the line only, no result file)
+#   tclsh char/mc.tcl judge FILE              the check's verdict on one made-up sample
+#                                            (tests/cases/mc/curves; no result file)
 #   tclsh char/mc.tcl devices DIR N           single-device spread (process, mismatch)
 #   tclsh char/mc.tcl report DIR ?-jobs J?   reports/mc.md, histograms in build/reports/
 #                                            (char/mc_report.tcl)
@@ -81,6 +83,8 @@ namespace eval mc {
     variable load igdar__inv_1
     variable level 0.10       ;# inverter output within 10 % of VDD of its rail
     variable monotol 1e-9     ;# A: F_Q above F_P (P in Q) by more is a violation
+    # a sample's numbers (mc::sample), one column each in the .samples table
+    variable keys {ip vp iv vv glo gset ghh mlo mhi olo ohi}
 }
 
 proc mc::die {m} { puts stderr "mc: $m"; exit 2 }
@@ -397,7 +401,7 @@ proc mc::run {cell conds n dir args} {
         }
     }
     set nin [llength $ins]
-    set keys {ip vp iv vv glo gset ghh mlo mhi olo ohi}
+    variable keys
     set vi 0
     foreach cd $conds {
         set vdd [dict get [cond $cd] vdd]
@@ -435,24 +439,34 @@ proc mc::run {cell conds n dir args} {
             append t [join $l " "] "\n"
         }
         igdar::spit [file join $dir $cell $cd.samples] $t
-        set nf 0; set why [dict create]
-        foreach r $rows {
-            if {[llength [dict get $r fails]]} { incr nf }
-            foreach f [dict get $r fails] { dict incr why $f }
-        }
+        set ty [tally $rows $mono $keys]
+        set nf [dict get $ty fail]; set why [dict get $ty why]
         set sum [dict create cell $cell cond $cd lib $lib kind [dict get [cond $cd] kind] vdd $vdd \
-                     n [llength $rows] fail $nf why $why chunk $m chunks $nch inputs $nin \
+                     n [dict get $ty n] fail $nf why $why chunk $m chunks $nch inputs $nin \
                      patterns [llength [patterns $nin 0]] full $full patterns_full [llength [patterns $nin 1]] \
                      seeds [list [seed [lindex $conds 0] 0] [seed [lindex $conds 0] [expr {$nch - 1}]]] \
                      deck $conds mono $mono secs [expr {$secs / [llength $conds]}] pex $pex tstart $tstart tend [clock seconds] \
-                     yield_lb [yield_lb [llength $rows] $nf]]
-        foreach k $keys { dict set sum st_$k [stats [lmap r $rows {dict get $r $k}]] }
+                     yield_lb [dict get $ty yield_lb]]
+        foreach k $keys { dict set sum st_$k [dict get $ty st_$k] }
         igdar::spit [file join $dir $cell $cd.sum] "$sum\n"
         set g [dict get $sum st_glo]; set s [dict get $sum st_gset]
         puts "IGDAR mc-run $cell $cd: [llength $rows] samples, $nf failing[expr {$nf ? " ([join [lmap {k v} $why {string cat $k = $v}] {, }])" : ""}],\
  g_lo min [pct [dict get $g min]], g_set min [pct [dict get $s min]]"
     }
     puts "IGDAR mc-run $cell deck $key ([join $conds {, }]): [format %.1f $secs] s"
+}
+# the samples ROWS (mc::sample dicts) of one condition counted: n, fail (samples
+# with a failure), why (failure -> samples), mono, yield_lb and st_KEY (stats of
+# each of KEYS), the numbers mc::verdict reads
+proc mc::tally {rows mono keys} {
+    set nf 0; set why [dict create]
+    foreach r $rows {
+        if {[llength [dict get $r fails]]} { incr nf }
+        foreach f [dict get $r fails] { dict incr why $f }
+    }
+    set t [dict create n [llength $rows] fail $nf why $why mono $mono yield_lb [yield_lb [llength $rows] $nf]]
+    foreach k $keys { dict set t st_$k [stats [lmap r $rows {dict get $r $k}]] }
+    return $t
 }
 proc mc::pct {x} { expr {$x eq "" ? "-" : [format %+.1f%% [expr {100.0 * $x}]]} }
 proc mc::readsum {f} {
@@ -578,6 +592,57 @@ proc mc::check {dir cell {print 0}} {
     return [igdar::result mc $cell $ok $det $unmet]
 }
 
+# ---------------------------------------------------------------- judge
+# The CI check's verdict on made-up curves (the gate's cases, tests/gates.tcl;
+# tests/cases/mc/curves): FILE describes one sample of one condition,
+#   cond COND             the condition (its VDD and V(Y) grid)
+#   inputs N              the cell's inputs
+#   f0 {V A ...}          F_0, the current into Y with no input on, as breakpoints
+#   on MASK {V A ...}     the current the inputs of pattern MASK add (F_P = F_0 - on)
+#   out {V V ...}         the inverter's output against V(Y)
+# expanded onto the condition's grid as the deck's sweep gives it, and judged
+# as mc::run and mc::check judge a run: mc::sample, mc::monotony, mc::tally,
+# mc::verdict. Prints "IGDAR mc NAME PASS|FAIL ...", writes no result file.
+# breakpoints {X Y X Y ...} evaluated at each of XS (linear, flat beyond the ends)
+proc mc::pwlv {pts xs} { lmap x $xs {interp [lmap {a b} $pts {set a}] [lmap {a b} $pts {set b}] $x} }
+proc mc::judge {file} {
+    variable keys
+    if {![file exists $file]} { die "judge: no file $file" }
+    set d [dict create on {}]
+    foreach l [split [igdar::slurp $file] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        switch -- [lindex $l 0] {
+            cond - inputs - f0 - out { dict set d [lindex $l 0] [lindex $l 1] }
+            on { dict set d on [lindex $l 1] [lindex $l 2] }
+            default { die "$file: unknown line '$l'" }
+        }
+    }
+    foreach k {cond inputs f0 out} { if {![dict exists $d $k]} { die "$file: no '$k' line" } }
+    set vdd [dict get [cond [dict get $d cond]] vdd]
+    set n [dict get $d inputs]
+    # the sweep: x = 0 .. grid_end, V(Y) = the grid's pwl of x (the deck's Bsw)
+    set gp [grid_pwl $vdd]
+    set xs {}
+    for {set x 0} {$x <= [grid_end $vdd]} {incr x} { lappend xs $x }
+    set vs [pwlv $gp $xs]
+    set F0 [pwlv [dict get $d f0] $vs]
+    set O [pwlv [dict get $d out] $vs]
+    set curves [dict create]
+    foreach pm [patterns $n 0] {
+        if {$pm == 0} { dict set curves 0 [list $F0 $O]; continue }
+        if {![dict exists $d on $pm]} { die "$file: no 'on $pm' line (patterns: [patterns $n 0])" }
+        set I [pwlv [dict get $d on $pm] $vs]
+        dict set curves $pm [list [lmap f $F0 i $I {expr {$f - $i}}] $O]
+    }
+    set r [sample $vs $curves $n $vdd]
+    set t [tally [list $r] [monotony $vs $curves $n $vdd] $keys]
+    lassign [verdict $t] ok txt
+    set name [file rootname [file tail $file]]
+    puts "IGDAR mc $name [expr {$ok ? {PASS} : {FAIL}}] [dict get $d cond]: $txt, g_hh [pct [dict get $r ghh]], I_v [format %.2f [expr {[dict get $r iv] * 1e6}]] uA, inverter [format %.3f [dict get $r olo]] V (low Y) / [format %.3f [dict get $r ohi]] V (high Y) ([string map [list $::root/ {}] [file normalize $file]])"
+    return $ok
+}
+
 # ---------------------------------------------------------------- main
 proc mc::main {argv} {
     igdar::env_check
@@ -612,9 +677,13 @@ proc mc::main {argv} {
             if {$opt ni {"" -print}} { die "check: unknown option '$opt' (-print)" }
             check $dir $cell [expr {$opt eq "-print"}]
         }
+        judge {
+            if {[llength $a] != 1} { die "usage: mc.tcl judge CURVES-FILE" }
+            judge [lindex $a 0]
+        }
         report { uplevel #0 [list source [file join $::root char mc_report.tcl]]; report {*}$a }
         devices { devices {*}$a }
-        default { die "unknown command '$cmd' (list conds claims run check report)" }
+        default { die "unknown command '$cmd' (list conds claims groups run check judge devices report)" }
     }
 }
 if {[info script] eq $::argv0} { mc::main $argv }
