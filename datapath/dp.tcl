@@ -11,7 +11,10 @@
 #   tclsh datapath/dp.tcl pex BUILD            Magic C extraction of a build's GDS (BUILD: col_n col_t pnr_n pnr_t)
 #   tclsh datapath/dp.tcl sim BUILD CORNER     ngspice on the extracted netlist: every handshake, delays, energy
 #   tclsh datapath/dp.tcl mc BUILD N DIR ?CONDS?  Monte Carlo (process + mismatch) of the extracted datapath
-#   tclsh datapath/dp.tcl mccheck DIR BUILD    verdict over a Monte Carlo run
+#   tclsh datapath/dp.tcl mccheck DIR BUILD N ?-print?  verdict over a Monte Carlo run
+# The gate cases (tests/gates.tcl) run the same checks on planted inputs, their
+# verdicts printed only: stim FILE, column F -wider CELL, pexcheck BUILD NET..,
+# simcheck BUILD CORNER EDIT, mccheck ... -print.
 #   tclsh datapath/dp.tcl report ?MCDIR?       reports/datapath.md
 #
 # Each check ends in one "IGDAR datapath-<step> <what> PASS|FAIL detail" line
@@ -62,6 +65,18 @@ proc dp::gds {build} {
     return [f $build $t.gds]
 }
 proc dp::checkflav {fl} { if {$fl ni {n t}} { die "flavour must be n or t, not '$fl'" } }
+# the gate cases (tests/gates.tcl) run the real checks on planted inputs: their
+# work under build/gatecases/elec_dp_NAME (emptied), their verdict printed only
+proc dp::gatecase_dir {name} {
+    set d [file join $::root build gatecases elec_dp_$name]
+    file delete -force $d; file mkdir $d
+    return $d
+}
+proc dp::printed {step what ok det} {
+    puts "IGDAR $step $what [expr {$ok ? {PASS} : {FAIL}}] $det"
+    return $ok
+}
+proc dp::rel {f} { return [string map [list $::root/ {}] [file normalize $f]] }
 
 # ================================================================ stimulus
 # handshakes: list of {mode word set reset}; word an 8-bit integer, orders lists
@@ -209,9 +224,11 @@ proc dp::expect {ev tend} {
     return $out
 }
 
-# ---- stim: claims, then iverilog: the model against the synthesised netlists
-proc dp::step_stim {} {
-    set hs [stim_read]
+# ---- stim: claims, then iverilog: the model against the synthesised netlists.
+# FILE: another stimulus (the gate's cases, tests/gates.tcl), worked on under
+# build/gatecases/ and its verdict printed only.
+proc dp::step_stim {{file {}}} {
+    set hs [stim_read $file]
     set bad [stim_claims $hs]
     # self-test: the stimulus with every handshake given the first one's
     # orders must be refused (the coverage claims can fail)
@@ -221,7 +238,8 @@ proc dp::step_stim {} {
     lassign [timeline $hs] ev marks tend
     set exp [expect $ev $tend]
     # iverilog: each synthesised netlist and the model side by side
-    set d [f stim]; file mkdir $d
+    set d [expr {$file eq "" ? [f stim] : [gatecase_dir stim_[file rootname [file tail $file]]]}]
+    file mkdir $d
     set nets {}
     foreach fl {n t} {
         set sv [f pnr_$fl synth.v]
@@ -281,6 +299,7 @@ proc dp::step_stim {} {
     }
     set ok [expr {![llength $bad]}]
     set det [expr {$ok ? "[llength $hs] handshakes, [llength $ev] input events: every claim holds (self-test refused a one-order stimulus: [lindex $selfbad 0])$res" : [join $bad {; }]}]
+    if {$file ne ""} { return [printed datapath-stim [file rootname [file tail $file]] $ok "$det ([rel $file])"] }
     return [igdar::result datapath-stim handshakes $ok $det]
 }
 
@@ -296,7 +315,7 @@ proc dp::magic {script wd env} {
 }
 # a private copy of the cells' layouts and LEF (Magic writes .ext files beside
 # the cells it extracts; the cell pipeline's folders stay untouched)
-proc dp::copy_cells {wd fl} {
+proc dp::copy_cells {wd fl {wider {}}} {
     variable cells_$fl
     set cd [file join $wd cells]
     file delete -force $cd
@@ -308,25 +327,37 @@ proc dp::copy_cells {wd fl} {
             file copy -force $src [file join $cd $c]
         }
     }
+    if {$wider ne ""} {
+        # the gate case: CELL's LEF one grid step (5 nm) wider than its layout
+        set lef [file join $cd $wider $wider.lef]
+        if {![file exists $lef]} { die "column: no cell $wider in flavour $fl" }
+        set t [igdar::slurp $lef]
+        if {![regexp -indices {SIZE\s+([0-9.]+)\s+BY} $t - m]} { die "$lef: no SIZE" }
+        set w [string range $t {*}$m]
+        igdar::spit $lef [string replace $t {*}$m [format %.3f [expr {$w + 0.005}]]]
+    }
     return $cd
 }
-proc dp::draw {fl wd {damage {}}} {
+proc dp::draw {fl wd {damage {}} {wider {}}} {
     file mkdir $wd
     foreach g [glob -nocomplain -directory $wd *.mag *.ext *.gds *.spice] { file delete $g }
-    set cd [copy_cells $wd $fl]
+    set cd [copy_cells $wd $fl $wider]
     set env [list IGDAR_FLAVOUR $fl IGDAR_TOP igdar_col_$fl IGDAR_CELLS $cd IGDAR_DAMAGE $damage]
     set out [magic [file join $::root datapath column.tcl] $wd $env]
     return $out
 }
-proc dp::step_column {fl} {
+# WIDER (the gate's case): the plan drawn from the cells' LEF with CELL's one
+# grid step wider, under build/gatecases/, its verdict printed only
+proc dp::step_column {fl {wider {}}} {
     checkflav $fl
-    set wd [f col_$fl]
+    set wd [expr {$wider eq "" ? [f col_$fl] : [gatecase_dir column_${fl}_wider_$wider]}]
     set t0 [clock milliseconds]
-    set out [draw $fl $wd]
+    set out [draw $fl $wd {} $wider]
     set gds [file join $wd igdar_col_$fl.gds]
     if {![string match "*IGDAR-OK column*" $out] || ![file exists $gds]} {
         regexp {IGDAR-ERROR[^\n]*} $out msg
         if {![info exists msg]} { set msg [string range $out end-300 end] }
+        if {$wider ne ""} { return [printed datapath-column col_$fl 0 "$msg ($wider LEF 5 nm wider)"] }
         return [igdar::result datapath-column col_$fl 0 $msg]
     }
     regexp {IGDAR-SIZE (\S+) (\S+)} $out -> w h
@@ -334,6 +365,7 @@ proc dp::step_column {fl} {
     igdar::spit [file join $wd plan.txt] [join [split $plan ";"] \n]\n
     igdar::spit [file join $wd size.txt] "$w $h\n"
     set s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$wider ne ""} { return [printed datapath-column col_$fl 1 "[format %.2f $w] x [format %.2f $h] um drawn ($wider LEF 5 nm wider)"] }
     return [igdar::result datapath-column col_$fl 1 "[format %.2f $w] x [format %.2f $h] um = [format %.1f [expr {$w * $h}]] um2, [llength [split $plan {;}]] row routes ([format %.1f $s] s)"]
 }
 
@@ -459,7 +491,6 @@ proc dp::step_damage {fl} {
 # devices, wiring C to substrate and coupling C, hierarchical (our cells as
 # subcircuits with their own parasitics).
 proc dp::step_pex {build} {
-    variable probes
     set t [top $build]
     set gds [gds $build]
     set d [f $build pex]
@@ -472,6 +503,24 @@ proc dp::step_pex {build} {
     # list): wrap it, its ports the datapath's pins and, as extra ports, the two
     # C4 outputs the C2 sees (probed by the bench), found by their pin names
     set txt [igdar::slurp $raw]
+    lassign [pex_nets $txt $build] ok why ports pr
+    if {!$ok} { return [igdar::result datapath-pex $build 0 $why] }
+    set p [file join $d ${t}_pex.spice]
+    set body [regsub -all -line {^\.end$} $txt ""]
+    # Magic marks capacitors to the substrate node "**FLOATING": a comment ngspice does not take
+    set body [regsub -all -line {\s+\*\*FLOATING$} $body ""]
+    igdar::spit $p "* $t: Magic extraction of [file tail $gds] (datapath/mag_pex.tcl), wrapped by datapath/dp.tcl\n.subckt $t [join $ports] [join [dict values $pr]]\n$body\n.ends\n"
+    igdar::spit [file join $d probes.txt] "$pr\n"
+    set n [regexp -all -line {^X} $txt]
+    set c [regexp -all -line {^C} $txt]
+    return [igdar::result datapath-pex $build 1 "[file tail $p]: $n devices, $c capacitors (probes [join $pr { }])"]
+}
+
+# The nets the bench needs in Magic's flat netlist TXT of BUILD: every port of
+# the datapath and every probe (one of its candidate names). Returns
+# {ok detail ports probes}: probes {name net ...} as found.
+proc dp::pex_nets {txt build} {
+    variable probes
     set nodes [dict create]
     foreach l [split $txt \n] {
         if {[regexp {^([XC]\S*) (.*)$} $l -> - rest]} {
@@ -482,24 +531,30 @@ proc dp::step_pex {build} {
     foreach r {dt df qt qf} { for {set b 0} {$b < 8} {incr b} { lappend ports "$r\[$b\]" } }
     lappend ports en done VPWR VGND
     set miss [lmap p $ports {expr {[dict exists $nodes $p] ? [continue] : $p}}]
-    if {[llength $miss]} { return [igdar::result datapath-pex $build 0 "extracted netlist lacks the nets [join $miss {, }]"] }
+    if {[llength $miss]} { return [list 0 "extracted netlist lacks the nets [join $miss {, }]" {} {}] }
     set pr {}
     dict for {name pv} [dict get $probes [flav $build]] {
         set cands [lindex $pv 0]
         set hit ""
         foreach c $cands { if {[dict exists $nodes $c]} { set hit $c; break } }
-        if {$hit eq ""} { return [igdar::result datapath-pex $build 0 "no net named any of {$cands} (probe $name)"] }
+        if {$hit eq ""} { return [list 0 "no net named any of {$cands} (probe $name)" {} {}] }
         lappend pr $name $hit
     }
-    set p [file join $d ${t}_pex.spice]
-    set body [regsub -all -line {^\.end$} $txt ""]
-    # Magic marks capacitors to the substrate node "**FLOATING": a comment ngspice does not take
-    set body [regsub -all -line {\s+\*\*FLOATING$} $body ""]
-    igdar::spit $p "* $t: Magic extraction of [file tail $gds] (datapath/mag_pex.tcl), wrapped by datapath/dp.tcl\n.subckt $t [join $ports] [join [dict values $pr]]\n$body\n.ends\n"
-    igdar::spit [file join $d probes.txt] "$pr\n"
-    set n [regexp -all -line {^X} $txt]
-    set c [regexp -all -line {^C} $txt]
-    return [igdar::result datapath-pex $build 1 "[file tail $p]: $n devices, $c capacitors (probes [join $pr { }])"]
+    return [list 1 "[llength $ports] ports, probes [join $pr { }]" $ports $pr]
+}
+# pex_nets on a copy of BUILD's extracted flat netlist with the nets DROP
+# renamed away (the gate's cases: a net missing); the verdict printed only
+proc dp::pexcheck {build drop} {
+    set raw [f $build pex [top $build]_flat.spice]
+    if {![file exists $raw]} { die "pexcheck: no extracted netlist $raw (make the datapath-pex-$build result first)" }
+    set txt [igdar::slurp $raw]
+    foreach n $drop {
+        set re "(^|\\s)[string map {[ \\[ ] \\] . \\. / /} $n](?=\\s|$)"
+        set k [regsub -all -line $re $txt "\\1${n}_planted_cut" txt]
+        if {!$k} { die "pexcheck: no net $n in $raw" }
+    }
+    lassign [pex_nets $txt $build] ok det
+    return [printed datapath-pex $build $ok "$det ([expr {[llength $drop] ? "nets [join $drop {, }] renamed away in a copy of" : "a copy of"}] [rel $raw])"]
 }
 
 # ================================================================ simulation
@@ -583,20 +638,11 @@ proc dp::run_lines {probes ev marks tend vdd file {tmax 0.1}} {
 # hold (worst hold distance from VDD/2, fraction of VDD) e (J per handshake)
 # ifull iempty
 proc dp::analyse {file logpart ev marks tend vdd flav} {
-    variable level; variable tr; variable probes; variable tw
+    variable tr; variable tw
     set w [igdar::read_wrdata $file]
     set ts [dict get $w time]
     set dt [expr {([lindex $ts end] - [lindex $ts 0]) / ([llength $ts] - 1)}]
-    # node -> {column model-node inverted tolerance}
-    set nodes [dict create done [list v(done) done 0 $level]]
-    set ntol [igdar::cell igdar__ndrc4_1 tol]
-    dict for {name pv} [dict get $probes $flav] {
-        lassign $pv - mn inv
-        dict set nodes $name [list v(probe_$name) $mn $inv [expr {$inv ? $ntol : $level}]]
-    }
-    for {set b 0} {$b < 8} {incr b} {
-        foreach r {qt qf} { dict set nodes $r$b [list v($r$b) $r$b 0 $level] }
-    }
+    set nodes [check_nodes $flav]
     set exp [expect $ev $tend]
     set fails {}; set hold [dict create restored 1.0 ndr 1.0]
     set dset {}; set dres {}; set den {}; set csw {}
@@ -666,9 +712,55 @@ proc dp::analyse {file logpart ev marks tend vdd flav} {
     return [dict create fails $fails set $dset reset $dres enreset $den hold $hold e $e ifull $if iempty $ie csw $csw]
 }
 
+# the nodes the sim checks in flavour FLAV: node -> {column model-node
+# inverted tolerance}: done and the q rails within 10 % of VDD of their rail,
+# the probes too (the MOS-NDR outputs, inverted, within their cell's limit)
+proc dp::check_nodes {flav} {
+    variable level; variable probes
+    set nodes [dict create done [list v(done) done 0 $level]]
+    set ntol [igdar::cell igdar__ndrc4_1 tol]
+    dict for {name pv} [dict get $probes $flav] {
+        lassign $pv - mn inv
+        dict set nodes $name [list v(probe_$name) $mn $inv [expr {$inv ? $ntol : $level}]]
+    }
+    for {set b 0} {$b < 8} {incr b} {
+        foreach r {qt qf} { dict set nodes $r$b [list v($r$b) $r$b 0 $level] }
+    }
+    return $nodes
+}
+
 proc dp::stats {xs} {
     if {![llength $xs]} { return {- - -} }
     return [list [tcl::mathfunc::min {*}$xs] [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [tcl::mathfunc::max {*}$xs]]
+}
+
+# The sim's verdict on the waveforms WAVEF (wrdata) and the measures of LOG of
+# one run of the stimulus (EV MARKS TEND) at VDD: every check of analyse passes
+# and done rose in every handshake; and the checks must see a model that
+# misses one arrival contradicted by done (self-test). Returns {ok detail r}.
+proc dp::sim_judge {wavef log ev marks tend vdd flav secs} {
+    set r [analyse $wavef $log $ev $marks $tend $vdd $flav]
+    dict set r secs $secs; dict set r vdd $vdd
+    set fails [dict get $r fails]
+    # self-test on the same waveforms: the model told that the first word's
+    # last bit never arrives must see done (rising anyway) as wrong
+    set i [lsearch -index 1 -all $ev {d[tf]*}]
+    set cut [lindex $i 7]
+    set ev2 [lreplace $ev $cut $cut]
+    set r2 [analyse $wavef $log $ev2 $marks $tend $vdd $flav]
+    if {![llength [lsearch -all -glob [dict get $r2 fails] "* done=*"]]} {
+        lappend fails "self-test: a model missing one arrival was not contradicted by done"
+    }
+    lassign [stats [dict get $r set]] s0 s1 s2
+    lassign [stats [concat [dict get $r reset]]] r0 r1 r2
+    lassign [stats [dict get $r e]] e0 e1 e2
+    set ok [expr {![llength $fails] && [llength [dict get $r set]] == [llength $marks]}]
+    set h [dict get $r hold]
+    set det [format "set %.2f..%.2f ns, reset %.2f..%.2f ns, %.1f pJ/handshake, worst hold %+.0f%% of VDD from mid-rail (%d handshakes, %.0f s)" \
+                 $s0 $s2 $r0 $r2 [expr {$e1 * 1e12}] [expr {100 * [dict get $h restored]}] [llength $marks] $secs]
+    if {$flav eq "n"} { append det [format ", MOS-NDR outputs %+.0f%%" [expr {100 * [dict get $h ndr]}]] }
+    if {!$ok} { set det "[llength $fails] failed checks: [join [lrange $fails 0 3] {; }]; $det" }
+    return [list $ok $det $r]
 }
 
 # one corner: tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60
@@ -692,29 +784,85 @@ proc dp::step_sim {build corner} {
     if {![file exists [file join $d wave.txt]]} {
         return [igdar::result datapath-sim-$corner $build 0 "ngspice failed (see [file join $d ngspice.log])"]
     }
-    set r [analyse [file join $d wave.txt] $log $ev $marks $tend $vdd [flav $build]]
-    dict set r secs $secs; dict set r vdd $vdd
+    lassign [sim_judge [file join $d wave.txt] $log $ev $marks $tend $vdd [flav $build] $secs] ok det r
     igdar::spit [file join $d result.dict] "$r\n"
-    set fails [dict get $r fails]
-    # self-test on the same waveforms: the model told that the first word's
-    # last bit never arrives must see done (rising anyway) as wrong
-    set i [lsearch -index 1 -all $ev {d[tf]*}]
-    set cut [lindex $i 7]
-    set ev2 [lreplace $ev $cut $cut]
-    set r2 [analyse [file join $d wave.txt] $log $ev2 $marks $tend $vdd [flav $build]]
-    if {![llength [lsearch -all -glob [dict get $r2 fails] "* done=*"]]} {
-        lappend fails "self-test: a model missing one arrival was not contradicted by done"
-    }
-    lassign [stats [dict get $r set]] s0 s1 s2
-    lassign [stats [concat [dict get $r reset]]] r0 r1 r2
-    lassign [stats [dict get $r e]] e0 e1 e2
-    set ok [expr {![llength $fails] && [llength [dict get $r set]] == [llength $marks]}]
-    set h [dict get $r hold]
-    set det [format "set %.2f..%.2f ns, reset %.2f..%.2f ns, %.1f pJ/handshake, worst hold %+.0f%% of VDD from mid-rail (%d handshakes, %.0f s)" \
-                 $s0 $s2 $r0 $r2 [expr {$e1 * 1e12}] [expr {100 * [dict get $h restored]}] [llength $marks] $secs]
-    if {[flav $build] eq "n"} { append det [format ", MOS-NDR outputs %+.0f%%" [expr {100 * [dict get $h ndr]}]] }
-    if {!$ok} { set det "[llength $fails] failed checks: [join [lrange $fails 0 3] {; }]; $det" }
     return [igdar::result datapath-sim-$corner $build $ok $det]
+}
+
+# The sim's verdict (sim_judge) on a copy of BUILD's waveforms at CORNER (the
+# real run's, build/datapath/BUILD/sim/CORNER) with one planted change (the
+# gate's cases, tests/gates.tcl); the verdict printed only. EDIT:
+#   level NODE K F   NODE (a checked node, check_nodes) over the interval after
+#                    input event K at F of VDD from the rail the model wants
+#   early K          done switching one interval early: from the middle of the
+#                    interval before event K on it takes the value the model
+#                    gives it after K (K must be an event that switches done)
+#   at K             done switching as early as allowed: at event K plus the
+#                    input ramp
+proc dp::simcheck {build corner edit} {
+    variable tr
+    top $build
+    if {![dict exists $::igdar::corners $corner]} { die "unknown corner '$corner' (have: [dict keys $::igdar::corners])" }
+    set vdd [dict get $::igdar::corners $corner vdd]
+    set src [f $build sim $corner]
+    foreach x {wave.txt deck.log} {
+        if {![file exists [file join $src $x]]} { die "simcheck: no [file join $src $x] (run the datapath-sim-$corner-$build result first)" }
+    }
+    set log [igdar::slurp [file join $src deck.log]]
+    lassign [timeline [stim_read]] ev marks tend
+    set exp [expect $ev $tend]
+    set w [igdar::read_wrdata [file join $src wave.txt]]
+    set ts [dict get $w time]
+    set dt [expr {([lindex $ts end] - [lindex $ts 0]) / ([llength $ts] - 1)}]
+    # first and last sample index of the interval after event K (as analyse reads it)
+    set span {k {
+        upvar exp exp ts ts dt dt
+        lassign [lindex $exp $k] te tn
+        list [expr {int(ceil(($te * 1e-9 - [lindex $ts 0]) / $dt))}] \
+             [expr {int(floor(($tn * 1e-9 - 0.2e-9 - [lindex $ts 0]) / $dt))}]
+    }}
+    set nodes [check_nodes [flav $build]]
+    lassign $edit kind
+    switch -- $kind {
+        level {
+            lassign $edit - node k frac
+            if {![dict exists $nodes $node]} { die "simcheck: '$node' is not a checked node (have: [dict keys $nodes])" }
+            lassign [dict get $nodes $node] col mn inv
+            set x [expr {[dict get [lindex $exp $k 2] $mn] ^ $inv}]
+            set lvl [expr {$x ? $vdd * (1 - $frac) : $vdd * $frac}]
+            lassign [apply $span $k] i0 i1
+            set what "$node at [format %.3f $lvl] V, [format %g [expr {100 * $frac}]] % of VDD from [expr {$x ? "VDD" : "ground"}] where the model wants [expr {$x ? "VDD" : "ground"}], after event $k"
+        }
+        early - at {
+            lassign $edit - k
+            if {"done" ni [lindex $exp $k 3]} { die "simcheck: done does not switch at event $k" }
+            set col v(done)
+            set lvl [expr {[dict get [lindex $exp $k 2] done] ? $vdd : 0.0}]
+            lassign [apply $span $k] - i1
+            if {$kind eq "early"} {
+                lassign [apply $span [expr {$k - 1}]] a b
+                set i0 [expr {($a + $b) / 2}]
+                set what "done at [format %.2f $lvl] V from [format %.1f [expr {[lindex $ts $i0] * 1e9}]] ns, one interval before event $k"
+            } else {
+                set i0 [expr {int(ceil((([lindex $exp $k 0] + $tr) * 1e-9 - [lindex $ts 0]) / $dt))}]
+                set what "done at [format %.2f $lvl] V from [format %.1f [expr {[lindex $ts $i0] * 1e9}]] ns, event $k plus its ramp"
+            }
+        }
+        default { die "simcheck: edit '$edit' is not level NODE K F, early K or at K" }
+    }
+    set vs [dict get $w $col]
+    for {set i $i0} {$i <= $i1} {incr i} { lset vs $i $lvl }
+    dict set w $col $vs
+    # the copy, in wrdata form
+    set d [gatecase_dir sim_${build}_[join $edit _]]
+    set cols [dict keys $w]
+    set rows [list " [join $cols {  }]"]
+    set n [llength $ts]
+    set data [lmap c $cols {dict get $w $c}]
+    for {set i 0} {$i < $n} {incr i} { lappend rows [join [lmap c $data {lindex $c $i}] "  "] }
+    igdar::spit [file join $d wave.txt] [join $rows \n]\n
+    lassign [sim_judge [file join $d wave.txt] $log $ev $marks $tend $vdd [flav $build] 0] ok det
+    return [printed datapath-sim-$corner $build $ok "$det (planted: $what, in a copy of [rel [file join $src wave.txt]])"]
 }
 
 # ================================================================ Monte Carlo
@@ -837,7 +985,9 @@ proc dp::mc_claims {} {
     }
     return $out
 }
-proc dp::step_mccheck {dir build want {full 0}} {
+# FULL: the benchmark's verdict (beside it); PRINT: the verdict printed only
+# (the gate's cases, tests/gates.tcl: made-up rows)
+proc dp::step_mccheck {dir build want {full 0} {print 0}} {
     set rows [mc_rows $dir $build]
     set sum [mc_summary $rows]
     set claims [mc_claims]
@@ -872,6 +1022,7 @@ proc dp::step_mccheck {dir build want {full 0}} {
         puts $line
         return $ok
     }
+    if {$print} { return [printed datapath-mc $build $ok "$det ([rel $dir])"] }
     return [igdar::result datapath-mc $build $ok $det $unmet]
 }
 proc dp::fmt {x} { expr {$x eq "-" ? "-" : [format %.2f $x]} }
@@ -1052,20 +1203,38 @@ proc dp::main {argv} {
     igdar::load_registry
     set cmd [lindex $argv 0]; set a [lrange $argv 1 end]
     switch -- $cmd {
-        stim    { step_stim }
-        column  { step_column [lindex $a 0] }
+        stim    {
+            # ?FILE?: another stimulus, its verdict printed only
+            if {[llength $a] > 1} { die "usage: dp.tcl stim ?FILE?" }
+            step_stim {*}$a
+        }
+        column  {
+            # F ?-wider CELL?: the plan with CELL's LEF one grid step wider, printed only
+            if {[llength $a] ni {1 3} || ([llength $a] == 3 && [lindex $a 1] ne "-wider")} { die "usage: dp.tcl column F ?-wider CELL?" }
+            step_column [lindex $a 0] [lindex $a 2]
+        }
         drc     { step_drc [lindex $a 0] }
         lvs     { step_lvs [lindex $a 0] }
         damage  { step_damage [lindex $a 0] }
         pex     { step_pex [lindex $a 0] }
+        pexcheck {
+            # BUILD ?NET...?: the extracted netlist's nets check on a copy, NETs renamed away
+            if {![llength $a]} { die "usage: dp.tcl pexcheck BUILD ?NET ...?" }
+            pexcheck [lindex $a 0] [lrange $a 1 end]
+        }
         sim     { step_sim [lindex $a 0] [lindex $a 1] }
+        simcheck {
+            if {[llength $a] != 3} { die "usage: dp.tcl simcheck BUILD CORNER {level NODE K F | early K | at K}" }
+            simcheck {*}$a
+        }
         mc      {
             if {[llength $a] < 4 || [llength $a] > 6} { die "usage: dp.tcl mc BUILD FIRST COUNT DIR ?VDDS? ?NHS?" }
             step_mc {*}$a
         }
         mccheck {
-            if {[llength $a] != 3} { die "usage: dp.tcl mccheck DIR BUILD SAMPLES" }
-            step_mccheck {*}$a
+            # -print: the verdict printed only (made-up rows, the gate's cases)
+            if {[llength $a] ni {3 4} || ([llength $a] == 4 && [lindex $a 3] ne "-print")} { die "usage: dp.tcl mccheck DIR BUILD SAMPLES ?-print?" }
+            step_mccheck {*}[lrange $a 0 2] 0 [expr {[llength $a] == 4}]
         }
         claims  { puts [mc_claims] }
         mcfull {
@@ -1082,7 +1251,7 @@ proc dp::main {argv} {
             }
             step_report $md
         }
-        default { die "unknown command '$cmd' (stim column drc lvs damage pex sim mc mccheck report)" }
+        default { die "unknown command '$cmd' (stim column drc lvs damage pex pexcheck sim simcheck mc mccheck claims mcfull report)" }
     }
 }
 if {[info script] eq $::argv0} { dp::main $argv }
