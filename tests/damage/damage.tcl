@@ -12,7 +12,9 @@
 #   tclsh tests/damage/damage.tcl swap|cut CELL         3: damaged copies + LVS ...
 #   tclsh tests/damage/damage.tcl funcsim CORNER        3: ... + one ngspice deck for all
 #   tclsh tests/damage/damage.tcl lef CELL              4: scripts/lefcheck.py
-#   tclsh tests/damage/damage.tcl lib CORNER ?LIB?      5: Liberty re-simulation
+#   tclsh tests/damage/damage.tcl lib CORNER ?LIB?      5: Liberty re-simulation, a value
+#                                                       halved and 10.5 % off (caught),
+#                                                       9.5 % off (passes, as the control)
 #                                                       (LIB: default lib/igdar__CORNER.lib)
 #   add --noop (first argument) for the sanity run: every damage planned but not
 #   applied; results go to build/damage/noop/results/ and must all FAIL.
@@ -448,27 +450,47 @@ proc dmg::lef {cell} {
 }
 
 # ---------------------------------------------------------------- 5 Liberty
-# In a copy of lib/igdar__CORNER.lib one cell_rise value of one cell halved;
-# igdar::step_resim on the copy must fail and name that cell.  The value halved
-# is the one the re-simulation compares (timing group 0, slew 2, load 2).  The
-# same halving at slew 0 / load 0 is also tried and reported as it comes out.
-proc dmg::halve {libtext cell si li} {
+# In a copy of lib/igdar__CORNER.lib one value of one cell changed;
+# igdar::step_resim on the copy must fail and name that cell and table. The
+# values changed are the ones the re-simulation compares (timing group 0,
+# slew 2, load 2):
+#   rise_2_2      cell_rise halved (the specification, section 9: a delay halved)
+#   rise_10.5     cell_rise 10.5 % above the re-simulated value  } just past the
+#   fall_10.5     cell_fall 10.5 % below it                      } 10 % limit
+# and, just inside it, copies that must PASS like the unchanged control:
+#   rise_9.5      cell_rise 9.5 % above the re-simulated value
+#   fall_9.5      cell_fall 9.5 % below it
+# (the re-simulated value is the one step_resim compares, from the one
+# re-simulation all copies share). The same halving at slew 0 / load 0 is also
+# tried and reported as it comes out.
+# KIND (cell_rise, cell_fall) of timing group 0 of CELL at SI/LI set by NEWFN
+# (a lambda of the old value); returns {libtext old new}
+proc dmg::lib_entry {libtext cell kind si li newfn} {
     set a [string first "  cell ($cell) \{" $libtext]
     if {$a < 0} { error "cell $cell not in the Liberty" }
     set t [string first "timing () " $libtext $a]
-    set r [string first "cell_rise (" $libtext $t]
+    set r [string first "$kind (" $libtext $t]
     set v [string first "values (" $libtext $r]
     set e [string first ");" $libtext $v]
     set vals [string range $libtext [expr {$v + 8}] [expr {$e - 1}]]
     set rows [regexp -all -inline {"[^"]*"} $vals]
     set row [split [string trim [lindex $rows $si] {"}] ,]
     set old [string trim [lindex $row $li]]
-    set new [format %.5f [expr {$old / 2.0}]]
+    set new [format %.5f [apply $newfn $old]]
     lset row $li " $new"
     set row [string trimleft [join $row ,]]
     set k [string first [lindex $rows $si] $libtext $v]
     set libtext [string replace $libtext $k [expr {$k + [string length [lindex $rows $si]] - 1}] "\"$row\""]
     return [list $libtext $old $new]
+}
+proc dmg::halve {libtext cell si li} { return [lib_entry $libtext $cell cell_rise $si $li {x {expr {$x / 2.0}}}] }
+# the re-simulated value of CELL's KIND at slew 2 / load 2 (step_resim's own
+# run, from the cache all copies share)
+proc dmg::resim_value {cell kind} {
+    foreach k [array names ::dmg::simcache] {
+        if {[dict exists $::dmg::simcache($k) $cell arc 0 $kind 2 2]} { return [dict get $::dmg::simcache($k) $cell arc 0 $kind 2 2] }
+    }
+    error "no re-simulated $kind of $cell (the control copy's check runs first)"
 }
 
 # Cells: the logic cells the committed Liberty holds (a cell not yet in it has
@@ -483,33 +505,55 @@ proc dmg::lib {corner {libfile {}}} {
     set lt [libtext $corner]
     set c [corner $corner]
     set cells [applies lib]
+    set tol [igdar::spec resim_tol]
     set ::igdar::order [lmap x $::igdar::order {expr {[igdar::cell $x kind] ne "logic" || $x in $cells ? $x : [continue]}}]
     foreach cell $cells {
         set d [file join [top] lib $cell]
         file delete -force $d
         set caught {}; set missed {}; set ctl ""; set notes {}; set unmet {}
-        foreach {name si li} {control - - rise_2_2 2 2 rise_0_0 0 0} {
+        # name kind si li factor (of the re-simulated value; "" halving the table's)
+        # must (caught / pass / note)
+        foreach {name kind si li factor must} [list \
+                control   cell_rise - - - pass \
+                rise_2_2  cell_rise 2 2 {} caught \
+                rise_10.5 cell_rise 2 2 [expr {1 + $tol + 0.005}] caught \
+                fall_10.5 cell_fall 2 2 [expr {1 - $tol - 0.005}] caught \
+                rise_9.5  cell_rise 2 2 [expr {1 + $tol - 0.005}] pass \
+                fall_9.5  cell_fall 2 2 [expr {1 - $tol + 0.005}] pass \
+                rise_0_0  cell_rise 0 0 {} note] {
             set vd [file join $d $name]
             file mkdir $vd
             set copy [file join $vd [file tail $libfile]]
             if {$name eq "control" || $noop} {
                 set txt $lt; set desc "unchanged"
-            } else {
+            } elseif {$factor eq ""} {
                 lassign [halve $lt $cell $si $li] txt old new
-                set desc "$cell cell_rise (timing 0, slew $si, load $li) $old -> $new ns"
-                if {[igdar::char::lib_value $txt $cell 0 cell_rise $si $li] ne $new} { error "halving $cell did not take" }
+                set desc "$cell $kind (timing 0, slew $si, load $li) $old -> $new ns"
+            } else {
+                set rv [resim_value $cell $kind]
+                lassign [lib_entry $lt $cell $kind $si $li [list x [list expr "$rv * $factor"]]] txt old new
+                set desc "$cell $kind (timing 0, slew $si, load $li) $old -> $new ns, [format %+.1f [expr {100 * ($factor - 1)}]] % of the re-simulated [format %.5f $rv] ns"
             }
+            if {$name ne "control" && !$noop && [igdar::char::lib_value $txt $cell 0 $kind $si $li] ne $new} { error "changing $cell $kind did not take" }
             igdar::spit $copy $txt
             igdar::spit [file join $vd desc.txt] $desc\n
             puts "  lib $cell $name: $desc"
             lassign [check {} $vd [list igdar::step_resim $c $copy]] ok det
-            set got [expr {!$ok && [string match "*$cell cell_rise*" $det]}]
+            set got [expr {!$ok && [string match "*$cell $kind*" $det]}]
             igdar::spit [file join $vd verdict.txt] "[expr {$got ? {caught} : {not caught}}]: $det\n"
             if {$name eq "control"} {
                 set ctl [list [expr {!$ok}] $det]
-            } elseif {$name eq "rise_0_0"} {
+            } elseif {$must eq "pass"} {
+                # just inside the limit: the copy must pass, as the control does
+                if {!$ok} {
+                    lappend missed "$name FAILED the check, inside the [format %g [expr {100 * $tol}]] % limit ($desc): [short $det 90]"
+                } else {
+                    lappend notes "$name inside the limit passes"
+                }
+            } elseif {$must eq "note"} {
                 # outside the re-simulated point: not required by the check as it
-                # stands, so a miss is an UNMET row (the request: a halved delay is caught)
+                # stands, so a miss is an UNMET row (a halved delay is caught: the
+                # specification, section 9)
                 lappend notes "halving slew 0/load 0 instead: [expr {$got ? {caught} : {NOT caught (UNMET)}}]"
                 if {!$got} {
                     lappend unmet [igdar::row "damage not caught" "lib $cell cell_rise slew 0 load 0 halved ([file tail $libfile])" \

@@ -388,7 +388,8 @@ corners only).
    undamaged control copy passes: a li1 (and poly) spacing cut below its rule (Magic and
    KLayout both fail), the only contacts of a node erased (LVS), two inputs swapped or an
    inner node cut (LVS and, where it changes function, the extracted-netlist sim), every
-   LEF pin moved off its shape (lefcheck), a Liberty delay halved (re-simulation). A
+   LEF pin moved off its shape (lefcheck), a Liberty delay halved or set 10.5 % above or
+   below its re-simulated value (re-simulation; 9.5 % off must pass, like the control). A
    KLayout XOR of diff/poly/met1 finds no Igdar cell equal to any of ~4000 kit cells, and
    finds a kit cell copied into the set (self-test). `make damage` runs only these
    (the mission's planted faults are item 12).
