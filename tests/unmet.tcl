@@ -90,22 +90,25 @@ proc unmet::spec_rows {results} {
     return $rows
 }
 
-# reports/ci_time.md: "Total wall time: **S s**" on "(N cores)"
-proc unmet::ci_time_rows {} {
+# reports/ci_time.md (or the report F): "Total wall time: **S s**" on "(N cores)";
+# a row when it is over the spec's ci_limit_min or was measured on more than
+# ci_limit_cores cores
+proc unmet::ci_time_rows {{f {}}} {
     set lim [igdar::spec ci_limit_min]
     set cores [igdar::spec ci_limit_cores]
-    set f [file join $::root reports ci_time.md]
-    set limit "$lim min on $cores cores (the request)"
-    if {![file exists $f]} { return [list [igdar::row "CI time not measured" reports/ci_time.md "no report" $limit]] }
+    if {$f eq ""} { set f [file join $::root reports ci_time.md] }
+    set limit "$lim min (the specification, section 9) on $cores cores"
+    set where [string map [list $::root/ {}] [file normalize $f]]
+    if {![file exists $f]} { return [list [igdar::row "CI time not measured" $where "no report" $limit]] }
     set t [igdar::slurp $f]
     if {![regexp {Total wall time: \*\*(\d+) s\*\*} $t -> s] || ![regexp {\((\d+) cores\)} $t -> n]} {
-        return [list [igdar::row "CI time not measured" reports/ci_time.md "no total wall time on a stated core count" $limit]]
+        return [list [igdar::row "CI time not measured" $where "no total wall time on a stated core count" $limit]]
     }
     if {$n > $cores} {
-        return [list [igdar::row "CI time not measured on the user's machine size" reports/ci_time.md "$s s on $n cores" $limit]]
+        return [list [igdar::row "CI time not measured on the user's machine size" $where "$s s on $n cores" $limit]]
     }
     if {$s > 60 * $lim} {
-        return [list [igdar::row "CI time over the limit" reports/ci_time.md "[format %.1f [expr {$s / 60.0}]] min on $n cores" $limit]]
+        return [list [igdar::row "CI time over the limit" $where "$s s ([format %.1f [expr {$s / 60.0}]] min) on $n cores" $limit]]
     }
     return {}
 }
@@ -136,4 +139,25 @@ proc unmet::release_verdict {nfail rows} {
 proc unmet::print {rows} {
     puts "UNMET [llength $rows]"
     foreach r $rows { puts "  [igdar::row_text $r]" }
+}
+
+# The CI-time verdict on a given report (the gate's cases, tests/gates.tcl):
+#   tclsh tests/unmet.tcl ci-time FILE   prints "IGDAR ci-time FILE PASS|FAIL ..."
+#   (PASS: no UNMET row), writes no result file
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set ::root [file normalize [file join [file dirname [info script]] ..]]
+    source [file join $::root tech rules.tcl]
+    source [file join $::root scripts lib.tcl]
+    lassign $argv cmd f
+    if {$cmd ne "ci-time" || $f eq "" || [llength $argv] != 2} { igdar::die "usage: tclsh tests/unmet.tcl ci-time REPORT" }
+    if {![file exists $f]} { igdar::die "no report $f" }
+    set rows [unmet::ci_time_rows $f]
+    set name [string map [list $::root/ {}] [file normalize $f]]
+    if {[llength $rows]} {
+        puts "IGDAR ci-time $name FAIL UNMET [igdar::row_text [lindex $rows 0]]"
+    } else {
+        regexp {Total wall time: \*\*(\d+) s\*\*} [igdar::slurp $f] -> s
+        regexp {\((\d+) cores\)} [igdar::slurp $f] -> n
+        puts "IGDAR ci-time $name PASS $s s on $n cores, within [igdar::spec ci_limit_min] min on [igdar::spec ci_limit_cores] cores: no UNMET row"
+    }
 }
