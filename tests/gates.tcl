@@ -186,3 +186,210 @@ case gate_table no_fail_case -labels {missing_case} -verdict FAIL \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_no_fail_case.tcl} -expect {no case just past (FAIL)}
 case gate_table complete -labels {missing_case} -verdict PASS \
     -run {tclsh tests/gatecheck.tcl table tests/cases/gates/table_complete.tcl}
+
+# ---- electrical gates
+# The sims', the views', OpenSTA's, the re-simulation's, the Monte Carlo's, the
+# datapath's and the CI time's verdicts, each judged by its real code on planted
+# inputs just inside and just past its limit: synthetic waveforms and curves
+# (tests/cases/gates/elec_*, tests/cases/mc/curves), copies of committed inputs
+# with one change (tests/elec_cases.tcl), copies of a real run's output with one
+# planted change (datapath/dp.tcl pexcheck, simcheck). "Just": 1 % of VDD for a
+# level (0.2 % for a tie, 10 mV for the bias output, 1 % for the bias ratio),
+# 5 % of the limit for a capacitance, a margin or a Liberty value, one count,
+# one net, one grid step.
+gate ci_time -limit "the CI run timed on a clean clone (reports/ci_time.md) within the spec's 60 min on 2 cores: over it, or timed on more cores, is an UNMET row" \
+    -judges {{ci-time *}} -labels {time cores}
+
+# sim_level: the sim's level verdict (igdar::level_verdict) through its bench plan
+# (igdar::judge_sim) on waveforms at the limit -/+ 1 % of VDD (elec_sim_level/make_waves.tcl)
+case sim_level tt_inv1_inside -labels {tt_low tt_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_inside.txt}
+case sim_level tt_inv1_past_low -labels {tt_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_low.txt}
+case sim_level tt_inv1_past_high -labels {tt_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_high.txt}
+case sim_level tt_ndrc2_inside -labels {tt_low tt_high} -verdict PASS -expect {worst output 34.0% of VDD from rail (limit 35%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_inside.txt}
+case sim_level tt_ndrc2_past_low -labels {tt_low} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_low.txt}
+case sim_level tt_ndrc2_past_high -labels {tt_high} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_high.txt}
+case sim_level ss_inv1_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_inside.txt}
+case sim_level ss_inv1_past_low -labels {ss_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_low.txt}
+case sim_level ss_inv1_past_high -labels {ss_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_high.txt}
+case sim_level ss_ndrc2_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 34.0% of VDD from rail (limit 35%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_inside.txt}
+case sim_level ss_ndrc2_past_low -labels {ss_low} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_low.txt}
+case sim_level ss_ndrc2_past_high -labels {ss_high} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_high.txt}
+case sim_level 5v_inv1_inside -labels {5v_low 5v_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_inside.txt}
+case sim_level 5v_inv1_past_low -labels {5v_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_low.txt}
+case sim_level 5v_inv1_past_high -labels {5v_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_high.txt}
+case sim_level 5v_ndrcb4_inside -labels {5v_low 5v_high} -verdict PASS -expect {worst output 39.0% of VDD from rail (limit 40%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_inside.txt}
+case sim_level 5v_ndrcb4_past_low -labels {5v_low} -verdict FAIL -expect {(41.0 % of VDD from its rail), model 0} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_low.txt}
+case sim_level 5v_ndrcb4_past_high -labels {5v_high} -verdict FAIL -expect {(41.0 % of VDD from its rail), model 1} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_high.txt}
+case sim_level inv_behind_inside -labels {inv_behind} -verdict PASS -expect {inverter behind restores full rail (worst 9.0%, limit 10%)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_inside.txt}
+case sim_level inv_behind_past_low -labels {inv_behind} -verdict FAIL -expect {inverter after Y at 0.363 V (11.0 % of VDD from its rail)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_low.txt}
+case sim_level inv_behind_past_high -labels {inv_behind} -verdict FAIL -expect {inverter after Y at 2.937 V (11.0 % of VDD from its rail)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_high.txt}
+
+# tie_level: 4.8 % / 5.2 % of VDD from the rail at 3.3 V
+case tie_level hi_inside -labels {HI} -verdict PASS -expect {4.8 % of VDD from its rail} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__tiehi_1 tests/cases/gates/elec_tie_level/hi_inside.txt}
+case tie_level hi_past -labels {HI} -verdict FAIL -expect {5.2 % of VDD from its rail} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__tiehi_1 tests/cases/gates/elec_tie_level/hi_past.txt}
+case tie_level lo_inside -labels {LO} -verdict PASS -expect {4.8 % of VDD from its rail} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__tielo_1 tests/cases/gates/elec_tie_level/lo_inside.txt}
+case tie_level lo_past -labels {LO} -verdict FAIL -expect {5.2 % of VDD from its rail} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__tielo_1 tests/cases/gates/elec_tie_level/lo_past.txt}
+
+# bias_dc: ratio 0.91 / 0.89 and 1.09 / 1.11, NB 0.81 / 0.79 V and 2.19 / 2.21 V
+case bias_dc inside_low -labels {ratio_low nb_low} -verdict PASS -expect {NB = 0.810 V (0.8-2.2); unit NMOS 14.56 uA / input PMOS 16.00 uA = 0.910} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/inside_low.txt}
+case bias_dc inside_high -labels {ratio_high nb_high} -verdict PASS -expect {NB = 2.190 V (0.8-2.2); unit NMOS 17.44 uA / input PMOS 16.00 uA = 1.090} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/inside_high.txt}
+case bias_dc ratio_low_past -labels {ratio_low} -verdict FAIL -expect {= 0.890 (1 +/- 0.10)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/ratio_low_past.txt}
+case bias_dc ratio_high_past -labels {ratio_high} -verdict FAIL -expect {= 1.110 (1 +/- 0.10)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/ratio_high_past.txt}
+case bias_dc nb_low_past -labels {nb_low} -verdict FAIL -expect {NB = 0.790 V (0.8-2.2)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/nb_low_past.txt}
+case bias_dc nb_high_past -labels {nb_high} -verdict FAIL -expect {NB = 2.210 V (0.8-2.2)} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrbias_1 tests/cases/gates/elec_bias_dc/nb_high_past.txt}
+
+# decap_c: 1.05 / 0.95 fF (limit: above 1 fF)
+case decap_c inside -labels {low} -verdict PASS -expect {C = 1.05 fF} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__decap_4 tests/cases/gates/elec_decap_c/inside.txt}
+case decap_c past -labels {low} -verdict FAIL -expect {C = 0.95 fF} \
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__decap_4 tests/cases/gates/elec_decap_c/past.txt}
+
+# views_committed: the regenerated views against copies of lef/ and lib/
+case views_committed same -labels {differs missing extra} -verdict PASS -run {tclsh tests/elec_cases.tcl views same} \
+    -needs {build/results/views-committed.result tests/elec_cases.tcl} -expect {files equal}
+case views_committed one_digit -labels {differs} -verdict FAIL -run {tclsh tests/elec_cases.tcl views differs} \
+    -needs {build/results/views-committed.result tests/elec_cases.tcl} -expect {lib/igdar__tt_025C_3v30.lib differs}
+case views_committed one_missing -labels {missing} -verdict FAIL -run {tclsh tests/elec_cases.tcl views missing} \
+    -needs {build/results/views-committed.result tests/elec_cases.tcl} -expect {lef/igdar__inv_1.lef not committed}
+case views_committed one_extra -labels {extra} -verdict FAIL -run {tclsh tests/elec_cases.tcl views extra} \
+    -needs {build/results/views-committed.result tests/elec_cases.tcl} -expect {lib/igdar__tt_025C_3v30_copy.lib not regenerated}
+
+# sta_lib: one syntax error in a Liberty copy; one connection taken from a one-cell chain
+case sta_lib real_libs -labels {error nopath} -verdict PASS -result sta-igdar__*
+case sta_lib syntax_error -labels {error} -verdict FAIL -run {tclsh tests/elec_cases.tcl sta-syntax tt_025C_3v30} \
+    -needs {lib/igdar__tt_025C_3v30.lib tests/elec_cases.tcl scripts/sta_check.tcl} -expect {syntax error}
+case sta_lib one_path -labels {nopath} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl sta lib/igdar__tt_025C_3v30.lib -netlist tests/cases/gates/elec_sta_chain/sta_onepath.v} \
+    -needs {lib/igdar__tt_025C_3v30.lib scripts/sta_check.tcl} -expect {through the onepath case}
+case sta_lib no_path -labels {nopath} -verdict FAIL \
+    -run {tclsh scripts/igdar.tcl sta lib/igdar__tt_025C_3v30.lib -netlist tests/cases/gates/elec_sta_chain/sta_nopath.v} \
+    -needs {lib/igdar__tt_025C_3v30.lib scripts/sta_check.tcl} -expect {no path timed}
+
+# sta_latch: the latch case's SDC, and a copy with one '# expect:' line the report cannot match
+case sta_latch real_sdc -labels {expect} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl sta lib/igdar__tt_025C_3v30.lib latch -sdc tests/cases/sta_latch.sdc} \
+    -needs {lib/igdar__tt_025C_3v30.lib scripts/sta_check.tcl tests/cases/sta_latch.v tests/cases/sta_latch.sdc} -expect {through the latch case}
+case sta_latch one_expect_unmatched -labels {expect} -verdict FAIL \
+    -run {tclsh scripts/igdar.tcl sta lib/igdar__tt_025C_3v30.lib latch -sdc tests/cases/gates/elec_sta_latch/sta_latch.sdc} \
+    -needs {lib/igdar__tt_025C_3v30.lib scripts/sta_check.tcl tests/cases/sta_latch.v} -expect {report lacks: Endpoint: l1 \(negative level-sensitive latch}
+
+# resim: in the damage-lib copies (tests/damage/damage.tcl lib) a compared value
+# 10.5 % above (cell_rise) and below (cell_fall) the re-simulated one is caught,
+# 9.5 % above and below passes like the unchanged control
+case resim past_10.5pct -labels {high low} -verdict FAIL -result damage-lib-*
+case resim inside_9.5pct -labels {high low} -verdict PASS -result damage-lib-*
+
+# mc_ci: one made-up sample per case (tests/cases/mc/curves), judged by mc::sample,
+# mc::tally and mc::verdict: the margin 5 % of the NDR peak current inside or past
+# the state's limit, the inverter's level 1 % of VDD
+case mc_ci set_inside -labels {set} -verdict PASS -expect {0 failures in 1 samples} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/set_inside.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci set_past -labels {set} -verdict FAIL -expect {1 of 1 samples fail (set=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/set_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci reset_inside -labels {reset} -verdict PASS -expect {0 failures in 1 samples} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/reset_inside.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci reset_past -labels {reset} -verdict FAIL -expect {1 of 1 samples fail (reset=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/reset_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci hold_low_inside -labels {hold_low} -verdict PASS -expect {0 failures in 1 samples} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/hold_low_inside.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci hold_low_past -labels {hold_low} -verdict FAIL -expect {1 of 1 samples fail (hold-low=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/hold_low_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci hold_high_inside -labels {hold_high} -verdict PASS -expect {0 failures in 1 samples} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/hold_high_inside.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci hold_high_past -labels {hold_high} -verdict FAIL -expect {1 of 1 samples fail (hold-high=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/hold_high_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci level_inside -labels {level} -verdict PASS -expect {0 failures in 1 samples} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/level_inside.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci level_high_past -labels {level} -verdict FAIL -expect {1 of 1 samples fail (level=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/level_high_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+case mc_ci level_low_past -labels {level} -verdict FAIL -expect {1 of 1 samples fail (level=1)} -run {tclsh char/mc.tcl judge tests/cases/mc/curves/level_low_past.txt} \
+    -needs {char/mc.tcl char/ndr.tcl {$(wildcard tests/cases/mc/curves/*.txt)}}
+
+# datapath_mc: made-up rows of the CI run, none failing / one sample failing at 3.3 V
+case datapath_mc none_failing -labels {sample} -verdict PASS \
+    -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/none_failing col_n 1 -print} \
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl} -expect {3.3 V: 1 samples, 0 fail}
+case datapath_mc one_failing -labels {sample} -verdict FAIL \
+    -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/one_failing col_n 1 -print} \
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl} -expect {3.3 V: 1 samples, 1 fail}
+
+# datapath_sim: a copy of the column's tt waveforms, a level at 9 % / 11 % of VDD
+# (q), 34 % / 36 % (an MOS-NDR output), done rising just after the last arrival /
+# one interval early
+case datapath_sim q_level_inside -labels {level} -verdict PASS -expect {planted: qf0 at 3.003 V} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {level qf0 7 0.09}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+case datapath_sim q_level_past -labels {level} -verdict FAIL -expect {80.0 ns qf0=2.94 V, want 1} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {level qf0 7 0.11}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+case datapath_sim ndr_level_inside -labels {level} -verdict PASS -expect {planted: y0 at 1.122 V} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {level y0 7 0.34}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+case datapath_sim ndr_level_past -labels {level} -verdict FAIL -expect {80.0 ns y0=1.19 V, want 0} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {level y0 7 0.36}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+case datapath_sim done_on_time -labels {early} -verdict PASS -expect {planted: done at 3.30 V from 80.3 ns} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {at 7}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+case datapath_sim done_early -labels {early} -verdict FAIL -expect {70.0 ns done=3.30 V, want 0} \
+    -run {tclsh datapath/dp.tcl simcheck col_n tt_025C_3v30 {early 7}} \
+    -needs {build/results/datapath-sim-tt_025C_3v30-col_n.result datapath/dp.tcl}
+
+# datapath_pex: a copy of the column's extracted netlist, whole / a probe net or a port renamed away
+case datapath_pex whole -labels {missing} -verdict PASS -run {tclsh datapath/dp.tcl pexcheck col_n} \
+    -needs {build/results/datapath-pex-col_n.result datapath/dp.tcl} -expect {36 ports, probes}
+case datapath_pex probe_missing -labels {missing} -verdict FAIL -run {tclsh datapath/dp.tcl pexcheck col_n i0/A} \
+    -needs {build/results/datapath-pex-col_n.result datapath/dp.tcl} -expect {(probe y0)}
+case datapath_pex port_missing -labels {missing} -verdict FAIL -run {tclsh datapath/dp.tcl pexcheck col_n qt[3]} \
+    -needs {build/results/datapath-pex-col_n.result datapath/dp.tcl} -expect {lacks the nets qt[3]}
+
+# datapath_column: drawn from the cells' LEF; one cell's LEF 5 nm wider than its layout
+case datapath_column real_columns -labels {broken} -verdict PASS -result datapath-column-*
+case datapath_column lef_5nm_wider -labels {broken} -verdict FAIL -run {tclsh datapath/dp.tcl column n -wider igdar__or2_1} \
+    -needs {datapath/dp.tcl datapath/route.tcl datapath/column.tcl} -expect {row cannot be filled}
+
+# datapath_stim: the stimulus, and a copy whose one swapped pair leaves one C4 input subset unvisited
+case datapath_stim real -labels {coverage} -verdict PASS -run {tclsh datapath/dp.tcl stim tests/cases/datapath/handshakes.txt} \
+    -needs {build/results/datapath-stim-handshakes.result datapath/dp.tcl} -expect {every claim holds}
+case datapath_stim one_subset_missed -labels {coverage} -verdict FAIL \
+    -run {tclsh datapath/dp.tcl stim tests/cases/gates/elec_dp_stim/one_subset_missed.txt} \
+    -needs {build/results/datapath-stim-handshakes.result datapath/dp.tcl} -expect {C4 0 set phase visits 15 of its 16 input subsets}
+
+# ci_time: made-up reports at the limit, one second over it, on one core more
+case ci_time at_limit -labels {time cores} -verdict PASS -run {tclsh tests/unmet.tcl ci-time tests/cases/gates/elec_ci_time/at_limit.md} \
+    -needs {tests/unmet.tcl} -expect {no UNMET row}
+case ci_time over_limit -labels {time} -verdict FAIL -run {tclsh tests/unmet.tcl ci-time tests/cases/gates/elec_ci_time/over_limit.md} \
+    -needs {tests/unmet.tcl} -expect {CI time over the limit}
+case ci_time three_cores -labels {cores} -verdict FAIL -run {tclsh tests/unmet.tcl ci-time tests/cases/gates/elec_ci_time/three_cores.md} \
+    -needs {tests/unmet.tcl} -expect {CI time not measured on the user's machine size}
