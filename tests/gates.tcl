@@ -203,47 +203,68 @@ gate ci_time -limit "the CI run timed on a clean clone (reports/ci_time.md) with
 # sim_level: the sim's level verdict (igdar::level_verdict) through its bench plan
 # (igdar::judge_sim) on waveforms at the limit -/+ 1 % of VDD (elec_sim_level/make_waves.tcl)
 case sim_level tt_inv1_inside -labels {tt_low tt_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level tt_inv1_past_low -labels {tt_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level tt_inv1_past_high -labels {tt_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__inv_1 tests/cases/gates/elec_sim_level/tt_inv1_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level tt_ndrc2_inside -labels {tt_low tt_high} -verdict PASS -expect {worst output 34.0% of VDD from rail (limit 35%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level tt_ndrc2_past_low -labels {tt_low} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level tt_ndrc2_past_high -labels {tt_high} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_past_low -labels {ss_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_past_high -labels {ss_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 34.0% of VDD from rail (limit 35%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_past_low -labels {ss_low} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_past_high -labels {ss_high} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_inv1_inside -labels {5v_low 5v_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_inv1_past_low -labels {5v_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_inv1_past_high -labels {5v_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_ndrcb4_inside -labels {5v_low 5v_high} -verdict PASS -expect {worst output 39.0% of VDD from rail (limit 40%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_ndrcb4_past_low -labels {5v_low} -verdict FAIL -expect {(41.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_ndrcb4_past_high -labels {5v_high} -verdict FAIL -expect {(41.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__ndrcb4_1 tests/cases/gates/elec_sim_level/5v_ndrcb4_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level inv_behind_inside -labels {inv_behind} -verdict PASS -expect {inverter behind restores full rail (worst 9.0%, limit 10%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_inside.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_inside.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level inv_behind_past_low -labels {inv_behind} -verdict FAIL -expect {inverter after Y at 0.363 V (11.0 % of VDD from its rail)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_low.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_low.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 case sim_level inv_behind_past_high -labels {inv_behind} -verdict FAIL -expect {inverter after Y at 2.937 V (11.0 % of VDD from its rail)} \
-    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_high.txt}
+    -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/inv_behind_past_high.txt} \
+    -needs {{$(wildcard cells/*/*.v)}}
 
 # tie_level: 4.8 % / 5.2 % of VDD from the rail at 3.3 V
 case tie_level hi_inside -labels {HI} -verdict PASS -expect {4.8 % of VDD from its rail} \
@@ -339,10 +360,10 @@ case mc_ci level_low_past -labels {level} -verdict FAIL -expect {1 of 1 samples 
 # datapath_mc: made-up rows of the CI run, none failing / one sample failing at 3.3 V
 case datapath_mc none_failing -labels {sample} -verdict PASS \
     -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/none_failing col_n 1 -print} \
-    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl} -expect {3.3 V: 1 samples, 0 fail}
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/none_failing/col_n/chunk0.rows} -expect {3.3 V: 1 samples, 0 fail}
 case datapath_mc one_failing -labels {sample} -verdict FAIL \
     -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/one_failing col_n 1 -print} \
-    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl} -expect {3.3 V: 1 samples, 1 fail}
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/one_failing/col_n/chunk0.rows} -expect {3.3 V: 1 samples, 1 fail}
 
 # datapath_sim: a copy of the column's tt waveforms, a level at 9 % / 11 % of VDD
 # (q), 34 % / 36 % (an MOS-NDR output), done rising just after the last arrival /
