@@ -14,8 +14,8 @@ cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET lis
 | igdar__cstk2_1 | logic | 12 | 23.44 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__cstk4_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ctree4_1 | logic | 32 | 62.52 | 0 / 0 | match | pass | pass | pass | pass | - | - |
-| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.8 fF at 1 MHz | C = 8.7 fF at 1 MHz | C = 8.8 fF at 1 MHz | C = 8.8 fF at 1 MHz | decap_4 | 1.00 |
-| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.2 fF at 1 MHz | C = 22.0 fF at 1 MHz | C = 22.3 fF at 1 MHz | C = 22.2 fF at 1 MHz | decap_8 | 1.00 |
+| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.80 fF at 1 MHz (limit: above 1 fF) | C = 8.73 fF at 1 MHz (limit: above 1 fF) | C = 8.84 fF at 1 MHz (limit: above 1 fF) | C = 8.78 fF at 1 MHz (limit: above 1 fF) | decap_4 | 1.00 |
+| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.16 fF at 1 MHz (limit: above 1 fF) | C = 22.03 fF at 1 MHz (limit: above 1 fF) | C = 22.31 fF at 1 MHz (limit: above 1 fF) | C = 22.20 fF at 1 MHz (limit: above 1 fF) | decap_8 | 1.00 |
 | igdar__drlatch_1 | logic | 20 | 39.07 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__fill_1 | fill | 1 | 1.95 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_1 | 1.00 |
 | igdar__fill_2 | fill | 2 | 3.91 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_2 | 1.00 |
@@ -34,8 +34,8 @@ cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET lis
 | igdar__nor2_1 | logic | 5 | 9.77 | 0 / 0 | match | pass | pass | pass | pass | nor2_1 | 1.00 |
 | igdar__or2_1 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | pass | pass | or2_1 | 1.00 |
 | igdar__tap_4 | tap | 4 | 7.81 | 0 / 0 | pass (no devices) | tapnet pass | tapnet pass | tapnet pass | tapnet pass | - | - |
-| igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA (limit 5% of VDD) | HI = 2.909 V under 10 uA (limit 5% of VDD) | HI = 4.949 V under 10 uA (limit 5% of VDD) | HI = 4.434 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
-| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA (limit 5% of VDD) | LO = 0.052 V under 10 uA (limit 5% of VDD) | LO = 0.029 V under 10 uA (limit 5% of VDD) | LO = 0.040 V under 10 uA (limit 5% of VDD) | conb_1 | 0.60 |
+| igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA, 2.0 % of VDD from its rail (limit 5% of VDD) | HI = 2.909 V under 10 uA, 3.0 % of VDD from its rail (limit 5% of VDD) | HI = 4.949 V under 10 uA, 1.0 % of VDD from its rail (limit 5% of VDD) | HI = 4.434 V under 10 uA, 1.5 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
+| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA, 1.1 % of VDD from its rail (limit 5% of VDD) | LO = 0.052 V under 10 uA, 1.7 % of VDD from its rail (limit 5% of VDD) | LO = 0.029 V under 10 uA, 0.6 % of VDD from its rail (limit 5% of VDD) | LO = 0.040 V under 10 uA, 0.9 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
 
 Abutment array: PASS, 27 cells, 2642 placed in 3 rows; magic 0 klayout 0
 
