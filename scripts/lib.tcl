@@ -31,19 +31,16 @@ proc igdar::env_check {} {
     set pdk [file join $::env(PDK_ROOT) sky130A]
     foreach f [list libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl \
                    libs.tech/klayout/drc/sky130A_mr.drc libs.tech/combined/sky130.lib.spice \
-                   libs.tech/xschem/xschemrc libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef] {
+                   libs.tech/xschem/xschemrc libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+                   libs.tech/openlane/rules.openrcx.sky130A.min.calibre libs.tech/openlane/rules.openrcx.sky130A.nom.calibre \
+                   libs.tech/openlane/rules.openrcx.sky130A.max.calibre] {
         if {![file exists [file join $pdk $f]]} { die "kit file missing: $pdk/$f" }
     }
     foreach t {magic netgen klayout xschem ngspice iverilog vvp yosys openroad sta python3 setarch} {
         if {[auto_execok $t] eq ""} { die "tool not found on PATH: $t" }
     }
-    # the block flow reads OpenROAD-flow-scripts' RC rules; the scripts' GDS work
-    # needs KLayout's Python module, in python3 (which runs them) and in PYTHON_EXE
-    if {![info exists ::env(FLOW_HOME)] || ![file isdirectory $::env(FLOW_HOME)]} {
-        die "FLOW_HOME is not set to OpenROAD-flow-scripts' flow/ folder"
-    }
-    set rcx [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
-    if {![file exists $rcx]} { die "FLOW_HOME lacks the RC rules the block flow reads: $rcx" }
+    # (the block flow's RC rules are the kit's OpenRCX files above). The scripts'
+    # GDS work needs KLayout's Python module, in python3 (which runs them) and in PYTHON_EXE
     set pys [list python3]
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { lappend pys $::env(PYTHON_EXE) }
     foreach py $pys {

@@ -104,8 +104,8 @@ gate datapath_mc -limit "datapath Monte Carlo: every sample passes every check a
     -judges {{datapath-mc *}} -labels {sample}
 
 # ============================================================ the run itself
-gate env_check -limit "check-env stops with a clear error on a wrong kit, a missing FLOW_HOME or a Python without klayout" \
-    -judges {{check-env *}} -labels {kit flow_home python}
+gate env_check -limit "check-env stops with a clear error on a wrong kit name, a missing kit file or a Python without klayout" \
+    -judges {{check-env *}} -labels {kit kit_files python}
 
 gate names -limit "an unknown cell or spec name stops with a clear error" \
     -judges {{names *}} -labels {cell spec}
@@ -169,9 +169,9 @@ case block_lvs open_net -labels {open} -verdict FAIL -result block-damage-igdar_
 case block_lvs real_blocks -labels {open} -verdict PASS -result block-lvs-*
 
 case env_check nokit -labels {kit} -verdict FAIL -result cli-nokit
-case env_check no_flow_home -labels {flow_home} -verdict FAIL -result cli-no_flow_home
+case env_check no_kit_files -labels {kit_files} -verdict FAIL -result cli-no_kit_files
 case env_check python_no_klayout -labels {python} -verdict FAIL -result cli-python_no_klayout
-case env_check kit_ok -labels {kit flow_home python} -verdict PASS -result cli-kit_ok
+case env_check kit_ok -labels {kit kit_files python} -verdict PASS -result cli-kit_ok
 
 case names unknown_cell -labels {cell} -verdict FAIL -result cli-unknown_cell
 case names unknown_spec -labels {spec} -verdict FAIL -result cli-unknown_spec

@@ -93,11 +93,10 @@ lays that folder over the cell's family folder and builds under `build/gatecases
 
 On PATH: `magic` (8.3), `netgen`, `klayout`, `xschem`, `ngspice` (45), `iverilog`/`vvp`,
 `tclsh` 8.6, GNU make, `setarch`, `python3` with KLayout's `klayout.db` module (also in
-`PYTHON_EXE` where set); for the blocks `yosys`, `openroad`, `sta` and `FLOW_HOME` pointing at
-OpenROAD-flow-scripts' `flow/` (check-env requires its sky130hd RC rules; the flow itself now
-reads the kit's OpenRCX rules). `PDK_ROOT` must point at an
-open_pdks install holding `sky130A` (its `libs.tech` magic, netgen, klayout, xschem and
-`combined/sky130.lib.spice`, and sky130_fd_sc_hd's technology LEF); `PDK`, where set, must be
+`PYTHON_EXE` where set); for the blocks `yosys`, `openroad`, `sta`. `PDK_ROOT` must point at an
+open_pdks install holding `sky130A` (its `libs.tech` magic, netgen, klayout, xschem,
+`combined/sky130.lib.spice` and the OpenRCX rules `openlane/rules.openrcx.sky130A.{min,nom,max}.calibre`,
+and sky130_fd_sc_hd's technology LEF; `tests/cases/cli/no_kit_files.txt`); `PDK`, where set, must be
 `sky130A` (another kit name stops the build: `tests/cases/cli/nokit.txt`). The first make step
 (`tclsh scripts/igdar.tcl check-env`) checks all of these and stops with a message naming what
 is missing. `.ci/run` installs the Debian packages and the Python module a fresh machine may
