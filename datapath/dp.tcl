@@ -423,7 +423,9 @@ proc dp::step_lvs {fl} {
 }
 
 # ---- damage: the column's checks must be able to fail
-#  (1) a 0.10 um met1 square added to a copy of the GDS: both DRC decks;
+#  (1) a met1 bar one grid step under the width rule added to a copy of the
+#      GDS: both DRC decks must report the width rule only; the same bar at the
+#      rule, in another copy, must pass both (igdar::met1_bars);
 #  (2) the column drawn with one net's met2 track left out (qf[3] in its row):
 #      LVS must fail.
 proc dp::step_damage {fl} {
@@ -433,13 +435,11 @@ proc dp::step_damage {fl} {
     if {![file exists $gds]} { return [igdar::result datapath-damage col_$fl 0 "no column GDS"] }
     set dd [f col_${fl}_damage]; file mkdir $dd
     set bad {}
-    set dg [file join $dd drc.gds]
-    file delete $dg
-    lassign [igdar::run klayout -b -r [file join $::root flow gds_damage.py] -rd input=$gds -rd output=$dg -rd top=igdar_col_$fl] st out
-    if {![file exists $dg]} { lappend bad "could not damage the GDS: [string range $out 0 200]" } else {
-        lassign [drc_both $dg igdar_col_$fl damage] nm nk msg
-        if {$nm <= 0} { lappend bad "magic missed the met1 sliver ($nm)" }
-        if {$nk <= 0} { lappend bad "klayout missed the met1 sliver ($nk)" }
+    set ddet ""
+    if {[catch {igdar::met1_bars $gds igdar_col_$fl $dd} bars]} { lappend bad $bars } else {
+        lassign $bars past at where
+        lassign [igdar::met1_bar_verdict [drc_both $past igdar_col_$fl damage] [drc_both $at igdar_col_$fl inside] $where] dok ddet
+        if {!$dok} { lappend bad $ddet }
     }
     set od [file join $dd open]
     set out [draw $fl $od {open qf[3]}]
@@ -451,7 +451,7 @@ proc dp::step_damage {fl} {
         if {$lok} { lappend bad "LVS matched the column with qf\[3\] open" }
     }
     set ok [expr {![llength $bad]}]
-    return [igdar::result datapath-damage col_$fl $ok [expr {$ok ? "met1 sliver caught (magic $nm, klayout $nk); qf\[3\] left open caught by LVS ($ldet)" : [join $bad {; }]}]]
+    return [igdar::result datapath-damage col_$fl $ok [expr {$ok ? "$ddet; qf\[3\] left open caught by LVS ($ldet)" : [join $bad {; }]}]]
 }
 
 # ================================================================ extraction

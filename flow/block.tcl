@@ -380,25 +380,25 @@ proc blk::sta_unmet {out} {
 }
 
 # ---------------------------------------------------------------- damage
-# The block checks must be able to fail: (1) a met1 square below the minimum
-# width added to a copy of the merged GDS must be caught by both DRC decks;
+# The block checks must be able to fail: (1) a met1 bar one grid step under
+# the width rule added to a copy of the merged GDS must be reported by both DRC
+# decks as that rule alone, and the same bar exactly at the rule, in another
+# copy, by neither (igdar::met1_bars, igdar::met1_bar_verdict);
 # (2) a copy of the routed DEF with the wires of one signal net removed
 # (an open), merged and extracted, must fail LVS.
 proc blk::step_damage {} {
     set gds [f [design].gds]
     if {![file exists $gds] || ![file exists [f 6_final.def]]} { return [timed damage 0 "no merged GDS / routed DEF"] }
     set bad {}
-    # (1) DRC
-    set dg [f damage_drc.gds]
-    file delete $dg
-    lassign [tool damage_drc.log klayout -b -r [file join $::root flow gds_damage.py] \
-                 -rd input=$gds -rd output=$dg -rd top=[design]] st out
-    if {![file exists $dg]} {
-        lappend bad "could not damage the GDS: [string range $out 0 200]"
+    # (1) DRC: a met1 bar one grid step under the width rule, and its twin
+    # exactly at the rule (igdar::met1_bars, igdar::met1_bar_verdict)
+    set ddet ""
+    if {[catch {igdar::met1_bars $gds [design] [f .]} bars]} {
+        lappend bad $bars
     } else {
-        lassign [drc_both $dg [design] damage] nm nk msg
-        if {$nm <= 0} { lappend bad "magic missed the met1 sliver ($nm)" }
-        if {$nk <= 0} { lappend bad "klayout missed the met1 sliver ($nk)" }
+        lassign $bars past at where
+        lassign [igdar::met1_bar_verdict [drc_both $past [design] damage] [drc_both $at [design] inside] $where] dok ddet
+        if {!$dok} { lappend bad $ddet }
     }
     # (2) LVS: an open
     lassign [open_net [igdar::slurp [f 6_final.def]]] net d2
@@ -420,7 +420,7 @@ proc blk::step_damage {} {
         }
     }
     set ok [expr {![llength $bad]}]
-    return [timed damage $ok [expr {$ok ? "met1 sliver caught (magic $nm, klayout $nk); net $net left unrouted caught by LVS ($ldet)" : [join $bad {; }]}]]
+    return [timed damage $ok [expr {$ok ? "$ddet; net $net left unrouted caught by LVS ($ldet)" : [join $bad {; }]}]]
 }
 
 # {net text}: the first routed signal net with two or more cell pins, and the

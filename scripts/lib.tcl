@@ -407,18 +407,15 @@ proc igdar::step_drc {name} {
     set parts [expr {$name eq $tap ? [list $tap $tap] : [list $tap $name $tap]}]
     set top ${name}_in_taps
     lassign [drc_pair $top [list $parts] $d] nm nk msg
-    return [result drc $name [expr {$nm == 0 && $nk == 0}] "magic $nm klayout $nk$msg"]
+    return [result drc $name [drc_clean $nm $nk] "magic $nm klayout $nk$msg"]
 }
 
 # Place ROWS (list of lists of cell names) as abutting rows, odd rows flipped
 # (MX) to share rails, run both DRC decks; returns {magic klayout firsterrors}.
-proc igdar::drc_pair {top rows d} {
-    set paths {}
-    foreach row $rows { foreach c $row { lappend paths [bdir $c] } }
-    set paths [lsort -unique $paths]
-    foreach f [glob -nocomplain -directory $d *.mag *.gds *.lyrdb] { file delete $f }
-    spit [file join $d place.tcl] [list set rows $rows]\n[list set paths $paths]\n[list set top $top]\n
-    set out [magic [file join $::root scripts mag_place_drc.tcl] $d {}]
+# SHIFT {ROW K DX}: cells K.. of row ROW placed DX um off abutment (the
+# abutment array's planted cases; scripts/mag_place_drc.tcl).
+proc igdar::drc_pair {top rows d {shift {}}} {
+    set out [place_rows $top $rows $d 1 $shift]
     if {![regexp {IGDAR-DRC (\d+)} $out -> nm]} {
         return [list -1 -1 " magic run failed: [string range $out end-300 end]"]
     }
@@ -430,6 +427,19 @@ proc igdar::drc_pair {top rows d} {
     if {$nk < 0} { append msg "; klayout run failed" }
     return [list $nm $nk $msg]
 }
+# The placement alone (CHECK 0: no DRC, no GDS) or with Magic's DRC count;
+# returns Magic's output.
+proc igdar::place_rows {top rows d check {shift {}}} {
+    set paths {}
+    foreach row $rows { foreach c $row { lappend paths [bdir $c] } }
+    set paths [lsort -unique $paths]
+    foreach f [glob -nocomplain -directory $d *.mag *.gds *.lyrdb] { file delete $f }
+    spit [file join $d place.tcl] [list set rows $rows]\n[list set paths $paths]\n[list set top $top]\n[list set check $check]\n[list set shift $shift]\n
+    return [magic [file join $::root scripts mag_place_drc.tcl] $d {}]
+}
+# The verdict of every DRC gate on placed cells (cell between taps, abutment
+# array): both decks ran and neither reports an error.
+proc igdar::drc_clean {nm nk} { return [expr {$nm == 0 && $nk == 0}] }
 
 proc igdar::klayout_drc {gds top rdb} {
     file delete $rdb
@@ -448,6 +458,43 @@ proc igdar::lyrdb_summary {rdb} {
     set s {}
     dict for {k v} $cnt { lappend s "$k x$v" }
     return [join [lrange $s 0 5] ", "]
+}
+
+# ---------------------------------------------------------------- block DRC cases
+# The block DRC gate's planted cases (flow/block.tcl and datapath/dp.tcl
+# step_damage): two copies of a merged GDS in DIR, each with one isolated met1
+# bar, one grid step narrower than met1's width rule and exactly at it
+# (flow/gds_damage.py). Returns {past.gds at.gds description}.
+proc igdar::met1_bars {gds top dir} {
+    set past [file join $dir met1_past.gds]
+    set at [file join $dir met1_at.gds]
+    file delete $past $at
+    lassign [run klayout -b -r [file join $::root flow gds_damage.py] -rd input=$gds -rd top=$top \
+                 -rd past=$past -rd at=$at -rd width=[rule m1_w] -rd grid=[rule grid] -rd area=[rule m1_area]] st out
+    if {![file exists $past] || ![file exists $at] || ![regexp {IGDAR-OK ([^\n]*)} $out -> desc]} {
+        error "could not add the met1 bars to $gds: [string range $out 0 300]"
+    }
+    return [list $past $at $desc]
+}
+# Verdict over the two copies' DRC runs, each {magic klayout msg} as the
+# blocks' drc_both returns it: the narrow bar must be reported by both decks
+# as met1's width rule and nothing else (Magic met1.1, the deck m1.1), the bar
+# at the rule by neither. WHERE: the bars' place, for the detail. Returns {ok detail}.
+proc igdar::met1_bar_verdict {past at {where {}}} {
+    lassign $past nm nk msg
+    lassign $at am ak amsg
+    set bad {}
+    set mr {}; set kr {}
+    regexp {; magic: (.*?)(?:; klayout|$)} $msg -> mw
+    if {[info exists mw]} { foreach {- r} [regexp -all -inline {\(([^)]+)\) x\d+} $mw] { lappend mr $r } }
+    regexp {; klayout: (.*)$} $msg -> kw
+    if {[info exists kw]} { foreach {- r} [regexp -all -inline {(\S+) x\d+} $kw] { lappend kr $r } }
+    set mr [lsort -unique $mr]; set kr [lsort -unique $kr]
+    if {$nm <= 0 || $mr ne "met1.1"} { lappend bad "magic on the bar 1 grid step under the width rule: $nm errors, rules {$mr} (wanted met1.1 only)" }
+    if {$nk <= 0 || $kr ne "m1.1"} { lappend bad "klayout on the bar 1 grid step under the width rule: $nk errors, rules {$kr} (wanted m1.1 only)" }
+    if {![drc_clean $am $ak]} { lappend bad "the bar exactly at the width rule FAILS: magic $am klayout $ak$amsg" }
+    if {[llength $bad]} { return [list 0 [join $bad {; }]] }
+    return [list 1 "met1 bar [format %.3f [expr {[rule m1_w] - [rule grid]}]] um wide caught (magic $nm met1.1, klayout $nk m1.1), [format %.3f [rule m1_w]] um wide clean (magic 0, klayout 0)[expr {$where ne {} ? " (bar $where)" : {}}]"]
 }
 
 # ---------------------------------------------------------------- abutment
@@ -489,40 +536,86 @@ proc igdar::with_taps {seq} {
     return $out
 }
 
-proc igdar::step_abut {} {
+# The abutment array: every ordered pair of CELLS (default: every registry
+# cell) in three rows. Options, for the gate table's planted cases:
+#   -cells LIST          the array of these cells only
+#   -shift {L R DX}      where L is first followed by R in the first row, R and
+#                        the rest of that row placed DX um off abutment (DX < 0:
+#                        the pair overlaps by -DX; DX > 0: a slit of DX)
+#   -print               the verdict line only, no result file (build/abut/case)
+proc igdar::step_abut {args} {
     variable order
-    set d [file join $::root build abut]
+    set o [dict create -cells $order -shift {} -print 0]
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set k [lindex $args $i]
+        if {$k eq "-print"} { dict set o -print 1; continue }
+        if {$k ni {-cells -shift} || $i + 1 >= [llength $args]} { die "abut: usage: abut ?-cells LIST? ?-shift {L R DX}? ?-print?" }
+        dict set o $k [lindex $args [incr i]]
+    }
+    set cells [dict get $o -cells]
+    foreach c $cells { cell $c kind }
+    set real [expr {$args eq ""}]
+    set d [file join $::root build abut {*}[expr {$real ? "" : "case"}]]
     file mkdir $d
-    set seq [euler_sequence $order]
+    set seq [euler_sequence $cells]
     set n [llength $seq]
     set rows {}
     foreach off [list 0 [expr {$n/3}] [expr {2*$n/3}]] {
         lappend rows [with_taps [concat [lrange $seq $off end] [lrange $seq 0 [expr {$off-1}]]]]
     }
-    lassign [drc_pair abut_array $rows $d] nm nk msg
+    set shift {}
+    set what ""
+    if {[llength [dict get $o -shift]]} {
+        lassign [dict get $o -shift] l r dx
+        set row [lindex $rows 0]
+        for {set k 1} {$k < [llength $row]} {incr k} {
+            if {[lindex $row [expr {$k-1}]] eq $l && [lindex $row $k] eq $r} break
+        }
+        if {$k >= [llength $row]} { die "abut -shift: no $l followed by $r in the first row" }
+        set shift [list 0 $k $dx]
+        if {$dx < 0} { set how "overlapping by [expr {-$dx}] um" } elseif {$dx > 0} { set how "$dx um apart" } else { set how "abutted" }
+        set what "; $l|$r (row 0, cells $k.. moved $dx um): $how"
+    }
+    lassign [drc_pair abut_array $rows $d $shift] nm nk msg
     set cnt [llength [concat {*}$rows]]
-    return [result abut array [expr {$nm == 0 && $nk == 0}] "[llength $order] cells, $cnt placed in 3 rows; magic $nm klayout $nk$msg"]
+    set ok [drc_clean $nm $nk]
+    set det "[llength $cells] cells, $cnt placed in 3 rows$what; magic $nm klayout $nk$msg"
+    if {[dict get $o -print]} {
+        puts "IGDAR abut array [expr {$ok ? {PASS} : {FAIL}}] $det"
+        return $ok
+    }
+    if {!$real} { die "abut: a planted array (-cells, -shift) is run with -print" }
+    return [result abut array $ok $det]
 }
 
 # TAP ties the wells: in a flat extraction of tap|inv|tap, the inverter's
-# PMOS body must be its source net (VPWR) and its NMOS body VGND.
+# PMOS body must be its source net (VPWR) and its NMOS body VGND. Placed in
+# its own folder: the tap's build folder's tapnet/ (in case mode the case's).
 proc igdar::step_tapnet {} {
     set tap [tap_cell]
     set inv igdar__inv_1
-    set d [file join [bdir $inv] drc]
-    if {![file exists [file join $d ${inv}_in_taps.mag]]} { step_drc $inv }
+    set d [file join [bdir $tap] tapnet]
+    file mkdir $d
+    set top ${inv}_in_taps
+    place_rows $top [list [list $tap $inv $tap]] $d 0
+    file delete [file join $d flat.spice]
     set out [magic [file join $::root scripts mag_flat_ext.tcl] $d \
-                 [list IGDAR_TOP ${inv}_in_taps IGDAR_PATHS [list [bdir $inv] [bdir $tap]]]]
+                 [list IGDAR_TOP $top IGDAR_PATHS [list [bdir $inv] [bdir $tap]]]]
     set f [file join $d flat.spice]
     if {![file exists $f]} { return [result tapnet $tap 0 "flat extraction failed"] }
+    lassign [tapnet_verdict [slurp $f]] ok det
+    return [result tapnet $tap $ok $det]
+}
+# {ok detail} of a flat netlist: exactly two devices, each body on its source
+proc igdar::tapnet_verdict {text} {
     set ok 1; set seen {}
-    foreach l [split [slurp $f] \n] {
+    foreach l [split $text \n] {
         if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np])fet} $l -> dr g s b t]} continue
         lappend seen "${t}fet body $b, source $s"
         if {$b ne $s} { set ok 0 }
     }
-    if {[llength $seen] != 2} { set ok 0 }
-    return [result tapnet $tap $ok [join $seen {, }]]
+    if {[llength $seen] != 2} { set ok 0; lappend seen "[llength $seen] devices, not 2" }
+    return [list $ok [join $seen {, }]]
 }
 
 # ---------------------------------------------------------------- LVS
@@ -547,11 +640,20 @@ proc igdar::step_lvs {name} {
     return [result lvs $name {*}[lvs_verdict $rep $out]]
 }
 
-# netgen exits 0 on a mismatch: read its report. Property errors are failures.
+# netgen exits 0 on a mismatch: read its report. Property errors are failures
+# (the kit's setup compares W and L within 1 %: a device 5 nm wider than its
+# schematic is one at W < 0.5 um, not at W 0.75; tests/gates.tcl, lvs).
 proc igdar::lvs_verdict {rep out} {
     if {![file exists $rep]} { return [list 0 "netgen wrote no report: [string range $out 0 200]"] }
     set r [slurp $rep]
-    if {[string match "*Property errors were found*" $r]} { return [list 0 "property errors"] }
+    if {[string match "*Property errors were found*" $r]} {
+        # name the first few: "DEV vs. DEV: w circuit1: 0.425 circuit2: 0.42 (delta=1.18%, cutoff=1%)"
+        set pe {}
+        foreach {- dev p} [regexp -all -inline -line {^(\S+ vs\. \S+):\n\s*(\S+ circuit1: .*)$} $r] {
+            lappend pe "$dev [regsub -all {\s+} $p { }]"
+        }
+        return [list 0 "property errors[expr {[llength $pe] ? ": [join [lrange $pe 0 2] {; }]" : {}}]"]
+    }
     if {[regexp {Final result: Circuits match uniquely\.} $r]} { return [list 1 "match"] }
     if {[regexp {Final result:[^\n]*} $r m]} { return [list 0 $m] }
     if {[regexp {Netlists do not match[^\n]*} $r m]} { return [list 0 $m] }
@@ -1179,7 +1281,7 @@ proc igdar::main {argv} {
         layout    { step_layout [lindex $args 0] }
         drc       { step_drc [lindex $args 0] }
         lvs       { step_lvs [lindex $args 0] }
-        abut      { step_abut }
+        abut      { step_abut {*}$args }
         tapnet    { step_tapnet }
         sim       {
             set names [lrange $args 1 end]
