@@ -5,6 +5,9 @@
 # the result build/results/damage-<kind>-<cell>.result PASSes only when every
 # damaged variant WAS caught and the undamaged "control" copy, put through the
 # same steps, was NOT (so a pass means the damage, not the copying, failed it).
+# Where a damage has a just-inside twin (spacing: the gap exactly at the rule;
+# lef: the pin moved by 0 nm), build/results/inside-<kind>-<cell>.result PASSes
+# only when every twin passed the same check.
 #
 #   tclsh tests/damage/damage.tcl list logic            cells with a logic function
 #   tclsh tests/damage/damage.tcl spacing CELL          1: Magic DRC + KLayout deck
@@ -112,14 +115,17 @@ proc dmg::top {} {
     variable noop
     return [file join $::root build damage {*}[expr {$noop ? "noop" : ""}]]
 }
-proc dmg::report {kind cell ok detail {unmet {}}} {
+# KIND's result of CELL: damage-KIND-CELL (the damaged copies were caught, the
+# control passed) or, with PREFIX inside, inside-KIND-CELL (the just-inside
+# twins passed the same check)
+proc dmg::report {kind cell ok detail {unmet {}} {prefix damage}} {
     variable noop
-    if {!$noop} { return [igdar::dmg_result_orig damage-$kind $cell $ok $detail $unmet] }
-    set line "IGDAR damage-$kind $cell [expr {$ok ? {PASS} : {FAIL}}] (noop run) $detail"
+    if {!$noop} { return [igdar::dmg_result_orig $prefix-$kind $cell $ok $detail $unmet] }
+    set line "IGDAR $prefix-$kind $cell [expr {$ok ? {PASS} : {FAIL}}] (noop run) $detail"
     puts $line
     set d [file join [top] results]
     file mkdir $d
-    igdar::spit [file join $d damage-$kind-$cell.result] $line\n
+    igdar::spit [file join $d $prefix-$kind-$cell.result] $line\n
     return $ok
 }
 proc dmg::applies {kind} {
@@ -228,31 +234,67 @@ proc dmg::finish {kind cell caught missed ctl {notes {}} {unmet {}}} {
 
 # ---------------------------------------------------------------- 1 spacing
 # Magic drc(full) and the KLayout deck, the cell between taps (igdar::step_drc
-# -> igdar::drc_pair); each must report the spacing rule of every damaged
-# layer (li.3, poly.2), not just any error.
+# -> igdar::drc_pair). Variant "gap": each damaged layer's gap one grid step
+# below its rule (li.3, poly.2: tech/rules.tcl li_sp, poly_sp, grid); each deck
+# must report that rule, not just any error. Variant "at_rule": the same bumps
+# stopped exactly at the rule; both decks must report nothing (its own result,
+# inside-spacing-CELL). Each damaged copy must differ from the original on the
+# damaged layers only, and the gap measured in its GDS must be the planned one.
 # The control copy is not re-run through the (slow) decks: its GDS must equal
-# the original's, whose own drc.result must PASS.  A damaged copy must differ
-# from the original on the damaged layers only.
-proc dmg::gdsdiff {cell dir} {
-    lassign [igdar::run python3 [file join $::root tests damage gdsdiff.py] \
-                 [file join [igdar::dmg_bdir_orig $cell] $cell.gds] [file join $dir $cell.gds]] st out
+# the original's, whose own drc.result must PASS.
+namespace eval dmg {
+    # layer: GDS layer, rule table entry, the rule's name in both decks
+    variable sp_layers {li1 {67/20 li_sp li.3} poly {66/20 poly_sp poly.2}}
+}
+proc dmg::gdsdiff {cell dir {gaps {}}} {
+    set cmd [list python3 [file join $::root tests damage gdsdiff.py] \
+                 [file join [igdar::dmg_bdir_orig $cell] $cell.gds] [file join $dir $cell.gds]]
+    foreach g $gaps { lappend cmd --gap $g }
+    lassign [igdar::run {*}$cmd] st out
     if {$st} { error "gdsdiff $cell: [short $out 200]" }
     return [string trim $out]
 }
 proc dmg::drc_variant {cell dir name extra} {
-    set diff [gdsdiff $cell $dir]
+    variable sp_layers
+    set gl [lmap x $extra {lindex [dict get $sp_layers $x] 0}]
+    set out [gdsdiff $cell $dir $gl]
+    set diff {}; set gaps [dict create]
+    foreach l [split $out \n] {
+        if {[lindex $l 0] eq "gap"} { dict set gaps [lindex $l 1] [lindex $l 2] } elseif {$l ne "identical"} { lappend diff {*}$l }
+    }
     if {$name eq "control"} {
         lassign [igdar::read_result [file join [igdar::dmg_bdir_orig $cell] drc.result]] st det
-        set same [expr {$diff eq "identical"}]
+        set same [expr {$out eq "identical"}]
         return [list [expr {!($same && $st eq "PASS")}] "GDS [expr {$same ? {identical to} : {DIFFERS from}}] the original, whose DRC is $st ($det)"]
     }
     set layers [lsort -unique [lmap {l a} $diff {set l}]]
-    set want [lsort -unique [lmap x $extra {dict get {li1 67/20 poly 66/20} $x}]]
-    if {!$::dmg::noop && $layers ne $want} { return [list 0 "damaged GDS differs from the original on {$layers}, planned {$want}"] }
+    set want [lsort -unique $gl]
+    # (the noop run checks the damage's DRC, not its geometry; a twin's pass
+    # rests on its geometry, so it is measured in that run too)
+    set strict [expr {!$::dmg::noop || $name eq "at_rule"}]
+    if {$strict && $layers ne $want} { return [list 0 "damaged GDS differs from the original on {$layers}, planned {$want}"] }
+    # the gap the copy's GDS holds, against the rule table
+    set miss {}; set seen {}
+    foreach layer $extra {
+        lassign [dict get $sp_layers $layer] gds rname r
+        set rv [igdar::rule $rname]
+        set planned [expr {$name eq "gap" ? $rv - [igdar::rule grid] : $rv}]
+        set got [expr {[dict exists $gaps $gds] ? [dict get $gaps $gds] : "none"}]
+        set shown $got
+        if {[string is double -strict $got]} { set shown [format %.3f $got] }
+        lappend seen "$layer gap $shown ($r [format %.3f $rv])"
+        if {![string is double -strict $got] || abs($got - $planned) > 1e-6} { lappend miss "$layer gap measured $got um, planned [format %.3f $planned]" }
+    }
+    if {$strict && [llength $miss]} { return [list 0 [join $miss {; }]] }
     lassign [check $cell $dir [list igdar::step_drc $cell]] ok det
     if {![regexp {magic (-?\d+) klayout (-?\d+)} $det -> nm nk]} { return [list 0 "DRC did not run: $det"] }
+    if {$name eq "at_rule"} {
+        # "caught" here means: the step passed, as it must at the rule
+        return [list $ok "[join $seen {, }]: DRC [expr {$ok ? {passes} : {FAILS}}] (magic $nm, klayout $nk[expr {$ok ? {} : [short $det 160]}])"]
+    }
     set d [file join $dir drc]
     set mlog [igdar::slurp [file join $d mag_place_drc.log]]
+    set mwhy ""
     regexp {IGDAR-DRC-WHY ([^\n]*)} $mlog -> mwhy
     set kcats {}
     set rdb [file join $d ${cell}_in_taps.lyrdb]
@@ -262,18 +304,42 @@ proc dmg::drc_variant {cell dir name extra} {
         }
     }
     set rules {}
-    set miss {}
     foreach layer $extra {
-        set r [dict get {li1 li.3 poly poly.2} $layer]
+        set r [lindex [dict get $sp_layers $layer] 2]
         lappend rules $r
         if {![string match "*($r)*" $mwhy]} { lappend miss "magic does not report $r" }
         if {$r ni $kcats} { lappend miss "klayout does not report $r" }
     }
-    set got [expr {$nm > 0 && $nk > 0 && ![llength $miss]}]
+    set got [expr {!$ok && $nm > 0 && $nk > 0 && ![llength $miss]}]
     set kc [lsort -unique $kcats]
-    set txt "caught by magic DRC ($nm: [short $mwhy 80]) and klayout ($nk: [join $kc {, }]), rules [join $rules {, }] in both"
-    if {!$got} { set txt "magic $nm, klayout $nk; [join $miss {; }]" }
+    set txt "[join $seen {, }]: caught by magic DRC ($nm: [short $mwhy 80]) and klayout ($nk: [join $kc {, }]), rules [join $rules {, }] in both"
+    if {!$got} { set txt "[join $seen {, }]: magic $nm, klayout $nk; [join $miss {; }]" }
     return [list $got $txt]
+}
+# The spacing variants of CELL: damage-spacing-CELL (gap caught, control passes)
+# and inside-spacing-CELL (at_rule passes both decks)
+proc dmg::spacing {cell} {
+    variable sp_layers
+    set rl {}
+    dict for {l v} $sp_layers { lappend rl $l=[igdar::rule [lindex $v 1]] }
+    set vs [plan spacing $cell [list --rules [join $rl ,] --grid [igdar::rule grid] --bump [igdar::rule li_w]]]
+    set caught {}; set missed {}; set ctl ""; set inside {}
+    foreach v $vs {
+        lassign $v name desc extra dir
+        puts "  spacing $cell $name: $desc"
+        build_copy $cell $dir
+        lassign [drc_variant $cell $dir $name $extra] got det
+        igdar::spit [file join $dir verdict.txt] "[expr {$got ? {as it must} : {NOT as it must}}]: $det\n"
+        switch $name {
+            control { set ctl [list $got $det] }
+            at_rule { set inside [list $got $det] }
+            default { if {$got} { lappend caught "$name $det" } else { lappend missed "$name NOT caught ($desc): $det" } }
+        }
+    }
+    finish spacing $cell $caught $missed $ctl
+    if {![llength $inside]} { set inside [list 0 "no twin at the rule could be placed in this cell"] }
+    lassign $inside ok det
+    report spacing $cell $ok "at the rule: $det" {} inside
 }
 
 # ---------------------------------------------------------------- 2 contact
@@ -424,27 +490,43 @@ proc dmg::funcsim {corner} {
 }
 
 # ---------------------------------------------------------------- 4 LEF
+# Results: damage-lef-CELL (every moved pin caught, the control passes) and
+# inside-lef-CELL (every pin moved by 0 nm passes: the twins of the one-grid-
+# step moves, so the check's limit is the shape's edge itself).
 proc dmg::lef {cell} {
     variable noop
     set d [file join [top] lef $cell]
     file delete -force $d
     file mkdir $d
     set src [igdar::dmg_bdir_orig $cell]
-    set cmd [list python3 [file join $::root tests damage lef_damage.py] [file join $src $cell.lef] [file join $src $cell.gds] $d]
+    set cmd [list python3 [file join $::root tests damage lef_damage.py] [file join $src $cell.lef] [file join $src $cell.gds] $d \
+                 --grid [igdar::rule grid]]
     if {$noop} { lappend cmd --noop }
     lassign [igdar::run {*}$cmd] st out
     if {$st} { error "lef_damage.py $cell: [short $out 300]" }
-    set caught {}; set missed {}; set ctl ""
+    set caught {}; set missed {}; set ctl ""; set notes {}
+    set inside {}; set iok 1; set nudged 0
     foreach l [split $out \n] {
         if {[lindex $l 0] ne "VARIANT"} continue
         lassign [lrange $l 1 end] name rc desc first
         puts "  lef $cell $name: $desc -> exit $rc: $first"
         if {$name eq "control"} { set ctl [list [expr {$rc != 0}] $first]; continue }
+        if {[string match zero_* $name]} {
+            if {$rc != 0} { set iok 0 }
+            lappend inside "$name [expr {$rc == 0 ? {passes} : "FAILS (exit $rc: [short $first 70])"}]"
+            continue
+        }
+        if {[string match nudge_* $name] && $rc == -1} { lappend notes $desc; continue }
+        if {[string match nudge_* $name]} { incr nudged }
         # a rect put on another net's shape must be caught by the net test
         set got [expr {$rc == 1 && (![string match onto_* $name] || [string match "*is on net*" $first])}]
         if {$got} { lappend caught "$name caught by lefcheck.py ([short $first 70])" } else { lappend missed "$name NOT caught ($desc): exit $rc $first" }
     }
-    finish lef $cell $caught $missed $ctl
+    if {!$nudged} { lappend missed "no pin could be moved one grid step off its shape" }
+    finish lef $cell $caught $missed $ctl $notes
+    if {![llength $inside]} { set iok 0; lappend inside "no pin moved by 0 nm" }
+    if {$noop} { set iok 0; lappend inside "(noop run: nothing rewritten)" }
+    report lef $cell $iok "pins moved by 0 nm, each the twin of a one-grid-step move: [join $inside {; }]" {} inside
 }
 
 # ---------------------------------------------------------------- 5 Liberty
@@ -541,7 +623,7 @@ proc dmg::main {argv} {
     }
     if {[catch {
         switch -- $kind {
-            spacing { run_kind spacing $arg dmg::drc_variant }
+            spacing { spacing $arg }
             contact { run_kind contact $arg dmg::lvs_variant }
             swap - cut { prep $kind $arg }
             funcsim { funcsim $arg }
@@ -554,6 +636,7 @@ proc dmg::main {argv} {
         set cells [expr {$kind in {funcsim lib} ? [applies [expr {$kind eq "lib" ? "lib" : "swap"}]] : [list $arg]}]
         set kinds [expr {$kind eq "funcsim" ? {swap cut} : [list $kind]}]
         foreach k $kinds { foreach c $cells { report $k $c 0 "damage test crashed: [short $err 300]" } }
+        if {$kind in {spacing lef}} { report $kind $arg 0 "damage test crashed: [short $err 300]" {} inside }
         puts stderr $::errorInfo
     }
 }

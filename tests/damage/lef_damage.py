@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """LEF damage: move each pin of one cell off its shape; scripts/lefcheck.py must fail.
 
-usage: lef_damage.py CELL.lef CELL.gds OUTDIR [--noop]
+usage: lef_damage.py CELL.lef CELL.gds OUTDIR [--grid G] [--noop]
 
 Variants, per pin (VNB excepted: its pwell rect has no GDS shape, lefcheck
 skips it by design):
@@ -11,7 +11,12 @@ skips it by design):
               puts at least one RECT off the same-layer shape it was on;
   onto_<P>_<Q> one li1/met1 RECT of the pin centred on a RECT of another pin Q
               whose shape covers it entirely: covered, but on the wrong net
-              (only when such a place exists).
+              (only when such a place exists);
+  nudge_<P>   every RECT of the pin translated by one grid step G (the rule
+              table's grid, 5 nm): the first of down, up, left, right that puts
+              a RECT off the shape it lay on, just past the check's limit;
+  zero_<P>    the same RECTs written again moved by 0 nm (just inside it:
+              lefcheck must pass);
 plus "control": the LEF copied unchanged (lefcheck must pass).
 Each damaged LEF is written to OUTDIR/<variant>.lef and checked with
 lefcheck.main() (the same code as `python3 scripts/lefcheck.py LEF GDS`), in this
@@ -38,7 +43,7 @@ def moved(lines, rects, dx, dy):
     return new
 
 
-def main(lef, gds, outdir, noop=False):
+def main(lef, gds, outdir, noop, grid):
     lines = open(lef).readlines()
     rects, size = lefcheck.parse_lef(lines)
     ly = db.Layout()
@@ -88,6 +93,16 @@ def main(lef, gds, outdir, noop=False):
                 break
         else:
             variants.append(("off_%s" % p, "pin %s: no translation off its shape found" % p, None))
+        # one grid step: the smallest move a LEF can make, and no move at all
+        for dx, dy in ((0.0, -grid), (0.0, grid), (-grid, 0.0), (grid, 0.0)):
+            if off_shape(prs, dx, dy):
+                variants.append(("nudge_%s" % p, "pin %s moved by (%.3f, %.3f) um, one grid step: a rect leaves its shape"
+                                 % (p, dx, dy), moved(lines, prs, dx, dy)))
+                variants.append(("zero_%s" % p, "pin %s moved by (0.000, 0.000) um: its rects written again in place" % p,
+                                 moved(lines, prs, 0.0, 0.0)))
+                break
+        else:
+            variants.append(("nudge_%s" % p, "pin %s: no one-step move leaves its shape (it lies inside it on every side)" % p, None))
         # onto another net: one RECT of the pin centred on another pin's RECT
         # of the same layer, where that pin's shape covers it entirely
         done = False
@@ -126,5 +141,11 @@ def main(lef, gds, outdir, noop=False):
 
 
 if __name__ == "__main__":
-    a = [x for x in sys.argv[1:] if not x.startswith("--")]
-    sys.exit(main(a[0], a[1], a[2], "--noop" in sys.argv))
+    argv = sys.argv[1:]
+    if "--grid" not in argv:
+        sys.exit("lef_damage.py: --grid G (the rule table's grid) is required")
+    k = argv.index("--grid")
+    g = float(argv[k + 1])
+    del argv[k:k + 2]
+    a = [x for x in argv if not x.startswith("--")]
+    sys.exit(main(a[0], a[1], a[2], "--noop" in argv, g))

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plan the damaged copies of one Igdar cell (KLayout geometry on its GDS).
 
-usage: plan.py KIND CELL GDS OUTDIR [--inputs A,B] [--outputs Y] [--noop]
+usage: plan.py KIND CELL GDS OUTDIR [--inputs A,B] [--outputs Y] [--rules ...] [--noop]
 
 For every variant it writes OUTDIR/<variant>/edit.tcl (Magic commands run on a
 copy of the cell's .mag by scripts/mag_cell.tcl, in internal units through
@@ -12,7 +12,9 @@ run: nothing damaged, so nothing may be caught).
 
 Kinds (see tests/cases/damage/*.txt):
   spacing  stretch one li1 edge (and one poly edge, if the cell has two poly
-           shapes) towards its nearest neighbour until the gap is below the rule
+           shapes) towards its nearest neighbour: variant "gap" one grid step
+           below the rule (--rules li1=R,poly=R --grid G --bump W, from
+           tech/rules.tcl), variant "at_rule" exactly at it
   contact  erase the poly contacts under one li1 node (one variant per node),
            and the n / p diffusion contacts of each output node
   swap     swap the labels of two pins (--swap A,B; default the first two
@@ -27,8 +29,6 @@ import klayout.db as db
 
 L = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
      "mcon": (67, 44), "nwell": (64, 20), "lilbl": (67, 5)}
-RULE = {"li1": 0.17, "poly": 0.21}   # li.3, poly.2
-GAP = {"li1": 0.10, "poly": 0.15}    # the damaged gap, below the rule
 MAGIC = {"li1": "locali", "poly": "poly"}
 
 
@@ -81,16 +81,22 @@ def boxes(region):
 
 
 # ---------------------------------------------------------------- spacing
-def spacing_bump(c, layer):
-    """Edge stretch on LAYER: the closest pair of facing edges of two shapes;
-    the first edge moves out towards the second until the gap is GAP."""
+def spacing_bump(c, layer, rule, grid, bw):
+    """Edge stretch on LAYER: the closest pair of facing edges of two shapes
+    more than RULE apart; the first edge moves out towards the second.
+    Returns (past, at, before): the bump that leaves a gap of RULE - GRID (one
+    grid step past the rule) and its twin that leaves exactly RULE, same place,
+    or None.  The twin must leave the layer clean: no two edges of the layer
+    (of one shape or two) closer than RULE once it is painted."""
     r = c.reg(layer)
     if r.count() < 2:
         return None
     avoid = c.reg("diff") + c.reg("tap") if layer == "poly" else db.Region()
     d = lambda v: int(round(v / c.dbu))
-    w = d(0.17)
-    gap = d(GAP[layer])
+    w = d(bw)
+    g = d(grid)
+    at_gap = d(rule)
+    past_gap = at_gap - g
     # every facing pair up to the cell height (fill and tap cells: the two rails)
     pairs = r.isolated_check(d(5.0), False, db.Metrics.Projection)
     cand = []
@@ -109,44 +115,60 @@ def spacing_bump(c, layer):
                 hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
                 a, b = e1.p1.x, e2.p1.x
             dist = abs(b - a)
-            if hi - lo < w or dist <= gap:
+            if hi - lo < w or dist <= at_gap:
                 continue
             cand.append((dist, hor, lo, hi, a, b))
     cand.sort()
+
+    def box(hor, off, a, end):
+        if hor:
+            return db.Box(off, min(a, end), off + w, max(a, end))
+        return db.Box(min(a, end), off, max(a, end), off + w)
     for dist, hor, lo, hi, a, b in cand:
         s = 1 if b > a else -1
-        end = b - s * gap
-        for off in range(lo, hi - w + 1, d(0.005)):
-            if hor:
-                bx = db.Box(off, min(a, end), off + w, max(a, end))
-            else:
-                bx = db.Box(min(a, end), off, max(a, end), off + w)
-            br = db.Region(bx)
+        for off in range(lo, hi - w + 1, g):
+            past = box(hor, off, a, b - s * past_gap)
+            at = box(hor, off, a, b - s * at_gap)
+            br = db.Region(past)
             # the bump touches exactly one shape (the one it stretches) and,
             # for poly, keeps away from diffusion (no new transistor)
             if r.interacting(br).count() != 1:
                 continue
             if not (avoid & br.sized(d(0.1))).is_empty():
                 continue
-            before = c.um(dist)
-            return bx, before
+            # the twin at the rule breaks no spacing of the layer
+            if not (r + db.Region(at)).merged().space_check(at_gap).is_empty():
+                continue
+            return past, at, c.um(dist)
     return None
 
 
 def plan_spacing(c, args):
-    cmds, desc = [], []
+    """Two variants: "gap" (each layer's gap one grid step below its rule:
+    Magic and the KLayout deck must both name the rule) and "at_rule" (the
+    same bumps stopped exactly at the rule: both decks must pass)."""
+    grid = float(args["grid"][0])
+    bw = float(args["bump"][0])
+    rules = {}
+    for x in args["rules"]:
+        k, v = x.split("=")
+        rules[k] = float(v)
+    out = {"gap": ([], []), "at_rule": ([], [])}
+    layers = []
     for layer in ("li1", "poly"):
-        got = spacing_bump(c, layer)
+        got = spacing_bump(c, layer, rules[layer], grid, bw)
         if not got:
             continue
-        bx, before = got
-        cmds.append(rect_cmd(c, MAGIC[layer], bx))
-        desc.append("%s edge stretched %.3f um: gap %.3f -> %.3f um (rule %.2f) at (%.3f,%.3f)-(%.3f,%.3f)" % (
-            layer, before - GAP[layer], before, GAP[layer], RULE[layer],
-            c.um(bx.left), c.um(bx.bottom), c.um(bx.right), c.um(bx.top)))
-    if not cmds:
+        layers.append(layer)
+        past, at, before = got
+        for name, bx, gap in (("gap", past, rules[layer] - grid), ("at_rule", at, rules[layer])):
+            out[name][0].append(rect_cmd(c, MAGIC[layer], bx))
+            out[name][1].append("%s edge stretched %.3f um: gap %.3f -> %.3f um (rule %.3f) at (%.3f,%.3f)-(%.3f,%.3f)" % (
+                layer, before - gap, before, gap, rules[layer],
+                c.um(bx.left), c.um(bx.bottom), c.um(bx.right), c.um(bx.top)))
+    if not layers:
         return []
-    return [("gap", "; ".join(desc), cmds, {"layers": [x.split()[0] for x in desc]})]
+    return [(name, "; ".join(out[name][1]), out[name][0], {"layers": layers}) for name in ("gap", "at_rule")]
 
 
 # ---------------------------------------------------------------- contacts
@@ -311,7 +333,7 @@ def main(argv):
     rest = argv[4:]
     noop = "--noop" in rest
     for k, v in zip(rest, rest[1:]):
-        if k in ("--inputs", "--outputs", "--swap"):
+        if k in ("--inputs", "--outputs", "--swap", "--rules", "--grid", "--bump"):
             args[k[2:]] = [x for x in v.split(",") if x]
     c = Cell(gds)
     variants = {"spacing": plan_spacing, "contact": plan_contact, "swap": plan_swap, "cut": plan_cut}[kind](c, args)
