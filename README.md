@@ -361,7 +361,9 @@ corners only).
 3. DRC: the cell between two TAP cells, Magic `drc(full)` and the kit's
    `sky130A_mr.drc` with feol, beol and offgrid; both must report 0;
 4. netgen LVS against the xschem netlist: "Circuits match uniquely" and no property
-   errors (cells with no devices: no devices in the layout and equal port sets);
+   errors, W and L within the kit setup's 1 % (a device one 5 nm step wider fails at
+   W 0.42, passes at W 0.75); cells with no devices: no devices in the layout and equal
+   port sets;
 5. ngspice on the extracted R+C netlist at tt_025C_3v30 and ss_100C_3v00 (models
    loaded once per corner for all cells), every input vector compared with the
    Verilog model; every output within 10 % of VDD of its rail after each 10 ns step,
@@ -385,10 +387,12 @@ corners only).
    dual-rail latch by EN; the `# expect:` lines of the .sdc must all be in the report.
 9. damage (`tests/damage/`, `mk/damage.mk`, faults in `tests/cases/damage/`): copies of
    the built cells are damaged under `build/damage/` and each must be caught, while an
-   undamaged control copy passes: a li1 (and poly) spacing cut below its rule (Magic and
-   KLayout both fail), the only contacts of a node erased (LVS), two inputs swapped or an
+   undamaged control copy passes: a li1 (and poly) spacing cut one 5 nm grid step below
+   its rule (Magic and KLayout both fail, each naming the rule; the same cut stopped at
+   the rule passes both), the only contacts of a node erased (LVS), two inputs swapped or an
    inner node cut (LVS and, where it changes function, the extracted-netlist sim), every
-   LEF pin moved off its shape (lefcheck), a Liberty delay halved (re-simulation). A
+   LEF pin moved off its shape, by whole tracks and by 5 nm (lefcheck; moved by 0 nm it
+   passes), a Liberty delay halved (re-simulation). A
    KLayout XOR of diff/poly/met1 finds no Igdar cell equal to any of ~4000 kit cells, and
    finds a kit cell copied into the set (self-test). `make damage` runs only these
    (the mission's planted faults are item 12).
@@ -578,8 +582,10 @@ result each):
 7. `sta`: OpenSTA reads the three Liberty corners, the routed netlist and the SPEF, reports
    the worst path per corner; every pin over the Liberty max transition (the MOS-NDR
    outputs) and every violated slack, per corner, is an UNMET row (not yet a gate);
-8. `damage`: a 0.10 um met1 square added to a copy of the GDS must be found by both DRC
-   decks, and a copy of the DEF with one signal net's routing removed must fail LVS.
+8. `damage`: a met1 bar 5 nm under the width rule (0.135 um) added to a copy of the GDS
+   must be found by both DRC decks as that rule alone, the same bar 0.14 um wide in
+   another copy by neither, and a copy of the DEF with one signal net's routing removed
+   must fail LVS.
 
 **Other designs** use the same rules: `mk/block.mk` defines them per design with
 `$(call BLOCK_DESIGN,CONFIG.mk,STEPS)` (the design variables of CONFIG are exported to
@@ -663,7 +669,8 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    offgrid on the column's GDS, both 0), `-lvs` (netgen, kit setup: the column's GDS,
    extracted by Magic, against the **Yosys netlist of the same flavour** written as SPICE
    over our xschem cell netlists, every VPB on VPWR and VNB on VGND; never from the
-   layout), `-damage` (a met1 sliver in a copy of the GDS must fail both DRC decks; the
+   layout), `-damage` (a met1 bar 5 nm under the width rule in a copy of the GDS must fail
+   both DRC decks, at the rule pass both; the
    column drawn with `qf[3]`'s met2 track left out must fail LVS).
 4. `datapath-pex`: Magic extracts each of the four GDS (devices, wiring C to substrate,
    coupling C; flat; **no wiring R**: the longest route is a ~37 um met3 line) and
