@@ -10,11 +10,13 @@ DMGSRC  := tests/damage/damage.tcl tests/damage/plan.py scripts/lib.tcl scripts/
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 DMG_LOGIC := $(shell $(DMG) list logic)
 DMG_LIB   := $(shell $(DMG) list lib)
+DMG_TWIN  := $(shell $(DMG) list twin)
 endif
 DMG_DEV := $(SIMCELLS)
 
 # 1: a spacing cut one grid step below its rule -> Magic drc(full) and the KLayout
 #    deck (cell between taps) must name the rule; its twin exactly at the rule passes
+#    (the twin cells, DMG_TWIN, only: see tests/damage/damage.tcl)
 build/results/damage-spacing-%.result build/results/inside-spacing-%.result: $(B)/%/layout.result \
         $(B)/%/drc.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl tests/damage/gdsdiff.py $(DMGSRC)
 	@$(DMG) spacing $*
@@ -43,7 +45,7 @@ $(DMG_LIBR) &: lib/igdar__tt_025C_3v30.lib $(LAYOUTS) $(wildcard char/*.tcl) scr
 build/results/xor-kit.result build/results/xor-selftest.result &: $(LAYOUTS) tests/damage/xor_kit.py
 	@python3 tests/damage/xor_kit.py . $(CELLS)
 
-DAMAGE_RESULTS := $(CELLS:%=build/results/damage-spacing-%.result) $(CELLS:%=build/results/inside-spacing-%.result) \
+DAMAGE_RESULTS := $(CELLS:%=build/results/damage-spacing-%.result) $(DMG_TWIN:%=build/results/inside-spacing-%.result) \
                   $(DMG_DEV:%=build/results/damage-contact-%.result) \
                   $(DMG_FUNC) $(CELLS:%=build/results/damage-lef-%.result) $(CELLS:%=build/results/inside-lef-%.result) \
                   $(DMG_LIBR) \

@@ -542,7 +542,7 @@ proc igdar::with_taps {seq} {
 #   -shift {L R DX}      where L is first followed by R in the first row, R and
 #                        the rest of that row placed DX um off abutment (DX < 0:
 #                        the pair overlaps by -DX; DX > 0: a slit of DX)
-#   -print               the verdict line only, no result file (build/abut/case)
+#   -print               the verdict line only, no result file (build/abut/case/)
 proc igdar::step_abut {args} {
     variable order
     set o [dict create -cells $order -shift {} -print 0]
@@ -555,7 +555,9 @@ proc igdar::step_abut {args} {
     set cells [dict get $o -cells]
     foreach c $cells { cell $c kind }
     set real [expr {$args eq ""}]
-    set d [file join $::root build abut {*}[expr {$real ? "" : "case"}]]
+    # a planted array: its own folder, named by its options (cases run in parallel)
+    set tag [regsub -all {[^A-Za-z0-9_.-]+} "[lindex $cells 0]_[llength $cells]_[join [dict get $o -shift] _]" _]
+    set d [file join $::root build abut {*}[expr {$real ? "" : [list case $tag]}]]
     file mkdir $d
     set seq [euler_sequence $cells]
     set n [llength $seq]

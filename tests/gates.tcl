@@ -175,10 +175,11 @@ case gate_table complete -labels {missing_case} -verdict PASS \
 # inside-* when every just-inside twin passed the same check. Case folders:
 # tests/cases/gates/geom_*.
 # cell_drc: li.3 / poly.2 gaps one grid step (5 nm) under the rule table's
-# li_sp / poly_sp (both decks must name the rule) and twins exactly at the rule
-# (both decks clean), every cell (li1 everywhere; poly in the 20 cells with two
-# poly shapes, e.g. igdar__ndrc4_1); one case only Magic flags, one only the
-# KLayout deck flags: each alone must fail the step.
+# li_sp / poly_sp, every cell (li1 everywhere; poly in the 20 cells with two
+# poly shapes, e.g. igdar__ndrc4_1): both decks must name the rule; twins
+# exactly at the rule on four cells (tests/damage/damage.tcl twin_cells): both
+# decks clean; one case only Magic flags, one only the KLayout deck flags: each
+# alone must fail the step.
 case cell_drc gap_5nm_under -labels {li1_spacing} -verdict FAIL -result damage-spacing-*
 case cell_drc gap_at_rule -labels {li1_spacing} -verdict PASS -result inside-spacing-*
 case cell_drc poly_gap_5nm_under -labels {poly_spacing} -verdict FAIL -result damage-spacing-igdar__ndrc4_1

@@ -5,11 +5,13 @@
 # the result build/results/damage-<kind>-<cell>.result PASSes only when every
 # damaged variant WAS caught and the undamaged "control" copy, put through the
 # same steps, was NOT (so a pass means the damage, not the copying, failed it).
-# Where a damage has a just-inside twin (spacing: the gap exactly at the rule;
-# lef: the pin moved by 0 nm), build/results/inside-<kind>-<cell>.result PASSes
-# only when every twin passed the same check.
+# Where a damage has a just-inside twin (spacing: the gap exactly at the rule,
+# on the cells `list twin` names; lef: the pin moved by 0 nm, every cell),
+# build/results/inside-<kind>-<cell>.result PASSes only when every twin passed
+# the same check.
 #
 #   tclsh tests/damage/damage.tcl list logic            cells with a logic function
+#   tclsh tests/damage/damage.tcl list twin             cells whose spacing damage has a twin at the rule
 #   tclsh tests/damage/damage.tcl spacing CELL          1: Magic DRC + KLayout deck
 #   tclsh tests/damage/damage.tcl contact CELL          2: LVS
 #   tclsh tests/damage/damage.tcl swap|cut CELL         3: damaged copies + LVS ...
@@ -134,6 +136,7 @@ proc dmg::applies {kind} {
         set k [igdar::cell $c kind]
         switch $kind {
             spacing - lef - all { lappend out $c }
+            twin { if {$c in $::dmg::twin_cells} { lappend out $c } }
             contact { if {$k in {logic tie decap bias}} { lappend out $c } }
             swap - cut - logic { if {$k eq "logic"} { lappend out $c } }
             lib { if {$k eq "logic" && [string match "*  cell ($c) \{*" [libtext]]} { lappend out $c } }
@@ -245,6 +248,13 @@ proc dmg::finish {kind cell caught missed ctl {notes {}} {unmet {}}} {
 namespace eval dmg {
     # layer: GDS layer, rule table entry, the rule's name in both decks
     variable sp_layers {li1 {67/20 li_sp li.3} poly {66/20 poly_sp poly.2}}
+    # The twin at the rule costs a copy and both decks (about 5 s of CPU) per
+    # cell, as much again as the damage: it runs on these cells only. The decks
+    # judge every cell by the same rules; these cover the kinds of place a twin
+    # lands: a rail grown towards the other rail (the tap, as the fill cells),
+    # li1 only (the inverter), li1 and poly between long gates (a MOS-NDR C4),
+    # li1 and poly in the densest cell with inner met1 routes (the latch).
+    variable twin_cells {igdar__tap_4 igdar__inv_1 igdar__ndrc4_1 igdar__drlatch_1}
 }
 proc dmg::gdsdiff {cell dir {gaps {}}} {
     set cmd [list python3 [file join $::root tests damage gdsdiff.py] \
@@ -317,15 +327,17 @@ proc dmg::drc_variant {cell dir name extra} {
     return [list $got $txt]
 }
 # The spacing variants of CELL: damage-spacing-CELL (gap caught, control passes)
-# and inside-spacing-CELL (at_rule passes both decks)
+# and, for the twin cells, inside-spacing-CELL (at_rule passes both decks)
 proc dmg::spacing {cell} {
     variable sp_layers
+    variable twin_cells
     set rl {}
     dict for {l v} $sp_layers { lappend rl $l=[igdar::rule [lindex $v 1]] }
     set vs [plan spacing $cell [list --rules [join $rl ,] --grid [igdar::rule grid] --bump [igdar::rule li_w]]]
     set caught {}; set missed {}; set ctl ""; set inside {}
     foreach v $vs {
         lassign $v name desc extra dir
+        if {$name eq "at_rule" && $cell ni $twin_cells} continue
         puts "  spacing $cell $name: $desc"
         build_copy $cell $dir
         lassign [drc_variant $cell $dir $name $extra] got det
@@ -337,6 +349,7 @@ proc dmg::spacing {cell} {
         }
     }
     finish spacing $cell $caught $missed $ctl
+    if {$cell ni $twin_cells} return
     if {![llength $inside]} { set inside [list 0 "no twin at the rule could be placed in this cell"] }
     lassign $inside ok det
     report spacing $cell $ok "at the rule: $det" {} inside
@@ -636,7 +649,7 @@ proc dmg::main {argv} {
         set cells [expr {$kind in {funcsim lib} ? [applies [expr {$kind eq "lib" ? "lib" : "swap"}]] : [list $arg]}]
         set kinds [expr {$kind eq "funcsim" ? {swap cut} : [list $kind]}]
         foreach k $kinds { foreach c $cells { report $k $c 0 "damage test crashed: [short $err 300]" } }
-        if {$kind in {spacing lef}} { report $kind $arg 0 "damage test crashed: [short $err 300]" {} inside }
+        if {$kind eq "lef" || ($kind eq "spacing" && $arg in $::dmg::twin_cells)} { report $kind $arg 0 "damage test crashed: [short $err 300]" {} inside }
         puts stderr $::errorInfo
     }
 }
