@@ -11,12 +11,12 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 |---|---|---|
 | synth | PASS | 57 cells of 21 Igdar types, area 877.2 um2 (0.3 s) |
 | cover | PASS | all 21 logic/tie/bias cells of the registry placed and routed; self-test caught 21 of 21 removals (0.2 s) |
-| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 10 rows; 57 cells 877.2 um2 in core 1875.5 um2 (46.8 %) (10.1 s) |
-| merge | PASS | igdar_block.gds, 309632 bytes (0.5 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (4.9 s) |
-| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 104/104 cell instances, 73/73 nets (3.0 s) |
+| pnr | PASS | route violations 0, unrouted nets 0, tap span worst 26.88 um (max 28.080) in 10 rows; 57 cells 877.2 um2 in core 1875.5 um2 (46.8 %) (12.4 s) |
+| merge | PASS | igdar_block.gds, 309632 bytes (0.6 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (7.8 s) |
+| lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 104/104 cell instances, 73/73 nets (4.8 s) |
 | sta | PASS | tt arrival 4.635 ns slack 15.365 ns (MET); ss arrival 6.293 ns slack 13.707 ns (MET); ff arrival 3.217 ns slack 16.783 ns (MET); OpenRCX SPEF on every signal net; UNMET rows: 14 pin/corner over max transition, 0 violated endpoint slack/corner (0.1 s) |
-| damage | PASS | met1 sliver caught (magic 2, klayout 3); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (10.4 s) |
+| damage | PASS | met1 bar 0.135 um wide caught (magic 1 met1.1, klayout 1 m1.1), 0.140 um wide clean (magic 0, klayout 0) (bar 1.230 um long at (1.000, 1.000)); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (20.1 s) |
 
 ## Numbers
 
@@ -33,7 +33,7 @@ igdar_site 0.48 x 4.07 um; Magic merges our cells' GDS under the routed DEF.
 | unrouted nets | 0 |
 | longest run without a tap (um) | 26.88 |
 | allowed (um) | 28.080 |
-| OpenROAD time (s) | 9.9 |
+| OpenROAD time (s) | 12.0 |
 
 Cells placed (master = count): igdar__inv_1=10, igdar__or2_1=8, igdar__nand2_1=17, igdar__nor2_1=5, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrcb4_1=1, igdar__ndrcb6_1=1, igdar__ndrbias_1=1, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__drlatch_1=1, igdar__cstk2_1=1, igdar__cstk4_1=1, igdar__ctree4_1=1, igdar__ndrct2_1=1, igdar__tap_4=38, igdar__fill_1=27, igdar__fill_2=28, igdar__decap_8=22, igdar__decap_4=25
 
@@ -66,5 +66,5 @@ A pin over the Liberty's max transition is reported (an UNMET row), not judged: 
 MOS-NDR C-elements' reduced swing and valley-current reset give slow edges (see README),
 which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 29.5 s together (each step's wall time, summed;
+Runtime: the steps took 46.3 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.
