@@ -6,7 +6,7 @@ TCLSH   ?= tclsh
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
 # The spec (tech/spec.tcl) gives the corners per supply (named as the kit names
-# its own), the sample counts and every other number of the request, once:
+# its own), the sample counts and every other number of the specification, once:
 # build/spec.mk is written from it. Function sims at the typical and slow corner
 # of each supply, Liberty at all three; a cell is built and checked at the
 # supplies its cell.tcl -supply names (default both).

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Monte Carlo of the MOS-NDR C-elements (issue 6): the kit's process and
+# Monte Carlo of the MOS-NDR C-elements (the specification, section 6): the kit's process and
 # mismatch statistics on the Magic-extracted cells, DC stable states of every
 # input pattern, margins of the input-stage current against the NDR peak and
 # valley, per cell and condition.
@@ -575,11 +575,11 @@ proc mc::check {dir cell {print 0}} {
         if {$have} { set fv [dict get $full "$cell $c"] }
         if {$c ni $cl} {
             set num [expr {!$have ? "not run by make mc" : "not claimed; full run [dict get $fv failing] of [dict get $fv samples] samples fail[expr {[dict get $fv why] ne {} ? " ([dict get $fv why])" : ""}]"}]
-            lappend unmet [igdar::row "Monte Carlo condition" "$cell $c (reports/mc.md)" $num "$rule, $nfull samples"]
+            lappend unmet [igdar::row "Monte Carlo condition" "$cell $c (reports/mc.md)" $num "$rule, $nfull samples ([igdar::spec_cite mc_rule])"]
         } elseif {!$have} {
-            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "claimed, not in the full run" "$rule, $nfull samples"]
+            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "claimed, not in the full run" "$rule, $nfull samples ([igdar::spec_cite mc_rule])"]
         } elseif {[dict get $fv samples] < $nfull} {
-            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "[dict get $fv samples] samples, [dict get $fv failing] failing" "$nfull samples"]
+            lappend unmet [igdar::row "Monte Carlo full run" "$cell $c (reports/mc.md)" "[dict get $fv samples] samples, [dict get $fv failing] failing" "$nfull samples ([igdar::spec_cite mc_full_n])"]
         }
     }
     set unc [lmap c [conds_of $cell] {expr {$c in $cl ? [continue] : $c}}]

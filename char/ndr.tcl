@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# MOS-NDR C-element characterisation (issue 4): the NDR load's I-V, the
+# MOS-NDR C-element characterisation (the specification, sections 1 and 6): the NDR load's I-V, the
 # input-stage load lines, output levels, static currents, hold-window margins,
 # the drive of an igdar__inv_1 load, a transient sequence per cell, and a
 # study of the inner-NMOS length that centres the window.

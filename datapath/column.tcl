@@ -1,4 +1,4 @@
-# Magic batch: the full-custom datapath column (issue 8), drawn once from the
+# Magic batch: the full-custom datapath column (the specification, section 4), drawn once from the
 # plan of datapath/route.tcl: our cells placed in abutted rows on the template,
 # the routing painted over them, the ports labelled. Then the GDS, the LVS
 # netlist and the parasitic (C) netlist. Run in the column's build folder.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Igdar datapath (issue 8): the 8-bit dual-rail register with completion
+# Igdar datapath (the specification, section 4): the 8-bit dual-rail register with completion
 # detection, full custom (the column) and placed and routed (the block flow),
 # each in flavour N (MOS-NDR C4/C2) and T (tree C4, stacked C2).
 #
@@ -1006,13 +1006,13 @@ proc dp::step_mccheck {dir build want {full 0} {print 0}} {
     }
     if {$nall == 0} { set ok 0; lappend parts "no sample run" }
     set det "Monte Carlo (process + mismatch), every handshake, claimed [join $claims { and }] V: [join $parts { | }]"
-    # a supply not claimed: an UNMET row (the request: every sample at 3.3 V +/- 10 %)
+    # a supply not claimed: an UNMET row (every sample at 3.3 V +/- 10 %: the specification, section 6)
     variable mc_vdds
     set unmet {}
     foreach v $mc_vdds {
         if {$v ni $claims} {
             lappend unmet [igdar::row "datapath Monte Carlo supply not claimed" "$build at $v V (reports/datapath.md)" \
-                               "an MOS-NDR cell it uses does not claim mc at $v V (reports/mc.md)" "[igdar::spec mc_rule]"]
+                               "an MOS-NDR cell it uses does not claim mc at $v V (reports/mc.md)" "[igdar::spec mc_rule] ([igdar::spec_cite mc_rule])"]
         }
     }
     if {$full} {

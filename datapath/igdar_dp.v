@@ -1,5 +1,5 @@
-// Igdar datapath (issue 8): an 8-bit dual-rail register with completion
-// detection. Written by hand from the mission's description, never from a
+// Igdar datapath (the specification, section 4): an 8-bit dual-rail register with completion
+// detection. Written by hand from the specification's description (section 4), never from a
 // layout; it is the source of both builds:
 //   - Yosys synthesises igdar_dp_n / igdar_dp_t (flow/synth.tcl) for OpenROAD,
 //     and the same synthesised netlist, with power pins added, is the LVS

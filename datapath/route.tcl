@@ -1,4 +1,4 @@
-# Igdar datapath column (issue 8): floorplan and routing plan, pure Tcl.
+# Igdar datapath column (the specification, section 4): floorplan and routing plan, pure Tcl.
 # Sourced by datapath/column.tcl (inside Magic, which paints the plan) and by
 # datapath/dp.tcl (tclsh: the same plan for reports and checks).
 #

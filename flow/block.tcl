@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Igdar block flow (issue 7): one step per make target, each ending in one
+# Igdar block flow (the specification, section 9): one step per make target, each ending in one
 #   IGDAR block-<step> <design> PASS|FAIL <detail>
 # line written to build/results/ by the project's igdar::result.
 #   tclsh flow/block.tcl synth|cover|pnr|merge|drc|lvs|sta|damage|report
@@ -554,7 +554,7 @@ proc blk::sta_verdict {out st corners spef design netlist sdc} {
                 if {$mark eq "IGDAR-STA-SLEW"} { incr nslew } else { incr ncap }
                 set inst [join [lrange [split $pin /] 0 end-1] /]
                 set where [expr {$inst eq "" ? "$design port $pin" : "$design pin $pin ([cell_of $inst $netlist])"}]
-                lappend unmet [igdar::row $what "$where, corner $k" "$v $unit" "$lim $l $unit ($src)"]
+                lappend unmet [igdar::row $what "$where, corner $k" "$v $unit" "$lim $l $unit ($src; [igdar::spec_cite lib_max_transition_ns])"]
             }
         }
     }

@@ -1,4 +1,4 @@
-# Test block (issue 7): Yosys + OpenROAD on the Igdar platform, the merged GDS
+# Test block (the specification, section 9): Yosys + OpenROAD on the Igdar platform, the merged GDS
 # checked by Magic drc(full), the KLayout deck and netgen LVS, OpenSTA timing.
 # `make block` runs it; its result files join EXTRA_RESULTS, so `make test`
 # and tests/run.tcl count them. Platform: flow/platform/config.mk (names) +

@@ -1,4 +1,4 @@
-# Datapath (issue 8, datapath/): the 8-bit dual-rail register with completion
+# Datapath (the specification, section 4; datapath/): the 8-bit dual-rail register with completion
 # detection, built two ways in two flavours (N: MOS-NDR C4/C2, T: tree C4 +
 # stacked C2):
 #   pnr_n, pnr_t  Yosys + OpenROAD on our rows through the block flow
@@ -83,7 +83,7 @@ $(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
 	@$(DP) mc col_n $* $(DP_MC_SCREEN_CHUNK) build/datapath/mc/screen30 3.0 1
 
 # make test (CI budget: a few CPU-minutes): every structural check of all four
-# builds, the extractions, the tt runs of all four (each ~1 min: the request's
+# builds, the extractions, the tt runs of all four (each ~1 min: the specification's (section 4)
 # figures, delay and energy, measured in every run), the CI Monte Carlo.
 # make datapath adds ss and ff for all, and the report
 DP_CI := $(DP_PNR) $(DPR)/datapath-stim-handshakes.result \

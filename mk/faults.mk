@@ -1,4 +1,4 @@
-# Planted faults (issue 6, tests/faults/faults.tcl; what is changed and how:
+# Planted faults (the specification, section 7; tests/faults/faults.tcl; what is changed and how:
 # tests/cases/faults/<fault>.txt).  Each result PASSes only when the named
 # check catches the damaged copy (built under build/faults/ at test time) and
 # passes the undamaged copy built the same way.  A fault whose cell is not in

@@ -1,4 +1,4 @@
-# Monte Carlo of the MOS-NDR C-elements (issue 6, char/mc.tcl): the kit's
+# Monte Carlo of the MOS-NDR C-elements (the specification, section 6; char/mc.tcl): the kit's
 # process + mismatch (`mc` section with MC_MM_SWITCH=1) at 3.0/3.3/3.6 V and
 # mismatch only (ss/ff/sf/fs_mm) at 3.0 and 3.6 V, on the extracted cells.
 # Cells: every registry cell with -seq ndr; conditions each claims: its

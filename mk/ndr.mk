@@ -1,4 +1,4 @@
-# MOS-NDR characterisation report (issue 4): NDR I-V, hold-window margins, levels,
+# MOS-NDR characterisation report (the specification, sections 1 and 6): NDR I-V, hold-window margins, levels,
 # inverter drive and a transient per cell at 5 corners x 3.0/3.3/3.6 V, plus the
 # inner-NMOS length study.  A report, not a pass/fail check: deliberately NOT in
 # EXTRA_RESULTS.  Writes reports/ndr.md, decks and data under build/ndr/, PNG plots
@@ -7,7 +7,7 @@ NDRCELLS := $(filter igdar__ndrc%,$(CELLS))
 reports/ndr.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch cells/ndrcb/*.sch) \
         $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result $(BIASLAY)
 	@$(TCLSH) char/ndr.tcl
-# the same at 4.5 / 5.0 / 5.5 V (issue 10), without the L study
+# the same at 4.5 / 5.0 / 5.5 V (5 V operation: the specification, section 5), without the L study
 reports/ndr_5v0.md: char/ndr.tcl scripts/pngplot.py $(wildcard cells/ndrc/*.sch cells/ndrcb/*.sch) \
         $(NDRCELLS:%=$(B)/%/layout.result) $(B)/igdar__inv_1/layout.result $(BIASLAY)
 	@$(TCLSH) char/ndr.tcl -supply 5v0

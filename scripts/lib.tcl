@@ -1333,7 +1333,19 @@ proc igdar::main {argv} {
     if {$step eq "rule"} { puts [rule [lindex $args 0]]; return }
     if {$step eq "spec"} {
         if {[catch {spec [lindex $args 0]} v]} { die $v }
-        puts $v; return
+        puts $v
+        puts "([spec_cite [lindex $args 0]])"
+        return
+    }
+    if {$step eq "spec-check"} {
+        # a spec file read as tech/spec.tcl is (its own cases: an entry with no
+        # section, or one the specification does not have, stops with an error)
+        set f [lindex $args 0]
+        if {![file exists $f]} { die "spec-check: no file $f" }
+        array unset ::igdar::S; array unset ::igdar::SEC
+        if {[catch {uplevel #0 [list source $f]} err]} { die $err }
+        puts "IGDAR spec-check [file tail $f] PASS [array size ::igdar::S] entries, each with its section"
+        return
     }
     if {$step eq "spec-mk"} { puts [spec_mk]; return }
     env_check

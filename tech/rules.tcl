@@ -114,7 +114,7 @@ namespace eval igdar {
     def tap_impl_edge impl_sp "TAP: keeps nsdm along VGND and psdm along VPWR this deep, as every\
                               other cell, so no implant meets its kind corner to corner across rows"
     def tap_pitch_max "2 * lu_dist" "max centre-to-centre distance of taps in a row"
-    # ---- upper metals: routing drawn over placed cells (datapath column, issue 8).
+    # ---- upper metals: routing drawn over placed cells (datapath column, the specification, section 4).
     # Magic draws a via as its cut plus the all-round enclosure (the tech's
     # "width v1/m1 260"), and checks the extra one-direction enclosure itself.
     def via1_sz       0.26   "via1 as drawn in Magic: 0.15 cut + 2 x 0.055 (via.1a, via.4a)"

@@ -110,6 +110,9 @@ gate env_check -limit "check-env stops with a clear error on a wrong kit name, a
 gate names -limit "an unknown cell or spec name stops with a clear error" \
     -judges {{names *}} -labels {cell spec}
 
+gate spec_sections -limit "every entry of tech/spec.tcl names a section of the specification (1-12)" \
+    -judges {{spec-check *}} -labels {no_section range}
+
 gate release -limit "no release while a check fails or the UNMET list holds a row" \
     -judges {{release *}} -labels {failed row}
 
@@ -158,6 +161,12 @@ case names unknown_cell -labels {cell} -verdict FAIL -result cli-unknown_cell
 case names unknown_spec -labels {spec} -verdict FAIL -result cli-unknown_spec
 case names known_cell -labels {cell} -verdict PASS -result cli-known_cell
 case names known_spec -labels {spec} -verdict PASS -result cli-known_spec
+
+case names spec_cite -labels {spec} -verdict PASS -result cli-spec_cite
+
+case spec_sections no_section -labels {no_section} -verdict FAIL -result cli-spec_no_section
+case spec_sections section_13 -labels {range} -verdict FAIL -result cli-spec_section_13
+case spec_sections section_12 -labels {no_section range} -verdict PASS -result cli-spec_section_12
 
 case release one_failed -labels {failed} -verdict FAIL -result cli-release_fail
 case release one_row -labels {row} -verdict FAIL -result cli-release_row
@@ -534,7 +543,7 @@ case ci_time at_limit -labels {time cores} -verdict PASS -run {tclsh tests/unmet
 case ci_time over_limit -labels {time} -verdict FAIL -run {tclsh tests/unmet.tcl ci-time tests/cases/gates/elec_ci_time/over_limit.md} \
     -needs {tests/unmet.tcl} -expect {CI time over the limit}
 case ci_time three_cores -labels {cores} -verdict FAIL -run {tclsh tests/unmet.tcl ci-time tests/cases/gates/elec_ci_time/three_cores.md} \
-    -needs {tests/unmet.tcl} -expect {CI time not measured on the user's machine size}
+    -needs {tests/unmet.tcl} -expect {CI time not measured on the specification's machine size}
 # ---- layout gates
 # Cell DRC, LVS, LEF, abutment array, tap wells, block DRC/LVS, kit XOR. The
 # damage results (tests/damage, tests/cases/damage/*.txt) are carriers: damage-*

@@ -41,7 +41,7 @@ foreach must [list abut-array tapnet-igdar__tap_4 views-committed {*}$stamusts \
               block-sta-igdar_block block-damage-igdar_block] {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
-# The datapath (issue 8, mk/datapath.mk): both flavours placed and routed,
+# The datapath (the specification, section 4; mk/datapath.mk): both flavours placed and routed,
 # both custom columns and their checks, the tt runs of the two columns, the CI
 # Monte Carlo; a step that crashed leaves no result, which must fail
 set dpm {datapath-stim-handshakes datapath-mc-col_n}
@@ -54,7 +54,7 @@ foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-sim-[
 foreach must $dpm {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
-# Monte Carlo of every MOS-NDR cell and the active planted faults (issue 6):
+# Monte Carlo of every MOS-NDR cell and the active planted faults (the specification, sections 6 and 7):
 # a crashed run leaves no result, which must count as a failure
 set musts {}
 foreach c $igdar::order {

@@ -19,14 +19,14 @@ proc unmet::spec_rows {results} {
     dict for {c v} [igdar::spec cells] {
         if {![dict exists $::igdar::cells $c]} {
             lappend rows [igdar::row "requested cell not built" "$c: [dict get $v what] (release [dict get $v release])" \
-                              "no cells/*/cell.tcl entry" "the request names it"]
+                              "no cells/*/cell.tcl entry" "named in [igdar::spec_cite cells]"]
         }
     }
     # requested systems: built when a result of theirs is in this run
     dict for {s v} [igdar::spec systems] {
         if {![llength [lsearch -all -glob $have [dict get $v results]]]} {
             lappend rows [igdar::row "requested system not built" "$s: [dict get $v what] (release [dict get $v release])" \
-                              "no [dict get $v results] result in this run" "the request names it"]
+                              "no [dict get $v results] result in this run" "named in [igdar::spec_cite systems]"]
         }
     }
     # every cell at every supply of the spec (cell.tcl -supply)
@@ -37,17 +37,17 @@ proc unmet::spec_rows {results} {
             if {$v ni [igdar::cell $c supply]} {
                 lassign [igdar::supply_bounds $v] lo nom hi
                 lappend rows [igdar::row "cell not made for a supply" "$c at $v ($lo-$hi V)" \
-                                  "made for [join [igdar::cell $c supply] ,] only (cell.tcl -supply)" "every cell works at $nom V +/- [format %g [expr {100 * [dict get [igdar::spec supplies] $v tol]}]] %"]
+                                  "made for [join [igdar::cell $c supply] ,] only (cell.tcl -supply)" "every cell works at $nom V +/- [format %g [expr {100 * [dict get [igdar::spec supplies] $v tol]}]] % ([igdar::spec_cite supplies])"]
             }
         }
     }
-    # Monte Carlo supplies against the request's bounds
+    # Monte Carlo supplies against the spec's bounds
     foreach {v vdds} [igdar::spec mc_vdd] {
         set tol [dict get [igdar::spec supplies] $v tol]
         foreach x $vdds b [igdar::supply_bounds $v] side {low nominal high} {
             if {abs($x - $b) > 1e-6} {
-                lappend rows [igdar::row "Monte Carlo supply off the request" "$v $side supply (spec mc_vdd: char/mc.tcl, datapath/dp.tcl)" \
-                                  "[format %.2f $x] V" "[format %.2f $b] V ([dict get [igdar::spec supplies] $v nom] V [expr {$side eq {low} ? {-} : {+}}] [format %g [expr {100 * $tol}]] %)"]
+                lappend rows [igdar::row "Monte Carlo supply off the specification" "$v $side supply (spec mc_vdd: char/mc.tcl, datapath/dp.tcl)" \
+                                  "[format %.2f $x] V" "[format %.2f $b] V ([dict get [igdar::spec supplies] $v nom] V [expr {$side eq {low} ? {-} : {+}}] [format %g [expr {100 * $tol}]] %, [igdar::spec_cite mc_vdd])"]
             }
         }
     }
@@ -56,17 +56,17 @@ proc unmet::spec_rows {results} {
         set cf [file join $::root tests cases faults $f.txt]
         set cell [dict get $v cell]
         if {![file exists $cf]} {
-            lappend rows [igdar::row "planted fault not built" "$f: [dict get $v what]" "no tests/cases/faults/$f.txt" "the request's three faults"]
+            lappend rows [igdar::row "planted fault not built" "$f: [dict get $v what]" "no tests/cases/faults/$f.txt" "the three planted faults of [igdar::spec_cite faults]"]
         } elseif {![regexp -line "^cell\\s+$cell\\s*$" [igdar::slurp $cf]]} {
-            lappend rows [igdar::row "planted fault on another cell" "$f (tests/cases/faults/$f.txt)" "not on $cell" "the request: $cell"]
+            lappend rows [igdar::row "planted fault on another cell" "$f (tests/cases/faults/$f.txt)" "not on $cell" "$cell ([igdar::spec_cite faults])"]
         } elseif {"fault-$f-$cell" ni $have} {
-            lappend rows [igdar::row "planted fault not run" "$f on $cell" "no fault-$f-$cell result in this run" "caught by [join [dict get $v caught] { and }]"]
+            lappend rows [igdar::row "planted fault not run" "$f on $cell" "no fault-$f-$cell result in this run" "caught by [join [dict get $v caught] { and }] ([igdar::spec_cite faults])"]
         }
     }
     # damage kinds: each run on at least one cell
     dict for {k v} [igdar::spec damage_kinds] {
         if {![llength [lsearch -all -glob $have damage-$k-*]]} {
-            lappend rows [igdar::row "damage kind not run" "$k: [dict get $v what]" "no damage-$k-* result in this run" "caught by [join [dict get $v caught] { and }]"]
+            lappend rows [igdar::row "damage kind not run" "$k: [dict get $v what]" "no damage-$k-* result in this run" "caught by [join [dict get $v caught] { and }] ([igdar::spec_cite damage_kinds])"]
         }
     }
     # datapath builds and their figures (area, completion delay, energy per
@@ -74,15 +74,15 @@ proc unmet::spec_rows {results} {
     set tt [lindex [igdar::spec simcorners] 0]
     dict for {b v} [igdar::spec datapath_builds] {
         if {"datapath-pex-$b" ni $have} {
-            lappend rows [igdar::row "datapath build not built" "$b: [dict get $v what]" "no datapath-pex-$b result in this run" "the request's four builds"]
+            lappend rows [igdar::row "datapath build not built" "$b: [dict get $v what]" "no datapath-pex-$b result in this run" "the four builds of [igdar::spec_cite datapath_builds]"]
         } elseif {"datapath-sim-$tt-$b" ni $have} {
             lappend rows [igdar::row "datapath figures not measured in this run" "$b: [join [igdar::spec datapath_figures] {, }] at $tt" \
-                              "extracted sim not in make test (make datapath, reports/datapath.md)" "reported for every build (the request)"]
+                              "extracted sim not in make test (make datapath, reports/datapath.md)" "reported for every build ([igdar::spec_cite datapath_figures])"]
         }
     }
     foreach b [igdar::spec datapath_mc_builds] {
         if {"datapath-mc-$b" ni $have} {
-            lappend rows [igdar::row "datapath Monte Carlo not run" $b "no datapath-mc-$b result in this run" [igdar::spec mc_rule]]
+            lappend rows [igdar::row "datapath Monte Carlo not run" $b "no datapath-mc-$b result in this run" "[igdar::spec mc_rule] ([igdar::spec_cite mc_rule])"]
         }
     }
     # the CI time, as last measured on a clean clone (reports/ci_time.md)
@@ -97,7 +97,7 @@ proc unmet::ci_time_rows {{f {}}} {
     set lim [igdar::spec ci_limit_min]
     set cores [igdar::spec ci_limit_cores]
     if {$f eq ""} { set f [file join $::root reports ci_time.md] }
-    set limit "$lim min (the specification, section 9) on $cores cores"
+    set limit "$lim min on $cores cores ([igdar::spec_cite ci_limit_min])"
     set where [string map [list $::root/ {}] [file normalize $f]]
     if {![file exists $f]} { return [list [igdar::row "CI time not measured" $where "no report" $limit]] }
     set t [igdar::slurp $f]
@@ -105,7 +105,7 @@ proc unmet::ci_time_rows {{f {}}} {
         return [list [igdar::row "CI time not measured" $where "no total wall time on a stated core count" $limit]]
     }
     if {$n > $cores} {
-        return [list [igdar::row "CI time not measured on the user's machine size" $where "$s s on $n cores" $limit]]
+        return [list [igdar::row "CI time not measured on the specification's machine size" $where "$s s on $n cores" $limit]]
     }
     if {$s > 60 * $lim} {
         return [list [igdar::row "CI time over the limit" $where "$s s ([format %.1f [expr {$s / 60.0}]] min) on $n cores" $limit]]

@@ -5,7 +5,7 @@
 # -claim: the Monte Carlo conditions (char/mc.tcl, reports/mc.md) at which the cell
 # switches and holds in every sample; `make test` checks them (mk/mc.mk), the rest are
 # reported as FAIL-known.  From the full run (make mc): C4 (MNDR L 1.13, re-centred for
-# the mission's tt 3.0 V) passes 1000 of 1000 at tt process 3.0/3.3/3.6 V; it fails to set
+# the specification's low supply at tt) passes 1000 of 1000 at tt process 3.0/3.3/3.6 V; it fails to set
 # in 2.2 % at sf 3.0 V and to hold low in 1 of 1000 at ff and fs 3.6 V; C6's window
 # (1/11 of Ip) is narrower than its spread at both supply extremes.
 # -supply 3v3 (C4, C6): at 5 V the fixed-size peak has moved out of the window (the

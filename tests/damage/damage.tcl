@@ -652,7 +652,7 @@ proc dmg::lib {corner {libfile {}}} {
                 lappend notes "halving slew 0/load 0 instead: [expr {$got ? {caught} : {NOT caught (UNMET)}}]"
                 if {!$got} {
                     lappend unmet [igdar::row "damage not caught" "lib $cell cell_rise slew 0 load 0 halved ([file tail $libfile])" \
-                                       "passes the re-simulation (it compares timing 0, slew 2, load 2 only)" "every Liberty delay halved is caught"]
+                                       "passes the re-simulation (it compares timing 0, slew 2, load 2 only)" "every Liberty delay halved is caught ([igdar::spec_cite damage_kinds])"]
                 }
             } elseif {$got} {
                 lappend caught "$name caught by resim ([short $det 90])"

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted faults (issue 6, the mission's three): damaged copies of real cells,
+# Planted faults (the specification's three, section 7): damaged copies of real cells,
 # built under build/faults/ at test time, each of which the named check must
 # catch while an undamaged copy built the same way passes it.
 #

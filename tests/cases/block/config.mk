@@ -1,4 +1,4 @@
-# The Igdar test block (issue 7), in the shape of an ORFS design config.mk.
+# The Igdar test block (the specification, section 9), in the shape of an ORFS design config.mk.
 # Included by mk/block.mk after flow/platform/config.mk.
 export DESIGN_NAME      := igdar_block
 export VERILOG_FILES    := $(IGDAR_ROOT)/tests/cases/block/igdar_block.v

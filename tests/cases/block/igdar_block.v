@@ -1,4 +1,4 @@
-// Igdar test block (issue 7): completion detection over a 6-bit dual-rail word,
+// Igdar test block (the specification, section 9): completion detection over a 6-bit dual-rail word,
 // small enough for CI, using every row cell of the library at least once.
 // Yosys maps the RTL part to Igdar cells; the C-elements and the drive-strength
 // cells that synthesis would not choose are instantiated by hand below.

@@ -1,4 +1,4 @@
-// Synth-check case (issue 15): a 4-bit counter. Igdar has no flip-flop, so
+// Synth-check case: a 4-bit counter. Igdar has no flip-flop, so
 // Yosys cannot map the register to Igdar cells; flow/block.tcl synth must FAIL
 // naming the unmapped cells (mk/block.mk: build/results/synthcase-counter4.result).
 // expect-unmapped: 4   (one flip-flop per bit; flow/block.tcl synthcase checks the count)

@@ -1,4 +1,4 @@
-// Synth-check case (issue 15): a level-sensitive latch written as always @*
+// Synth-check case: a level-sensitive latch written as always @*
 // with an incomplete assignment. Igdar has no latch that Yosys can map to;
 // flow/block.tcl synth must FAIL naming the unmapped cells, not stop on a Tcl
 // error (mk/block.mk: build/results/synthcase-latch.result).

@@ -22,21 +22,25 @@ make -j$(nproc) test     # the same, then tally every check: "N passed, M failed
 ```
 
 `.ci/run` installs what a fresh machine may lack, then runs exactly the second (38.3 min on
-2 cores from a clean clone, `reports/ci_time.md`; the user's limit is 60). `make block` runs only the test block, `make datapath`
+2 cores from a clean clone, `reports/ci_time.md`; the specification's limit, section 9, is 60). `make block` runs only the test block, `make datapath`
 only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
 
 ## The spec and the UNMET list
 
-`tech/spec.tcl` holds every number and list the user's request fixes, once: the supplies
+`tech/spec.tcl` holds every number and list the specification fixes, once, each entry with
+the section it comes from (`-sec N`; an entry without one, or with a section outside 1-12,
+stops with an error: `tests/cases/cli/spec_no_section.txt`, `spec_section_13.txt`): the supplies
 (3.3 V and 5.0 V, each +/- 10 %), the Liberty and function-sim corners, the Monte Carlo
 supplies, sections and sample counts (full run and CI), the "every sample holds and switches"
 rule, the Liberty re-simulation tolerance (10 %), the CI limit (60 min on 2 cores), every
-cell the request names (the later release's MOBILE NMAJ3 PET and NET included), the systems
+cell the specification names (the later release's MOBILE NMAJ3 PET and NET included), the systems
 (the datapath, the single-phase pipeline), the four datapath builds and their figures, the
 three planted faults and the five CI damage kinds. The Makefile (through `build/spec.mk`),
 the steps, the checks and the report writers read it (`igdar::spec NAME` stops on an unknown
-name); `tclsh scripts/igdar.tcl spec NAME` prints one value.
+name); `tclsh scripts/igdar.tcl spec NAME` prints one value and its section, e.g.
+`spec ci_limit_min` prints `60` and `(the specification, section 9)`. Project decisions that
+serve a section (the STA clock margin, utilisations, RC corner pairs) say so in their comment.
 
 `make test` ends with `N passed, M failed` and then the **UNMET list**, one block with its
 own count:
@@ -49,27 +53,28 @@ UNMET 89
   ...
   max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.379 ns | limit: max_transition 2.500 ns (Liberty)
   ...
-  requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: the request names it
+  requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: named in the specification, sections 3, 5
 ```
 
-In this release (a clean-clone run of the issue-15 head): 35 Monte Carlo conditions a cell does
+In this release (a clean-clone run of the previous release): 35 Monte Carlo conditions a cell does
 not claim (the baseline C4/C6's FAIL-known ones, and the skewed-corner mismatch at 4.5/5.5 V,
 never run), 5 claimed conditions the full run has at 500 samples only (the baseline C6), the
-Monte Carlo at 3.0/3.6 V where the request says 2.97/3.63 V, 3 cells made for 3.3 V only,
+Monte Carlo at 3.0/3.6 V where the specification says 2.97/3.63 V, 3 cells made for 3.3 V only,
 18 Liberty delays halved outside the one re-simulated point and not caught, 23 pin/corner
 pairs over the Liberty's max transition in the routed blocks (the MOS-NDR outputs), the two
 MOBILE NMAJ3 cells and the single-phase pipeline not built.
 
 Each row says what falls short, where (cell, condition, build, file), the number seen and
-the limit or request it falls short of. A row is not a failed check: the checks pass or fail
-on what this release claims, and the list shows everything the request asks that is not
+the limit it falls short of, citing the section of the specification its spec entry names.
+A row is not a failed check: the checks pass or fail on what this release claims, and the
+list shows everything the specification asks that is not
 built, met or measured yet. Rows come from two places: the steps write them into their result
 files (`igdar::result ... unmet`, `igdar::row`: Monte Carlo conditions a cell does not claim,
 with the full run's count from `reports/mc.md`; damage noted as not caught; pins over the
 Liberty's max transition or max capacitance in the routed blocks; datapath supplies not
 claimed), and `tests/unmet.tcl` compares the spec with the registry, this run's results and
 the committed reports (requested cells and systems not built, cells not made for a supply,
-Monte Carlo supplies off the request's +/- 10 %, faults or damage kinds not run, datapath
+Monte Carlo supplies off the specification's +/- 10 %, faults or damage kinds not run, datapath
 figures not measured in this run, the CI time last measured in `reports/ci_time.md`). The
 list is empty only when everything is built and met; `make release` refuses, naming the
 rows, while it holds one (or while a check fails).
@@ -248,7 +253,7 @@ and +30 % (C6) area plus one 23.44 um2 bias cell and ~66 uA per row, and a set d
 ns instead of 0.9 (half the input current); the energy per handshake halves.
 **No row-biased C2**: the tracking C2 `igdar__ndrct2_1` already holds everywhere, and with
 two limiter units the study put Ip/I1 at 1.88-1.95, too near the set edge of its window 1-2.
-The planted half-width fault of the mission stays on the baseline C4 (the paper's cell). In
+The planted half-width fault of the specification (section 7) stays on the baseline C4 (the paper's cell). In
 the row-biased C4 the device that sets the peak is the limiter; its half (2 units) is drawable
 and a second planted fault (`halfwidthb`) draws it, which the Monte Carlo check must catch.
 
@@ -341,7 +346,7 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
   committed file differs; `make views-update` copies the new views in.
   `build/reports/char_benchmark.md` records the characterisation time per cell deck.
 
-## 5 V operation (issue 10, first part)
+## 5 V operation (the specification, section 5)
 The g5v0d10v5 devices are rated for 5 V, so every cell is also built for 5.0 V +/- 10 %:
 corners `tt_025C_5v00`, `ss_100C_4v50`, `ff_n40C_5v50` (named as the kit names its own).
 A cell states the supplies it is made for in its `cell.tcl` (`-supply {3v3 5v0}`, the
@@ -413,7 +418,7 @@ corners only).
    (re-simulation; 9.5 % off must pass, like the control). A
    KLayout XOR of diff/poly/met1 finds no Igdar cell equal to any of ~4000 kit cells, and
    finds a kit cell copied into the set (self-test). `make damage` runs only these
-   (the mission's planted faults are item 12).
+   (the specification's planted faults, section 7, are item 12).
 10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
    tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
    of every MOS-NDR cell (baseline, tracking, row-biased) from the extracted cells, PNG
@@ -443,7 +448,7 @@ corners only).
 Results land in `build/` (never committed); `reports/cells.md` and
 `reports/compare_hvl.md` are regenerated.
 
-## Monte Carlo and planted faults (`make mc`, issue 6)
+## Monte Carlo and planted faults (`make mc`; the specification, sections 6 and 7)
 
 **What the kit provides for g5v0d10v5** (read from `combined/`, measured in `reports/mc.md`):
 mismatch (`*_mm` sections, `MC_MM_SWITCH=1`) is a per-instance Vth shift only, 8.2 mV/sqrt(WL)
@@ -483,7 +488,7 @@ model section, so the CI samples are the full run's first 20.
 condition, so a new variant such as a tracking NDR cell drops in and is held to all):
 - igdar__ndrc2_1: every condition, 0 failures in 1000 samples each; worst g_set 5.8 sigma at
   mc 3.0 V.
-- igdar__ndrc4_1: **every sample at tt process and 3.0, 3.3 and 3.6 V (the mission's
+- igdar__ndrc4_1: **every sample at tt process and 3.0, 3.3 and 3.6 V (the specification's
   condition)**, and ss at both supplies, ff and fs at 3.0 V, sf at 3.6 V. Worst claimed margin:
   3.9 sigma, g_set at mc 3.0 V (9.2 % +/- 2.3 %) and g_lo at mc 3.6 V (7.4 % +/- 1.9 %). Not
   claimed: sf 3.0 V (22 of 1000 fail to set), ff and fs 3.6 V (1 of 1000 each fails to hold
@@ -626,10 +631,10 @@ other target is keyed to a design with `$(call BLOCK_KEYED,TARGET,DESIGN)`: `rep
 is always the test block's (its report line says FAIL, naming the steps, when one of them is
 missing or failed). The datapath below is two such designs.
 
-## The datapath (`make datapath`, issue 8)
+## The datapath (`make datapath`; the specification, section 4)
 
 An 8-bit dual-rail register with completion detection (`datapath/igdar_dp.v`, written
-from the mission's description): eight bit slices, each a dual-rail latch
+from the specification's description, section 4): eight bit slices, each a dual-rail latch
 (`igdar__drlatch_1`) and a valid OR of its two latched rails (`igdar__or2_1`), the eight
 valid signals merged four at a time by two C4s, those two by a C2 whose output is `done`.
 
@@ -723,7 +728,7 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
    of the supply current per handshake, static currents from the last 5 ns of the full and
    empty rests. A self-test re-reads the same waveforms with the first word's last bit
    removed from the model: `done` must be found wrong. `make test` runs tt for all four
-   builds (the request's figures, completion delay and energy per handshake, measured in
+   builds (the specification's figures, section 4: completion delay and energy per handshake, measured in
    every run; ~1 min each); `make datapath` adds ss and ff for all four, and writes
    `reports/datapath.md`.
 6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
