@@ -793,7 +793,7 @@ append o "VDD [join $VDDS { / }] V (`alter` inside `.control`), $TEMP C at every
 append o "no mismatch. DC sweeps of V(Y) in $DV V steps; every bench has one igdar__inv_1 on Y.\n\n"
 
 append o "## Sizing rationale\n\n"
-append o "The cell follows Nunez, Avedillo, Quintana (DoCEIS 2012, the RTD-inspired MOS-NDR Muller C-element):\n"
+append o "The cell follows \"Compact and Power Efficient MOS-NDR Muller C-Elements\" (Nunez, Avedillo, Quintana), section 3:\n"
 append o "N PMOS inputs in parallel from VPWR to Y against one NDR device from Y to ground. All inputs off\n"
 append o "(logic 1): only the NDR's rising branch meets the input line, Y low (L1). All on (logic 0): the input\n"
 append o "current exceeds the NDR peak Ip, only the high intersection remains (H2). With 1..N-1 on, the input current\n"

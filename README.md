@@ -270,8 +270,8 @@ stack wins down to 2.7 V (Y falls 1.4 ns after the last input); C2 keeper at L 1
 at sf, -40 C, 3.0 V; at L 2.0 it wins at 2.7 V. Only the keeper gate route uses met1.
 
 ### The tree-and-latch C4 (`cells/ctree/`)
-After Wuu and Vrudhula (1993) as the DoCEIS paper describes it (the 1993 paper itself is
-not in shared/refs): a NAND tree (NAND2(A,B), NAND2(C,D), then NOR2) gives S = 1 when all
+After Wuu and Vrudhula (1993) as "Compact and Power Efficient MOS-NDR Muller C-Elements",
+section 4, describes it (the 1993 paper itself is not among the reference documents): a NAND tree (NAND2(A,B), NAND2(C,D), then NOR2) gives S = 1 when all
 four inputs are 1; a NOR tree (NOR2(A,B), NOR2(C,D), then NAND2) gives RB = 0 when all are
 0; a latch holds YB between: pull-down S || (Y . RB), pull-up RB || (S . Y), then an
 output inverter, so **Y is not inverted** and nothing fights (S = 1 and RB = 0 never occur
@@ -434,7 +434,8 @@ corners only).
    Monte Carlo check must fail).
 
 13. `make paper` (part of `make`, not of the test; ~2.5 min): `reports/paper_compare.md`,
-   the DoCEIS 2012 paper's area ratio and power crossover recomputed for
+   the area ratio and power crossover of "Compact and Power Efficient MOS-NDR Muller
+   C-Elements", section 4, recomputed for
    igdar__ndrc4_1 and igdar__ctree4_1 (compare only), plot `build/reports/paper_power.png`.
    Summary (tt, 3.3 V): gate area W x L 3.23 um2 (NDR C4) against 7.32 um2 (tree C4),
    ratio 2.3 (paper 8.0: 0.312 against 2.506 um2); placed 35.2 against 62.5 um2, ratio 1.8.

@@ -19,7 +19,7 @@ no mismatch. DC sweeps of V(Y) in 0.005 V steps; every bench has one igdar__inv_
 
 ## Sizing rationale
 
-The cell follows Nunez, Avedillo, Quintana (DoCEIS 2012, the RTD-inspired MOS-NDR Muller C-element):
+The cell follows "Compact and Power Efficient MOS-NDR Muller C-Elements" (Nunez, Avedillo, Quintana), section 3:
 N PMOS inputs in parallel from VPWR to Y against one NDR device from Y to ground. All inputs off
 (logic 1): only the NDR's rising branch meets the input line, Y low (L1). All on (logic 0): the input
 current exceeds the NDR peak Ip, only the high intersection remains (H2). With 1..N-1 on, the input current
