@@ -119,7 +119,37 @@ proc igdar::step_compare_hvl {} {
     append t "NLDM tables at the anchor's point (input slew 0.216 ns, the anchor's load). Ratios are\n"
     append t "ours / hvl: area and delay want <= 1 and <= 0.9. Energy: internal rise + fall energy\n"
     append t "(pJ) per output cycle, each library's own convention.\n\n"
-    append t "| cell | hvl | corner | arc | load pF | area ratio | rise ns (ours/hvl) | fall ns (ours/hvl) | rise ratio | fall ratio | energy pJ (ours/hvl) |\n"
+    # our corners compared: the typical and slow function-sim corners of the 3.3 V
+    # supply, each against the anchor's corner of the same process and temperature
+    set ours [dict create]
+    foreach k $igdar::simcorners {
+        if {[igdar::corner_supply $k] ne "3v3"} continue
+        set c [dict get $igdar::corners $k]
+        dict set ours "[dict get $c lib] [dict get $c temp]" $k
+    }
+    set sup [dict get [igdar::spec supplies] 3v3]
+    set pairs [dict create]
+    foreach r $rows {
+        set hk [lindex [split $r ,] 5]
+        if {![regexp {^([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)$} $hk -> hl neg ht v1 v2]} continue
+        set ht [expr {($neg eq "n" ? -1 : 1) * [scan $ht %d]}]
+        if {![dict exists $ours "$hl $ht"]} continue
+        set k [dict get $ours "$hl $ht"]
+        set hv [expr {[scan $v1 %d] + [scan $v2 %d] / 100.0}]
+        set ov [dict get $igdar::corners $k vdd]
+        # the same supply class: within the supply's tolerance of ours
+        if {abs($hv - $ov) > [dict get $sup nom] * [dict get $sup tol]} continue
+        dict set pairs $hk [list $k $ov $hv]
+    }
+    dict for {hk x} $pairs {
+        lassign $x k ov hv
+        if {abs($hv - $ov) > 1e-6} {
+            append t "Our corner $k is at [format %.2f $ov] V, the specification's [expr {$ov < $hv ? {low} : {high}}] supply ([format %g [dict get $sup nom]] V [expr {$ov < $hv ? {-} : {+}}] [format %g [expr {100 * [dict get $sup tol]}]] %,\n"
+            append t "section 6); hvl publishes that process and temperature at [format %.2f $hv] V ($hk). Its rows compare ours\n"
+            append t "at [format %.2f $ov] V with hvl at [format %.2f $hv] V.\n\n"
+        }
+    }
+    append t "| cell | hvl | corner (ours / hvl) | arc | load pF | area ratio | rise ns (ours/hvl) | fall ns (ours/hvl) | rise ratio | fall ratio | energy pJ (ours/hvl) |\n"
     append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
     set n 0
     set libs [dict create]
@@ -131,11 +161,14 @@ proc igdar::step_compare_hvl {} {
         foreach r $rows {
             set x [split $r ,]
             lassign $x cell - - - harea corner - arc - slew load rise fall rp fp
-            if {$cell ne $hv || $corner ni {tt_025C_3v30 ss_100C_3v00}} continue
+            if {$cell ne $hv || ![dict exists $pairs $corner]} continue
             if {$harea eq ""} continue
+            set hcorner $corner
+            set corner [lindex [dict get $pairs $hcorner] 0]
+            set cname [expr {$corner eq $hcorner ? $corner : "$corner / $hcorner"}]
             set ar [format %.2f [expr {$area / $harea}]]
             if {$arc eq ""} {
-                append t "| $c | $hv | $corner | - | - | $ar | - | - | - | - | - |\n"
+                append t "| $c | $hv | $cname | - | - | $ar | - | - | - | - | - |\n"
                 continue
             }
             if {![dict exists $libs $corner]} {
@@ -145,7 +178,7 @@ proc igdar::step_compare_hvl {} {
             lassign [split $arc >] p
             set p [string trimright $p -]
             set ai [char::arc_index $lt $c $p]
-            if {$ai < 0} { append t "| $c | $hv | $corner | $arc | $load | $ar | no arc | | | | |\n"; continue }
+            if {$ai < 0} { append t "| $c | $hv | $cname | $arc | $load | $ar | no arc | | | | |\n"; continue }
             set vals {}
             foreach k {cell_rise cell_fall rise_power fall_power} {
                 if {[catch {dict set vals $k [char::interp [char::lib_table $lt $c $ai $k] $slew $load]}]} { dict set vals $k "" }
@@ -154,7 +187,7 @@ proc igdar::step_compare_hvl {} {
             set oe [expr {[dict get $vals rise_power] + [dict get $vals fall_power]}]
             set he [expr {$rp + $fp}]
             append t [format "| %s | %s | %s | %s | %.4f | %s | %.3f / %.3f | %.3f / %.3f | %.2f | %.2f | %.3f / %.3f |\n" \
-                $c $hv $corner $arc $load $ar $or $rise $of $fall [expr {$or/$rise}] [expr {$of/$fall}] $oe $he]
+                $c $hv $cname $arc $load $ar $or $rise $of $fall [expr {$or/$rise}] [expr {$of/$fall}] $oe $he]
             incr n
         }
     }

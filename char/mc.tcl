@@ -47,32 +47,34 @@ set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
 
-# a condition's name: model section and VDD (mc 3.0 -> mc_3v00, ss_mm 4.5 -> ss_mm_4v50)
+# a condition's name: model section and VDD (mc 2.97 -> mc_2v97, ss_mm 4.5 -> ss_mm_4v50)
 namespace eval mc {}
 proc mc::cond_name {sec vdd} { return ${sec}_[string map {. v} [format %.2f $vdd]] }
 
 namespace eval mc {
-    # name -> {lib SECTION vdd V kind pm|mm}, from the spec (tech/spec.tcl): pm = the
+    # name -> {lib SECTION vdd V kind pm|mm supply 3v3|5v0}, from the spec
+    # (tech/spec.tcl mc_vdd, each supply's low, nominal and high VDD): pm = the
     # kit's process section (`mc`) with MC_MM_SWITCH=1 added (mismatch) at each
     # supply's low, nominal and high VDD; mm = CORNER_mm (mismatch) at its low and
-    # high VDD. Names: SECTION_VvVV (mc_3v00, ss_mm_4v50).
+    # high VDD. Names: SECTION_VvVV (mc_2v97, ss_mm_4v50).
     variable conds {}
     foreach {v vdds} [igdar::spec mc_vdd] {
         foreach sec [igdar::spec mc_process] {
-            foreach x $vdds { dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind pm] }
+            foreach x $vdds { dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind pm supply $v] }
         }
         foreach sec [igdar::spec mc_mismatch] {
             foreach x [list [lindex $vdds 0] [lindex $vdds end]] {
-                dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind mm]
+                dict set conds [cond_name $sec $x] [list lib $sec vdd $x kind mm supply $v]
             }
         }
     }
     variable temp 25          ;# C, as reports/ndr.md
-    # V(Y) grid: 0.1 V steps to 0.2 V, 0.025 V to 2.0 V (the NDR peak, valley and
-    # the held-low levels lie there), 0.1 V to VDD (only the high levels)
-    variable grid {0.2 0.1 2.0 0.025 0.1}
-    # at 4.5-5.5 V the valley lies at 1.9-2.6 V: the fine segment runs to 3.0 V there
-    variable grid5 {0.2 0.1 3.0 0.025 0.1}
+    # V(Y) grid per supply {v1 s1 v2 s2 s3}: steps of s1 to v1, s2 to v2 (the NDR
+    # peak, valley and the held-low levels lie there), then equal steps of at most
+    # s3 to VDD (only the high levels), their size chosen so that VDD itself is a
+    # grid point (3.30 V: 13 x 0.1 V; 2.97 V: 10 x 0.097 V; 3.63 V: 17 x 0.0959 V).
+    # At 4.5-5.5 V the valley lies at 1.9-2.6 V: the fine segment runs to 3.0 V there.
+    variable grids {3v3 {0.2 0.1 2.0 0.025 0.1} 5v0 {0.2 0.1 3.0 0.025 0.1}}
     variable chunk 20         ;# instances per parse (ngspice's setup and Newton
                               ;# iterations grow faster than linearly with them)
     variable part 10          ;# chunks per ngspice process: each mc_source grows
@@ -107,7 +109,7 @@ proc mc::cond {c} {
 }
 # the supply class of a condition (3v3 / 5v0, as igdar::corner_supply) and the
 # conditions at the supplies a cell is made for (cell.tcl -supply)
-proc mc::supply {c} { expr {[dict get [cond $c] vdd] > 4.0 ? "5v0" : "3v3"} }
+proc mc::supply {c} { dict get [cond $c] supply }
 proc mc::conds_of {cell} {
     variable conds
     set sup [igdar::cell $cell supply]
@@ -148,10 +150,18 @@ proc mc::seed {cond k} {
 
 # ---------------------------------------------------------------- deck
 # the x -> V(Y) breakpoints of the grid (x counts steps); x_end for VDD
-# the grid of a supply (VDD above 4 V: grid5)
+# the grid at VDD: that of the spec's supply whose low..high VDD holds it, its
+# last step the largest of at most s3 that divides VDD - v2 evenly
 proc mc::grid_of {vdd} {
-    variable grid; variable grid5
-    expr {$vdd > 4.0 ? $grid5 : $grid}
+    variable grids
+    set sup ""
+    foreach {v xs} [igdar::spec mc_vdd] {
+        if {$vdd >= [lindex $xs 0] - 1e-9 && $vdd <= [lindex $xs end] + 1e-9} { set sup $v; break }
+    }
+    if {$sup eq ""} { die "VDD $vdd lies in no supply's range (spec mc_vdd: [igdar::spec mc_vdd])" }
+    lassign [dict get $grids $sup] v1 s1 v2 s2 s3
+    set n [expr {int(ceil(($vdd - $v2) / $s3 - 1e-9))}]
+    return [list $v1 $s1 $v2 $s2 [expr {($vdd - $v2) / $n}]]
 }
 proc mc::grid_pwl {vdd} {
     lassign [grid_of $vdd] v1 s1 v2 s2 s3
@@ -191,8 +201,16 @@ proc mc::deck {cell conds pex m ks full dir} {
     append d ".option klu\n.temp $temp\n.include $pex\n.include $lpex\n"
     # a -bias cell: each sample has its own bias cell (its own mismatch draw)
     foreach f [lindex [igdar::bias_bench $cell c vdd] 0] { append d ".include $f\n" }
-    # Y forced through the ammeters by ysw = the grid as a function of the swept x
-    append d "Vdd vdd 0 $vdd0\nVx x 0 0\nBsw ysw 0 V = pwl(v(x), [join [grid_pwl $vdd0] {, }])\n"
+    # Y forced through the ammeters by ysw = the grid as a function of the swept x:
+    # the fine segments are those of the deck's supply (the same for all its
+    # conditions), the last step is the source s3's value, set with VDD per condition
+    set fine [lrange [grid_pwl $vdd0] 0 5]
+    foreach cd $conds {
+        if {[lrange [grid_pwl [dict get [cond $cd] vdd]] 0 5] ne $fine} { die "deck: $cd has another fine grid than [lindex $conds 0]" }
+    }
+    lassign $fine - - - - x2 v2
+    append d "Vdd vdd 0 $vdd0\nVx x 0 0\nVs3 s3 0 [lindex [grid_of $vdd0] 4]\n"
+    append d "Bsw ysw 0 V = pwl(v(x), [join $fine {, }], [expr {$x2 + 1000}], $v2) + max(v(x) - $x2, 0) * v(s3)\n"
     foreach p $ins { append d "VG$p g$p 0 $vdd0\n" }
     set vecs {}
     for {set i 1} {$i <= $m} {incr i} {
@@ -213,7 +231,7 @@ proc mc::deck {cell conds pex m ks full dir} {
         set vi 0
         foreach cd $conds {
             set vdd [dict get [cond $cd] vdd]
-            append d "alter vdd = $vdd\n"
+            append d "alter vdd = $vdd\nalter vs3 = [lindex [grid_of $vdd] 4]\n"
             foreach pm [patterns $n [expr {$full && $k == 0}]] {
                 set i 0
                 foreach p $ins { append d "alter vg$p = [expr {($pm >> $i) & 1 ? 0 : $vdd}]\n"; incr i }

@@ -69,10 +69,10 @@ proc mc::report {dir args} {
     append o "## Method\n\n"
     append o "Magic R+C netlists (`build/cells/<cell>/<cell>_pex.spice`), one extracted igdar__inv_1 on Y per\n"
     append o "sample, [set mc::temp] C. One deck per cell and model section (its conditions differ in VDD, set by `alter`),\nmodels loaded once; the deck holds [set mc::chunk]\n"
-    lassign $mc::grid g1 s1 g2 s2 s3
+    set gs [lmap {v g} $mc::grids {lassign $g g1 s1 g2 s2 s3; string cat "$v: steps $s1 V to $g1 V, $s2 V to $g2 V, then equal steps of at most $s3 V ending on VDD"}]
     append o "instances (one chunk), each with its own 0 V ammeter on Y, all forced by one source swept 0..VDD\n"
-    append o "(steps $s1 V to $g1 V, $s2 V to $g2 V, $s3 V above); `setseed S; mc_source` redraws the next chunk (a new\n"
-    append o "process draw and new mismatch).\n"
+    append o "([join $gs {; }]: [join [lmap {v xs} [igdar::spec mc_vdd] {join [lmap x $xs {string cat "$x V [format %.4f [lindex [mc::grid_of $x] 4]]"}] {, }}] {, }]);\n"
+    append o "`setseed S; mc_source` redraws the next chunk (a new process draw and new mismatch).\n"
     append o "Per chunk the input patterns k = 0, 1, N-1, N are swept (k = 2..N-2 follow: see monotony); the first\n"
     append o "chunk of each deck sweeps all 2^N patterns and checks that F only falls as inputs turn on.\n"
     append o "Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own Ip):\n\n"

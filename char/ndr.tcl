@@ -24,15 +24,19 @@ foreach t {ngspice xschem python3} {
 
 # ------------------------------------------------------------------ setup
 set CORNERS {tt ss ff sf fs}
-# -supply 5v0: the same at 4.5 / 5.0 / 5.5 V (reports/ndr_5v0.md, build/ndr_5v0/),
-# without the inner-NMOS L study (a sizing study for the 3.3 V cells)
+# The supplies are the spec's (tech/spec.tcl vdds: each supply's low, nominal and
+# high VDD, 2.97 / 3.30 / 3.63 V for 3v3). -supply 5v0: the same at 4.50 / 5.00 /
+# 5.50 V (reports/ndr_5v0.md, build/ndr_5v0/), without the inner-NMOS L study (a
+# sizing study for the 3.3 V cells)
+source [file join $root tech spec.tcl]
 set SUPPLY  3v3
 if {[set i [lsearch $argv -supply]] >= 0} { set SUPPLY [lindex $argv [expr {$i + 1}]] }
-switch -- $SUPPLY {
-    3v3 { set VDDS {3.0 3.3 3.6}; set SUF "" }
-    5v0 { set VDDS {4.5 5.0 5.5}; set SUF _5v0 }
-    default { puts stderr "ndr: -supply must be 3v3 or 5v0, got '$SUPPLY'"; exit 2 }
+if {![dict exists [igdar::spec vdds] $SUPPLY]} {
+    puts stderr "ndr: -supply must be one of the spec's supplies ([dict keys [igdar::spec vdds]]), got '$SUPPLY'"; exit 2
 }
+set VDDS [dict get [igdar::spec vdds] $SUPPLY]
+# the first supply's report keeps the plain name (reports/ndr.md), the others carry theirs
+set SUF [expr {$SUPPLY eq [lindex [dict keys [igdar::spec vdds]] 0] ? "" : "_$SUPPLY"}]
 set VNOM    [lindex $VDDS 1]     ;# the nominal supply: delays, currents, energy, L centring
 set TEMP    25
 set DV      0.005         ;# V, DC sweep step of Y (main decks)
@@ -169,7 +173,7 @@ proc main_deck {corner mode} {
     set incs [list $INVNET $BIASNET]
     foreach {cell n} $CELLS { lappend incs $NET($cell) }
     foreach f [lsort -unique $incs] { append d ".include [file normalize $f]\n" }
-    append d "Vdd vdd 0 3.3\nVsw ysw 0 0\n"
+    append d "Vdd vdd 0 [lindex $VDDS 1]\nVsw ysw 0 0\n"
     set vecs {}
     foreach {cell n} [expr {$mode eq "dc" ? $CELLS : {}}] {
         set ins [lrange {A B C D E F} 0 [expr {$n-1}]]
@@ -269,7 +273,7 @@ proc l_deck {corner} {
     append d ".lib $LIB $corner\n.temp $TEMP\n.param lndr=1.0\n"
     spit $W/lstudy_cells.spice [lstudy_subckts]
     append d ".include [file normalize $W/lstudy_cells.spice]\n"
-    append d "Vdd vdd 0 3.3\nVsw ysw 0 0\n"
+    append d "Vdd vdd 0 [lindex $VDDS 1]\nVsw ysw 0 0\n"
     append d "VP1 ysw p1 0\nXP1 p1 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1.0\n"
     set vecs [list i(vp1)]
     foreach {cell n} $LSCELLS {
@@ -746,15 +750,15 @@ foreach {cell n} $CELLS {
             plot $nm $spec; lappend PNGS $nm
         }
     }
-    # L study plot: margins vs L at tt 3.3 and worst case (baseline cells)
+    # L study plot: margins vs L at tt nominal VDD and worst case (baseline cells)
     if {$cell ni $LSCELLS} continue
     set spec "size 480 320\ntitle $short MARGINS VS L(MNDR) 2X0.42\nxlabel L UM\nylabel MARGIN %\nxrange 0.5 3.5\nxticks 0.5\nyrange -40 40\nyticks 10\nhline 0 120 120 120\n"
-    set ml [dict get $LS [list $cell f2 tt 3.3]]
+    set ml [dict get $LS [list $cell f2 tt $VNOM]]
     set a {}; set b {}; set w {}
     for {set j 0} {$j < [llength $LGRID]} {incr j} {
         lappend a [lindex $ml $j 0]; lappend b [lindex $ml $j 1]; lappend w [lindex [mwc $cell f2 [lindex $LGRID $j]] 0]
     }
-    append spec [series {0 0 220} 2 "HOLD TT3.3" $LGRID $a 1 100] [series {220 0 0} 2 "SET TT3.3" $LGRID $b 1 100] [series {0 0 0} 2 "WORST ALL" $LGRID $w 1 100]
+    append spec [series {0 0 220} 2 "HOLD TT$VNOM" $LGRID $a 1 100] [series {220 0 0} 2 "SET TT$VNOM" $LGRID $b 1 100] [series {0 0 0} 2 "WORST ALL" $LGRID $w 1 100]
     plot lstudy_$short $spec; lappend PNGS lstudy_$short
 }
 # device corner check plot is not needed: a table suffices
@@ -810,15 +814,39 @@ foreach {cell n} $CELLS {
     append o "| $cell | [geomd $cell MPA] | [geomd $cell MPINV] | [geomd $cell MNINV] | [geomd $cell MNDR] | [geomd $cell MNLIM] | [geomd $cell MPVAL] | [geomd $cell MNVAL] |\n"
 }
 append o "\n"
+# the figures the rationale quotes, from this run: the row-biased cells' Ip/(N I1)
+# (their limiter has N units) and valley current, the baseline MPVAL's valley
+# current at sf and the lowest supply
+set shr {}; set ivb {}; set ivsf {}
+foreach c $CORNERS {
+    foreach v $VDDS {
+        foreach {cell n} $CELLS {
+            if {![dict exists $R [list $c $v $cell]]} continue
+            set e [dict get $R [list $c $v $cell]]
+            if {[string match igdar__ndrcb* $cell]} {
+                lappend shr [expr {[dict get $e ndr ip] / [dict get $e I1] / $n}]
+                lappend ivb [dict get $e ndr iv]
+            } elseif {[dict exists $LCELLS $cell] && $c eq "sf" && $v eq [lindex $VDDS 0]} {
+                lappend ivsf [dict get $e ndr iv]
+            }
+        }
+    }
+}
+proc rng {xs fmt scale} {
+    if {![llength $xs]} { return "-" }
+    set a [format $fmt [expr {[tcl::mathfunc::min {*}$xs] * $scale}]]
+    set b [format $fmt [expr {[tcl::mathfunc::max {*}$xs] * $scale}]]
+    return [expr {$a eq $b ? $a : "$a-$b"}]
+}
 append o "The row-biased variants igdar__ndrcbN_1 (tracking, `tools/ndrb_study.py` chose the sizes): MNDR is a switch in\n"
 append o "series with MNLIM, N_lim units of 0.84/1.0 whose gate NB comes from $BIAS ([geom $BIAS MPREF] replicas\n"
 append o "of an input PMOS, gates low, into a diode MNB [geom $BIAS MNB] of the same units), one per row. A unit\n"
 append o "carries one input current, so the peak is Ip ~ N_lim x I1 x (the share the limiter reaches before the\n"
-append o "inverter trips, 0.84-0.91 measured at 3.0-3.6 V): the N/P skew and the supply cancel in the mirror, and the inverter trips early (MNINV\n"
+append o "inverter trips, [rng $shr %.2f 1] measured at [lindex $VDDS 0]-[lindex $VDDS end] V): the N/P skew and the supply cancel in the mirror, and the inverter trips early (MNINV\n"
 append o "0.42/0.5 against MPINV 0.42/0.5) so the limiter's channel-length modulation does not add the supply trend\n"
 append o "back. The valley current comes from the diode-connected MNVAL (0.42/3.0): an NMOS square law from\n"
-append o "~0.7 V, so 1.3-4.3 uA at the valley at every corner and 3.0-3.6 V supply (the baseline's MPVAL, body at\n"
-append o "VPB, falls to 2 nA at sf 3.0 V)\n"
+append o "~0.7 V, so [rng $ivb %.1f 1e6] uA at the valley at every corner and [lindex $VDDS 0]-[lindex $VDDS end] V supply (the baseline's MPVAL, body at\n"
+append o "VPB, falls to [rng $ivsf %.1f 1e9] nA at sf [lindex $VDDS 0] V)\n"
 append o "while staying below I1 at H1. Inputs 0.42/2.0 halve I1 and with it the limiter, the static current and\n"
 append o "the input mismatch.\n\n"
 
@@ -936,21 +964,21 @@ append o "Y swept 0-$VLMAX V in $DVL V, Ik = k x I1(V) of a lone 0.42/1.0 PMOS. 
 append o "parallel 0.42 fingers (what Magic extracts from the drawn nf=2 device; W/2 = 0.42 drawable), 1 x 0.84 = one\n"
 append o "0.84-wide device, 1 x 0.42 = one 0.42-wide device. The kit model stops with `Pclm is not positive` for\n"
 append o "W 0.84 nf=2 at many L (seen at tt for 0.56-0.66 and >= 1.3 um), so nf=2 itself is not simulated here.\n"
-append o "Centring L: g_lo = g_hi at tt 3.3 V, rounded to 0.01 um. Worst case: min(g_lo, g_hi) over\n"
-append o "[llength $CORNERS] corners x [llength $VDDS] supplies. 'present' columns: the extracted (or used) netlist at tt 3.3 V,\n"
+append o "Centring L: g_lo = g_hi at tt $VNOM V, rounded to 0.01 um. Worst case: min(g_lo, g_hi) over\n"
+append o "[llength $CORNERS] corners x [llength $VDDS] supplies. 'present' columns: the extracted (or used) netlist at tt $VNOM V,\n"
 append o "and the study's schematic model at the present L for comparison: their difference (up to a few %) is the\n"
 append o "extraction's shift, so a centring L from this study is good to about that much for the drawn cell.\n\n"
-append o "| cell | MNDR form | present MNDR | present g_lo / g_hi tt 3.3 | present m_lo / m_hi tt 3.3 | study at present L: g_lo / g_hi | centring L | g_lo / g_hi (m_lo / m_hi) there, tt 3.3 | worst at centring L | L maximising the worst case | its worst case |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+append o "| cell | MNDR form | present MNDR | present g_lo / g_hi tt $VNOM | present m_lo / m_hi tt $VNOM | study at present L: g_lo / g_hi | centring L | g_lo / g_hi (m_lo / m_hi) there, tt $VNOM | worst at centring L | L maximising the worst case | its worst case |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
 set CENTRE {}
 foreach {cell n} $LSCELLS {
-    set e [dict get $R [list tt 3.3 $cell]]
+    set e [dict get $R [list tt $VNOM $cell]]
     set pf [form_of $cell]
     set Lnow [lindex [split [lindex [geom $cell MNDR] 0] /] 1]
     foreach var {f2 f1 f0} {
         set r [dict get $LRES [list $cell $var]]
         set desc [dict get {f2 "2 x 0.42" f1 "1 x 0.84" f0 "1 x 0.42"} $var]
         if {$var eq $pf} {
-            lassign [mat $cell $var tt 3.3 $Lnow] sa sb
+            lassign [mat $cell $var tt $VNOM $Lnow] sa sb
             set pres "[geom $cell MNDR] | [pct [dict get $e glo]] / [pct [dict get $e ghi]] | [pct [dict get $e mlo]] / [pct [dict get $e mhi]] | [pct $sa] / [pct $sb]"
         } else { set pres " | | | " }
         if {[dict exists $r Lc]} {
@@ -1047,7 +1075,7 @@ append o "In `$PLOTS/` (x: V(Y) in V, y: current in uA; black dots = stable poin
 append o "- `ndr_iv${SUF}_<C>_<corner>.png`: NDR I-V at [lindex $VDDS 0] (blue) / $VNOM (black) / [lindex $VDDS end] V (red).\n"
 append o "- `ll_<C>_<corner>_<vdd>.png`: NDR curve (red, thick) and the k = 1..N input-stage currents.\n"
 if {[llength $LSCELLS]} {
-    append o "- `lstudy_<C>.png`: gap margins vs MNDR L, 2 x 0.42 form (tt 3.3 hold-low blue, set red, worst over all\n"
+    append o "- `lstudy_<C>.png`: gap margins vs MNDR L, 2 x 0.42 form (tt $VNOM hold-low blue, set red, worst over all\n"
     append o "  conditions black).\n"
 }
 spit $REPORT $o

@@ -514,7 +514,7 @@ proc dp::bench {build pex {nhs 0}} {
     if {$nhs > 0} { set hs [lrange $hs 0 [expr {$nhs - 1}]] }
     lassign [timeline $hs] ev marks tend
     set ports [igdar::subckt_ports $pex $t]
-    set s ".include $pex\nVdd vdd 0 3.3\n"
+    set s ".include $pex\nVdd vdd 0 [lindex [dict get [igdar::spec vdds] 3v3] 1]\n"
     # sources
     set pw [dict create]
     foreach p {en} { dict set pw en [list 0 1] }
@@ -671,7 +671,12 @@ proc dp::stats {xs} {
     return [list [tcl::mathfunc::min {*}$xs] [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [tcl::mathfunc::max {*}$xs]]
 }
 
-# one corner: tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60
+# the Liberty corners of the 3.3 V supply (tech/spec.tcl libcorners: tt_025C_3v30,
+# ss_100C_2v97, ff_n40C_3v63), which the datapath sims run at
+proc dp::corners {} {
+    lmap {k c} [igdar::spec libcorners] {expr {[dict get $c supply] eq "3v3" ? $k : [continue]}}
+}
+# one corner of dp::corners
 proc dp::step_sim {build corner} {
     top $build
     if {![dict exists $::igdar::corners $corner]} { die "unknown corner '$corner' (have: [dict keys $::igdar::corners])" }
@@ -720,7 +725,7 @@ proc dp::step_sim {build corner} {
 # ================================================================ Monte Carlo
 # The kit's process (`mc` section) with its mismatch switched on
 # (MC_MM_SWITCH=1), as char/mc.tcl; every sample at the spec's Monte Carlo
-# supplies of 3v3 (tech/spec.tcl mc_vdd: 3.0, 3.3 and 3.6 V), 25 C.
+# supplies of 3v3 (tech/spec.tcl mc_vdd: 2.97, 3.30 and 3.63 V), 25 C.
 # A sample passes when every check of every handshake passes at every supply
 # (the levels, done switching after the last input only, within the window).
 # One deck per chunk of samples (the models load once; `setseed; mc_source`
@@ -728,6 +733,7 @@ proc dp::step_sim {build corner} {
 # samples are the full run's first.
 namespace eval dp {
     variable mc_vdds [lmap x [dict get [igdar::spec mc_vdd] 3v3] {expr {double($x)}}]
+    # the low-supply screen (make datapath-mc) runs at the lowest of them
     variable mc_seed0 7000
     variable mc_tmax 0.3
 }
@@ -736,8 +742,11 @@ proc dp::step_mc {build first count dir {vdds {}} {nhs 0}} {
     if {[flav $build] ne "n"} { die "mc: $build is not an MOS-NDR build" }
     foreach v [list $first $count $nhs] { if {![string is integer -strict $v] || $v < 0} { die "mc: '$v' is not a count" } }
     if {$vdds ne ""} {
-        foreach v $vdds { if {![string is double -strict $v] || $v < 2.0 || $v > 4.0} { die "mc: supply '$v' is not a voltage in 2..4" } }
-        set mc_vdds $vdds
+        # VDDS: voltages within the spec's 3.3 V range, or "low" (its low VDD)
+        set lo [lindex $mc_vdds 0]; set hi [lindex $mc_vdds end]
+        set vdds [lmap v $vdds {expr {$v eq "low" ? $lo : $v}}]
+        foreach v $vdds { if {![string is double -strict $v] || $v < $lo - 1e-9 || $v > $hi + 1e-9} { die "mc: supply '$v' is not a voltage in $lo..$hi V (spec mc_vdd 3v3) or 'low'" } }
+        set mc_vdds [lmap v $vdds {expr {double($v)}}]
     }
     set pex [f $build pex [top $build]_pex.spice]
     if {![file exists $pex]} { die "mc: no extracted netlist $pex" }
@@ -848,14 +857,14 @@ proc dp::step_mccheck {dir build want {full 0}} {
         set cl [expr {$v in $claims}]
         if {$cl && [dict get $s n] < $want} { set ok 0 }
         if {$cl && [dict get $s fail]} { set ok 0 }
-        lappend parts [format "%.1f V%s: %d samples, %d fail, set <= %s ns, reset <= %s ns, hold >= %s / NDR %s of VDD%s" $v \
+        lappend parts [format "%.2f V%s: %d samples, %d fail, set <= %s ns, reset <= %s ns, hold >= %s / NDR %s of VDD%s" $v \
             [expr {$cl ? "" : " (not claimed, FAIL-known)"}] \
             [dict get $s n] [dict get $s fail] [fmt [dict get $s set_max]] [fmt [dict get $s reset_max]] \
             [fmtp [dict get $s hold_restored]] [fmtp [dict get $s hold_ndr]] \
             [expr {[dict get $s fail] ? " ([dict get $s first])" : ""}]]
     }
     if {$nall == 0} { set ok 0; lappend parts "no sample run" }
-    set det "Monte Carlo (process + mismatch), every handshake, claimed [join $claims { and }] V: [join $parts { | }]"
+    set det "Monte Carlo (process + mismatch), every handshake, claimed [join [lmap v $claims {format %.2f $v}] { and }] V: [join $parts { | }]"
     # a supply not claimed: an UNMET row (the request: every sample at 3.3 V +/- 10 %)
     variable mc_vdds
     set unmet {}
@@ -898,7 +907,28 @@ proc dp::rng {xs {fmt %.2f}} {
     if {abs($b - $a) < 0.005} { return [format $fmt $a] }
     return "[format $fmt $a]-[format $fmt $b]"
 }
+# a cell's Monte Carlo figures at one condition, as the committed reports/mc.md
+# gives them: "g_set mean / sigma, F of N samples failing" (or "not in reports/mc.md")
+proc dp::mc_cell_margin {cell cond} {
+    set f [file join $::root reports mc.md]
+    if {![file exists $f]} { return "not in reports/mc.md" }
+    set v [mc::full_verdicts]
+    set txt ""
+    foreach l [split [igdar::slurp $f] \n] {
+        set c [lmap x [split $l |] {string trim $x}]
+        if {[lindex $c 1] eq $cell && [lindex $c 2] eq $cond && [llength $c] >= 8 && [regexp {^-?[0-9.]+ / -?[0-9.]+ / [0-9.]+$} [lindex $c 5]]} {
+            lassign [split [lindex $c 5] /] - mean sd
+            set txt "g_set [string trim $mean] % +/- [string trim $sd] %, [lindex $c 6] sigma"
+        }
+    }
+    if {$txt eq ""} { return "not in reports/mc.md" }
+    if {[dict exists $v "$cell $cond"]} {
+        append txt ", [dict get $v "$cell $cond" failing] of [dict get $v "$cell $cond" samples] samples failing in the cell"
+    }
+    return $txt
+}
 proc dp::step_report {mcdir} {
+    variable mc_vdds
     variable t0; variable ts; variable tw; variable tr; variable cq; variable cd
     set hs [stim_read]
     lassign [timeline $hs] ev marks tend
@@ -968,7 +998,7 @@ proc dp::step_report {mcdir} {
     append t "| build | corner | check | set ns | reset ns | en ns | C4 switch ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |\n"
     append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach b {col_n pnr_n col_t pnr_t} {
-        foreach k {tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60} {
+        foreach k [corners] {
             set r [simres $b $k]
             lassign [res datapath-sim-$k $b] st det
             if {$r eq ""} { append t "| $b | $k | $st | | | | | | | | | |\n"; continue }
@@ -992,11 +1022,11 @@ proc dp::step_report {mcdir} {
     } else {
         set sum [mc_summary $rows]
         append t "The kit's \`mc\` section (process) with MC_MM_SWITCH=1 (mismatch), as char/mc.tcl; each sample\n"
-        append t "runs the whole stimulus at 3.0, 3.3 and 3.6 V (25 C), maximum step 0.3 ns. A sample passes\n"
+        append t "runs the whole stimulus at [join [lmap v $mc_vdds {format %.2f $v}] {, }] V (25 C), maximum step 0.3 ns. A sample passes\n"
         append t "only if every check of every handshake passes (levels, done never early, done within the\n"
         append t "$tw ns window). From \`[string map [list $::root/ {}] $mcdir]\`.\n\n"
         set claims [mc_claims]
-        append t "Claimed supplies: [join $claims { and }] V, those at which both MOS-NDR cells claim their own Monte Carlo\n"
+        append t "Claimed supplies: [join [lmap v $claims {format %.2f $v}] { and }] V, those at which both MOS-NDR cells claim their own Monte Carlo\n"
         append t "condition (cells/ndrc/cell.tcl); \`make test\` checks the first sample there. The others are reported\n"
         append t "as FAIL-known, as for the cells.\n\n"
         append t "Delays and hold levels: the worst over the passing samples (a failing sample's stuck node\n"
@@ -1005,38 +1035,41 @@ proc dp::step_report {mcdir} {
         append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
         dict for {v x} $sum {
             set n [dict get $x n]; set nf [dict get $x fail]
-            append t "| $v | [expr {$v in $claims ? "yes" : "no"}] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+            append t "| [format %.2f $v] | [expr {$v in $claims ? "yes" : "no"}] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x enreset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
         }
         dict for {v x} $sum {
             if {![dict get $x fail]} continue
-            append t "\nAt $v V, failing samples (seed 7000 + sample): [join [dict get $x samples] {, }].\n"
+            append t "\nAt [format %.2f $v] V, failing samples (seed 7000 + sample): [join [dict get $x samples] {, }].\n"
             foreach k [dict get $x samples] {
                 set r [lsearch -inline -all [lmap r $rows {expr {[dict get $r sample] == $k && [dict get $r vdd] == $v ? $r : [continue]}}] *]
                 set fs [dict get [lindex $r 0] fails]
                 append t "- sample $k: [llength $fs] failed checks, the first: [join [lrange $fs 0 3] {; }]"
                 if {[regexp {y[01]=[0-9.]+ V, want 1} [join $fs]]} {
-                    append t ". A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set\n  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo\n  (reports/mc.md gives its margin at 3.0 V); done then never falls and the handshake cannot complete"
+                    append t ". A C4 output stays low after all its inputs are empty: the MOS-NDR C4's failure to set\n  (its input current with all four on stays below its NDR peak), seen in the cell's own Monte Carlo\n  (reports/mc.md gives its margin at [format %.2f [lindex $mc_vdds 0]] V); done then never falls and the handshake cannot complete"
                 }
                 append t ".\n"
             }
         }
     }
-    # ---- the 3.0 V screen
-    set sd [f mc screen30]
+    # ---- the low-supply screen
+    set sd [f mc screen_low]
     set rows [mc_rows $sd col_n]
-    if {[llength $rows]} {
-        set x [dict get [mc_summary $rows] 3.0]
+    set lo [lindex $mc_vdds 0]
+    if {[llength $rows] && [dict exists [mc_summary $rows] $lo]} {
+        set x [dict get [mc_summary $rows] $lo]
         set n [dict get $x n]; set nf [dict get $x fail]
-        append t "\n### 3.0 V screen: more samples, the first handshake only\n\n"
-        append t "The C4's set margin at 3.0 V (all inputs on must give the high state: here, a C4 that\n"
-        append t "returns to empty) is the datapath's weakest point (reports/mc.md: 3.9 sigma, 0 of 1000\n"
-        append t "failing in the cell); rates of ~0.1 % are beyond the full stimulus's sample count.\n"
+        set lc [mc::cond_name mc $lo]
+        set cm [mc_cell_margin igdar__ndrc4_1 $lc]
+        append t "\n### [format %.2f $lo] V screen: more samples, the first handshake only\n\n"
+        append t "The C4's set margin at [format %.2f $lo] V (all inputs on must give the high state: here, a C4 that\n"
+        append t "returns to empty) is the datapath's weakest point (reports/mc.md, igdar__ndrc4_1 $lc: $cm);\n"
+        append t "rates of ~0.1 % are beyond the full stimulus's sample count.\n"
         append t "The screen runs the same extracted column, seeds\n"
         append t "and checks with only the first handshake of the stimulus (its reset phase turns every C4\n"
-        append t "input on, where that failure shows) at 3.0 V (\`make datapath-mc\`, DP_MC_SCREEN_N).\n\n"
+        append t "input on, where that failure shows) at [format %.2f $lo] V (\`make datapath-mc\`, DP_MC_SCREEN_N).\n\n"
         append t "| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | C4 switch max ns | hold min | MOS-NDR hold min |\n"
         append t "|---|---|---|---|---|---|---|---|---|\n"
-        append t "| 3.0 | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
+        append t "| [format %.2f $lo] | $n | $nf | [format %.4f [mc::yield_lb $n $nf]] | [fmt [dict get $x set_max]] | [fmt [dict get $x reset_max]] | [fmt [dict get $x csw_max]] | [fmtp [dict get $x hold_restored]] | [fmtp [dict get $x hold_ndr]] |\n"
         if {$nf} {
             append t "\nFailing samples (seed 7000 + sample): [join [dict get $x samples] {, }]; first: [dict get $x first]\n"
         }

@@ -47,7 +47,8 @@ $(DPR)/datapath-sim-$(2)-$(1).result: $(DPR)/datapath-pex-$(1).result tests/case
 endef
 $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k)))))
 
-# Monte Carlo of the extracted MOS-NDR column (process + mismatch, 3.0/3.3/3.6 V):
+# Monte Carlo of the extracted MOS-NDR column (process + mismatch, at the spec's
+# 3.3 V supplies, tech/spec.tcl mc_vdd: 2.97/3.30/3.63 V):
 # make test runs the first DP_MC_CI_N samples at the claimed supplies (those at
 # which every MOS-NDR cell it uses claims its own condition: dp.tcl claims);
 # make datapath-mc the first DP_MC_N at every supply,
@@ -56,7 +57,8 @@ $(foreach b,$(DP_BUILDS),$(foreach k,$(DP_CORNERS),$(eval $(call DP_SIM,$(b),$(k
 DP_MC_CI_N  ?= $(SPEC_DP_MC_CI_N)
 DP_MC_N     ?= $(SPEC_DP_MC_N)
 DP_MC_CHUNK ?= 10
-DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt
+# (tech/spec.tcl: the supplies every sample runs at)
+DP_MC_DEP   := $(DPR)/datapath-pex-col_n.result tests/cases/datapath/handshakes.txt tech/spec.tcl
 ifeq ($(filter help clean,$(MAKECMDGOALS)),)
 DP_MC_CLAIMS := $(shell $(DP) claims)
 endif
@@ -71,16 +73,16 @@ $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows): build/
 	@$(DP) mc col_n $* $(DP_MC_CHUNK) build/datapath/mc/full
 build/datapath/mc/full/verdict.txt: $(foreach k,$(DP_MC_CHUNKS),build/datapath/mc/full/col_n/chunk$(k).rows)
 	@$(DP) mcfull build/datapath/mc/full col_n $(DP_MC_N)
-# the 3.0 V screen: DP_MC_SCREEN_N samples (the same seeds), the first handshake
+# the low-supply screen (the spec's low VDD, 2.97 V): DP_MC_SCREEN_N samples (the same seeds), the first handshake
 # only, DP_MC_SCREEN_CHUNK per deck: enough samples to see a C4 failure to set at
-# 3.0 V of ~0.1 % (the old MNDR L 1.1 failed 0.2 %; reports/mc.md). ngspice grows by ~75 MB a sample (mc_source re-reads the circuit; `destroy
+# the low VDD of ~0.1 % (the old MNDR L 1.1 failed 0.2 % at 3.0 V; reports/mc.md). ngspice grows by ~75 MB a sample (mc_source re-reads the circuit; `destroy
 # all` does not return it): 100 a deck reached 5 GB and the OOM killer took decks at -j6
 DP_MC_SCREEN_N ?= 1000
 DP_MC_SCREEN_CHUNK ?= 20
-DP_MC_SCREEN := $(foreach k,$(shell seq 0 $(DP_MC_SCREEN_CHUNK) $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen30/col_n/chunk$(k).rows)
-$(DP_MC_SCREEN): build/datapath/mc/screen30/col_n/chunk%.rows: $(DP_MC_DEP)
+DP_MC_SCREEN := $(foreach k,$(shell seq 0 $(DP_MC_SCREEN_CHUNK) $$(( $(DP_MC_SCREEN_N) - 1 ))),build/datapath/mc/screen_low/col_n/chunk$(k).rows)
+$(DP_MC_SCREEN): build/datapath/mc/screen_low/col_n/chunk%.rows: $(DP_MC_DEP)
 	@mkdir -p $(@D)
-	@$(DP) mc col_n $* $(DP_MC_SCREEN_CHUNK) build/datapath/mc/screen30 3.0 1
+	@$(DP) mc col_n $* $(DP_MC_SCREEN_CHUNK) build/datapath/mc/screen_low low 1
 
 # make test (CI budget: a few CPU-minutes): every structural check of all four
 # builds, the extractions, the tt runs of all four (each ~1 min: the request's

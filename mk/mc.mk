@@ -1,6 +1,7 @@
 # Monte Carlo of the MOS-NDR C-elements (issue 6, char/mc.tcl): the kit's
-# process + mismatch (`mc` section with MC_MM_SWITCH=1) at 3.0/3.3/3.6 V and
-# mismatch only (ss/ff/sf/fs_mm) at 3.0 and 3.6 V, on the extracted cells.
+# process + mismatch (`mc` section with MC_MM_SWITCH=1) at each supply's low,
+# nominal and high VDD (tech/spec.tcl mc_vdd: 2.97/3.30/3.63 V, 4.50/5.00/5.50 V) and
+# mismatch only (ss/ff/sf/fs_mm) at its low and high VDD, on the extracted cells.
 # Cells: every registry cell with -seq ndr; conditions each claims: its
 # cell.tcl -claim list (none given: every condition).  One deck per cell and
 # model section, so make runs them in parallel.

@@ -27,25 +27,52 @@ namespace eval igdar {
 namespace eval igdar {
     # ---- supplies -----------------------------------------------------------
     sdef supplies {3v3 {nom 3.30 tol 0.10} 5v0 {nom 5.00 tol 0.10}} \
-        "3.3 V +/- 10 % (the request) and 5.0 V +/- 10 % (later release, issue 10)"
+        "3.3 V +/- 10 % (the specification, sections 1 and 6) and 5.0 V +/- 10 % (5 V operation, section 5)"
+    # the low, nominal and high VDD of each supply: nominal -/+ its tolerance, to
+    # 0.01 V (3v3: 2.97 3.30 3.63); every corner and condition below takes its
+    # VDD from here, none is typed
+    proc spec_vdds {supplies} {
+        set o {}
+        dict for {v s} $supplies {
+            set nom [dict get $s nom]; set tol [dict get $s tol]
+            dict set o $v [lmap x [list [expr {$nom * (1 - $tol)}] $nom [expr {$nom * (1 + $tol)}]] {format %.2f $x}]
+        }
+        return $o
+    }
+    sdef vdds [spec_vdds [spec supplies]] \
+        "each supply's low, nominal and high VDD (nominal -/+ its tolerance)"
     # ---- corners ------------------------------------------------------------
-    # named as the kit names its own (process, temperature, supply); the slow and
-    # fast Liberty corners sit at the kit's 3.00 / 3.60 V and 4.50 / 5.50 V
-    sdef libcorners {
-        tt_025C_3v30 {lib tt temp 25  vdd 3.3 supply 3v3}
-        ss_100C_3v00 {lib ss temp 100 vdd 3.0 supply 3v3}
-        ff_n40C_3v60 {lib ff temp -40 vdd 3.6 supply 3v3}
-        tt_025C_5v00 {lib tt temp 25  vdd 5.0 supply 5v0}
-        ss_100C_4v50 {lib ss temp 100 vdd 4.5 supply 5v0}
-        ff_n40C_5v50 {lib ff temp -40 vdd 5.5 supply 5v0}
-    } "Liberty corners: the typical, slow and fast corner of each supply"
-    sdef simcorners {tt_025C_3v30 ss_100C_3v00 tt_025C_5v00 ss_100C_4v50} \
-        "function sims of the extracted cells against the Verilog model: a typical and a slow corner (the request) of each supply"
+    # A corner is named as the kit names its own: process, temperature, VDD
+    # (ss_100C_2v97 = ss models, 100 C, 2.97 V). The typical corner sits at the
+    # nominal VDD, the slow one at the low and the fast one at the high VDD of
+    # the specification's supply (the kit's own libraries put them at 3.00 / 3.60 V
+    # for 3.3 V; ours follow the specification: 2.97 / 3.63 V).
+    sdef corner_kinds {tt {temp 25 at 1} ss {temp 100 at 0} ff {temp -40 at 2}} \
+        "per model corner: its temperature (C) and which VDD of the supply (0 low, 1 nominal, 2 high)"
+    proc corner_name {lib temp vdd} {
+        # (not through expr: it would read 025 as an octal number)
+        if {$temp < 0} { set t n[format %02d [expr {-$temp}]] } else { set t [format %03d $temp] }
+        return ${lib}_${t}C_[string map {. v} [format %.2f $vdd]]
+    }
+    proc spec_corners {} {
+        set o {}
+        dict for {v xs} [spec vdds] {
+            dict for {lib k} [spec corner_kinds] {
+                set x [lindex $xs [dict get $k at]]
+                dict set o [corner_name $lib [dict get $k temp] $x] [list lib $lib temp [dict get $k temp] vdd $x supply $v]
+            }
+        }
+        return $o
+    }
+    sdef libcorners [spec_corners] \
+        "Liberty corners: the typical, slow and fast corner of each supply (tt_025C_3v30 ss_100C_2v97 ff_n40C_3v63, tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50)"
+    sdef simcorners [lmap {k c} [spec libcorners] {expr {[dict get $c lib] in {tt ss} ? $k : [continue]}}] \
+        "function sims of the extracted cells against the Verilog model: a typical and a slow corner of each supply (the specification, section 9)"
     # ---- Monte Carlo ----------------------------------------------------------
     sdef mc_rule "every sample holds and switches" \
-        "the request: the extracted C4 and the full datapath hold and switch correctly in every sample"
-    sdef mc_vdd {3v3 {3.0 3.3 3.6} 5v0 {4.5 5.0 5.5}} \
-        "supplies the Monte Carlo runs at (low, nominal, high); the request asks 3.3 V +/- 10 %, so a value off the supply's bounds is an UNMET row"
+        "the specification, section 6: the extracted C4 and the full datapath hold and switch correctly in every sample"
+    sdef mc_vdd [spec vdds] \
+        "supplies the Monte Carlo runs at (low, nominal, high): the specification, section 6, asks 3.3 V +/- 10 %; a value off the supply's bounds is an UNMET row"
     sdef mc_process {mc} \
         "the kit's process section (mismatch switched on), run at the low, nominal and high supply"
     sdef mc_mismatch {ss_mm ff_mm sf_mm fs_mm} \

@@ -13,9 +13,9 @@
 # they are made for 3.0-3.6 V only and are not in the 5 V Liberty.
 # The C2 claims every condition the full run has measured (0 of 1000 in each); the
 # skewed-corner mismatch at 4.5/5.5 V has not been run (an UNMET row until it is).
-cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 ff_mm_3v60 sf_mm_3v00 sf_mm_3v60 fs_mm_3v00 fs_mm_3v60 mc_4v50 mc_5v00 mc_5v50} -desc "MOS-NDR inverted C-element, 2 inputs"
-cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 4 inputs"
-cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v30 ss_mm_3v60 ff_mm_3v00 sf_mm_3v60 fs_mm_3v00} -desc "MOS-NDR inverted C-element, 6 inputs"
+cell igdar__ndrc2_1 -kind logic -seq ndr -tol 0.35 -period 40 -claim {mc_2v97 mc_3v30 mc_3v63 ss_mm_2v97 ss_mm_3v63 ff_mm_2v97 ff_mm_3v63 sf_mm_2v97 sf_mm_3v63 fs_mm_2v97 fs_mm_3v63 mc_4v50 mc_5v00 mc_5v50} -desc "MOS-NDR inverted C-element, 2 inputs"
+cell igdar__ndrc4_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_2v97 mc_3v30 mc_3v63 ss_mm_2v97 ss_mm_3v63 ff_mm_2v97 sf_mm_3v63 fs_mm_2v97} -desc "MOS-NDR inverted C-element, 4 inputs"
+cell igdar__ndrc6_1 -kind logic -seq ndr -tol 0.35 -period 40 -supply 3v3 -claim {mc_3v30 ss_mm_3v63 ff_mm_2v97 sf_mm_3v63 fs_mm_2v97} -desc "MOS-NDR inverted C-element, 6 inputs"
 # Tracking variants (ndrct.tcl): the limiter in series with MNDR carries a mirrored
 # copy of an input replica's current, so the peak follows the inputs; the price is
 # a higher held-low level (its rising branch is the limiter's knee): up to ~40 %

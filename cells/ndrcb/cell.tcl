@@ -17,5 +17,5 @@
 # and ff 5.5 V, the inverter behind Y still at its rail), so the stated swing there is
 # 40 % of VDD; at 3.0-3.6 V it stays 35 %.
 cell igdar__ndrbias_1 -kind bias -mirror {0.42 2.0 0.84 1.0} -desc "Bias for the row-biased MOS-NDR C-elements: NB = diode voltage of 4 input-PMOS replicas' current"
-cell igdar__ndrcb4_1 -kind logic -seq ndr -tol 0.35 -tol5 0.40 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 ff_mm_3v60 sf_mm_3v00 sf_mm_3v60 fs_mm_3v00 fs_mm_3v60 mc_4v50 mc_5v00} -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 4 inputs"
-cell igdar__ndrcb6_1 -kind logic -seq ndr -tol 0.35 -tol5 0.40 -period 40 -claim {mc_3v00 mc_3v30 mc_3v60 ss_mm_3v00 ss_mm_3v60 ff_mm_3v00 ff_mm_3v60 sf_mm_3v00 sf_mm_3v60 fs_mm_3v60 mc_4v50 mc_5v00 mc_5v50} -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 6 inputs"
+cell igdar__ndrcb4_1 -kind logic -seq ndr -tol 0.35 -tol5 0.40 -period 40 -claim {mc_2v97 mc_3v30 mc_3v63 ss_mm_2v97 ss_mm_3v63 ff_mm_2v97 ff_mm_3v63 sf_mm_2v97 sf_mm_3v63 fs_mm_2v97 fs_mm_3v63 mc_4v50 mc_5v00} -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 4 inputs"
+cell igdar__ndrcb6_1 -kind logic -seq ndr -tol 0.35 -tol5 0.40 -period 40 -claim {mc_2v97 mc_3v30 mc_3v63 ss_mm_2v97 ss_mm_3v63 ff_mm_2v97 ff_mm_3v63 sf_mm_2v97 sf_mm_3v63 fs_mm_3v63 mc_4v50 mc_5v00 mc_5v50} -bias {NB igdar__ndrbias_1 NB} -desc "Row-biased (tracking) MOS-NDR inverted C-element, 6 inputs"

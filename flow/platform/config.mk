@@ -18,8 +18,8 @@ export PLATFORM_BUILD := $(IGDAR_ROOT)/build/block/platform
 export TECH_LEF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF     := $(IGDAR_ROOT)/lef/igdar_site.lef $(sort $(wildcard $(IGDAR_ROOT)/lef/igdar__*.lef))
 export LIB_FILES  := $(IGDAR_ROOT)/lib/igdar__tt_025C_3v30.lib
-export SLOW_LIB_FILES := $(IGDAR_ROOT)/lib/igdar__ss_100C_3v00.lib
-export FAST_LIB_FILES := $(IGDAR_ROOT)/lib/igdar__ff_n40C_3v60.lib
+export SLOW_LIB_FILES := $(IGDAR_ROOT)/lib/igdar__ss_100C_2v97.lib
+export FAST_LIB_FILES := $(IGDAR_ROOT)/lib/igdar__ff_n40C_3v63.lib
 # cell GDS are built by the cell pipeline (never committed)
 export GDS_DIR    := $(IGDAR_ROOT)/build/cells
 
