@@ -846,7 +846,8 @@ append o "inverter trips, [rng $shr %.2f 1] measured at [lindex $VDDS 0]-[lindex
 append o "0.42/0.5 against MPINV 0.42/0.5) so the limiter's channel-length modulation does not add the supply trend\n"
 append o "back. The valley current comes from the diode-connected MNVAL (0.42/3.0): an NMOS square law from\n"
 append o "~0.7 V, so [rng $ivb %.1f 1e6] uA at the valley at every corner and [lindex $VDDS 0]-[lindex $VDDS end] V supply (the baseline's MPVAL, body at\n"
-append o "VPB, falls to [rng $ivsf %.1f 1e9] nA at sf [lindex $VDDS 0] V)\n"
+set ivu [expr {[llength $ivsf] && [tcl::mathfunc::max {*}$ivsf] >= 1e-6 ? {1e6 uA} : {1e9 nA}}]
+append o "VPB, gives [rng $ivsf %.1f [lindex $ivu 0]] [lindex $ivu 1] at sf [lindex $VDDS 0] V)\n"
 append o "while staying below I1 at H1. Inputs 0.42/2.0 halve I1 and with it the limiter, the static current and\n"
 append o "the input mismatch.\n\n"
 
