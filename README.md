@@ -472,22 +472,22 @@ model section, so the CI samples are the full run's first 20.
 
 **Claims** (`-claim` in `cells/ndrc/cell.tcl`; a `-seq ndr` cell without one claims every
 condition, so a new variant such as a tracking NDR cell drops in and is held to all):
-- igdar__ndrc2_1: every condition, 0 failures in 1000 samples each; worst g_set 5.8 sigma at
-  mc 3.0 V.
-- igdar__ndrc4_1: **every sample at tt process and 3.0, 3.3 and 3.6 V (the mission's
-  condition)**, and ss at both supplies, ff and fs at 3.0 V, sf at 3.6 V. Worst claimed margin:
-  3.9 sigma, g_set at mc 3.0 V (9.2 % +/- 2.3 %) and g_lo at mc 3.6 V (7.4 % +/- 1.9 %). Not
-  claimed: sf 3.0 V (22 of 1000 fail to set), ff and fs 3.6 V (1 of 1000 each fails to hold
-  low). MNDR was 0.42/1.1 until this release: then mc 3.0 V failed 2 of 1000 (set margin
-  6.7 % +/- 2.3 %, 2.9 sigma) while the hold-low margin at 3.6 V had sigmas to spare. L 1.13
-  lowers Ip by ~2.5 % and balances the two (1000 samples each, measured); the cost is the
-  fast-N 3.6 V corners (g_lo 4.4 % / 3.5 % +/- 1.2 %, were 6.6 / 5.6 %). L 1.125 was tried
-  first: its gate edge falls on a half grid and Magic flags licon.11. The window is simply
-  narrower than the corners' spread.
-- igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
-  It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
-  `reports/ndr.md` predicted for its 1/11 window.
-- igdar__ndrc2_1 at 5 V: mc 4.5 / 5.0 / 5.5 V, 0 failures in 1000 each (worst 10.1 sigma).
+- igdar__ndrc2_1: every condition, 2.97-3.63 V and 4.50-5.50 V (22), 0 failures in 1000
+  samples each; worst g_set 5.6 sigma at mc 2.97 V; at 5 V worst 10.1 sigma (g_lo at mc 5.50 V).
+- igdar__ndrc4_1: **every sample at tt process and 2.97, 3.30 and 3.63 V (the specification,
+  section 6)**, and ss at both supplies, ff and fs at 2.97 V, sf at 3.63 V. Worst claimed margin:
+  3.7 sigma, g_set at mc 2.97 V (8.6 % +/- 2.3 %) and g_lo at mc 3.63 V (7.0 % +/- 1.9 %). Not
+  claimed: sf 2.97 V (67 of 1000 fail to set), ff and fs 3.63 V (2 and 5 of 1000 fail to hold
+  low). At the former 3.0 / 3.6 V these were 22, 1 and 1 of 1000 and the worst claimed margin
+  3.9 sigma: 1 % of supply further out costs 0.4-0.6 % of Ip of margin on each side. MNDR was 0.42/1.1 until
+  the L 1.13 release: then mc 3.0 V failed 2 of 1000 (set margin 6.7 % +/- 2.3 %, 2.9 sigma)
+  while the hold-low margin at 3.6 V had sigmas to spare. L 1.13 lowers Ip by ~2.5 % and balances
+  the two (1000 samples each, measured); the cost is the fast-N high-supply corners (g_lo at
+  ff / fs 3.63 V now 4.0 % / 3.2 % +/- 1.2 %). L 1.125 was tried first: its gate edge falls on a
+  half grid and Magic flags licon.11. The window is simply narrower than the corners' spread.
+- igdar__ndrc6_1: mc_3v30, ss_mm_3v63, ff_mm_2v97, sf_mm_3v63, fs_mm_2v97 (500 samples each).
+  It fails at 2.97 V and 3.63 V under process + mismatch (163 and 84 of 500) and at four corner
+  extremes, as `reports/ndr.md` predicted for its 1/11 window.
 - igdar__ndrcb4_1 (row-biased): **every 3.0-3.6 V condition**, 0 failures in 1000 samples each;
   worst 4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma;
   at 5 V mc 4.5 and 5.0 V (0 of 1000, 5.0 / 4.0 sigma) but not mc 5.5 V: 1 of 1000 loses its
@@ -699,20 +699,22 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
 6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
    (CI). The datapath claims a supply when every MOS-NDR cell it uses claims that
    condition in its own Monte Carlo (`-claim` in `cells/ndrc/cell.tcl`): both claim
-   `mc_3v00`, `mc_3v30` and `mc_3v60`, so CI runs the sample at 3.0, 3.3 and 3.6 V.
+   `mc_2v97`, `mc_3v30` and `mc_3v63`, so CI runs the sample at 2.97, 3.30 and 3.63 V.
 
 **Monte Carlo** (`make datapath-mc`, a benchmark: hours; not part of `make test`): the
 extracted N column under the kit's process + mismatch statistics, loaded as
-`char/mc.tcl` does (section `mc`, `.param MC_MM_SWITCH=1`), 25 C, each sample at 3.0, 3.3
-and 3.6 V over the whole stimulus (maximum step 0.3 ns; at tt this moved the reset delay
+`char/mc.tcl` does (section `mc`, `.param MC_MM_SWITCH=1`), 25 C, each sample at the spec's
+2.97, 3.30 and 3.63 V over the whole stimulus (maximum step 0.3 ns; at tt this moved the reset delay
 by 6 %, the pass/fail not at all). Sample k has seed 7000 + k, so CI's sample is the full
 run's first. One deck per 10 samples (`setseed; mc_source` per sample). A sample passes
 only if every check of item 5 passes at every supply. The report gives per supply the
 failing samples, the yield's 95 % lower bound, the longest set/reset delays and the worst
 hold levels (the restored nodes and the MOS-NDR outputs). Its verdict is written beside
 the run (`build/datapath/mc/full/verdict.txt`), not into `build/results`.
-The cell's set margin at 3.0 V is the datapath's weakest point (3.9 sigma in the cell's
-Monte Carlo, 0 of 1000 failing; with MNDR L 1.1 it was 2 of 1000, and the datapath's
-full run lost sample 15 to it). Rates of ~0.1 % are more than 120 samples can resolve, so `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
+The C4's set margin at the low supply is the datapath's weakest point (2.97 V: 3.7 sigma in
+the cell's Monte Carlo, 0 of 1000 failing; at 3.0 V with MNDR L 1.1 it was 2 of 1000, and
+the datapath's full run lost sample 15 to it). Rates of ~0.1 % are more than 120 samples can
+resolve, so `make datapath-mc` also runs a **low-supply screen** at the spec's low VDD
+(2.97 V, `build/datapath/mc/screen_low`): `DP_MC_SCREEN_N` = 1000
 samples (same seeds), only the first handshake (its reset phase turns every C4 input on,
 where that failure shows), same checks, 20 samples per deck (~7 s a sample; ngspice grows ~75 MB with every `mc_source`, so 100 a deck ran out of memory at -j6).

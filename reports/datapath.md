@@ -9,8 +9,8 @@ Design: `datapath/igdar_dp.v` (model, handshake, both flavours); README section 
 |---|---|---|---|---|---|---|
 | custom column, N (MOS-NDR C4/C2) | 666.2 | 14.88 x 44.77 um (11 rows) | 535.3 | 0 / 0 | match (Yosys netlist) | damage: PASS |
 | custom column, T (tree C4, stacked C2) | 859.6 | 19.20 x 44.77 um (11 rows) | 570.5 | 0 / 0 | match (Yosys netlist) | damage: PASS |
-| Yosys + OpenROAD, N | 916.2 core, 1348.4 die | die 36.72 x 36.72 um, cells 535.3 um2 (58.4 % of core) | 535.3 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 6.658 / 8.608 / 4.618 ns |
-| Yosys + OpenROAD, T | 1459.3 core, 1968.7 die | die 44.37 x 44.37 um, cells 570.5 um2 (39.1 % of core) | 570.5 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 2.283 / 3.222 / 1.692 ns |
+| Yosys + OpenROAD, N | 916.2 core, 1348.4 die | die 36.72 x 36.72 um, cells 535.3 um2 (58.4 % of core) | 535.3 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 6.658 / 8.932 / 4.457 ns |
+| Yosys + OpenROAD, T | 1459.3 core, 1968.7 die | die 44.37 x 44.37 um, cells 570.5 um2 (39.1 % of core) | 570.5 | 0 / 0 | match (routed netlist) | STA en->done tt/ss/ff 2.283 / 3.261 / 1.680 ns |
 
 The column: every row starts with a TAP (latch-up span), rows abut and alternate
 (MX) to share rails, the tree in rows 0-2, bit i in row 3+i; routing on met1 stubs, met2
@@ -40,17 +40,17 @@ reduced-swing MOS-NDR outputs 35 %).
 | build | corner | check | set ns | reset ns | en ns | C4 switch ns | E pJ | I_empty uA | I_full uA | hold | hold MOS-NDR |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | col_n | tt_025C_3v30 | PASS | 4.72-4.81 | 2.81-2.86 | 3.21 | 1.80-2.80 | 80.7 | 132 | 0.00591 | 48% | 19% |
-| col_n | ss_100C_3v00 | PASS | 6.56-6.70 | 3.35-3.42 | 4.03 | 2.10-3.80 | 47.0 | 81.8 | 0.00949 | 47% | 20% |
-| col_n | ff_n40C_3v60 | PASS | 3.08-3.14 | 2.28-2.31 | 2.51 | 1.50-1.90 | 136.3 | 209 | 0.00328 | 48% | 19% |
+| col_n | ss_100C_2v97 | PASS | 6.79-6.94 | 3.41-3.49 | 4.11 | 2.10-4.00 | 45.5 | 79.9 | 0.00945 | 47% | 20% |
+| col_n | ff_n40C_3v63 | PASS | 2.99-3.05 | 2.24-2.26 | 2.46 | 1.40-1.80 | 139.7 | 213 | 0.00322 | 48% | 19% |
 | pnr_n | tt_025C_3v30 | PASS | 5.33-6.28 | 3.14-3.41 | 3.72 | 1.80-3.60 | 81.7 | 132 | 0.0058 | 49% | 20% |
-| pnr_n | ss_100C_3v00 | PASS | 7.42-8.70 | 3.79-4.08 | 4.68 | 2.10-5.00 | 47.7 | 81.8 | 0.0092 | 48% | 20% |
-| pnr_n | ff_n40C_3v60 | PASS | 3.48-4.06 | 2.53-2.75 | 2.94 | 1.50-2.40 | 137.5 | 209 | 0.00259 | 49% | 19% |
+| pnr_n | ss_100C_2v97 | PASS | 7.68-9.02 | 3.86-4.16 | 4.76 | 2.20-5.20 | 46.2 | 79.9 | 0.00915 | 48% | 20% |
+| pnr_n | ff_n40C_3v63 | PASS | 3.38-3.94 | 2.47-2.68 | 2.88 | 1.40-2.30 | 140.9 | 213 | 0.00253 | 49% | 19% |
 | col_t | tt_025C_3v30 | PASS | 1.80-1.89 | 2.14-2.17 | 2.33-2.34 | 1.50-1.80 | 5.9 | 0.0115 | 0.00721 | 46% | - |
-| col_t | ss_100C_3v00 | PASS | 2.59-2.73 | 3.04-3.09 | 3.33-3.36 | 2.10-2.70 | 4.9 | 0.0154 | 0.0121 | 46% | - |
-| col_t | ff_n40C_3v60 | PASS | 1.30-1.38 | 1.56-1.59 | 1.72-1.73 | 1.10-1.40 | 7.1 | 0.00624 | 0.00335 | 47% | - |
+| col_t | ss_100C_2v97 | PASS | 2.62-2.77 | 3.08-3.13 | 3.37-3.40 | 2.10-2.70 | 4.8 | 0.0154 | 0.012 | 46% | - |
+| col_t | ff_n40C_3v63 | PASS | 1.29-1.37 | 1.55-1.58 | 1.70-1.72 | 1.10-1.30 | 7.3 | 0.00622 | 0.0036 | 46% | - |
 | pnr_t | tt_025C_3v30 | PASS | 1.93-1.97 | 2.19-2.29 | 2.44-2.46 | 1.50-1.90 | 6.2 | 0.0115 | 0.00708 | 48% | - |
-| pnr_t | ss_100C_3v00 | PASS | 2.77-2.83 | 3.12-3.25 | 3.48-3.50 | 2.20-2.70 | 5.1 | 0.0157 | 0.012 | 48% | - |
-| pnr_t | ff_n40C_3v60 | PASS | 1.39-1.43 | 1.61-1.69 | 1.79-1.81 | 1.10-1.40 | 7.5 | 0.00626 | 0.00332 | 48% | - |
+| pnr_t | ss_100C_2v97 | PASS | 2.80-2.87 | 3.15-3.29 | 3.52-3.55 | 2.20-2.80 | 5.0 | 0.0154 | 0.0119 | 48% | - |
+| pnr_t | ff_n40C_3v63 | PASS | 1.38-1.42 | 1.60-1.67 | 1.78-1.79 | 1.10-1.40 | 7.6 | 0.00646 | 0.00326 | 48% | - |
 
 The MOS-NDR flavour draws its static current while empty: each C-element's output held
 high with every input stage on sinks its NDR load current (README, the MOS-NDR cells); full,
@@ -60,11 +60,11 @@ static CMOS: leakage only in both states, so its energy is almost all switching.
 ## Monte Carlo of the extracted MOS-NDR column (process + mismatch)
 
 The kit's `mc` section (process) with MC_MM_SWITCH=1 (mismatch), as char/mc.tcl; each sample
-runs the whole stimulus at 3.0, 3.3 and 3.6 V (25 C), maximum step 0.3 ns. A sample passes
+runs the whole stimulus at 2.97, 3.30, 3.63 V (25 C), maximum step 0.3 ns. A sample passes
 only if every check of every handshake passes (levels, done never early, done within the
-60.0 ns window). From `build/datapath/mc/full`.
+60.0 ns window). From `build/datapath/mc/ci`.
 
-Claimed supplies: 3.0 and 3.3 and 3.6 V, those at which both MOS-NDR cells claim their own Monte Carlo
+Claimed supplies: 2.97 and 3.30 and 3.63 V, those at which both MOS-NDR cells claim their own Monte Carlo
 condition (cells/ndrc/cell.tcl); `make test` checks the first sample there. The others are reported
 as FAIL-known, as for the cells.
 
@@ -73,19 +73,6 @@ would show as a hold level on the wrong side of mid-rail).
 
 | VDD | claimed | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | en max ns | C4 switch max ns | hold min | MOS-NDR hold min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3.0 | yes | 120 | 0 | 0.9753 | 10.21 | 5.06 | 5.15 | 6.1 | +48% | +18% |
-| 3.3 | yes | 120 | 0 | 0.9753 | 5.83 | 3.12 | 3.29 | 3.5 | +48% | +17% |
-| 3.6 | yes | 120 | 0 | 0.9753 | 4.16 | 2.55 | 2.7 | 2.6 | +47% | +17% |
-
-### 3.0 V screen: more samples, the first handshake only
-
-The C4's set margin at 3.0 V (all inputs on must give the high state: here, a C4 that
-returns to empty) is the datapath's weakest point (reports/mc.md: 3.9 sigma, 0 of 1000
-failing in the cell); rates of ~0.1 % are beyond the full stimulus's sample count.
-The screen runs the same extracted column, seeds
-and checks with only the first handshake of the stimulus (its reset phase turns every C4
-input on, where that failure shows) at 3.0 V (`make datapath-mc`, DP_MC_SCREEN_N).
-
-| VDD | samples | failing | yield (95 % lower bound) | set max ns | reset max ns | C4 switch max ns | hold min | MOS-NDR hold min |
-|---|---|---|---|---|---|---|---|---|
-| 3.0 | 1000 | 0 | 0.9970 | 12.02 | 6.72 | 7.5 | +48% | +18% |
+| 2.97 | yes | 1 | 0 | 0.0500 | 8.41 | 4.66 | 4.85 | 4.6 | +48% | +20% |
+| 3.30 | yes | 1 | 0 | 0.0500 | 5.09 | 3.01 | 3.26 | 2.9 | +48% | +19% |
+| 3.63 | yes | 1 | 0 | 0.0500 | 3.71 | 2.46 | 2.63 | 2.2 | +48% | +18% |
