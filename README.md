@@ -59,7 +59,7 @@ UNMET 89
 In this release (a clean-clone run of the previous release): 35 Monte Carlo conditions a cell does
 not claim (the baseline C4/C6's FAIL-known ones, and the skewed-corner mismatch at 4.5/5.5 V,
 never run), 5 claimed conditions the full run has at 500 samples only (the baseline C6), the
-Monte Carlo at 3.0/3.6 V where the specification says 2.97/3.63 V, 3 cells made for 3.3 V only,
+3 cells made for 3.3 V only,
 18 Liberty delays halved outside the one re-simulated point and not caught, 23 pin/corner
 pairs over the Liberty's max transition in the routed blocks (the MOS-NDR outputs), the two
 MOBILE NMAJ3 cells and the single-phase pipeline not built.
@@ -106,7 +106,9 @@ and sky130_fd_sc_hd's technology LEF; `tests/cases/cli/no_kit_files.txt`); `PDK`
 (`tclsh scripts/igdar.tcl check-env`) checks all of these and stops with a message naming what
 is missing. `.ci/run` installs the Debian packages and the Python module a fresh machine may
 lack (tcl, make, util-linux, python3, `pip install klayout`) before the test command. The hvl comparison reads `tests/fixtures/sky130_fd_sc_hvl_anchor.csv`, a verbatim
-copy of the team's shared anchor file (the kit's hvl library is not installed here).
+copy of the team's shared anchor file (the kit's hvl library is not installed here); it
+pairs corners by process and temperature, so our slow corner at 2.97 V is compared with
+hvl's published `ss_100C_3v00` at 3.00 V, as `reports/compare_hvl.md` says.
 
 ## The row template (`tech/rules.tcl`)
 
@@ -169,8 +171,8 @@ smaller load range (to 20 fF) and a 40 ns edge window.
 
 ### The tracking variant `igdar__ndrct2_1` (`cells/ndrc/ndrct.tcl`)
 The baseline's peak current is set by MNDR in triode while the inputs are saturated
-PMOS, so Ip/I1 moves with the N/P skew and the supply (C4: 3.21-3.94 over 5 corners
-x 3.0/3.3/3.6 V against a window of 3-4). The tracking variant copies an input instead:
+PMOS, so Ip/I1 moves with the N/P skew and the supply (C4: 3.13-3.87 over 5 corners
+x 2.97/3.30/3.63 V against a window of 3-4). The tracking variant copies an input instead:
 `MPREF` (an input PMOS, 0.42/1.0, gate on VGND) feeds the diode `MNB` (2 x 0.42/0.5);
 the limiter `MNLIM` (2N-1 units 0.42/0.5, gate NB) sits in series with the inner
 NMOS switch `MNDR` (2 x 0.42/0.5, gate NDRG), so Ip ~ (N - 1/2) I1 whatever the
@@ -183,10 +185,10 @@ reports/mc.md: 1000 samples per condition, kit process + mismatch):
 
 | cell | area um2 | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo |
 |---|---|---|---|---|---|---|---|
-| igdar__ndrc2_1 (baseline) | 25.40 | +30.3 % / +13.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 4.0 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
-| igdar__ndrct2_1 (tracking) | 33.21 | +28.7 % / +17.2 % | 0 of 15 | 1.1 / 1.1 | 65 / 58 | 25.2 | 0 failures in 11 x 1000 |
-| igdar__ndrc4_1 (baseline) | 35.16 | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 1.1 / 4.3 | 98 / 24 | 34.6 | 0 failures at tt 3.0/3.3/3.6 V; 22/1000 at sf 3.0 V (set), 1/1000 at ff and fs 3.6 V (hold) |
-| tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish) |
+| igdar__ndrc2_1 (baseline) | 25.40 | +30.1 % / +12.8 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 3.5 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
+| igdar__ndrct2_1 (tracking) | 33.21 | +28.4 % / +16.6 % | 0 of 15 | 1.2 / 1.3 | 65 / 58 | 25.3 | 0 failures in 11 x 1000 |
+| igdar__ndrc4_1 (baseline) | 35.16 | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures at tt 3.0/3.3/3.6 V; 22/1000 at sf 3.0 V (set), 1/1000 at ff and fs 3.6 V (hold) |
+| tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish); measured at 3.0/3.3/3.6 V before it was withdrawn |
 
 (tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
 30 ns, static current included.) The tracking C2 is the better C2 at every corner (fast
@@ -222,8 +224,9 @@ corners x 3.0/3.3/3.6 V and 100 mismatch samples per corner and supply) chose th
   halve I1, so the limiter needs half the units for the same overdrive (held low at <= 0.27
   VDD, extracted C4 and C6, 15 conditions), and the static current and the input mismatch
   halve too. `MNVAL` replaces the baseline's `MPVAL` (PMOS, body at VPB): an NMOS square law
-  from ~0.7 V gives 1.3-4.3 uA at the valley at every corner and supply (extracted; MPVAL: 2
-  nA at sf 3.0 V, a 605 ns reset) while the held-high level stays >= 0.66 VDD (extracted).
+  from ~0.7 V gives 1.3-4.4 uA at the valley at every corner and supply (extracted; MPVAL:
+  1.5-3.4 nA at sf 2.97 V, a 721 ns reset in the C4) while the held-high level stays >= 0.64
+  VDD (extracted).
 - **NB is a pin**: LEF pin on a li1 track like any input; Liberty `direction : input` with
   its capacitance and no arcs (the bias cell: `pin (NB)` output, no function, `dont_use`);
   the Verilog models leave it unread; `cell.tcl` says `-bias {NB igdar__ndrbias_1 NB}` and
@@ -242,10 +245,10 @@ Measured on the extracted cells (reports/ndr.md, reports/mc.md):
 
 | cell | area um2 | Ip/I1 over 15 conditions (window) | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo (1000 samples per condition) |
 |---|---|---|---|---|---|---|---|---|
-| igdar__ndrc4_1 (baseline) | 35.16 | 3.14-3.84 (3-4) | +5.0 % / +3.7 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures in 8 of 11 conditions; 22 of 1000 at sf 3.0 V, 1 at ff and at fs 3.6 V |
-| igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.8 % / +11.9 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | **0 failures in all 11 conditions** (worst 4.7 sigma) |
-| igdar__ndrc6_1 (baseline) | 44.93 | 4.80-6.22 (5-6) | -2.3 % / -4.9 % | 4 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | fails 6 of 11 conditions (49-500 of 500) |
-| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.8 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | 0 failures in 10 of 11; 1 of 1000 at fs 3.0 V (worst 3.6 sigma) |
+| igdar__ndrc4_1 (baseline) | 35.16 | 3.13-3.87 (3-4) | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures in 8 of 11 conditions; 22 of 1000 at sf 3.0 V, 1 at ff and at fs 3.6 V |
+| igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.7 % / +11.8 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | **0 failures in all 11 conditions** (worst 4.7 sigma) |
+| igdar__ndrc6_1 (baseline) | 44.93 | 4.78-6.28 (5-6) | -2.8 % / -5.8 % | 5 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | fails 6 of 11 conditions (49-500 of 500) |
+| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.7 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | 0 failures in 10 of 11; 1 of 1000 at fs 3.0 V (worst 3.6 sigma) |
 
 (tt 3.3 V for delay, currents and energy, one `igdar__inv_1` on Y; the bias cell's current,
 4 x I1 = ~66 uA per row at tt 3.3 V, is not in the cells' columns.) The price: +28 % (C4)
@@ -319,9 +322,15 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 ## Views
 - LEF: Magic `lef write` per cell (pins from the port labels on li1, OBS for the rest),
   plus `lef/igdar_site.lef` from the rule table. Committed under `lef/`.
-- Liberty: `lib/igdar__tt_025C_3v30.lib`, `igdar__ss_100C_3v00.lib`,
-  `igdar__ff_n40C_3v60.lib`, and at 5 V (next section) `igdar__tt_025C_5v00.lib`,
-  `igdar__ss_100C_4v50.lib`, `igdar__ff_n40C_5v50.lib`. NLDM 5 slews x 5 loads (delay, transition, internal
+- Liberty: `lib/igdar__tt_025C_3v30.lib`, `igdar__ss_100C_2v97.lib`,
+  `igdar__ff_n40C_3v63.lib`, and at 5 V (next section) `igdar__tt_025C_5v00.lib`,
+  `igdar__ss_100C_4v50.lib`, `igdar__ff_n40C_5v50.lib`. **Corner names** follow the kit's
+  pattern (process, temperature, VDD: `ss_100C_2v97` = ss models, 100 C, 2.97 V), but the
+  VDD is the specification's: tt at the nominal supply, ss at its low and ff at its high end
+  (3.3 V +/- 10 %: 2.97 / 3.63 V; 5.0 V +/- 10 %: 4.50 / 5.50 V), all computed in
+  `tech/spec.tcl` from the supply and its tolerance. The kit's own 3.3 V libraries (hvl) sit
+  at 3.00 / 3.60 V (`ss_100C_3v00`, `ff_n40C_3v60`): same process and temperature, our VDD
+  1 % further out. NLDM 5 slews x 5 loads (delay, transition, internal
   energy), leakage per input state, rise/fall pin capacitance, function strings;
   the C-elements carry a `statetable`, the dual-rail latch two `latch` groups with
   setup/hold (see above). Thresholds: delays at 50 %, transitions
@@ -348,7 +357,8 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 
 ## 5 V operation (the specification, section 5)
 The g5v0d10v5 devices are rated for 5 V, so every cell is also built for 5.0 V +/- 10 %:
-corners `tt_025C_5v00`, `ss_100C_4v50`, `ff_n40C_5v50` (named as the kit names its own).
+corners `tt_025C_5v00`, `ss_100C_4v50`, `ff_n40C_5v50` (named as the kit names its own;
+5.0 V +/- 10 % from `tech/spec.tcl`).
 A cell states the supplies it is made for in its `cell.tcl` (`-supply {3v3 5v0}`, the
 default both); `make test` runs its function check at the typical and slow corner of each
 (tt/ss 3.3 V and tt 5.0 V / ss 4.5 V), and the Liberty of a corner holds the cells made
@@ -386,7 +396,7 @@ corners only).
    errors, W and L within the kit setup's 1 % (a device one 5 nm step wider fails at
    W 0.42, passes at W 0.75); cells with no devices: no devices in the layout and equal
    port sets;
-5. ngspice on the extracted R+C netlist at tt_025C_3v30 and ss_100C_3v00 (models
+5. ngspice on the extracted R+C netlist at tt_025C_3v30 and ss_100C_2v97 (models
    loaded once per corner for all cells), every input vector compared with the
    Verilog model; every output within 10 % of VDD of its rail after each 10 ns step,
    10 fF load. Tie cells: level within 5 % of VDD with 10 uA pulled against it.
@@ -420,7 +430,7 @@ corners only).
    finds a kit cell copied into the set (self-test). `make damage` runs only these
    (the specification's planted faults, section 7, are item 12).
 10. `make ndr` (not part of the test): `reports/ndr.md`, the MOS-NDR load I-V at
-   tt/ss/ff/sf/fs x 3.0/3.3/3.6 V, output levels, static currents and hold-window margins
+   tt/ss/ff/sf/fs x 2.97/3.30/3.63 V, output levels, static currents and hold-window margins
    of every MOS-NDR cell (baseline, tracking, row-biased) from the extracted cells, PNG
    plots in `build/reports/`.
 11. Monte Carlo (`mk/mc.mk`, `char/mc.tcl`): every `-seq ndr` cell at each condition it
@@ -460,11 +470,14 @@ by ~1.8 % (NMOS) / 1.6 % (PMOS) sigma, a small part of the -13..+14 % corner box
 section has no mismatch: the process + mismatch conditions load it and set
 `.param MC_MM_SWITCH=1` after it.
 
-**Conditions** (`char/mc.tcl`): `mc_3v00`, `mc_3v30`, `mc_3v60` (process + mismatch), and
-`ss_mm`, `ff_mm`, `sf_mm`, `fs_mm` at `3v00` and `3v60` (mismatch at the corner), 25 C; for
-cells made for 5 V (`-supply`) also `mc_4v50`, `mc_5v00`, `mc_5v50` (process + mismatch, their
-own deck; the V(Y) grid's fine segment runs to 3.0 V there, as the valley moves up). A cell
-is held to the conditions of its supplies only.
+**Conditions** (`char/mc.tcl`, supplies from `tech/spec.tcl`: 3.3 V +/- 10 %, the
+specification, section 6): `mc_2v97`, `mc_3v30`, `mc_3v63` (process + mismatch), and
+`ss_mm`, `ff_mm`, `sf_mm`, `fs_mm` at `2v97` and `3v63` (mismatch at the corner), 25 C; for
+cells made for 5 V (`-supply`) the same at 4.50 / 5.00 / 5.50 V (`mc_4v50` .. `fs_mm_5v50`,
+their own decks; the V(Y) grid's fine segment runs to 3.0 V there, as the valley moves up).
+A cell is held to the conditions of its supplies only. The V(Y) grid: 0.025 V steps up to the
+fine segment's end, then equal steps of at most 0.1 V ending on VDD (2.97 V: 10 x 0.097 V),
+their size a source the deck alters with VDD.
 
 **Method.** Magic R+C netlists with one extracted igdar__inv_1 on Y. One ngspice deck per cell
 and model section, the models loaded once. It holds 20 instances, each with its own 0 V ammeter
@@ -487,22 +500,22 @@ model section, so the CI samples are the full run's first 20.
 
 **Claims** (`-claim` in `cells/ndrc/cell.tcl`; a `-seq ndr` cell without one claims every
 condition, so a new variant such as a tracking NDR cell drops in and is held to all):
-- igdar__ndrc2_1: every condition, 0 failures in 1000 samples each; worst g_set 5.8 sigma at
-  mc 3.0 V.
-- igdar__ndrc4_1: **every sample at tt process and 3.0, 3.3 and 3.6 V (the specification's
-  condition)**, and ss at both supplies, ff and fs at 3.0 V, sf at 3.6 V. Worst claimed margin:
-  3.9 sigma, g_set at mc 3.0 V (9.2 % +/- 2.3 %) and g_lo at mc 3.6 V (7.4 % +/- 1.9 %). Not
-  claimed: sf 3.0 V (22 of 1000 fail to set), ff and fs 3.6 V (1 of 1000 each fails to hold
-  low). MNDR was 0.42/1.1 until this release: then mc 3.0 V failed 2 of 1000 (set margin
-  6.7 % +/- 2.3 %, 2.9 sigma) while the hold-low margin at 3.6 V had sigmas to spare. L 1.13
-  lowers Ip by ~2.5 % and balances the two (1000 samples each, measured); the cost is the
-  fast-N 3.6 V corners (g_lo 4.4 % / 3.5 % +/- 1.2 %, were 6.6 / 5.6 %). L 1.125 was tried
-  first: its gate edge falls on a half grid and Magic flags licon.11. The window is simply
-  narrower than the corners' spread.
-- igdar__ndrc6_1: mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (500 samples each).
-  It fails at 3.0 V and 3.6 V under process + mismatch and at four corner extremes, as
-  `reports/ndr.md` predicted for its 1/11 window.
-- igdar__ndrc2_1 at 5 V: mc 4.5 / 5.0 / 5.5 V, 0 failures in 1000 each (worst 10.1 sigma).
+- igdar__ndrc2_1: every condition, 2.97-3.63 V and 4.50-5.50 V (22), 0 failures in 1000
+  samples each; worst g_set 5.6 sigma at mc 2.97 V; at 5 V worst 10.1 sigma (g_lo at mc 5.50 V).
+- igdar__ndrc4_1: **every sample at tt process and 2.97, 3.30 and 3.63 V (the specification,
+  section 6)**, and ss at both supplies, ff and fs at 2.97 V, sf at 3.63 V. Worst claimed margin:
+  3.7 sigma, g_set at mc 2.97 V (8.6 % +/- 2.3 %) and g_lo at mc 3.63 V (7.0 % +/- 1.9 %). Not
+  claimed: sf 2.97 V (67 of 1000 fail to set), ff and fs 3.63 V (2 and 5 of 1000 fail to hold
+  low). At the former 3.0 / 3.6 V these were 22, 1 and 1 of 1000 and the worst claimed margin
+  3.9 sigma: 1 % of supply further out costs 0.4-0.6 % of Ip of margin on each side. MNDR was 0.42/1.1 until
+  the L 1.13 release: then mc 3.0 V failed 2 of 1000 (set margin 6.7 % +/- 2.3 %, 2.9 sigma)
+  while the hold-low margin at 3.6 V had sigmas to spare. L 1.13 lowers Ip by ~2.5 % and balances
+  the two (1000 samples each, measured); the cost is the fast-N high-supply corners (g_lo at
+  ff / fs 3.63 V now 4.0 % / 3.2 % +/- 1.2 %). L 1.125 was tried first: its gate edge falls on a
+  half grid and Magic flags licon.11. The window is simply narrower than the corners' spread.
+- igdar__ndrc6_1: mc_3v30, ss_mm_3v63, ff_mm_2v97, sf_mm_3v63, fs_mm_2v97 (500 samples each).
+  It fails at 2.97 V and 3.63 V under process + mismatch (163 and 84 of 500) and at four corner
+  extremes, as `reports/ndr.md` predicted for its 1/11 window.
 - igdar__ndrcb4_1 (row-biased): **every 3.0-3.6 V condition**, 0 failures in 1000 samples each;
   worst 4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma;
   at 5 V mc 4.5 and 5.0 V (0 of 1000, 5.0 / 4.0 sigma) but not mc 5.5 V: 1 of 1000 loses its
@@ -735,20 +748,22 @@ flavours' structures (latches and C-elements instantiated, the valid ORs written
 6. `datapath-mc-col_n`: the Monte Carlo below, its first sample at the claimed supplies
    (CI). The datapath claims a supply when every MOS-NDR cell it uses claims that
    condition in its own Monte Carlo (`-claim` in `cells/ndrc/cell.tcl`): both claim
-   `mc_3v00`, `mc_3v30` and `mc_3v60`, so CI runs the sample at 3.0, 3.3 and 3.6 V.
+   `mc_2v97`, `mc_3v30` and `mc_3v63`, so CI runs the sample at 2.97, 3.30 and 3.63 V.
 
 **Monte Carlo** (`make datapath-mc`, a benchmark: hours; not part of `make test`): the
 extracted N column under the kit's process + mismatch statistics, loaded as
-`char/mc.tcl` does (section `mc`, `.param MC_MM_SWITCH=1`), 25 C, each sample at 3.0, 3.3
-and 3.6 V over the whole stimulus (maximum step 0.3 ns; at tt this moved the reset delay
+`char/mc.tcl` does (section `mc`, `.param MC_MM_SWITCH=1`), 25 C, each sample at the spec's
+2.97, 3.30 and 3.63 V over the whole stimulus (maximum step 0.3 ns; at tt this moved the reset delay
 by 6 %, the pass/fail not at all). Sample k has seed 7000 + k, so CI's sample is the full
 run's first. One deck per 10 samples (`setseed; mc_source` per sample). A sample passes
 only if every check of item 5 passes at every supply. The report gives per supply the
 failing samples, the yield's 95 % lower bound, the longest set/reset delays and the worst
 hold levels (the restored nodes and the MOS-NDR outputs). Its verdict is written beside
 the run (`build/datapath/mc/full/verdict.txt`), not into `build/results`.
-The cell's set margin at 3.0 V is the datapath's weakest point (3.9 sigma in the cell's
-Monte Carlo, 0 of 1000 failing; with MNDR L 1.1 it was 2 of 1000, and the datapath's
-full run lost sample 15 to it). Rates of ~0.1 % are more than 120 samples can resolve, so `make datapath-mc` also runs a **3.0 V screen**: `DP_MC_SCREEN_N` = 1000
+The C4's set margin at the low supply is the datapath's weakest point (2.97 V: 3.7 sigma in
+the cell's Monte Carlo, 0 of 1000 failing; at 3.0 V with MNDR L 1.1 it was 2 of 1000, and
+the datapath's full run lost sample 15 to it). Rates of ~0.1 % are more than 120 samples can
+resolve, so `make datapath-mc` also runs a **low-supply screen** at the spec's low VDD
+(2.97 V, `build/datapath/mc/screen_low`): `DP_MC_SCREEN_N` = 1000
 samples (same seeds), only the first handshake (its reset phase turns every C4 input on,
 where that failure shows), same checks, 20 samples per deck (~7 s a sample; ngspice grows ~75 MB with every `mc_source`, so 100 a deck ran out of memory at -j6).
