@@ -12,8 +12,8 @@
 # igdar_dp_n (sta_clock_ns: the measured completion delay plus sta_margin), the
 # output delay of done is 0, so en -> done must fit in one period at every
 # corner (block-sta judges the slack).
-create_clock -name en -period 10.9 [get_ports en]
-create_clock -name vclk -period 10.9
+create_clock -name en -period 11.3 [get_ports en]
+create_clock -name vclk -period 11.3
 set_input_delay  0 -clock vclk [get_ports {dt[*] df[*]}]
 set_output_delay 0 -clock vclk [all_outputs]
 set_false_path -from [get_ports {dt[*] df[*]}]

@@ -179,6 +179,18 @@ proc sc::check_clocks {} {
         cmp clock "sta_clock_ns $d = dp_completion_ns x (1 + sta_margin), up to 0.1 ns" [dict get $clk $d] $derived
     }
     cmp clock "sta_clock_ns igdar_block = the N datapath's" [dict get $clk igdar_block] [dict get $clk igdar_dp_n]
+    # the completion delay itself: the longest set, reset or en delay of the P&R
+    # build at the slow corner, as reports/datapath.md (make datapath) gives it
+    set slow [lindex [igdar::spec simcorners] 1]
+    set rep [text reports/datapath.md]
+    foreach {d b} {igdar_dp_n pnr_n igdar_dp_t pnr_t} {
+        if {![regexp -line "^\\| $b \\| $slow \\| \\S+ \\| (\[^|\]*)\\| (\[^|\]*)\\| (\[^|\]*)\\|" $rep -> st rt et]} {
+            differ clock "reports/datapath.md has no $b row at $slow"; continue
+        }
+        set worst [tcl::mathfunc::max {*}[lmap r [list $st $rt $et] {lindex [split [string trim $r] -] end}]]
+        cmp clock "dp_completion_ns $d = the longest set/reset/en delay of $b at $slow in reports/datapath.md" \
+            [format %.2f $worst] [format %.2f [dict get $comp $d]]
+    }
     foreach d [dict keys [igdar::spec flow_designs]] {
         if {![dict exists $clk $d]} { differ clock "design $d has no sta_clock_ns" }
     }

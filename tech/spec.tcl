@@ -179,10 +179,10 @@ namespace eval igdar {
     # ---- the clock each block is timed against --------------------------------
     sdef sta_margin -sec 9 0.25 \
         "project decision: a block's STA clock is its measured completion delay plus 25 % (STA's NLDM tables and OpenRCX against ngspice on a Magic extraction; the slow Liberty is re-characterised as its corner moves)"
-    sdef dp_completion_ns -sec 4 {igdar_dp_n 8.70 igdar_dp_t 3.50} \
-        "the datapath's measured completion delay (the specification, section 4): the longest of its set, reset and en delays, P&R build, slow corner, ngspice on the extracted netlist (reports/datapath.md: pnr_n ss set 8.70 ns, pnr_t ss en 3.50 ns)"
-    sdef sta_clock_ns -sec 9 {igdar_block 10.9 igdar_dp_n 10.9 igdar_dp_t 4.4} \
-        "period of the clock each block's STA judges setup slack against (ns): dp_completion_ns x (1 + sta_margin), rounded up to 0.1 ns (N: 8.70 x 1.25 = 10.875 -> 10.9; T: 3.50 x 1.25 = 4.375 -> 4.4); the test block takes the N datapath's, its longest paths being the same MOS-NDR C-element and restoring inverter followed by a few gates. flow/spec_compare.tcl recomputes it"
+    sdef dp_completion_ns -sec 4 {igdar_dp_n 9.02 igdar_dp_t 3.55} \
+        "the datapath's measured completion delay: the longest of its set, reset and en delays, P&R build, slow corner (ss_100C_2v97), ngspice on the extracted netlist (reports/datapath.md: pnr_n set 9.02 ns, pnr_t en 3.55 ns); flow/spec_compare.tcl compares it with the report"
+    sdef sta_clock_ns -sec 9 {igdar_block 11.3 igdar_dp_n 11.3 igdar_dp_t 4.5} \
+        "period of the clock each block's STA judges setup slack against (ns): dp_completion_ns x (1 + sta_margin), rounded up to 0.1 ns (N: 9.02 x 1.25 = 11.275 -> 11.3; T: 3.55 x 1.25 = 4.4375 -> 4.5); the test block takes the N datapath's, its longest paths being the same MOS-NDR C-element and restoring inverter followed by a few gates. flow/spec_compare.tcl recomputes it"
     # ---- the designs of the block flow and their constraints -------------------
     sdef flow_designs -sec {4 9} {
         igdar_block {config tests/cases/block/config.mk sdc tests/cases/block/igdar_block.sdc}

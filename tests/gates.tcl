@@ -265,14 +265,17 @@ case spec_compare sdc_load_5pc -labels {sdc} -verdict FAIL \
     -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {set_load 0.01} {set_load 0.0105}} \
     -needs {build/results/spec-compare-flows.result} -expect {load all_outputs: 0.0105, spec 0.01}
 case spec_compare sdc_period_5pc -labels {sdc} -verdict FAIL \
-    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {-period 10.9} {-period 11.45}} \
-    -needs {build/results/spec-compare-flows.result} -expect {clock vclk period: 11.45, spec 10.9}
+    -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {-period 11.3} {-period 11.87}} \
+    -needs {build/results/spec-compare-flows.result} -expect {clock vclk period: 11.87, spec 11.3}
 case spec_compare derate_added -labels {derate} -verdict FAIL \
     -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/igdar_block.sdc {set_load 0.01 [all_outputs]} {set_load 0.01 [all_outputs]; set_timing_derate -late 1.05}} \
     -needs {build/results/spec-compare-flows.result} -expect {set_timing_derate -late 1.05, spec none}
 case spec_compare completion_5pc -labels {clock} -verdict FAIL \
-    -run {tclsh flow/spec_compare.tcl -print -sub tech/spec.tcl {igdar_dp_t 3.50} {igdar_dp_t 3.68}} \
+    -run {tclsh flow/spec_compare.tcl -print -sub tech/spec.tcl {igdar_dp_t 3.55} {igdar_dp_t 3.73}} \
     -needs {build/results/spec-compare-flows.result} -expect {sta_clock_ns igdar_dp_t}
+case spec_compare completion_report_5pc -labels {clock} -verdict FAIL \
+    -run {tclsh flow/spec_compare.tcl -print -sub reports/datapath.md {3.52-3.55} {3.52-3.73}} \
+    -needs {build/results/spec-compare-flows.result} -expect {dp_completion_ns igdar_dp_t = the longest set/reset/en delay of pnr_t}
 case spec_compare max_transition_5pc -labels {max_transition} -verdict FAIL \
     -run {tclsh flow/spec_compare.tcl -print -sub lib/igdar__tt_025C_3v30.lib {default_max_transition : 2.5;} {default_max_transition : 2.625;}} \
     -needs {build/results/spec-compare-flows.result} -expect {default_max_transition: 2.625, spec 2.5}
@@ -351,22 +354,22 @@ case sim_level tt_ndrc2_past_high -labels {tt_high} -verdict FAIL -expect {(36.0
     -run {tclsh scripts/igdar.tcl judge-sim tt_025C_3v30 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/tt_ndrc2_past_high.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_inside.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_inside.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_past_low -labels {ss_low} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_low.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_low.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_inv1_past_high -labels {ss_high} -verdict FAIL -expect {(11.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_high.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__inv_1 tests/cases/gates/elec_sim_level/ss_inv1_past_high.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_inside -labels {ss_low ss_high} -verdict PASS -expect {worst output 34.0% of VDD from rail (limit 35%)} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_inside.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_inside.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_past_low -labels {ss_low} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 0} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_low.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_low.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level ss_ndrc2_past_high -labels {ss_high} -verdict FAIL -expect {(36.0 % of VDD from its rail), model 1} \
-    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_3v00 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_high.txt} \
+    -run {tclsh scripts/igdar.tcl judge-sim ss_100C_2v97 igdar__ndrc2_1 tests/cases/gates/elec_sim_level/ss_ndrc2_past_high.txt} \
     -needs {{$(wildcard cells/*/*.v)}}
 case sim_level 5v_inv1_inside -labels {5v_low 5v_high} -verdict PASS -expect {worst output 9.0% of VDD from rail (limit 10%)} \
     -run {tclsh scripts/igdar.tcl judge-sim tt_025C_5v00 igdar__inv_1 tests/cases/gates/elec_sim_level/5v_inv1_inside.txt} \

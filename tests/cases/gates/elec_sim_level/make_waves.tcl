@@ -65,8 +65,8 @@ proc waves {tag corner cell which} {
 }
 waves tt_inv1 tt_025C_3v30 igdar__inv_1 out
 waves tt_ndrc2 tt_025C_3v30 igdar__ndrc2_1 out
-waves ss_inv1 ss_100C_3v00 igdar__inv_1 out
-waves ss_ndrc2 ss_100C_3v00 igdar__ndrc2_1 out
+waves ss_inv1 [lindex [igdar::spec simcorners] 1] igdar__inv_1 out
+waves ss_ndrc2 [lindex [igdar::spec simcorners] 1] igdar__ndrc2_1 out
 waves 5v_inv1 tt_025C_5v00 igdar__inv_1 out
 waves 5v_ndrcb4 tt_025C_5v00 igdar__ndrcb4_1 out
 waves inv_behind tt_025C_3v30 igdar__ndrc2_1 inv

@@ -624,7 +624,7 @@ result each):
 7. `sta`: OpenSTA times the routed netlist at each Liberty corner with its RC corner's
    SPEF and prints the slack per corner; it fails on a negative setup slack at any corner
    against the SDC's clock, which is the spec's `sta_clock_ns` (the datapath's measured
-   completion delay plus `sta_margin`, 25 %; 10.9 ns here), and on a loop OpenSTA would
+   completion delay plus `sta_margin`, 25 %; 11.3 ns here), and on a loop OpenSTA would
    cut itself (every loop is listed; one the SDC cuts, its path under a stated
    `set_max_delay`, passes). Pins over the Liberty's max transition or max capacitance
    (the MOS-NDR outputs) are UNMET rows;
