@@ -63,6 +63,7 @@ help:
 	@echo "make datapath-mc  Monte Carlo of the extracted MOS-NDR column (DP_MC_N samples, a benchmark, hours)"
 	@echo "make mc         Monte Carlo full run of the MOS-NDR cells (reports/mc.md; ~380 deck-minutes, hours: see README)"
 	@echo "make faults     the planted faults only;  make mc-ci  the Monte Carlo checks of make test"
+	@echo "make gatecases  the planted -run cases of the gate table (tests/gates.tcl), one result each"
 	@echo "make views      LEF and Liberty ($(LIBCORNERS)) into build/views"
 	@echo "make views-update  copy build/views into the committed lef/ and lib/"
 	@echo "make release    refuses while a check fails or the UNMET list (tests/unmet.tcl) holds a row"

@@ -795,6 +795,10 @@ proc igdar::step_lib {corner} {
     }
     set d [file join $::root build views lib]
     file mkdir $d
+    # a corner the spec no longer names must not leave its Liberty behind
+    foreach f [glob -nocomplain -directory $d igdar__*.lib] {
+        if {![dict exists $igdar::corners [string range [file rootname [file tail $f]] 7 end]]} { file delete $f }
+    }
     igdar::spit [file join $d igdar__$corner.lib] [char::write_lib $corner $names $res]
     puts "IGDAR lib $corner written: igdar__$corner.lib, [format %.0f $total] s of cell characterisation"
 }

@@ -1,5 +1,5 @@
 # Igdar specification: every number and list the specification fixes (the Igdar
-# specification; ../shared/refs/INDEX.md lists its sections), and the project's
+# specification, whose sections are numbered 1-12), and the project's
 # own decisions that serve it, once. Each entry names the section of the
 # specification it comes from (-sec N, or a list of sections); a project decision
 # names the section it serves and says so in its comment. Read by the Makefile
@@ -194,7 +194,18 @@ namespace eval igdar {
     # target, input transitions and loads per target, timing exceptions as written,
     # derates (none). A target is the SDC's own query: all_inputs, all_outputs,
     # ports:NAME,NAME.
-    sdef sdc -sec 9 {
+    # both datapath flavours' SDC say the same (only their periods differ, from
+    # sta_clock_ns)
+    set dp_sdc {
+        clocks {en {source ports:en} vclk {source {}}}
+        input_delay {{vclk ports:dt[*],df[*]} 0}
+        output_delay {{vclk all_outputs} 0}
+        input_transition {all_inputs 0.2}
+        load {all_outputs 0.010}
+        exceptions {{set_false_path -from ports:dt[*],df[*]}}
+        derate none
+    }
+    sdef sdc -sec 9 [dict create {*}{
         tests/cases/block/igdar_block.sdc {
             clocks {vclk {source {}}}
             input_delay {{vclk all_inputs} 0}
@@ -202,24 +213,6 @@ namespace eval igdar {
             input_transition {all_inputs 0.2}
             load {all_outputs 0.010}
             exceptions {}
-            derate none
-        }
-        datapath/igdar_dp_n.sdc {
-            clocks {en {source ports:en} vclk {source {}}}
-            input_delay {{vclk ports:dt[*],df[*]} 0}
-            output_delay {{vclk all_outputs} 0}
-            input_transition {all_inputs 0.2}
-            load {all_outputs 0.010}
-            exceptions {{set_false_path -from ports:dt[*],df[*]}}
-            derate none
-        }
-        datapath/igdar_dp_t.sdc {
-            clocks {en {source ports:en} vclk {source {}}}
-            input_delay {{vclk ports:dt[*],df[*]} 0}
-            output_delay {{vclk all_outputs} 0}
-            input_transition {all_inputs 0.2}
-            load {all_outputs 0.010}
-            exceptions {{set_false_path -from ports:dt[*],df[*]}}
             derate none
         }
         tests/cases/sta_latch.sdc {
@@ -240,7 +233,8 @@ namespace eval igdar {
             exceptions {}
             derate none
         }
-    } "project decision: input ramps 0.2 ns and 10 fF on every output as the datapath bench drives and loads done (README, the datapath); ports timed from t = 0 of their clock; the latch case's 1 ns input delay places its data inside the transparent phase; scripts/sta_check.tcl's own constraints time the Liberty chains"
+    } datapath/igdar_dp_n.sdc $dp_sdc datapath/igdar_dp_t.sdc $dp_sdc] "project decision: input ramps 0.2 ns and 10 fF on every output as the datapath bench drives and loads done (README, the datapath); ports timed from t = 0 of their clock; the latch case's 1 ns input delay places its data inside the transparent phase; scripts/sta_check.tcl's own constraints time the Liberty chains"
+    unset dp_sdc
     sdef sta_derate -sec 9 none \
         "project decision: no timing derate in any SDC or STA script (flow/sta.tcl, flow/pnr.tcl, scripts/sta_check.tcl); the corners carry the spread"
     sdef lib_slew_derate -sec 9 1.0 \

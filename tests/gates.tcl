@@ -493,10 +493,10 @@ case mc_ci level_low_past -labels {level} -verdict FAIL -expect {1 of 1 samples 
 # datapath_mc: made-up rows of the CI run, none failing / one sample failing at 3.3 V
 case datapath_mc none_failing -labels {sample} -verdict PASS \
     -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/none_failing col_n 1 -print} \
-    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/none_failing/col_n/chunk0.rows} -expect {3.3 V: 1 samples, 0 fail}
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/none_failing/col_n/chunk0.rows} -expect {3.30 V: 1 samples, 0 fail}
 case datapath_mc one_failing -labels {sample} -verdict FAIL \
     -run {tclsh datapath/dp.tcl mccheck tests/cases/gates/elec_dp_mc/one_failing col_n 1 -print} \
-    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/one_failing/col_n/chunk0.rows} -expect {3.3 V: 1 samples, 1 fail}
+    -needs {datapath/dp.tcl char/mc.tcl cells/ndrc/cell.tcl tests/cases/gates/elec_dp_mc/one_failing/col_n/chunk0.rows} -expect {3.30 V: 1 samples, 1 fail}
 
 # datapath_sim: a copy of the column's tt waveforms, a level at 9 % / 11 % of VDD
 # (q), 34 % / 36 % (an MOS-NDR output), done rising just after the last arrival /

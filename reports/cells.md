@@ -7,15 +7,15 @@ extracted netlist in ngspice against the Verilog model (levels within 10 % of
 the rails), or the stated test for tie/decap/bias cells; at 3.3 V and at 5 V (-supply in
 cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET list).
 
-| cell | kind | sites | area um2 | DRC magic/klayout | LVS | sim tt_025C_3v30 | sim ss_100C_3v00 | sim tt_025C_5v00 | sim ss_100C_4v50 | hvl cell | area / hvl |
+| cell | kind | sites | area um2 | DRC magic/klayout | LVS | sim tt_025C_3v30 | sim ss_100C_2v97 | sim tt_025C_5v00 | sim ss_100C_4v50 | hvl cell | area / hvl |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | igdar__buf_2 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | pass | pass | buf_2 | 1.00 |
 | igdar__buf_4 | logic | 10 | 19.54 | 0 / 0 | match | pass | pass | pass | pass | buf_4 | 1.00 |
 | igdar__cstk2_1 | logic | 12 | 23.44 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__cstk4_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ctree4_1 | logic | 32 | 62.52 | 0 / 0 | match | pass | pass | pass | pass | - | - |
-| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.80 fF at 1 MHz (limit: above 1 fF) | C = 8.73 fF at 1 MHz (limit: above 1 fF) | C = 8.84 fF at 1 MHz (limit: above 1 fF) | C = 8.78 fF at 1 MHz (limit: above 1 fF) | decap_4 | 1.00 |
-| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.16 fF at 1 MHz (limit: above 1 fF) | C = 22.03 fF at 1 MHz (limit: above 1 fF) | C = 22.31 fF at 1 MHz (limit: above 1 fF) | C = 22.20 fF at 1 MHz (limit: above 1 fF) | decap_8 | 1.00 |
+| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.80 fF at 1 MHz (limit: above 1 fF) | C = 8.72 fF at 1 MHz (limit: above 1 fF) | C = 8.84 fF at 1 MHz (limit: above 1 fF) | C = 8.78 fF at 1 MHz (limit: above 1 fF) | decap_4 | 1.00 |
+| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.16 fF at 1 MHz (limit: above 1 fF) | C = 22.02 fF at 1 MHz (limit: above 1 fF) | C = 22.31 fF at 1 MHz (limit: above 1 fF) | C = 22.20 fF at 1 MHz (limit: above 1 fF) | decap_8 | 1.00 |
 | igdar__drlatch_1 | logic | 20 | 39.07 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__fill_1 | fill | 1 | 1.95 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_1 | 1.00 |
 | igdar__fill_2 | fill | 2 | 3.91 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_2 | 1.00 |
@@ -28,14 +28,14 @@ cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET lis
 | igdar__ndrc4_1 | logic | 18 | 35.16 | 0 / 0 | match | pass | pass | not made for 5v0 (UNMET) | not made for 5v0 (UNMET) | - | - |
 | igdar__ndrc6_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | not made for 5v0 (UNMET) | not made for 5v0 (UNMET) | - | - |
 | igdar__ndrct2_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | not made for 5v0 (UNMET) | not made for 5v0 (UNMET) | - | - |
-| igdar__ndrbias_1 | bias | 12 | 23.44 | 0 / 0 | match | igdar__ndrbias_1_NB = 1.416 V (0.8-2.2); unit NMOS 15.74 uA / input PMOS 16.60 uA = 0.948 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.327 V (0.8-2.2); unit NMOS 9.43 uA / input PMOS 9.89 uA = 0.954 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.832 V (0.8-2.2); unit NMOS 38.43 uA / input PMOS 42.12 uA = 0.912 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.700 V (0.8-2.2); unit NMOS 22.72 uA / input PMOS 24.74 uA = 0.918 (1 +/- 0.10) | - | - |
+| igdar__ndrbias_1 | bias | 12 | 23.44 | 0 / 0 | match | igdar__ndrbias_1_NB = 1.416 V (0.8-2.2); unit NMOS 15.74 uA / input PMOS 16.60 uA = 0.948 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.320 V (0.8-2.2); unit NMOS 9.21 uA / input PMOS 9.65 uA = 0.954 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.832 V (0.8-2.2); unit NMOS 38.43 uA / input PMOS 42.12 uA = 0.912 (1 +/- 0.10) | igdar__ndrbias_1_NB = 1.700 V (0.8-2.2); unit NMOS 22.72 uA / input PMOS 24.74 uA = 0.918 (1 +/- 0.10) | - | - |
 | igdar__ndrcb4_1 | logic | 23 | 44.93 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ndrcb6_1 | logic | 30 | 58.61 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__nor2_1 | logic | 5 | 9.77 | 0 / 0 | match | pass | pass | pass | pass | nor2_1 | 1.00 |
 | igdar__or2_1 | logic | 7 | 13.68 | 0 / 0 | match | pass | pass | pass | pass | or2_1 | 1.00 |
 | igdar__tap_4 | tap | 4 | 7.81 | 0 / 0 | pass (no devices) | tapnet pass | tapnet pass | tapnet pass | tapnet pass | - | - |
-| igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA, 2.0 % of VDD from its rail (limit 5% of VDD) | HI = 2.909 V under 10 uA, 3.0 % of VDD from its rail (limit 5% of VDD) | HI = 4.949 V under 10 uA, 1.0 % of VDD from its rail (limit 5% of VDD) | HI = 4.434 V under 10 uA, 1.5 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
-| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA, 1.1 % of VDD from its rail (limit 5% of VDD) | LO = 0.052 V under 10 uA, 1.7 % of VDD from its rail (limit 5% of VDD) | LO = 0.029 V under 10 uA, 0.6 % of VDD from its rail (limit 5% of VDD) | LO = 0.040 V under 10 uA, 0.9 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
+| igdar__tiehi_1 | tie | 3 | 5.86 | 0 / 0 | match | HI = 3.233 V under 10 uA, 2.0 % of VDD from its rail (limit 5% of VDD) | HI = 2.878 V under 10 uA, 3.1 % of VDD from its rail (limit 5% of VDD) | HI = 4.949 V under 10 uA, 1.0 % of VDD from its rail (limit 5% of VDD) | HI = 4.434 V under 10 uA, 1.5 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
+| igdar__tielo_1 | tie | 3 | 5.86 | 0 / 0 | match | LO = 0.036 V under 10 uA, 1.1 % of VDD from its rail (limit 5% of VDD) | LO = 0.052 V under 10 uA, 1.8 % of VDD from its rail (limit 5% of VDD) | LO = 0.029 V under 10 uA, 0.6 % of VDD from its rail (limit 5% of VDD) | LO = 0.040 V under 10 uA, 0.9 % of VDD from its rail (limit 5% of VDD) | conb_1 | 0.60 |
 
 Abutment array: PASS, 27 cells, 2642 placed in 3 rows; magic 0 klayout 0
 
