@@ -163,7 +163,7 @@ proc mc::report {dir args} {
     if {[llength $slow]} {
         append o "Reset: Iv > 0 in every sample, so Y has no high stable state with every input off, but where Iv is\n"
         append o "below 10 nA the fall from the valley takes microseconds (C(Y) ~ 10 fF x ~1 V / Iv); reports/ndr.md's\n"
-        append o "transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed claim: [join $slow {; }].\n\n"
+        append o "transient times the nominal sf reset at [lindex [dict get [igdar::spec vdds] 3v3] 0] V in hundreds of ns (its slow-reset list). A DC verdict, not a speed claim: [join $slow {; }].\n\n"
     }
     append o "## Claims and known failures\n\n"
     foreach cell $cells {

@@ -49,7 +49,7 @@ own count:
 441 passed, 0 failed
 UNMET 89
   ...
-  Monte Carlo condition | igdar__ndrc4_1 sf_mm_3v00 (reports/mc.md) | not claimed; full run 22 of 1000 samples fail (set 22) | limit: every sample holds and switches, 1000 samples
+  Monte Carlo condition | igdar__ndrc4_1 sf_mm_2v97 (reports/mc.md) | not claimed; full run 67 of 1000 samples fail (set 67) | limit: every sample holds and switches, 1000 samples
   ...
   max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.379 ns | limit: max_transition 2.500 ns (Liberty)
   ...
@@ -185,9 +185,9 @@ reports/mc.md: 1000 samples per condition, kit process + mismatch):
 
 | cell | area um2 | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo |
 |---|---|---|---|---|---|---|---|
-| igdar__ndrc2_1 (baseline) | 25.40 | +30.1 % / +12.8 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 3.5 | 34 / 24 | 9.4 | 0 failures in 11 x 1000 |
+| igdar__ndrc2_1 (baseline) | 25.40 | +30.1 % / +12.8 % | 2 of 15 (sf: reset > 100 ns) | 1.0 / 3.5 | 34 / 24 | 9.4 | 0 failures in 22 x 1000 (3.3 and 5 V) |
 | igdar__ndrct2_1 (tracking) | 33.21 | +28.4 % / +16.6 % | 0 of 15 | 1.2 / 1.3 | 65 / 58 | 25.3 | 0 failures in 11 x 1000 |
-| igdar__ndrc4_1 (baseline) | 35.16 | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures at tt 3.0/3.3/3.6 V; 22/1000 at sf 3.0 V (set), 1/1000 at ff and fs 3.6 V (hold) |
+| igdar__ndrc4_1 (baseline) | 35.16 | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures at tt 2.97/3.30/3.63 V; 67/1000 at sf 2.97 V (set), 2 and 5/1000 at ff and fs 3.63 V (hold) |
 | tracking C4 (withdrawn) | 44.93 | +8.4 % / +4.0 % | 0 of 15 | 0.9 / 1.1 | 130 / 58 | 62.8 | 65-573 of 1000 failed in each of the 9 conditions run (the fs_mm deck did not finish); measured at 3.0/3.3/3.6 V before it was withdrawn |
 
 (tt 3.3 V for delay, currents and energy; energy per handshake at one input event per
@@ -239,16 +239,16 @@ corners x 3.0/3.3/3.6 V and 100 mismatch samples per corner and supply) chose th
 - **The bias cell's check** (kind `bias`, a stated DC test at tt and ss): one unit NMOS
   (0.84/1.0) on NB with its drain at 1.0 V must carry the current of one input PMOS (0.42/2.0,
   gate low, drain at 1.0 V) within 10 %, and NB must lie between 0.8 and 2.2 V. Measured:
-  tt 1.416 V, 15.74 / 16.60 uA = 0.948; ss 100 C 3.0 V 1.327 V, 0.954.
+  tt 1.416 V, 15.74 / 16.60 uA = 0.948; ss 100 C 2.97 V 1.320 V, 9.21 / 9.65 uA = 0.954.
 
 Measured on the extracted cells (reports/ndr.md, reports/mc.md):
 
 | cell | area um2 | Ip/I1 over 15 conditions (window) | worst g_lo / g_hi, corners | failing corner conditions | t_set / t_reset ns | I(L2) / I(H1) uA | pJ / handshake | Monte Carlo (1000 samples per condition) |
 |---|---|---|---|---|---|---|---|---|
-| igdar__ndrc4_1 (baseline) | 35.16 | 3.13-3.87 (3-4) | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures in 8 of 11 conditions; 22 of 1000 at sf 3.0 V, 1 at ff and at fs 3.6 V |
+| igdar__ndrc4_1 (baseline) | 35.16 | 3.13-3.87 (3-4) | +4.7 % / +2.9 % | 2 of 15 (sf: reset > 100 ns) | 0.9 / 4.2 | 98 / 24 | 34.5 | 0 failures in 8 of 11 conditions; 67 of 1000 at sf 2.97 V, 2 at ff and 5 at fs 3.63 V |
 | igdar__ndrcb4_1 (row-biased) | 44.93 | 3.37-3.56 (3-4) | +11.7 % / +11.8 % | 0 of 15 | 1.6 / 3.1 | 50 / 14 | 18.0 | **0 failures in all 11 conditions** (worst 4.7 sigma) |
-| igdar__ndrc6_1 (baseline) | 44.93 | 4.78-6.28 (5-6) | -2.8 % / -5.8 % | 5 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | fails 6 of 11 conditions (49-500 of 500) |
-| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.7 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | 0 failures in 10 of 11; 1 of 1000 at fs 3.0 V (worst 3.6 sigma) |
+| igdar__ndrc6_1 (baseline) | 44.93 | 4.78-6.28 (5-6) | -2.8 % / -5.8 % | 5 of 15 | 0.9 / 3.6 | 163 / 23 | 73.7 | fails 6 of 11 conditions (84-500 of 500) |
+| igdar__ndrcb6_1 (row-biased) | 58.61 | 5.32-5.48 (5-6) | +6.9 % / +8.7 % | 0 of 15 | 1.8 / 3.6 | 83 / 14 | 38.2 | 0 failures in 10 of 11; 1 of 1000 at fs 2.97 V (worst 3.6 sigma) |
 
 (tt 3.3 V for delay, currents and energy, one `igdar__inv_1` on Y; the bias cell's current,
 4 x I1 = ~66 uA per row at tt 3.3 V, is not in the cells' columns.) The price: +28 % (C4)
@@ -380,11 +380,11 @@ ss 4.5 V, and `reports/ndr_5v0.md`: the MOS-NDR cells at tt/ss/ff/sf/fs x 4.5/5.
   cannot set at fs 5.0 / 5.5 V and ff 5.5 V (gap set margin -0.1 .. -4.1 %) although tt 5.0 V
   and ss 4.5 V pass.
 `make ndr` writes both reports (`reports/ndr.md`, `reports/ndr_5v0.md`, the latter without
-the L study). Monte Carlo at 4.5 / 5.0 / 5.5 V (kit process + mismatch, 1000 samples each,
-reports/mc.md): the C2 and the row-biased C6 pass all three, the row-biased C4 mc 4.5 and
-5.0 V but loses 1 of 1000 at 5.5 V (see the claims below). Not done for 5 V: mismatch at the
-skewed corners, and a comparison with the kit's hvl library (the anchor file holds 3.3 V
-corners only).
+the L study). Monte Carlo at 4.50 / 5.00 / 5.50 V (kit process + mismatch, and mismatch at
+the four skewed corners at 4.50 and 5.50 V, 1000 samples each, reports/mc.md): the C2 and the
+row-biased C6 pass all 11 conditions, the row-biased C4 all but mc 5.50 V, where it loses 1 of
+1000 (see the claims below). Not done for 5 V: a comparison with the kit's hvl library (the
+anchor file holds 3.3 V corners only).
 
 ## What `make test` checks, per cell
 
@@ -516,31 +516,32 @@ condition, so a new variant such as a tracking NDR cell drops in and is held to 
 - igdar__ndrc6_1: mc_3v30, ss_mm_3v63, ff_mm_2v97, sf_mm_3v63, fs_mm_2v97 (500 samples each).
   It fails at 2.97 V and 3.63 V under process + mismatch (163 and 84 of 500) and at four corner
   extremes, as `reports/ndr.md` predicted for its 1/11 window.
-- igdar__ndrcb4_1 (row-biased): **every 3.0-3.6 V condition**, 0 failures in 1000 samples each;
-  worst 4.7 sigma (g_set at mc 3.0 V, 13.3 % +/- 2.8 %), every other condition >= 5.1 sigma;
-  at 5 V mc 4.5 and 5.0 V (0 of 1000, 5.0 / 4.0 sigma) but not mc 5.5 V: 1 of 1000 loses its
-  held-low state (g_lo 5.6 % +/- 1.9 %): at 5 V its Ip/I1 falls to 3.08-3.43, toward the
-  hold-low edge of its window.
-- igdar__ndrcb6_1 (row-biased): every condition but fs_mm_3v00, 0 failures in 1000 each;
-  at fs_mm_3v00 1 of 1000 loses its held-low state (g_lo -0.1 %). Its margins sit 3.6-3.8
-  sigma from 0 at mc 3.0 V (g_lo 7.8 % +/- 2.2 %, g_set 9.7 % +/- 2.6 %) and fs 3.0 V
-  (g_lo 6.4 % +/- 1.7 %): the window (+/- 1/11 of Ip) is only ~4 mismatch sigmas wide on
-  each side, and moving Ip would trade fs 3.0 V's hold-low for mc 3.0 V's set. At 5 V: mc
-  4.5 / 5.0 / 5.5 V, 0 failures in 1000 each (4.1-4.2 sigma).
+- igdar__ndrcb4_1 (row-biased): **every 2.97-3.63 V condition**, 0 failures in 1000 samples
+  each; worst 4.7 sigma (g_set at mc 2.97 V, 13.2 % +/- 2.8 %), every other condition >= 5.0
+  sigma; at 5 V mc 4.50 and 5.00 V (0 of 1000, 5.0 / 4.0 sigma) and the corner mismatch at
+  4.50 / 5.50 V (0 of 1000 each, worst 3.2 sigma: g_lo at ff 5.50 V, 2.6 % +/- 0.8 %), but not
+  mc 5.50 V: 1 of 1000 loses its held-low state (g_lo 5.6 % +/- 1.9 %): at 5 V its Ip/I1 falls
+  to 3.08-3.43, toward the hold-low edge of its window.
+- igdar__ndrcb6_1 (row-biased): every condition but fs_mm_2v97, 0 failures in 1000 each;
+  at fs_mm_2v97 1 of 1000 loses its held-low state (g_lo -0.3 %). Its margins sit 3.6-3.7
+  sigma from 0 at mc 2.97 V (g_lo 7.8 % +/- 2.2 %, g_set 9.7 % +/- 2.6 %) and fs 2.97 V
+  (g_lo 6.3 % +/- 1.7 %): the window (+/- 1/11 of Ip) is only ~4 mismatch sigmas wide on
+  each side, and moving Ip would trade fs 2.97 V's hold-low for mc 2.97 V's set. At 5 V: all
+  11 conditions, 0 failures in 1000 each (mc 4.1-4.2 sigma, corner mismatch >= 6.7 sigma).
 
 The conditions not claimed are reported as FAIL-known with their numbers. Nothing is loosened:
 a claimed condition with one failing sample fails `make test`.
 
 **CI** (`make test`, `mk/mc.mk`): `MC_CI_N` = 20 samples per claimed condition and cell, all
-patterns k = 0, 1, N-1, N (no all-2^N chunk), 33 decks. `build/results/mc-<cell>.result` PASSes
+patterns k = 0, 1, N-1, N (no all-2^N chunk), 45 decks. `build/results/mc-<cell>.result` PASSes
 only when every sample of every claimed condition switches and holds. **Full run** (`make mc`,
-not in `make all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 75 conditions in
-33 decks, 382 deck-minutes (the row-biased C6's decks take ~28-36 min each). A deck's chunks
+not in `make all`): `MC_N` = 1000 samples (C6: `MC_N_igdar__ndrc6_1` = 500), 99 conditions in
+45 decks, 804 condition-minutes of ngspice (the row-biased C6's decks took 40-60 min each on a
+shared machine). A deck's chunks
 run in parts of at most 10 per ngspice process (ngspice grows ~75 MB per chunk; whole
 50-chunk decks of the row-biased cells were OOM-killed under `make -j7 mc` on 24 GB); the
-samples do not depend on the split. This release's run took three passes (the killed decks
-rerun, then the 5 V conditions), so reports/mc.md's wall figure (160 min) spans the gaps
-between them. It writes `reports/mc.md`.
+samples do not depend on the split. This release's run (`make -j4 mc`, one pass at the
+spec's supplies) took 227 min. It writes `reports/mc.md`.
 
 **Planted faults** (`tests/faults/faults.tcl`, `mk/faults.mk`). Each is described in
 `tests/cases/faults/<fault>.txt` and built under `build/faults/` from the real cell at test time.

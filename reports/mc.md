@@ -29,8 +29,8 @@ Magic R+C netlists (`build/cells/<cell>/<cell>_pex.spice`), one extracted igdar_
 sample, 25 C. One deck per cell and model section (its conditions differ in VDD, set by `alter`),
 models loaded once; the deck holds 20
 instances (one chunk), each with its own 0 V ammeter on Y, all forced by one source swept 0..VDD
-(steps 0.1 V to 0.2 V, 0.025 V to 2.0 V, 0.1 V above); `setseed S; mc_source` redraws the next chunk (a new
-process draw and new mismatch).
+(3v3: steps 0.1 V to 0.2 V, 0.025 V to 2.0 V, then equal steps of at most 0.1 V ending on VDD; 5v0: steps 0.1 V to 0.2 V, 0.025 V to 3.0 V, then equal steps of at most 0.1 V ending on VDD: 2.97 V 0.0970, 3.30 V 0.1000, 3.63 V 0.0959, 4.50 V 0.1000, 5.00 V 0.1000, 5.50 V 0.1000);
+`setseed S; mc_source` redraws the next chunk (a new process draw and new mismatch).
 Per chunk the input patterns k = 0, 1, N-1, N are swept (k = 2..N-2 follow: see monotony); the first
 chunk of each deck sweeps all 2^N patterns and checks that F only falls as inputs turn on.
 Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own Ip):
@@ -46,88 +46,112 @@ Definitions as in `reports/ndr.md` (gap margins, fractions of the sample's own I
 
 ## Benchmark
 
-75 decks, 382.4 deck-minutes (each deck one ngspice process, one thread),
-160.0 min from the first deck's start to the last one's end on a machine with 8 cores (shared).
+99 decks, 804.1 deck-minutes (each deck one ngspice process, one thread),
+227.2 min from the first deck's start to the last one's end with `make -j4` on a machine with 8 cores (shared).
 
 ## Verdicts
 
 | cell | condition | claimed | samples | failing | why (samples) | yield, 95 % lower bound | monotone | verdict |
 |---|---|---|---|---|---|---|---|---|
-| igdar__ndrc2_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | mc_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | mc_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ss_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ss_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ff_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ff_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | sf_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | sf_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | fs_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | fs_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc2_1 | mc_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ss_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ss_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ff_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | ff_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | sf_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | sf_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | fs_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc2_1 | fs_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | mc_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrc4_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | ff_mm_3v60 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
-| igdar__ndrc4_1 | sf_mm_3v00 | no | 1000 | 22 | set 22 | 96.87 % | yes | FAIL-known |
-| igdar__ndrc4_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrc4_1 | fs_mm_3v60 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
-| igdar__ndrc6_1 | mc_3v00 | no | 500 | 92 | set 92 | 78.51 % | yes | FAIL-known |
+| igdar__ndrc4_1 | mc_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | ss_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | ss_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | ff_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | ff_mm_3v63 | no | 1000 | 2 | hold-low 2 | 99.37 % | yes | FAIL-known |
+| igdar__ndrc4_1 | sf_mm_2v97 | no | 1000 | 67 | set 67 | 91.85 % | yes | FAIL-known |
+| igdar__ndrc4_1 | sf_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | fs_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc4_1 | fs_mm_3v63 | no | 1000 | 5 | hold-low 5 | 98.95 % | yes | FAIL-known |
+| igdar__ndrc6_1 | mc_2v97 | no | 500 | 163 | set 163 | 63.78 % | yes | FAIL-known |
 | igdar__ndrc6_1 | mc_3v30 | yes | 500 | 0 |  | 99.40 % | yes | pass |
-| igdar__ndrc6_1 | mc_3v60 | no | 500 | 49 | hold-low 49 | 87.73 % | yes | FAIL-known |
-| igdar__ndrc6_1 | ss_mm_3v00 | no | 500 | 339 | set 339 | 28.75 % | yes | FAIL-known |
-| igdar__ndrc6_1 | ss_mm_3v60 | yes | 500 | 0 |  | 99.40 % | yes | pass |
-| igdar__ndrc6_1 | ff_mm_3v00 | yes | 500 | 0 |  | 99.40 % | yes | pass |
-| igdar__ndrc6_1 | ff_mm_3v60 | no | 500 | 397 | hold-low 397 | 17.66 % | yes | FAIL-known |
-| igdar__ndrc6_1 | sf_mm_3v00 | no | 500 | 500 | set 500 | 0.00 % | yes | FAIL-known |
-| igdar__ndrc6_1 | sf_mm_3v60 | yes | 500 | 0 |  | 99.40 % | yes | pass |
-| igdar__ndrc6_1 | fs_mm_3v00 | yes | 500 | 0 |  | 99.40 % | yes | pass |
-| igdar__ndrc6_1 | fs_mm_3v60 | no | 500 | 498 | hold-low 498 | 0.07 % | yes | FAIL-known |
-| igdar__ndrct2_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrc6_1 | mc_3v63 | no | 500 | 84 | hold-low 84 | 80.21 % | yes | FAIL-known |
+| igdar__ndrc6_1 | ss_mm_2v97 | no | 500 | 424 | set 424 | 12.62 % | yes | FAIL-known |
+| igdar__ndrc6_1 | ss_mm_3v63 | yes | 500 | 0 |  | 99.40 % | yes | pass |
+| igdar__ndrc6_1 | ff_mm_2v97 | yes | 500 | 0 |  | 99.40 % | yes | pass |
+| igdar__ndrc6_1 | ff_mm_3v63 | no | 500 | 448 | hold-low 448 | 8.23 % | yes | FAIL-known |
+| igdar__ndrc6_1 | sf_mm_2v97 | no | 500 | 500 | set 500 | 0.00 % | yes | FAIL-known |
+| igdar__ndrc6_1 | sf_mm_3v63 | yes | 500 | 0 |  | 99.40 % | yes | pass |
+| igdar__ndrc6_1 | fs_mm_2v97 | yes | 500 | 0 |  | 99.40 % | yes | pass |
+| igdar__ndrc6_1 | fs_mm_3v63 | no | 500 | 499 | hold-low 499 | 0.01 % | yes | FAIL-known |
+| igdar__ndrct2_1 | mc_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrct2_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrct2_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | mc_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ss_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ss_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ff_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | ff_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | sf_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | sf_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | fs_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrct2_1 | fs_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | fs_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb4_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | mc_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb4_1 | mc_5v50 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
-| igdar__ndrcb6_1 | mc_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ss_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | ff_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | sf_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb4_1 | fs_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_3v30 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | mc_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | ss_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | ss_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | ff_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | ff_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | sf_mm_3v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | sf_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
-| igdar__ndrcb6_1 | fs_mm_3v00 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
-| igdar__ndrcb6_1 | fs_mm_3v60 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | mc_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_2v97 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | fs_mm_2v97 | no | 1000 | 1 | hold-low 1 | 99.53 % | yes | FAIL-known |
+| igdar__ndrcb6_1 | fs_mm_3v63 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_5v00 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 | igdar__ndrcb6_1 | mc_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ss_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | ff_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | sf_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | fs_mm_4v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
+| igdar__ndrcb6_1 | fs_mm_5v50 | yes | 1000 | 0 |  | 99.70 % | yes | pass |
 
 ## Margins
 
@@ -136,109 +160,133 @@ mean from failure in sigmas). The worst-case margin in sigmas per row is the sma
 
 | cell | condition | g_lo hold-low (peak) | sigmas | g_set set (peak) | sigmas | g_hh hold-high (valley) | sigmas | worst, sigmas | Iv reset (valley) nA |
 |---|---|---|---|---|---|---|---|---|---|
-| igdar__ndrc2_1 | mc_3v00 | 33.0 / 39.2 / 1.9 | 20.7 | 9.7 / 19.8 / 3.4 | 5.8 | 50.6 / 55.7 / 1.8 | 31.6 | 5.8 | 67.6 / 369 / 159 |
+| igdar__ndrc2_1 | mc_2v97 | 33.4 / 39.5 / 1.9 | 20.9 | 9.0 / 19.1 / 3.4 | 5.6 | 50.3 / 55.5 / 1.8 | 31.6 | 5.6 | 64.4 / 328 / 146 |
 | igdar__ndrc2_1 | mc_3v30 | 29.5 / 35.7 / 1.9 | 18.6 | 16.7 / 26.6 / 3.5 | 7.7 | 52.6 / 58.0 / 1.9 | 31.3 | 7.7 | 263 / 889 / 274 |
-| igdar__ndrc2_1 | mc_3v60 | 26.3 / 32.7 / 1.9 | 16.8 | 22.8 / 32.6 / 3.5 | 9.3 | 54.1 / 59.6 / 1.9 | 31.3 | 9.3 | 742 / 1.73e+03 / 387 |
-| igdar__ndrc2_1 | ss_mm_3v00 | 36.7 / 40.7 / 1.2 | 35.2 | 10.3 / 17.2 / 2.1 | 8.2 | 52.2 / 55.3 / 1.2 | 47.7 | 8.2 | 18.8 / 126 / 67.1 |
-| igdar__ndrc2_1 | ss_mm_3v60 | 30.7 / 34.3 / 1.1 | 32.0 | 23.5 / 29.9 / 2.0 | 15.2 | 56.5 / 59.8 / 1.2 | 48.4 | 15.2 | 319 / 921 / 246 |
-| igdar__ndrc2_1 | ff_mm_3v00 | 32.4 / 37.2 / 1.2 | 30.3 | 16.0 / 24.1 / 2.2 | 10.9 | 52.5 / 56.9 / 1.4 | 41.7 | 10.9 | 277 / 840 / 263 |
-| igdar__ndrc2_1 | ff_mm_3v60 | 26.5 / 30.8 / 1.1 | 27.5 | 29.3 / 36.8 / 2.0 | 18.1 | 55.5 / 60.2 / 1.4 | 42.6 | 18.1 | 1.62e+03 / 2.86e+03 / 474 |
-| igdar__ndrc2_1 | sf_mm_3v00 | 37.7 / 42.4 / 1.3 | 33.7 | 6.8 / 13.8 / 2.3 | 6.1 | 50.4 / 54.4 / 1.2 | 46.0 | 6.1 | 0.35 / 2.22 / 1.43 |
-| igdar__ndrc2_1 | sf_mm_3v60 | 30.6 / 34.9 / 1.2 | 29.8 | 22.1 / 28.9 / 2.1 | 13.7 | 57.2 / 61.3 / 1.1 | 54.2 | 13.7 | 10.3 / 60.7 / 33.3 |
-| igdar__ndrc2_1 | fs_mm_3v00 | 31.6 / 34.8 / 1.2 | 28.1 | 21.5 / 28.7 / 2.2 | 13.3 | 46.9 / 52.1 / 1.7 | 30.0 | 13.3 | 2.12e+03 / 3.47e+03 / 501 |
-| igdar__ndrc2_1 | fs_mm_3v60 | 27.3 / 30.2 / 1.1 | 26.7 | 31.5 / 37.9 / 2.0 | 19.0 | 49.1 / 54.0 / 1.6 | 33.4 | 19.0 | 4.48e+03 / 6.29e+03 / 629 |
+| igdar__ndrc2_1 | mc_3v63 | 26.0 / 32.4 / 1.9 | 16.7 | 23.4 / 33.2 / 3.5 | 9.4 | 54.1 / 59.8 / 1.9 | 31.2 | 9.4 | 783 / 1.82e+03 / 395 |
+| igdar__ndrc2_1 | ss_mm_2v97 | 37.0 / 41.0 / 1.2 | 35.3 | 9.6 / 16.5 / 2.1 | 7.8 | 51.8 / 55.0 / 1.2 | 47.5 | 7.8 | 14.5 / 110 / 60 |
+| igdar__ndrc2_1 | ss_mm_3v63 | 30.4 / 34.0 / 1.1 | 31.9 | 24.1 / 30.5 / 2.0 | 15.5 | 56.7 / 60.0 / 1.2 | 48.4 | 15.5 | 347 / 987 / 253 |
+| igdar__ndrc2_1 | ff_mm_2v97 | 32.8 / 37.5 / 1.2 | 30.4 | 15.2 / 23.4 / 2.2 | 10.5 | 52.1 / 56.7 / 1.4 | 41.5 | 10.5 | 223 / 771 / 250 |
+| igdar__ndrc2_1 | ff_mm_3v63 | 26.3 / 30.6 / 1.1 | 27.4 | 29.9 / 37.3 / 2.0 | 18.5 | 55.4 / 60.3 / 1.4 | 42.7 | 18.5 | 1.69e+03 / 2.99e+03 / 480 |
+| igdar__ndrc2_1 | sf_mm_2v97 | 38.2 / 42.8 / 1.3 | 33.9 | 5.9 / 12.9 / 2.3 | 5.7 | 49.9 / 54.0 / 1.2 | 45.6 | 5.7 | 0.302 / 1.88 / 1.21 |
+| igdar__ndrc2_1 | sf_mm_3v63 | 30.2 / 34.6 / 1.2 | 29.6 | 22.8 / 29.5 / 2.1 | 14.0 | 57.5 / 61.6 / 1.1 | 54.5 | 14.0 | 12.7 / 70.7 / 38.6 |
+| igdar__ndrc2_1 | fs_mm_2v97 | 31.8 / 35.0 / 1.2 | 28.2 | 21.0 / 28.2 / 2.2 | 13.0 | 46.3 / 52.0 / 1.7 | 29.9 | 13.0 | 1.91e+03 / 3.36e+03 / 490 |
+| igdar__ndrc2_1 | fs_mm_3v63 | 27.1 / 30.0 / 1.1 | 26.6 | 32.0 / 38.4 / 2.0 | 19.3 | 49.0 / 54.0 / 1.6 | 33.6 | 19.3 | 4.53e+03 / 6.45e+03 / 634 |
 | igdar__ndrc2_1 | mc_4v50 | 19.2 / 25.8 / 2.0 | 12.9 | 37.1 / 46.4 / 3.6 | 12.7 | 56.4 / 62.1 / 2.0 | 31.2 | 12.7 | 3.82e+03 / 5.85e+03 / 689 |
 | igdar__ndrc2_1 | mc_5v00 | 16.4 / 23.0 / 2.0 | 11.3 | 42.5 / 51.9 / 3.7 | 14.0 | 56.6 / 62.5 / 2.0 | 30.8 | 11.3 | 6.54e+03 / 9.19e+03 / 864 |
 | igdar__ndrc2_1 | mc_5v50 | 14.2 / 20.9 / 2.1 | 10.1 | 46.2 / 55.9 / 3.8 | 14.8 | 56.2 / 62.2 / 2.1 | 29.9 | 10.1 | 1e+04 / 1.33e+04 / 1.04e+03 |
-| igdar__ndrc4_1 | mc_3v00 | 10.9 / 16.8 / 1.8 | 9.1 | 1.7 / 9.2 / 2.3 | 3.9 | 23.3 / 25.3 / 0.7 | 37.7 | 3.9 | 63.5 / 387 / 157 |
+| igdar__ndrc2_1 | ss_mm_4v50 | 24.1 / 27.3 / 0.9 | 28.7 | 38.2 / 44.0 / 1.8 | 25.1 | 59.6 / 63.0 / 1.2 | 51.0 | 25.1 | 2.71e+03 / 4.05e+03 / 470 |
+| igdar__ndrc2_1 | ss_mm_5v50 | 19.4 / 22.2 / 0.8 | 26.3 | 49.2 / 54.3 / 1.6 | 34.7 | 60.4 / 63.7 / 1.2 | 54.0 | 26.3 | 8.17e+03 / 1.01e+04 / 682 |
+| igdar__ndrc2_1 | ff_mm_4v50 | 20.5 / 24.2 / 1.0 | 24.8 | 43.4 / 50.0 / 1.8 | 28.0 | 57.3 / 62.1 / 1.3 | 46.1 | 24.8 | 6.1e+03 / 8.14e+03 / 718 |
+| igdar__ndrc2_1 | ff_mm_5v50 | 17.0 / 20.2 / 0.9 | 22.2 | 52.3 / 58.0 / 1.7 | 34.5 | 56.7 / 61.4 / 1.3 | 46.5 | 22.2 | 1.44e+04 / 1.71e+04 / 951 |
+| igdar__ndrc2_1 | sf_mm_4v50 | 23.6 / 27.4 / 1.0 | 26.7 | 37.8 / 43.8 / 1.9 | 23.7 | 62.1 / 66.6 / 1.2 | 56.1 | 23.7 | 762 / 1.61e+03 / 336 |
+| igdar__ndrc2_1 | sf_mm_5v50 | 18.9 / 22.2 / 0.9 | 25.2 | 49.0 / 54.2 / 1.6 | 34.2 | 63.1 / 67.5 / 1.2 | 58.6 | 25.2 | 5.15e+03 / 6.93e+03 / 627 |
+| igdar__ndrc2_1 | fs_mm_4v50 | 21.8 / 24.9 / 1.1 | 23.6 | 42.1 / 48.5 / 1.9 | 25.8 | 51.0 / 55.6 / 1.5 | 36.3 | 23.6 | 9.7e+03 / 1.22e+04 / 810 |
+| igdar__ndrc2_1 | fs_mm_5v50 | 18.6 / 21.6 / 1.0 | 22.5 | 49.1 / 55.0 / 1.7 | 31.8 | 51.2 / 55.4 / 1.4 | 39.5 | 22.5 | 1.82e+04 / 2.12e+04 / 990 |
+| igdar__ndrc4_1 | mc_2v97 | 11.4 / 17.3 / 1.8 | 9.4 | 1.0 / 8.6 / 2.3 | 3.7 | 23.2 / 25.2 / 0.7 | 37.7 | 3.7 | 66.8 / 348 / 144 |
 | igdar__ndrc4_1 | mc_3v30 | 6.0 / 11.8 / 1.9 | 6.3 | 8.0 / 15.7 / 2.4 | 6.5 | 24.3 / 26.4 / 0.7 | 37.0 | 6.3 | 263 / 937 / 269 |
-| igdar__ndrc4_1 | mc_3v60 | 1.6 / 7.4 / 1.9 | 3.9 | 13.7 / 21.4 / 2.4 | 8.8 | 25.1 / 27.2 / 0.7 | 36.5 | 3.9 | 729 / 1.8e+03 / 378 |
-| igdar__ndrc4_1 | ss_mm_3v00 | 14.3 / 18.6 / 1.3 | 14.8 | 1.9 / 7.0 / 1.6 | 4.3 | 23.3 / 25.2 / 0.5 | 53.1 | 4.3 | 19.6 / 137 / 70.9 |
-| igdar__ndrc4_1 | ss_mm_3v60 | 5.3 / 9.5 / 1.2 | 7.8 | 14.2 / 19.0 / 1.6 | 12.2 | 25.4 / 27.4 / 0.5 | 51.8 | 7.8 | 341 / 976 / 253 |
-| igdar__ndrc4_1 | ff_mm_3v00 | 8.6 / 13.7 / 1.3 | 10.4 | 7.8 / 13.2 / 1.7 | 7.8 | 24.2 / 26.0 / 0.6 | 44.0 | 7.8 | 265 / 889 / 264 |
-| igdar__ndrc4_1 | ff_mm_3v60 | -0.3 / 4.4 / 1.2 | 3.6 | 20.3 / 25.3 / 1.6 | 15.8 | 25.9 / 27.7 / 0.6 | 44.5 | 3.6 | 1.72e+03 / 2.99e+03 / 464 |
-| igdar__ndrc4_1 | sf_mm_3v00 | 15.9 / 21.1 / 1.4 | 15.1 | -2.6 / 3.7 / 1.8 | 2.0 | 23.3 / 24.8 / 0.5 | 49.6 | 2.0 | 0.601 / 2.91 / 1.74 |
-| igdar__ndrc4_1 | sf_mm_3v60 | 5.4 / 10.3 / 1.3 | 7.7 | 11.9 / 17.9 / 1.7 | 10.4 | 26.7 / 28.1 / 0.5 | 58.1 | 7.7 | 15.8 / 75.4 / 39.4 |
-| igdar__ndrc4_1 | fs_mm_3v00 | 6.3 / 10.3 / 1.3 | 8.2 | 12.2 / 17.7 / 1.6 | 11.0 | 21.6 / 23.7 / 0.8 | 31.2 | 8.2 | 1.74e+03 / 3.59e+03 / 485 |
-| igdar__ndrc4_1 | fs_mm_3v60 | -0.5 / 3.5 / 1.2 | 3.0 | 21.3 / 26.6 / 1.5 | 17.4 | 22.8 / 24.7 / 0.7 | 34.7 | 3.0 | 4.16e+03 / 6.46e+03 / 614 |
-| igdar__ndrc6_1 | mc_3v00 | 9.4 / 14.3 / 1.6 | 8.7 | -4.1 / 1.7 / 1.9 | 0.9 | 14.2 / 15.7 / 0.4 | 39.0 | 0.9 | 83.5 / 411 / 167 |
+| igdar__ndrc4_1 | mc_3v63 | 1.2 / 7.0 / 1.9 | 3.7 | 14.2 / 21.9 / 2.4 | 9.0 | 25.0 / 27.3 / 0.7 | 36.4 | 3.7 | 824 / 1.9e+03 / 387 |
+| igdar__ndrc4_1 | ss_mm_2v97 | 14.9 / 19.1 / 1.3 | 15.2 | 1.3 / 6.3 / 1.6 | 3.9 | 23.3 / 25.1 / 0.5 | 52.9 | 3.9 | 17.9 / 121 / 64.3 |
+| igdar__ndrc4_1 | ss_mm_3v63 | 4.8 / 9.0 / 1.2 | 7.5 | 14.7 / 19.5 / 1.5 | 12.6 | 25.6 / 27.5 / 0.5 | 51.7 | 7.5 | 410 / 1.05e+03 / 264 |
+| igdar__ndrc4_1 | ff_mm_2v97 | 9.1 / 14.2 / 1.3 | 10.7 | 7.1 / 12.6 / 1.7 | 7.4 | 24.1 / 25.9 / 0.6 | 44.2 | 7.4 | 257 / 816 / 250 |
+| igdar__ndrc4_1 | ff_mm_3v63 | -0.7 / 4.0 / 1.2 | 3.2 | 20.8 / 25.9 / 1.6 | 16.2 | 25.9 / 27.7 / 0.6 | 44.7 | 3.2 | 1.81e+03 / 3.13e+03 / 474 |
+| igdar__ndrc4_1 | sf_mm_2v97 | 16.5 / 21.7 / 1.4 | 15.6 | -3.5 / 2.8 / 1.8 | 1.6 | 23.1 / 24.6 / 0.5 | 49.1 | 1.6 | 0.487 / 2.47 / 1.48 |
+| igdar__ndrc4_1 | sf_mm_3v63 | 5.0 / 9.8 / 1.3 | 7.4 | 12.6 / 18.5 / 1.7 | 10.8 | 26.9 / 28.3 / 0.5 | 58.5 | 7.4 | 17.7 / 87 / 44 |
+| igdar__ndrc4_1 | fs_mm_2v97 | 6.6 / 10.7 / 1.3 | 8.5 | 11.7 / 17.3 / 1.6 | 10.7 | 21.4 / 23.7 / 0.8 | 31.1 | 8.5 | 1.66e+03 / 3.46e+03 / 475 |
+| igdar__ndrc4_1 | fs_mm_3v63 | -0.8 / 3.2 / 1.2 | 2.7 | 21.7 / 27.0 / 1.5 | 17.7 | 22.8 / 24.8 / 0.7 | 35.2 | 2.7 | 4.15e+03 / 6.63e+03 / 614 |
+| igdar__ndrc6_1 | mc_2v97 | 10.1 / 15.0 / 1.6 | 9.1 | -4.9 / 0.9 / 1.9 | 0.5 | 14.1 / 15.6 / 0.4 | 39.3 | 0.5 | 78.1 / 368 / 158 |
 | igdar__ndrc6_1 | mc_3v30 | 3.0 / 8.0 / 1.7 | 4.7 | 3.1 / 9.2 / 2.0 | 4.6 | 15.1 / 16.6 / 0.4 | 37.9 | 4.6 | 344 / 985 / 289 |
-| igdar__ndrc6_1 | mc_3v60 | -2.9 / 2.2 / 1.7 | 1.3 | 9.7 / 16.0 / 2.0 | 7.8 | 15.7 / 17.3 / 0.5 | 37.3 | 1.3 | 873 / 1.88e+03 / 396 |
-| igdar__ndrc6_1 | ss_mm_3v00 | 13.3 / 16.4 / 1.1 | 14.5 | -4.7 / -0.6 / 1.3 | -0.5 | 14.8 / 15.6 / 0.3 | 55.1 | -0.5 | 21.6 / 147 / 75.4 |
-| igdar__ndrc6_1 | ss_mm_3v60 | 1.6 / 4.7 / 1.1 | 4.2 | 9.2 / 13.3 / 1.3 | 10.1 | 16.5 / 17.4 / 0.3 | 53.2 | 4.2 | 367 / 1.03e+03 / 253 |
-| igdar__ndrc6_1 | ff_mm_3v00 | 7.4 / 11.3 / 1.2 | 9.1 | 1.6 / 5.4 / 1.5 | 3.7 | 15.1 / 16.1 / 0.4 | 43.1 | 3.7 | 355 / 974 / 287 |
-| igdar__ndrc6_1 | ff_mm_3v60 | -4.7 / -1.0 / 1.2 | -0.8 | 16.2 / 20.0 / 1.4 | 14.0 | 16.6 / 17.6 / 0.4 | 43.1 | -0.8 | 1.88e+03 / 3.2e+03 / 494 |
-| igdar__ndrc6_1 | sf_mm_3v00 | 16.2 / 19.9 / 1.2 | 16.1 | -9.4 / -4.8 / 1.5 | -3.3 | 14.4 / 15.2 / 0.3 | 55.9 | -3.3 | 0.644 / 4.64 / 2.18 |
-| igdar__ndrc6_1 | sf_mm_3v60 | 2.8 / 6.4 / 1.2 | 5.3 | 6.9 / 11.3 / 1.4 | 7.9 | 16.9 / 17.7 / 0.3 | 66.2 | 5.3 | 15.1 / 107 / 44.4 |
-| igdar__ndrc6_1 | fs_mm_3v00 | 2.7 / 6.2 / 1.2 | 5.0 | 6.6 / 11.5 / 1.4 | 7.9 | 13.4 / 14.9 / 0.5 | 30.7 | 5.0 | 2.56e+03 / 3.65e+03 / 517 |
-| igdar__ndrc6_1 | fs_mm_3v60 | -6.5 / -3.3 / 1.2 | -2.8 | 18.0 / 22.8 / 1.4 | 16.3 | 14.5 / 16.0 / 0.5 | 34.0 | -2.8 | 5.12e+03 / 6.58e+03 / 649 |
-| igdar__ndrct2_1 | mc_3v00 | 14.5 / 29.5 / 4.1 | 7.1 | 10.4 / 36.8 / 7.9 | 4.7 | 47.7 / 58.8 / 3.8 | 15.4 | 4.7 | 1.52e+03 / 2.71e+03 / 413 |
+| igdar__ndrc6_1 | mc_3v63 | -3.4 / 1.7 / 1.7 | 1.0 | 10.3 / 16.7 / 2.0 | 8.1 | 15.8 / 17.4 / 0.5 | 37.1 | 1.0 | 966 / 1.99e+03 / 408 |
+| igdar__ndrc6_1 | ss_mm_2v97 | 13.9 / 17.0 / 1.1 | 15.1 | -5.5 / -1.4 / 1.3 | -1.0 | 14.7 / 15.5 / 0.3 | 55.3 | -1.0 | 21.7 / 128 / 66.8 |
+| igdar__ndrc6_1 | ss_mm_3v63 | 1.1 / 4.2 / 1.1 | 3.7 | 9.8 / 14.0 / 1.3 | 10.6 | 16.6 / 17.5 / 0.3 | 53.6 | 3.7 | 459 / 1.1e+03 / 262 |
+| igdar__ndrc6_1 | ff_mm_2v97 | 8.1 / 11.9 / 1.2 | 9.6 | 0.8 / 4.6 / 1.5 | 3.1 | 15.0 / 16.0 / 0.4 | 43.2 | 3.1 | 280 / 898 / 271 |
+| igdar__ndrc6_1 | ff_mm_3v63 | -5.3 / -1.6 / 1.2 | -1.3 | 16.9 / 20.6 / 1.4 | 14.5 | 16.5 / 17.7 / 0.4 | 43.0 | -1.3 | 2.07e+03 / 3.35e+03 / 508 |
+| igdar__ndrc6_1 | sf_mm_2v97 | 17.0 / 20.7 / 1.2 | 16.7 | -10.4 / -5.7 / 1.5 | -3.9 | 14.2 / 15.0 / 0.3 | 55.4 | -3.9 | 0.529 / 3.94 / 1.82 |
+| igdar__ndrc6_1 | sf_mm_3v63 | 2.2 / 5.8 / 1.2 | 4.8 | 7.6 / 12.0 / 1.4 | 8.5 | 17.0 / 17.8 / 0.3 | 66.6 | 4.8 | 16.8 / 124 / 50 |
+| igdar__ndrc6_1 | fs_mm_2v97 | 3.2 / 6.6 / 1.2 | 5.4 | 6.0 / 10.9 / 1.5 | 7.5 | 13.3 / 14.9 / 0.5 | 30.4 | 5.4 | 2.36e+03 / 3.53e+03 / 505 |
+| igdar__ndrc6_1 | fs_mm_3v63 | -6.9 / -3.8 / 1.2 | -3.2 | 18.6 / 23.3 / 1.4 | 16.8 | 14.5 / 16.0 / 0.5 | 34.4 | -3.2 | 5.23e+03 / 6.74e+03 / 660 |
+| igdar__ndrct2_1 | mc_2v97 | 13.8 / 29.2 / 4.2 | 6.9 | 10.6 / 37.3 / 8.1 | 4.6 | 48.4 / 59.5 / 3.9 | 15.3 | 4.6 | 1.37e+03 / 2.51e+03 / 403 |
 | igdar__ndrct2_1 | mc_3v30 | 20.1 / 32.5 / 3.4 | 9.4 | 8.8 / 30.8 / 6.5 | 4.7 | 43.2 / 52.4 / 3.2 | 16.4 | 4.7 | 3.37e+03 / 5.07e+03 / 547 |
-| igdar__ndrct2_1 | mc_3v60 | 24.4 / 35.2 / 2.9 | 12.0 | 6.6 / 25.3 / 5.5 | 4.6 | 37.9 / 46.4 / 2.7 | 17.0 | 4.6 | 5.99e+03 / 8.14e+03 / 682 |
-| igdar__ndrct2_1 | ss_mm_3v00 | 11.5 / 27.5 / 4.1 | 6.7 | 18.3 / 41.3 / 7.9 | 5.2 | 51.4 / 64.0 / 3.8 | 16.7 | 5.2 | 686 / 1.5e+03 / 290 |
-| igdar__ndrct2_1 | ss_mm_3v60 | 23.9 / 33.2 / 2.7 | 12.1 | 13.0 / 30.0 / 5.3 | 5.7 | 42.5 / 51.9 / 2.6 | 20.0 | 5.7 | 4.07e+03 / 5.63e+03 / 506 |
-| igdar__ndrct2_1 | ff_mm_3v00 | 21.1 / 32.2 / 3.5 | 9.3 | 12.1 / 31.7 / 6.7 | 4.7 | 43.2 / 53.5 / 3.3 | 16.0 | 4.7 | 2.86e+03 / 4.44e+03 / 514 |
-| igdar__ndrct2_1 | ff_mm_3v60 | 30.1 / 37.8 / 2.3 | 16.3 | 6.3 / 20.4 / 4.4 | 4.6 | 33.6 / 41.0 / 2.3 | 18.1 | 4.6 | 9.18e+03 / 1.15e+04 / 756 |
-| igdar__ndrct2_1 | sf_mm_3v00 | 17.8 / 31.1 / 3.9 | 7.9 | 11.1 / 34.2 / 7.6 | 4.5 | 53.9 / 64.9 / 3.8 | 17.2 | 4.5 | 85.3 / 329 / 111 |
-| igdar__ndrct2_1 | sf_mm_3v60 | 25.0 / 33.7 / 2.8 | 12.2 | 12.4 / 29.0 / 5.3 | 5.4 | 48.7 / 56.0 / 2.6 | 21.3 | 5.4 | 2.31e+03 / 3.65e+03 / 432 |
-| igdar__ndrct2_1 | fs_mm_3v00 | 21.7 / 33.3 / 3.4 | 9.7 | 9.0 / 29.6 / 6.6 | 4.5 | 32.8 / 43.8 / 3.1 | 14.0 | 4.5 | 5.6e+03 / 7.51e+03 / 611 |
-| igdar__ndrct2_1 | fs_mm_3v60 | 31.9 / 39.4 / 2.3 | 17.1 | 3.6 / 17.3 / 4.4 | 4.0 | 26.1 / 33.6 / 2.1 | 15.9 | 4.0 | 1.21e+04 / 1.46e+04 / 788 |
-| igdar__ndrcb4_1 | mc_3v00 | 8.1 / 14.1 / 2.2 | 6.4 | 3.8 / 13.3 / 2.8 | 4.7 | 20.6 / 23.5 / 0.8 | 30.1 | 4.7 | 1.33e+03 / 1.68e+03 / 125 |
+| igdar__ndrct2_1 | mc_3v63 | 24.8 / 35.5 / 2.9 | 12.3 | 6.4 / 24.8 / 5.4 | 4.6 | 37.6 / 45.9 / 2.7 | 17.1 | 4.6 | 6.19e+03 / 8.48e+03 / 693 |
+| igdar__ndrct2_1 | ss_mm_2v97 | 10.7 / 27.2 / 4.2 | 6.5 | 18.4 / 41.8 / 8.1 | 5.2 | 51.8 / 64.5 / 3.9 | 16.5 | 5.2 | 550 / 1.36e+03 / 279 |
+| igdar__ndrct2_1 | ss_mm_3v63 | 24.3 / 33.5 / 2.7 | 12.5 | 12.8 / 29.5 / 5.2 | 5.7 | 42.3 / 51.3 / 2.6 | 20.1 | 5.7 | 4.24e+03 / 5.91e+03 / 513 |
+| igdar__ndrct2_1 | ff_mm_2v97 | 20.5 / 31.9 / 3.5 | 9.0 | 12.3 / 32.3 / 6.9 | 4.7 | 43.5 / 54.2 / 3.4 | 15.9 | 4.7 | 2.64e+03 / 4.18e+03 / 508 |
+| igdar__ndrct2_1 | ff_mm_3v63 | 30.6 / 38.0 / 2.3 | 16.7 | 6.1 / 19.9 / 4.4 | 4.6 | 33.1 / 40.4 / 2.2 | 18.2 | 4.6 | 9.55e+03 / 1.19e+04 / 768 |
+| igdar__ndrct2_1 | sf_mm_2v97 | 17.4 / 30.9 / 4.0 | 7.8 | 11.0 / 34.5 / 7.7 | 4.5 | 53.9 / 65.2 / 3.8 | 16.9 | 4.5 | 73.1 / 271 / 96.7 |
+| igdar__ndrct2_1 | sf_mm_3v63 | 25.4 / 33.9 / 2.7 | 12.5 | 12.3 / 28.6 / 5.2 | 5.5 | 48.4 / 55.4 / 2.6 | 21.4 | 5.5 | 2.55e+03 / 3.91e+03 / 445 |
+| igdar__ndrct2_1 | fs_mm_2v97 | 20.9 / 32.9 / 3.5 | 9.3 | 9.3 / 30.4 / 6.8 | 4.5 | 33.5 / 44.4 / 3.2 | 13.8 | 4.5 | 5.27e+03 / 7.22e+03 / 611 |
+| igdar__ndrct2_1 | fs_mm_3v63 | 32.3 / 39.7 / 2.3 | 17.6 | 3.3 / 16.8 / 4.3 | 3.9 | 25.1 / 33.1 / 2.1 | 15.5 | 3.9 | 1.23e+04 / 1.5e+04 / 844 |
+| igdar__ndrcb4_1 | mc_2v97 | 8.1 / 14.2 / 2.2 | 6.4 | 3.7 / 13.2 / 2.8 | 4.7 | 20.6 / 23.6 / 0.8 | 30.1 | 4.7 | 1.24e+03 / 1.61e+03 / 120 |
 | igdar__ndrcb4_1 | mc_3v30 | 7.8 / 13.3 / 2.0 | 6.6 | 5.5 / 14.3 / 2.6 | 5.6 | 20.2 / 23.1 / 0.7 | 31.1 | 5.6 | 2e+03 / 2.48e+03 / 158 |
-| igdar__ndrcb4_1 | mc_3v60 | 6.8 / 12.3 / 1.9 | 6.5 | 7.2 / 15.5 / 2.4 | 6.5 | 19.9 / 22.7 / 0.7 | 31.4 | 6.5 | 2.85e+03 / 3.45e+03 / 196 |
-| igdar__ndrcb4_1 | ss_mm_3v00 | 9.6 / 15.3 / 1.8 | 8.7 | 5.1 / 12.1 / 2.3 | 5.2 | 22.0 / 23.9 / 0.6 | 38.5 | 5.2 | 1.09e+03 / 1.34e+03 / 93.1 |
-| igdar__ndrcb4_1 | ss_mm_3v60 | 9.9 / 14.3 / 1.3 | 11.0 | 8.1 / 13.5 / 1.7 | 8.0 | 21.4 / 23.0 / 0.5 | 46.3 | 8.0 | 2.42e+03 / 2.82e+03 / 137 |
-| igdar__ndrcb4_1 | ff_mm_3v00 | 8.5 / 13.5 / 1.6 | 8.3 | 8.0 / 14.4 / 2.1 | 6.8 | 21.9 / 23.8 / 0.6 | 39.3 | 6.8 | 1.71e+03 / 2.09e+03 / 125 |
-| igdar__ndrcb4_1 | ff_mm_3v60 | 7.2 / 11.1 / 1.2 | 9.1 | 13.0 / 17.5 / 1.6 | 11.0 | 21.4 / 23.0 / 0.5 | 44.8 | 9.1 | 3.68e+03 / 4.22e+03 / 182 |
-| igdar__ndrcb4_1 | sf_mm_3v00 | 9.4 / 15.4 / 1.8 | 8.7 | 4.8 / 11.9 / 2.3 | 5.1 | 22.2 / 24.1 / 0.6 | 37.9 | 5.1 | 1.12e+03 / 1.4e+03 / 99 |
-| igdar__ndrcb4_1 | sf_mm_3v60 | 9.4 / 13.6 / 1.3 | 10.5 | 9.2 / 14.4 / 1.7 | 8.5 | 21.5 / 23.2 / 0.5 | 44.7 | 8.5 | 2.69e+03 / 3.14e+03 / 151 |
-| igdar__ndrcb4_1 | fs_mm_3v00 | 6.9 / 12.3 / 1.6 | 7.8 | 9.2 / 16.0 / 2.1 | 7.7 | 21.8 / 23.6 / 0.6 | 38.8 | 7.7 | 1.69e+03 / 2.03e+03 / 124 |
-| igdar__ndrcb4_1 | fs_mm_3v60 | 6.9 / 10.9 / 1.2 | 9.2 | 12.9 / 17.8 / 1.5 | 11.5 | 21.3 / 22.8 / 0.5 | 45.0 | 9.2 | 3.39e+03 / 3.89e+03 / 172 |
+| igdar__ndrcb4_1 | mc_3v63 | 6.7 / 12.2 / 1.9 | 6.5 | 7.4 / 15.7 / 2.4 | 6.6 | 19.9 / 22.6 / 0.7 | 31.2 | 6.5 | 2.97e+03 / 3.56e+03 / 200 |
+| igdar__ndrcb4_1 | ss_mm_2v97 | 9.5 / 15.4 / 1.8 | 8.5 | 4.9 / 12.0 / 2.4 | 5.1 | 21.9 / 24.0 / 0.6 | 37.9 | 5.1 | 1.01e+03 / 1.29e+03 / 92.5 |
+| igdar__ndrcb4_1 | ss_mm_3v63 | 9.9 / 14.2 / 1.3 | 11.1 | 8.2 / 13.6 / 1.7 | 8.1 | 21.4 / 23.0 / 0.5 | 46.5 | 8.1 | 2.54e+03 / 2.91e+03 / 139 |
+| igdar__ndrcb4_1 | ff_mm_2v97 | 8.6 / 13.6 / 1.7 | 8.2 | 7.7 / 14.3 / 2.2 | 6.6 | 21.9 / 23.8 / 0.6 | 38.7 | 6.6 | 1.65e+03 / 2.01e+03 / 125 |
+| igdar__ndrcb4_1 | ff_mm_3v63 | 7.0 / 11.0 / 1.2 | 9.1 | 13.2 / 17.7 / 1.6 | 11.3 | 21.4 / 23.0 / 0.5 | 45.2 | 9.1 | 3.79e+03 / 4.35e+03 / 183 |
+| igdar__ndrcb4_1 | sf_mm_2v97 | 9.4 / 15.5 / 1.8 | 8.6 | 4.6 / 11.8 / 2.4 | 5.0 | 22.1 / 24.1 / 0.6 | 37.3 | 5.0 | 1.05e+03 / 1.33e+03 / 97 |
+| igdar__ndrcb4_1 | sf_mm_3v63 | 9.3 / 13.5 / 1.3 | 10.5 | 9.4 / 14.5 / 1.7 | 8.7 | 21.5 / 23.2 / 0.5 | 45.1 | 8.7 | 2.79e+03 / 3.24e+03 / 155 |
+| igdar__ndrcb4_1 | fs_mm_2v97 | 6.9 / 12.3 / 1.6 | 7.7 | 9.1 / 16.0 / 2.1 | 7.6 | 21.9 / 23.7 / 0.6 | 38.6 | 7.6 | 1.6e+03 / 1.95e+03 / 122 |
+| igdar__ndrcb4_1 | fs_mm_3v63 | 6.8 / 10.8 / 1.2 | 9.3 | 13.1 / 17.9 / 1.5 | 11.7 | 21.3 / 22.8 / 0.5 | 44.9 | 9.3 | 3.5e+03 / 4e+03 / 174 |
 | igdar__ndrcb4_1 | mc_4v50 | 3.4 / 9.1 / 1.8 | 5.0 | 12.2 / 19.7 / 2.2 | 8.8 | 18.9 / 21.5 / 0.7 | 29.2 | 5.0 | 6.47e+03 / 7.5e+03 / 344 |
 | igdar__ndrcb4_1 | mc_5v00 | 1.5 / 7.3 / 1.8 | 4.0 | 14.8 / 22.0 / 2.3 | 9.7 | 18.2 / 20.8 / 0.8 | 27.3 | 4.0 | 9.18e+03 / 1.05e+04 / 451 |
 | igdar__ndrcb4_1 | mc_5v50 | -0.3 / 5.6 / 1.9 | 3.0 | 16.7 / 24.1 / 2.3 | 10.4 | 17.4 / 20.0 / 0.8 | 25.3 | 3.0 | 1.25e+04 / 1.42e+04 / 579 |
-| igdar__ndrcb6_1 | mc_3v00 | 1.5 / 7.8 / 2.2 | 3.6 | 2.1 / 9.7 / 2.6 | 3.8 | 13.4 / 15.1 / 0.5 | 30.4 | 3.6 | 1.37e+03 / 1.72e+03 / 124 |
+| igdar__ndrcb4_1 | ss_mm_4v50 | 9.1 / 12.2 / 0.9 | 13.2 | 12.1 / 16.2 / 1.2 | 13.4 | 20.5 / 21.8 / 0.4 | 52.3 | 13.2 | 5.62e+03 / 6.21e+03 / 207 |
+| igdar__ndrcb4_1 | ss_mm_5v50 | 7.8 / 10.1 / 0.7 | 13.6 | 15.7 / 18.9 / 1.0 | 19.7 | 19.2 / 20.3 / 0.4 | 53.0 | 13.6 | 1.1e+04 / 1.18e+04 / 297 |
+| igdar__ndrcb4_1 | ff_mm_4v50 | 3.8 / 6.9 / 1.0 | 7.3 | 19.2 / 22.9 / 1.2 | 18.5 | 20.6 / 22.0 / 0.5 | 47.1 | 7.3 | 8.23e+03 / 9.08e+03 / 279 |
+| igdar__ndrcb4_1 | ff_mm_5v50 | 0.0 / 2.6 / 0.8 | 3.2 | 25.2 / 28.4 / 1.1 | 26.8 | 19.1 / 20.4 / 0.5 | 44.7 | 3.2 | 1.59e+04 / 1.72e+04 / 429 |
+| igdar__ndrcb4_1 | sf_mm_4v50 | 7.4 / 10.4 / 1.0 | 10.8 | 14.8 / 18.5 / 1.3 | 14.8 | 20.4 / 21.9 / 0.5 | 48.2 | 10.8 | 6.6e+03 / 7.33e+03 / 248 |
+| igdar__ndrcb4_1 | sf_mm_5v50 | 4.5 / 7.2 / 0.8 | 9.0 | 19.5 / 22.6 / 1.0 | 21.9 | 18.6 / 20.0 / 0.4 | 45.3 | 9.0 | 1.34e+04 / 1.46e+04 / 392 |
+| igdar__ndrcb4_1 | fs_mm_4v50 | 4.7 / 7.9 / 0.9 | 8.7 | 18.4 / 21.7 / 1.2 | 18.3 | 20.5 / 21.9 / 0.4 | 49.0 | 8.7 | 7.24e+03 / 7.94e+03 / 246 |
+| igdar__ndrcb4_1 | fs_mm_5v50 | 1.7 / 4.4 / 0.8 | 5.6 | 23.1 / 26.3 / 1.0 | 25.7 | 19.5 / 20.8 / 0.4 | 50.2 | 5.6 | 1.34e+04 / 1.44e+04 / 340 |
+| igdar__ndrcb6_1 | mc_2v97 | 1.5 / 7.8 / 2.2 | 3.6 | 2.0 / 9.7 / 2.6 | 3.7 | 13.5 / 15.1 / 0.5 | 30.4 | 3.6 | 1.3e+03 / 1.64e+03 / 118 |
 | igdar__ndrcb6_1 | mc_3v30 | 2.0 / 7.7 / 2.0 | 3.9 | 3.0 / 9.8 / 2.4 | 4.2 | 13.1 / 14.7 / 0.5 | 31.2 | 3.9 | 2.06e+03 / 2.53e+03 / 157 |
-| igdar__ndrcb6_1 | mc_3v60 | 1.8 / 7.5 / 1.9 | 4.0 | 3.6 / 10.0 / 2.2 | 4.6 | 12.7 / 14.3 / 0.5 | 31.3 | 4.0 | 2.95e+03 / 3.53e+03 / 195 |
-| igdar__ndrcb6_1 | ss_mm_3v00 | 3.0 / 8.8 / 1.9 | 4.8 | 2.4 / 8.8 / 2.2 | 4.0 | 14.2 / 15.4 / 0.4 | 39.1 | 4.0 | 1.09e+03 / 1.37e+03 / 95.9 |
-| igdar__ndrcb6_1 | ss_mm_3v60 | 4.3 / 8.8 / 1.4 | 6.3 | 4.1 / 8.9 / 1.7 | 5.4 | 13.6 / 14.7 / 0.3 | 46.6 | 5.4 | 2.43e+03 / 2.87e+03 / 140 |
-| igdar__ndrcb6_1 | ff_mm_3v00 | 2.8 / 7.7 / 1.6 | 4.7 | 4.7 / 10.2 / 1.9 | 5.2 | 14.1 / 15.2 / 0.4 | 41.1 | 4.7 | 1.72e+03 / 2.13e+03 / 131 |
-| igdar__ndrcb6_1 | ff_mm_3v60 | 3.4 / 7.1 / 1.2 | 5.8 | 6.6 / 10.9 / 1.5 | 7.4 | 13.5 / 14.4 / 0.3 | 47.1 | 5.8 | 3.76e+03 / 4.32e+03 / 190 |
-| igdar__ndrcb6_1 | sf_mm_3v00 | 1.9 / 8.9 / 1.9 | 4.8 | 2.4 / 8.8 / 2.2 | 4.0 | 14.2 / 15.5 / 0.4 | 39.2 | 4.0 | 1.13e+03 / 1.44e+03 / 103 |
-| igdar__ndrcb6_1 | sf_mm_3v60 | 3.3 / 8.4 / 1.4 | 6.1 | 4.5 / 9.3 / 1.6 | 5.7 | 13.6 / 14.7 / 0.3 | 46.3 | 5.7 | 2.77e+03 / 3.23e+03 / 157 |
-| igdar__ndrcb6_1 | fs_mm_3v00 | -0.1 / 6.4 / 1.7 | 3.8 | 5.9 / 11.7 / 2.0 | 5.9 | 14.0 / 15.1 / 0.4 | 41.2 | 3.8 | 1.7e+03 / 2.06e+03 / 123 |
-| igdar__ndrcb6_1 | fs_mm_3v60 | 1.9 / 6.6 / 1.3 | 5.2 | 7.0 / 11.5 / 1.5 | 7.7 | 13.4 / 14.4 / 0.3 | 47.7 | 5.2 | 3.43e+03 / 3.95e+03 / 170 |
+| igdar__ndrcb6_1 | mc_3v63 | 1.9 / 7.5 / 1.9 | 4.1 | 3.6 / 10.0 / 2.2 | 4.6 | 12.6 / 14.2 / 0.5 | 31.3 | 4.1 | 3.05e+03 / 3.64e+03 / 201 |
+| igdar__ndrcb6_1 | ss_mm_2v97 | 2.9 / 8.8 / 1.9 | 4.7 | 2.3 / 8.8 / 2.2 | 3.9 | 14.3 / 15.5 / 0.4 | 38.6 | 3.9 | 1.01e+03 / 1.31e+03 / 94.7 |
+| igdar__ndrcb6_1 | ss_mm_3v63 | 4.4 / 8.8 / 1.4 | 6.4 | 4.1 / 8.9 / 1.6 | 5.4 | 13.5 / 14.6 / 0.3 | 47.1 | 5.4 | 2.53e+03 / 2.96e+03 / 142 |
+| igdar__ndrcb6_1 | ff_mm_2v97 | 2.7 / 7.7 / 1.7 | 4.6 | 4.6 / 10.1 / 2.0 | 5.1 | 14.0 / 15.2 / 0.4 | 40.6 | 4.6 | 1.66e+03 / 2.05e+03 / 129 |
+| igdar__ndrcb6_1 | ff_mm_3v63 | 3.4 / 7.1 / 1.2 | 5.8 | 6.6 / 10.9 / 1.4 | 7.5 | 13.5 / 14.4 / 0.3 | 47.0 | 5.8 | 3.84e+03 / 4.45e+03 / 192 |
+| igdar__ndrcb6_1 | sf_mm_2v97 | 1.8 / 8.9 / 1.9 | 4.7 | 2.3 / 8.7 / 2.2 | 3.9 | 14.3 / 15.6 / 0.4 | 38.7 | 3.9 | 1.07e+03 / 1.37e+03 / 99.6 |
+| igdar__ndrcb6_1 | sf_mm_3v63 | 3.4 / 8.4 / 1.4 | 6.2 | 4.5 / 9.4 / 1.6 | 5.8 | 13.6 / 14.7 / 0.3 | 46.4 | 5.8 | 2.85e+03 / 3.34e+03 / 160 |
+| igdar__ndrcb6_1 | fs_mm_2v97 | -0.3 / 6.3 / 1.7 | 3.7 | 5.8 / 11.8 / 2.0 | 5.8 | 13.9 / 15.2 / 0.4 | 40.9 | 3.7 | 1.63e+03 / 1.98e+03 / 121 |
+| igdar__ndrcb6_1 | fs_mm_3v63 | 1.9 / 6.6 / 1.2 | 5.3 | 7.1 / 11.5 / 1.5 | 7.8 | 13.4 / 14.3 / 0.3 | 48.1 | 5.3 | 3.55e+03 / 4.06e+03 / 173 |
 | igdar__ndrcb6_1 | mc_4v50 | 1.5 / 7.0 / 1.6 | 4.2 | 4.6 / 10.6 / 1.9 | 5.5 | 11.6 / 13.1 / 0.4 | 29.5 | 4.2 | 6.66e+03 / 7.69e+03 / 347 |
 | igdar__ndrcb6_1 | mc_5v00 | 1.3 / 6.6 / 1.6 | 4.2 | 5.1 / 10.9 / 1.9 | 5.9 | 10.9 / 12.4 / 0.5 | 27.6 | 4.2 | 9.5e+03 / 1.09e+04 / 457 |
 | igdar__ndrcb6_1 | mc_5v50 | 1.1 / 6.3 / 1.5 | 4.1 | 5.4 / 11.3 / 1.8 | 6.2 | 10.2 / 11.7 / 0.5 | 25.5 | 4.1 | 1.3e+04 / 1.47e+04 / 588 |
+| igdar__ndrcb6_1 | ss_mm_4v50 | 5.5 / 8.8 / 1.0 | 8.7 | 5.6 / 8.9 / 1.2 | 7.5 | 12.6 / 13.6 / 0.3 | 54.0 | 7.5 | 5.66e+03 / 6.33e+03 / 211 |
+| igdar__ndrcb6_1 | ss_mm_5v50 | 6.3 / 8.9 / 0.8 | 11.8 | 6.4 / 8.8 / 0.9 | 9.8 | 11.4 / 12.3 / 0.2 | 56.3 | 9.8 | 1.12e+04 / 1.21e+04 / 299 |
+| igdar__ndrcb6_1 | ff_mm_4v50 | 3.2 / 6.0 / 0.9 | 6.7 | 8.8 / 12.1 / 1.1 | 11.4 | 12.5 / 13.3 / 0.3 | 49.7 | 6.7 | 8.51e+03 / 9.36e+03 / 292 |
+| igdar__ndrcb6_1 | ff_mm_5v50 | 2.5 / 4.7 / 0.7 | 6.7 | 11.0 / 13.6 / 0.8 | 16.4 | 11.1 / 11.8 / 0.3 | 46.3 | 6.7 | 1.67e+04 / 1.8e+04 / 443 |
+| igdar__ndrcb6_1 | sf_mm_4v50 | 4.3 / 7.8 / 1.0 | 7.9 | 6.5 / 10.1 / 1.2 | 8.6 | 12.5 / 13.4 / 0.3 | 50.2 | 7.9 | 6.76e+03 / 7.61e+03 / 258 |
+| igdar__ndrcb6_1 | sf_mm_5v50 | 4.6 / 7.2 / 0.7 | 9.8 | 7.8 / 10.7 / 0.9 | 12.2 | 10.8 / 11.8 / 0.3 | 46.3 | 9.8 | 1.39e+04 / 1.54e+04 / 412 |
+| igdar__ndrcb6_1 | fs_mm_4v50 | 3.2 / 6.4 / 0.9 | 7.1 | 8.4 / 11.7 / 1.1 | 11.0 | 12.6 / 13.4 / 0.2 | 53.7 | 7.1 | 7.34e+03 / 8.07e+03 / 245 |
+| igdar__ndrcb6_1 | fs_mm_5v50 | 3.6 / 5.8 / 0.7 | 8.5 | 9.9 / 12.4 / 0.8 | 15.5 | 11.6 / 12.3 / 0.2 | 55.0 | 8.5 | 1.37e+04 / 1.47e+04 / 336 |
 
 Every sample: `build/mc/full/<cell>/<condition>.samples` (also the formula margins m_lo, m_hi).
 
 Reset: Iv > 0 in every sample, so Y has no high stable state with every input off, but where Iv is
 below 10 nA the fall from the valley takes microseconds (C(Y) ~ 10 fF x ~1 V / Iv); reports/ndr.md's
-transient finds the nominal sf 3.0 V reset at ~600 ns. A DC verdict, not a speed claim: igdar__ndrc2_1 sf_mm_3v00 (Iv min 0.35 nA); igdar__ndrc4_1 sf_mm_3v00 (Iv min 0.6 nA); igdar__ndrc6_1 sf_mm_3v00 (Iv min 0.64 nA).
+transient times the nominal sf reset at 2.97 V in hundreds of ns (its slow-reset list). A DC verdict, not a speed claim: igdar__ndrc2_1 sf_mm_2v97 (Iv min 0.3 nA); igdar__ndrc4_1 sf_mm_2v97 (Iv min 0.49 nA); igdar__ndrc6_1 sf_mm_2v97 (Iv min 0.53 nA).
 
 ## Claims and known failures
 
 - igdar__ndrc2_1 claims every condition
-- igdar__ndrc4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (made for 3v3 only)
-- igdar__ndrc6_1 claims mc_3v30, ss_mm_3v60, ff_mm_3v00, sf_mm_3v60, fs_mm_3v00 (made for 3v3 only)
+- igdar__ndrc4_1 claims mc_2v97, mc_3v30, mc_3v63, ss_mm_2v97, ss_mm_3v63, ff_mm_2v97, sf_mm_3v63, fs_mm_2v97 (made for 3v3 only)
+- igdar__ndrc6_1 claims mc_3v30, ss_mm_3v63, ff_mm_2v97, sf_mm_3v63, fs_mm_2v97 (made for 3v3 only)
 - igdar__ndrct2_1 claims every condition (made for 3v3 only)
-- igdar__ndrcb4_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v00, fs_mm_3v60, mc_4v50, mc_5v00
-- igdar__ndrcb6_1 claims mc_3v00, mc_3v30, mc_3v60, ss_mm_3v00, ss_mm_3v60, ff_mm_3v00, ff_mm_3v60, sf_mm_3v00, sf_mm_3v60, fs_mm_3v60, mc_4v50, mc_5v00, mc_5v50
+- igdar__ndrcb4_1 claims mc_2v97, mc_3v30, mc_3v63, ss_mm_2v97, ss_mm_3v63, ff_mm_2v97, ff_mm_3v63, sf_mm_2v97, sf_mm_3v63, fs_mm_2v97, fs_mm_3v63, mc_4v50, mc_5v00, ss_mm_4v50, ss_mm_5v50, ff_mm_4v50, ff_mm_5v50, sf_mm_4v50, sf_mm_5v50, fs_mm_4v50, fs_mm_5v50
+- igdar__ndrcb6_1 claims mc_2v97, mc_3v30, mc_3v63, ss_mm_2v97, ss_mm_3v63, ff_mm_2v97, ff_mm_3v63, sf_mm_2v97, sf_mm_3v63, fs_mm_3v63, mc_4v50, mc_5v00, mc_5v50, ss_mm_4v50, ss_mm_5v50, ff_mm_4v50, ff_mm_5v50, sf_mm_4v50, sf_mm_5v50, fs_mm_4v50, fs_mm_5v50
 
 FAIL-known (not claimed; the physics of the cell, see reports/ndr.md):
 
-- igdar__ndrc4_1 ff_mm_3v60: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.3%, g_set min +20.3%
-- igdar__ndrc4_1 sf_mm_3v00: 22 of 1000 samples fail (set=22); 1000 samples, g_lo min +15.9%, g_set min -2.6%
-- igdar__ndrc4_1 fs_mm_3v60: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.5%, g_set min +21.3%
-- igdar__ndrc6_1 mc_3v00: 92 of 500 samples fail (set=92); 500 samples, g_lo min +9.4%, g_set min -4.1%
-- igdar__ndrc6_1 mc_3v60: 49 of 500 samples fail (hold-low=49); 500 samples, g_lo min -2.9%, g_set min +9.7%
-- igdar__ndrc6_1 ss_mm_3v00: 339 of 500 samples fail (set=339); 500 samples, g_lo min +13.3%, g_set min -4.7%
-- igdar__ndrc6_1 ff_mm_3v60: 397 of 500 samples fail (hold-low=397); 500 samples, g_lo min -4.7%, g_set min +16.2%
-- igdar__ndrc6_1 sf_mm_3v00: 500 of 500 samples fail (set=500); 500 samples, g_lo min +16.2%, g_set min -9.4%
-- igdar__ndrc6_1 fs_mm_3v60: 498 of 500 samples fail (hold-low=498); 500 samples, g_lo min -6.5%, g_set min +18.0%
+- igdar__ndrc4_1 ff_mm_3v63: 2 of 1000 samples fail (hold-low=2); 1000 samples, g_lo min -0.7%, g_set min +20.8%
+- igdar__ndrc4_1 sf_mm_2v97: 67 of 1000 samples fail (set=67); 1000 samples, g_lo min +16.5%, g_set min -3.5%
+- igdar__ndrc4_1 fs_mm_3v63: 5 of 1000 samples fail (hold-low=5); 1000 samples, g_lo min -0.8%, g_set min +21.7%
+- igdar__ndrc6_1 mc_2v97: 163 of 500 samples fail (set=163); 500 samples, g_lo min +10.1%, g_set min -4.9%
+- igdar__ndrc6_1 mc_3v63: 84 of 500 samples fail (hold-low=84); 500 samples, g_lo min -3.4%, g_set min +10.3%
+- igdar__ndrc6_1 ss_mm_2v97: 424 of 500 samples fail (set=424); 500 samples, g_lo min +13.9%, g_set min -5.5%
+- igdar__ndrc6_1 ff_mm_3v63: 448 of 500 samples fail (hold-low=448); 500 samples, g_lo min -5.3%, g_set min +16.9%
+- igdar__ndrc6_1 sf_mm_2v97: 500 of 500 samples fail (set=500); 500 samples, g_lo min +17.0%, g_set min -10.4%
+- igdar__ndrc6_1 fs_mm_3v63: 499 of 500 samples fail (hold-low=499); 500 samples, g_lo min -6.9%, g_set min +18.6%
 - igdar__ndrcb4_1 mc_5v50: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.3%, g_set min +16.7%
-- igdar__ndrcb6_1 fs_mm_3v00: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.1%, g_set min +5.9%
+- igdar__ndrcb6_1 fs_mm_2v97: 1 of 1000 samples fail (hold-low=1); 1000 samples, g_lo min -0.3%, g_set min +5.8%
 
 Histograms: `build/reports/mc_<C>_<condition>_glo.png` (hold-low) / `_gset.png` (set); x: margin in %, 0 marked red.
