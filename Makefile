@@ -153,7 +153,7 @@ $(foreach c,$(SIMCELLS),$(eval sim-$(c): $(B)/$(c)/layout.result $(B)/$(c)/schem
 # ---- whole-library checks ----------------------------------------------
 build/results/abut-array.result: $(LAYOUTS) scripts/mag_place_drc.tcl scripts/mag_drc_count.tcl
 	@$(IGDAR) abut
-build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/drc.result
+build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl scripts/mag_flat_ext.tcl
 	@$(IGDAR) tapnet
 abut: build/results/abut-array.result
 tapnet: build/results/tapnet-$(TAP).result

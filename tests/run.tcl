@@ -50,6 +50,11 @@ foreach fl {n t} {
     foreach s {column drc lvs damage} { lappend dpm datapath-$s-col_$fl }
 }
 foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-pex-$b }
+# the flows against the spec, and one bias cell per row on every placed block
+# and column (a crashed check leaves no result, which must fail)
+lappend dpm spec-compare-flows
+foreach d [dict keys [igdar::spec flow_designs]] { lappend dpm bias-rows-$d }
+foreach b [dict keys [igdar::spec datapath_builds]] { if {[string match col_* $b]} { lappend dpm bias-rows-$b } }
 foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-sim-[lindex $igdar::simcorners 0]-$b }
 foreach must $dpm {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
