@@ -13,12 +13,14 @@ set stages {
     liberty    {views/lib/*.lib}
     views/sta/resim {results/views-*.result results/sta-*.result results/resim-*.result}
     abut/tapnet {results/abut-*.result results/tapnet-*.result}
-    damage     {results/damage-*.result results/xor-*.result}
+    damage     {results/damage-*.result results/inside-*.result results/xor-*.result}
     block      {results/block-*-igdar_block.result}
     datapath   {results/block-*-igdar_dp_*.result results/datapath-*.result}
     montecarlo {results/mc-*.result}
     faults     {results/fault-*.result}
     cases      {results/cli-*.result results/synthcase-*.result}
+    gatecases  {results/gatecase-*.result}
+    flows      {results/spec-compare-*.result results/bias-rows-*.result}
 }
 set all {}
 foreach {n pats} $stages {
