@@ -46,23 +46,24 @@ serve a section (the STA clock margin, utilisations, RC corner pairs) say so in 
 own count:
 
 ```
-441 passed, 0 failed
-UNMET 89
+607 passed, 0 failed
+UNMET 63
   ...
-  Monte Carlo condition | igdar__ndrc4_1 sf_mm_2v97 (reports/mc.md) | not claimed; full run 67 of 1000 samples fail (set 67) | limit: every sample holds and switches, 1000 samples
+  Monte Carlo condition | igdar__ndrc4_1 sf_mm_2v97 (reports/mc.md) | not claimed; full run 67 of 1000 samples fail (set 67) | limit: every sample holds and switches, 1000 samples (the specification, section 6)
   ...
-  max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.379 ns | limit: max_transition 2.500 ns (Liberty)
+  max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.380 ns | limit: max_transition 2.500 ns (Liberty; the specification, section 9)
   ...
   requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: named in the specification, sections 3, 5
 ```
 
-In this release (a clean-clone run of the previous release): 35 Monte Carlo conditions a cell does
-not claim (the baseline C4/C6's FAIL-known ones, and the skewed-corner mismatch at 4.5/5.5 V,
-never run), 5 claimed conditions the full run has at 500 samples only (the baseline C6), the
-3 cells made for 3.3 V only,
-18 Liberty delays halved outside the one re-simulated point and not caught, 23 pin/corner
-pairs over the Liberty's max transition in the routed blocks (the MOS-NDR outputs), the two
-MOBILE NMAJ3 cells and the single-phase pipeline not built.
+In this release (`make -j3 test` after the full Monte Carlo at the specification's supplies,
+2.97 / 3.30 / 3.63 V and 4.50 / 5.00 / 5.50 V): 11 Monte Carlo conditions a cell does not claim
+(the baseline C4/C6's FAIL-known ones, mc 5.50 V of the row-biased C4 and fs 2.97 V of the
+row-biased C6, 1 of 1000 each), 5 claimed conditions the full run has at 500 samples only (the
+baseline C6), 3 cells made for 3.3 V only, 18 Liberty delays halved outside the one
+re-simulated point and not caught, 23 pin/corner pairs over the Liberty's max transition in the
+routed blocks (the MOS-NDR outputs), the two MOBILE NMAJ3 cells and the single-phase pipeline
+not built. The Monte Carlo supplies are the specification's (no "supply off" row).
 
 Each row says what falls short, where (cell, condition, build, file), the number seen and
 the limit it falls short of, citing the section of the specification its spec entry names.
