@@ -21,7 +21,7 @@ make -j$(nproc)          # build the library: every cell, its checks, reports/
 make -j$(nproc) test     # the same, then tally every check: "N passed, M failed", then the UNMET list
 ```
 
-`.ci/run` installs what a fresh machine may lack, then runs exactly the second (38.3 min on
+`.ci/run` installs what a fresh machine may lack, then runs exactly the second (47.0 min on
 2 cores from a clean clone, `reports/ci_time.md`; the specification's limit, section 9, is 60). `make block` runs only the test block, `make datapath`
 only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
@@ -46,7 +46,7 @@ serve a section (the STA clock margin, utilisations, RC corner pairs) say so in 
 own count:
 
 ```
-607 passed, 0 failed
+599 passed, 0 failed
 UNMET 63
   ...
   Monte Carlo condition | igdar__ndrc4_1 sf_mm_2v97 (reports/mc.md) | not claimed; full run 67 of 1000 samples fail (set 67) | limit: every sample holds and switches, 1000 samples (the specification, section 6)
@@ -56,8 +56,8 @@ UNMET 63
   requested cell not built | igdar__nmaj3p_1: MOBILE inverted-majority gate NMAJ3, ... | no cells/*/cell.tcl entry | limit: named in the specification, sections 3, 5
 ```
 
-In this release (`make -j3 test` after the full Monte Carlo at the specification's supplies,
-2.97 / 3.30 / 3.63 V and 4.50 / 5.00 / 5.50 V): 11 Monte Carlo conditions a cell does not claim
+In this release (`.ci/run` on a clean clone; the Monte Carlo claims from the full run at the
+specification's supplies, 2.97 / 3.30 / 3.63 V and 4.50 / 5.00 / 5.50 V): 11 Monte Carlo conditions a cell does not claim
 (the baseline C4/C6's FAIL-known ones, mc 5.50 V of the row-biased C4 and fs 2.97 V of the
 row-biased C6, 1 of 1000 each), 5 claimed conditions the full run has at 500 samples only (the
 baseline C6), 3 cells made for 3.3 V only, 18 Liberty delays halved outside the one
