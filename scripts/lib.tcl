@@ -162,7 +162,13 @@ proc igdar::case_overlay {} {
             file delete -force $src
             file mkdir [file dirname $src]
             file copy -force [dict get $opts dir] $src
-            foreach f [glob -nocomplain -directory $cd *] { file copy -force $f $src }
+            foreach f [glob -nocomplain -directory $cd *] {
+                if {[file extension $f] eq ".edit"} {
+                    case_edit $f [file join $src [file rootname [file tail $f]]]
+                } else {
+                    file copy -force $f $src
+                }
+            }
             set laid($src) 1
         }
         dict set cells $name dir $src
@@ -170,6 +176,32 @@ proc igdar::case_overlay {} {
         incr n
     }
     if {!$n} { die "IGDAR_CASE: $cd holds no source of a registry cell" }
+}
+
+# A case's FILE.edit changes the cell's own FILE (already copied to TARGET) in
+# place, so the case follows the cell instead of copying it: Tcl lines
+#   replace OLD NEW        OLD must occur exactly once in the file
+#   after ANCHOR TEXT      TEXT goes on new lines after the line holding ANCHOR
+# (comments in the .edit say what the case damages and why).
+proc igdar::case_edit {edit target} {
+    set i [interp create -safe]
+    foreach op {replace after} { interp alias $i $op {} igdar::case_edit_op $edit $target $op }
+    interp eval $i [slurp $edit]
+    interp delete $i
+}
+proc igdar::case_edit_op {edit target op old new} {
+    set text [slurp $target]
+    set at [string first $old $text]
+    if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
+        die "case edit [file tail $edit]: '$old' must occur exactly once in [file tail $target]"
+    }
+    if {$op eq "replace"} {
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    } else {
+        set eol [string first \n $text $at]
+        set text [string replace $text $eol $eol "\n$new\n"]
+    }
+    spit $target $text
 }
 
 # A step's verdict: one line "IGDAR step what PASS|FAIL detail", printed and
