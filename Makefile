@@ -1,7 +1,10 @@
 # Igdar: SKY130 g5v0d10v5 standard cells for 3.3 V asynchronous control.
 # `make` builds every cell and its checks; `make test` also tallies them.
 # One check on one cell: make drc-igdar__inv_1 (or layout-, lvs-, sch-, sim-).
-SHELL   := /bin/bash
+# every recipe line runs through tools/stepshell, which logs its wall and CPU
+# time to build/profile.txt (tools/ci_time.tcl turns that into reports/ci_time.md)
+SHELL   := $(CURDIR)/tools/stepshell
+export IGDAR_PROFILE ?= $(CURDIR)/build/profile.txt
 TCLSH   ?= tclsh
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells

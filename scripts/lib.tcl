@@ -20,7 +20,11 @@ proc igdar::die {msg} { puts stderr "igdar: $msg"; exit 2 }
 
 # Igdar is built for one kit, sky130A (the only one whose g5v0d10v5 devices,
 # rules and decks it knows): PDK, where set, must name it.
-proc igdar::env_check {} {
+# FULL: also import KLayout's Python module in each Python (0.3 s each); only
+# the check-env step (run once per make parse) pays for that, every other step
+# checks the kit's files and the tools' names (~1000 steps a CI run: ~10 CPU-min
+# when every one imported it)
+proc igdar::env_check {{full 0}} {
     variable pdk
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         die "PDK_ROOT is not set: point it at the open_pdks install holding sky130A"
@@ -41,6 +45,7 @@ proc igdar::env_check {} {
     }
     # (the block flow's RC rules are the kit's OpenRCX files above). The scripts'
     # GDS work needs KLayout's Python module, in python3 (which runs them) and in PYTHON_EXE
+    if {!$full} return
     set pys [list python3]
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { lappend pys $::env(PYTHON_EXE) }
     foreach py $pys {
@@ -1380,7 +1385,7 @@ proc igdar::main {argv} {
         return
     }
     if {$step eq "spec-mk"} { puts [spec_mk]; return }
-    env_check
+    env_check [expr {$step eq "check-env"}]
     load_registry
     # the steps that take a cell name: an unknown one stops here with a clear error
     if {$step in {lefcheck schematic layout drc lvs}} { cell [lindex $args 0] kind }

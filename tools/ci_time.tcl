@@ -41,3 +41,41 @@ foreach s $all {
     if {$c == 0} { puts "| $n | 0 | - | - |"; continue }
     puts "| $n | $c | [expr {$a - $t0}] | [expr {$z - $t0}] |"
 }
+
+# Per-step profile from BUILD_DIR/profile.txt (tools/stepshell, make's SHELL):
+# one line per recipe line, "START WALL CPU RC COMMAND". A step is the script a
+# line runs and its first argument (igdar.tcl char, damage.tcl spacing, ...).
+set pf [file join $b profile.txt]
+if {![file exists $pf]} { puts "\n(no $pf: no per-step profile)"; exit 0 }
+set h [open $pf]; set lines [split [string trim [read $h]] \n]; close $h
+set tot 0.0; set steps [dict create]; set long {}
+foreach l $lines {
+    if {![regexp {^(\S+) (\S+) (\S+) (\S+) (.*)$} $l -> st wall cpu rc cmd]} continue
+    set k other
+    if {[regexp {(?:^|[ /])([A-Za-z0-9_]+)\.(?:tcl|py)\M(?: +([a-z][a-z0-9_-]*))?} $cmd -> scr arg]} {
+        set k [string trim "$scr $arg"]
+    } elseif {[regexp {^\s*(\S+)} $cmd -> w]} { set k [file tail $w] }
+    set tot [expr {$tot + $cpu}]
+    dict update steps $k e {
+        if {![info exists e]} { set e {0 0.0 0.0} }
+        lassign $e n c m
+        set e [list [incr n] [expr {$c + $cpu}] [expr {max($m, $wall)}]]
+    }
+    lappend long [list $cpu $wall $cmd]
+}
+puts "\n## Per-step profile\n"
+puts "From \`build/profile.txt\` (every recipe line's wall and CPU time, written by"
+puts "\`tools/stepshell\`, make's SHELL). CPU of all steps: **[format %.0f $tot] s**; on $cores cores"
+puts "the run cannot end before [format %.0f [expr {$tot / $cores}]] s.\n"
+puts "| step | runs | CPU s | share | longest run s |\n|---|---|---|---|---|"
+foreach {k e} [lsort -stride 2 -index {1 1} -real -decreasing $steps] {
+    lassign $e n c m
+    if {$c < 0.005 * $tot} continue
+    puts "| $k | $n | [format %.0f $c] | [format %.1f [expr {100.0 * $c / max($tot, 1e-9)}]] % | [format %.1f $m] |"
+}
+puts "\n(steps under 0.5 % of the CPU left out)\n\nThe ten longest single runs:\n"
+puts "| CPU s | wall s | command |\n|---|---|---|"
+foreach r [lrange [lsort -index 0 -real -decreasing $long] 0 9] {
+    lassign $r c w cmd
+    puts "| [format %.0f $c] | [format %.0f $w] | `[string range $cmd 0 110]` |"
+}
