@@ -45,7 +45,7 @@ SIMCELLS := $(shell $(IGDAR) list-sim)
 srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
 
 .PHONY: all test release help clean report abut tapnet sim views views-update $(addprefix layout-,$(CELLS)) \
-        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS))
+        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS)) $(addprefix pexcheck-,$(CELLS))
 .DELETE_ON_ERROR:
 
 all: report
@@ -53,8 +53,8 @@ all: report
 help:
 	@echo "make            build every cell: schematic netlist, layout, DRC, LVS, sims, report"
 	@echo "make test       the same, then tally every check (N passed, M failed)"
-	@echo "make layout-C   draw cell C (GDS, LVS and R+C netlists in $(B)/C)"
-	@echo "make sch-C | drc-C | lvs-C    one check on one cell"
+	@echo "make layout-C   draw cell C (GDS, LVS, C-only and R+C netlists in $(B)/C)"
+	@echo "make sch-C | drc-C | lvs-C | pexcheck-C    one check on one cell"
 	@echo "make sim-C      the extracted-netlist sims of cell C at $(CORNERS)"
 	@echo "make sim        extracted-netlist sims of every cell at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
@@ -74,7 +74,8 @@ help:
 define CELL_RULES
 $(B)/$(1)/schematic.result: $(call srcdir,$(1))$(1).sch
 	@$(IGDAR) schematic $(1)
-# (scripts/lib.tcl: the layout step canonicalises the extracted netlist, canon_pex)
+# (scripts/lib.tcl: the layout step rebuilds the R+C netlist's capacitors from the
+# C-only one and canonicalises both, pex_views; pexcheck compares the two net by net)
 $(B)/$(1)/layout.result: $(wildcard $(call srcdir,$(1))*.tcl) $(TECH) scripts/mag_cell.tcl scripts/lib.tcl
 	@$(IGDAR) layout $(1)
 $(B)/$(1)/drc.result: $(B)/$(1)/layout.result $(B)/$(TAP)/layout.result scripts/mag_place_drc.tcl scripts/mag_drc_count.tcl
@@ -83,17 +84,20 @@ $(B)/$(1)/lvs.result: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result
 	@$(IGDAR) lvs $(1)
 $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 	@$(IGDAR) lefcheck $(1)
+$(B)/$(1)/pexcheck.result: $(B)/$(1)/layout.result scripts/lib.tcl tests/cases/pexcheck/known.txt
+	@$(IGDAR) pexcheck $(1)
 $(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl $(SPEC)
 	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
 layout-$(1): $(B)/$(1)/layout.result
 drc-$(1): $(B)/$(1)/drc.result
 lvs-$(1): $(B)/$(1)/lvs.result
+pexcheck-$(1): $(B)/$(1)/pexcheck.result
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 LAYOUTS := $(CELLS:%=$(B)/%/layout.result)
-CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result)
+CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result $(B)/$(c)/pexcheck.result)
 
 # ---- views: LEF and Liberty regenerated in build/views, compared with lef/ lib/
 LIBS    := $(LIBCORNERS:%=build/views/lib/igdar__%.lib)

@@ -189,7 +189,7 @@ proc igdar::result {step what ok detail {unmet {}}} {
     if {[case_dir] ne ""} {
         file mkdir [file join [case_build] results]
         spit [file join [case_build] results $step-$what.result] $text
-    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|sim-.*|char-.*)$} $step]} {
+    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|pexcheck|sim-.*|char-.*)$} $step]} {
         spit [file join [bdir $what] $step.result] $text
     } else {
         file mkdir [file join $::root build results]
@@ -329,18 +329,19 @@ proc igdar::pin_dirs {name} {
 # ---------------------------------------------------------------- layout
 proc igdar::step_layout {name} {
     set d [bdir $name]
-    foreach f [glob -nocomplain -directory $d *.mag *.ext *.gds *_lvs.spice *_pex.spice] { file delete $f }
+    foreach f [glob -nocomplain -directory $d *.mag *.ext *.gds *_lvs.spice *_pex.spice *_cap.spice] { file delete $f }
     set out [magic [file join $::root scripts mag_cell.tcl] $d \
                  [list IGDAR_CELL $name IGDAR_LAYOUT [file join [cell $name dir] $name.tcl]]]
     set ok [expr {[string match "*IGDAR-OK $name layout*" $out]
                   && [file exists [file join $d $name.gds]]
-                  && [file exists [file join $d ${name}_pex.spice]]}]
+                  && [file exists [file join $d ${name}_pex.spice]]
+                  && [file exists [file join $d ${name}_cap.spice]]}]
     if {!$ok} {
         regexp {IGDAR-ERROR[^\n]*} $out msg
         if {![info exists msg]} { set msg [string range $out end-400 end] }
         return [result layout $name 0 $msg]
     }
-    canon_pex [file join $d ${name}_pex.spice]
+    if {[catch {pex_views $d $name} err]} { return [result layout $name 0 "R+C netlist: $err"] }
     lassign [cell_size $name] w h
     return [result layout $name 1 "[format %.2f $w] x [format %.2f $h] um"]
 }
@@ -376,6 +377,318 @@ proc igdar::canon_pex {f} {
     }
     if {[llength $tail]} { append out \n[join $tail \n] }
     spit $f $out\n
+}
+
+# ---------------------------------------------------------------- R+C netlist
+# Magic 8.3.629's extresist gets the capacitance of the nets it turns into
+# resistor networks wrong, and ext2spice writes what it is given (measured on
+# every cell against the C-only netlist of the same extraction): extresist gives
+# such a net the sum of its coupling capacitors as capacitance to substrate,
+# spread over the network's nodes in proportion to their conductor area (the
+# rnode values of <cell>.res.ext), and leaves out the net's own substrate C.
+# On a port net ext2spice then writes the .ext substrate C, those node C to
+# substrate and the coupling capacitors as well: every coupling counted twice
+# (inv_1's Y 0.61 fF against 0.38 fF). An internal net extresist renames away
+# ("killnode") loses its substrate C and every coupling, only the node C stay
+# (ndrc4_1's MOS-NDR node 0.89 fF against 1.48 fF). So the R+C netlist keeps
+# extresist's devices and resistors and takes its capacitors, each once, from
+# the C-only netlist (<cell>_cap.spice), placed on the networks' nodes so:
+#  - a net without a network, and the substrate net (VNB in a row cell, one node
+#    in both netlists), keeps its capacitors on its one node;
+#  - a net with a network spreads each of its capacitors over the network's
+#    nodes in proportion to what extresist put on each (its share of the net's
+#    conductor area: the C of a long gate strap sits along it); a negative share
+#    (none seen) counts as 0, and a net whose shares are all 0 puts everything on
+#    its port node, or equal shares on its nodes when it has none;
+#  - a coupling between two nets with networks is spread so over the nodes of
+#    the one with fewer (a signal net against a rail: the signal net), each
+#    piece ending on the other net's node nearest to it (.res.ext coordinates):
+#    coupling is local (a rail couples to a gate strap only where the strap
+#    runs), and this keeps the capacitor count near extresist's own (over both
+#    nets' nodes, ctree4_1 got 3906 capacitors instead of 294 and the decks
+#    slowed down).
+# Each net's total and each pair's coupling then equal the C-only netlist's
+# (the pexcheck step checks it on every cell).
+proc igdar::pex_views {dir cell} {
+    set pex [file join $dir ${cell}_pex.spice]
+    set cap [file join $dir ${cell}_cap.spice]
+    canon_pex $cap
+    pex_recount $pex $cap [file join $dir $cell.res.ext] [file join $dir $cell.ext]
+    canon_pex $pex
+}
+
+# a SPICE capacitance (0.0558f, 1.2e-15) in fF
+proc igdar::cap_fF {v} {
+    if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$} $v -> n u]} { error "capacitance '$v' not understood" }
+    set m [dict get {"" 1e15 f 1 p 1e3 n 1e6 u 1e9 a 1e-3} [string tolower $u]]
+    return [expr {$n * $m}]
+}
+
+# the capacitor lines of a netlist TEXT: {{a b fF} ...}
+proc igdar::cap_lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^[Cc]\S* (\S+) (\S+) (\S+)\s*$} $l -> a b v]} { lappend out [list $a $b [cap_fF $v]] }
+    }
+    return $out
+}
+
+# PEXF's capacitors replaced by CAPF's, spread over the networks of RESF (see above)
+proc igdar::pex_recount {pexf capf resf extf} {
+    set caps [cap_lines [slurp $capf]]
+    set capnets [dict create]
+    foreach c $caps { dict set capnets [lindex $c 0] 1; dict set capnets [lindex $c 1] 1 }
+    set sub ""
+    if {[file exists $extf]} { regexp -line {^substrate "([^"]+)"} [slurp $extf] -> sub }
+    # net -> {{node share x y} ...}; a node "X.t3"/"X.n0" is on net X (or X#, an internal
+    # net's name in the C-only netlist)
+    set rn [dict create]
+    if {[file exists $resf]} {
+        foreach l [lsort [split [slurp $resf] \n]] {
+            if {![regexp {^rnode "([^"]+)" \S+ (\S+) (\S+) (\S+)} $l -> n w x y]} continue
+            set net [pex_base $n $capnets]
+            if {![dict exists $capnets $net] || $net eq $sub} continue
+            dict lappend rn $net [list $n [expr {max(0.0, double($w))}] $x $y]
+        }
+    }
+    dict for {net nodes} $rn {
+        set tot 0.0
+        foreach n $nodes { set tot [expr {$tot + [lindex $n 1]}] }
+        if {$tot <= 0} {
+            set hub [lsearch -index 0 $nodes [string trimright $net #]]
+            set k -1
+            set nodes [lmap n $nodes {incr k; lreplace $n 1 1 [expr {$hub < 0 ? 1.0 : ($k == $hub)}]}]
+            set tot [expr {$hub < 0 ? double([llength $nodes]) : 1.0}]
+        }
+        dict set rn $net [lmap n $nodes {lreplace $n 1 1 [expr {[lindex $n 1] / $tot}]}]
+    }
+    set put [dict create]
+    foreach c $caps {
+        lassign $c a b v
+        set ra [expr {[dict exists $rn $a] ? [dict get $rn $a] : ""}]
+        set rb [expr {[dict exists $rn $b] ? [dict get $rn $b] : ""}]
+        if {$ra eq "" && $rb eq ""} { pex_put put $a $b $v; continue }
+        # spread over A's nodes: A the one net with a network, or of two the one
+        # with fewer nodes (B's name first on a tie)
+        if {$ra eq "" || ($rb ne "" && ([llength $rb] < [llength $ra]
+                                         || ([llength $rb] == [llength $ra] && [string compare $b $a] < 0)))} {
+            lassign [list $a $b $ra $rb] b a rb ra
+        }
+        foreach n $ra {
+            set nb [expr {$rb eq "" ? $b : [pex_nearest $n $rb]}]
+            pex_put put [lindex $n 0] $nb [expr {$v * [lindex $n 1]}]
+        }
+    }
+    # the netlist without extresist's capacitors, the new ones before .ends; every
+    # node a capacitor lands on must be one of extresist's (a device, resistor or
+    # port node, or a piece of metal it left floating with its capacitors)
+    set keep {}
+    set known [dict create]
+    set k -1
+    foreach l [split [string trimright [slurp $pexf] \n] \n] {
+        if {[regexp {^[Cc]\S* (\S+) (\S+) } $l -> p q]} { dict set known $p 1; dict set known $q 1; continue }
+        if {[regexp {^[Rr]\S* (\S+) (\S+) } $l -> p q]} { dict set known $p 1; dict set known $q 1 }
+        if {[regexp {^([Xx]\S*|\.subckt \S+) (.*)$} $l -> - rest]} {
+            foreach t $rest { if {![string match *=* $t]} { dict set known $t 1 } }
+        }
+        if {[string match -nocase .ends* $l]} {
+            foreach {pair v} $put {
+                foreach t $pair { if {![dict exists $known $t]} { error "capacitor on node $t, which [file tail $pexf] does not have" } }
+                if {$v != 0} { lappend keep "C[incr k] [lindex $pair 0] [lindex $pair 1] [format %.6g $v]f" }
+            }
+            set put {}
+        }
+        lappend keep $l
+    }
+    if {[dict size $put]} { error "no .ends in [file tail $pexf]" }
+    spit $pexf [join $keep \n]\n
+}
+proc igdar::pex_put {var a b v} {
+    upvar 1 $var put
+    set key [lsort [list $a $b]]
+    if {![dict exists $put $key]} { dict set put $key 0.0 }
+    dict set put $key [expr {[dict get $put $key] + $v}]
+}
+# the node of NODES ({name share x y}) nearest to N (ties: the first by name)
+proc igdar::pex_nearest {n nodes} {
+    lassign $n - - x y
+    set best ""
+    foreach m $nodes {
+        set d [expr {(double([lindex $m 2]) - $x)**2 + (double([lindex $m 3]) - $y)**2}]
+        if {$best eq "" || $d < $bd} { set best [lindex $m 0]; set bd $d }
+    }
+    return $best
+}
+# the net of an R+C node: "Y.t1" -> Y, "a_37_108.n0" -> a_37_108# when NETS (a dict
+# of the C-only netlist's nets) names it so
+proc igdar::pex_base {n nets} {
+    set b [regsub {\.[tn]\d+$} $n {}]
+    if {![dict exists $nets $b] && [dict exists $nets $b#]} { return $b# }
+    return $b
+}
+
+# ---------------------------------------------------------------- pexcheck
+# The netlist every bench simulates (<cell>_pex.spice) against Magic's C-only
+# extraction of the same layout (<cell>_cap.spice), net by net: each net's total
+# (C to substrate plus every coupling) and each coupling pair, subnodes of
+# resistor networks merged back into their net, within pex_tol of the C-only
+# value wherever either exceeds pex_floor. 3 %: the R+C netlist holds the same
+# capacitors, only spread over subnodes and rounded to 4 digits, so anything
+# beyond rounding is a capacitor lost or written twice (extresist's fault was
+# +50 % to +110 % on the port nets); 0.1 fF: a tenth of the lightest Liberty
+# load (1 fF) -- a smaller net or pair is not judged on its own, but still
+# counts in the totals of the nets it touches.
+namespace eval igdar { variable pex_tol 0.03; variable pex_floor 0.1 }
+
+# per net and per pair sums of a netlist's capacitors: {nets pairs}; NAMES (a
+# dict of net names) maps subnodes to their nets
+proc igdar::pex_sums {text {names {}}} {
+    set nets [dict create]; set pairs [dict create]
+    foreach c [cap_lines $text] {
+        lassign $c a b v
+        set a [pex_base $a $names]; set b [pex_base $b $names]
+        foreach n [lsort -unique [list $a $b]] {
+            if {![dict exists $nets $n]} { dict set nets $n 0.0 }
+            dict set nets $n [expr {[dict get $nets $n] + $v}]
+        }
+        set key [lsort [list $a $b]]
+        if {![dict exists $pairs $key]} { dict set pairs $key 0.0 }
+        dict set pairs $key [expr {[dict get $pairs $key] + $v}]
+    }
+    return [list $nets $pairs]
+}
+
+# KNOWN: {{net other fF} ...}, other "total" for the net's total: values the
+# simulated netlist must hold as well. Returns {ok detail}.
+proc igdar::pex_verdict {pextext captext {known {}}} {
+    variable pex_tol; variable pex_floor
+    lassign [pex_sums $captext] cn cp
+    lassign [pex_sums $pextext $cn] pn pp
+    set bad {}; set nn 0; set np 0
+    set worst {0 ""}
+    foreach {kind ref got} [list net $cn $pn coupling $cp $pp] {
+        foreach k [lsort -unique [concat [dict keys $ref] [dict keys $got]]] {
+            set r [expr {[dict exists $ref $k] ? [dict get $ref $k] : 0.0}]
+            set g [expr {[dict exists $got $k] ? [dict get $got $k] : 0.0}]
+            if {max(abs($r), abs($g)) <= $pex_floor} continue
+            if {$kind eq "net"} { incr nn } else { incr np }
+            set what "$kind [join $k -]"
+            set dev [expr {$r == 0 ? 1e9 : $g / $r - 1}]
+            if {abs($dev) > $pex_tol} {
+                lappend bad "$what [format %.4f $g] fF, C-only [format %.4f $r] fF ([pex_pct $dev])"
+            } elseif {abs($dev) >= abs([lindex $worst 0])} { set worst [list $dev $what] }
+        }
+    }
+    set kn {}
+    foreach e $known {
+        lassign $e net other v
+        set got [expr {$other eq "total" ? [pex_get $pn $net] : [pex_get $pp [lsort [list $net $other]]]}]
+        set what [expr {$other eq "total" ? "net $net total" : "coupling $net-$other"}]
+        set dev [expr {$v == 0 ? 1e9 : $got / $v - 1}]
+        if {abs($dev) > $pex_tol} { lappend bad "$what [format %.4f $got] fF, known [format %.4f $v] fF ([pex_pct $dev])" }
+        lappend kn "$what [format %.4f $got] fF (known [format %.4f $v])"
+    }
+    set lim "[expr {round($pex_tol * 100)}] % over $pex_floor fF"
+    if {[llength $bad]} {
+        return [list 0 "[llength $bad] off by more than $lim: [join [lrange $bad 0 3] {; }]"]
+    }
+    set w [expr {[lindex $worst 1] eq "" ? "" : ", worst [lindex $worst 1] [pex_pct [lindex $worst 0]]"}]
+    set k [expr {[llength $kn] ? "; [join $kn {, }]" : ""}]
+    return [list 1 "$nn nets and $np couplings over $pex_floor fF within [expr {round($pex_tol * 100)}] % of the C-only extraction$w$k"]
+}
+proc igdar::pex_get {d k} { return [expr {[dict exists $d $k] ? [dict get $d $k] : 0.0}] }
+proc igdar::pex_pct {dev} { return [expr {$dev >= 1e8 ? "none in the C-only" : [format %+.2f%% [expr {100 * $dev}]]}] }
+
+# the known nets of CELL in FILE (lines: cell net other|total fF)
+proc igdar::pex_known {cell {file {}}} {
+    if {$file eq ""} { set file [file join $::root tests cases pexcheck known.txt] }
+    set out {}
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        if {[llength $l] != 4} { error "$file: want 'cell net other|total fF', got '$l'" }
+        if {[lindex $l 0] eq $cell} { lappend out [lrange $l 1 3] }
+    }
+    return $out
+}
+
+proc igdar::step_pexcheck {name} {
+    set d [bdir $name]
+    set pex [file join $d ${name}_pex.spice]; set cap [file join $d ${name}_cap.spice]
+    foreach f [list $pex $cap] { if {![file exists $f]} { return [result pexcheck $name 0 "no [file tail $f] (run the layout step)"] } }
+    return [result pexcheck $name {*}[pex_verdict [slurp $pex] [slurp $cap] [pex_known $name]]]
+}
+
+# A planted case of the pexcheck gate (tests/cases/pexcheck/*.txt): a copy of a
+# cell's simulated netlist with the capacitors of one net or one coupling pair
+# changed, judged by pex_verdict against the cell's real C-only netlist; the
+# verdict printed only. Case file lines (nets as the C-only netlist names them):
+#   cell NAME
+#   scale net N F | scale pair N M F   every capacitor on N / between N and M times F
+#   twice pair N M | drop pair N M     those capacitors written twice / left out
+#   split pair N M                     each written as two halves
+#   move pair N M                      all of them moved onto one subnode of each net
+#   known FILE                         known values from FILE instead of known.txt
+proc igdar::pexcheck_case {file} {
+    set cell ""; set ops {}; set kf ""
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        switch -- [lindex $l 0] {
+            cell { set cell [lindex $l 1] }
+            known { set kf [file join $::root [lindex $l 1]] }
+            scale - twice - drop - split - move { lappend ops $l }
+            default { die "$file: unknown line '$l'" }
+        }
+    }
+    cell $cell kind
+    set d [bdir $cell]
+    set pexf [file join $d ${cell}_pex.spice]; set capf [file join $d ${cell}_cap.spice]
+    foreach f [list $pexf $capf] { if {![file exists $f]} { die "pexcheck-case: no $f (make layout-$cell first)" } }
+    set names [lindex [pex_sums [slurp $capf]] 0]
+    set text [slurp $pexf]
+    foreach op $ops {
+        lassign $op how what n m f
+        if {$what eq "net"} { set f $m; set m "" }
+        foreach x [list $n $m] { if {$x ne "" && ![dict exists $names $x]} { die "$file: no net $x in [file tail $capf]" } }
+        set out {}; set hit 0; set sub {}
+        foreach l [split [string trimright $text \n] \n] {
+            if {![regexp {^([Cc]\S*) (\S+) (\S+) (\S+)\s*$} $l -> id a b v]} { lappend out $l; continue }
+            set ends [list [pex_base $a $names] [pex_base $b $names]]
+            set on [expr {$what eq "net" ? ($n in $ends) : ([lsort $ends] eq [lsort [list $n $m]])}]
+            if {!$on} { lappend out $l; continue }
+            incr hit
+            set c [cap_fF $v]
+            switch -- $how {
+                scale { lappend out "$id $a $b [format %.6g [expr {$c * $f}]]f" }
+                twice { lappend out $l "${id}d $a $b $v" }
+                drop  {}
+                split { lappend out "$id $a $b [format %.6g [expr {$c / 2}]]f" "${id}s $a $b [format %.6g [expr {$c / 2}]]f" }
+                move  { lappend sub $a $b $c }
+            }
+        }
+        if {$how eq "move"} {
+            # every piece onto the last subnode (by name) of each net
+            set total 0.0; set na ""; set nb ""
+            foreach {a b c} $sub {
+                set total [expr {$total + $c}]
+                foreach x [list $a $b] {
+                    if {[pex_base $x $names] eq $n} { if {$x ne $n && ($na eq "" || $x > $na)} { set na $x } } elseif {$x ne $m && ($nb eq "" || $x > $nb)} { set nb $x }
+                }
+            }
+            if {$na eq ""} { set na $n }; if {$nb eq ""} { set nb $m }
+            set out [linsert $out end-1 "Cmoved $na $nb [format %.6g $total]f"]
+        }
+        if {!$hit} { die "$file: no capacitor on [join [concat $n $m] -] in [file tail $pexf]" }
+        set text [join $out \n]\n
+    }
+    set cd [file join $::root build gatecases pexcheck]
+    file mkdir $cd
+    set copy [file join $cd [file rootname [file tail $file]]_pex.spice]
+    spit $copy $text
+    lassign [pex_verdict $text [slurp $capf] [pex_known $cell $kf]] ok det
+    set what [expr {[llength $ops] ? "planted: [join $ops {; }] in a copy of" : "a copy of"}]
+    if {$kf ne ""} { append what " [string map [list $::root/ {}] $pexf], known values from [string map [list $::root/ {}] $kf]" } else { append what " [string map [list $::root/ {}] $pexf]" }
+    puts "IGDAR pexcheck $cell [expr {$ok ? {PASS} : {FAIL}}] $det ($what)"
+    return $ok
 }
 
 # cell width/height from FIXED_BBOX of the saved .mag (internal units, 200/um)
@@ -1351,7 +1664,7 @@ proc igdar::main {argv} {
     env_check
     load_registry
     # the steps that take a cell name: an unknown one stops here with a clear error
-    if {$step in {lefcheck schematic layout drc lvs}} { cell [lindex $args 0] kind }
+    if {$step in {lefcheck schematic layout drc lvs pexcheck}} { cell [lindex $args 0] kind }
     if {$step eq "char"} { cell [lindex $args 1] kind }
     switch -- $step {
         check-env {
@@ -1398,6 +1711,12 @@ proc igdar::main {argv} {
         layout    { step_layout [lindex $args 0] }
         drc       { step_drc [lindex $args 0] }
         lvs       { step_lvs [lindex $args 0] }
+        pexcheck  { step_pexcheck [lindex $args 0] }
+        pexcheck-case {
+            # a planted case of the pexcheck gate: FILE (the verdict printed only)
+            if {[llength $args] != 1} { die "usage: igdar.tcl pexcheck-case tests/cases/pexcheck/CASE.txt" }
+            pexcheck_case [file join $::root [lindex $args 0]]
+        }
         abut      { step_abut {*}$args }
         tapnet    { step_tapnet }
         sim       {

@@ -1,5 +1,6 @@
 # Magic batch: draw one cell from its layout script, then write its GDS, the
-# LVS netlist and the parasitic (R+C) netlist.  Run in the cell's build dir.
+# LVS netlist, the C-only netlist and the parasitic (R+C) netlist.  Run in the
+# cell's build dir.
 # env: IGDAR_CELL (name), IGDAR_LAYOUT (layout .tcl), IGDAR_TECH (tech/ dir)
 set cell $env(IGDAR_CELL)
 source [file join $env(IGDAR_TECH) layout.tcl]
@@ -18,6 +19,11 @@ if {[catch {
     extract do capacitance
     extract do coupling
     extract all
+    # C-only view of the same extraction: each net's C to substrate and every
+    # coupling, once (igdar::pex_recount rebuilds the R+C view's C from it)
+    ext2spice default
+    ext2spice cthresh 0
+    ext2spice -o ${cell}_cap.spice
     ext2sim labels on
     ext2sim
     extresist tolerance 10

@@ -640,3 +640,59 @@ case block_lvs real_columns -labels {open} -verdict PASS -result datapath-lvs-*
 case xor_kit kit_cell_copied -labels {equal} -verdict FAIL -result xor-selftest
 case xor_kit kit_cell_moved_5nm -labels {equal} -verdict PASS -result xor-selftest
 case xor_kit real_cells -labels {equal} -verdict PASS -result xor-kit
+
+# ---- extracted netlists
+# pexcheck: the netlist every bench simulates (the R+C netlist, scripts/lib.tcl
+# pex_recount) against Magic's C-only extraction of the same layout, net by net
+# and pair by pair, and inv_1's Y against its known values (tests/cases/pexcheck/known.txt).
+gate pexcheck -limit "every net's capacitance (to substrate plus every coupling) and every coupling pair of the simulated R+C netlist, subnodes merged, within 3 % of Magic's C-only extraction wherever over 0.1 fF; inv_1's Y total and its coupling to A within 3 % of their known values" \
+    -judges {{pexcheck *}} -labels {net_high net_low pair_high pair_low pair_twice pair_dropped known}
+
+# copies of a real netlist with one net's or one pair's capacitors changed (a
+# case file in tests/cases/pexcheck/ names the change, igdar::pexcheck_case makes
+# the copy): 3.5 % past the limit must FAIL, 2.5 % inside PASS; a coupling
+# written twice or left out must FAIL, the same coupling written once as two
+# halves or moved onto other subnodes of its nets PASS
+case pexcheck real_cells -labels {net_high net_low pair_high pair_low pair_twice pair_dropped known} -verdict PASS -result {pexcheck igdar__*}
+case pexcheck net_high_3.5 -labels {net_high} -verdict FAIL -expect {net Y 0.3928 fF, C-only 0.3795 fF (+3.50%)} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_high_3.5.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_high_3.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck net_high_2.5 -labels {net_high} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_high_2.5.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_high_2.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck net_low_3.5 -labels {net_low} -verdict FAIL -expect {net Y 0.3663 fF, C-only 0.3795 fF (-3.50%)} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_low_3.5.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_low_3.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck net_low_2.5 -labels {net_low} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_low_2.5.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_low_2.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_high_3.5 -labels {pair_high} -verdict FAIL -expect {coupling Y-a_37_108# 0.3670 fF, C-only 0.3546 fF (+3.49%)} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_high_3.5.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_high_3.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_high_2.5 -labels {pair_high} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_high_2.5.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_high_2.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_low_3.5 -labels {pair_low} -verdict FAIL -expect {coupling Y-a_37_108# 0.3422 fF, C-only 0.3546 fF (-3.51%)} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_low_3.5.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_low_3.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_low_2.5 -labels {pair_low} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_low_2.5.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_low_2.5.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_twice -labels {pair_twice} -verdict FAIL -expect {coupling Y-a_37_108# 0.7091 fF, C-only 0.3546 fF} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_twice.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_twice.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_split -labels {pair_twice} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_split.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_split.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_dropped -labels {pair_dropped} -verdict FAIL -expect {coupling Y-a_37_108# 0.0000 fF, C-only 0.3546 fF} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_dropped.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_dropped.txt tests/cases/pexcheck/known.txt}
+case pexcheck pair_moved -labels {pair_dropped} -verdict PASS \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_moved.txt} \
+    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_moved.txt tests/cases/pexcheck/known.txt}
+case pexcheck known_3.5_case -labels {known} -verdict FAIL -expect {net Y total 0.3795 fF, known 0.3929 fF} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/known_3.5_case.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/known_3.5_case.txt tests/cases/pexcheck/known.txt tests/cases/pexcheck/known_3.5.txt}
+case pexcheck known_2.5_case -labels {known} -verdict PASS -expect {net Y total 0.3795 fF (known 0.3891)} \
+    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/known_2.5_case.txt} \
+    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/known_2.5_case.txt tests/cases/pexcheck/known.txt tests/cases/pexcheck/known_2.5.txt}

@@ -8,6 +8,7 @@ set stages {
     drc        {cells/*/drc.result}
     lvs        {cells/*/lvs.result}
     lefcheck   {cells/*/lefcheck.result}
+    pexcheck   {cells/*/pexcheck.result}
     sim        {sim/*/*.done}
     char       {char/*/*.dat}
     liberty    {views/lib/*.lib}

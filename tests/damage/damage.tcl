@@ -186,7 +186,7 @@ proc dmg::plan {kind cell {extra {}} {sub {}}} {
 
 # The damaged copy: the built .mag copied into DIR, the variant's edit.tcl run
 # by scripts/mag_cell.tcl in place of the cell's layout script, so the copy is
-# extracted and written (LVS and R+C netlists, GDS, LEF) exactly as the cell.
+# extracted and written (LVS, C-only and R+C netlists, GDS, LEF) exactly as the cell.
 proc dmg::build_copy {cell dir} {
     set src [igdar::dmg_bdir_orig $cell]
     file copy -force [file join $src $cell.mag] [file join $dir $cell.mag]
@@ -198,6 +198,8 @@ proc dmg::build_copy {cell dir} {
     if {![string match "*IGDAR-OK $cell layout*" $out] || ![file exists [file join $dir $cell.gds]]} {
         error "damaged copy of $cell in $dir not built: [short [string range $out end-300 end]]"
     }
+    # the R+C netlist as the layout step leaves it (each capacitance once)
+    if {[file exists [file join $dir ${cell}_cap.spice]]} { igdar::pex_views $dir $cell }
 }
 
 # Run VARIANTS, each through SCRIPT (a proc name: cell dir variant extra ->

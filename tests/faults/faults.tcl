@@ -98,7 +98,7 @@ proc flt::magic_build {cell dir script} {
     if {![string match "*IGDAR-OK $cell layout*" $out] || ![file exists [file join $dir ${cell}_pex.spice]]} {
         error "copy of $cell in $dir not built: [short [string range $out end-300 end]]"
     }
-    igdar::canon_pex [file join $dir ${cell}_pex.spice]
+    igdar::pex_views $dir $cell
 }
 
 # ---------------------------------------------------------------- checks
