@@ -393,8 +393,13 @@ proc igdar::canon_pex {f} {
 # (ndrc4_1's MOS-NDR node 0.89 fF against 1.48 fF). So the R+C netlist keeps
 # extresist's devices and resistors and takes its capacitors, each once, from
 # the C-only netlist (<cell>_cap.spice), placed on the networks' nodes so:
-#  - a net without a network, and the substrate net (VNB in a row cell, one node
-#    in both netlists), keeps its capacitors on its one node;
+#  - a net without a network keeps its capacitors on its one node, and so do the
+#    substrate and the wells (VNB, VPB: nets that are only ever a device's body;
+#    their networks are the well resistance from the taps to the bodies). Spread
+#    over VPB's subnodes, the couplings of the gate straps kicked the PMOS bodies
+#    through the well resistance on every edge: ctree4_1's tt characterisation
+#    deck needed 10567 Newton iterations for its first 40 ns instead of 2787, the
+#    whole deck over 15 min instead of 45 s; with them on the VPB port, 2802;
 #  - a net with a network spreads each of its capacitors over the network's
 #    nodes in proportion to what extresist put on each (its share of the net's
 #    conductor area: the C of a long gate strap sits along it); a negative share
@@ -438,8 +443,17 @@ proc igdar::pex_recount {pexf capf resf extf} {
     set caps [cap_lines [slurp $capf]]
     set capnets [dict create]
     foreach c $caps { dict set capnets [lindex $c 0] 1; dict set capnets [lindex $c 1] 1 }
-    set sub ""
-    if {[file exists $extf]} { regexp -line {^substrate "([^"]+)"} [slurp $extf] -> sub }
+    # the substrate and the wells (nets that are only ever a device's body) stay one
+    # node each: their networks are the well resistance from the taps to the bodies
+    set one [dict create]
+    if {[file exists $extf] && [regexp -line {^substrate "([^"]+)"} [slurp $extf] -> sub]} { dict set one $sub 1 }
+    set chan [dict create]
+    foreach l [split [slurp $pexf] \n] {
+        if {![regexp {^[Xx]\S* (\S+) (\S+) (\S+) (\S+) } $l -> d g s b]} continue
+        foreach t [list $d $g $s] { dict set chan [pex_base $t $capnets] 1 }
+        lappend bodies [pex_base $b $capnets]
+    }
+    if {[info exists bodies]} { foreach b $bodies { if {![dict exists $chan $b]} { dict set one $b 1 } } }
     # net -> {{node share x y} ...}; a node "X.t3"/"X.n0" is on net X (or X#, an internal
     # net's name in the C-only netlist)
     set rn [dict create]
@@ -447,7 +461,7 @@ proc igdar::pex_recount {pexf capf resf extf} {
         foreach l [lsort [split [slurp $resf] \n]] {
             if {![regexp {^rnode "([^"]+)" \S+ (\S+) (\S+) (\S+)} $l -> n w x y]} continue
             set net [pex_base $n $capnets]
-            if {![dict exists $capnets $net] || $net eq $sub} continue
+            if {![dict exists $capnets $net] || [dict exists $one $net]} continue
             dict lappend rn $net [list $n [expr {max(0.0, double($w))}] $x $y]
         }
     }

@@ -390,7 +390,14 @@ anchor file holds 3.3 V corners only).
 ## What `make test` checks, per cell
 
 1. xschem netlist (LVS reference, written from the schematic, never from layout);
-2. Magic draws the cell, writes GDS, an LVS netlist and an R+C netlist (extresist);
+2. Magic draws the cell, writes GDS, an LVS netlist, a C-only netlist and the R+C
+   netlist every bench simulates: extresist's devices and resistor networks with the
+   C-only netlist's capacitors, each once, spread over the networks' nodes
+   (`igdar::pex_recount` says how; extresist alone wrote every coupling of a port net
+   twice and dropped the substrate C and couplings of internal nets). pexcheck: each
+   net's capacitance (to substrate plus every coupling) and each coupling pair of the
+   R+C netlist, subnodes merged, within 3 % of the C-only netlist wherever over 0.1 fF,
+   and inv_1's Y within 3 % of its known 0.380 fF (0.095 fF of it to A);
 3. DRC: the cell between two TAP cells, Magic `drc(full)` and the kit's
    `sky130A_mr.drc` with feol, beol and offgrid; both must report 0;
 4. netgen LVS against the xschem netlist: "Circuits match uniquely" and no property
