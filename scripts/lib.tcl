@@ -393,13 +393,18 @@ proc igdar::canon_pex {f} {
 # (ndrc4_1's MOS-NDR node 0.89 fF against 1.48 fF). So the R+C netlist keeps
 # extresist's devices and resistors and takes its capacitors, each once, from
 # the C-only netlist (<cell>_cap.spice), placed on the networks' nodes so:
-#  - a net without a network keeps its capacitors on its one node, and so do the
-#    substrate and the wells (VNB, VPB: nets that are only ever a device's body;
-#    their networks are the well resistance from the taps to the bodies). Spread
-#    over VPB's subnodes, the couplings of the gate straps kicked the PMOS bodies
-#    through the well resistance on every edge: ctree4_1's tt characterisation
-#    deck needed 10567 Newton iterations for its first 40 ns instead of 2787, the
-#    whole deck over 15 min instead of 45 s; with them on the VPB port, 2802;
+#  - a net without a network keeps its capacitors on its one node, and so does
+#    the substrate (VNB in a row cell). A well (VPB: a net that is only ever a
+#    device's body; its network is the well resistance from the taps to the
+#    bodies) spreads its C to the substrate over its nodes as below and keeps
+#    every coupling on its port node. Couplings spread over VPB's subnodes kicked
+#    the PMOS bodies through the well resistance on every edge (ctree4_1's tt
+#    characterisation deck: 10567 Newton iterations for its first 40 ns instead
+#    of 2787); with the well's subnodes left with no C at all, ndrcb4_1's deck
+#    ran over 10 min for 30 ns instead of 26 s. A cell's analogue bias input (the
+#    registry's -bias pin, NB: a quasi-static gate line the bias cell holds) is
+#    kept so too: its couplings spread over NB's four gate subnodes made the same
+#    ndrcb4_1 deck crawl (12 ns in 300 s; 28 s for 30 ns with them on NB);
 #  - a net with a network spreads each of its capacitors over the network's
 #    nodes in proportion to what extresist put on each (its share of the net's
 #    conductor area: the C of a long gate strap sits along it); a negative share
@@ -418,7 +423,10 @@ proc igdar::pex_views {dir cell} {
     set pex [file join $dir ${cell}_pex.spice]
     set cap [file join $dir ${cell}_cap.spice]
     canon_pex $cap
-    pex_recount $pex $cap [file join $dir $cell.res.ext] [file join $dir $cell.ext]
+    # a cell's analogue bias input (its registry -bias pin) is held like a well
+    set held {}
+    if {[info exists ::igdar::cells] && [dict exists $::igdar::cells $cell bias]} { set held [lindex [dict get $::igdar::cells $cell bias] 0] }
+    pex_recount $pex $cap [file join $dir $cell.res.ext] [file join $dir $cell.ext] $held
     canon_pex $pex
 }
 
@@ -439,13 +447,14 @@ proc igdar::cap_lines {text} {
 }
 
 # PEXF's capacitors replaced by CAPF's, spread over the networks of RESF (see above)
-proc igdar::pex_recount {pexf capf resf extf} {
+proc igdar::pex_recount {pexf capf resf extf {held {}}} {
     set caps [cap_lines [slurp $capf]]
     set capnets [dict create]
     foreach c $caps { dict set capnets [lindex $c 0] 1; dict set capnets [lindex $c 1] 1 }
     # the substrate and the wells (nets that are only ever a device's body) stay one
     # node each: their networks are the well resistance from the taps to the bodies
     set one [dict create]
+    set sub ""
     if {[file exists $extf] && [regexp -line {^substrate "([^"]+)"} [slurp $extf] -> sub]} { dict set one $sub 1 }
     set chan [dict create]
     foreach l [split [slurp $pexf] \n] {
@@ -453,7 +462,9 @@ proc igdar::pex_recount {pexf capf resf extf} {
         foreach t [list $d $g $s] { dict set chan [pex_base $t $capnets] 1 }
         lappend bodies [pex_base $b $capnets]
     }
-    if {[info exists bodies]} { foreach b $bodies { if {![dict exists $chan $b]} { dict set one $b 1 } } }
+    set well [dict create]
+    foreach h $held { dict set well $h 1 }
+    if {[info exists bodies]} { foreach b $bodies { if {![dict exists $chan $b] && $b ne $sub} { dict set well $b 1 } } }
     # net -> {{node share x y} ...}; a node "X.t3"/"X.n0" is on net X (or X#, an internal
     # net's name in the C-only netlist)
     set rn [dict create]
@@ -481,6 +492,9 @@ proc igdar::pex_recount {pexf capf resf extf} {
         lassign $c a b v
         set ra [expr {[dict exists $rn $a] ? [dict get $rn $a] : ""}]
         set rb [expr {[dict exists $rn $b] ? [dict get $rn $b] : ""}]
+        # a well's C to the substrate spreads over its nodes, its couplings stay on its port
+        if {[dict exists $well $a] && $b ne $sub} { set ra "" }
+        if {[dict exists $well $b] && $a ne $sub} { set rb "" }
         if {$ra eq "" && $rb eq ""} { pex_put put $a $b $v; continue }
         # spread over A's nodes: A the one net with a network, or of two the one
         # with fewer nodes (B's name first on a tie)
