@@ -400,11 +400,11 @@ proc igdar::canon_pex {f} {
 #    every coupling on its port node. Couplings spread over VPB's subnodes kicked
 #    the PMOS bodies through the well resistance on every edge (ctree4_1's tt
 #    characterisation deck: 10567 Newton iterations for its first 40 ns instead
-#    of 2787); with the well's subnodes left with no C at all, ndrcb4_1's deck
-#    ran over 10 min for 30 ns instead of 26 s. A cell's analogue bias input (the
+#    of 2787; 2783 with them on the VPB port). A cell's analogue bias input (the
 #    registry's -bias pin, NB: a quasi-static gate line the bias cell holds) is
-#    kept so too: its couplings spread over NB's four gate subnodes made the same
-#    ndrcb4_1 deck crawl (12 ns in 300 s; 28 s for 30 ns with them on NB);
+#    kept so too: its couplings spread over NB's four gate subnodes made
+#    ndrcb4_1's deck crawl (12 ns of its tt characterisation in 300 s; 30 ns in
+#    28 s with them on NB, 26 s with extresist's netlist);
 #  - a net with a network spreads each of its capacitors over the network's
 #    nodes in proportion to what extresist put on each (its share of the net's
 #    conductor area: the C of a long gate strap sits along it); a negative share
