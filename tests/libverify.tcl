@@ -46,10 +46,12 @@ namespace eval lv {
     # of VDD over the last quarter of the settle time
     variable flat_tol 0.01
     # the settle time before a timing edge: this many times the cell's largest
-    # delay in its own tables (and at least 2 ns)
+    # delay at the library's smallest input slew (the slew every input but the
+    # measured one moves with), at least 2 ns
     variable settle_x 10.0
-    # bisection steps of a setup/hold search (its range / 2^14: ~1 ps)
-    variable bisect_n 14
+    # bisection steps of a setup/hold search (its range / 2^13: ~1.5 ps at
+    # the largest slews)
+    variable bisect_n 13
     variable report {}
     variable fails {}
     variable only {*}
@@ -586,10 +588,10 @@ proc lv::gray {n} {
 #   the steps set; STEPS: {vec dur slew}: at the step's start the pins that
 #   differ move with ramps of SLEW (library units), then hold DUR ns;
 #   MEAS: records naming the step they read (measure_lane).
-proc lv::unit {sig pins steps meas} {
+proc lv::unit {deck sig pins steps meas} {
     set len 0.0
     foreach s $steps { set len [expr {$len + [lindex $s 1]}] }
-    return [dict create sig $sig pins $pins steps $steps meas $meas len $len]
+    return [dict create deck $deck sig $sig pins $pins steps $steps meas $meas len $len]
 }
 
 # the selection of -only: glob patterns over the entries' keys
@@ -600,6 +602,7 @@ proc lv::wanted {key} {
 }
 
 proc lv::plan {ctx} {
+    variable settle_x
     dict with ctx {}
     set units {}
     set ins [dict get $m ins]
@@ -616,26 +619,44 @@ proc lv::plan {ctx} {
                 lappend done_types $type
             }
             set byp [dict create]
+            # the settle time per load: settle_x times the arc's delay at the
+            # smallest input slew (the slew the other inputs move with)
+            set d0l [dict create]
             foreach tb {cell_rise rise_transition cell_fall fall_transition} {
                 set tg [libr::groups $g $tb]
                 if {![llength $tg]} continue
                 lassign [table $info [lindex $tg 0]] sl ld vals
                 set e [string match *rise* $tb]
                 set ns [llength $sl]; set nl [llength $ld]
+                if {[string match cell_* $tb]} {
+                    foreach l $ld x [lindex $vals 0] {
+                        set x [expr {abs($x) * [dict get $info t_ns]}]
+                        if {![dict exists $d0l $l] || [dict get $d0l $l] < $x} { dict set d0l $l $x }
+                    }
+                }
+                # the smallest, a middle and the largest index pair (classes 0 1 2)
                 set pts [list [list 0 0] [list [expr {($ns - 1) / 2}] [expr {($nl - 1) / 2}]] [list [expr {$ns - 1}] [expr {$nl - 1}]]]
-                if {$mode eq "ci"} { set pts [list [lindex $pts 1]] }
-                foreach pt [lsort -unique $pts] {
+                set pcs {0 1 2}
+                if {$mode eq "ci"} { set pts [list [lindex $pts 1]]; set pcs {1} }
+                set seen {}
+                foreach pt $pts pc $pcs {
+                    if {$pt in $seen} continue
+                    lappend seen $pt
                     lassign $pt si li
                     set key "$o<-$r $type $tb $si,$li"
                     if {![wanted $key]} continue
                     set s [lindex $sl $si]; set l [lindex $ld $li]
-                    dict lappend byp [list $s $l] [list $e $tb $si $li [lindex $vals $si $li] $key]
+                    dict lappend byp [list $s $l $pc] [list $e $tb $si $li [lindex $vals $si $li] $key]
                 }
             }
             dict for {sl entries} $byp {
-                lassign $sl s l
+                lassign $sl s l pc
                 set steps {}
                 set meas {}
+                set dl [expr {[dict exists $d0l $l] ? [dict get $d0l $l] : $d0}]
+                set T_set [expr {max(2.0, $settle_x * $dl)}]
+                set T_step [expr {max(1.0, 1.0 + 3.0 * $dl)}]
+                set utr {}
                 foreach e {1 0} {
                     set want [lmap x $entries {expr {[lindex $x 0] == $e ? $x : [continue]}}]
                     if {![llength $want]} continue
@@ -648,11 +669,24 @@ proc lv::plan {ctx} {
                     lappend steps [list [lindex $vs end] $T_set $fast]
                     set rmp [ramp $info $s $dr]
                     lappend meas [list arc [llength $steps] $o $r $dr $e $rmp $want $T_set]
-                    lappend steps [list $trig [expr {$rmp + $T_meas}] $s]
+                    # the window after the edge: 3 x the Liberty's delay and
+                    # transition at this point (the cell's largest where a table
+                    # is missing), at least 2 ns
+                    set dd {}; set tt {}
+                    foreach x $want {
+                        set v [expr {abs([lindex $x 4]) * [dict get $info t_ns]}]
+                        if {[string match cell_* [lindex $x 1]]} { lappend dd $v } else { lappend tt $v }
+                    }
+                    set dd [expr {[llength $dd] ? [tcl::mathfunc::max {*}$dd] : $dmax}]
+                    lappend utr {*}$tt
+                    set tt [expr {[llength $tt] ? [tcl::mathfunc::max {*}$tt] : $trmax}]
+                    lappend steps [list $trig [expr {$rmp + max(2.0, 3.0 * ($dd + $tt))}] $s]
                 }
                 set sig [dict create]
                 foreach oo [dict get $m outs] { dict set sig $oo [expr {$oo eq $o ? $l : $load0}] }
-                lappend units [unit [list $sig 0] $ins $steps $meas]
+                set u [unit arcs$pc [list $sig 0] $ins $steps $meas]
+                dict set u trmin [expr {[llength $utr] ? [tcl::mathfunc::min {*}$utr] : $trmin}]
+                lappend units $u
             }
         }
     }
@@ -672,6 +706,7 @@ proc lv::plan {ctx} {
         set meas {}
         set rr [ramp $info $cslew 1]; set rf [ramp $info $cslew 0]
         set w [expr {max($rr, $rf) + $T_step}]
+        # (in units of 8 states, so the lanes can share them out)
         foreach s [gray [llength $others]] {
             set v0 [linsert $s $pi 0]
             set v1 [linsert $s $pi 1]
@@ -680,8 +715,12 @@ proc lv::plan {ctx} {
             lappend steps [list $v1 $w $cslew]
             lappend meas [list cap [llength $steps] $p 0 $s]
             lappend steps [list $v0 $w $cslew]
+            if {[llength $meas] >= 16} {
+                lappend units [unit static [list $sig0 $nb] $pins $steps $meas]
+                set steps {}; set meas {}
+            }
         }
-        lappend units [unit [list $sig0 $nb] $pins $steps $meas]
+        if {[llength $meas]} { lappend units [unit static [list $sig0 $nb] $pins $steps $meas] }
     }
     # ---- function / statetable / latch: the walk
     if {[wanted function] && [llength [dict get $m outs]]} {
@@ -696,7 +735,7 @@ proc lv::plan {ctx} {
             lappend meas [list func [expr {[llength $steps] - 1}] $v $q $exp $prevq]
             set prevq $q
         }
-        lappend units [unit [list $sig0 0] $ins $steps $meas]
+        lappend units [unit static [list $sig0 0] $ins $steps $meas]
     }
     return $units
 }
@@ -869,10 +908,63 @@ proc lv::max_transition {m C info} {
 }
 
 # ---------------------------------------------------------------- the deck
+# The kit's model section of a process corner with only the devices the
+# extracted cells hold (the two g5v0d10v5 FETs: every netlist is checked for
+# others): the section's .param lines and parameter files, models_global, and
+# the two .subckt blocks cut from models_fet.spice; the bipolar, diode,
+# resistor, capacitor and legacy discrete models are left out. Loading the
+# whole section costs ~4 s of CPU per deck, this one ~0.5 s, and the device
+# models are the kit's own lines. Written once per section into
+# build/libverify/models (not into the repository).
+proc lv::models {lib} {
+    set d [file join $::root build libverify models]
+    set f [file join $d $lib.spice]
+    if {[file exists $f]} { return $f }
+    file mkdir $d
+    set kit [igdar::pdkfile libs.tech/combined]
+    set s [igdar::slurp [file join $kit sky130.lib.spice]]
+    if {![regexp "\n\.lib $lib\n(.*?)\n\.endl $lib" $s -> sec]} { error "the kit's sky130.lib.spice has no section $lib" }
+    set out "* The kit's section $lib, g5v0d10v5 FETs only (tests/libverify.tcl lv::models); do not edit\n"
+    set fets 0
+    foreach l [split $sec \n] {
+        if {[regexp {^\.param } $l]} { append out $l\n; continue }
+        if {![regexp {^\.include\s+(\S+)} $l -> inc]} continue
+        if {[regexp {^continuous/(parameters_.*|models_global)\.spice$} $inc]} {
+            append out ".include [file join $kit $inc]\n"
+        } elseif {$inc eq "continuous/models_fet.spice"} {
+            set m [igdar::slurp [file join $kit $inc]]
+            foreach dev {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} {
+                set a [string first "\n.subckt  $dev " $m]
+                if {$a < 0} { set a [string first "\n.subckt $dev " $m] }
+                set b [string first "\n.ends $dev" $m $a]
+                if {$a < 0 || $b < 0} { error "no .subckt $dev ... .ends in the kit's $inc" }
+                set e [string first "\n" $m [expr {$b + 1}]]
+                append out [string range $m [expr {$a + 1}] $e]
+                incr fets
+            }
+        }
+    }
+    if {$fets != 2} { error "the kit's section $lib includes no models_fet.spice" }
+    set tmp $f.[pid]
+    igdar::spit $tmp $out
+    file rename -force $tmp $f
+    return $f
+}
+# the extracted netlist FILE holds no kit device but the two g5v0d10v5 FETs
+proc lv::devices_ok {file} {
+    foreach {- d} [regexp -all -inline {(sky130_fd_pr__\w+)} [igdar::slurp $file]] {
+        if {$d ni {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}} { error "$file holds $d, which the check's model subset lacks" }
+    }
+}
+
 proc lv::deck_head {corner ctx} {
     set c [dict get $igdar::corners $corner]
     set t "* Independent Liberty check: [dict get $ctx cell] at $corner (generated by tests/libverify.tcl)\n"
-    append t ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    if {[info exists ::env(IGDAR_LV_FULLMODELS)]} {
+        append t ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    } else {
+        append t ".include [models [dict get $c lib]]\n"
+    }
     append t ".temp [dict get $c temp]\n.option seed=1\nVdd vdd 0 [dict get $ctx vdd]\n"
     return $t
 }
@@ -924,7 +1016,7 @@ proc lv::lanes_deck {ctx lanes} {
             append t $btxt
             set map [dict merge $map $bmap]
         }
-        dict for {o l} [dict get $ln sig] {
+        dict for {o l} [lindex [dict get $ln sig] 0] {
             dict set map $o ${tag}_$o
             append t "C${tag}_$o ${tag}_$o 0 [format %.6g [expr {$l * [dict get $info c_pf]}]]p\n"
             lappend saves "v(${tag}_$o)"
@@ -969,8 +1061,13 @@ proc lv::run_deck {dir name text} {
 
 # the simulator's settings of every deck: gear integration, at most TMAX
 # between time points (ns), KLU
+proc lv::opts {} {
+    if {[info exists ::env(IGDAR_LV_OPTS)]} { return ".option $::env(IGDAR_LV_OPTS)" }
+    return ".option method=gear klu"
+}
 proc lv::tran_line {tend tmax} {
-    return "tran [format %.4gn [expr {$tmax / 5.0}]] [format %.6gn $tend] 0 [format %.4gn $tmax]"
+    if {[info exists ::env(IGDAR_LV_TMAX)]} { set tmax $::env(IGDAR_LV_TMAX) }
+    return "tran [format %.4gn $tmax] [format %.6gn $tend] 0 [format %.4gn $tmax]"
 }
 
 # ---------------------------------------------------------------- measurement
@@ -1052,6 +1149,8 @@ proc lv::measure {ctx recs w} {
 # matches the other edge's bench is a swapped edge)
 proc lv::judge_arcs {ctx plan_entries res} {
     variable delay_tol; variable tran_tol; variable time_floor
+    set libv [dict create]
+    foreach x $plan_entries { dict set libv [lindex $x 5] [lindex $x 4] }
     foreach x $plan_entries {
         lassign $x e tb si li lib key
         if {![dict exists $res $key]} continue
@@ -1069,9 +1168,11 @@ proc lv::judge_arcs {ctx plan_entries res} {
         }
         # the other edge's table at the same point
         set okey [string map {cell_rise cell_fall cell_fall cell_rise rise_transition fall_transition fall_transition rise_transition} $key]
-        if {[dict exists $res $okey] && [lindex [dict get $res $okey] 0] eq "ok"} {
+        if {[dict exists $res $okey] && [lindex [dict get $res $okey] 0] eq "ok" && [dict exists $libv $okey]} {
+            # both tables hold the other edge's value
             set ob [lindex [dict get $res $okey] [expr {$isd ? 1 : 2}]]
-            if {abs($lib - $ob) <= $tol * max(abs($ob), $floor) && abs($ob - $bench) > $tol * $scale} {
+            set olib [dict get $libv $okey]
+            if {abs($lib - $ob) <= $tol * max(abs($ob), $floor) && abs($olib - $bench) <= $tol * $scale && abs($ob - $bench) > $tol * $scale} {
                 note $key $lib $bench 0 edge "Liberty [fmt $lib], bench [fmt $bench]: the value is the bench's [lindex [split $okey] 2] ([fmt $ob]), rise and fall swapped"
                 continue
             }
@@ -1178,6 +1279,15 @@ proc lv::constraints {ctx cons} {
         }
     }
     if {![llength $items]} return
+    # one deck per slew pair (a transient as long as its slowest trial)
+    set groups [dict create]
+    foreach it $items { dict lappend groups [list [dict get $it sr] [dict get $it sc]] $it }
+    set gi 0
+    dict for {g its} $groups { cons_deck $ctx $its $gi; incr gi }
+}
+proc lv::cons_deck {ctx items gi} {
+    variable bisect_n; variable cons_tol; variable time_floor; variable settle_x
+    dict with ctx {}
     # one instance per item
     set fast [lindex [dict get $info slews] 0]
     set t ""
@@ -1192,11 +1302,13 @@ proc lv::constraints {ctx cons} {
         set cdir [expr {$close eq "rising"}]
         set rE [ramp $info $sr $cdir]
         set rD [ramp $info $sc $ddir]
-        set R [expr {$rD + $rE + 3.0 + 3.0 * $dmax}]
-        set T0 [expr {$R + $rD + 1.0}]
+        # the search range: +/- (half the slower ramp + 1 ns + 2 delays); both
+        # ends are simulated first and must bracket the constraint
+        set R [expr {max($rD, $rE) / 2.0 + 1.0 + 2.0 * $d0}]
+        set T0 [expr {$R + max(0.0, ($rD - $rE) / 2.0) + 0.5}]
         set tE [expr {$T0 + [ramp_at $rE $cdir [dict get $info input_threshold_pct_[expr {$cdir ? "rise" : "fall"}]]]}]
         set dth [ramp_at $rD $ddir [dict get $info input_threshold_pct_[expr {$ddir ? "rise" : "fall"}]]]
-        set te [expr {$T0 + $rE + $R + $rD + max(2.0, $settle_x * $dmax)}]
+        set te [expr {$tE + $R + $rD + max(2.0, $settle_x * $d0)}]
         set tend [expr {max($tend, $te)}]
         # the data source's delay for a constraint x (ns): setup crosses x
         # before the enable, hold x after it
@@ -1234,11 +1346,13 @@ proc lv::constraints {ctx cons} {
     foreach f [lsort -unique $incs] { append inc ".include $f\n" }
     # the control loop: both ends first (the one must fail, the other pass),
     # then bisect_n halvings of every item's interval at once
-    set c ".control\nset num_threads=1\noption numdgt=7\n"
+    # (every vector made before the first transient lives in the const plot,
+    # which destroy all keeps)
+    set c ".control\nset num_threads=1\noption numdgt=7\nlet it = 0\n"
     set k 0
     foreach it $items {
         dict with it {}
-        append c "let lo$k = [expr {-$R}]\nlet hi$k = $R\nlet x$k = [expr {-$R}]\n"
+        append c "let lo$k = [expr {-$R}]\nlet hi$k = $R\nlet x$k = [expr {-$R}]\nlet f$k = 0\nlet e$k = 0\nlet p$k = 0\nlet q$k = 0\nlet td$k = 0\n"
         incr k
     }
     set alter {}
@@ -1248,7 +1362,7 @@ proc lv::constraints {ctx cons} {
         append alter "let td$k = ([format %.9g $base] + ($sgn) * x$k) * 1e-9\nalter @V${tag}_$pin\[pulse\] = \[ [expr {$ddir ? 0 : $vdd}] [expr {$ddir ? $vdd : 0}] \$&td$k [format %.6g [expr {$rD * 1e-9}]] [format %.6g [expr {$rD * 1e-9}]] 1e-6 2e-6 \]\n"
         incr k
     }
-    set tl [tran_line $tend 0.05]
+    set tl [tran_line $tend 0.02]
     proc passes {items vdd thr} {
         set s ""
         set k 0
@@ -1266,7 +1380,7 @@ proc lv::constraints {ctx cons} {
     append c "destroy all\n" $alter "$tl\n" [passes $items $vdd $thr]
     set k 0
     foreach it $items { append c "let e$k = p$k\n"; incr k }
-    append c "destroy all\nlet it = 0\nwhile it < $bisect_n\n"
+    append c "destroy all\nwhile it < $bisect_n\n"
     set k 0
     foreach it $items { append c "let x$k = (lo$k + hi$k) / 2\n"; incr k }
     append c $alter "$tl\n" [passes $items $vdd $thr]
@@ -1276,9 +1390,9 @@ proc lv::constraints {ctx cons} {
     set k 0
     foreach it $items { append c "echo LVC $k \$&lo$k \$&hi$k \$&f$k \$&e$k\n"; incr k }
     append c "quit\n.endc\n.end\n"
-    set deck "[deck_head $corner $ctx]$inc$t.option method=gear klu\n$c"
-    lassign [run_deck $dir ${cell}_constraints $deck] st out secs
-    dict set ::lv::secs constraints $secs
+    set deck "[deck_head $corner $ctx]$inc$t[opts]\n$c"
+    lassign [run_deck $dir ${cell}_constraints$gi $deck] st out secs
+    dict set ::lv::secs constraints$gi $secs
     set got [dict create]
     foreach {- k lo hi f e} [regexp -all -inline -line {^LVC (\d+) (\S+) (\S+) (\S+) (\S+)$} $out] { dict set got $k [list $lo $hi $f $e] }
     set k 0
@@ -1332,6 +1446,7 @@ proc lv::check {corner cell args} {
     file mkdir $dir
     set t0 [clock milliseconds]
     set err ""
+    variable pinless 0
     if {[catch {check_body $corner $cell $libf $mode $dir} err opts]} {
         note "check" - - 0 [expr {[string match "function*" $err] || [string match "statetable*" $err] ? "function" : "sense"}] "stopped: $err"
         igdar::spit [file join $dir error.txt] [dict get $opts -errorinfo]
@@ -1351,7 +1466,14 @@ proc lv::check {corner cell args} {
     }
     if {$sims ne ""} { append det "; ngspice $sims" }
     set ok [expr {$nf == 0 && $n > 0}]
-    if {$n == 0} { set det "nothing checked ($what): the cell has no entry the selection names" }
+    if {$n == 0} {
+        if {$pinless} {
+            set ok 1
+            set det "no signal pin ($what): the Liberty's group claims no function, timing or capacitance"
+        } else {
+            set det "nothing checked ($what): the cell has no entry the selection names"
+        }
+    }
     if {$print} {
         puts "IGDAR libverify-$corner $cell [expr {$ok ? "PASS" : "FAIL"}] $det"
         return $ok
@@ -1375,29 +1497,32 @@ proc lv::check_body {corner cell libf mode dir} {
     if {$C eq ""} { error "cell $cell is not in [file tail $libf]" }
     set bias [expr {[dict exists $igdar::cells $cell] ? [igdar::bias_pin $cell] : ""}]
     set m [cell_model $C $bias]
+    if {![dict size [dict get $m pins]]} { set ::lv::pinless 1; return }
     lassign [structure $m $C $info] arcs cons
     max_transition $m $C $info
     # the cell's time scale from its own tables (ns)
-    set dmax 0.0; set d0 0.0; set trmax 0.0
+    set dmax 0.0; set d0 0.0; set d00 0.0; set trmax 0.0; set trmin 1e9
     foreach o [dict get $m outs] {
         foreach g [libr::groups [dict get $m pins $o] timing] {
             foreach tb {cell_rise cell_fall rise_transition fall_transition} {
                 foreach tg [libr::groups $g $tb] {
                     lassign [table $info $tg] sl ld vals
-                    foreach row $vals si [lsearch -all $vals *] {
-                        foreach x $row {
-                            set x [expr {abs($x) * [dict get $info t_ns]}]
+                    for {set si 0} {$si < [llength $vals]} {incr si} {
+                        set row [lindex $vals $si]
+                        for {set li 0} {$li < [llength $row]} {incr li} {
+                            set x [expr {abs([lindex $row $li]) * [dict get $info t_ns]}]
                             if {[string match cell_* $tb]} {
                                 set dmax [expr {max($dmax, $x)}]
                                 if {$si == 0} { set d0 [expr {max($d0, $x)}] }
-                            } else { set trmax [expr {max($trmax, $x)}] }
+                                if {$si == 0 && $li == 0} { set d00 [expr {max($d00, $x)}] }
+                            } else { set trmax [expr {max($trmax, $x)}]; set trmin [expr {min($trmin, $x)}] }
                         }
                     }
                 }
             }
         }
     }
-    if {$dmax == 0.0} { set dmax 0.1; set d0 0.1 }
+    if {$dmax == 0.0} { set dmax 0.1; set d0 0.1; set d00 0.1 }
     set loads {}
     dict for {n t} [dict get $info templates] {
         foreach v [dict get $t vars] i [dict get $t idx] { if {$v eq "total_output_net_capacitance"} { lappend loads {*}$i } }
@@ -1405,32 +1530,50 @@ proc lv::check_body {corner cell libf mode dir} {
     set load_min [expr {[llength $loads] ? [lindex [lsort -real $loads] 0] : 0.0}]
     set ctx [dict create corner $corner vdd [dict get $cc vdd] cell $cell info $info m $m mode $mode \
                  pex [file join [igdar::bdir $cell] ${cell}_pex.spice] bias $bias dir $dir load_min $load_min \
-                 dmax $dmax arcs $arcs tu [string trim [libr::attr $L time_unit]] \
-                 T_step [expr {max(1.0, 1.0 + 3.0 * $d0)}] T_set [expr {max(2.0, $settle_x * $dmax)}] \
-                 T_meas [expr {max(2.0, 3.0 * ($dmax + $trmax))}]]
+                 dmax $dmax d0 $d0 arcs $arcs tu [regsub {^1(?=[a-z])} [string trim [libr::attr $L time_unit]] {}] \
+                 T_step [expr {max(1.0, 1.0 + 3.0 * $d00)}] \
+                 trmax $trmax trmin $trmin]
     if {![file exists [dict get $ctx pex]]} { error "no extracted netlist [dict get $ctx pex]" }
+    devices_ok [dict get $ctx pex]
+    if {$bias ne ""} { devices_ok [file join [igdar::bdir [lindex [igdar::cell $cell bias] 1]] [lindex [igdar::cell $cell bias] 1]_pex.spice] }
     set units [plan $ctx]
-    if {[llength $units]} {
-        set lanes [pack $units 12]
+    set res [dict create]; set caps [dict create]; set fbad {}; set fn 0
+    set entries {}
+    foreach kind {arcs0 arcs1 arcs2 static} {
+        set us [lmap u $units {expr {[dict get $u deck] eq $kind ? $u : [continue]}}]
+        if {![llength $us]} continue
+        # the longest time step (ns): a timing deck resolves the cell's fastest
+        # edge with 6 steps (its smallest Liberty transition / 6, within
+        # 2-20 ps: at 1/4 an edge of 0.015 ns read 1.5 % long, at 1/8 0.3 %);
+        # capacitance and function read charges and levels: 0.1 ns
+        set h 0.1
+        if {$kind ne "static"} {
+            set tm [tcl::mathfunc::min {*}[lmap u $us {dict get $u trmin}]]
+            set h [expr {min(0.02, max(0.002, $tm / 6.0))}]
+        }
+        set lanes [pack $us 8]
         lassign [lanes_deck $ctx $lanes] net saves tend recs
-        set data [file join $dir wave.txt]
+        set data [file join $dir wave_$kind.txt]
         file delete $data
-        set deck "[deck_head $corner $ctx]$net.option method=gear klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-        append deck "save [join $saves]\n[tran_line $tend 0.05]\nwrdata $data [join $saves]\nquit\n.endc\n.end\n"
-        lassign [run_deck $dir $cell $deck] st out s
-        dict set secs main $s
-        if {![file exists $data]} { error "ngspice wrote no waveforms: [string range [string trim $out] end-300 end]" }
+        set deck "[deck_head $corner $ctx]$net[opts]\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        append deck "save [join $saves]\n[tran_line $tend $h]\nwrdata $data [join $saves]\nquit\n.endc\n.end\n"
+        lassign [run_deck $dir ${cell}_$kind $deck] st out sec
+        dict set secs $kind $sec
+        if {![file exists $data]} { error "ngspice wrote no waveforms ($kind): [string range [string trim $out] end-300 end]" }
         set w [read_wave $data]
         file delete $data
-        lassign [measure $ctx $recs $w] res caps fbad fn
-        set entries {}
+        lassign [measure $ctx $recs $w] r c fb n
+        set res [dict merge $res $r]
+        dict for {p x} $c { dict lappend caps $p {*}$x }
+        lappend fbad {*}$fb
+        incr fn $n
         foreach r $recs { if {[lindex $r 3 0] eq "arc"} { lappend entries {*}[lindex $r 3 7] } }
-        judge_arcs $ctx $entries $res
-        judge_caps $ctx $caps
-        if {$fn} {
-            note function [llength $fbad] $fn [expr {![llength $fbad]}] function \
-                [expr {[llength $fbad] ? "[llength $fbad] of $fn levels disagree with the Liberty: [join [lrange $fbad 0 2] {; }]" : "$fn levels agree with the Liberty's groups ([join [lmap x [dict get $m outs] {string cat $x = [dict get $m ftext $x]}] {, }])"}]
-        }
+    }
+    judge_arcs $ctx $entries $res
+    judge_caps $ctx $caps
+    if {$fn} {
+        note function [llength $fbad] $fn [expr {![llength $fbad]}] function \
+            [expr {[llength $fbad] ? "[llength $fbad] of $fn levels disagree with the Liberty: [join [lrange $fbad 0 2] {; }]" : "$fn levels agree with the Liberty's groups ([join [lmap x [dict get $m outs] {string cat $x = [dict get $m ftext $x]}] {, }])"}]
     }
     if {[llength $cons]} { constraints $ctx $cons }
 }
