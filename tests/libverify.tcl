@@ -39,9 +39,13 @@ namespace eval lv {
     # transitions: 15 % (an edge's slope is read over a third of the swing, so
     # it carries more of the simulator's step error than a delay does)
     variable tran_tol 0.15
-    # delays and setup/hold near zero have no relative scale: their 10 % is
-    # taken of at least 0.05 ns, the library's smallest input slew (5 ps)
+    # delays near zero have no relative scale: their 10 % is taken of at least
+    # 0.05 ns, the library's smallest input slew (5 ps)
     variable time_floor 0.05
+    # setup/hold near zero: 10 % of at least 0.1 ns (10 ps): the bench's own
+    # step moves a near-zero constraint by up to 5 ps (0.05 against 0.002 ns
+    # steps, drlatch at tt) and its bisection resolves ~1.5 ps
+    variable cons_floor 0.1
     # the output counts as settled before an edge when it moved by at most 1 %
     # of VDD over the last quarter of the settle time
     variable flat_tol 0.01
@@ -1063,7 +1067,7 @@ proc lv::run_deck {dir name text} {
 # between time points (ns), KLU
 proc lv::opts {} {
     if {[info exists ::env(IGDAR_LV_OPTS)]} { return ".option $::env(IGDAR_LV_OPTS)" }
-    return ".option method=gear klu"
+    return ".option method=gear"
 }
 proc lv::tran_line {tend tmax} {
     if {[info exists ::env(IGDAR_LV_TMAX)]} { set tmax $::env(IGDAR_LV_TMAX) }
@@ -1265,7 +1269,12 @@ proc lv::constraints {ctx cons} {
             } else {
                 set pts [list [list [lindex $rel 0] [lindex $con 0] 0 0] [list [lindex $rel end] [lindex $con end] [expr {[llength $rel] - 1}] [expr {[llength $con] - 1}]]]
             }
-            if {$mode eq "ci"} { set pts [lrange $pts end end] }
+            # ci: the smallest slews (the shortest trials) of the first data pin
+            if {$mode eq "ci"} {
+                if {[info exists cipin] && $cipin ne $pn} continue
+                set cipin $pn
+                set pts [lrange $pts 0 0]
+            }
             foreach pt $pts {
                 lassign $pt sr sc ri ci
                 set key "$bkey $tb [fmt $sr],[fmt $sc]"
@@ -1286,7 +1295,7 @@ proc lv::constraints {ctx cons} {
     dict for {g its} $groups { cons_deck $ctx $its $gi; incr gi }
 }
 proc lv::cons_deck {ctx items gi} {
-    variable bisect_n; variable cons_tol; variable time_floor; variable settle_x
+    variable bisect_n; variable cons_tol; variable cons_floor; variable settle_x
     dict with ctx {}
     # one instance per item
     set fast [lindex [dict get $info slews] 0]
@@ -1304,11 +1313,11 @@ proc lv::cons_deck {ctx items gi} {
         set rD [ramp $info $sc $ddir]
         # the search range: +/- (half the slower ramp + 1 ns + 2 delays); both
         # ends are simulated first and must bracket the constraint
-        set R [expr {max($rD, $rE) / 2.0 + 1.0 + 2.0 * $d0}]
+        set R [expr {max($rD, $rE) / 2.0 + 1.0 + 2.0 * $d00}]
         set T0 [expr {$R + max(0.0, ($rD - $rE) / 2.0) + 0.5}]
         set tE [expr {$T0 + [ramp_at $rE $cdir [dict get $info input_threshold_pct_[expr {$cdir ? "rise" : "fall"}]]]}]
         set dth [ramp_at $rD $ddir [dict get $info input_threshold_pct_[expr {$ddir ? "rise" : "fall"}]]]
-        set te [expr {$tE + $R + $rD + max(2.0, $settle_x * $d0)}]
+        set te [expr {$tE + $R + $rD + max(2.0, $settle_x * $d00)}]
         set tend [expr {max($tend, $te)}]
         # the data source's delay for a constraint x (ns): setup crosses x
         # before the enable, hold x after it
@@ -1362,7 +1371,9 @@ proc lv::cons_deck {ctx items gi} {
         append alter "let td$k = ([format %.9g $base] + ($sgn) * x$k) * 1e-9\nalter @V${tag}_$pin\[pulse\] = \[ [expr {$ddir ? 0 : $vdd}] [expr {$ddir ? $vdd : 0}] \$&td$k [format %.6g [expr {$rD * 1e-9}]] [format %.6g [expr {$rD * 1e-9}]] 1e-6 2e-6 \]\n"
         incr k
     }
-    set tl [tran_line $tend 0.02]
+    # 0.05 ns steps: within 5 ps of 0.002 ns steps (measured, drlatch at tt),
+    # inside the tolerance at the floor (cons_floor)
+    set tl [tran_line $tend 0.05]
     proc passes {items vdd thr} {
         set s ""
         set k 0
@@ -1405,7 +1416,7 @@ proc lv::cons_deck {ctx items gi} {
             if {$f > 0.5 || $e < 0.5} {
                 note $key $lib - 0 constraint "not bracketed in [fmt [expr {-$R}]] .. [fmt $R] ns: the latch [expr {$f > 0.5 ? "passes at the lower end" : "fails at the upper end"}]"
             } else {
-                judge $key constraint $lib [expr {$hi / [dict get $info t_ns]}] $cons_tol [expr {$time_floor / [dict get $info t_ns]}] $tu
+                judge $key constraint $lib [expr {$hi / [dict get $info t_ns]}] $cons_tol [expr {$cons_floor / [dict get $info t_ns]}] $tu
             }
         }
         incr k
@@ -1530,7 +1541,7 @@ proc lv::check_body {corner cell libf mode dir} {
     set load_min [expr {[llength $loads] ? [lindex [lsort -real $loads] 0] : 0.0}]
     set ctx [dict create corner $corner vdd [dict get $cc vdd] cell $cell info $info m $m mode $mode \
                  pex [file join [igdar::bdir $cell] ${cell}_pex.spice] bias $bias dir $dir load_min $load_min \
-                 dmax $dmax d0 $d0 arcs $arcs tu [regsub {^1(?=[a-z])} [string trim [libr::attr $L time_unit]] {}] \
+                 dmax $dmax d0 $d0 d00 $d00 arcs $arcs tu [regsub {^1(?=[a-z])} [string trim [libr::attr $L time_unit]] {}] \
                  T_step [expr {max(1.0, 1.0 + 3.0 * $d00)}] \
                  trmax $trmax trmin $trmin]
     if {![file exists [dict get $ctx pex]]} { error "no extracted netlist [dict get $ctx pex]" }
@@ -1542,14 +1553,16 @@ proc lv::check_body {corner cell libf mode dir} {
     foreach kind {arcs0 arcs1 arcs2 static} {
         set us [lmap u $units {expr {[dict get $u deck] eq $kind ? $u : [continue]}}]
         if {![llength $us]} continue
-        # the longest time step (ns): a timing deck resolves the cell's fastest
-        # edge with 6 steps (its smallest Liberty transition / 6, within
-        # 2-20 ps: at 1/4 an edge of 0.015 ns read 1.5 % long, at 1/8 0.3 %);
-        # capacitance and function read charges and levels: 0.1 ns
-        set h 0.1
+        # the longest time step (ns): a timing deck resolves its fastest edge
+        # with 8 steps (the smallest Liberty transition at its points / 8,
+        # within 2-50 ps; measured against 1/40: an inverter's 0.015 ns edge
+        # read 1.5 % long at 1/4, 0.3 % at 1/8; an MOS-NDR C4's 0.44 ns edge
+        # 1.6 % short at 1/9); capacitance and function read charges and
+        # levels: 0.2 ns (within 1 % of 0.02 ns)
+        set h 0.2
         if {$kind ne "static"} {
             set tm [tcl::mathfunc::min {*}[lmap u $us {dict get $u trmin}]]
-            set h [expr {min(0.02, max(0.002, $tm / 6.0))}]
+            set h [expr {min(0.05, max(0.002, $tm / 8.0))}]
         }
         set lanes [pack $us 8]
         lassign [lanes_deck $ctx $lanes] net saves tend recs
