@@ -701,7 +701,7 @@ proc lv::plan {ctx} {
     set sig0 [dict create]
     foreach oo [dict get $m outs] { dict set sig0 $oo $load0 }
     foreach p $cpins {
-        if {![wanted "cap $p"]} continue
+        if {![wanted "cap $p capacitance"] && ![wanted "cap $p rise_capacitance"] && ![wanted "cap $p fall_capacitance"]} continue
         set nb [expr {$p eq $bpin}]
         set pins [expr {$nb ? [concat $ins [list $bpin]] : $ins}]
         set pi [lsearch -exact $pins $p]
@@ -1195,6 +1195,7 @@ proc lv::judge_caps {ctx caps} {
         set pn [dict get $m pins $p]
         foreach attr {capacitance rise_capacitance fall_capacitance} dirs {{0 1} 1 0} {
             set key "cap $p $attr"
+            if {![wanted $key]} continue
             set lv [libr::attr $pn $attr]
             if {$lv eq ""} {
                 if {$attr eq "capacitance"} { note $key - - 0 cap "pin $p has no capacitance" }
@@ -1288,11 +1289,11 @@ proc lv::constraints {ctx cons} {
         }
     }
     if {![llength $items]} return
-    # one deck per slew pair (a transient as long as its slowest trial)
-    set groups [dict create]
-    foreach it $items { dict lappend groups [list [dict get $it sr] [dict get $it sc]] $it }
+    # one deck per item: its transient as long as its own trial, and its
+    # result the same whichever other items are selected (a shared deck's
+    # time points moved a bisection by ~1.5 ps)
     set gi 0
-    dict for {g its} $groups { cons_deck $ctx $its $gi; incr gi }
+    foreach it $items { cons_deck $ctx [list $it] $gi; incr gi }
 }
 proc lv::cons_deck {ctx items gi} {
     variable bisect_n; variable cons_tol; variable cons_floor; variable settle_x
