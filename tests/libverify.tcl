@@ -25,6 +25,8 @@
 #          verdict line only); every compared entry in build/libverify/TAG/CELL.txt
 #   tclsh tests/libverify.tcl flat FILE
 #       the settle verdict alone on a made-up output waveform (its gate cases)
+# With IGDAR_LV_FULLMODELS set the decks load the kit's whole model section
+# instead of its FET subset (lv::models), to show both give the same numbers.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
@@ -1064,13 +1066,11 @@ proc lv::run_deck {dir name text} {
 }
 
 # the simulator's settings of every deck: gear integration, at most TMAX
-# between time points (ns), KLU
-proc lv::opts {} {
-    if {[info exists ::env(IGDAR_LV_OPTS)]} { return ".option $::env(IGDAR_LV_OPTS)" }
-    return ".option method=gear"
-}
+# between time points (ns)
+# (no KLU: on the tree C-element it took 34 Newton iterations a time point
+# and minutes where the default solver takes seconds)
+proc lv::opts {} { return ".option method=gear" }
 proc lv::tran_line {tend tmax} {
-    if {[info exists ::env(IGDAR_LV_TMAX)]} { set tmax $::env(IGDAR_LV_TMAX) }
     return "tran [format %.4gn $tmax] [format %.6gn $tend] 0 [format %.4gn $tmax]"
 }
 
@@ -1101,7 +1101,8 @@ proc lv::measure {ctx recs w} {
             set v0 [at $ts $vo $a]
             set v1 [at $ts $vo $b]
             lassign [flat_verdict $ts $vo [expr {$a - $tset * 0.25e-9}] $a $vdd] fok fdet
-            set err ""
+            # errors of the whole edge, of its delay and of its transition
+            set err ""; set derr ""; set terr ""
             if {!$fok} {
                 set err [list settle "$o not settled before $rp's edge: $fdet"]
             } elseif {($e && $v0 >= $othr) || (!$e && $v0 <= $othr)} {
@@ -1110,22 +1111,33 @@ proc lv::measure {ctx recs w} {
                 set tout [cross $ts $vo $othr $e $a $b]
                 set tlo [cross $ts $vo $lo $e $a $b]
                 set thi [cross $ts $vo $hi $e $a $b]
+                set edge "$o's $rf edge (from [format %.3f $v0] V to [format %.3f $v1] V in [format %.3g $dur] ns)"
+                if {$tout eq ""} {
+                    set derr [list edge "$edge does not cross output_threshold_pct_$rf ([format %.3f $othr] V)"]
+                } else {
+                    set d [expr {($tout * 1e9 - $tin) / [dict get $info t_ns]}]
+                }
                 set miss {}
-                foreach {x lvl n} [list $tout $othr output_threshold_pct_$rf $tlo $lo slew_lower_threshold_pct_$rf $thi $hi slew_upper_threshold_pct_$rf] {
+                foreach {x lvl n} [list $tlo $lo slew_lower_threshold_pct_$rf $thi $hi slew_upper_threshold_pct_$rf] {
                     if {$x eq ""} { lappend miss "$n ([format %.3f $lvl] V)" }
                 }
                 if {[llength $miss]} {
-                    set err [list edge "$o's $rf edge (from [format %.3f $v0] V to [format %.3f $v1] V in [format %.3g $dur] ns) does not cross [join $miss {, }]"]
+                    set terr [list edge "$edge does not cross [join $miss {, }]"]
                 } elseif {($e && $v1 < $hi) || (!$e && $v1 > $lo)} {
-                    set err [list edge "$o's $rf edge ends at [format %.3f $v1] V, short of [format %.3f [expr {$e ? $hi : $lo}]] V"]
+                    set terr [list edge "$edge ends short of [format %.3f [expr {$e ? $hi : $lo}]] V"]
                 } else {
-                    set d [expr {($tout * 1e9 - $tin) / [dict get $info t_ns]}]
                     set tr [expr {abs($thi - $tlo) * 1e9 / [dict get $info slew_derate_from_library] / [dict get $info t_ns]}]
                 }
             }
             foreach x $want {
                 lassign $x - tb si li lib key
-                dict set res $key [expr {$err eq "" ? [list ok $d $tr] : [list err {*}$err]}]
+                set isd [string match cell_* $tb]
+                set ee [expr {$err ne "" ? $err : ($isd ? $derr : $terr)}]
+                if {$ee ne ""} {
+                    dict set res $key [list err {*}$ee]
+                } else {
+                    dict set res $key [list ok [expr {$isd ? $d : "-"}] [expr {$isd ? "-" : $tr}]]
+                }
             }
         } elseif {$kind eq "cap"} {
             lassign $r - - p dir s
