@@ -17,8 +17,12 @@
 #   - function, statetable and latch groups: a walk over every input vector,
 #     arriving in each from each stored state;
 #   - max_transition / max_capacitance of every output against its tables.
-# One ngspice deck per cell and corner holds every bench (models load once; the
-# latch's setup/hold bisections run in a second deck of their own).
+# Decks per cell and corner, each loading the models once and holding many
+# benches: one per class of table point (smallest, middle, largest index pair:
+# each with the time step its fastest edge needs), one for the capacitances and
+# the function walk, one per setup/hold item (its bisection reruns the
+# transient inside ngspice). The models are the kit's FET section cut to the
+# two g5v0d10v5 devices (lv::models: ~0.5 s a load instead of ~4 s).
 #   tclsh tests/libverify.tcl check CORNER CELL ?-lib FILE? ?-mode full|ci?
 #         ?-only PATTERNS? ?-print? ?-tag NAME?
 #       -> build/results/libverify-CORNER-CELL.result (with -print or -lib: the
