@@ -164,8 +164,13 @@ build/results/tapnet-$(TAP).result: $(B)/igdar__inv_1/layout.result $(B)/$(TAP)/
 	@$(IGDAR) tapnet
 abut: build/results/abut-array.result
 tapnet: build/results/tapnet-$(TAP).result
+# the decks load the kit's sections with their FET file cut (igdar::models): one
+# deck run both ways at every process corner must give the same waveforms
+build/results/models-check-kit.result: $(B)/igdar__nand2_1/layout.result $(SPEC)
+	@$(IGDAR) models-check
 
-RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result $(VIEWCHECKS)
+RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/tapnet-$(TAP).result $(VIEWCHECKS) \
+           build/results/models-check-kit.result
 
 # further check groups live in mk/*.mk; each adds its result files to EXTRA_RESULTS
 EXTRA_RESULTS :=

@@ -55,6 +55,107 @@ proc igdar::env_check {{full 0}} {
 
 proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
 
+# ---------------------------------------------------------------- models
+# The deck line that loads the kit's model section LIB. A process corner (tt,
+# ss, ff, sf, fs) is the section as the kit writes it with its FET file cut to
+# the two devices Igdar draws: models_fet.spice holds every FET of the kit (2 MB),
+# and loading it cost ~4-7 s of CPU a deck against ~0.2 s for the cut (hundreds
+# of decks a CI run). Written once per section into build/models/. A netlist with
+# any other kit FET fails in ngspice (unknown subcircuit), never silently. The
+# Monte Carlo sections (mc, *_mm) load whole: their random draws follow the order
+# of all the kit's parameters, so a cut would change every sample. The
+# models-check step (make test) runs one deck both ways and compares them.
+namespace eval igdar { variable model_fets {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} }
+proc igdar::models {lib} {
+    variable model_fets
+    set kit [pdkfile libs.tech/combined]
+    if {$lib eq "mc" || [string match *_mm $lib]} { return ".lib [file join $kit sky130.lib.spice] $lib\n" }
+    set d [file join $::root build models]
+    set f [file join $d $lib.spice]
+    if {![file exists $f]} {
+        if {![regexp "\n\.lib $lib\n(.*?)\n\.endl $lib" [slurp [file join $kit sky130.lib.spice]] -> sec]} {
+            error "the kit's sky130.lib.spice has no section $lib"
+        }
+        file mkdir $d
+        set cut [file join $d fets.spice]
+        if {![file exists $cut]} {
+            set m [slurp [file join $kit continuous models_fet.spice]]
+            set t "* The kit's continuous/models_fet.spice cut to [join $model_fets {, }] (scripts/lib.tcl igdar::models); do not edit\n"
+            foreach dev $model_fets {
+                if {![regexp -indices "\n\\.subckt\\s+$dev\\s" $m ab]} { error "no .subckt $dev in the kit's models_fet.spice" }
+                set a [expr {[lindex $ab 0] + 1}]
+                set b [string first "\n.ends $dev" $m $a]
+                if {$b < 0} { error "no .ends $dev in the kit's models_fet.spice" }
+                append t [string range $m $a [string first \n $m [expr {$b + 1}]]]
+            }
+            spit $cut.[pid] $t
+            file rename -force $cut.[pid] $cut
+        }
+        set t "* The kit's section $lib with its FET models cut (scripts/lib.tcl igdar::models); do not edit\n"
+        set n 0
+        foreach l [split $sec \n] {
+            if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
+                if {$inc eq "continuous/models_fet.spice"} { set l ".include $cut"; incr n } else { set l ".include [file join $kit $inc]" }
+            }
+            append t $l\n
+        }
+        if {$n != 1} { error "the kit's section $lib does not include continuous/models_fet.spice once" }
+        spit $f.[pid] $t
+        file rename -force $f.[pid] $f
+    }
+    return ".include $f\n"
+}
+
+# models-check: one deck (igdar__nand2_1's R+C netlist, both inputs pulsed, 6 ns)
+# at each process corner of the spec, run once with the kit's whole section and
+# once with igdar::models' cut; every sample of both outputs must agree within
+# models_tol (1 uV: the same equations on the same parameters give the same
+# numbers; a parameter lost or changed in the cut moves them by millivolts).
+namespace eval igdar { variable models_tol 1e-6 }
+proc igdar::models_verdict {full cut} {
+    variable models_tol
+    set worst 0.0; set at ""
+    dict for {k vs} $full {
+        if {$k eq "time"} continue
+        if {![dict exists $cut $k]} { return [list 0 "no $k in the cut's run"] }
+        foreach a $vs b [dict get $cut $k] {
+            if {$a eq "" || $b eq ""} { return [list 0 "$k: the runs differ in length"] }
+            if {abs($a - $b) > $worst} { set worst [expr {abs($a - $b)}]; set at $k }
+        }
+    }
+    set txt "worst difference [format %.3g $worst] V[expr {$at eq "" ? "" : " ($at)"}], limit [format %g $models_tol] V"
+    return [list [expr {$worst <= $models_tol}] $txt]
+}
+proc igdar::step_models_check {} {
+    set cell igdar__nand2_1
+    set libs [lsort -unique [lmap {k c} $igdar::corners {dict get $c lib}]]
+    set d [file join $::root build models check]
+    file mkdir $d
+    set bad {}; set det {}
+    foreach lib $libs {
+        set c [lindex [lmap {k c} $igdar::corners {expr {[dict get $c lib] eq $lib ? $c : [continue]}}] 0]
+        set vdd [dict get $c vdd]
+        set w {}
+        foreach how {full cut} {
+            set t "* models-check $lib ($how)\n"
+            append t [expr {$how eq "full" ? ".lib [pdkfile libs.tech/combined/sky130.lib.spice] $lib\n" : [models $lib]}]
+            append t ".temp [dict get $c temp]\n.include [file join [bdir $cell] ${cell}_pex.spice]\nVdd vdd 0 $vdd\n"
+            append t "Va a 0 PWL(0 0 1n 0 1.2n $vdd 4n $vdd 4.2n 0)\nVb b 0 PWL(0 $vdd 2n $vdd 2.2n 0 3n 0 3.2n $vdd)\nCy y 0 5f\n"
+            append t [inst_line x1 $cell [file join [bdir $cell] ${cell}_pex.spice] [dict create A a B b Y y VPWR vdd VGND 0 VPB vdd VNB 0]]\n
+            set out [file join $d ${lib}_$how.txt]
+            file delete $out
+            append t ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\ntran 0.01n 6n 0 0.01n\nwrdata $out v(y) i(Vdd)\nquit\n.endc\n.end\n"
+            lassign [ngspice_in $d ${lib}_$how $t] - log
+            if {![file exists $out]} { return [result models-check $lib 0 "ngspice ($how) failed: [string range $log end-300 end]"] }
+            dict set w $how [read_wrdata $out]
+        }
+        lassign [models_verdict [dict get $w full] [dict get $w cut]] ok txt
+        lappend det "$lib $txt"
+        if {!$ok} { lappend bad $lib }
+    }
+    return [result models-check kit [expr {![llength $bad]}] "[expr {[llength $bad] ? "cut differs at [join $bad {, }]: " : ""}][join $det {; }]"]
+}
+
 # ---------------------------------------------------------------- registry
 # cells/<fn>/cell.tcl lines: cell NAME -kind K -desc TEXT ?-hvl NAME? ?-period NS?
 #   ?-supply {3v3 5v0}?: the supplies the cell is made for (default both; 3v3 = 3.0-3.6 V,
@@ -1185,7 +1286,7 @@ proc igdar::sim_bench {corner names d} {
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
     set deck "* Igdar extracted-netlist check at $corner (generated)\n"
-    append deck ".lib [pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    append deck [models [dict get $c lib]]
     append deck ".temp [dict get $c temp]\n.option seed=1\n"
     append deck "Vdd vdd 0 $vdd\n"
     set tend 0
@@ -1777,6 +1878,18 @@ proc igdar::main {argv} {
         drc       { step_drc [lindex $args 0] }
         lvs       { step_lvs [lindex $args 0] }
         pexcheck  { step_pexcheck [lindex $args 0] }
+        models-check { step_models_check }
+        models-case {
+            # a gate case: the tt run of models-check against itself with one
+            # sample of v(y) moved by OFFSET volts (the verdict printed only)
+            set f [file join $::root build models check tt_full.txt]
+            if {![file exists $f]} { die "models-case: no $f (run models-check first)" }
+            set full [read_wrdata $f]
+            set vs [dict get $full v(y)]
+            dict set cut v(y) [lreplace $vs 100 100 [expr {[lindex $vs 100] + [lindex $args 0]}]]
+            lassign [models_verdict $full [dict merge $full $cut]] ok txt
+            puts "IGDAR models-check case [expr {$ok ? "PASS" : "FAIL"}] v(y) moved by [lindex $args 0] V at one sample: $txt"
+        }
         pexcheck-case {
             # a planted case of the pexcheck gate: FILE (the verdict printed only)
             if {[llength $args] != 1} { die "usage: igdar.tcl pexcheck-case tests/cases/pexcheck/CASE.txt" }

@@ -56,6 +56,9 @@ gate sta_lib -limit "OpenSTA reads each Liberty without error or warning and tim
 gate sta_latch -limit "OpenSTA times the latch case and its report holds every '# expect:' line of the SDC" \
     -judges {{sta_latch *}} -labels {expect}
 
+gate models_check -limit "one deck with the kit's section whole and with its FET file cut (igdar::models) gives the same waveforms within 1 uV at every process corner" \
+    -judges {{models-check *}} -labels {high low}
+
 gate resim -limit "a Liberty entry re-simulated lies within the spec's resim_tol (10 %) of its table value" \
     -judges {{resim *}} -labels {high low}
 
@@ -643,6 +646,15 @@ case block_lvs real_columns -labels {open} -verdict PASS -result datapath-lvs-*
 case xor_kit kit_cell_copied -labels {equal} -verdict FAIL -result xor-selftest
 case xor_kit kit_cell_moved_5nm -labels {equal} -verdict PASS -result xor-selftest
 case xor_kit real_cells -labels {equal} -verdict PASS -result xor-kit
+
+# models_check: the tt run against itself with one sample of v(y) moved
+case models_check real_kit -labels {high low} -verdict PASS -result models-check-kit
+case models_check moved_1.05uV -labels {high} -verdict FAIL -expect {worst difference 1.05e-06 V} \
+    -run {tclsh scripts/igdar.tcl models-case 1.05e-6} -needs {build/results/models-check-kit.result}
+case models_check moved_0.95uV -labels {high} -verdict PASS -run {tclsh scripts/igdar.tcl models-case 0.95e-6} -needs {build/results/models-check-kit.result}
+case models_check moved_down_1.05uV -labels {low} -verdict FAIL -expect {worst difference 1.05e-06 V} \
+    -run {tclsh scripts/igdar.tcl models-case -1.05e-6} -needs {build/results/models-check-kit.result}
+case models_check moved_down_0.95uV -labels {low} -verdict PASS -run {tclsh scripts/igdar.tcl models-case -0.95e-6} -needs {build/results/models-check-kit.result}
 
 # ---- extracted netlists
 # pexcheck: the netlist every bench simulates (the R+C netlist, scripts/lib.tcl

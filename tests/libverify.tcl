@@ -21,8 +21,8 @@
 # benches: one per class of table point (smallest, middle, largest index pair:
 # each with the time step its fastest edge needs), one for the capacitances and
 # the function walk, one per setup/hold item (its bisection reruns the
-# transient inside ngspice). The models are the kit's FET section cut to the
-# two g5v0d10v5 devices (lv::models: ~0.5 s a load instead of ~4 s).
+# transient inside ngspice). The models are the kit's section with its FET file
+# cut to the two g5v0d10v5 devices (igdar::models: ~0.2 s a load instead of ~4 s).
 #   tclsh tests/libverify.tcl check CORNER CELL ?-lib FILE? ?-mode full|ci?
 #         ?-only PATTERNS? ?-print? ?-tag NAME?
 #       -> build/results/libverify-CORNER-CELL.result (with -print or -lib: the
@@ -30,7 +30,7 @@
 #   tclsh tests/libverify.tcl flat FILE
 #       the settle verdict alone on a made-up output waveform (its gate cases)
 # With IGDAR_LV_FULLMODELS set the decks load the kit's whole model section
-# instead of its FET subset (lv::models), to show both give the same numbers.
+# instead of its FET cut (igdar::models), to show both give the same numbers.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
@@ -918,52 +918,10 @@ proc lv::max_transition {m C info} {
 }
 
 # ---------------------------------------------------------------- the deck
-# The kit's model section of a process corner with only the devices the
-# extracted cells hold (the two g5v0d10v5 FETs: every netlist is checked for
-# others): the section's .param lines and parameter files, models_global, and
-# the two .subckt blocks cut from models_fet.spice; the bipolar, diode,
-# resistor, capacitor and legacy discrete models are left out. Loading the
-# whole section costs ~4 s of CPU per deck, this one ~0.5 s, and the device
-# models are the kit's own lines. Written once per section into
-# build/libverify/models (not into the repository).
-proc lv::models {lib} {
-    set d [file join $::root build libverify models]
-    set f [file join $d $lib.spice]
-    if {[file exists $f]} { return $f }
-    file mkdir $d
-    set kit [igdar::pdkfile libs.tech/combined]
-    set s [igdar::slurp [file join $kit sky130.lib.spice]]
-    if {![regexp "\n\.lib $lib\n(.*?)\n\.endl $lib" $s -> sec]} { error "the kit's sky130.lib.spice has no section $lib" }
-    set out "* The kit's section $lib, g5v0d10v5 FETs only (tests/libverify.tcl lv::models); do not edit\n"
-    set fets 0
-    foreach l [split $sec \n] {
-        if {[regexp {^\.param } $l]} { append out $l\n; continue }
-        if {![regexp {^\.include\s+(\S+)} $l -> inc]} continue
-        if {[regexp {^continuous/(parameters_.*|models_global)\.spice$} $inc]} {
-            append out ".include [file join $kit $inc]\n"
-        } elseif {$inc eq "continuous/models_fet.spice"} {
-            set m [igdar::slurp [file join $kit $inc]]
-            foreach dev {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} {
-                set a [string first "\n.subckt  $dev " $m]
-                if {$a < 0} { set a [string first "\n.subckt $dev " $m] }
-                set b [string first "\n.ends $dev" $m $a]
-                if {$a < 0 || $b < 0} { error "no .subckt $dev ... .ends in the kit's $inc" }
-                set e [string first "\n" $m [expr {$b + 1}]]
-                append out [string range $m [expr {$a + 1}] $e]
-                incr fets
-            }
-        }
-    }
-    if {$fets != 2} { error "the kit's section $lib includes no models_fet.spice" }
-    set tmp $f.[pid]
-    igdar::spit $tmp $out
-    file rename -force $tmp $f
-    return $f
-}
 # the extracted netlist FILE holds no kit device but the two g5v0d10v5 FETs
 proc lv::devices_ok {file} {
     foreach {- d} [regexp -all -inline {(sky130_fd_pr__\w+)} [igdar::slurp $file]] {
-        if {$d ni {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}} { error "$file holds $d, which the check's model subset lacks" }
+        if {$d ni $igdar::model_fets} { error "$file holds $d, which the check's model subset lacks" }
     }
 }
 
@@ -973,7 +931,7 @@ proc lv::deck_head {corner ctx} {
     if {[info exists ::env(IGDAR_LV_FULLMODELS)]} {
         append t ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
     } else {
-        append t ".include [models [dict get $c lib]]\n"
+        append t [igdar::models [dict get $c lib]]
     }
     append t ".temp [dict get $c temp]\n.option seed=1\nVdd vdd 0 [dict get $ctx vdd]\n"
     return $t

@@ -34,7 +34,7 @@ foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
 # OpenSTA reads and times the Liberty of every corner of the spec
 set stamusts {}
 foreach k [dict keys $igdar::corners] { lappend stamusts sta-igdar__$k sta_latch-igdar__$k }
-foreach must [list abut-array tapnet-igdar__tap_4 views-committed {*}$stamusts \
+foreach must [list abut-array tapnet-igdar__tap_4 views-committed models-check-kit {*}$stamusts \
               resim-tt_025C_3v30-igdar__tt_025C_3v30.lib \
               block-synth-igdar_block block-cover-igdar_block block-pnr-igdar_block \
               block-merge-igdar_block block-drc-igdar_block block-lvs-igdar_block \

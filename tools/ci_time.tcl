@@ -21,7 +21,7 @@ set stages {
     faults     {results/fault-*.result}
     cases      {results/cli-*.result results/synthcase-*.result}
     gatecases  {results/gatecase-*.result}
-    flows      {results/spec-compare-*.result results/bias-rows-*.result}
+    flows      {results/spec-compare-*.result results/bias-rows-*.result results/models-check-*.result}
     libverify  {results/libverify-*.result}
 }
 set all {}
