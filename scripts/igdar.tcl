@@ -7,6 +7,7 @@
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::root tech rules.tcl]
 source [file join $::root scripts lib.tcl]
+source [file join $::root scripts kpex.tcl]
 source [file join $::root char liberty.tcl]
 source [file join $::root char libcheck.tcl]
 igdar::main $argv

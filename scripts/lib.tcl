@@ -226,7 +226,7 @@ proc igdar::result {step what ok detail {unmet {}}} {
     if {[case_dir] ne ""} {
         file mkdir [file join [case_build] results]
         spit [file join [case_build] results $step-$what.result] $text
-    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|pexcheck|sim-.*|char-.*)$} $step]} {
+    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|pexcheck|kpex|sim-.*|char-.*)$} $step]} {
         spit [file join [bdir $what] $step.result] $text
     } else {
         file mkdir [file join $::root build results]
@@ -1729,7 +1729,7 @@ proc igdar::main {argv} {
     env_check [expr {$step eq "check-env"}]
     load_registry
     # the steps that take a cell name: an unknown one stops here with a clear error
-    if {$step in {lefcheck schematic layout drc lvs pexcheck}} { cell [lindex $args 0] kind }
+    if {$step in {lefcheck schematic layout drc lvs pexcheck kpex}} { cell [lindex $args 0] kind }
     if {$step eq "char"} { cell [lindex $args 1] kind }
     switch -- $step {
         check-env {
@@ -1777,6 +1777,7 @@ proc igdar::main {argv} {
         drc       { step_drc [lindex $args 0] }
         lvs       { step_lvs [lindex $args 0] }
         pexcheck  { step_pexcheck [lindex $args 0] }
+        kpex      { step_kpex [lindex $args 0] }
         pexcheck-case {
             # a planted case of the pexcheck gate: FILE (the verdict printed only)
             if {[llength $args] != 1} { die "usage: igdar.tcl pexcheck-case tests/cases/pexcheck/CASE.txt" }
