@@ -6,6 +6,10 @@
 SHELL   := $(CURDIR)/tools/stepshell
 export IGDAR_PROFILE ?= $(CURDIR)/build/profile.txt
 TCLSH   ?= tclsh
+# KLayout-PEX, the second extractor of the kpex step: a Python >= 3.12 virtual
+# environment with scripts/kpex-requirements.txt (.ci/run makes it); check-env
+# stops when it is missing or not the pinned version
+export KPEX_VENV ?= build/kpex-venv
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
 # The spec (tech/spec.tcl) gives the corners per supply (named as the kit names
@@ -48,7 +52,7 @@ SIMCELLS := $(shell $(IGDAR) list-sim)
 srcdir   = $(dir $(wildcard cells/*/$(1).tcl))
 
 .PHONY: all test release help clean report abut tapnet sim views views-update $(addprefix layout-,$(CELLS)) \
-        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS)) $(addprefix pexcheck-,$(CELLS))
+        $(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) $(addprefix sch-,$(CELLS)) $(addprefix pexcheck-,$(CELLS)) $(addprefix kpex-,$(CELLS))
 .DELETE_ON_ERROR:
 
 all: report
@@ -57,7 +61,7 @@ help:
 	@echo "make            build every cell: schematic netlist, layout, DRC, LVS, sims, report"
 	@echo "make test       the same, then tally every check (N passed, M failed)"
 	@echo "make layout-C   draw cell C (GDS, LVS, C-only and R+C netlists in $(B)/C)"
-	@echo "make sch-C | drc-C | lvs-C | pexcheck-C    one check on one cell"
+	@echo "make sch-C | drc-C | lvs-C | pexcheck-C | kpex-C    one check on one cell"
 	@echo "make sim-C      the extracted-netlist sims of cell C at $(CORNERS)"
 	@echo "make sim        extracted-netlist sims of every cell at $(CORNERS)"
 	@echo "make abut       abutment array DRC;  make tapnet  tap well connection"
@@ -89,6 +93,9 @@ $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 	@$(IGDAR) lefcheck $(1)
 $(B)/$(1)/pexcheck.result: $(B)/$(1)/layout.result scripts/lib.tcl tests/cases/pexcheck/known.txt
 	@$(IGDAR) pexcheck $(1)
+# KLayout-PEX's 2.5D extraction of the GDS against Magic's C-only netlist, net by net
+$(B)/$(1)/kpex.result: $(B)/$(1)/layout.result scripts/kpex.tcl scripts/kpex_caps.py scripts/kpex-requirements.txt $(wildcard tests/cases/kpex/listed.txt)
+	@$(IGDAR) kpex $(1)
 $(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl $(SPEC)
 	@$(IGDAR) char $$* $(1)
 sch-$(1): $(B)/$(1)/schematic.result
@@ -96,11 +103,12 @@ layout-$(1): $(B)/$(1)/layout.result
 drc-$(1): $(B)/$(1)/drc.result
 lvs-$(1): $(B)/$(1)/lvs.result
 pexcheck-$(1): $(B)/$(1)/pexcheck.result
+kpex-$(1): $(B)/$(1)/kpex.result
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 LAYOUTS := $(CELLS:%=$(B)/%/layout.result)
-CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result $(B)/$(c)/pexcheck.result)
+CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result $(B)/$(c)/pexcheck.result $(B)/$(c)/kpex.result)
 
 # ---- views: LEF and Liberty regenerated in build/views, compared with lef/ lib/
 LIBS    := $(LIBCORNERS:%=build/views/lib/igdar__%.lib)

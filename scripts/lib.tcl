@@ -51,6 +51,15 @@ proc igdar::env_check {{full 0}} {
     foreach py $pys {
         if {[catch {exec $py -c "import klayout.db" 2>@1} m]} { die "$py cannot import klayout.db: [string range $m 0 200]" }
     }
+    # KLayout-PEX (the kpex step) in its virtual environment, at the pinned version
+    if {[llength [info commands kpex_python]]} {
+        set kpy [kpex_python]
+        regexp -line {^klayout-pex==(\S+)} [slurp [file join $::root scripts kpex-requirements.txt]] -> pin
+        if {[catch {exec $kpy -c "import klayout_pex.version as v; print(v.__version__)" 2>@1} m]} {
+            die "KLayout-PEX not found: $kpy cannot import klayout_pex ([string range $m 0 120]); .ci/run installs it (a Python >= 3.12 venv in KPEX_VENV, default build/kpex-venv, with scripts/kpex-requirements.txt)"
+        }
+        if {[string trim $m] ne $pin} { die "KLayout-PEX [string trim $m] in $kpy, the kpex step wants $pin (scripts/kpex-requirements.txt; .ci/run reinstalls it)" }
+    }
 }
 
 proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
@@ -1734,7 +1743,7 @@ proc igdar::main {argv} {
     switch -- $step {
         check-env {
             set m [expr {[lindex [magic_cmd] 0] eq "setarch" ? "magic without address randomisation" : "magic WITH address randomisation (setarch -R refused): extraction may vary in the last digit"}]
-            puts "IGDAR check-env PASS kit $::igdar::pdk; $m"
+            puts "IGDAR check-env PASS kit $::igdar::pdk; $m; KLayout-PEX in [kpex_python]"
         }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} ? $c : [continue]}}] \n] }

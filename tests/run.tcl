@@ -20,7 +20,7 @@ if {[llength $argv] && !$release} { igdar::die "usage: tclsh tests/run.tcl ?-rel
 set expected {}
 foreach c $igdar::order {
     set d [file join $root build cells $c]
-    foreach s {schematic layout drc lvs lefcheck pexcheck} { lappend expected [list "$s $c" [file join $d $s.result]] }
+    foreach s {schematic layout drc lvs lefcheck pexcheck kpex} { lappend expected [list "$s $c" [file join $d $s.result]] }
     if {[igdar::cell $c kind] in {logic tie decap bias}} {
         # the typical and slow corner of each supply the cell is made for
         foreach k $igdar::simcorners {
