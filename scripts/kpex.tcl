@@ -223,7 +223,7 @@ proc igdar::kpex_verdict {cell mt kt {listed {}}} {
             } else {
                 lappend rows [row "extraction tools disagree" "$cell net $net ([dict get $listed $net])" \
                                   "KLayout-PEX [format %.4f $kv] fF, Magic [format %.4f $mv] fF ([pex_pct $dev])" \
-                                  "[expr {round($kpex_tol * 100)}] % per net over $kpex_floor fF (the extraction checked by a second tool)"]
+                                  "[expr {round($kpex_tol * 100)}] % per net over $kpex_floor fF, the second extractor's check of the extraction every figure is judged after (the specification, sections 1 and 9)"]
             }
             continue
         }
@@ -271,16 +271,21 @@ proc igdar::kpex_run {cell dir} {
     return [list 1 $tab [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# Both tools' per net totals of the cell built in DIR: {ok magic kpex detail}
-proc igdar::kpex_compare {cell dir tab} {
+# Both tools' figures of the cell built in DIR: {k m} (kpex_table, kpex_magic)
+proc igdar::kpex_load {cell dir tab} {
     set capf [file join $dir ${cell}_cap.spice]
-    if {![file exists $capf]} { return [list 0 {} {} "no [file tail $capf] (run the layout step)"] }
-    set k [kpex_table $tab]
-    set m [kpex_magic $capf [file join $dir $cell.ext]]
+    if {![file exists $capf]} { error "no [file tail $capf] (run the layout step)" }
+    if {![file exists $tab]} { error "no [file tail $tab] (run the kpex step)" }
+    return [list [kpex_table $tab] [kpex_magic $capf [file join $dir $cell.ext]]]
+}
+
+# Per net totals of both tools: {ok magic kpex detail}; LOG: a file for the
+# comparison net by net, for the reader
+proc igdar::kpex_compare {cell k m {log {}}} {
     lassign [kpex_netmap $k $m] map un
     if {[llength $un]} { return [list 0 {} {} "nets in one tool and not the other: [join $un {, }]"] }
     lassign [kpex_totals $k $m $map] mt kt kinds
-    # the comparison, net by net, for the reader (kpex/compare.txt)
+    if {$log eq ""} { return [list 1 $mt $kt ""] }
     lassign [kpex_conventions] fac nw
     set t "# $cell: Magic C-only vs KLayout-PEX [dict get $k version] 2.5D, per net totals in fF\n"
     append t "# conventions: KLayout-PEX kinds x [join [lmap {a b} $fac {string cat $a=$b}] {, }]; Magic minus nwell $nw aF/um2\n"
@@ -293,7 +298,7 @@ proc igdar::kpex_compare {cell dir tab} {
         set kk [expr {[dict exists $kinds $n] ? [join [lmap {a b} [dict get $kinds $n] {format "%s %.4f" $a $b}] {, }] : ""}]
         append t "$n [format %.4f $mv] [format %.4f $kv] $r | $kk | [expr {[dict exists $inv $n] ? [dict get $inv $n] : {}}]\n"
     }
-    spit [file join [file dirname $tab] compare.txt] $t
+    spit $log $t
     return [list 1 $mt $kt ""]
 }
 
@@ -301,8 +306,144 @@ proc igdar::step_kpex {name} {
     set d [bdir $name]
     lassign [kpex_run $name $d] ok tab cpu
     if {!$ok} { return [result kpex $name 0 $tab] }
-    lassign [kpex_compare $name $d $tab] ok mt kt err
+    if {[catch {kpex_load $name $d $tab} km]} { return [result kpex $name 0 $km] }
+    lassign [kpex_compare $name {*}$km [file join $d kpex compare.txt]] ok mt kt err
     if {!$ok} { return [result kpex $name 0 $err] }
     lassign [kpex_verdict $name $mt $kt [kpex_listed $name]] ok det rows
     return [result kpex $name $ok $det $rows]
+}
+
+# A shape moved must move both tools' figure of its net the same way. BEFORE,
+# AFTER: {magic kpex} per net totals. Returns {ok detail}.
+proc igdar::kpex_move_verdict {net before after} {
+    set d {}; set txt {}
+    foreach i {0 1} tool {Magic KLayout-PEX} {
+        set b [lindex $before $i]; set a [lindex $after $i]
+        if {![dict exists $b $net] || ![dict exists $a $net]} { return [list 0 "no net $net in $tool's figures"] }
+        set x [expr {[dict get $a $net] - [dict get $b $net]}]
+        lappend d $x
+        lappend txt "$tool [format %+.4f $x] fF ([format %.4f [dict get $b $net]] -> [format %.4f [dict get $a $net]])"
+    }
+    lassign $d dm dk
+    set ok [expr {$dm * $dk > 0}]
+    set how [expr {$ok ? "both [expr {$dm > 0 ? {up} : {down}}]" : ($dm == 0 || $dk == 0 ? "one tool's figure did not move" : "they move apart")}]
+    return [list $ok "net $net: [join $txt {, }]: $how"]
+}
+
+# kpex-move CELL NET, in case mode (IGDAR_CASE: a copy of the cell with a shape
+# moved, built by the layout step): KLayout-PEX on the copy, both tools' totals
+# of NET against the cell's real ones (build/cells: its kpex step); printed only
+proc igdar::kpex_move {cell net} {
+    if {[case_dir] eq ""} { die "kpex-move: set IGDAR_CASE to the case folder of the moved shape" }
+    set real [file join $::root build cells $cell]
+    if {[catch {kpex_load $cell $real [file join $real kpex ${cell}_kpex.txt]} km0]} { die "kpex-move: the real cell: $km0" }
+    set d [bdir $cell]
+    lassign [kpex_run $cell $d] ok tab cpu
+    if {!$ok} { puts "IGDAR kpex-move $cell FAIL $tab"; return 0 }
+    if {[catch {kpex_load $cell $d $tab} km1]} { puts "IGDAR kpex-move $cell FAIL $km1"; return 0 }
+    set fig {}
+    foreach km [list $km0 $km1] what {real copy} {
+        lassign [kpex_compare $cell {*}$km] ok mt kt err
+        if {!$ok} { puts "IGDAR kpex-move $cell FAIL the $what: $err"; return 0 }
+        lappend fig [list $mt $kt]
+    }
+    lassign [kpex_move_verdict $net {*}$fig] ok det
+    puts "IGDAR kpex-move $cell [expr {$ok ? {PASS} : {FAIL}}] $det (the copy of [string map [list $::root/ {}] [case_dir]] against build/cells/$cell)"
+    return $ok
+}
+
+# A planted case of the kpex gate (tests/cases/kpex/*.txt): the verdict code on
+# a copy of a cell's real figures (build/cells/<cell>: Magic's C-only netlist
+# and KLayout-PEX's table of the kpex step) with one change; printed only.
+# Lines:
+#   cell NAME
+#   scale magic|kpex net N to R   that tool's capacitances on N times the factor
+#                                 that makes its total of N R times the other's
+#   add magic N M FF              a capacitor N-M in Magic's netlist (N a net
+#                                 KLayout-PEX lacks)
+#   listed FILE                   listed nets from FILE, not tests/cases/kpex/listed.txt
+#   moved magic|kpex net N F      instead of the net verdict, the move verdict
+#                                 from the real figures to a copy with that
+#                                 tool's capacitances on N times F (one line a tool)
+proc igdar::kpex_case {file} {
+    set cell ""; set ops {}; set lf ""; set moved {}
+    foreach l [split [slurp $file] \n] {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        switch -- [lindex $l 0] {
+            cell   { set cell [lindex $l 1] }
+            listed { set lf [file join $::root [lindex $l 1]] }
+            scale - add { lappend ops $l }
+            moved  { lappend moved [lrange $l 1 end] }
+            default { die "$file: unknown line '$l'" }
+        }
+    }
+    cell $cell kind
+    set d [file join $::root build cells $cell]
+    if {[catch {kpex_load $cell $d [file join $d kpex ${cell}_kpex.txt]} km]} { die "kpex-case: $km" }
+    lassign $km k m
+    set k0 $k; set m0 $m
+    foreach op $ops {
+        switch -- [lindex $op 0] {
+            add {
+                lassign $op - - a b v
+                dict lappend m caps [list $a $b all $v]
+                foreach n [list $a $b] { if {$n ni [dict get $m nets]} { dict lappend m nets $n } }
+            }
+            scale {
+                lassign $op - tool - net - r
+                lassign [kpex_netmap $k $m] map un
+                lassign [kpex_totals $k $m $map] mt kt
+                if {![dict exists $mt $net]} { die "$file: no net $net in $cell" }
+                # the part of the total on NET's capacitances scales, the rest (Magic's
+                # nwell term) stays: factor = (target - rest) / part
+                set i [expr {$tool eq "kpex"}]
+                set self [lindex [list $mt $kt] $i]; set other [lindex [list $kt $mt] $i]
+                set km0 [list $m $k]
+                set km0 [lreplace $km0 $i $i [kpex_scale_net [lindex $km0 $i] $tool $net 0.0 $map]]
+                set rest [dict get [lindex [kpex_totals [lindex $km0 1] [lindex $km0 0] $map] $i] $net]
+                set f [expr {($r * [dict get $other $net] - $rest) / ([dict get $self $net] - $rest)}]
+                if {$i} { set k [kpex_scale_net $k kpex $net $f $map] } else { set m [kpex_scale_net $m magic $net $f $map] }
+            }
+        }
+    }
+    set planted [concat $ops [lmap x $moved {string cat "moved " $x}]]
+    set what [expr {[llength $planted] ? "planted: [join $planted {; }] in a copy of build/cells/$cell's figures" : "build/cells/$cell's figures"}]
+    if {[llength $moved]} {
+        lassign [kpex_netmap $k $m] map un
+        set k1 $k; set m1 $m
+        foreach mv $moved {
+            lassign $mv tool - net f
+            if {$tool eq "kpex"} { set k1 [kpex_scale_net $k1 kpex $net $f $map] } else { set m1 [kpex_scale_net $m1 magic $net $f $map] }
+        }
+        set fig {}
+        foreach kk [list $k $k1] mm [list $m $m1] {
+            lassign [kpex_compare $cell $kk $mm] ok mt kt err
+            if {!$ok} { puts "IGDAR kpex-move $cell FAIL $err ($what)"; return 0 }
+            lappend fig [list $mt $kt]
+        }
+        lassign [kpex_move_verdict $net {*}$fig] ok det
+        puts "IGDAR kpex-move $cell [expr {$ok ? {PASS} : {FAIL}}] $det ($what)"
+        return $ok
+    }
+    lassign [kpex_compare $cell $k $m] ok mt kt err
+    set rows {}
+    if {$ok} { lassign [kpex_verdict $cell $mt $kt [kpex_listed $cell $lf]] ok err rows }
+    if {$lf ne ""} { append what ", listed nets from [string map [list $::root/ {}] $lf]" }
+    puts "IGDAR kpex $cell [expr {$ok ? {PASS} : {FAIL}}] $err ($what)"
+    foreach r $rows { puts "  UNMET [row_text $r]" }
+    return $ok
+}
+
+# TABLE (kpex_table or kpex_magic, of TOOL kpex or magic) with every
+# capacitance on net NET (Magic's name; MAP names KLayout-PEX's) times F
+proc igdar::kpex_scale_net {table tool net f map} {
+    set out {}
+    foreach c [dict get $table caps] {
+        set ends [lrange $c 0 1]
+        if {$tool eq "kpex"} { set ends [lmap x $ends {expr {[dict exists $map $x] ? [dict get $map $x] : $x}}] }
+        if {$net in $ends} { lset c 3 [expr {[lindex $c 3] * $f}] }
+        lappend out $c
+    }
+    dict set table caps $out
+    return $table
 }

@@ -1787,6 +1787,17 @@ proc igdar::main {argv} {
         lvs       { step_lvs [lindex $args 0] }
         pexcheck  { step_pexcheck [lindex $args 0] }
         kpex      { step_kpex [lindex $args 0] }
+        kpex-case {
+            # a planted case of the kpex gate: FILE (the verdict printed only)
+            if {[llength $args] != 1} { die "usage: igdar.tcl kpex-case tests/cases/kpex/CASE.txt" }
+            kpex_case [file join $::root [lindex $args 0]]
+        }
+        kpex-move {
+            # in case mode: CELL NET, the moved shape's copy against the real cell
+            if {[llength $args] != 2} { die "usage: IGDAR_CASE=FOLDER igdar.tcl kpex-move CELL NET" }
+            cell [lindex $args 0] kind
+            kpex_move {*}$args
+        }
         pexcheck-case {
             # a planted case of the pexcheck gate: FILE (the verdict printed only)
             if {[llength $args] != 1} { die "usage: igdar.tcl pexcheck-case tests/cases/pexcheck/CASE.txt" }

@@ -104,8 +104,8 @@ gate datapath_mc -limit "datapath Monte Carlo: every sample passes every check a
     -judges {{datapath-mc *}} -labels {sample}
 
 # ============================================================ the run itself
-gate env_check -limit "check-env stops with a clear error on a wrong kit name, a missing kit file or a Python without klayout" \
-    -judges {{check-env *}} -labels {kit kit_files python}
+gate env_check -limit "check-env stops with a clear error on a wrong kit name, a missing kit file, a Python without klayout or no KLayout-PEX" \
+    -judges {{check-env *}} -labels {kit kit_files python kpex}
 
 gate names -limit "an unknown cell or spec name stops with a clear error" \
     -judges {{names *}} -labels {cell spec}
@@ -155,7 +155,8 @@ case block_synth real_blocks -labels {unmapped} -verdict PASS -result block-synt
 case env_check nokit -labels {kit} -verdict FAIL -result cli-nokit
 case env_check no_kit_files -labels {kit_files} -verdict FAIL -result cli-no_kit_files
 case env_check python_no_klayout -labels {python} -verdict FAIL -result cli-python_no_klayout
-case env_check kit_ok -labels {kit kit_files python} -verdict PASS -result cli-kit_ok
+case env_check kpex_missing -labels {kpex} -verdict FAIL -result cli-kpex_missing
+case env_check kit_ok -labels {kit kit_files python kpex} -verdict PASS -result cli-kit_ok
 
 case names unknown_cell -labels {cell} -verdict FAIL -result cli-unknown_cell
 case names unknown_spec -labels {spec} -verdict FAIL -result cli-unknown_spec
@@ -696,3 +697,39 @@ case pexcheck known_3.5_case -labels {known} -verdict FAIL -expect {net Y total 
 case pexcheck known_2.5_case -labels {known} -verdict PASS -expect {net Y total 0.3795 fF (known 0.3891)} \
     -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/known_2.5_case.txt} \
     -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/known_2.5_case.txt tests/cases/pexcheck/known.txt tests/cases/pexcheck/known_2.5.txt}
+
+# kpex: the extraction checked by a second tool. KLayout-PEX's 2.5D engine on
+# each cell's GDS against Magic's C-only netlist, net by net, the tools'
+# conventions aligned in one place (scripts/kpex.tcl kpex_conventions).
+gate kpex -limit "KLayout-PEX's 2.5D extraction of each cell's GDS against Magic's C-only netlist, conventions aligned (scripts/kpex.tcl kpex_conventions): every net's total over 0.1 fF within 15 %, or listed (tests/cases/kpex/listed.txt) and then an UNMET row with its numbers (a listed net within 15 % fails); a net in one tool only fails; a shape moved 40 nm moves both tools' figure of its net the same way" \
+    -judges {{kpex *}} -labels {net_high net_low listed net_missing geometry}
+
+# the verdict code on copies of igdar__inv_1's real figures (tests/cases/kpex/*.txt,
+# igdar::kpex_case): KLayout-PEX's total of Y made 16 % over / under Magic's must
+# FAIL, 14 % PASS; Y listed and 16 % over PASSes with its UNMET row, listed and
+# within fails; a capacitor to a net only Magic has must FAIL naming it. The
+# geometry: the li1 strap of inv_1's Y moved 40 nm toward A's gate contact,
+# extracted by both tools (tests/cases/gates/geom_kpex_move), must move both
+# figures of Y the same way; copies of the real figures with only Magic's Y
+# moved, or the two moved apart, must FAIL.
+case kpex real_cells -labels {net_high net_low listed net_missing} -verdict PASS -result {kpex igdar__*}
+foreach {c v l e} {
+    net_high_16 FAIL net_high {net Y KLayout-PEX 0.4403 fF, Magic 0.3795 fF (+16.00%)}
+    net_high_14 PASS net_high {worst net Y +14.00%}
+    net_low_16  FAIL net_low  {net Y KLayout-PEX 0.3188 fF, Magic 0.3795 fF (-16.00%)}
+    net_low_14  PASS net_low  {worst net Y -14.00%}
+    listed_off  PASS listed   {UNMET extraction tools disagree | igdar__inv_1 net Y (planted for the gate case) | KLayout-PEX 0.4403 fF, Magic 0.3795 fF (+16.00%)}
+    listed_within FAIL listed {net Y KLayout-PEX 0.3824 fF, Magic 0.3795 fF (+0.75%) is listed as off but is within 15 %}
+    net_missing FAIL net_missing {nets in one tool and not the other: Magic net stray_m1}
+    moved_magic_only FAIL geometry {one tool's figure did not move}
+    moved_apart FAIL geometry {they move apart}
+    moved_both  PASS geometry {both down}
+} {
+    case kpex $c -labels [list $l] -verdict $v -expect $e \
+        -run [list tclsh scripts/igdar.tcl kpex-case tests/cases/kpex/$c.txt] \
+        -needs [list build/cells/igdar__inv_1/kpex.result scripts/kpex.tcl tests/cases/kpex/$c.txt tests/cases/kpex/listed.txt tests/cases/kpex/listed_inv1_Y.txt]
+}
+case kpex moved_40nm -labels {geometry} -verdict PASS \
+    -run {env IGDAR_CASE=tests/cases/gates/geom_kpex_move sh -c "tclsh scripts/igdar.tcl layout igdar__inv_1 && tclsh scripts/igdar.tcl kpex-move igdar__inv_1 Y"} \
+    -needs {build/cells/igdar__inv_1/kpex.result scripts/kpex.tcl scripts/kpex_caps.py scripts/kpex-requirements.txt} \
+    -expect {IGDAR layout igdar__inv_1 PASS} -expect {both up}
