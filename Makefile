@@ -10,6 +10,8 @@ TCLSH   ?= tclsh
 # environment with scripts/kpex-requirements.txt (.ci/run makes it); check-env
 # stops when it is missing or not the pinned version
 export KPEX_VENV ?= build/kpex-venv
+# its LVS of every cell in one KLayout process (scripts/kpex.tcl step_kpex_lvs)
+KPEX_LVS := build/kpex/lvs.done
 IGDAR   := $(TCLSH) scripts/igdar.tcl
 B       := build/cells
 # The spec (tech/spec.tcl) gives the corners per supply (named as the kit names
@@ -94,7 +96,7 @@ $(B)/$(1)/lefcheck.result: $(B)/$(1)/layout.result scripts/lefcheck.py
 $(B)/$(1)/pexcheck.result: $(B)/$(1)/layout.result scripts/lib.tcl tests/cases/pexcheck/known.txt
 	@$(IGDAR) pexcheck $(1)
 # KLayout-PEX's 2.5D extraction of the GDS against Magic's C-only netlist, net by net
-$(B)/$(1)/kpex.result: $(B)/$(1)/layout.result scripts/kpex.tcl scripts/kpex_caps.py scripts/kpex-requirements.txt $(wildcard tests/cases/kpex/listed.txt)
+$(B)/$(1)/kpex.result: $(B)/$(1)/layout.result $(KPEX_LVS) scripts/kpex.tcl scripts/kpex_caps.py scripts/kpex-requirements.txt $(wildcard tests/cases/kpex/listed.txt)
 	@$(IGDAR) kpex $(1)
 $(foreach k,$(call libcorners,$(1)),build/char/$(k)/$(1).dat): build/char/%/$(1).dat: $(B)/$(1)/layout.result $(B)/$(1)/schematic.result $(BIASLAY) char/liberty.tcl $(call srcdir,$(1))cell.tcl $(SPEC)
 	@$(IGDAR) char $$* $(1)
@@ -108,6 +110,8 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 LAYOUTS := $(CELLS:%=$(B)/%/layout.result)
+$(KPEX_LVS): $(LAYOUTS) scripts/kpex.tcl scripts/kpex_caps.py scripts/kpex_lvs.rb scripts/kpex-requirements.txt
+	@$(IGDAR) kpex-lvs && mkdir -p $(@D) && touch $@
 CHECKS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.result $(B)/$(c)/lvs.result $(B)/$(c)/lefcheck.result $(B)/$(c)/pexcheck.result $(B)/$(c)/kpex.result)
 
 # ---- views: LEF and Liberty regenerated in build/views, compared with lef/ lib/

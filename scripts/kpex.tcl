@@ -250,6 +250,27 @@ proc igdar::kpex_listed {cell {file {}}} {
     return $out
 }
 
+# KLayout-PEX's LVS (its nets) of every cell in one KLayout process, each
+# cell's database in build/cells/<cell>/kpex_lvs: starting KLayout costs more
+# than the deck on a cell (measured 3.3 s and 1.4 s of CPU), and the kpex step
+# of each cell reads it when it is newer than the cell's GDS (else KLayout-PEX
+# runs the deck itself, as on a gate case's copy). Never fails the build: a
+# database not written only costs its cell's step the time.
+proc igdar::step_kpex_lvs {cells} {
+    set d [file join $::root build kpex]
+    file mkdir $d
+    set rows {}
+    foreach c $cells {
+        set gds [file join [bdir $c] $c.gds]
+        if {[file exists $gds]} { lappend rows "$gds $c [file join [bdir $c] kpex_lvs]" }
+    }
+    spit [file join $d lvs.list] [join $rows \n]\n
+    lassign [run [kpex_python] [file join $::root scripts kpex_caps.py] --lvs [file join $d lvs.list]] st out
+    spit [file join $d lvs.log] $out
+    set n [regexp -all -line {^kpex_lvs: \S+ written$} $out]
+    puts "kpex-lvs: $n of [llength $cells] LVS databases written (build/kpex/lvs.log)"
+}
+
 # Run KLayout-PEX on CELL's GDS in DIR (folder kpex/), its table there.
 # Returns {ok table-file-or-error cpu-seconds}.
 proc igdar::kpex_run {cell dir} {
@@ -261,8 +282,10 @@ proc igdar::kpex_run {cell dir} {
     file delete -force $rd
     file mkdir $rd
     set tab [file join $rd ${cell}_kpex.txt]
+    set db [file join $dir kpex_lvs $cell.lvsdb.gz]
+    set db [expr {[file exists $db] && [file mtime $db] >= [file mtime $gds] ? [list $db] : {}}]
     set t0 [clock milliseconds]
-    lassign [run $py [file join $::root scripts kpex_caps.py] $gds $cell $rd $tab] st out
+    lassign [run $py [file join $::root scripts kpex_caps.py] $gds $cell $rd $tab {*}$db] st out
     spit [file join $rd kpex_caps.log] $out
     if {$st || ![file exists $tab]} {
         set e [lindex [regexp -all -inline -line {^.*(?:Error|ERROR|error|kpex_caps:).*$} $out] end]

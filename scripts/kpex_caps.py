@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """KLayout-PEX's 2.5D capacitance extraction of one cell, as a table for igdar::kpex.
 
-usage: kpex_caps.py CELL.gds CELL RUN_DIR OUT.txt
+usage: kpex_caps.py CELL.gds CELL RUN_DIR OUT.txt [LVSDB]
+       kpex_caps.py --lvs LIST
 Runs `kpex extract --pdk sky130A --2.5D --mode CC` (KLayout LVS for the nets,
-then the analytical engine) and writes OUT.txt, one record a line:
+then the analytical engine; with LVSDB, the nets of an LVS database that
+--lvs wrote) and writes OUT.txt, one record a line:
   version KPEX_VERSION
   substrate NAME...             the substrate's names (in the cap lines, in the netlist)
   net NAME                      every net of the LVS netlist
@@ -14,14 +16,20 @@ then the analytical engine) and writes OUT.txt, one record a line:
                                 an edge along a transistor channel)
 The sum of a pair's cap lines is checked against the engine's own summary (the
 figures of the netlist it writes); a difference stops with an error.
+--lvs: KLayout-PEX's LVS on every layout of LIST (lines "CELL.gds CELL DIR",
+DIR/CELL.lvsdb.gz written) in one KLayout process (scripts/kpex_lvs.rb), with
+the deck, parameters and dummy schematic KLayout-PEX itself uses.
 Runs with the Python of build/kpex-venv (klayout-pex pinned in .ci/run).
 """
 import os
+import subprocess
 import sys
 from collections import defaultdict
 
 import klayout.db as kdb
+from klayout_pex.klayout.lvs_runner import LVSRunner
 from klayout_pex.kpex_cli import KpexCLI
+from klayout_pex.pdk_config import PDK
 from klayout_pex.rcx25 import extraction_results as xr
 from klayout_pex.version import __version__
 
@@ -51,9 +59,14 @@ def on_channel(edge, channels):
     return any(p.inside(middle) for p in channels.each())
 
 
-def main(gds, cell, run_dir, out):
+# one thread for KLayout's LVS (KLayout-PEX asks for 22; make runs the cells side by side)
+LVSRunner.SCRIPT_PARAMETERS['thr'] = '1'
+
+
+def main(gds, cell, run_dir, out, lvsdb=None):
     cli = CLI()
-    cli.main(['kpex', 'extract', '--pdk', 'sky130A', '--2.5D', '--mode', 'CC', '--gds', gds, '--cell', cell,
+    src = ['--lvsdb', lvsdb] if lvsdb else ['--gds', gds]
+    cli.main(['kpex', 'extract', '--pdk', 'sky130A', '--2.5D', '--mode', 'CC', *src, '--cell', cell,
               '--out-dir', run_dir, '--threads', '1', '--cache-lvs', 'false', '--log-level', 'warning'])
     ctx = cli.ctx
     res = cli.rcx25_extraction_results.cell_extraction_results[cell]
@@ -98,7 +111,37 @@ def main(gds, cell, run_dir, out):
         f.write('\n'.join(lines) + '\n')
 
 
+def lvs_batch(listfile):
+    rows = []
+    with open(listfile, encoding='utf-8') as f:
+        for line in f:
+            if line.split():
+                gds, cell, d = line.split()
+                os.makedirs(d, exist_ok=True)
+                sch = os.path.join(d, f"{cell}_dummy_schematic.spice")
+                with open(sch, 'w', encoding='utf-8') as g:  # as KLayout-PEX writes it
+                    g.write(f".subckt {cell} VDD VSS\n.ends\n.end\n")
+                report = os.path.join(d, f"{cell}.lvsdb.gz")
+                if os.path.exists(report):
+                    os.remove(report)
+                rows.append(f"{os.path.abspath(gds)} {report} {os.path.join(d, cell + '_extracted.cir')} {sch}\n")
+    batch = os.path.abspath(listfile) + '.rows'
+    with open(batch, 'w', encoding='utf-8') as f:
+        f.writelines(rows)
+    params = {**LVSRunner.SCRIPT_PARAMETERS, 'verbose': 'false'}
+    deck = PDK.SKY130A.config.pex_lvs_script_path
+    rb = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'kpex_lvs.rb')
+    exe = os.environ.get('KPEX_KLAYOUT_EXE', 'klayout')
+    r = subprocess.run([exe, '-b', '-r', rb, '-rd', f"deck={deck}", '-rd', f"list={batch}",
+                        '-rd', 'params=' + ','.join(f"{k}={v}" for k, v in params.items())],
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    print('\n'.join(l for l in (r.stdout + r.stderr).splitlines() if 'Memory Usage' not in l))
+    return r.returncode
+
+
 if __name__ == '__main__':
-    if len(sys.argv) != 5:
+    if len(sys.argv) == 3 and sys.argv[1] == '--lvs':
+        sys.exit(lvs_batch(sys.argv[2]))
+    if len(sys.argv) not in (5, 6):
         sys.exit(__doc__)
     main(*[os.path.abspath(a) if i != 1 else a for i, a in enumerate(sys.argv[1:])])

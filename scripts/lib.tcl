@@ -1787,6 +1787,7 @@ proc igdar::main {argv} {
         lvs       { step_lvs [lindex $args 0] }
         pexcheck  { step_pexcheck [lindex $args 0] }
         kpex      { step_kpex [lindex $args 0] }
+        kpex-lvs  { step_kpex_lvs [expr {[llength $args] ? $args : $order}] }
         kpex-case {
             # a planted case of the kpex gate: FILE (the verdict printed only)
             if {[llength $args] != 1} { die "usage: igdar.tcl kpex-case tests/cases/kpex/CASE.txt" }

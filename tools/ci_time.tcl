@@ -9,7 +9,7 @@ set stages {
     lvs        {cells/*/lvs.result}
     lefcheck   {cells/*/lefcheck.result}
     pexcheck   {cells/*/pexcheck.result}
-    kpex       {cells/*/kpex.result}
+    kpex       {kpex/lvs.done cells/*/kpex.result}
     sim        {sim/*/*.done}
     char       {char/*/*.dat}
     liberty    {views/lib/*.lib}
