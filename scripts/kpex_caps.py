@@ -19,7 +19,7 @@ figures of the netlist it writes); a difference stops with an error.
 --lvs: KLayout-PEX's LVS on every layout of LIST (lines "CELL.gds CELL DIR",
 DIR/CELL.lvsdb.gz written) in one KLayout process (scripts/kpex_lvs.rb), with
 the deck, parameters and dummy schematic KLayout-PEX itself uses.
-Runs with the Python of build/kpex-venv (klayout-pex pinned in .ci/run).
+Runs with the Python of build/kpex-venv (.ci/run installs scripts/kpex-requirements.txt there).
 """
 import os
 import subprocess

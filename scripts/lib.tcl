@@ -52,6 +52,8 @@ proc igdar::env_check {{full 0}} {
         if {[catch {exec $py -c "import klayout.db" 2>@1} m]} { die "$py cannot import klayout.db: [string range $m 0 200]" }
     }
     # KLayout-PEX (the kpex step) in its virtual environment, at the pinned version
+    # (kpex_python is scripts/kpex.tcl's, which igdar.tcl sources and the test
+    # runners, reading results only, do not)
     if {[llength [info commands kpex_python]]} {
         set kpy [kpex_python]
         regexp -line {^klayout-pex==(\S+)} [slurp [file join $::root scripts kpex-requirements.txt]] -> pin
