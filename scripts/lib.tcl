@@ -51,6 +51,17 @@ proc igdar::env_check {{full 0}} {
     foreach py $pys {
         if {[catch {exec $py -c "import klayout.db" 2>@1} m]} { die "$py cannot import klayout.db: [string range $m 0 200]" }
     }
+    # KLayout-PEX (the kpex step) in its virtual environment, at the pinned version
+    # (kpex_python is scripts/kpex.tcl's, which igdar.tcl sources and the test
+    # runners, reading results only, do not)
+    if {[llength [info commands kpex_python]]} {
+        set kpy [kpex_python]
+        regexp -line {^klayout-pex==(\S+)} [slurp [file join $::root scripts kpex-requirements.txt]] -> pin
+        if {[catch {exec $kpy -c "import klayout_pex.version as v; print(v.__version__)" 2>@1} m]} {
+            die "KLayout-PEX not found: $kpy cannot import klayout_pex ([string range $m 0 120]); .ci/run installs it (a Python >= 3.12 venv in KPEX_VENV, default build/kpex-venv, with scripts/kpex-requirements.txt)"
+        }
+        if {[string trim $m] ne $pin} { die "KLayout-PEX [string trim $m] in $kpy, the kpex step wants $pin (scripts/kpex-requirements.txt; .ci/run reinstalls it)" }
+    }
 }
 
 proc igdar::pdkfile {f} { variable pdk; return [file join $pdk $f] }
@@ -327,7 +338,7 @@ proc igdar::result {step what ok detail {unmet {}}} {
     if {[case_dir] ne ""} {
         file mkdir [file join [case_build] results]
         spit [file join [case_build] results $step-$what.result] $text
-    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|pexcheck|sim-.*|char-.*)$} $step]} {
+    } elseif {[dict exists $::igdar::cells $what] && [regexp {^(schematic|layout|drc|lvs|lefcheck|pexcheck|kpex|sim-.*|char-.*)$} $step]} {
         spit [file join [bdir $what] $step.result] $text
     } else {
         file mkdir [file join $::root build results]
@@ -1830,12 +1841,12 @@ proc igdar::main {argv} {
     env_check [expr {$step eq "check-env"}]
     load_registry
     # the steps that take a cell name: an unknown one stops here with a clear error
-    if {$step in {lefcheck schematic layout drc lvs pexcheck}} { cell [lindex $args 0] kind }
+    if {$step in {lefcheck schematic layout drc lvs pexcheck kpex}} { cell [lindex $args 0] kind }
     if {$step eq "char"} { cell [lindex $args 1] kind }
     switch -- $step {
         check-env {
             set m [expr {[lindex [magic_cmd] 0] eq "setarch" ? "magic without address randomisation" : "magic WITH address randomisation (setarch -R refused): extraction may vary in the last digit"}]
-            puts "IGDAR check-env PASS kit $::igdar::pdk; $m"
+            puts "IGDAR check-env PASS kit $::igdar::pdk; $m; KLayout-PEX in [kpex_python]"
         }
         list      { puts [join $order \n] }
         list-sim  { puts [join [lmap c $order {expr {[cell $c kind] in {logic tie decap bias} ? $c : [continue]}}] \n] }
@@ -1889,6 +1900,19 @@ proc igdar::main {argv} {
             dict set cut v(y) [lreplace $vs 100 100 [expr {[lindex $vs 100] + [lindex $args 0]}]]
             lassign [models_verdict $full [dict merge $full $cut]] ok txt
             puts "IGDAR models-check case [expr {$ok ? "PASS" : "FAIL"}] v(y) moved by [lindex $args 0] V at one sample: $txt"
+        }
+        kpex      { step_kpex [lindex $args 0] }
+        kpex-lvs  { step_kpex_lvs [expr {[llength $args] ? $args : $order}] }
+        kpex-case {
+            # a planted case of the kpex gate: FILE (the verdict printed only)
+            if {[llength $args] != 1} { die "usage: igdar.tcl kpex-case tests/cases/kpex/CASE.txt" }
+            kpex_case [file join $::root [lindex $args 0]]
+        }
+        kpex-move {
+            # in case mode: CELL NET, the moved shape's copy against the real cell
+            if {[llength $args] != 2} { die "usage: IGDAR_CASE=FOLDER igdar.tcl kpex-move CELL NET" }
+            cell [lindex $args 0] kind
+            kpex_move {*}$args
         }
         pexcheck-case {
             # a planted case of the pexcheck gate: FILE (the verdict printed only)
