@@ -2,28 +2,51 @@
 # netlists, runs one deck per corner (models load once), and writes NLDM
 # Liberty. Sourced by scripts/igdar.tcl (namespace igdar).
 #
-# Conventions: delays 50 %-50 %; transitions 35 %-65 % of VDD (slew_derate 1):
-# the MOS-NDR C-elements hold high at ~2.3 V of 3.3 V with one input on (70 %) and
-# reach ~2.6 V with all on, so wider thresholds miss their edges; input slews are
-# 35-65 times of a ramp. The MOS-NDR cells' output edges start from held levels
-# (a tracking C4 holds low at up to 40 % of VDD), so their transitions are twice
-# the 50-65 % (rise) / 50-35 % (fall) time, equal to 35-65 on a linear edge.
+# Conventions: delays 50 %-50 %; transitions between the slew thresholds
+# slew_lo / slew_hi of VDD on the real edge (slew_derate 1), input ramps linear
+# with the table's slew between the same thresholds. The MOS-NDR C-elements'
+# Y is reduced swing and starts its edges from held levels: a fall from H1
+# (one input on), a rise from L2 (N-1 on). reports/ndr.md and ndr_5v0.md give
+# H1 >= 0.615 VDD and L2 <= 0.31 VDD over their corners, so the thresholds sit
+# at 40 % and 55 %; the char step measures the levels an edge starts from at
+# each Liberty corner and fails when either margin is under held_margin (it
+# prints them). An edge that does not cross a threshold fails the
+# characterisation (cell, arc, corner and level named).
 # Energies in pJ (V x pF):
 # rise_power = E(VDD) - C_load*VDD^2, fall_power = E(VDD), so that
 # internal + the tool's C V^2 / 2 per transition equals the supply energy.
 
 namespace eval igdar::char {
-    variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, 35-65 %
+    variable slew_lo 0.40
+    variable slew_hi 0.55
+    variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, between the slew thresholds
     variable loads {0.001 0.005 0.01 0.025 0.05} ;# pF
     # weak drivers (the MOS-NDR C-elements reset through the valley current,
     # ~1 uA): a smaller load range and a longer edge window
     variable loads_weak {0.001 0.002 0.005 0.01 0.02}
     variable half_weak 40.0
-    variable half 20.0                           ;# ns per edge window (input capacitance)
     # arcs of ordinary cells: each slew gets its own window, half of it
-    # 2 x (input ramp + settle): long enough for the slowest edge, short for the fast
+    # input ramp + 2 x settle: long enough for the slowest edge, short for the fast
     variable settle 3.0
     variable t0 1.0                              ;# ns, first edge starts
+    # C-element arcs start settled: the other inputs switch LEAD ns before the
+    # related pin, and Y must then be flat (moved < flat x VDD in the last ns).
+    # A MOS-NDR Y drifts from H2 to H1 (L1 to L2) for ~10 ns at 20 fF (ss
+    # 100 C: 2.164 V 5 ns after the others, 2.115 V at 10 ns, 2.111 V at 20 ns)
+    variable lead 3.0
+    variable lead_weak 15.0
+    variable flat 0.002
+    # input capacitance: the pin ramps over capramp ns (full rail) once per
+    # state of the other pins, each edge's charge integrated over caphalf ns
+    variable capramp 3.333
+    variable caphalf 10.0
+    variable caphalf_weak 10.0
+}
+
+# Full-rail time of a linear input ramp whose slew (between the thresholds) is S.
+proc igdar::char::ramp {s} {
+    variable slew_lo; variable slew_hi
+    return [expr {$s / ($slew_hi - $slew_lo)}]
 }
 
 # -------------------------------------------------------------- truth tables
@@ -41,11 +64,11 @@ proc igdar::char::bits {k n} {
     return $s
 }
 
-# Check the -func strings against the Verilog model over every input vector.
-# Returns {ok message}.
-proc igdar::char::check_functions {name} {
+# Check the -func strings (FUNCS in their place, if given) against the
+# Verilog model over every input vector. Returns {ok message}.
+proc igdar::char::check_functions {name {funcs {}}} {
     lassign [igdar::io $name] ins outs
-    set funcs [igdar::cell $name func]
+    if {![llength $funcs]} { set funcs [igdar::cell $name func] }
     set n [llength $ins]
     set vecs {}
     for {set k 0} {$k < (1 << $n)} {incr k} { lappend vecs [bits $k $n] }
@@ -115,114 +138,162 @@ proc igdar::char::bench {tag name drives load} {
     return $t
 }
 
-# PWL of an input that rises at t0 and falls at t0+half, given 35-65 slew.
-proc igdar::char::pulse {vdd slew half} {
-    variable t0
-    set r [expr {$slew / 0.3}]
-    set a $t0; set b [expr {$t0 + $r}]
-    set c [expr {$t0 + $half}]; set d [expr {$c + $r}]
-    return "PWL(0 0 ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0)"
-}
-
 proc igdar::char::dc {v} { return "DC $v" }
 
 # Half-window (ns) of the arc window for input slew S: fixed for the weak
-# MOS-NDR cells (their reset waits for the valley current), else 2 x (ramp + settle).
+# MOS-NDR cells (their reset waits for the valley current), else ramp + 2 x settle.
 proc igdar::char::half_of {s weak} {
     variable settle
     if {$weak} { return $igdar::char::half_weak }
-    return [expr {2 * ($s / 0.3 + $settle)}]
+    return [expr {[ramp $s] + 2 * $settle}]
 }
 
-# Windows of one bench: a list of {base half}, one per slew, back to back;
-# each is t0 + 2 x half long, so an edge's energy window (0.95 half after it)
-# ends before the next window's first input moves.
-proc igdar::char::windows {slews weak {m 2}} {
+# Windows of one bench: a list of {base half lead}, one per slew, back to back.
+# In a window the related pin's M edges start at base + t0 + lead + k (half +
+# lead) (lead: the C-elements' other inputs switch that long before); an edge's
+# energy window (0.95 half after it) ends before anything else moves.
+proc igdar::char::windows {slews weak m lead} {
     variable t0
     set b 0.0
     set out {}
     foreach s $slews {
         set h [half_of $s $weak]
-        lappend out [list $b $h]
-        set b [expr {$b + $t0 + $m * $h}]
+        lappend out [list $b $h $lead]
+        set b [expr {$b + $t0 + $m * ($h + $lead)}]
     }
     return $out
 }
 
-# Latch enable arc, per window {base half}: the data pin rises while EN is low,
-# EN pulses (Q rises at its rising edge), the data pin falls while EN is low,
-# EN pulses again (Q falls).  EN starts high for 0.05 ns so the DC state is
-# the transparent one with the data low (Q low).  Returns {en_pwl data_pwl}.
-proc igdar::char::latch_en {vdd slews wins} {
+# Start of edge K of window W (the input begins to move), ns.
+proc igdar::char::edge_at {w k} {
     variable t0
+    lassign $w b h l
+    return [expr {$b + $t0 + $l + $k * ($h + $l)}]
+}
+
+# Latch enable arc, per window {base half lead}: the data pin rises while EN is
+# low, EN pulses (Q rises at its rising edge), the data pin falls while EN is
+# low, EN pulses again (Q falls).  EN starts high for 0.05 ns so the DC state
+# is the transparent one with the data low (Q low).  Returns {en_pwl data_pwl}.
+proc igdar::char::latch_en {vdd slews wins} {
     set e "0 $vdd 0.05n $vdd 0.1n 0"
     set d "0 0"
     foreach s $slews w $wins {
         lassign $w b h
-        set r [expr {$s / 0.3}]
+        set r [ramp $s]
         foreach k {0 2} {
-            set a [expr {$b + $t0 + $k * $h}]
+            set a [edge_at $w $k]
             append e " ${a}n 0 [expr {$a + $r}]n $vdd [expr {$a + $h}]n $vdd [expr {$a + $h + $r}]n 0"
         }
-        set f [expr {$b + $t0 + 1.5 * $h}]
+        set f [expr {[edge_at $w 0] + 1.5 * $h}]
         append d " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${f}n $vdd [expr {$f + 0.05}]n 0"
     }
     return [list "PWL($e)" "PWL($d)"]
 }
 
-# PWL of an input pulsed once per window {base half}: it rises at base + t0
-# with the window's slew (35-65) and falls half later.
+# PWL of an input pulsed once per window: it rises at edge 0 with the window's
+# slew and falls at edge 1.
 proc igdar::char::train {vdd slews wins} {
-    variable t0
     set p "0 0"
     foreach s $slews w $wins {
-        lassign $w base half
-        set r [expr {$s / 0.3}]
-        set a [expr {$base + $t0}]; set b [expr {$a + $r}]
-        set c [expr {$a + $half}]; set d [expr {$c + $r}]
-        append p " ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0"
+        set r [ramp $s]
+        set a [edge_at $w 0]; set c [edge_at $w 1]
+        append p " ${a}n 0 [expr {$a + $r}]n $vdd ${c}n $vdd [expr {$c + $r}]n 0"
     }
     return "PWL($p)"
 }
 
-# The other inputs of a C-element bench, per window: high from 0.25 ns into
-# it until the middle of the pulse of the input under test (see run_corner).
+# The other inputs of a C-element bench, per window: high from 0.2 ns into it
+# (lead + 0.8 ns before the related pin rises) until lead before it falls,
+# just after the rising edge's energy window.
 proc igdar::char::others {vdd wins} {
-    variable t0
     set p "0 0"
     foreach w $wins {
-        lassign $w b half
-        set m [expr {$b + $t0 + $half / 2}]
+        lassign $w b h l
+        set m [expr {[edge_at $w 1] - $l}]
         append p " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0"
     }
     return "PWL($p)"
+}
+
+# Input-capacitance bench of pin P: one sub-window of t0 + 2 half per state of
+# the other pins (STATES: a list of dicts pin -> 0/1); the other pins take the
+# state 0.1 ns into it, P rises at t0 and falls at t0 + half.  Returns the
+# drives dict.
+proc igdar::char::cap_drives {vdd p states half} {
+    variable t0; variable capramp
+    set pp "0 0"
+    set pq [dict create]
+    set k 0
+    foreach st $states {
+        set b [expr {$k * ($t0 + 2 * $half)}]
+        set a [expr {$b + $t0}]; set c [expr {$a + $half}]
+        append pp " ${a}n 0 [expr {$a + $capramp}]n $vdd ${c}n $vdd [expr {$c + $capramp}]n 0"
+        dict for {q v} $st {
+            set x [expr {$v ? $vdd : 0}]
+            if {![dict exists $pq $q]} { dict set pq $q "0 $x" }
+            dict append pq $q " [expr {$b + 0.1}]n [lindex [dict get $pq $q] end] [expr {$b + 0.15}]n $x"
+        }
+        incr k
+    }
+    set drives [dict create $p "PWL($pp)"]
+    dict for {q v} $pq { dict set drives $q "PWL($v)" }
+    return $drives
 }
 
 # -------------------------------------------------------------- waveform math
 # first time after tmin (and before tmax, if given) where v crosses level in
 # direction dir (1 up, 0 down)
 proc igdar::char::cross {ts vs level dir tmin {tmax {}}} {
+    set k [first_at $ts $tmin]
     set n [llength $ts]
-    for {set k 1} {$k < $n} {incr k} {
-        set t1 [lindex $ts $k]
-        if {$t1 < $tmin} continue
+    for {incr k} {$k < $n} {incr k} {
         if {$tmax ne "" && [lindex $ts [expr {$k-1}]] > $tmax} { return "" }
         set v0 [lindex $vs [expr {$k-1}]]; set v1 [lindex $vs $k]
         if {($dir && $v0 < $level && $v1 >= $level) || (!$dir && $v0 > $level && $v1 <= $level)} {
-            set t0 [lindex $ts [expr {$k-1}]]
+            set t0 [lindex $ts [expr {$k-1}]]; set t1 [lindex $ts $k]
             return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
         }
     }
     return ""
 }
 
+# index of the last time point at or before t (0 if none)
+proc igdar::char::first_at {ts t} {
+    set lo 0; set hi [expr {[llength $ts] - 1}]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi + 1) / 2}]
+        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
+    }
+    return $lo
+}
+
+# v at time t, linear between the saved points
+proc igdar::char::value_at {ts vs t} {
+    set k [first_at $ts $t]
+    if {$k >= [llength $ts] - 1} { return [lindex $vs end] }
+    set t0 [lindex $ts $k]; set t1 [lindex $ts [expr {$k+1}]]
+    set v0 [lindex $vs $k]; set v1 [lindex $vs [expr {$k+1}]]
+    return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+}
+
+# lappend to the list at KEYS... of the nested dict in variable DV
+proc igdar::char::nlappend {dv args} {
+    upvar 1 $dv d
+    set keys [lrange $args 0 end-1]
+    set l [expr {[dict exists $d {*}$keys] ? [dict get $d {*}$keys] : {}}]
+    lappend l [lindex $args end]
+    dict set d {*}$keys $l
+}
+
 # integral of vs over [a, b] (trapezoid)
 proc igdar::char::integrate {ts vs a b} {
     set s 0.0
     set n [llength $ts]
-    for {set k 1} {$k < $n} {incr k} {
+    for {set k [expr {max(1, [first_at $ts $a])}]} {$k < $n} {incr k} {
         set t0 [lindex $ts [expr {$k-1}]]; set t1 [lindex $ts $k]
-        if {$t1 <= $a || $t0 >= $b} continue
+        if {$t0 >= $b} break
+        if {$t1 <= $a} continue
         set v0 [lindex $vs [expr {$k-1}]]; set v1 [lindex $vs $k]
         set s [expr {$s + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
@@ -235,27 +306,22 @@ proc igdar::char::integrate {ts vs a b} {
 # as long, so they get their own deck: an idle bench costs as much per time
 # step as a busy one); "noen" everything else.
 proc igdar::char::run_corner {corner names {only {}} {part {}}} {
-    variable slews
-    variable t0
+    variable slews; variable t0; variable slew_lo; variable slew_hi; variable flat
     # a deck holds cells of one drive class; local copies, the namespace
     # values stay as they are for the next call
-    set loads $igdar::char::loads
-    set half $igdar::char::half
     set weak [expr {[igdar::cell [lindex $names 0] seq] eq "ndr"}]
-    if {$weak} {
-        set loads $igdar::char::loads_weak
-        set half $igdar::char::half_weak
-    }
+    set loads [expr {$weak ? $igdar::char::loads_weak : $igdar::char::loads}]
+    set caphalf [expr {$weak ? $igdar::char::caphalf_weak : $igdar::char::caphalf}]
     set c [dict get $igdar::corners $corner]
     set vdd [dict get $c vdd]
     set d [file join $::root build char $corner]
     file mkdir $d
-    set deck "* Igdar characterisation at $corner (generated)\n"
-    append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
+    set deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
     set plan {}
     set inc {}
     set tarc 0.0
+    set capbenches {}
     foreach name $names {
         if {[igdar::cell $name kind] ni {logic tie}} continue
         lappend inc [file join [igdar::bdir $name] ${name}_pex.spice] {*}[lindex [igdar::bias_bench $name inc vdd] 0]
@@ -298,18 +364,20 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
                 if {![llength $sis]} { incr li; continue }
                 set tag "a${ai}_${li}_$name"
                 set ss [lmap si $sis {lindex $slews $si}]
-                set mode [expr {[lindex $sides 0] eq "LATCHEN" ? "en" : ""}]
+                set mode [expr {[lindex $sides 0] eq "LATCHEN" ? "en" : ($sides eq "SEQ" ? "seq" : "")}]
                 if {($part eq "en" && $mode ne "en") || ($part eq "noen" && $mode eq "en")} break
-                set wins [windows $ss $weak [expr {$mode eq "en" ? 4 : 2}]]
+                set lead [expr {$mode ne "seq" ? 0.0 : ($weak ? $igdar::char::lead_weak : $igdar::char::lead)}]
+                set m [expr {$mode eq "en" ? 4 : 2}]
+                set wins [windows $ss $weak $m $lead]
                 set drives [dict create $p [train $vdd $ss $wins]]
                 if {$mode eq "en"} {
                     lassign [latch_en $vdd $ss $wins] epwl dpwl
                     set dp [lindex $sides 1]
                     set drives [dict create $p $epwl $dp $dpwl]
                     foreach q $ins { if {$q ni [list $p $dp]} { dict set drives $q [dc 0] } }
-                } elseif {$sides eq "SEQ"} {
-                    # per window: others rise first (Y holds), P rises (Y switches);
-                    # others fall mid-window (Y holds), P falls (Y switches back)
+                } elseif {$mode eq "seq"} {
+                    # per window: others rise first (Y settles, holds), P rises
+                    # (Y switches); others fall (Y settles, holds), P falls (Y switches back)
                     foreach q $ins {
                         if {$q ne $p} { dict set drives $q [others $vdd $wins] }
                     }
@@ -319,28 +387,35 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
                 append deck [bench $tag $name $drives $l]
                 set k 0
                 foreach si $sis w $wins {
-                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k {*}$w $mode]
+                    lappend plan [list arc $name $ai $si $li $tag $p $o $unate [lindex $slews $si] $l $k $w $mode]
                     incr k
                 }
-                lassign [lindex $wins end] b h
-                set tarc [expr {max($tarc, $b + $t0 + ($mode eq "en" ? 4 : 2) * $h)}]
+                lassign [lindex $wins end] b h ld
+                set tarc [expr {max($tarc, $b + $t0 + $m * ($h + $ld))}]
                 incr li
             }
             incr ai
         }
         if {$only ne "" || $part eq "en"} continue
-        # input capacitance: slow ramp on one pin, others low, charge / VDD
-        # (a -bias pin too: the load its bias cell sees)
+        # input capacitance: a pin ramps once per state of the other inputs,
+        # charge / VDD (a -bias pin too: the load its bias cell sees, the
+        # inputs low); a long sweep is split over instances (below)
         foreach p [concat $ins [igdar::bias_pin $name]] {
-            set tag "c_${p}_$name"
-            set drives [dict create $p [pulse $vdd 1.0 $half]]
-            foreach q $ins { if {$q ne $p} { dict set drives $q [dc 0] } }
-            # series ammeter on the pin
-            set b [bench $tag $name $drives 0.001]
-            set b [string map [list "V${tag}_$p ${tag}_$p 0" "V${tag}_$p ${tag}_${p}s 0"] $b]
-            append b "Vi_$tag ${tag}_${p}s ${tag}_$p 0\n"
-            append deck $b
-            lappend plan [list cap $name $p $tag]
+            set others [lsearch -all -inline -not -exact $ins $p]
+            set states {}
+            if {$p in $ins} {
+                set n [llength $others]
+                for {set k 0} {$k < (1 << $n)} {incr k} {
+                    set st {}
+                    foreach q $others b [split [bits $k $n] ""] { if {$q ne ""} { dict set st $q $b } }
+                    lappend states $st
+                }
+            } else {
+                set st {}
+                foreach q $ins { dict set st $q 0 }
+                set states [list $st]
+            }
+            lappend capbenches [list $name $p $states]
         }
         # leakage per input state (DC, read at the end of the transient); a
         # state-holding cell only in its two settled states
@@ -363,29 +438,55 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
             lappend plan [list leak $name $v $tag]
         }
     }
+    # the capacitance sweeps: instances of at most the arcs' length (an
+    # instance running past the others would lengthen the whole deck)
+    set sub [expr {$t0 + 2 * $caphalf}]
+    set per [expr {max(1, int(max($tarc, $sub) / $sub))}]
+    set tcap $sub
+    foreach cb $capbenches {
+        lassign $cb name p states
+        set j 0
+        for {set k 0} {$k < [llength $states]} {incr k $per} {
+            set part_states [lrange $states $k [expr {$k + $per - 1}]]
+            set tag "c${j}_${p}_$name"
+            set drives [cap_drives $vdd $p $part_states $caphalf]
+            # series ammeter on the pin
+            set b [bench $tag $name $drives 0.001]
+            set b [string map [list "V${tag}_$p ${tag}_$p 0" "V${tag}_$p ${tag}_${p}s 0"] $b]
+            append b "Vi_$tag ${tag}_${p}s ${tag}_$p 0\n"
+            append deck $b
+            lappend plan [list cap $name $p $tag [llength $part_states]]
+            set tcap [expr {max($tcap, [llength $part_states] * $sub)}]
+            incr j
+        }
+    }
     foreach f [lsort -unique $inc] { set deck ".include $f\n$deck" }
     set deck "* Igdar characterisation at $corner (generated)\n$deck"
-    # the arcs' windows, and at least one 2 x half window (input capacitance)
-    set tend [expr {max($tarc, $t0 + 2 * $half)}]
+    set tend [expr {max($tarc, $tcap)}]
     set vecs {}
     foreach e $plan {
         switch [lindex $e 0] {
             arc  {
                 # windows of one instance share its vectors
                 set tag [lindex $e 5]
-                if {[lindex $e 12] == 0} { lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
+                if {[lindex $e 11] == 0} { lappend vecs "v(${tag}_[lindex $e 6])" "v(${tag}_[lindex $e 7])" "i(Vam_$tag)" }
             }
             cap  { set tag [lindex $e 3]; lappend vecs "i(Vi_$tag)" }
             leak { set tag [lindex $e 3]; lappend vecs "i(Vam_$tag)" }
         }
     }
-    set out [file join $d out.txt]
     # one ngspice thread: with OpenMP threads from parallel decks sharing two
-    # cores, a 4 s deck took 170 s (spin-waiting), so make supplies the parallelism
-    append deck ".option method=gear klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    # TMAX stays at the 0.05 ns print step: a looser step (0.5 ns) moved delays by
-    # up to 13 % between a 25-instance deck and a single-instance one
-    append deck "tran 0.05n ${tend}n\n"
+    # cores, a 4 s deck took 170 s (spin-waiting), so make supplies the parallelism.
+    # Time step: ngspice's defaults (reltol 1e-3, trtol 7) let it step over an
+    # inverter's 15 ps edge with 30-50 ps steps, and the saved points, joined by
+    # straight lines, made inv_2 at 1 fF fall in 0.029 ns (35-65 %) where a
+    # 1 ps step gives 0.015 ns (delays 3 % off); reltol 1e-4 and trtol 1 put
+    # the steps on the edges: within 2 % of the 1 ps run on every inv_2 entry,
+    # at the same CPU, and with TMAX 0.2 ns (quiet stretches) the long MOS-NDR
+    # decks run in 65 % of the time (medians within 0.4 % of a 10 ps run)
+    append deck ".option method=gear klu reltol=1e-4 trtol=1\n"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "tran 0.05n ${tend}n 0 0.2n\n"
     # wrdata in chunks: one very long line is slow to write and read
     set chunks {}
     for {set k 0} {$k < [llength $vecs]} {incr k 60} {
@@ -413,56 +514,67 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
     foreach e $plan {
         switch [lindex $e 0] {
             arc {
-                lassign $e - name ai si li tag p o unate s l k base hw mode
+                lassign $e - name ai si li tag p o unate s l k win mode
+                lassign $win base hw
                 set vi [dict get $w [string tolower "v(${tag}_$p)"]]
                 set vo [dict get $w [string tolower "v(${tag}_$o)"]]
                 set ia [dict get $w [string tolower "i(vam_$tag)"]]
                 foreach edge {0 1} {
                     if {$mode eq "en"} {
                         # both edges follow a rising enable; Q rises, then falls
-                        set tin0 [expr {($base + $t0 + 2 * $edge * $hw) * 1e-9}]
+                        set tin0 [expr {[edge_at $win [expr {2 * $edge}]] * 1e-9}]
                         set indir 1
                         set outdir [expr {$edge == 0}]
                     } else {
-                        set tin0 [expr {($base + $t0 + $edge * $hw) * 1e-9}]
+                        set tin0 [expr {[edge_at $win $edge] * 1e-9}]
                         set indir [expr {$edge == 0}]
                         set outdir [expr {$unate eq "positive_unate" ? $indir : !$indir}]
+                    }
+                    set rf [expr {$outdir ? "rise" : "fall"}]
+                    set what "$name arc $p->$o $rf at $corner (slew $s, load $l)"
+                    set v0 [value_at $ts $vo $tin0]
+                    if {$mode eq "seq"} {
+                        # settled: Y flat over the last ns before the related pin moves
+                        set dv [expr {abs($v0 - [value_at $ts $vo [expr {$tin0 - 1e-9}]])}]
+                        if {$dv > $flat * $vdd} {
+                            error "$what: Y not settled before the related pin ([format %.1f [expr {1e3 * $dv}]] mV in the last ns, limit [format %.1f [expr {1e3 * $flat * $vdd}]])"
+                        }
                     }
                     set tlim [expr {$tin0 + $hw * 1e-9}]
                     set tin [cross $ts $vi [expr {$vdd / 2}] $indir $tin0 $tlim]
                     set tout [cross $ts $vo [expr {$vdd / 2}] $outdir $tin0 $tlim]
-                    if {[igdar::cell $name seq] eq "ndr"} {
-                        # MOS-NDR cells start their edges from a held level (the tracking
-                        # C4 holds low at up to 40 % of VDD at ss 100C): the transition is
-                        # twice the 50-65 % (rise) or 50-35 % (fall) time
-                        set ta $tout
-                        set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0 $tlim]
-                        if {$tb ne "" && $ta ne ""} { set tb [expr {$ta + 2 * ($tb - $ta)}] }
-                    } else {
-                        set ta [cross $ts $vo [expr {$vdd * ($outdir ? 0.35 : 0.65)}] $outdir $tin0 $tlim]
-                        set tb [cross $ts $vo [expr {$vdd * ($outdir ? 0.65 : 0.35)}] $outdir $tin0 $tlim]
+                    set la [expr {$outdir ? $slew_lo : $slew_hi}]
+                    set lb [expr {$outdir ? $slew_hi : $slew_lo}]
+                    set ta [cross $ts $vo [expr {$vdd * $la}] $outdir $tin0 $tlim]
+                    set tb [cross $ts $vo [expr {$vdd * $lb}] $outdir $tin0 $tlim]
+                    foreach x [list $tout $ta $tb] lv [list 0.5 $la $lb] {
+                        if {$x eq ""} {
+                            error "$what: Y does not cross [format %g [expr {100 * $lv}]] % of VDD within the window (from [format %.3f $v0] V)"
+                        }
                     }
-                    if {$tin eq "" || $tout eq "" || $ta eq "" || $tb eq ""} {
-                        error "$name arc $p->$o at $corner: output did not switch within its window (slew $s, load $l)"
-                    }
+                    if {$tin eq ""} { error "$what: the input did not switch" }
                     # supply energy over the edge window (ammeter current flows into the cell)
                     set e [expr {$vdd * [integrate $ts $ia $tin0 [expr {$tin0 + $hw * 1e-9 * 0.95}]]}]
-                    set rf [expr {$outdir ? "rise" : "fall"}]
                     set ej [expr {$e * 1e12}]
                     if {$outdir} { set ej [expr {$ej - $l * $vdd * $vdd}] }
                     dict set res $name arc $ai info [list $p $o $unate [expr {$mode eq "en" ? "rising_edge" : "combinational"}]]
                     dict set res $name arc $ai cell_$rf $si $li [expr {($tout - $tin) * 1e9}]
                     dict set res $name arc $ai ${rf}_transition $si $li [expr {($tb - $ta) * 1e9}]
                     dict set res $name arc $ai ${rf}_power $si $li $ej
+                    # the level an edge starts from, as a fraction of VDD
+                    if {$mode eq "seq"} { nlappend res $name start $rf [expr {$v0 / $vdd}] }
                 }
             }
             cap {
-                lassign $e - name p tag
+                lassign $e - name p tag nst
                 set ii [dict get $w [string tolower "i(vi_$tag)"]]
-                set up [integrate $ts $ii [expr {$t0 * 1e-9}] [expr {($t0 + $half) * 1e-9}]]
-                set dn [integrate $ts $ii [expr {($t0 + $half) * 1e-9}] [expr {($t0 + 2 * $half) * 1e-9}]]
-                dict set res $name cap $p rise [expr {abs($up) / $vdd * 1e12}]
-                dict set res $name cap $p fall [expr {abs($dn) / $vdd * 1e12}]
+                for {set k 0} {$k < $nst} {incr k} {
+                    set a [expr {$k * ($t0 + 2 * $caphalf) + $t0}]
+                    set up [integrate $ts $ii [expr {$a * 1e-9}] [expr {($a + $caphalf) * 1e-9}]]
+                    set dn [integrate $ts $ii [expr {($a + $caphalf) * 1e-9}] [expr {($a + 2 * $caphalf) * 1e-9}]]
+                    nlappend res $name cap $p rise [expr {abs($up) / $vdd * 1e12}]
+                    nlappend res $name cap $p fall [expr {abs($dn) / $vdd * 1e12}]
+                }
             }
             leak {
                 lassign $e - name v tag
@@ -478,70 +590,87 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
 }
 
 # -------------------------------------------------------------- setup / hold
-# Latch setup and hold to the enable's falling edge, one deck per corner: four
-# benches, each running a sweep of trials one after another (one instance each:
-# the models' expansion cost stays small).  Every bench moves both rails at
-# once, the true rail one way and the false rail the other:
+# Latch setup and hold to the enable's falling edge, as tables over the data
+# pin's and the enable's slews (the smallest and the largest of the index).
+# Every bench moves both rails at once, the true rail one way and the false
+# rail the other, in a sweep of trials one after another (one instance per
+# bench and slew pair):
 #   setup: old data while enable high; new data arrives OFF before the enable's
 #          falling 50 % point; after it the latch must hold the new data
 #   hold:  the data changes TH after that point; the latch must keep the old data
-# OFF and TH step by cstep ns over [cmin, cmax]; the constraint is the smallest
-# value from which every larger one passes (a grid value, so conservative by
-# at most one step).  Input slews: cslew (35-65).  A sweep whose largest value
-# still fails is an error.  Returns dict pin -> {setup {rise fall} hold {rise fall}}.
+# The constraint is the smallest value from which every larger one passes:
+# a coarse sweep (cstep1 over [cmin, cmax]) brackets it, a fine one (cstep2
+# over the bracket, a second deck) gives it, conservative by at most cstep2;
+# both sweeps' trials count (with a 16.7 ns enable ramp the latch decides
+# slowly, and a trial at the edge of the bracket went either way between the
+# two decks: the later passing value is taken). A sweep whose largest value
+# still fails is an error.
+# Returns dict pin -> {setup {rise {table} fall {table}} hold {...}}, a table
+# being a list of rows (data slew) of values (enable slew).
 namespace eval igdar::char {
-    variable cslew 0.4
-    variable cmin -1.0
-    variable cmax 2.0
-    variable cstep 0.1
+    variable cmin -2.0
+    variable cmax 4.0
+    variable cstep1 1.0
+    variable cstep2 0.2
 }
-proc igdar::char::run_constraints {corner name} {
-    variable cslew; variable cmin; variable cmax; variable cstep
+proc igdar::char::cslews {} {
+    variable slews
+    return [list [lindex $slews 0] [lindex $slews end]]
+}
+
+# One sweep deck. RANGES: dict "kind up di ei" -> list of trial values.
+# Returns dict "kind up di ei rail" -> list of pass flags (rail T or F).
+proc igdar::char::constraint_deck {corner name ranges tag0} {
     set c [dict get $igdar::corners $corner]
     set vdd [dict get $c vdd]
     set en [igdar::cell $name enable]
     lassign [igdar::io $name] ins outs
     lassign [igdar::cell $name latch] dT qT dF qF
-    if {$dF eq ""} { error "$name: -latch needs two data/output pairs (true and false rail)" }
-    set r [expr {$cslew / 0.3}]
-    set tf 7.0                              ;# enable falls this long into a trial
-    set tl [expr {$tf + $r + 5.0}]          ;# trial length; sample 1 ns before its end
-    set nv [expr {int(round(($cmax - $cmin) / $cstep)) + 1}]
-    set vals [lmap k [lrange [lsearch -all [lrepeat $nv x] x] 0 end] {expr {$cmin + $k * $cstep}}]
     set d [file join $::root build char $corner]
     set deck "* Igdar latch setup/hold of $name at $corner (generated)\n"
     append deck ".lib [igdar::pdkfile libs.tech/combined/sky130.lib.spice] [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"
     append deck ".include [file join [igdar::bdir $name] ${name}_pex.spice]\n"
     set vecs {}
-    foreach kind {setup hold} {
-        foreach up {1 0} {
-            # up: the true rail rises (and the false rail falls) to the new data
-            set tag "${kind}${up}_$name"
-            set pe "0 0"; set pt "0 [expr {$up ? 0 : $vdd}]"; set pf "0 [expr {$up ? $vdd : 0}]"
-            set k 0
-            foreach v $vals {
-                set b [expr {$k * $tl}]
-                set e50 [expr {$b + $tf + $r / 2}]
-                # enable high from the trial start (old data set with it), falls at tf
-                append pe " [expr {$b + 0.1}]n 0 [expr {$b + 0.1 + $r}]n $vdd [expr {$b + $tf}]n $vdd [expr {$b + $tf + $r}]n 0"
-                set tc [expr {($kind eq "setup" ? $e50 - $v : $e50 + $v) - $r / 2}]
-                set o1 [expr {$up ? 0 : $vdd}]; set n1 [expr {$up ? $vdd : 0}]
-                append pt " [expr {$b + 0.1}]n $o1 ${tc}n $o1 [expr {$tc + $r}]n $n1 [expr {$b + $tl - 0.05}]n $n1"
-                append pf " [expr {$b + 0.1}]n $n1 ${tc}n $n1 [expr {$tc + $r}]n $o1 [expr {$b + $tl - 0.05}]n $o1"
-                incr k
-            }
-            set drives [dict create $en "PWL($pe)" $dT "PWL($pt)" $dF "PWL($pf)"]
-            foreach q $ins { if {$q ni [list $en $dT $dF]} { dict set drives $q [dc 0] } }
-            append deck [bench $tag $name $drives 0.005]
-            lappend vecs "v(${tag}_$qT)" "v(${tag}_$qF)"
+    set tend 0.0
+    set plan {}
+    set cs [cslews]
+    dict for {key vals} $ranges {
+        lassign $key kind up di ei
+        set rd [ramp [lindex $cs $di]]; set re [ramp [lindex $cs $ei]]
+        # the enable falls tf into a trial (the same in both sweeps): room for
+        # the data's ramp at the farthest offset; the trial ends 5 ns after
+        # the enable's ramp, sampled 1 ns before
+        set vmax [expr {max(abs($igdar::char::cmin), abs($igdar::char::cmax)) + $igdar::char::cstep1}]
+        set tf [expr {$vmax + $rd / 2 + $re / 2 + 1.0}]
+        set tl [expr {$tf + $re + 5.0}]
+        set tag "${kind}${up}_${di}${ei}_$name"
+        set pe "0 0"; set pt "0 [expr {$up ? 0 : $vdd}]"; set pf "0 [expr {$up ? $vdd : 0}]"
+        set o1 [expr {$up ? 0 : $vdd}]; set n1 [expr {$up ? $vdd : 0}]
+        set k 0
+        foreach v $vals {
+            set b [expr {$k * $tl}]
+            set e50 [expr {$b + $tf + $re / 2}]
+            # enable high from the trial start (old data set with it), falls at tf
+            append pe " [expr {$b + 0.1}]n 0 [expr {$b + 0.2}]n $vdd [expr {$b + $tf}]n $vdd [expr {$b + $tf + $re}]n 0"
+            set tc [expr {($kind eq "setup" ? $e50 - $v : $e50 + $v) - $rd / 2}]
+            append pt " [expr {$b + 0.1}]n $o1 ${tc}n $o1 [expr {$tc + $rd}]n $n1 [expr {$b + $tl - 0.05}]n $n1"
+            append pf " [expr {$b + 0.1}]n $n1 ${tc}n $n1 [expr {$tc + $rd}]n $o1 [expr {$b + $tl - 0.05}]n $o1"
+            incr k
         }
+        set drives [dict create $en "PWL($pe)" $dT "PWL($pt)" $dF "PWL($pf)"]
+        foreach q $ins { if {$q ni [list $en $dT $dF]} { dict set drives $q [dc 0] } }
+        append deck [bench $tag $name $drives 0.005]
+        lappend vecs "v(${tag}_$qT)" "v(${tag}_$qF)"
+        lappend plan $key $tag $tl
+        set tend [expr {max($tend, [llength $vals] * $tl)}]
     }
-    set tend [expr {$nv * $tl}]
-    set out [file join $d ${name}_constraints.txt]
+    set out [file join $d ${name}_$tag0.txt]
+    # pass / fail trials, read 4 ns after the enable's ramp: the default
+    # tolerances (the arcs' tight ones took twice the time)
     append deck ".option method=gear klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append deck "tran 0.05n ${tend}n\nwrdata $out [join $vecs]\nquit\n.endc\n.end\n"
-    set deckf [file join $d ${name}_constraints.spice]
+    set deckf [file join $d ${name}_$tag0.spice]
     igdar::spit $deckf $deck
     file delete $out
     lassign [igdar::ngspice_deck $deckf] st log
@@ -551,35 +680,69 @@ proc igdar::char::run_constraints {corner name} {
     dict for {k v} [igdar::read_wrdata $out] { dict set w [string tolower $k] $v }
     set ts [dict get $w time]
     set res [dict create]
-    foreach kind {setup hold} {
-        foreach up {1 0} {
-            set tag [string tolower "${kind}${up}_$name"]
-            foreach q [list $qT $qF] dp [list $dT $dF] rail {T F} {
-                # the new value of this rail's data
-                set new [expr {$rail eq "T" ? $up : !$up}]
-                set want [expr {$kind eq "setup" ? $new : !$new}]
-                set vs [dict get $w [string tolower "v(${tag}_$q)"]]
-                set pass {}
-                set k 0
-                foreach v $vals {
-                    set t [expr {(($k + 1) * $tl - 1.0) * 1e-9}]
-                    set lo 0; set hi [expr {[llength $ts] - 1}]
-                    while {$lo < $hi} {
-                        set mid [expr {($lo + $hi + 1) / 2}]
-                        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
-                    }
-                    set x [lindex $vs $lo]
-                    lappend pass [expr {$want ? $x > 0.9 * $vdd : $x < 0.1 * $vdd}]
-                    incr k
-                }
-                # setup: larger OFF is easier, hold: larger TH is easier
-                if {![lindex $pass end]} {
-                    error "$name $kind of $dp ([expr {$new ? "rise" : "fall"}]): fails even at [lindex $vals end] ns"
-                }
-                set cval [lindex $vals end]
-                for {set k [expr {$nv - 1}]} {$k >= 0 && [lindex $pass $k]} {incr k -1} { set cval [lindex $vals $k] }
-                dict set res $dp $kind [expr {$new ? "rise" : "fall"}] $cval
+    foreach {key tag tl} $plan {
+        lassign $key kind up
+        set vals [dict get $ranges $key]
+        foreach q [list $qT $qF] rail {T F} {
+            # the new value of this rail's data; setup wants it, hold the old one
+            set new [expr {$rail eq "T" ? $up : !$up}]
+            set want [expr {$kind eq "setup" ? $new : !$new}]
+            set vs [dict get $w [string tolower "v(${tag}_$q)"]]
+            set pass {}
+            for {set k 0} {$k < [llength $vals]} {incr k} {
+                set x [value_at $ts $vs [expr {(($k + 1) * $tl - 1.0) * 1e-9}]]
+                lappend pass [expr {$want ? $x > 0.9 * $vdd : $x < 0.1 * $vdd}]
             }
+            dict set res [concat $key $rail] $pass
+        }
+    }
+    return $res
+}
+
+# The constraint from a sweep: the smallest value from which every larger one passes.
+proc igdar::char::constraint_of {vals pass what} {
+    if {![lindex $pass end]} { error "$what: fails even at [lindex $vals end] ns" }
+    set cval [lindex $vals end]
+    for {set k [expr {[llength $vals] - 1}]} {$k >= 0 && [lindex $pass $k]} {incr k -1} { set cval [lindex $vals $k] }
+    return $cval
+}
+
+proc igdar::char::run_constraints {corner name} {
+    variable cmin; variable cmax; variable cstep1; variable cstep2
+    lassign [igdar::cell $name latch] dT qT dF qF
+    if {$dF eq ""} { error "$name: -latch needs two data/output pairs (true and false rail)" }
+    set n1 [expr {int(round(($cmax - $cmin) / $cstep1)) + 1}]
+    set coarse {}
+    for {set k 0} {$k < $n1} {incr k} { lappend coarse [expr {$cmin + $k * $cstep1}] }
+    set keys {}
+    foreach kind {setup hold} { foreach up {1 0} { foreach di {0 1} { foreach ei {0 1} { lappend keys [list $kind $up $di $ei] } } } }
+    set r1 [dict create]
+    foreach key $keys { dict set r1 $key $coarse }
+    set p1 [constraint_deck $corner $name $r1 constraints1]
+    # the fine sweep of each bench: the coarse brackets of both rails
+    set r2 [dict create]
+    foreach key $keys {
+        set cv [lmap rail {T F} {constraint_of $coarse [dict get $p1 [concat $key $rail]] "$name $key $rail (coarse)"}]
+        set lo [expr {[tcl::mathfunc::min {*}$cv] - $cstep1}]
+        set nf [expr {int(round(([tcl::mathfunc::max {*}$cv] - $lo) / $cstep2))}]
+        set fine {}
+        for {set k 1} {$k < $nf} {incr k} { lappend fine [expr {$lo + $k * $cstep2}] }
+        dict set r2 $key $fine
+    }
+    set p2 [constraint_deck $corner $name $r2 constraints2]
+    set res [dict create]
+    foreach key $keys {
+        lassign $key kind up di ei
+        foreach rail {T F} dp [list $dT $dF] {
+            set new [expr {$rail eq "T" ? $up : !$up}]
+            set rf [expr {$new ? "rise" : "fall"}]
+            set what "$name $kind of $dp ($rf, slews [lindex [cslews] $di] / [lindex [cslews] $ei] ns)"
+            # both sweeps' trials in order of the value
+            set tr [lsort -real -index 0 [concat \
+                [lmap v $coarse x [dict get $p1 [concat $key $rail]] {list $v $x}] \
+                [lmap v [dict get $r2 $key] x [dict get $p2 [concat $key $rail]] {list $v $x}]]]
+            set cv [constraint_of [lmap x $tr {lindex $x 0}] [lmap x $tr {lindex $x 1}] $what]
+            dict set res $dp $kind $rf $di $ei $cv
         }
     }
     return $res
@@ -624,12 +787,14 @@ proc igdar::char::write_lib {corner names res} {
     foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
         append t "  $k : 50.0;\n"
     }
-    append t "  slew_lower_threshold_pct_rise : 35.0;\n  slew_lower_threshold_pct_fall : 35.0;\n"
-    append t "  slew_upper_threshold_pct_rise : 65.0;\n  slew_upper_threshold_pct_fall : 65.0;\n"
+    set lo [format %.1f [expr {100 * $igdar::char::slew_lo}]]
+    set hi [format %.1f [expr {100 * $igdar::char::slew_hi}]]
+    append t "  slew_lower_threshold_pct_rise : $lo;\n  slew_lower_threshold_pct_fall : $lo;\n"
+    append t "  slew_upper_threshold_pct_rise : $hi;\n  slew_upper_threshold_pct_fall : $hi;\n"
     append t "  slew_derate_from_library : 1.0;\n"
     append t "  default_cell_leakage_power : 0.0;\n  default_fanout_load : 1.0;\n"
     append t "  default_inout_pin_cap : 0.0;\n  default_input_pin_cap : 0.0;\n  default_output_pin_cap : 0.0;\n"
-    append t "  default_leakage_power_density : 0.0;\n  default_max_transition : 2.5;\n"
+    append t "  default_leakage_power_density : 0.0;\n  default_max_transition : [igdar::spec lib_max_transition_ns];\n"
     set ix1 [join [lmap s $slews {format %.4f $s}] {, }]
     set ix2 [join [lmap l $loads {format %.4f $l}] {, }]
     append t "  lu_table_template (igdar_tbl) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
@@ -639,6 +804,9 @@ proc igdar::char::write_lib {corner names res} {
     append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix3\");\n  \}\n"
     append t "  power_lut_template (igdar_pwr_weak) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
     append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix3\");\n  \}\n"
+    set ix4 [join [lmap s [cslews] {format %.4f $s}] {, }]
+    append t "  lu_table_template (igdar_cons) \{\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+    append t "    index_1 (\"$ix4\");\n    index_2 (\"$ix4\");\n  \}\n"
     append t "  power_lut_template (igdar_pwr) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
     append t "    index_1 (\"$ix1\");\n    index_2 (\"$ix2\");\n  \}\n"
     foreach name $names {
@@ -687,17 +855,21 @@ proc igdar::char::write_lib {corner names res} {
             }
         }
         foreach p [concat $ins [igdar::bias_pin $name]] {
+            # over every state of the other inputs: the worst case, and the range
             set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
+            set crx [tcl::mathfunc::max {*}$cr]; set cfx [tcl::mathfunc::max {*}$cf]
             append t "    pin ($p) \{\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-            append t "      capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"
-            append t "      rise_capacitance : [fmt $cr];\n      fall_capacitance : [fmt $cf];\n"
+            append t "      capacitance : [fmt [expr {max($crx, $cfx)}]];\n"
+            append t "      rise_capacitance : [fmt $crx];\n      fall_capacitance : [fmt $cfx];\n"
+            append t "      rise_capacitance_range ([fmt [tcl::mathfunc::min {*}$cr]], [fmt $crx]);\n"
+            append t "      fall_capacitance_range ([fmt [tcl::mathfunc::min {*}$cf]], [fmt $cfx]);\n"
             if {$seq eq "latch" && $p eq [igdar::cell $name enable]} { append t "      clock : true;\n" }
             if {[dict exists $r constraint $p]} {
-                # setup / hold to the enable's falling edge (scalar, see run_constraints)
+                # setup / hold to the enable's falling edge over both slews (run_constraints)
                 foreach {k tt} {setup setup_falling hold hold_falling} {
                     append t "      timing () \{\n        related_pin : \"[igdar::cell $name enable]\";\n        timing_type : $tt;\n"
                     foreach {rf c} {rise rise_constraint fall fall_constraint} {
-                        append t "        $c (scalar) \{\n          values (\"[fmt [dict get $r constraint $p $k $rf]]\");\n        \}\n"
+                        append t [table $c [dict get $r constraint $p $k $rf] igdar_cons]
                     }
                     append t "      \}\n"
                 }
@@ -727,7 +899,8 @@ proc igdar::char::write_lib {corner names res} {
             if {[dict exists [igdar::cell $name func] $o]} {
                 append t "      function : \"[dict get [igdar::cell $name func] $o]\";\n"
             }
-            append t "      max_capacitance : [fmt [lindex [expr {$seq eq "ndr" ? $igdar::char::loads_weak : $loads}] end]];\n"
+            lassign [dict get $r limits $o] mt mc
+            append t "      max_transition : $mt;\n      max_capacitance : [fmt $mc];\n"
             if {[dict exists $r arc]} {
                 dict for {ai a} [dict get $r arc] {
                     lassign [dict get $a info] p ao unate ttype
@@ -750,16 +923,90 @@ proc igdar::char::write_lib {corner names res} {
     return $t
 }
 
+# -------------------------------------------------------------- verdicts
+# Output pin limits from a cell's own tables: max_transition the spec's; the
+# largest load (up to the spec's max_capacitance of its class) at which no
+# transition of the pin's tables, at any input slew, exceeds it (linear in the
+# load between index points, as STA reads the table). Where even the smallest
+# load exceeds it, max_capacitance stays at that load and an UNMET row says so.
+# Returns {limits rows}: limits dict pin -> {max_transition max_capacitance}.
+namespace eval igdar::char { variable held_margin 0.05 }
+proc igdar::char::pin_limits {corner name r} {
+    set mt [igdar::spec lib_max_transition_ns]
+    set weak [expr {[igdar::cell $name seq] eq "ndr"}]
+    set mc [dict get [igdar::spec lib_max_capacitance_pf] [expr {$weak ? "ndr" : "logic"}]]
+    set loads [expr {$weak ? $igdar::char::loads_weak : $igdar::char::loads}]
+    lassign [igdar::io $name] ins outs
+    set limits [dict create]
+    set rows {}
+    foreach o $outs {
+        # worst transition per load index over the pin's arcs, edges and slews
+        set worst [lrepeat [llength $loads] 0.0]
+        if {[dict exists $r arc]} {
+            dict for {ai a} [dict get $r arc] {
+                if {[lindex [dict get $a info] 1] ne $o} continue
+                foreach k {rise_transition fall_transition} {
+                    dict for {si row} [dict get $a $k] {
+                        dict for {li v} $row { lset worst $li [expr {max([lindex $worst $li], $v)}] }
+                    }
+                }
+            }
+        }
+        set cap $mc
+        if {[lindex $worst 0] > $mt} {
+            set cap [lindex $loads 0]
+            lappend rows [igdar::row "Liberty transition over max_transition" "$name pin $o, corner $corner" \
+                "[format %.3f [lindex $worst 0]] ns at [format %g [expr {1e3 * $cap}]] fF, the table's smallest load" \
+                "max_transition [format %.3f $mt] ns (Liberty; [igdar::spec_cite lib_max_transition_ns])"]
+        } else {
+            for {set j 1} {$j < [llength $loads]} {incr j} {
+                set t1 [lindex $worst $j]
+                if {$t1 <= $mt} continue
+                set l0 [lindex $loads [expr {$j-1}]]; set l1 [lindex $loads $j]
+                set t0 [lindex $worst [expr {$j-1}]]
+                set x [expr {$l0 + ($mt - $t0) * ($l1 - $l0) / ($t1 - $t0)}]
+                # down to the Liberty's 5 decimals
+                set cap [expr {min($mc, floor($x * 1e5) / 1e5)}]
+                break
+            }
+        }
+        dict set limits $o [list $mt $cap]
+    }
+    return [list $limits $rows]
+}
+
+# The MOS-NDR edges' start levels (fractions of VDD) against the slew
+# thresholds: a fall starts at H1 at least held_margin above slew_hi, a rise at
+# L2 at least held_margin below slew_lo. Returns {ok detail}.
+proc igdar::char::judge_held {h1 l2} {
+    variable slew_lo; variable slew_hi; variable held_margin
+    set mh [expr {$h1 - $slew_hi}]; set ml [expr {$slew_lo - $l2}]
+    set ok [expr {$mh >= $held_margin && $ml >= $held_margin}]
+    set d [format "held H1 >= %.3f VDD, L2 <= %.3f VDD: margins %.1f %% over the %g %% and %.1f %% under the %g %% threshold (limit %g %%)" \
+        $h1 $l2 [expr {100 * $mh}] [expr {100 * $slew_hi}] [expr {100 * $ml}] [expr {100 * $slew_lo}] [expr {100 * $held_margin}]]
+    return [list $ok $d]
+}
+
 # -------------------------------------------------------------- steps
 # One cell at one corner: its own deck (small decks keep ngspice's time steps
 # local to one cell; the models still load once per deck). Writes a .dat.
+# The step also checks the -func strings against the Verilog model and, for
+# the MOS-NDR cells, the held levels against the slew thresholds.
 proc igdar::step_char {corner name} {
     set d [file join $::root build char $corner]
     file mkdir $d
     set f [file join $d $name.dat]
     file delete $f
     set t0 [clock milliseconds]
+    set notes {}
+    set rows {}
     if {[igdar::cell $name kind] in {logic tie}} {
+        if {[llength [igdar::cell $name func]]} {
+            if {[catch {char::check_functions $name} fr]} { set fr [list 0 "function check: $fr"] }
+            lassign $fr ok msg
+            if {!$ok} { return [result char-$corner $name 0 "Liberty function: $msg"] }
+            lappend notes $msg
+        }
         set latch [expr {[igdar::cell $name seq] eq "latch"}]
         if {[catch {set res [char::run_corner $corner [list $name] {} [expr {$latch ? "noen" : ""}]]} err]} {
             return [result char-$corner $name 0 $err]
@@ -773,12 +1020,21 @@ proc igdar::step_char {corner name} {
                 return [result char-$corner $name 0 "setup/hold: $err"]
             }
         }
+        lassign [char::pin_limits $corner $name [dict get $res $name]] lim rows
+        dict set res $name limits $lim
+        if {[igdar::cell $name seq] eq "ndr"} {
+            set h1 [tcl::mathfunc::min {*}[dict get $res $name start fall]]
+            set l2 [tcl::mathfunc::max {*}[dict get $res $name start rise]]
+            lassign [char::judge_held $h1 $l2] ok msg
+            if {!$ok} { return [result char-$corner $name 0 $msg] }
+            lappend notes $msg
+        }
     } else {
         set res [dict create]
     }
     set s [expr {([clock milliseconds] - $t0) / 1000.0}]
     igdar::spit $f [list $res $s]
-    return [result char-$corner $name 1 "[format %.1f $s] s"]
+    return [result char-$corner $name 1 [join [concat [list "[format %.1f $s] s"] $notes] "; "] $rows]
 }
 
 # Assemble the corner's Liberty from the cells' .dat files.
