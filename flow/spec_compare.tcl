@@ -62,6 +62,13 @@ proc sc::cmp {kind what flow spec} {
                   ? abs($flow - $spec) <= 1e-9 * max(1.0, abs($spec)) : $flow eq $spec}]
     if {!$eq} { lappend diffs [list $kind "$what: [expr {$flow eq "" ? "(none)" : $flow}], spec [expr {$spec eq "" ? "(none)" : $spec}]"] }
 }
+# FLOW must be a number in (0, SPEC]: a limit a Liberty pin may only tighten
+proc sc::cmp_max {kind what flow spec} {
+    variable diffs; variable seen
+    dict incr seen $kind
+    set ok [expr {[string is double -strict $flow] && $flow > 0 && $flow <= $spec * (1 + 1e-9)}]
+    if {!$ok} { lappend diffs [list $kind "$what: [expr {$flow eq "" ? "(none)" : $flow}], spec $spec (at most)"] }
+}
 proc sc::differ {kind msg} { variable diffs; variable seen; dict incr seen $kind; lappend diffs [list $kind $msg] }
 
 # ---------------------------------------------------------------- SDC
@@ -236,7 +243,9 @@ proc sc::check_liberty {} {
                 if {$tr ne ""} { cmp liberty "$r $cell/$pin max_transition" $tr $mt }
                 if {$dir eq "output" && ($timed || $cap ne "")} {
                     set cls [expr {[dict exists $::igdar::cells $cell] && [igdar::cell $cell seq] eq "ndr" ? "ndr" : "logic"}]
-                    cmp liberty "$r $cell/$pin max_capacitance" $cap [dict get $mc $cls]
+                    # a pin whose tables pass max_transition below the spec's load
+                    # carries its own, lower max_capacitance (char/liberty.tcl pin_limits)
+                    cmp_max liberty "$r $cell/$pin max_capacitance" $cap [dict get $mc $cls]
                 }
                 set pin ""
             }

@@ -59,6 +59,9 @@ gate sta_latch -limit "OpenSTA times the latch case and its report holds every '
 gate resim -limit "a Liberty entry re-simulated lies within the spec's resim_tol (10 %) of its table value" \
     -judges {{resim *}} -labels {high low}
 
+gate char -limit "characterisation of a cell at a Liberty corner: its Liberty function strings equal the Verilog model on every input vector; a MOS-NDR edge starts at least 5 % of VDD beyond the slew threshold it crosses first (H1 over 55 %, L2 under 40 %); a C-element's Y drifts under 0.2 % of VDD in the last ns before the related pin moves" \
+    -judges {{char-* *}} -labels {func held_high held_low settled}
+
 gate xor_kit -limit "no cell's diff/poly/met1 equals a kit cell's (KLayout XOR)" \
     -judges {{xor kit} {xor selftest}} -labels {equal}
 
@@ -142,6 +145,25 @@ case sim_level real_cells -labels {logic} -verdict PASS -result {sim-* igdar__*}
 
 case resim halved -labels {low} -verdict FAIL -result damage-lib-*
 case resim real_lib -labels {high low} -verdict PASS -result resim-*
+# char: the step's own verdict code (char/liberty.tcl check_functions,
+# judge_held, run_corner) on planted inputs (tests/char_cases.tcl)
+case char func_wrong -labels {func} -verdict FAIL -run {tclsh tests/char_cases.tcl func igdar__nand2_1 {Y {!(A|B)}}} \
+    -needs {tests/char_cases.tcl char/liberty.tcl} -expect {gives 0 at 01, model 1}
+case char func_right -labels {func} -verdict PASS -run {tclsh tests/char_cases.tcl func igdar__nand2_1 {Y {!(A&B)}}} \
+    -needs {tests/char_cases.tcl char/liberty.tcl}
+case char held_high_past -labels {held_high} -verdict FAIL -run {tclsh tests/char_cases.tcl held high past} \
+    -needs {tests/char_cases.tcl char/liberty.tcl} -expect {margins 4.7 % over the 55 %}
+case char held_high_inside -labels {held_high} -verdict PASS -run {tclsh tests/char_cases.tcl held high inside} \
+    -needs {tests/char_cases.tcl char/liberty.tcl}
+case char held_low_past -labels {held_low} -verdict FAIL -run {tclsh tests/char_cases.tcl held low past} \
+    -needs {tests/char_cases.tcl char/liberty.tcl} -expect {4.7 % under the 40 %}
+case char held_low_inside -labels {held_low} -verdict PASS -run {tclsh tests/char_cases.tcl held low inside} \
+    -needs {tests/char_cases.tcl char/liberty.tcl}
+case char settled_past -labels {settled} -verdict FAIL -run {tclsh tests/char_cases.tcl settled past} \
+    -needs {tests/char_cases.tcl char/liberty.tcl} -expect {Y not settled before the related pin}
+case char settled_inside -labels {settled} -verdict PASS -run {tclsh tests/char_cases.tcl settled inside} \
+    -needs {tests/char_cases.tcl char/liberty.tcl}
+case char real_cells -labels {func held_high held_low settled} -verdict PASS -result {char-* igdar__*}
 
 case mc_ci n19 -labels {count} -verdict FAIL -result cli-mc_ci_n_19
 case mc_ci n20 -labels {count} -verdict PASS -result cli-mc_ci_n_20
@@ -183,7 +205,7 @@ case gate_table complete -labels {missing_case} -verdict PASS \
 
 # ---- flow gates
 # (flow/: the block flows, their STA and their settings against the spec)
-gate spec_compare -limit "every SDC, derate, limit (Liberty max_transition / max_capacitance, utilisation, tap span, routing layers), block design and Liberty/RC corner pair the flows use equals tech/spec.tcl" \
+gate spec_compare -limit "every SDC, derate, limit (Liberty max_transition / max_capacitance, utilisation, tap span, routing layers), block design and Liberty/RC corner pair the flows use equals tech/spec.tcl (a Liberty pin's max_capacitance: at most the spec's)" \
     -judges {{spec-compare *}} -labels {sdc derate clock max_transition max_capacitance utilisation tap_span routing rc_pair designs}
 
 gate bias_per_row -limit "every row holding a row-biased cell holds exactly one bias cell, which feeds that row's bias pins (placed blocks and the datapath columns)" \
@@ -282,6 +304,9 @@ case spec_compare max_transition_5pc -labels {max_transition} -verdict FAIL \
 case spec_compare max_capacitance_5pc -labels {max_capacitance} -verdict FAIL \
     -run {tclsh flow/spec_compare.tcl -print -subfirst lib/igdar__tt_025C_3v30.lib {max_capacitance : 0.05000;} {max_capacitance : 0.05250;}} \
     -needs {build/results/spec-compare-flows.result} -expect {max_capacitance: 0.0525, spec 0.05}
+case spec_compare max_capacitance_lower -labels {max_capacitance} -verdict PASS \
+    -run {tclsh flow/spec_compare.tcl -print -subfirst lib/igdar__tt_025C_3v30.lib {max_capacitance : 0.05000;} {max_capacitance : 0.04750;}} \
+    -needs {build/results/spec-compare-flows.result}
 case spec_compare utilisation_5pc -labels {utilisation} -verdict FAIL \
     -run {tclsh flow/spec_compare.tcl -print -sub tests/cases/block/config.mk {CORE_UTILIZATION := 40} {CORE_UTILIZATION := 42}} \
     -needs {build/results/spec-compare-flows.result} -expect {CORE_UTILIZATION: 42, spec 40}

@@ -28,6 +28,11 @@ foreach c $igdar::order {
         }
     }
 }
+# the characterisation of every cell at each Liberty corner of its supply (its
+# verdicts and UNMET rows: char/liberty.tcl step_char)
+foreach k [dict keys $igdar::corners] {
+    foreach c [igdar::cells_at $k] { lappend expected [list "char-$k $c" [file join $root build cells $c char-$k.result]] }
+}
 foreach f [lsort [glob -nocomplain [file join $root build results *.result]]] {
     lappend expected [list [file rootname [file tail $f]] $f]
 }
