@@ -33,14 +33,14 @@ namespace eval igdar::char {
     # related pin, and Y must then be flat (moved < flat x VDD in the last ns).
     # A MOS-NDR Y drifts from H2 to H1 (L1 to L2) for ~10 ns at 20 fF (ss
     # 100 C: 2.164 V 5 ns after the others, 2.115 V at 10 ns, 2.111 V at 20 ns)
-    variable lead 3.0
+    variable lead 1.5
     variable lead_weak 15.0
     variable flat 0.002
     # input capacitance: the pin ramps over capramp ns (full rail) once per
     # state of the other pins, each edge's charge integrated over caphalf ns
     variable capramp 3.333
-    variable caphalf 10.0
-    variable caphalf_weak 10.0
+    variable caphalf 6.0
+    variable caphalf_weak 6.0
 }
 
 # Full-rail time of a linear input ramp whose slew (between the thresholds) is S.
@@ -302,10 +302,12 @@ proc igdar::char::integrate {ts vs a b} {
 
 # -------------------------------------------------------------- one corner
 # Characterise NAMES at CORNER; returns dict name -> data used by write_lib.
+# ONLY: the arc points {name ai si li} to run (no capacitance, no leakage).
 # PART: "" everything; "en" only the latch enable arcs (their windows are twice
 # as long, so they get their own deck: an idle bench costs as much per time
-# step as a busy one); "noen" everything else.
-proc igdar::char::run_corner {corner names {only {}} {part {}}} {
+# step as a busy one); "noen" everything else; "static" capacitance and
+# leakage only. LABEL names the deck (else resim_ for ONLY, PART for a part).
+proc igdar::char::run_corner {corner names {only {}} {part {}} {label {}}} {
     variable slews; variable t0; variable slew_lo; variable slew_hi; variable flat
     # a deck holds cells of one drive class; local copies, the namespace
     # values stay as they are for the next call
@@ -365,7 +367,7 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
                 set tag "a${ai}_${li}_$name"
                 set ss [lmap si $sis {lindex $slews $si}]
                 set mode [expr {[lindex $sides 0] eq "LATCHEN" ? "en" : ($sides eq "SEQ" ? "seq" : "")}]
-                if {($part eq "en" && $mode ne "en") || ($part eq "noen" && $mode eq "en")} break
+                if {($part eq "en" && $mode ne "en") || ($part eq "noen" && $mode eq "en") || $part eq "static"} break
                 set lead [expr {$mode ne "seq" ? 0.0 : ($weak ? $igdar::char::lead_weak : $igdar::char::lead)}]
                 set m [expr {$mode eq "en" ? 4 : 2}]
                 set wins [windows $ss $weak $m $lead]
@@ -439,9 +441,10 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
         }
     }
     # the capacitance sweeps: instances of at most the arcs' length (an
-    # instance running past the others would lengthen the whole deck)
+    # instance running past the others would lengthen the whole deck); in a
+    # static deck one instance per pin
     set sub [expr {$t0 + 2 * $caphalf}]
-    set per [expr {max(1, int(max($tarc, $sub) / $sub))}]
+    set per [expr {$part eq "static" ? 1 << 20 : max(1, int(max($tarc, $sub) / $sub))}]
     set tcap $sub
     foreach cb $capbenches {
         lassign $cb name p states
@@ -488,14 +491,16 @@ proc igdar::char::run_corner {corner names {only {}} {part {}}} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append deck "tran 0.05n ${tend}n 0 0.2n\n"
     # wrdata in chunks: one very long line is slow to write and read
+    if {$label eq ""} { set label [expr {$only ne "" ? "resim" : $part}] }
+    set base [lindex $names 0][expr {$label eq "" ? "" : "_$label"}]
     set chunks {}
     for {set k 0} {$k < [llength $vecs]} {incr k 60} {
-        set f [file join $d [lindex $names 0][expr {$only eq "" ? "" : "_resim"}][expr {$part eq "" ? "" : "_$part"}]_[expr {$k / 60}].txt]
+        set f [file join $d ${base}_[expr {$k / 60}].txt]
         lappend chunks $f
         append deck "wrdata $f [join [lrange $vecs $k [expr {$k + 59}]]]\n"
     }
     append deck "quit\n.endc\n.end\n"
-    set deckf [file join $d [expr {$only eq "" ? "[lindex $names 0]" : "resim_[lindex $names 0]"}][expr {$part eq "" ? "" : "_$part"}].spice]
+    set deckf [file join $d $base.spice]
     igdar::spit $deckf $deck
     foreach f $chunks { file delete $f }
     lassign [igdar::ngspice_deck $deckf] st log
@@ -611,7 +616,7 @@ namespace eval igdar::char {
     variable cmin -2.0
     variable cmax 4.0
     variable cstep1 1.0
-    variable cstep2 0.2
+    variable cstep2 0.25
 }
 proc igdar::char::cslews {} {
     variable slews
@@ -719,15 +724,15 @@ proc igdar::char::run_constraints {corner name} {
     set r1 [dict create]
     foreach key $keys { dict set r1 $key $coarse }
     set p1 [constraint_deck $corner $name $r1 constraints1]
-    # the fine sweep of each bench: the coarse brackets of both rails
+    # the fine sweep of each bench: inside the coarse bracket of each rail
     set r2 [dict create]
     foreach key $keys {
-        set cv [lmap rail {T F} {constraint_of $coarse [dict get $p1 [concat $key $rail]] "$name $key $rail (coarse)"}]
-        set lo [expr {[tcl::mathfunc::min {*}$cv] - $cstep1}]
-        set nf [expr {int(round(([tcl::mathfunc::max {*}$cv] - $lo) / $cstep2))}]
         set fine {}
-        for {set k 1} {$k < $nf} {incr k} { lappend fine [expr {$lo + $k * $cstep2}] }
-        dict set r2 $key $fine
+        foreach rail {T F} {
+            set cv [constraint_of $coarse [dict get $p1 [concat $key $rail]] "$name $key $rail (coarse)"]
+            for {set k 1} {$k * $cstep2 < $cstep1 - 1e-9} {incr k} { lappend fine [expr {$cv - $k * $cstep2}] }
+        }
+        dict set r2 $key [lsort -real -unique $fine]
     }
     set p2 [constraint_deck $corner $name $r2 constraints2]
     set res [dict create]
@@ -987,6 +992,33 @@ proc igdar::char::judge_held {h1 l2} {
     return [list $ok $d]
 }
 
+# A cell's arcs and static data, in one deck or, for a cell of four or more
+# arcs, one deck per arc and one for capacitance and leakage: ngspice's cost
+# grows faster than the instances of a deck (igdar__ctree4_1 at tt: 127 s in
+# one deck, 12 s for one arc's five loads), the models load once per deck.
+proc igdar::char::run_split {corner name latch} {
+    if {$latch} { return [run_corner $corner [list $name] {} noen] }
+    lassign [igdar::io $name] ins outs
+    set seq [igdar::cell $name seq]
+    set n [expr {$seq in {ndr c} ? [llength $ins] : [llength [comb_arcs $name]]}]
+    if {$n < 4} { return [run_corner $corner [list $name] {} {}] }
+    variable slews
+    set loads [expr {$seq eq "ndr" ? $igdar::char::loads_weak : $igdar::char::loads}]
+    set res [dict get [run_corner $corner [list $name] {} static] $name]
+    for {set ai 0} {$ai < $n} {incr ai} {
+        set only {}
+        for {set si 0} {$si < [llength $slews]} {incr si} {
+            for {set li 0} {$li < [llength $loads]} {incr li} { lappend only [list $name $ai $si $li] }
+        }
+        set r [dict get [run_corner $corner [list $name] $only {} arc$ai] $name]
+        dict set res arc $ai [dict get $r arc $ai]
+        if {[dict exists $r start]} {
+            foreach rf {rise fall} { foreach v [dict get $r start $rf] { nlappend res start $rf $v } }
+        }
+    }
+    return [dict create $name $res]
+}
+
 # -------------------------------------------------------------- steps
 # One cell at one corner: its own deck (small decks keep ngspice's time steps
 # local to one cell; the models still load once per deck). Writes a .dat.
@@ -1008,7 +1040,7 @@ proc igdar::step_char {corner name} {
             lappend notes $msg
         }
         set latch [expr {[igdar::cell $name seq] eq "latch"}]
-        if {[catch {set res [char::run_corner $corner [list $name] {} [expr {$latch ? "noen" : ""}]]} err]} {
+        if {[catch {set res [char::run_split $corner $name $latch]} err]} {
             return [result char-$corner $name 0 $err]
         }
         if {$latch} {
