@@ -33,9 +33,13 @@ namespace eval igdar::char {
     # related pin, and Y must then be flat (moved < flat x VDD in the last ns).
     # A MOS-NDR Y drifts from H2 to H1 (L1 to L2) for ~10 ns at 20 fF (ss
     # 100 C: 2.164 V 5 ns after the others, 2.115 V at 10 ns, 2.111 V at 20 ns)
-    variable lead 1.5
+    variable lead 3.0
     variable lead_weak 15.0
     variable flat 0.002
+    # untimed inputs (the other inputs, a latch's data in its enable arcs)
+    # switch in step ns: 0.05 ns at 5.5 V stalled ngspice's tight time step
+    # (igdar__cstk4_1 at ff 5.5 V: stuck at 19.92 ns for 11 CPU-minutes)
+    variable step 0.3
     # input capacitance: the pin ramps over capramp ns (full rail) once per
     # state of the other pins, each edge's charge integrated over caphalf ns
     variable capramp 3.333
@@ -176,7 +180,8 @@ proc igdar::char::edge_at {w k} {
 # low, EN pulses again (Q falls).  EN starts high for 0.05 ns so the DC state
 # is the transparent one with the data low (Q low).  Returns {en_pwl data_pwl}.
 proc igdar::char::latch_en {vdd slews wins} {
-    set e "0 $vdd 0.05n $vdd 0.1n 0"
+    variable step
+    set e "0 $vdd 0.05n $vdd [expr {0.05 + $step}]n 0"
     set d "0 0"
     foreach s $slews w $wins {
         lassign $w b h
@@ -186,7 +191,7 @@ proc igdar::char::latch_en {vdd slews wins} {
             append e " ${a}n 0 [expr {$a + $r}]n $vdd [expr {$a + $h}]n $vdd [expr {$a + $h + $r}]n 0"
         }
         set f [expr {[edge_at $w 0] + 1.5 * $h}]
-        append d " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${f}n $vdd [expr {$f + 0.05}]n 0"
+        append d " [expr {$b + 0.5}]n 0 [expr {$b + 0.5 + $step}]n $vdd ${f}n $vdd [expr {$f + $step}]n 0"
     }
     return [list "PWL($e)" "PWL($d)"]
 }
@@ -207,11 +212,12 @@ proc igdar::char::train {vdd slews wins} {
 # (lead + 0.8 ns before the related pin rises) until lead before it falls,
 # just after the rising edge's energy window.
 proc igdar::char::others {vdd wins} {
+    variable step
     set p "0 0"
     foreach w $wins {
         lassign $w b h l
         set m [expr {[edge_at $w 1] - $l}]
-        append p " [expr {$b + 0.2}]n 0 [expr {$b + 0.25}]n $vdd ${m}n $vdd [expr {$m + 0.05}]n 0"
+        append p " [expr {$b + 0.2}]n 0 [expr {$b + 0.2 + $step}]n $vdd ${m}n $vdd [expr {$m + $step}]n 0"
     }
     return "PWL($p)"
 }
@@ -221,7 +227,7 @@ proc igdar::char::others {vdd wins} {
 # state 0.1 ns into it, P rises at t0 and falls at t0 + half.  Returns the
 # drives dict.
 proc igdar::char::cap_drives {vdd p states half} {
-    variable t0; variable capramp
+    variable t0; variable capramp; variable step
     set pp "0 0"
     set pq [dict create]
     set k 0
@@ -232,7 +238,7 @@ proc igdar::char::cap_drives {vdd p states half} {
         dict for {q v} $st {
             set x [expr {$v ? $vdd : 0}]
             if {![dict exists $pq $q]} { dict set pq $q "0 $x" }
-            dict append pq $q " [expr {$b + 0.1}]n [lindex [dict get $pq $q] end] [expr {$b + 0.15}]n $x"
+            dict append pq $q " [expr {$b + 0.1}]n [lindex [dict get $pq $q] end] [expr {$b + 0.1 + $step}]n $x"
         }
         incr k
     }
