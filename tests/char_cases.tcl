@@ -46,12 +46,13 @@ switch -- $cmd {
             if {![catch {igdar::char::run_corner $k [list $cell] [list [list $cell 0 0 4]]} err]} break
             if {![regexp {\(([0-9.]+) mV in the last ns} $err -> mv]} { igdar::die "settled case: $err" }
             set dv [expr {max($dv, $mv / 1e3)}]
-            set igdar::char::flat [expr {1.001 * $dv / $vdd}]
+            # (the message gives 0.1 mV: step past its rounding)
+            set igdar::char::flat [expr {($dv + 6e-5) / $vdd}]
         }
         if {$dv <= 0} { igdar::die "settled case: Y did not drift at a 2 ns lead" }
-        set igdar::char::flat [expr {($b eq "inside" ? 1.05 : 0.95) * $dv / $vdd}]
+        set igdar::char::flat [expr {($a eq "inside" ? 1.05 : 0.95) * $dv / $vdd}]
         set ok [expr {![catch {igdar::char::run_corner $k [list $cell] [list [list $cell 0 0 4]]} err]}]
-        puts "IGDAR char-settled $b [expr {$ok ? "PASS" : "FAIL"}] drift [format %.1f [expr {1e3 * $dv}]] mV in the last ns, limit [format %.2f [expr {1e3 * $igdar::char::flat * $vdd}]] mV[expr {$ok ? "" : ": $err"}]"
+        puts "IGDAR char-settled $a [expr {$ok ? "PASS" : "FAIL"}] drift [format %.1f [expr {1e3 * $dv}]] mV in the last ns, limit [format %.2f [expr {1e3 * $igdar::char::flat * $vdd}]] mV[expr {$ok ? "" : ": $err"}]"
     }
     default { igdar::die "usage: tclsh tests/char_cases.tcl func CELL FUNCS | held high|low inside|past | settled inside|past" }
 }
