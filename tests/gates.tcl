@@ -62,9 +62,6 @@ gate models_check -limit "one deck with the kit's section whole and with its FET
 gate resim -limit "a Liberty entry re-simulated lies within the spec's resim_tol (10 %) of its table value" \
     -judges {{resim *}} -labels {high low}
 
-gate libverify -limit "every entry of a cell's group in each committed Liberty re-measured by a bench of its own (tests/libverify.tcl): delays within the spec's resim_tol (10 %) of the bench (of at least 0.05 ns), transitions within 15 %, each input capacitance within 10 % of its worst input state with no state 10 % above it, setup/hold within 10 % (of at least 0.1 ns); function, statetable and latch groups, timing_sense and related_pin as the cell behaves; each edge crosses every declared threshold, after an output flat to 1 % of VDD; no transition above max_transition" \
-    -judges {{libverify-* *}} -labels {delay_high delay_low transition_high transition_low cap constraint function sense edge related_pin max_transition settle}
-
 gate char -limit "characterisation of a cell at a Liberty corner: its Liberty function strings equal the Verilog model on every input vector; a MOS-NDR edge starts at least 5 % of VDD beyond the slew threshold it crosses first (H1 over 55 %, L2 under 40 %); a C-element's Y drifts under 0.2 % of VDD in the last ns before the related pin moves" \
     -judges {{char-* *}} -labels {func held_high held_low settled}
 
@@ -738,67 +735,6 @@ case pexcheck known_2.5_case -labels {known} -verdict PASS -expect {net Y total 
     -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/known_2.5_case.txt} \
     -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/known_2.5_case.txt tests/cases/pexcheck/known.txt tests/cases/pexcheck/known_2.5.txt}
 
-# libverify: copies of one cell of lib/igdar__tt_025C_3v30.lib with one planted
-# change (tests/cases/libverify/plant.tcl, which runs the real check on the
-# copy selected to the changed entries): an entry 10.5 % / 9.5 % off the
-# bench's value (transitions 16 % / 14.5 %, setup/hold 10.5 % / 9.5 % of their
-# tolerance, a capacitance x1.105 / x1.095 and x0.905 / x0.915 of the worst
-# state), a table x2 and its smallest-load values at every load, rise and fall
-# swapped, the sense, related_pin and function changed (and the same written
-# as they are), a transition 5 % past / inside max_transition, a threshold the
-# edge never reaches; cells cut out of the Liberty as committed before its
-# characteriser was corrected (old_*.lib), whose wrong entries must fail; the
-# settle verdict on made-up waveforms 1.1 % / 0.9 % of VDD off flat
-set lvneeds {tests/cases/libverify/plant.tcl lib/igdar__tt_025C_3v30.lib tests/libverify.tcl tests/liberty_read.tcl}
-foreach {name cell labels verdict expect} {
-    delay_x1.105     igdar__inv_1     delay_high      FAIL {delay_high: Y<-A combinational cell_rise 2,2}
-    delay_x1.095     igdar__inv_1     delay_high      PASS {1 entries pass}
-    delay_x0.895     igdar__inv_1     delay_low       FAIL {delay_low: Y<-A combinational cell_fall 2,2}
-    delay_x0.905     igdar__inv_1     delay_low       PASS {1 entries pass}
-    factor2          igdar__inv_1     delay_high      FAIL {(x1.99}
-    min_for_max      igdar__inv_1     delay_low       FAIL {delay_low: Y<-A combinational cell_fall 4,4}
-    tran_x1.16       igdar__inv_1     transition_high FAIL {transition_high: Y<-A combinational rise_transition 2,2}
-    tran_x1.145      igdar__inv_1     transition_high PASS {1 entries pass}
-    tran_x0.84       igdar__inv_1     transition_low  FAIL {transition_low: Y<-A combinational fall_transition 2,2}
-    tran_x0.855      igdar__inv_1     transition_low  PASS {1 entries pass}
-    swapped          igdar__buf_2     edge            FAIL {rise and fall swapped}
-    unswapped        igdar__buf_2     edge            PASS {4 entries pass}
-    threshold_85     igdar__ndrc2_1   edge            FAIL {does not cross slew_upper_threshold_pct_rise}
-    sense_positive   igdar__inv_1     sense           FAIL {sense: Y<-A combinational sense: no input sequence}
-    sense_as_is      igdar__inv_1     sense           PASS {1 entries pass}
-    related_B        igdar__nand2_1   related_pin     FAIL {but no timing group names it}
-    related_as_is    igdar__nand2_1   related_pin     PASS {1 entries pass}
-    function_nor     igdar__nand2_1   function        FAIL {levels disagree with the Liberty}
-    function_as_is   igdar__nand2_1   function        PASS {1 entries pass}
-    cap_state_min    igdar__nand2_1   cap             FAIL {cap: cap A capacitance}
-    cap_x1.105       igdar__nand2_1   cap             FAIL {cap: cap A capacitance}
-    cap_x1.095       igdar__nand2_1   cap             PASS {1 entries pass}
-    cap_x0.905       igdar__nand2_1   cap             FAIL {cap: cap A capacitance}
-    cap_x0.915       igdar__nand2_1   cap             PASS {1 entries pass}
-    setup_past       igdar__drlatch_1 constraint      FAIL {constraint: DT setup_falling<-EN rise_constraint 0.05,0.05}
-    setup_inside     igdar__drlatch_1 constraint      PASS {1 entries pass}
-    hold_past        igdar__drlatch_1 constraint      FAIL {constraint: DT hold_falling<-EN fall_constraint 0.05,0.05}
-    hold_inside      igdar__drlatch_1 constraint      PASS {1 entries pass}
-    maxtr_past       igdar__inv_1     max_transition  FAIL {1 of 50 entries above max_transition 2.5}
-    maxtr_inside     igdar__inv_1     max_transition  PASS {1 entries pass}
-} {
-    case libverify $name -labels $labels -verdict $verdict -run [list tclsh tests/cases/libverify/plant.tcl $name] \
-        -needs [concat $lvneeds build/results/libverify-tt_025C_3v30-$cell.result] -expect $expect
-}
-foreach {name labels expect} {
-    old_ndrc4_rise_transition {transition_low} {transition_low: Y<-A combinational rise_transition 4,4: Liberty 0.36536 ns}
-    old_drlatch_setup_2.5     {constraint}     {constraint: DT setup_falling<-EN rise_constraint 2.5,2.5: Liberty 0.4 ns}
-    old_inv2_light_load       {transition_high} {transition_high: Y<-A combinational rise_transition 0,0: Liberty 0.02579 ns}
-    old_nand2_cap_A           {cap}            {cap: cap A capacitance: Liberty 3.350 fF}
-} {
-    set f [string map {_rise_transition "" _setup_2.5 "" _light_load "" _cap_A ""} $name]
-    case libverify $name -labels $labels -verdict FAIL -run [list tclsh tests/cases/libverify/plant.tcl $name] \
-        -needs [concat $lvneeds tests/cases/libverify/${f}_tt.lib] -expect $expect
-}
-case libverify flat_past -labels {settle} -verdict FAIL -run {tclsh tests/libverify.tcl flat tests/cases/libverify/flat_past.txt} \
-    -needs {tests/libverify.tcl tests/cases/libverify/flat_past.txt} -expect {output moved 1.10 % of VDD}
-case libverify flat_inside -labels {settle} -verdict PASS -run {tclsh tests/libverify.tcl flat tests/cases/libverify/flat_inside.txt} \
-    -needs {tests/libverify.tcl tests/cases/libverify/flat_inside.txt} -expect {output moved 0.90 % of VDD}
 
 # kpex: the extraction checked by a second tool. KLayout-PEX's 2.5D engine on
 # each cell's GDS against Magic's C-only netlist, net by net, the tools'

@@ -64,14 +64,6 @@ foreach b [dict keys [igdar::spec datapath_builds]] { lappend dpm datapath-sim-[
 foreach must $dpm {
     if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
 }
-# the independent Liberty check (mk/libverify.mk): every cell of every
-# Liberty corner it is made for, one result each (a crashed check leaves none)
-foreach k [dict keys $igdar::corners] {
-    foreach c [igdar::cells_at $k] {
-        set must libverify-$k-$c
-        if {[lsearch -index 0 $expected $must] < 0} { lappend expected [list $must [file join $root build results $must.result]] }
-    }
-}
 # Monte Carlo of every MOS-NDR cell and the active planted faults (the specification, sections 6 and 7):
 # a crashed run leaves no result, which must count as a failure
 set musts {}

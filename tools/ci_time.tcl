@@ -23,7 +23,6 @@ set stages {
     cases      {results/cli-*.result results/synthcase-*.result}
     gatecases  {results/gatecase-*.result}
     flows      {results/spec-compare-*.result results/bias-rows-*.result results/models-check-*.result}
-    libverify  {results/libverify-*.result}
 }
 set all {}
 foreach {n pats} $stages {

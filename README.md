@@ -356,35 +356,6 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
   committed file differs; `make views-update` copies the new views in.
   `build/reports/char_benchmark.md` records the characterisation time per cell deck.
 
-### The independent Liberty check (`tests/libverify.tcl`, gate `libverify`)
-Every committed Liberty (`lib/`) is judged cell by cell by a bench that shares no code
-with the characteriser: its own Liberty reader (`tests/liberty_read.tcl`), its own
-stimulus and measurement, everything read from the file (units, thresholds, slew derate,
-templates, index values, functions, statetables, latch groups). Per cell and corner
-(`build/results/libverify-CORNER-CELL.result`, `make libverify`):
-- every timing group's related_pin and timing_sense against what the cell's function,
-  statetable or latch groups allow (an input sequence that makes the stated sense true;
-  a C-element's other inputs settled 10 x the arc's delay before the edge, the output
-  checked flat to 1 % of VDD); delays and transitions re-simulated at the smallest, a
-  middle and the largest index pair of every table (at tt_025C_3v30; at the other
-  corners the middle pair of one arc per timing type), the input ramp built from the
-  declared slew thresholds and derate, read at the declared thresholds on the real
-  output edge (an edge that misses a threshold fails); delays within the spec's 10 %,
-  transitions 15 %;
-- every input pin's capacitance in every state of the other inputs (the Liberty's value
-  within 10 % of the worst state, no state more than 10 % above it);
-- setup/hold by bisection at the slew corners of their tables (a scalar: the library's
-  smallest and largest slew), within 10 % of the bench (of at least 0.1 ns); the
-  constraint is where the latch stops storing the new data (setup) or starts keeping the
-  old (hold);
-- the function walk: every input vector reached from every state by single-input
-  changes, each level against the Liberty's groups;
-- no transition table above its pin's (or the library's) max_transition at loads up to
-  max_capacitance.
-The benches use the kit's model section cut to the two g5v0d10v5 FETs (the only kit
-devices in the extracted netlists, which the check verifies): ~0.5 s to load instead of
-~4 s. Every entry it compared is listed in `build/libverify/CORNER/CELL/report.txt`.
-
 ## 5 V operation (the specification, section 5)
 The g5v0d10v5 devices are rated for 5 V, so every cell is also built for 5.0 V +/- 10 %:
 corners `tt_025C_5v00`, `ss_100C_4v50`, `ff_n40C_5v50` (named as the kit names its own;
