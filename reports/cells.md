@@ -14,8 +14,8 @@ cells/*/cell.tcl; a cell not made for a supply is a row of make test's UNMET lis
 | igdar__cstk2_1 | logic | 12 | 23.44 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__cstk4_1 | logic | 17 | 33.21 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__ctree4_1 | logic | 32 | 62.52 | 0 / 0 | match | pass | pass | pass | pass | - | - |
-| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 8.80 fF at 1 MHz (limit: above 1 fF) | C = 8.72 fF at 1 MHz (limit: above 1 fF) | C = 8.84 fF at 1 MHz (limit: above 1 fF) | C = 8.78 fF at 1 MHz (limit: above 1 fF) | decap_4 | 1.00 |
-| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 22.16 fF at 1 MHz (limit: above 1 fF) | C = 22.02 fF at 1 MHz (limit: above 1 fF) | C = 22.31 fF at 1 MHz (limit: above 1 fF) | C = 22.20 fF at 1 MHz (limit: above 1 fF) | decap_8 | 1.00 |
+| igdar__decap_4 | decap | 4 | 7.81 | 0 / 0 | match | C = 7.90 fF at 1 MHz (limit: above 1 fF) | C = 7.83 fF at 1 MHz (limit: above 1 fF) | C = 7.95 fF at 1 MHz (limit: above 1 fF) | C = 7.88 fF at 1 MHz (limit: above 1 fF) | decap_4 | 1.00 |
+| igdar__decap_8 | decap | 8 | 15.63 | 0 / 0 | match | C = 20.40 fF at 1 MHz (limit: above 1 fF) | C = 20.26 fF at 1 MHz (limit: above 1 fF) | C = 20.55 fF at 1 MHz (limit: above 1 fF) | C = 20.44 fF at 1 MHz (limit: above 1 fF) | decap_8 | 1.00 |
 | igdar__drlatch_1 | logic | 20 | 39.07 | 0 / 0 | match | pass | pass | pass | pass | - | - |
 | igdar__fill_1 | fill | 1 | 1.95 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_1 | 1.00 |
 | igdar__fill_2 | fill | 2 | 3.91 | 0 / 0 | pass (no devices) | abut pass | abut pass | abut pass | abut pass | fill_2 | 1.00 |
