@@ -320,6 +320,23 @@ Each cell lives in `cells/<function>/`: the xschem schematic and symbol
 model (`<function>.v`) and `cell.tcl` (kind and description).
 `tools/mkschem.tcl` writes a first schematic from a device table when a cell is created.
 
+## Extraction
+Every figure is after extraction. The layout step has Magic write each cell's C-only
+netlist (`<cell>_cap.spice`: ground and coupling capacitances) and its R+C netlist, whose
+capacitors are rebuilt from the C-only one over extresist's resistor networks
+(`pexcheck`: per net and per pair within 3 %; extresist alone counted the couplings of
+port nets twice and dropped those of internal nets: inv_1's Y 0.61 against 0.38 fF).
+A second tool checks the extraction: the `kpex` step runs KLayout-PEX 0.6.12's analytical
+2.5D engine (`build/kpex-venv`, installed by `.ci/run`) on each cell's GDS and compares
+every net's total capacitance over 0.1 fF with Magic's, within 15 %. The tools' known
+conventions are aligned in one place (`scripts/kpex.tcl kpex_conventions`): KLayout-PEX's
+same-layer sidewall coupling x2, its poly sidewall along gate edges dropped, and Magic's
+nwell area capacitance (120 aF/um2) taken out. On the 27 cells, signal and rail nets agree
+within 0.97-1.08 and cell outputs within 1.00-1.03; the well nets (VPB) differ most,
+0.84-1.13, from the tools' fringe models to the nwell; igdar__inv_4's VPB (-15.7 %) is a
+row of the UNMET list. With the corrected netlists the R+C decks run ~30 % longer (three
+times the capacitors); tt delays moved by -3.6 % (MOS-NDR C2/C4/C6) to +5.2 % (ctree4).
+
 ## Views
 - LEF: Magic `lef write` per cell (pins from the port labels on li1, OBS for the rest),
   plus `lef/igdar_site.lef` from the rule table. Committed under `lef/`.
@@ -332,26 +349,37 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
   `tech/spec.tcl` from the supply and its tolerance. The kit's own 3.3 V libraries (hvl) sit
   at 3.00 / 3.60 V (`ss_100C_3v00`, `ff_n40C_3v60`): same process and temperature, our VDD
   1 % further out. NLDM 5 slews x 5 loads (delay, transition, internal
-  energy), leakage per input state, rise/fall pin capacitance, function strings;
-  the C-elements carry a `statetable`, the dual-rail latch two `latch` groups with
-  setup/hold (see above). Thresholds: delays at 50 %, transitions
-  35-65 % (the NDR cells' reduced swing; see `char/liberty.tcl`).
+  energy), leakage per input state, pin capacitances, function strings; the C-elements
+  carry a `statetable`, the dual-rail latch two `latch` groups with setup/hold tables.
+- **Thresholds**: delays at 50 %; transitions between **40 % and 55 %** of VDD, measured on
+  the real output edge, and input ramps linear over the same thresholds. The MOS-NDR
+  outputs start their edges from held levels (H1, one input on: >= 0.614 VDD; L2, N-1 on:
+  <= 0.285 VDD at the six corners), so one pair inside them serves all six files; the
+  characterisation fails when an edge misses a threshold or starts within 5 % of VDD of
+  it (`judge_held`). C-element arcs are timed from a settled state (the other inputs
+  15 ns before for MOS-NDR, 3 ns for stacked/tree; Y checked flat to 0.2 % of VDD);
+  inputs arriving together give delays up to 29 % larger (ndrcb4 cell_fall, tt), which no
+  Liberty view states yet. The time step resolves 15 ps edges (inv_2 at 1 fF had been
+  tabled at 1.9x its transition). Pin capacitances are the worst over every state of the
+  other inputs (nand2 A: 4.74 fF with B high, 3.32 fF with B low), with
+  `rise/fall_capacitance_range`. Latch setup/hold: 2 x 2 tables over data and enable slew.
+  Every output pin has `max_transition` 2.5 ns and a `max_capacitance` its tables honour;
+  the MOS-NDR C-elements but ndrct2 exceed 2.5 ns at the slowest input slew even at 1 fF
+  (UNMET rows). Function strings are checked against the Verilog models in every
+  characterisation step. Against the previous release (tt, median new/old): transitions
+  0.47-0.73 (ordinary cells; the index now means the 40-55 % time), delays 0.96-1.46, pin
+  capacitances 1.00-1.27, MOS-NDR fall energy ~0.05x (the old window held the other
+  inputs' edges and the static current).
 - The characteriser is our own Tcl driving ngspice (`char/liberty.tcl`): it reads
-  the Magic R+C netlists directly, writes one deck per cell and corner (models
-  loaded once per deck), and its stimulus for state-holding cells (set the other
-  inputs first, then the last input decides) is a few lines of Tcl. The registry
-  characterisers we could use (charlib, librecell's lctime) either want their own
-  netlist and cell descriptions or do not handle a reduced-swing, valley-current
-  state element; adapting them would have been more code than this.
-- Deck economy (measured): ngspice's subcircuit expansion of the kit's devices grows
-  faster than linearly with the devices in one deck (1200 devices 31 s, 300 3.7 s), and
-  every bench costs as much per time step when idle as when busy. So one bench per arc
-  and load runs through the five input slews one after another, each in a window of
-  t0 + 2 x 2 (ramp + 3 ns) (the MOS-NDR cells keep their 40 ns half-windows); the
-  latch's enable arcs (twice as long) get their own deck; the KLU solver is used (same
-  results to 2e-4). cstk4 went from 128 s to 27 s per corner. Latch setup/hold: one
-  deck of four benches, each a sweep of 31 trials (-1.0 to +2.0 ns in 0.1 ns steps,
-  slew 0.4 ns), the constraint being the smallest value from which all larger pass.
+  the Magic R+C netlists directly, writes decks per cell and corner (one per arc for
+  cells of four or more arcs, one for capacitance and leakage), and its stimulus for
+  state-holding cells is a few lines of Tcl. The registry characterisers we could use
+  (charlib, librecell's lctime) either want their own netlist and cell descriptions or do
+  not handle a reduced-swing, valley-current state element.
+- **Models**: every deck at a process corner loads the kit's section with its FET file cut
+  to the two g5v0d10v5 devices (`igdar::models`, `build/models/`): ~0.2 s of CPU a load
+  instead of 4-7 s. The Monte Carlo sections load whole (their random draws follow every
+  parameter of the kit). `models-check` runs one deck both ways at tt/ss/ff: identical.
 - `make views` regenerates everything into `build/views/`; the test fails when a
   committed file differs; `make views-update` copies the new views in.
   `build/reports/char_benchmark.md` records the characterisation time per cell deck.
