@@ -187,6 +187,8 @@ RESULTS := $(CHECKS) $(SIMDONE) build/results/abut-array.result build/results/ta
 # further check groups live in mk/*.mk; each adds its result files to EXTRA_RESULTS
 EXTRA_RESULTS :=
 -include $(sort $(wildcard mk/*.mk))
+# the independent Liberty check, `make libverify` (not yet in make test)
+include tests/libverify.mk
 RESULTS += $(EXTRA_RESULTS)
 
 reports/cells.md: $(RESULTS)

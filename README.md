@@ -376,6 +376,16 @@ times the capacitors); tt delays moved by -3.6 % (MOS-NDR C2/C4/C6) to +5.2 % (c
   state-holding cells is a few lines of Tcl. The registry characterisers we could use
   (charlib, librecell's lctime) either want their own netlist and cell descriptions or do
   not handle a reduced-swing, valley-current state element.
+- **An independent Liberty check** (`tests/libverify.tcl`, `make libverify`; not yet in
+  `make test`): a reader and benches of its own (none of the characteriser's code) re-measure
+  every timing group at three points per table (tt 3.3 V; one arc per timing type at the
+  other corners), every input capacitance in every state, setup/hold at the slew corners,
+  the function/statetable/latch groups and max_transition, from settled states and at the
+  file's own thresholds (delays 10 %, transitions 15 %). On this release it passes 117 of the
+  153 cell-corners; the 36 others: MOS-NDR fall transitions above max_transition at the
+  slowest input slews (every MOS-NDR C-element), the latch's setup/hold (tabled on a 0.25 ns
+  grid from trials that move both rails, against one rail at a time), igdar__cstk4_1's B
+  fall capacitance (x1.19). It joins `make test` when the characteriser passes it.
 - **Models**: every deck at a process corner loads the kit's section with its FET file cut
   to the two g5v0d10v5 devices (`igdar::models`, `build/models/`): ~0.2 s of CPU a load
   instead of 4-7 s. The Monte Carlo sections load whole (their random draws follow every
