@@ -335,7 +335,9 @@ nwell area capacitance (120 aF/um2) taken out. On the 27 cells, signal and rail 
 within 0.97-1.08 and cell outputs within 1.00-1.03; the well nets (VPB) differ most,
 0.84-1.13, from the tools' fringe models to the nwell; igdar__inv_4's VPB (-15.7 %) is a
 row of the UNMET list. With the corrected netlists the R+C decks run ~30 % longer (three
-times the capacitors); tt delays moved by -3.6 % (MOS-NDR C2/C4/C6) to +5.2 % (ctree4).
+times the capacitors); tt delays moved by -3.6 % (MOS-NDR C2/C4/C6) to +5.2 % (ctree4),
+the decaps lost ~10 % (decap_4 8.8 -> 7.9 fF). The Monte Carlo margins did not move: they
+are DC gap margins, and the CI's 92 claimed conditions print the same minima as before.
 
 ## Views
 - LEF: Magic `lef write` per cell (pins from the port labels on li1, OBS for the rest),
