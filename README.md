@@ -57,13 +57,15 @@ UNMET 63
 ```
 
 In this release (`.ci/run` on a clean clone; the Monte Carlo claims from the full run at the
-specification's supplies, 2.97 / 3.30 / 3.63 V and 4.50 / 5.00 / 5.50 V): 11 Monte Carlo conditions a cell does not claim
-(the baseline C4/C6's FAIL-known ones, mc 5.50 V of the row-biased C4 and fs 2.97 V of the
-row-biased C6, 1 of 1000 each), 5 claimed conditions the full run has at 500 samples only (the
-baseline C6), 3 cells made for 3.3 V only, 18 Liberty delays halved outside the one
-re-simulated point and not caught, 23 pin/corner pairs over the Liberty's max transition in the
-routed blocks (the MOS-NDR outputs), the two MOBILE NMAJ3 cells and the single-phase pipeline
-not built. The Monte Carlo supplies are the specification's (no "supply off" row).
+specification's supplies, 2.97 / 3.30 / 3.63 V and 4.50 / 5.00 / 5.50 V): 11 Monte Carlo
+conditions a cell does not claim (the baseline C4/C6's FAIL-known ones, mc 5.50 V of the
+row-biased C4 and fs 2.97 V of the row-biased C6, 1 of 1000 each), 5 claimed conditions the
+full run has at 500 samples only (the baseline C6), 3 cells made for 3.3 V only, 18 Liberty
+delays halved outside the one re-simulated point and not caught, 24 MOS-NDR pin/corner pairs
+whose Liberty transitions exceed max_transition even at the smallest load (the slowest input
+slews), 14 pin/corner pairs over max transition and 24 over max capacitance in the routed
+blocks (the MOS-NDR outputs), one well net where the two extractors differ by more than 15 %
+(inv_4 VPB), the two MOBILE NMAJ3 cells and the single-phase pipeline not built.
 
 Each row says what falls short, where (cell, condition, build, file), the number seen and
 the limit it falls short of, citing the section of the specification its spec entry names.
