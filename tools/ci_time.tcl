@@ -31,7 +31,7 @@ foreach {n pats} $stages {
     set ts [lsort -integer [lmap f $fs {file mtime $f}]]
     lappend all [list $n [llength $ts] [lindex $ts 0] [lindex $ts end]]
 }
-set t0 [lindex [lsort -integer [lmap s $all {expr {[lindex $s 2] eq "" ? 1e12 : [lindex $s 2]}}]] 0]
+set t0 [lindex [lsort -real [lmap s $all {expr {[lindex $s 2] eq "" ? 1e12 : [lindex $s 2]}}]] 0]
 puts "# CI time\n"
 puts "Measured by \`tools/ci_time.tcl\` on a clean clone: \`time taskset -c 0,1 bash .ci/run\`"
 puts "($cores cores). Total wall time: **[format %.0f $total] s** ([format %.1f [expr {$total/60.0}]] min).\n"
