@@ -21,7 +21,7 @@ make -j$(nproc)          # build the library: every cell, its checks, reports/
 make -j$(nproc) test     # the same, then tally every check: "N passed, M failed", then the UNMET list
 ```
 
-`.ci/run` installs what a fresh machine may lack, then runs exactly the second (47.0 min on
+`.ci/run` installs what a fresh machine may lack, then runs exactly the second (48.3 min on
 2 cores from a clean clone, `reports/ci_time.md`; the specification's limit, section 9, is 60). `make block` runs only the test block, `make datapath`
 only the datapath (see the last two sections). `make help` lists the per-cell targets
 (`make drc-igdar__inv_1`, `make lvs-igdar__inv_1`, `make sim-igdar__inv_1`, ...).
@@ -46,8 +46,8 @@ serve a section (the STA clock margin, utilisations, RC corner pairs) say so in 
 own count:
 
 ```
-599 passed, 0 failed
-UNMET 63
+846 passed, 0 failed
+UNMET 103
   ...
   Monte Carlo condition | igdar__ndrc4_1 sf_mm_2v97 (reports/mc.md) | not claimed; full run 67 of 1000 samples fail (set 67) | limit: every sample holds and switches, 1000 samples (the specification, section 6)
   ...
