@@ -555,10 +555,9 @@ proc igdar::canon_pex {f} {
 #    ndrcb4_1's deck crawl (12 ns of its tt characterisation in 300 s; 30 ns in
 #    28 s with them on NB, 26 s with extresist's netlist);
 #  - a net with a network spreads each of its capacitors over the network's
-#    nodes in proportion to what extresist put on each (its share of the net's
-#    conductor area: the C of a long gate strap sits along it); a negative share
-#    (none seen) counts as 0, and a net whose shares are all 0 puts everything on
-#    its port node, or equal shares on its nodes when it has none;
+#    nodes in equal shares (extresist's own per-node areas would put the C of a
+#    long gate strap along it, but their sums are not the same from one build
+#    path to another, see below);
 #  - a coupling between two nets with networks is spread so over the nodes of
 #    the one with fewer (a signal net against a rail: the signal net), each
 #    piece ending on the other net's node nearest to it (.res.ext coordinates):
@@ -622,7 +621,11 @@ proc igdar::pex_recount {pexf capf resf extf {held {}}} {
             if {![regexp {^rnode "([^"]+)" \S+ (\S+) (\S+) (\S+)} $l -> n w x y]} continue
             set net [pex_base $n $capnets]
             if {![dict exists $capnets $net] || [dict exists $one $net]} continue
-            dict lappend rn $net [list $n [expr {max(0.0, double($w))}] $x $y]
+            # equal shares, not extresist's areas: those sums move in their 6th
+            # digit with the build's path (Magic's hash order), and spread over the
+            # nodes they flipped a capacitor's 4th digit and Liberty values with it
+            # (ctree4_1 in two of four clean clones)
+            dict lappend rn $net [list $n 1.0 $x $y]
         }
     }
     dict for {net nodes} $rn {

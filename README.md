@@ -325,8 +325,9 @@ model (`<function>.v`) and `cell.tcl` (kind and description).
 ## Extraction
 Every figure is after extraction. The layout step has Magic write each cell's C-only
 netlist (`<cell>_cap.spice`: ground and coupling capacitances) and its R+C netlist, whose
-capacitors are rebuilt from the C-only one over extresist's resistor networks
-(`pexcheck`: per net and per pair within 3 %; extresist alone counted the couplings of
+capacitors are rebuilt from the C-only one over extresist's resistor networks, in equal
+shares over each network's nodes (extresist's per-node areas change in their 6th digit with
+the build's path, which flipped Liberty values between clean clones) (`pexcheck`: per net and per pair within 3 %; extresist alone counted the couplings of
 port nets twice and dropped those of internal nets: inv_1's Y 0.61 against 0.38 fF).
 A second tool checks the extraction: the `kpex` step runs KLayout-PEX 0.6.12's analytical
 2.5D engine (`build/kpex-venv`, installed by `.ci/run`) on each cell's GDS and compares
