@@ -12,14 +12,14 @@ bias_rows); bias-rows checks the routed DEF (flow/bias_rows.tcl).
 
 | check | result | detail |
 |---|---|---|
-| synth | PASS | 57 cells of 21 Igdar types, area 877.2 um2 (0.2 s) |
+| synth | PASS | 57 cells of 21 Igdar types, area 877.2 um2 (0.3 s) |
 | cover | PASS | all 21 logic/tie/bias cells of the registry placed and routed; self-test caught 21 of 21 removals (0.3 s) |
-| pnr | PASS | route violations 0, unrouted nets 0 of 72, tap span worst 26.880 um (max 28.080) in 10 rows; bias cells: one in each of the 2 rows holding row-biased cells (1 of the netlist's replaced); 58 cells 900.6 um2 in core 1875.5 um2 (48.0 %) (12.8 s) |
+| pnr | PASS | route violations 0, unrouted nets 0 of 72, tap span worst 26.880 um (max 28.080) in 10 rows; bias cells: one in each of the 2 rows holding row-biased cells (1 of the netlist's replaced); 58 cells 900.6 um2 in core 1875.5 um2 (48.0 %) (13.8 s) |
 | merge | PASS | igdar_block.gds, 308428 bytes, 26 masters each from its cell GDS (1.2 s) |
-| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (7.9 s) |
+| drc | PASS | merged GDS: magic drc(full) 0, klayout sky130A_mr (feol beol offgrid) 0 (8.1 s) |
 | lvs | PASS | netgen, Magic-extracted merged GDS vs routed netlist on xschem cells: match: 104/104 cell instances, 74/74 nets (4.0 s) |
-| sta | PASS | tt arrival 4.634 ns slack 6.666 ns (required 11.300, RC nom); ss arrival 6.389 ns slack 4.911 ns (required 11.300, RC max); ff arrival 3.129 ns slack 8.171 ns (required 11.300, RC min); no loop; OpenRCX SPEF per RC corner on every signal net; UNMET rows: 14 pin/corner over max transition, 0 over max capacitance (0.1 s) |
-| damage | PASS | met1 bar 0.135 um wide caught (magic 1 met1.1, klayout 1 m1.1), 0.140 um wide clean (magic 0, klayout 0) (bar 1.230 um long at (1.000, 1.000)); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (25.1 s) |
+| sta | PASS | tt arrival 4.173 ns slack 7.127 ns (required 11.300, RC nom); ss arrival 5.772 ns slack 5.528 ns (required 11.300, RC max); ff arrival 2.785 ns slack 8.515 ns (required 11.300, RC min); no loop; OpenRCX SPEF per RC corner on every signal net; UNMET rows: 8 pin/corner over max transition, 15 over max capacitance (0.2 s) |
+| damage | PASS | met1 bar 0.135 um wide caught (magic 1 met1.1, klayout 1 m1.1), 0.140 um wide clean (magic 0, klayout 0) (bar 1.230 um long at (1.000, 1.000)); net _00_ left unrouted caught by LVS (Final result: Netlists do not match.) (23.5 s) |
 | bias-rows | PASS | placed block 6_final.def: 2 row-biased cell(s) in 2 row(s), each row with one bias cell feeding its own row's cells |
 
 ## Numbers
@@ -38,7 +38,7 @@ bias_rows); bias-rows checks the routed DEF (flow/bias_rows.tcl).
 | longest run without a tap (um) | 26.880 |
 | allowed (um) | 28.080 |
 | rows given a bias cell | 2 |
-| OpenROAD time (s) | 12.5 |
+| OpenROAD time (s) | 13.5 |
 
 Cells placed (master = count): igdar__inv_1=10, igdar__or2_1=8, igdar__nand2_1=17, igdar__nor2_1=5, igdar__tiehi_1=1, igdar__tielo_1=1, igdar__ndrcb4_1=1, igdar__ndrcb6_1=1, igdar__ndrbias_1=2, igdar__ndrc2_1=1, igdar__ndrc4_1=1, igdar__ndrc6_1=1, igdar__inv_2=1, igdar__inv_4=1, igdar__buf_2=1, igdar__buf_4=1, igdar__drlatch_1=1, igdar__cstk2_1=1, igdar__cstk4_1=1, igdar__ctree4_1=1, igdar__ndrct2_1=1, igdar__tap_4=38, igdar__fill_1=27, igdar__decap_8=21, igdar__decap_4=25, igdar__fill_2=26
 
@@ -48,33 +48,42 @@ The clock is the one tech/spec.tcl states for igdar_block (sta_clock_ns: the dat
 completion delay plus sta_margin); the step fails on a negative setup slack at any corner
 and on a loop OpenSTA would have to cut itself.
 
-- tt arrival 4.634 ns required 11.300 ns slack 6.666 ns (MET, RC nom)
-- ss arrival 6.389 ns required 11.300 ns slack 4.911 ns (MET, RC max)
-- ff arrival 3.129 ns required 11.300 ns slack 8.171 ns (MET, RC min)
+- tt arrival 4.173 ns required 11.300 ns slack 7.127 ns (MET, RC nom)
+- ss arrival 5.772 ns required 11.300 ns slack 5.528 ns (MET, RC max)
+- ff arrival 2.785 ns required 11.300 ns slack 8.515 ns (MET, RC min)
 - loops: no loop
 
 Short of the spec without failing the step (UNMET rows of block-sta-igdar_block):
 
 | what | where | seen | limit |
 |---|---|---|---|
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 6.380 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner tt | 5.921 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner tt | 5.748 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner tt | 4.106 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner tt | 3.384 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ss | 7.976 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ss | 7.286 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ss | 7.224 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ss | 5.807 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ss | 4.778 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ff | 4.258 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ff | 3.964 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ff | 3.807 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
-| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ff | 2.631 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 3.177 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner tt | 2.996 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner tt | 2.873 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner tt | 0.0055 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner tt | 0.0052 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner tt | 0.0050 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner tt | 0.0048 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner tt | 0.0047 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ss | 4.216 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ss | 3.935 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ss | 3.842 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ss | 3.767 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max transition exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ss | 2.974 ns | max_transition 2.500 ns (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ss | 0.0056 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ss | 0.0052 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ss | 0.0050 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ss | 0.0047 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ss | 0.0046 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc6/Y (igdar__ndrc6_1), corner ff | 0.0055 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub4/Y (igdar__ndrcb4_1), corner ff | 0.0053 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin ub6/Y (igdar__ndrcb6_1), corner ff | 0.0050 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc2/Y (igdar__ndrc2_1), corner ff | 0.0048 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
+| max capacitance exceeded | igdar_block pin uc4/Y (igdar__ndrc4_1), corner ff | 0.0048 pF | max_capacitance 0.0010 pF (Liberty; the specification, section 9) |
 
 A pin over the Liberty's max transition or max capacitance is reported (an UNMET row),
 not judged: the MOS-NDR C-elements' reduced swing and valley-current reset give slow edges
 (see README), which is why each drives an inverter placed right behind it.
 
-Runtime: the steps took 51.6 s together (each step's wall time, summed;
+Runtime: the steps took 51.4 s together (each step's wall time, summed;
 make runs drc, lvs, sta and damage side by side). One run on the machine that made this file.
