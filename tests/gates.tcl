@@ -692,42 +692,26 @@ gate pexcheck -limit "every net's capacitance (to substrate plus every coupling)
 # written twice or left out must FAIL, the same coupling written once as two
 # halves or moved onto other subnodes of its nets PASS
 case pexcheck real_cells -labels {net_high net_low pair_high pair_low pair_twice pair_dropped known} -verdict PASS -result {pexcheck igdar__*}
-case pexcheck net_high_3.5 -labels {net_high} -verdict FAIL -expect {net Y 0.3928 fF, C-only 0.3795 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_high_3.5.txt} \
-    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_high_3.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck net_high_2.5 -labels {net_high} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_high_2.5.txt} \
-    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_high_2.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck net_low_3.5 -labels {net_low} -verdict FAIL -expect {net Y 0.3662 fF, C-only 0.3795 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_low_3.5.txt} \
-    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_low_3.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck net_low_2.5 -labels {net_low} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/net_low_2.5.txt} \
-    -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/net_low_2.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_high_3.5 -labels {pair_high} -verdict FAIL -expect {coupling Y-a_37_108# 0.3670 fF, C-only 0.3546 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_high_3.5.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_high_3.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_high_2.5 -labels {pair_high} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_high_2.5.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_high_2.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_low_3.5 -labels {pair_low} -verdict FAIL -expect {coupling Y-a_37_108# 0.3422 fF, C-only 0.3546 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_low_3.5.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_low_3.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_low_2.5 -labels {pair_low} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_low_2.5.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_low_2.5.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_twice -labels {pair_twice} -verdict FAIL -expect {coupling Y-a_37_108# 0.7092 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_twice.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_twice.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_split -labels {pair_twice} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_split.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_split.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_dropped -labels {pair_dropped} -verdict FAIL -expect {coupling Y-a_37_108# 0.0000 fF, C-only 0.3546 fF} \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_dropped.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_dropped.txt tests/cases/pexcheck/known.txt}
-case pexcheck pair_moved -labels {pair_dropped} -verdict PASS \
-    -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/pair_moved.txt} \
-    -needs {build/cells/igdar__ndrc4_1/pexcheck.result tests/cases/pexcheck/pair_moved.txt tests/cases/pexcheck/known.txt}
+# NAME CELL LABEL VERDICT EXPECT: the case file tests/cases/pexcheck/NAME.txt plants
+# the change in a copy of CELL's R+C netlist
+foreach {name cell label verdict expect} {
+    net_high_3.5  igdar__inv_1   net_high     FAIL {net Y 0.3928 fF, C-only 0.3795 fF}
+    net_high_2.5  igdar__inv_1   net_high     PASS {}
+    net_low_3.5   igdar__inv_1   net_low      FAIL {net Y 0.3662 fF, C-only 0.3795 fF}
+    net_low_2.5   igdar__inv_1   net_low      PASS {}
+    pair_high_3.5 igdar__ndrc4_1 pair_high    FAIL {coupling Y-a_37_108# 0.3670 fF, C-only 0.3546 fF}
+    pair_high_2.5 igdar__ndrc4_1 pair_high    PASS {}
+    pair_low_3.5  igdar__ndrc4_1 pair_low     FAIL {coupling Y-a_37_108# 0.3422 fF, C-only 0.3546 fF}
+    pair_low_2.5  igdar__ndrc4_1 pair_low     PASS {}
+    pair_twice    igdar__ndrc4_1 pair_twice   FAIL {coupling Y-a_37_108# 0.7092 fF}
+    pair_split    igdar__ndrc4_1 pair_twice   PASS {}
+    pair_dropped  igdar__ndrc4_1 pair_dropped FAIL {coupling Y-a_37_108# 0.0000 fF, C-only 0.3546 fF}
+    pair_moved    igdar__ndrc4_1 pair_dropped PASS {}
+} {
+    case pexcheck $name -labels [list $label] -verdict $verdict {*}[expr {$expect eq "" ? {} : [list -expect $expect]}] \
+        -run "tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/$name.txt" \
+        -needs [list build/cells/$cell/pexcheck.result tests/cases/pexcheck/$name.txt tests/cases/pexcheck/known.txt]
+}
 case pexcheck known_3.5_case -labels {known} -verdict FAIL -expect {net Y total 0.3795 fF, known 0.3929 fF} \
     -run {tclsh scripts/igdar.tcl pexcheck-case tests/cases/pexcheck/known_3.5_case.txt} \
     -needs {build/cells/igdar__inv_1/pexcheck.result tests/cases/pexcheck/known_3.5_case.txt tests/cases/pexcheck/known.txt tests/cases/pexcheck/known_3.5.txt}
