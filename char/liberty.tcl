@@ -17,6 +17,7 @@
 # internal + the tool's C V^2 / 2 per transition equals the supply energy.
 
 namespace eval igdar::char {
+    variable deckdir ""                          ;# run_corner's deck folder ("": build/char/CORNER)
     variable slew_lo 0.40
     variable slew_hi 0.55
     variable slews {0.05 0.15 0.4 1.0 2.5}       ;# ns, between the slew thresholds
@@ -322,7 +323,8 @@ proc igdar::char::run_corner {corner names {only {}} {part {}} {label {}}} {
     set caphalf [expr {$weak ? $igdar::char::caphalf_weak : $igdar::char::caphalf}]
     set c [dict get $igdar::corners $corner]
     set vdd [dict get $c vdd]
-    set d [file join $::root build char $corner]
+    # (deckdir: a folder of its own for a run beside the real one, e.g. a gate case)
+    set d [expr {$igdar::char::deckdir ne "" ? $igdar::char::deckdir : [file join $::root build char $corner]}]
     file mkdir $d
     set deck [igdar::models [dict get $c lib]]
     append deck ".temp [dict get $c temp]\nVdd vdd 0 $vdd\n"

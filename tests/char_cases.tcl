@@ -39,6 +39,9 @@ switch -- $cmd {
         set cell igdar__ndrc2_1
         set vdd [dict get $igdar::corners $k vdd]
         set igdar::char::lead_weak 2.0
+        # its own deck folder: the inside and past cases and the real re-simulation
+        # run side by side, and the same deck and chunk names would collide
+        set igdar::char::deckdir [file join $::root build char cases settled_$a]
         # the largest drift: raise the limit past each edge's drift in turn
         set igdar::char::flat 0.0
         set dv 0.0
